@@ -1,0 +1,337 @@
+# ------------------------------------------------------------------------------
+# loop.py    closed loop at one corner, settling and transistor runs
+# ------------------------------------------------------------------------------
+#
+# The whole transistor loop costs about 90 CPU minutes for the 8 us that
+# acquisition and the frequency step need, so the run is split as the
+# specification allows. The settling run has a behavioural oscillator and
+# divider fitted at this corner, with the PFD, pump, OTAs, preset, filter and
+# bias on transistors. The transistor run is every block on transistors,
+# started in lock, for a few reference cycles.
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from torpor import measure                                                   # noqa: E402
+from torpor.spice import Corner, SimulationError, clock_pwl, level_pwl, run  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Run plan
+# ------------------------------------------------------------------------------
+
+REFERENCE      = 30e6
+DIVIDE         = 16
+STEP           = 0.01
+PHASE_ERROR    = 2e-9
+START          = 10e-9
+RELEASE        = 2
+SETTLE         = 110
+RESETTLE       = 130
+WINDOW         = 16
+LOCKED_CYCLES  = 20
+LOCKED_ERROR   = 100e-12
+BANDS          = range(8)
+SWING          = 0.1
+
+CONTROLS = ["band0", "band1", "band2", "bias_en", "vco_en", "kick", "pump_en",
+            "preset", "presetb", "hold", "pfd_rst", "div_rstb"]
+
+BEHAVIOURAL = """\
+* ------------------------------------------------------------------------------
+* Oscillator and divider by 16, fitted to the vco points of this corner
+* ------------------------------------------------------------------------------
+* cycles counts fb periods from the release of div_rstb, so fb rises first one
+* whole period after the release, as the TSPC chain's qb output does. A
+* steeper edge than tanh(50 sin) stalls the time step, so the kit buffer gives
+* fb its edge rate.
+.subckt ring_divider_model vctrl div_rstb fb vdd vss
+ccycles cycles vss 1p
+rcycles cycles vss 1e15
+bcycles vss cycles i=1p*(({f0:.6e}) + ({f1:.6e})*(v(vctrl)-{vmid:.4f}) + ({f2:.6e})*(v(vctrl)-{vmid:.4f})**2)/16*(v(div_rstb) > {half:.3f} ? 1 : 0)
+bedge edge vss v={half:.3f}*(1 + tanh(50*sin(6.283185307*v(cycles))))
+xbuffer fb edge vdd vss sg13g2_buf_1
+.ends ring_divider_model
+"""
+
+
+# ------------------------------------------------------------------------------
+# Oscillator points
+# ------------------------------------------------------------------------------
+
+def oscillator_points(corner, name, points, stop=60e-9):
+    """Frequencies of several vco levels side by side, each with its own bias."""
+    lines = [f"* oscillator points at {corner.name}", corner.includes("vco"), "", "vdd vdd 0 {vdd}"]
+    names = []
+    for index, (band, vctrl) in enumerate(points):
+        bits = " ".join("vdd" if band >> bit & 1 else "0" for bit in range(3))
+        lines += [f"xbias{index} vdd ib_pump{index} ib_rep{index} ib_fol{index} ib_vco{index} vmid{index} vdd 0 bias_gen",
+                  f"vctrl{index} vctrl{index} 0 {vctrl:.4f}",
+                  f"vkick{index} kick{index} 0 pwl(0 {corner.vdd} 2n {corner.vdd} 2.2n 0)",
+                  f"xvco{index} vctrl{index} {bits} vdd kick{index} ib_vco{index} div{index} out{index} vdd 0 vco",
+                  f"xload{index} out{index} 0 cap_cmim w=11.5u l=11.5u"]
+        names.append(f"v(out{index})")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option method=trap",
+              f"tran 20p {stop:g}", f"wrdata {name}.txt {' '.join(names)}", ".endc", ".end", ""]
+    run(corner.folder, name, "\n".join(lines))
+    time, columns = measure.read_wrdata(corner.folder / f"{name}.txt", names)
+    return [measure.frequency(time, columns[name], corner.vdd / 2, 30e-9, stop) for name in names]
+
+
+def fit_oscillator(corner):
+    """Band nearest the target at mid-window, as the band search picks it, and f(vctrl) there."""
+    target = DIVIDE * REFERENCE
+    middle = corner.vdd / 2
+    centre = oscillator_points(corner, "bands", [(band, middle) for band in BANDS])
+    for band, frequency in zip(BANDS, centre):
+        print(f"preset_band{band}_mhz = {frequency / 1e6:.2f}")
+    band = min(BANDS, key=lambda b: abs(centre[b] - target))
+    low, high = oscillator_points(corner, "tuning", [(band, middle - SWING), (band, middle + SWING)])
+    slope = (high - low) / (2 * SWING)
+    curve = (high + low - 2 * centre[band]) / (2 * SWING ** 2)
+    fit = dict(f0=centre[band], f1=slope, f2=curve, vmid=middle, half=corner.vdd / 2)
+    if curve != 0 and slope ** 2 - 4 * curve * (centre[band] - target) >= 0:
+        offset = (-slope + np.sign(slope) * np.sqrt(slope ** 2 - 4 * curve * (centre[band] - target))) / (2 * curve)
+    else:
+        offset = (target - centre[band]) / slope
+    vctrl = middle + offset
+    if not 0.25 < vctrl < corner.vdd - 0.25:
+        raise SimulationError(f"band {band} needs vctrl = {vctrl:.3f} V for {target / 1e6:g} MHz, outside the pump's compliance")
+    return band, vctrl, fit
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+
+def clock_edges(rising, stepped):
+    edges = []
+    for index, edge in enumerate(rising):
+        following = rising[index + 1] if index + 1 < len(rising) else edge + stepped
+        edges += [edge, (edge + following) / 2]
+    return edges
+
+
+def stimulus(corner, edges, levels):
+    high = corner.vdd
+    lines = ["* reference through a kit buffer on its own supply",
+             "vio vio 0 {vdd}",
+             f"vrefsrc refsrc 0 pwl({clock_pwl(edges, high)})",
+             "xrefbuf ref_clk refsrc vio 0 sg13g2_buf_4", "",
+             "* controls from the logic's supply through 2 k of rppd"]
+    for name in CONTROLS:
+        lines += [f"v{name} {name}_src 0 pwl({level_pwl(levels[name], high)})",
+                  f"xr{name} {name}_src {name} 0 rppd w=1e-6 l=7.5e-6 m=1 b=0"]
+    return lines
+
+
+def control_levels(band, standby=None, release=None, pfd_release=None):
+    """Starting level and change times of each control; no release means the standby state."""
+    levels = {f"band{bit}": [band >> bit & 1] for bit in range(3)}
+    levels.update(preset=[0], presetb=[1])
+    if release is None:
+        levels.update(bias_en=[0], vco_en=[0], kick=[0], pump_en=[0], hold=[1], pfd_rst=[1], div_rstb=[0])
+        return levels
+    later = [standby] if standby else []
+    levels.update(bias_en=[1, *later], vco_en=[1, *later], kick=[1, 2e-9], pump_en=[1, *later], hold=[0, *later],
+                  pfd_rst=[1, pfd_release, *later], div_rstb=[0, release, *later])
+    return levels
+
+
+CORE_LOADS = ["xupload up_n up vio 0 sg13g2_inv_1",
+              "xdnload dn_n dn vio 0 sg13g2_inv_1",
+              "xd4load div4_n div4 vio 0 sg13g2_inv_1",
+              "xfbload fb_n fb vio 0 sg13g2_inv_1"]
+
+
+# ------------------------------------------------------------------------------
+# Settling run
+# ------------------------------------------------------------------------------
+
+def settling_plan():
+    period = 1 / REFERENCE
+    stepped = period / (1 + STEP)
+    rising = [START + k * period for k in range(RELEASE + SETTLE + 1)]
+    step_at = rising[-1]
+    rising += [step_at + k * stepped for k in range(1, RESETTLE + 3)]
+    release = rising[RELEASE] + PHASE_ERROR
+    pfd_release = (rising[RELEASE] + rising[RELEASE + 1]) / 2
+    stop = rising[-2] + 0.2 * stepped
+    return dict(rising=np.array(rising), edges=clock_edges(rising, stepped), step_at=step_at,
+                release=release, pfd_release=pfd_release, stop=stop, stepped=stepped)
+
+
+def settling_deck(corner, band, vctrl, fit, plan):
+    lines = [f"* settling run at {corner.name}: behavioural oscillator and divider",
+             corner.includes("charge_pump", stdcells=True), "",
+             BEHAVIOURAL.format(**fit), "",
+             "vdd vdd 0 {vdd}", "",
+             *stimulus(corner, plan["edges"], control_levels(band, release=plan["release"], pfd_release=plan["pfd_release"])), "",
+             "* transistor blocks around the model",
+             "xbias bias_en ibias_pump ibias_rep ibias_fol ibias_vco vmid vdd 0 bias_gen",
+             "xpfd ref_clk fb pfd_rst up upb dn dnb vdd 0 pfd",
+             "xcp up upb dn dnb vctrl vcref vmid band0 band1 band2 pump_en preset presetb hold",
+             "+ ibias_pump ibias_rep ibias_fol vdd 0 charge_pump",
+             "xmodel vctrl div_rstb fb vdd 0 ring_divider_model",
+             "xvcoload ibias_vco ibias_vco 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1",
+             *CORE_LOADS, "",
+             f".ic v(vcref)={vctrl:.4f} v(vctrl)={vctrl:.4f}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option method=trap",
+             f"tran 0.1n {plan['stop']:.6e} 0 0.5n",
+             "wrdata settling.txt v(ref_clk) v(fb) v(vctrl) v(up) v(dn)",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def settling(corner, band, vctrl, fit):
+    plan = settling_plan()
+    _, seconds = run(corner.folder, "settling", settling_deck(corner, band, vctrl, fit, plan), minutes=40)
+    print(f"settling_cpu_s = {seconds:.0f}")
+    time, wave = measure.read_wrdata(corner.folder / "settling.txt", ["v(ref_clk)", "v(fb)", "v(vctrl)"])
+    half = corner.vdd / 2
+    reference = measure.crossings(time, wave["v(ref_clk)"], half)
+    feedback = measure.crossings(time, wave["v(fb)"], half)
+    period = 1 / REFERENCE
+
+    first = measure.phase_errors(reference, feedback, plan["pfd_release"], plan["pfd_release"] + period)
+    print(f"settling_initial_phase_error_ps = {first[0] * 1e12:.1f}")
+
+    before = measure.phase_errors(reference, feedback, plan["step_at"] - WINDOW * period - 1e-10, plan["step_at"] - 1e-10)
+    print(f"settling_step_spread_ps = {measure.spread(before) * 1e12:.2f}")
+
+    stop = plan["rising"][-2] + 1e-10
+    start = stop - WINDOW * plan["stepped"]
+    errors = measure.phase_errors(reference, feedback, start, stop)
+    print(f"lock_spread_ps = {measure.spread(errors) * 1e12:.2f}")
+    print(f"static_phase_error_ps = {measure.mean(errors) * 1e12:.2f}")
+    print(f"settling_vctrl_v = {measure.average(time, wave['v(vctrl)'], start, stop):.4f}")
+    return time, wave, reference, feedback
+
+
+# ------------------------------------------------------------------------------
+# Transistor run, started in lock
+# ------------------------------------------------------------------------------
+
+def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name, standby=None, analysis="tran"):
+    lines = [f"* transistor loop at {corner.name}: {name}",
+             corner.includes("vco", "divider", "charge_pump", "pll_core", stdcells=True), "",
+             "* the core alone on vdd",
+             "vdd vdd 0 {vdd}", "",
+             *stimulus(corner, edges, control_levels(band, standby=standby, release=release, pfd_release=pfd_release)), "",
+             "xcore ref_clk clk_out band0 band1 band2 bias_en vco_en kick pump_en preset presetb hold",
+             "+ pfd_rst div_rstb up dn div4 fb vdd 0 pll_core",
+             "xload clk_out 0 cap_cmim w=11.5u l=11.5u",
+             *CORE_LOADS, "",
+             f".ic v(xcore.vcref)={vctrl:.4f} v(xcore.vctrl)={vctrl:.4f}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option method=trap"]
+    if analysis == "op":
+        lines += ["op", "print -i(vdd)"]
+    else:
+        lines += [f"tran 40p {stop:.6e} 0 40p",
+                  f"wrdata {name}.txt v(ref_clk) v(fb) v(clk_out) v(xcore.clk_div) i(vdd) v(xcore.vctrl)"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def transistor(corner, band, vctrl, slope):
+    period = 1 / REFERENCE
+    half = corner.vdd / 2
+    release = START + RELEASE * period + 0.3e-9
+    trial = [START + k * period for k in range(RELEASE + 3)]
+
+    # first fb edge after the release, with the PFD held
+    probe_stop = release + 1.3 * period
+    _, seconds = run(corner.folder, "release", transistor_deck(corner, band, vctrl, clock_edges(trial, period), release,
+                                                               probe_stop, probe_stop, "release"), minutes=20)
+    time, wave = measure.read_wrdata(corner.folder / "release.txt", ["v(fb)", "v(xcore.clk_div)"])
+    running = measure.frequency(time, wave["v(xcore.clk_div)"], half, 0.4 * release, release)
+    print(f"release_ring_mhz = {running / 1e6:.3f}")
+    first = measure.crossings(time, wave["v(fb)"], half)
+    first = first[first > release]
+    if first.size == 0:
+        raise SimulationError("fb never rose after div_rstb was released")
+    fb_first = first[0]
+    print(f"release_to_fb_ns = {(fb_first - release) * 1e9:.3f}")
+
+    # The ring in the core runs a little off the points deck's fit, so the
+    # control voltage is trimmed by the fitted slope before the locked run.
+    vctrl += (DIVIDE * REFERENCE - running) / slope
+    print(f"locked_vctrl_v = {vctrl:.4f}")
+
+    # reference placed so that fb lags it by a small known error
+    rising = [fb_first - LOCKED_ERROR + k * period for k in range(-(RELEASE + 3), LOCKED_CYCLES + 2)]
+    rising = [edge for edge in rising if edge > 2e-9]
+    pfd_release = fb_first - LOCKED_ERROR - period / 2
+    stop = fb_first + LOCKED_CYCLES * period + 0.2 * period
+    _, more = run(corner.folder, "locked", transistor_deck(corner, band, vctrl, clock_edges(rising, period), release,
+                                                           pfd_release, stop, "locked"), minutes=60)
+    print(f"transistor_cpu_s = {seconds + more:.0f}")
+
+    names = ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(xcore.clk_div)", "i(vdd)", "v(xcore.vctrl)"]
+    time, wave = measure.read_wrdata(corner.folder / "locked.txt", names)
+    reference = measure.crossings(time, wave["v(ref_clk)"], half)
+    feedback = measure.crossings(time, wave["v(fb)"], half)
+    clock = measure.crossings(time, wave["v(xcore.clk_div)"], half)
+
+    # count and correction
+    compared = feedback[feedback >= fb_first - 1e-12]
+    counts = [int(np.count_nonzero((clock > a) & (clock <= b))) for a, b in zip(compared[:-1], compared[1:])]
+    print(f"transistor_count_min = {min(counts)}")
+    print(f"transistor_count_max = {max(counts)}")
+    errors = measure.phase_errors(reference, feedback, fb_first - period / 2, stop)
+    print(f"transistor_initial_phase_error_ps = {errors[0] * 1e12:.1f}")
+    early = measure.average(time, wave["v(xcore.vctrl)"], fb_first - period / 2, fb_first - 0.1 * period)
+    later = measure.average(time, wave["v(xcore.vctrl)"], fb_first + 2.5 * period, fb_first + 3.5 * period)
+    print(f"transistor_vctrl_step_mv = {(later - early) * 1e3:.2f}")
+    right = np.sign(later - early) == -np.sign(errors[0])
+    print(f"transistor_correction_right = {int(right)}")
+
+    # last cycles
+    window_stop = reference[reference < stop][-1] + 1e-12
+    window_start = window_stop - WINDOW * period
+    last = measure.phase_errors(reference, feedback, window_start, window_stop)
+    print(f"transistor_lock_spread_ps = {measure.spread(last) * 1e12:.2f}")
+    print(f"transistor_static_phase_error_ps = {measure.mean(last) * 1e12:.2f}")
+    carrier = DIVIDE * REFERENCE
+    print(f"output_mhz = {measure.frequency(time, wave['v(clk_out)'], half, window_start, window_stop) / 1e6:.3f}")
+    print(f"reference_spur_dbc = {measure.spur_dbc(time, wave['v(clk_out)'], carrier, REFERENCE, window_start, window_stop):.1f}")
+    current = -measure.average(time, wave["i(vdd)"], window_start, window_stop)
+    print(f"power_mw = {current * corner.vdd * 1e3:.2f}")
+
+
+def standby_current(corner, band, vctrl):
+    """Supply current of the whole core held in the standby state."""
+    text = transistor_deck(corner, band, vctrl, [], None, None, 0, "standby", analysis="op")
+    output, _ = run(corner.folder, "standby", text)
+    for line in output.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) == 3 and words[0].lower() == "-i(vdd)":
+            print(f"standby_current_ua = {float(words[2]) * 1e6:.2f}")
+            return
+    raise SimulationError("the standby operating point printed no supply current")
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main():
+    corner = Corner()
+    band, vctrl, fit = fit_oscillator(corner)
+    print(f"preset_band = {band}")
+    print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"kvco_mhz_per_v = {fit['f1'] / 1e6:.1f}")
+    settling(corner, band, vctrl, fit)
+    transistor(corner, band, vctrl, fit["f1"])
+    standby_current(corner, band, vctrl)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,266 @@
+# ------------------------------------------------------------------------------
+# pump.py    charge pump offset, currents, mismatch and hold leakage
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.getcwd()
+RUN = os.environ["SIGNOFF_DIR"]
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+STDCELL = PDK + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LEVEL = os.path.join(ROOT, "spice", "charge_pump.spice")
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+
+IU = 4.5e-6
+IOTA = 5e-6
+TREF = 1 / 30e6
+TRST = 250e-12
+TEDGE = 30e-12
+PRESET_OPEN = 20e-9
+FIRST_PULSE = 50e-9
+CYCLES = 6
+AVERAGED = 2
+HOLD_TEMP = 125
+HOLD_VMID = VDD / 2 - 0.25
+
+
+def fail(message):
+    print("pump.py: " + message, file=sys.stderr)
+    sys.exit(1)
+
+
+def run(deck, name):
+    path = os.path.join(RUN, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=RUN,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(RUN, name + ".log"), "w") as f:
+        f.write(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+        fail(name + " failed, see " + name + ".log")
+    return log
+
+
+def figures(log, tag):
+    values = {}
+    for match in re.finditer(r"^%s (\S+) (\S+)" % tag, log, re.M):
+        values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def need(values, key):
+    if key not in values:
+        fail("no result for " + key)
+    return values[key]
+
+
+# ------------------------------------------------------------------------------
+# Level with the filter on a probe
+# ------------------------------------------------------------------------------
+
+# The pump's charge is read through a 0 V source between the pump and the
+# filter, so the copy of the level below differs from spice/charge_pump.spice
+# in that split alone.
+level = open(LEVEL).read()
+if "xfilter   vctrl vcref" not in level:
+    fail("filter instance not found in " + LEVEL)
+probed = level.replace(".subckt charge_pump ", ".subckt charge_pump_probe ")
+probed = probed.replace(".ends charge_pump", "vprobe vctrl vfilter 0\n.ends charge_pump_probe")
+probed = probed.replace("xfilter   vctrl vcref", "xfilter   vfilter vcref")
+with open(os.path.join(RUN, "charge_pump_probe.spice"), "w") as f:
+    f.write(probed)
+
+# ------------------------------------------------------------------------------
+# Common deck parts
+# ------------------------------------------------------------------------------
+
+def drivers(static_levels):
+    lines = []
+    for net, level in static_levels.items():
+        lines.append("v%s_in %s_in 0 %g" % (net, net, VDD - level))
+        lines.append("x%s_drv %s %s_in vdd vss sg13g2_inv_1" % (net, net, net))
+    return "\n".join(lines)
+
+
+def pulse_chain(net, static, pulse):
+    return "\n".join([
+        "v%s_dc %s_s %s_p %g" % (net, net, net, static),
+        "v%s_pw %s_p 0 %s" % (net, net, pulse),
+        "x%s_d1 %s_i %s_s vdd vss sg13g2_inv_1" % (net, net, net),
+        "x%s_d2 %s %s_i vdd vss sg13g2_inv_2" % (net, net, net),
+    ])
+
+
+def head(title):
+    return "\n".join([
+        title,
+        ".include " + HEADER,
+        ".include " + NETLIST,
+        ".include " + STDCELL,
+        "vvdd vdd 0 %g" % VDD,
+        "vvss vss 0 0",
+    ])
+
+
+# ------------------------------------------------------------------------------
+# Deck 1: static currents and the locked-PFD transient
+# ------------------------------------------------------------------------------
+
+period = "%g %g %g %g" % (TEDGE, TEDGE, TRST, TREF)
+pulse_true = "pulse(0 %g %g %s)" % (VDD, FIRST_PULSE, period)
+pulse_complement = "pulse(0 %g %g %s)" % (-VDD, FIRST_PULSE, period)
+falling = "pwl(0 %g %g %g %g 0)" % (VDD, PRESET_OPEN, VDD, PRESET_OPEN + TEDGE)
+rising = "pwl(0 0 %g 0 %g %g)" % (PRESET_OPEN, PRESET_OPEN + TEDGE, VDD)
+tstop = FIRST_PULSE + CYCLES * TREF
+window_end = FIRST_PULSE + (CYCLES - 0.5) * TREF
+window_start = window_end - AVERAGED * TREF
+
+# vctrl is forced through rforce for the static points, and rforce is opened
+# before the transient so that the filter alone holds vctrl.
+main = [head("pump bench, static currents and locked transient"),
+        ".include " + os.path.join(RUN, "charge_pump_probe.spice"),
+        drivers({"band0": 0, "band1": VDD, "band2": 0, "pump_en": VDD, "hold": 0}),
+        pulse_chain("up", 0, pulse_true),
+        pulse_chain("dn", 0, pulse_true),
+        pulse_chain("upb", VDD, pulse_complement),
+        pulse_chain("dnb", VDD, pulse_complement),
+        "vpreset_in preset_in 0 " + rising,
+        "xpreset_drv preset preset_in vdd vss sg13g2_inv_1",
+        "vpresetb_in presetb_in 0 " + falling,
+        "xpresetb_drv presetb presetb_in vdd vss sg13g2_inv_1",
+        "ipump vdd ibias_pump %g" % IU,
+        "irep vdd ibias_rep %g" % IOTA,
+        "ifol vdd ibias_fol %g" % IOTA,
+        "vvmid vmid 0 %g" % (VDD / 2),
+        "vforce force 0 %g" % (VDD / 2),
+        "rforce force vctrl 1e-3",
+        "xdut up upb dn dnb vctrl vcref vmid band0 band1 band2 pump_en preset presetb",
+        "+ hold ibias_pump ibias_rep ibias_fol vdd vss charge_pump_probe",
+        ".option reltol=1e-4 abstol=1e-13 method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12"]
+
+
+def held(state):
+    up = VDD if state == "up" else 0
+    dn = VDD if state == "dn" else 0
+    return ["alter vup_dc dc=%g" % up, "alter vupb_dc dc=%g" % (VDD - up),
+            "alter vdn_dc dc=%g" % dn, "alter vdnb_dc dc=%g" % (VDD - dn)]
+
+
+def band_code(code):
+    return ["alter vband%d_in dc=%g" % (bit, 0 if code >> bit & 1 else VDD) for bit in range(3)]
+
+
+# static operating points
+POINTS = [("mid", 2, VDD / 2), ("band0", 0, VDD / 2), ("band7", 7, VDD / 2),
+          ("low", 2, 0.3), ("high", 2, VDD - 0.3)]
+for name, code, vctrl in POINTS:
+    main += band_code(code)
+    main += ["alter vforce dc=%g" % vctrl, "alter vvmid dc=%g" % vctrl]
+    for state in ["up", "dn"]:
+        main += held(state)
+        main += ["op", "echo static %s_%s $&i(vforce)" % (name, state)]
+
+# locked transient, vctrl on the filter alone
+main += band_code(2)
+main += held("none")
+main += ["alter vforce dc=%g" % (VDD / 2), "alter vvmid dc=%g" % (VDD / 2),
+         "alter rforce resistance=1e12",
+         "tran 2p %g 0 20p" % tstop,
+         "wrdata locked.txt i(v.xdut.vprobe) v(up) v(dn) v(vctrl) v(vcref) v(xdut.vdump)",
+         ".endc", ".end", ""]
+
+log = run("\n".join(main), "locked")
+static = figures(log, "static")
+
+current = {}
+for name, code, vctrl in POINTS:
+    current[name + "_dn"] = need(static, name + "_dn")
+    current[name + "_up"] = -need(static, name + "_up")
+    if current[name + "_dn"] <= 0 or current[name + "_up"] <= 0:
+        fail("pump current has the wrong sign at " + name)
+
+data = np.loadtxt(os.path.join(RUN, "locked.txt"), skiprows=1)
+if data.ndim != 2 or data.shape[0] < 100:
+    fail("no transient data")
+time, probe, up, dn = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+inside = (time >= window_start) & (time <= window_end)
+for wave, name in [(up, "up"), (dn, "dn")]:
+    edges = np.count_nonzero(np.diff(np.sign(wave[inside] - VDD / 2)) > 0)
+    if edges != AVERAGED:
+        fail("%s has %d rising edges in the window, expected %d" % (name, edges, AVERAGED))
+integrate = getattr(np, "trapezoid", None) or np.trapz
+charge = integrate(probe[inside], time[inside]) / AVERAGED
+
+icp = (current["mid_up"] + current["mid_dn"]) / 2
+
+# ------------------------------------------------------------------------------
+# Deck 2: standby leakage at 125 C
+# ------------------------------------------------------------------------------
+
+# vmid sits 0.25 V below vcref so that the open T-switch carries a real
+# voltage across its outer gate.
+hold = [head("pump bench, standby hold leakage"),
+        ".temp %g" % HOLD_TEMP,
+        ".include " + LEVEL,
+        drivers({"band0": 0, "band1": VDD, "band2": 0, "pump_en": 0, "hold": VDD,
+                 "up": 0, "upb": VDD, "dn": 0, "dnb": VDD, "preset": 0, "presetb": VDD}),
+        "ifol vdd ibias_fol %g" % IOTA,
+        "rpump ibias_pump vss 1e9",
+        "rrep ibias_rep vss 1e9",
+        "vvmid vmid 0 %g" % HOLD_VMID,
+        "vvctrl vctrl 0 %g" % (VDD / 2),
+        "vvcref vcref 0 %g" % (VDD / 2),
+        "xdut up upb dn dnb vctrl vcref vmid band0 band1 band2 pump_en preset presetb",
+        "+ hold ibias_pump ibias_rep ibias_fol vdd vss charge_pump",
+        ".control",
+        "set num_threads=1",
+        "option numdgt=12",
+        "op",
+        "echo hold leak $&i(vvctrl) $&i(vvcref)",
+        "echo hold vdump $&v(xdut.vdump)",
+        ".endc", ".end", ""]
+log = run("\n".join(hold), "hold")
+match = re.search(r"^hold leak (\S+) (\S+)", log, re.M)
+if not match:
+    fail("no hold leakage result")
+leak = float(match.group(1)) + float(match.group(2))
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+
+def mismatch(name):
+    dn, up = current[name + "_dn"], current[name + "_up"]
+    return 200 * (dn - up) / (dn + up)
+
+
+# Net charge into vctrl has to be cancelled by a wider up pulse, so a positive
+# offset means that fb lags the reference in lock.
+print("phase_offset_ps = %.3f" % (charge / icp * 1e12))
+print("icp_up_ua = %.3f" % (current["mid_up"] * 1e6))
+print("icp_dn_ua = %.3f" % (current["mid_dn"] * 1e6))
+print("icp_band0_ua = %.3f" % ((current["band0_up"] + current["band0_dn"]) / 2 * 1e6))
+print("icp_band7_ua = %.3f" % ((current["band7_up"] + current["band7_dn"]) / 2 * 1e6))
+print("mismatch_mid_pct = %.3f" % mismatch("mid"))
+print("mismatch_low_pct = %.3f" % mismatch("low"))
+print("mismatch_high_pct = %.3f" % mismatch("high"))
+print("hold_leak_na = %.4f" % (leak * 1e9))

@@ -1,0 +1,87 @@
+# ------------------------------------------------------------------------------
+# spice.py    deck writing and ngspice runs for the benches
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class SimulationError(Exception):
+    pass
+
+
+class Corner:
+    """The sign-off corner a command bench runs at, from its environment."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"not run by the sign-off command: {', '.join(missing)} unset")
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+        self.name = os.environ.get("SIGNOFF_CORNER", "")
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def includes(self, *levels, stdcells=False):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        if stdcells:
+            lines.append(f".include {STDCELLS}")
+        defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text()))
+        lines += [f".include {ROOT / 'spice' / (level + '.spice')}" for level in levels if level not in defined]
+        return "\n".join(lines)
+
+
+def run(folder, name, text, minutes=30):
+    """Run one deck in batch; returns the log and the CPU seconds it took."""
+    deck = Path(folder) / f"{name}.sp"
+    log = Path(folder) / f"{name}.log"
+    deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck} ran past {minutes} minutes") from error
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    fatal = [line for line in output.splitlines() if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if result.returncode != 0 or fatal:
+        raise SimulationError(f"{deck} failed (exit {result.returncode}): {'; '.join(fatal[:3]) or 'see ' + str(log)}")
+    return output, seconds
+
+
+def clock_pwl(edges, high, rise=100e-12):
+    """PWL points of a clock that goes high at each even edge and low at each odd one."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for index, edge in enumerate(edges):
+        target = high if index % 2 == 0 else 0.0
+        points.append((edge - rise / 2, level))
+        points.append((edge + rise / 2, target))
+        level = target
+    return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+
+
+def level_pwl(changes, high, rise=100e-12):
+    """PWL points of a control that starts at changes[0] (0 or 1) and toggles at each later time."""
+    start, *times = changes
+    level = high * start
+    points = [(0.0, level)]
+    for time in times:
+        target = high - level
+        points.append((time - rise / 2, level))
+        points.append((time + rise / 2, target))
+        level = target
+    return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
