@@ -18,7 +18,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 STDCELL = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 VCO_LEVEL = os.path.join(REPO, "spice/vco.spice")
 
-BANDS = [int(b) for b in os.environ.get("VCO_BANDS", "0,1,2,3,4,5,6,7").split(",")]
+BANDS = list(range(8))
 HALF_WINDOW = 0.225
 VCTRL = [VDD / 2 - HALF_WINDOW, VDD / 2, VDD / 2 + HALF_WINDOW]
 CYCLES = 20
@@ -53,7 +53,7 @@ vctrl     vctrl 0  dc {VCTRL[1]}
 
 
 def logic_input(net, wave):
-    # kit inverter drives every digital pin; the source sets its input
+    # kit inverter on every digital pin
     return f"x{net}  {net} {net}_n vddl 0 sg13g2_inv_1\nv{net}  {net}_n 0 {wave}\n"
 
 
@@ -68,7 +68,7 @@ def tran_deck(band, t_stop, t_max):
     deck += f"""
 xvco   vctrl band0 band1 band2 en kick ibias clk_div clk_out vdd 0 vco
 
-* loads: 200 fF on clk_out, one TSPC clock input and 10 fF on clk_div
+* 200 fF on clk_out, 10 fF and one gate on clk_div
 xcout  clk_out 0 cap_cmim w=11.55u l=11.55u
 xcdiv  clk_div 0 cap_cmim w=2.58u l=2.58u
 xtspc  tspc_n clk_div vddl 0 sg13g2_inv_1
@@ -178,21 +178,29 @@ def measure(path):
 os.makedirs(RUN_DIR, exist_ok=True)
 results = {}
 cpu = {}
-f_slow, previous = 400e6, 0
+f_slow, previous = 350e6, 0
 for band in BANDS:
-    # period guess scaled from the last band by its capacitance
+    # period guess from the last band, scaled by its capacitance
+    # band 0 has no measured neighbour, so its step limit assumes 900 MHz
     f_guess = 0.92 * f_slow * (7.0 + previous) / (7.0 + band)
-    for attempt in range(3):
+    t_max = 1.0 / (94 * f_guess) if results else 1.0 / (55 * 900e6)
+    for attempt in range(4):
         t_stop = T_START + (CYCLES + 2.5) / f_guess
-        t_max = 1.0 / (55 * 1.5 * f_guess)
         name = f"band{band}"
         cpu[band] = run(name, tran_deck(band, t_stop, t_max))
         points = [measure(os.path.join(RUN_DIR, f"{name}_tran{i}.txt")) for i in range(len(VCTRL))]
-        if all(points):
-            break
-        f_guess *= 0.6
+        if not all(points):
+            f_guess *= 0.6
+            continue
+
+        # rerun when the fast end got fewer than 50 steps a cycle
+        f_top = max(p["f"] for p in points)
+        if f_top * t_max > 1.0 / 50:
+            t_max = 1.0 / (55 * f_top)
+            continue
+        break
     else:
-        fail(f"band {band}: too few clk_out edges")
+        fail(f"band {band}: too few clk_out edges or time steps")
     results[band] = points
 
     f_slow, previous = min(p["f"] for p in points), band
@@ -223,6 +231,8 @@ print(f"band_high_mhz = {max(fmax.values()) / 1e6:.2f}")
 print(f"band_overlap_pct = {overlap:.2f}")
 for b in BANDS:
     low, mid, high = results[b]
+
+    # central difference over the window, centred on vdd/2
     kvco = (high["f"] - low["f"]) / (VCTRL[2] - VCTRL[0])
     print(f"band{b}_fmin_mhz = {fmin[b] / 1e6:.2f}")
     print(f"band{b}_fmax_mhz = {fmax[b] / 1e6:.2f}")
