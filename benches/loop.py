@@ -30,10 +30,10 @@ PHASE_ERROR    = 2e-9
 START          = 10e-9
 RELEASE        = 2
 SETTLE         = 110
-RESETTLE       = 130
+RESETTLE       = 170
 WINDOW         = 16
 LOCKED_CYCLES  = 20
-LOCKED_ERROR   = 100e-12
+LOCKED_ERROR   = 300e-12
 BANDS          = range(8)
 SWING          = 0.1
 
@@ -179,7 +179,10 @@ def settling_deck(corner, band, vctrl, fit, plan):
              "xvcoload ibias_vco ibias_vco 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1",
              *CORE_LOADS, "",
              f".ic v(vcref)={vctrl:.4f} v(vctrl)={vctrl:.4f}",
-             ".control", "set wr_singlescale", "set wr_vecnames", "option method=trap",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             "* With the default trtol the 0.5 ns steps can jump a whole fb edge, and",
+             "* the PFD then misses it.",
+             "option method=trap trtol=1",
              f"tran 0.1n {plan['stop']:.6e} 0 0.5n",
              "wrdata settling.txt v(ref_clk) v(fb) v(vctrl) v(up) v(dn)",
              ".endc", ".end", ""]
@@ -236,30 +239,41 @@ def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name
     return "\n".join(lines)
 
 
-def transistor(corner, band, vctrl, slope):
+def release_probe(corner, band, vctrl, release, name):
+    """Ring frequency before the release and the first fb edge after it, with the PFD held."""
     period = 1 / REFERENCE
     half = corner.vdd / 2
-    release = START + RELEASE * period + 0.3e-9
     trial = [START + k * period for k in range(RELEASE + 3)]
-
-    # first fb edge after the release, with the PFD held
-    probe_stop = release + 1.3 * period
-    _, seconds = run(corner.folder, "release", transistor_deck(corner, band, vctrl, clock_edges(trial, period), release,
-                                                               probe_stop, probe_stop, "release"), minutes=20)
-    time, wave = measure.read_wrdata(corner.folder / "release.txt", ["v(fb)", "v(xcore.clk_div)"])
+    stop = release + 1.3 * period
+    _, seconds = run(corner.folder, name, transistor_deck(corner, band, vctrl, clock_edges(trial, period), release,
+                                                          stop, stop, name), minutes=20)
+    time, wave = measure.read_wrdata(corner.folder / f"{name}.txt", ["v(fb)", "v(xcore.clk_div)"])
     running = measure.frequency(time, wave["v(xcore.clk_div)"], half, 0.4 * release, release)
-    print(f"release_ring_mhz = {running / 1e6:.3f}")
     first = measure.crossings(time, wave["v(fb)"], half)
     first = first[first > release]
     if first.size == 0:
         raise SimulationError("fb never rose after div_rstb was released")
-    fb_first = first[0]
-    print(f"release_to_fb_ns = {(fb_first - release) * 1e9:.3f}")
+    return running, first[0], seconds
+
+
+def transistor(corner, band, vctrl, slope):
+    period = 1 / REFERENCE
+    half = corner.vdd / 2
+    release = START + RELEASE * period + 0.3e-9
 
     # The ring in the core runs a little off the points deck's fit, so the
-    # control voltage is trimmed by the fitted slope before the locked run.
+    # control voltage is trimmed by the fitted slope. The first fb edge moves
+    # by whole clock periods with the ring's phase at the release, so it is
+    # found again at the trimmed voltage, in a run that the locked run repeats
+    # exactly up to the PFD's release.
+    running, _, first_seconds = release_probe(corner, band, vctrl, release, "release")
+    print(f"release_ring_mhz = {running / 1e6:.3f}")
     vctrl += (DIVIDE * REFERENCE - running) / slope
     print(f"locked_vctrl_v = {vctrl:.4f}")
+    running, fb_first, seconds = release_probe(corner, band, vctrl, release, "trimmed")
+    seconds += first_seconds
+    print(f"trimmed_ring_mhz = {running / 1e6:.3f}")
+    print(f"release_to_fb_ns = {(fb_first - release) * 1e9:.3f}")
 
     # reference placed so that fb lags it by a small known error
     rising = [fb_first - LOCKED_ERROR + k * period for k in range(-(RELEASE + 3), LOCKED_CYCLES + 2)]

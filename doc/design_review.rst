@@ -95,8 +95,12 @@ now, or the later work that will.
      - A band chosen at -40 C runs out of control range when the die warms
        to 125 C while locked, because no row holds a band across temperature.
      - Blocks lock inside the junction range
-     - Still open.
-     - Listed as pending (``band_temperature_drift``).
+     - Still open. The drift bench confirms it at every corner (about -54 %
+       margin), from the PTAT bias current and the ring's own drift. A
+       temperature-compensated ibias_vco and a ring less sensitive to supply
+       are needed.
+     - drift bench (``drift_margin_pct``, row ``band_temperature_hold``),
+       unmet and listed as pending.
    * - S2
      - The wake-check window opens and closes on one edge polarity of div4,
        so counts are even and a threshold of 7 acts as 8 (3.125 %).

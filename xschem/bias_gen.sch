@@ -101,18 +101,18 @@ C {lab_pin.sym} 1880 -840 0 0 {name=l56 lab=enb}
 C {lab_pin.sym} 1920 -810 0 1 {name=l57 lab=ibias_vco}
 C {lab_pin.sym} 1920 -840 0 1 {name=l58 lab=vdd}
 T {Replica load and pump unit current} 2200 -1080 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -1000 0 0 {name=MR1 l=0.26u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -1000 0 0 {name=MR1 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -1030 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 2180 -1000 0 0 {name=l60 lab=rep}
 C {lab_pin.sym} 2220 -970 0 1 {name=l61 lab=rep}
 C {lab_pin.sym} 2220 -1000 0 1 {name=l62 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -1000 0 0 {name=MR2 l=0.26u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -1000 0 0 {name=MR2 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2370 -1030 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 2330 -1000 0 0 {name=l64 lab=rep}
 C {lab_pin.sym} 2370 -970 0 1 {name=l65 lab=rep}
 C {lab_pin.sym} 2370 -1000 0 1 {name=l66 lab=vdd}
-T {ring load (two 24u / 0.26u) at 1/32} 2180 -950 0 0 0.2 0.2 {}
-T {20 uA, I0/32} 2180 -630 0 0 0.2 0.2 {}
+T {ring load (two 14u / 0.13u) at 1/34} 2180 -950 0 0 0.2 0.2 {}
+T {20 uA, a 673 uA stage tail / 34} 2180 -630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -840 0 0 {name=MW4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -870 0 1 {name=l67 lab=rep}
 C {lab_pin.sym} 2180 -840 0 0 {name=l68 lab=en}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 2220 -710 0 1 {name=l71 lab=dsink}
 C {lab_pin.sym} 2180 -680 0 0 {name=l72 lab=ng}
 C {lab_pin.sym} 2220 -650 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 2220 -680 0 1 {name=l74 lab=vss}
-C {sg13g2_pr/rppd.sym} 2600 -1000 0 0 {name=R2 w=1e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 -1000 0 0 {name=R2 w=1e-6 l=211e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 -1030 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 2600 -970 0 0 {name=l76 lab=su}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -840 0 0 {name=MT1 l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -131,8 +131,8 @@ C {lab_pin.sym} 2620 -870 0 1 {name=l77 lab=su}
 C {lab_pin.sym} 2580 -840 0 0 {name=l78 lab=rep}
 C {lab_pin.sym} 2620 -810 0 1 {name=l79 lab=dpump}
 C {lab_pin.sym} 2620 -840 0 1 {name=l80 lab=su}
-T {body on source} 2660 -860 0 0 0.2 0.2 {}
-T {51.5 k} 2660 -1000 0 0 0.2 0.2 {}
+T {body on source, 0.26u for more corner swing} 2660 -860 0 0 0.2 0.2 {}
+T {54.3 k} 2660 -1000 0 0 0.2 0.2 {}
 T {Iu is the replica overdrive over R2, so it falls as the ring speeds up.} 2180 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -680 0 0 {name=MW5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -710 0 1 {name=l81 lab=dpump}

@@ -26,7 +26,8 @@ C {lab_pin.sym} 200 -660 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 240 -630 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 240 -660 0 0 {name=l8 lab=vss}
 T {Reference input} 400 -880 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -780 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide switch, keeps the bias mirror out of triode} 460 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -780 0 0 {name=M3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -810 0 0 {name=l9 lab=ibias}
 C {lab_pin.sym} 400 -780 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 440 -750 0 0 {name=l11 lab=nref}

@@ -49,7 +49,25 @@ CI (`.ci/run`) runs `make test`, then `make signoff`, then prints `signoff/pendi
 
 ## 3. Loop runs and CPU time
 
-LOOP_TEXT
+The `loop` bench runs three kinds of simulation at each corner, and every
+figure it prints names its run in its own name or in this section.
+
+| Run | Blocks on transistors | What it shows |
+|---|---|---|
+| Oscillator points | vco level and bias_gen | The band nearest 480 MHz at vdd/2, as the band search picks it, and f(vctrl) of that band fitted through vdd/2 and vdd/2 +- 0.1 V |
+| Settling run | bias_gen, pfd, pump, OTAs, preset, loop_filter | Acquisition from a 2 ns phase error with the preset band and vctrl, then a 1 % reference frequency step. The oscillator and divider are a behavioural model fitted to the oscillator points of the same corner. Gives `lock_spread_ps` and `static_phase_error_ps` over the last 16 reference cycles |
+| Transistor run | every block | The whole core started in lock for 20 reference cycles. Gives the count of clock edges in each fb period, the sign of the first correction, `reference_spur_dbc` and `power_mw` over the last 16 cycles |
+| Standby point | every block | Operating point of the whole core in the standby state, giving `standby_current_ua` |
+
+The reference is 30 MHz (480 MHz out) through a kit buffer, and the controls
+come through 2 k of rppd. div_rstb is released just after a rising reference
+edge and pfd_rst on the next falling edge. clk_out drives 200 fF of cap_cmim.
+
+The whole transistor loop was timed first. A 0.3 us run of every block on
+transistors at typical took 195 CPU seconds, so the 8 us that acquisition and
+the frequency step need would take about 90 CPU minutes at each corner, past
+the 30 minutes the specification allows for one run. The loop is therefore
+split as the specification allows. CPU_TEXT
 
 ## 4. Layout of the repository
 
