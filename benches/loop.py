@@ -45,9 +45,8 @@ BEHAVIOURAL = """\
 * Oscillator and divider by 16, fitted to the vco points of this corner
 * ------------------------------------------------------------------------------
 * cycles counts fb periods from the release of div_rstb, so fb rises first one
-* whole period after the release, as the TSPC chain's qb output does. A
-* steeper edge than tanh(50 sin) stalls the time step, so the kit buffer gives
-* fb its edge rate.
+* whole period after the release, as the TSPC chain's qb output does. The kit
+* buffer gives fb its edge rate.
 .subckt ring_divider_model vctrl div_rstb fb vdd vss
 ccycles cycles vss 1p
 rcycles cycles vss 1e15
@@ -180,10 +179,10 @@ def settling_deck(corner, band, vctrl, fit, plan):
              *CORE_LOADS, "",
              f".ic v(vcref)={vctrl:.4f} v(vctrl)={vctrl:.4f}",
              ".control", "set wr_singlescale", "set wr_vecnames",
-             "* With the default trtol the 0.5 ns steps can jump a whole fb edge, and",
-             "* the PFD then misses it.",
+             "* Longer steps or the default trtol can jump a whole fb edge, so that",
+             "* the PFD misses it, or stall the time step on it.",
              "option method=trap trtol=1",
-             f"tran 0.1n {plan['stop']:.6e} 0 0.5n",
+             f"tran 0.1n {plan['stop']:.6e} 0 0.25n",
              "wrdata settling.txt v(ref_clk) v(fb) v(vctrl) v(up) v(dn)",
              ".endc", ".end", ""]
     return "\n".join(lines)
