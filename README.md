@@ -26,7 +26,36 @@ schematic netlists (no block is drawn yet). The loop figures come from the
 whole transistor loop needs about 90 CPU minutes for acquisition and the
 frequency step (section 3). The table gives the run that made each figure.
 
-RESULTS_TABLE
+The table gives each figure at the typical, slow and fast corners of the
+specification, all from the schematic netlists.
+
+| Figure | Limit | Typical | Slow | Fast | Run |
+|---|---|---|---|---|---|
+| Lowest band frequency (MHz) | at most 320 | 231.6 | 188.6 | 297.4 | vco bench |
+| Highest band frequency (MHz) | at least 480 | 715.0 | 530.5 | 963.0 | vco bench |
+| Least adjacent band overlap (%) | at least 5 | 35.7 | 22.6 | 45.1 | vco bench |
+| Lock spread, last 16 cycles (ps) | at most 20 | 4.84 | 7.25 | 1.26 | loop bench, settling run |
+| Static phase error (ps) | within +-60 | -22.5 | -24.4 | -17.5 | loop bench, settling run |
+| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 7.23 | | | pump bench, typical |
+| Static phase error plus 3 sigma (ps) | at most 60 | 46.1 (worst corner) | | | goal over the two rows above |
+| Reference spur at 480 MHz (dBc) | at most -35 | -51.0 | -45.4 | -51.3 | loop bench, transistor run |
+| Power at 480 MHz (mW) | at most 24 | 5.39 | 5.16 | 6.08 | loop bench, transistor run |
+| Standby current (uA) | stretch, under 50 | 21.9 | 20.9 | 25.1 | loop bench, standby point |
+| Clock edges in each fb period | 16 | 16 | 16 | 16 | loop bench, transistor run |
+| Band hold over temperature and supply (%) | at least 0 | -53.9 | no value | -55.9 | drift bench, unmet |
+| vco_bias pole (MHz) | at least 100 | 228.9 | 180.0 | 280.3 | vco bench |
+| Divider top clock (MHz) | at least 1100 | 4500 | 3000 | 5000 | divider bench |
+| PFD reset pulse (ps) | 200 to 350 | 268.4 | 340.8 | 216.3 | pfd bench |
+| Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.36 | 0.33 | 0.36 | pump bench |
+
+The rows of the model (bandwidth, phase margin, jitter, cold start, relock and
+the model's agreement with the transistors), of the logic and of its flow are
+not built yet. At slow the drift bench stops because the ring does not
+oscillate in band 0 at the fast end of the window at -40 C and 1.14 V.
+
+Two plots were made by `tools/plots.py` from the runs above.
+![Tuning curves](doc/plots/tuning_curves.png)
+![Lock transient](doc/plots/lock_transient.png)
 
 Rows of the specification that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, which CI prints.
@@ -67,7 +96,9 @@ The whole transistor loop was timed first. A 0.3 us run of every block on
 transistors at typical took 195 CPU seconds, so the 8 us that acquisition and
 the frequency step need would take about 90 CPU minutes at each corner, past
 the 30 minutes the specification allows for one run. The loop is therefore
-split as the specification allows. CPU_TEXT
+split as the specification allows. The settling run takes about 7 CPU minutes and the
+transistor run about 10 at each corner (`settling_cpu_s` and
+`transistor_cpu_s` in the bench's output).
 
 ## 4. Layout of the repository
 
