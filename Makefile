@@ -9,7 +9,7 @@ PYTHON   ?= python3
 CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLIST := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all setup netlist test signoff clean
+.PHONY: all setup netlist test signoff plots clean
 
 all: netlist
 
@@ -42,6 +42,11 @@ test: setup
 
 signoff: setup netlist
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Datasheet plots from the last whole sign-off run
+plots: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/plots.py build/signoff/torpor_clock/spec doc/plots
 
 clean:
 	rm -rf build

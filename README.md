@@ -24,10 +24,8 @@ Every figure below was printed by the sign-off command's benches on the
 schematic netlists (no block is drawn yet). The loop figures come from the
 `loop` bench, which splits the loop as the specification allows because the
 whole transistor loop needs about 90 CPU minutes for acquisition and the
-frequency step (section 3). The table gives the run that made each figure.
-
-The table gives each figure at the typical, slow and fast corners of the
-specification, all from the schematic netlists.
+frequency step (section 3). The table below gives each figure at the typical,
+slow and fast corners of the specification, with the run that made it.
 
 | Figure | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
@@ -44,7 +42,7 @@ specification, all from the schematic netlists.
 | Clock edges in each fb period | 16 | 16 | 16 | 16 | loop bench, transistor run |
 | Band hold over temperature and supply (%) | at least 0 | -53.9 | no value | -55.9 | drift bench, unmet |
 | vco_bias pole (MHz) | at least 100 | 228.9 | 180.0 | 280.3 | vco bench |
-| Divider top clock (MHz) | at least 1100 | 4500 | 3000 | 5000 | divider bench |
+| Divider top clock (MHz) | at least 1100 | 4500 | 3000 | 5000 (top of the sweep) | divider bench |
 | PFD reset pulse (ps) | 200 to 350 | 268.4 | 340.8 | 216.3 | pfd bench |
 | Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.36 | 0.33 | 0.36 | pump bench |
 
@@ -53,7 +51,7 @@ the model's agreement with the transistors), of the logic and of its flow are
 not built yet. At slow the drift bench stops because the ring does not
 oscillate in band 0 at the fast end of the window at -40 C and 1.14 V.
 
-Two plots were made by `tools/plots.py` from the runs above.
+Two plots were made by `tools/plots.py` (`make plots`) from the runs above.
 ![Tuning curves](doc/plots/tuning_curves.png)
 ![Lock transient](doc/plots/lock_transient.png)
 
