@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from torpor import measure                                                   # noqa: E402
+from torpor import measure, oscillator                                       # noqa: E402
 from torpor.spice import Corner, SimulationError, clock_pwl, level_pwl, run  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -61,34 +61,15 @@ xbuffer fb edge vdd vss sg13g2_buf_1
 # Oscillator points
 # ------------------------------------------------------------------------------
 
-def oscillator_points(corner, name, points, stop=60e-9):
-    """Frequencies of several vco levels side by side, each with its own bias."""
-    lines = [f"* oscillator points at {corner.name}", corner.includes("vco"), "", "vdd vdd 0 {vdd}"]
-    names = []
-    for index, (band, vctrl) in enumerate(points):
-        bits = " ".join("vdd" if band >> bit & 1 else "0" for bit in range(3))
-        lines += [f"xbias{index} vdd ib_pump{index} ib_rep{index} ib_fol{index} ib_vco{index} vmid{index} vdd 0 bias_gen",
-                  f"vctrl{index} vctrl{index} 0 {vctrl:.4f}",
-                  f"vkick{index} kick{index} 0 pwl(0 {corner.vdd} 2n {corner.vdd} 2.2n 0)",
-                  f"xvco{index} vctrl{index} {bits} vdd kick{index} ib_vco{index} div{index} out{index} vdd 0 vco",
-                  f"xload{index} out{index} 0 cap_cmim w=11.5u l=11.5u"]
-        names.append(f"v(out{index})")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option method=trap",
-              f"tran 20p {stop:g}", f"wrdata {name}.txt {' '.join(names)}", ".endc", ".end", ""]
-    run(corner.folder, name, "\n".join(lines))
-    time, columns = measure.read_wrdata(corner.folder / f"{name}.txt", names)
-    return [measure.frequency(time, columns[name], corner.vdd / 2, 30e-9, stop) for name in names]
-
-
 def fit_oscillator(corner):
     """Band nearest the target at mid-window, as the band search picks it, and f(vctrl) there."""
     target = DIVIDE * REFERENCE
     middle = corner.vdd / 2
-    centre = oscillator_points(corner, "bands", [(band, middle) for band in BANDS])
+    centre = oscillator.points(corner, "bands", [(band, middle) for band in BANDS])
     for band, frequency in zip(BANDS, centre):
         print(f"preset_band{band}_mhz = {frequency / 1e6:.2f}")
     band = min(BANDS, key=lambda b: abs(centre[b] - target))
-    low, high = oscillator_points(corner, "tuning", [(band, middle - SWING), (band, middle + SWING)])
+    low, high = oscillator.points(corner, "tuning", [(band, middle - SWING), (band, middle + SWING)])
     slope = (high - low) / (2 * SWING)
     curve = (high + low - 2 * centre[band]) / (2 * SWING ** 2)
     fit = dict(f0=centre[band], f1=slope, f2=curve, vmid=middle, half=corner.vdd / 2)
