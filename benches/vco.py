@@ -229,8 +229,12 @@ overlap = min([100 * (fmax[b + 1] - fmin[b]) / fmin[b] for b in BANDS if b + 1 i
 print(f"band_low_mhz = {min(fmin.values()) / 1e6:.2f}")
 print(f"band_high_mhz = {max(fmax.values()) / 1e6:.2f}")
 print(f"band_overlap_pct = {overlap:.2f}")
+for k, vctrl in enumerate(VCTRL):
+    print(f"window{k}_v = {vctrl:.4f}")
 for b in BANDS:
     low, mid, high = results[b]
+    for k, point in enumerate(results[b]):
+        print(f"band{b}_f{k}_mhz = {point['f'] / 1e6:.2f}")
 
     # central difference over the window, centred on vdd/2
     kvco = (high["f"] - low["f"]) / (VCTRL[2] - VCTRL[0])
