@@ -32,8 +32,9 @@ RELEASE        = 2
 SETTLE         = 110
 RESETTLE       = 170
 WINDOW         = 16
-LOCKED_CYCLES  = 20
-LOCKED_ERROR   = 300e-12
+SETTLE_IN      = 8
+AFTER_STEP     = 5
+PHASE_STEP     = 100e-12
 BANDS          = range(8)
 SWING          = 0.1
 
@@ -108,16 +109,15 @@ def stimulus(corner, edges, levels):
     return lines
 
 
-def control_levels(band, standby=None, release=None, pfd_release=None):
+def control_levels(band, release=None, pfd_release=None):
     """Starting level and change times of each control; no release means the standby state."""
     levels = {f"band{bit}": [band >> bit & 1] for bit in range(3)}
     levels.update(preset=[0], presetb=[1])
     if release is None:
         levels.update(bias_en=[0], vco_en=[0], kick=[0], pump_en=[0], hold=[1], pfd_rst=[1], div_rstb=[0])
         return levels
-    later = [standby] if standby else []
-    levels.update(bias_en=[1, *later], vco_en=[1, *later], kick=[1, 2e-9], pump_en=[1, *later], hold=[0, *later],
-                  pfd_rst=[1, pfd_release, *later], div_rstb=[0, release, *later])
+    levels.update(bias_en=[1], vco_en=[1], kick=[1, 2e-9], pump_en=[1], hold=[0],
+                  pfd_rst=[1, pfd_release], div_rstb=[0, release])
     return levels
 
 
@@ -164,16 +164,18 @@ def settling_deck(corner, band, vctrl, fit, plan):
              "* the PFD misses it, or stall the time step on it.",
              "option method=trap trtol=1",
              f"tran 0.1n {plan['stop']:.6e} 0 0.25n",
-             "wrdata settling.txt v(ref_clk) v(fb) v(vctrl) v(up) v(dn)",
+             "wrdata settling.txt v(ref_clk) v(fb) v(vctrl) v(vcref) v(up) v(dn)",
              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def settling(corner, band, vctrl, fit):
+    """Acquisition and frequency step; returns the plan, the edges and the settled state before the step."""
     plan = settling_plan()
     _, seconds = run(corner.folder, "settling", settling_deck(corner, band, vctrl, fit, plan), minutes=40)
     print(f"settling_cpu_s = {seconds:.0f}")
-    time, wave = measure.read_wrdata(corner.folder / "settling.txt", ["v(ref_clk)", "v(fb)", "v(vctrl)"])
+    names = ["v(ref_clk)", "v(fb)", "v(vctrl)", "v(vcref)"]
+    time, wave = measure.read_wrdata(corner.folder / "settling.txt", names)
     half = corner.vdd / 2
     reference = measure.crossings(time, wave["v(ref_clk)"], half)
     feedback = measure.crossings(time, wave["v(fb)"], half)
@@ -182,8 +184,16 @@ def settling(corner, band, vctrl, fit):
     first = measure.phase_errors(reference, feedback, plan["pfd_release"], plan["pfd_release"] + period)
     print(f"settling_initial_phase_error_ps = {first[0] * 1e12:.1f}")
 
-    before = measure.phase_errors(reference, feedback, plan["step_at"] - WINDOW * period - 1e-10, plan["step_at"] - 1e-10)
+    # settled state before the frequency step, which starts the transistor run
+    start, stop = plan["step_at"] - WINDOW * period - 1e-10, plan["step_at"] - 1e-10
+    before = measure.phase_errors(reference, feedback, start, stop)
+    state = dict(error=measure.mean(before),
+                 vctrl=measure.average(time, wave["v(vctrl)"], start, stop),
+                 vcref=measure.average(time, wave["v(vcref)"], start, stop))
     print(f"settling_step_spread_ps = {measure.spread(before) * 1e12:.2f}")
+    print(f"settling_step_phase_error_ps = {state['error'] * 1e12:.2f}")
+    print(f"settling_step_vctrl_v = {state['vctrl']:.4f}")
+    print(f"settling_step_vcref_v = {state['vcref']:.4f}")
 
     stop = plan["rising"][-2] + 1e-10
     start = stop - WINDOW * plan["stepped"]
@@ -191,24 +201,24 @@ def settling(corner, band, vctrl, fit):
     print(f"lock_spread_ps = {measure.spread(errors) * 1e12:.2f}")
     print(f"static_phase_error_ps = {measure.mean(errors) * 1e12:.2f}")
     print(f"settling_vctrl_v = {measure.average(time, wave['v(vctrl)'], start, stop):.4f}")
-    return time, wave, reference, feedback
+    return plan, reference, feedback, state
 
 
 # ------------------------------------------------------------------------------
 # Transistor run, started in lock
 # ------------------------------------------------------------------------------
 
-def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name, standby=None, analysis="tran"):
+def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name, analysis="tran", vcref=None):
     lines = [f"* transistor loop at {corner.name}: {name}",
              corner.includes("vco", "divider", "charge_pump", "pll_core", stdcells=True), "",
              "* the core alone on vdd",
              "vdd vdd 0 {vdd}", "",
-             *stimulus(corner, edges, control_levels(band, standby=standby, release=release, pfd_release=pfd_release)), "",
+             *stimulus(corner, edges, control_levels(band, release=release, pfd_release=pfd_release)), "",
              "xcore ref_clk clk_out band0 band1 band2 bias_en vco_en kick pump_en preset presetb hold",
              "+ pfd_rst div_rstb up dn div4 fb vdd 0 pll_core",
              "xload clk_out 0 cap_cmim w=11.5u l=11.5u",
              *CORE_LOADS, "",
-             f".ic v(xcore.vcref)={vctrl:.4f} v(xcore.vctrl)={vctrl:.4f}",
+             f".ic v(xcore.vcref)={vctrl if vcref is None else vcref:.4f} v(xcore.vctrl)={vctrl:.4f}",
              ".control", "set wr_singlescale", "set wr_vecnames", "option method=trap"]
     if analysis == "op":
         lines += ["op", "print -i(vdd)"]
@@ -219,49 +229,61 @@ def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name
     return "\n".join(lines)
 
 
-def release_probe(corner, band, vctrl, release, name):
-    """Ring frequency before the release and the first fb edge after it, with the PFD held."""
+def release_probe(corner, band, vctrl, vcref, release, name):
+    """Ring frequency before the release, the first fb edge after it with the PFD held, and the reference buffer's delay."""
     period = 1 / REFERENCE
     half = corner.vdd / 2
     trial = [START + k * period for k in range(RELEASE + 3)]
     stop = release + 1.3 * period
     _, seconds = run(corner.folder, name, transistor_deck(corner, band, vctrl, clock_edges(trial, period), release,
-                                                          stop, stop, name), minutes=20)
-    time, wave = measure.read_wrdata(corner.folder / f"{name}.txt", ["v(fb)", "v(xcore.clk_div)"])
+                                                          stop, stop, name, vcref=vcref), minutes=20)
+    time, wave = measure.read_wrdata(corner.folder / f"{name}.txt", ["v(ref_clk)", "v(fb)", "v(xcore.clk_div)"])
     running = measure.frequency(time, wave["v(xcore.clk_div)"], half, 0.4 * release, release)
     first = measure.crossings(time, wave["v(fb)"], half)
     first = first[first > release]
     if first.size == 0:
         raise SimulationError("fb never rose after div_rstb was released")
-    return running, first[0], seconds
+    driven = np.array([edge for edge in trial if edge < stop - 1e-9])
+    buffered = measure.crossings(time, wave["v(ref_clk)"], half)
+    if buffered.size != driven.size:
+        raise SimulationError(f"{buffered.size} reference edges through the buffer, {driven.size} driven")
+    delay = float(np.mean(buffered - driven))
+    return running, first[0], delay, seconds
 
 
-def transistor(corner, band, vctrl, slope):
+def transistor(corner, band, state, slope):
     period = 1 / REFERENCE
     half = corner.vdd / 2
     release = START + RELEASE * period + 0.3e-9
 
     # The ring in the core runs a little off the points deck's fit, so the
-    # control voltage is trimmed by the fitted slope. The first fb edge moves
-    # by whole clock periods with the ring's phase at the release, so it is
-    # found again at the trimmed voltage, in a run that the locked run repeats
-    # exactly up to the PFD's release.
-    running, _, first_seconds = release_probe(corner, band, vctrl, release, "release")
+    # settled control voltage is trimmed by the fitted slope. The first fb
+    # edge moves by whole clock periods with the ring's phase at the release,
+    # so it is found again at the trimmed voltage, in a run that the locked run
+    # repeats exactly up to the PFD's release.
+    vctrl, vcref = state["vctrl"], state["vcref"]
+    running, _, _, first_seconds = release_probe(corner, band, vctrl, vcref, release, "release")
     print(f"release_ring_mhz = {running / 1e6:.3f}")
-    vctrl += (DIVIDE * REFERENCE - running) / slope
+    trim = (DIVIDE * REFERENCE - running) / slope
+    vctrl, vcref = vctrl + trim, vcref + trim
     print(f"locked_vctrl_v = {vctrl:.4f}")
-    running, fb_first, seconds = release_probe(corner, band, vctrl, release, "trimmed")
+    running, fb_first, delay, seconds = release_probe(corner, band, vctrl, vcref, release, "trimmed")
     seconds += first_seconds
     print(f"trimmed_ring_mhz = {running / 1e6:.3f}")
     print(f"release_to_fb_ns = {(fb_first - release) * 1e9:.3f}")
+    print(f"reference_buffer_ps = {delay * 1e12:.1f}")
 
-    # reference placed so that fb lags it by a small known error
-    rising = [fb_first - LOCKED_ERROR + k * period for k in range(-(RELEASE + 3), LOCKED_CYCLES + 2)]
-    rising = [edge for edge in rising if edge > 2e-9]
-    pfd_release = fb_first - LOCKED_ERROR - period / 2
-    stop = fb_first + LOCKED_CYCLES * period + 0.2 * period
-    _, more = run(corner.folder, "locked", transistor_deck(corner, band, vctrl, clock_edges(rising, period), release,
-                                                           pfd_release, stop, "locked"), minutes=60)
+    # reference placed at the settled phase error behind its buffer, then stepped earlier after the window
+    cycles = SETTLE_IN + WINDOW + 1 + AFTER_STEP
+    first_edge = fb_first - state["error"] - delay
+    rising = np.array([first_edge + k * period for k in range(-(RELEASE + 3), cycles + 2)])
+    stepped = first_edge + (SETTLE_IN + WINDOW + 0.5) * period
+    rising[rising > stepped] -= PHASE_STEP
+    rising = rising[rising > 2e-9]
+    pfd_release = first_edge - period / 2
+    stop = fb_first + cycles * period + 0.2 * period
+    _, more = run(corner.folder, "locked", transistor_deck(corner, band, vctrl, clock_edges(list(rising), period), release,
+                                                           pfd_release, stop, "locked", vcref=vcref), minutes=60)
     print(f"transistor_cpu_s = {seconds + more:.0f}")
 
     names = ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(xcore.clk_div)", "i(vdd)", "v(xcore.vctrl)"]
@@ -270,30 +292,37 @@ def transistor(corner, band, vctrl, slope):
     feedback = measure.crossings(time, wave["v(fb)"], half)
     clock = measure.crossings(time, wave["v(xcore.clk_div)"], half)
 
-    # count and correction
+    # count in every fb period
     compared = feedback[feedback >= fb_first - 1e-12]
     counts = [int(np.count_nonzero((clock > a) & (clock <= b))) for a, b in zip(compared[:-1], compared[1:])]
     print(f"transistor_count_min = {min(counts)}")
     print(f"transistor_count_max = {max(counts)}")
     errors = measure.phase_errors(reference, feedback, fb_first - period / 2, stop)
     print(f"transistor_initial_phase_error_ps = {errors[0] * 1e12:.1f}")
-    early = measure.average(time, wave["v(xcore.vctrl)"], fb_first - period / 2, fb_first - 0.1 * period)
-    later = measure.average(time, wave["v(xcore.vctrl)"], fb_first + 2.5 * period, fb_first + 3.5 * period)
-    print(f"transistor_vctrl_step_mv = {(later - early) * 1e3:.2f}")
-    right = np.sign(later - early) == -np.sign(errors[0])
-    print(f"transistor_correction_right = {int(right)}")
 
-    # last cycles
-    window_stop = reference[reference < stop][-1] + 1e-12
-    window_start = window_stop - WINDOW * period
-    last = measure.phase_errors(reference, feedback, window_start, window_stop)
-    print(f"transistor_lock_spread_ps = {measure.spread(last) * 1e12:.2f}")
-    print(f"transistor_static_phase_error_ps = {measure.mean(last) * 1e12:.2f}")
+    # settled window
+    window_start = reference[reference > fb_first - period / 2][SETTLE_IN] - 1e-12
+    window_stop = window_start + WINDOW * period
+    settled = measure.phase_errors(reference, feedback, window_start, window_stop)
+    print(f"transistor_lock_spread_ps = {measure.spread(settled) * 1e12:.2f}")
+    print(f"transistor_static_phase_error_ps = {measure.mean(settled) * 1e12:.2f}")
     carrier = DIVIDE * REFERENCE
     print(f"output_mhz = {measure.frequency(time, wave['v(clk_out)'], half, window_start, window_stop) / 1e6:.3f}")
     print(f"reference_spur_dbc = {measure.spur_dbc(time, wave['v(clk_out)'], carrier, REFERENCE, window_start, window_stop):.1f}")
     current = -measure.average(time, wave["i(vdd)"], window_start, window_stop)
     print(f"power_mw = {current * corner.vdd * 1e3:.2f}")
+
+    # correction of the phase step: fb lags more, so the ring must speed up and vctrl fall
+    step_edge = reference[reference > stepped + delay][0]
+    jump = measure.phase_errors(reference, feedback, step_edge - 1e-12, stop)
+    print(f"transistor_step_phase_error_ps = {jump[0] * 1e12:.1f}")
+    print(f"transistor_after_step_phase_error_ps = {jump[-1] * 1e12:.1f}")
+    early = measure.average(time, wave["v(xcore.vctrl)"], step_edge - period, step_edge - 0.1 * period)
+    later = measure.average(time, wave["v(xcore.vctrl)"], step_edge + 2.5 * period, step_edge + 3.5 * period)
+    print(f"transistor_vctrl_step_mv = {(later - early) * 1e3:.2f}")
+    change = jump[0] - measure.mean(settled)
+    right = np.sign(later - early) == -np.sign(change) and abs(jump[-1] - measure.mean(settled)) < abs(change)
+    print(f"transistor_correction_right = {int(right)}")
 
 
 def standby_current(corner, band, vctrl):
@@ -318,8 +347,8 @@ def main():
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"kvco_mhz_per_v = {fit['f1'] / 1e6:.1f}")
-    settling(corner, band, vctrl, fit)
-    transistor(corner, band, vctrl, fit["f1"])
+    _, _, _, state = settling(corner, band, vctrl, fit)
+    transistor(corner, band, state, fit["f1"])
     standby_current(corner, band, vctrl)
 
 
