@@ -9,7 +9,7 @@ PYTHON   ?= python3
 CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLIST := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all setup netlist test signoff plots clean
+.PHONY: all setup netlist test signoff plots cases model clean
 
 all: netlist
 
@@ -28,6 +28,29 @@ build/spice/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Logic and real-number model
+# ------------------------------------------------------------------------------
+
+RTL   := rtl/torpor_ctrl_pkg.sv rtl/torpor_delay_line.sv rtl/torpor_counter.sv \
+         rtl/torpor_release.sv rtl/torpor_watchdog.sv rtl/torpor_ctrl.sv
+MODEL := model/torpor_model_pkg.sv model/torpor_bias_model.sv model/torpor_pfd_model.sv \
+         model/torpor_pump_model.sv model/torpor_vco_model.sv model/torpor_divider_model.sv \
+         model/torpor_core_model.sv model/torpor_reference_model.sv model/torpor_system.sv
+VERILATOR_FLAGS := --binary --timing -j 1 --build-jobs 1 -Wno-fatal -Wno-lint -Wno-style \
+                   -CFLAGS -O1
+
+model: build/model/torpor_model
+
+build/model/torpor_model: $(RTL) $(MODEL) model/torpor_model_top.sv
+	@mkdir -p build/model
+	verilator $(VERILATOR_FLAGS) --Mdir build/model/obj --top-module torpor_model_top \
+	    -o ../torpor_model $(RTL) $(MODEL) model/torpor_model_top.sv
+
+# Band tables for the logic bench, from the vco bench at each corner
+cases: netlist
+	$(PYTHON) tools/band_cases.py typical slow fast
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -40,7 +63,7 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlist
+signoff: setup netlist model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Datasheet plots from the last whole sign-off run

@@ -1,0 +1,35 @@
+// -----------------------------------------------------------------------------
+// torpor_system.sv    torpor_ctrl closed around the core models
+// -----------------------------------------------------------------------------
+
+`timescale 1fs / 1fs
+
+module torpor_system (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+  input  logic       standby,
+  input  logic [3:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata,
+  output logic       lock,
+  output logic       cal_fail
+);
+
+  logic [2:0] band;
+  logic bias_en, vco_en, kick, pump_en, preset, hold, pfd_rst, div_rstb;
+  logic up, dn, div4, fb;
+
+  torpor_ctrl ctrl (
+    .ref_clk, .rst_n, .standby, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+    .lock, .cal_fail,
+    .band, .pfd_rst, .div_rstb, .pump_en, .preset, .vco_en, .kick, .hold, .bias_en,
+    .up, .dn, .div4, .fb
+  );
+
+  torpor_core_model core (
+    .ref_clk, .band, .bias_en, .vco_en, .kick, .pump_en, .preset, .hold,
+    .pfd_rst, .div_rstb, .up, .dn, .div4, .fb
+  );
+
+endmodule

@@ -1,0 +1,599 @@
+// -----------------------------------------------------------------------------
+// torpor_ctrl.sv    torpor-clock sequencer, band search and registers
+// -----------------------------------------------------------------------------
+
+`timescale 1fs / 1fs
+
+module torpor_ctrl
+  import torpor_ctrl_pkg::*;
+(
+  // IP ports
+  input  logic       ref_clk,
+  input  logic       rst_n,
+  input  logic       standby,
+  input  logic [3:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata,
+  output logic       lock,
+  output logic       cal_fail,
+
+  // pll_core controls
+  output logic [2:0] band,
+  output logic       pfd_rst,
+  output logic       div_rstb,
+  output logic       pump_en,
+  output logic       preset,
+  output logic       vco_en,
+  output logic       kick,
+  output logic       hold,
+  output logic       bias_en,
+
+  // pll_core observations
+  input  logic       up,
+  input  logic       dn,
+  input  logic       div4,
+  input  logic       fb
+);
+
+  // ===========================================================================
+  // Registers
+  // ===========================================================================
+
+  logic       enable, override, recalibrate, auto_recal;
+  logic [2:0] override_band;
+  logic       ref_lost_seen;
+  logic [9:0] last_count;
+  state_t     state;
+  logic       lock_state;
+
+  logic       ref_lost_sync;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      enable        <= 1'b1;
+      override      <= 1'b0;
+      recalibrate   <= 1'b0;
+      auto_recal    <= 1'b1;
+      override_band <= '0;
+      ref_lost_seen <= 1'b0;
+    end else begin
+      recalibrate <= 1'b0;
+      if (ref_lost_sync) ref_lost_seen <= 1'b1;
+
+      if (reg_we) begin
+        case (reg_addr)
+          ADDR_CONTROL: begin
+            enable      <= reg_wdata[CONTROL_ENABLE];
+            override    <= reg_wdata[CONTROL_OVERRIDE];
+            recalibrate <= reg_wdata[CONTROL_RECALIBRATE];
+            auto_recal  <= reg_wdata[CONTROL_AUTO_RECAL];
+          end
+          ADDR_OVERRIDE:
+            if (reg_wdata <= 8'd7) override_band <= reg_wdata[2:0];
+          ADDR_STATUS:
+            if (reg_wdata[STATUS_REF_LOST]) ref_lost_seen <= 1'b0;
+          default: ;
+        endcase
+      end
+    end
+
+  // read back, one cycle after the address
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) reg_rdata <= '0;
+    else case (reg_addr)
+      ADDR_CONTROL:    reg_rdata <= {4'b0, auto_recal, 1'b0, override, enable};
+      ADDR_OVERRIDE:   reg_rdata <= {5'b0, override_band};
+      ADDR_STATUS:     reg_rdata <= {state, 1'b0, ref_lost_seen, cal_fail, lock};
+      ADDR_BAND:       reg_rdata <= {5'b0, band};
+      ADDR_COUNT_LOW:  reg_rdata <= last_count[7:0];
+      ADDR_COUNT_HIGH: reg_rdata <= {6'b0, last_count[9:8]};
+      default:         reg_rdata <= '0;
+    endcase
+
+  // ===========================================================================
+  // Frequency counter
+  // ===========================================================================
+
+  logic       window;
+  logic [9:0] div4_count;
+  logic       div4_done;
+  logic [1:0] done_sync;
+
+  torpor_counter counter (
+    .rst_n  (rst_n),
+    .div4   (div4),
+    .window (window),
+    .count  (div4_count),
+    .done   (div4_done)
+  );
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) done_sync <= '0;
+    else        done_sync <= {done_sync[0], div4_done};
+
+  // ---------------------------------------------------------------------------
+  // Measurement: settle, count over the window, then wait for done
+  // ---------------------------------------------------------------------------
+
+  // The done flag must be seen low during the window before its rise is
+  // trusted, because a stopped div4 leaves the last done flag standing.
+  typedef enum logic [1:0] {MEASURE_IDLE, MEASURE_SETTLE, MEASURE_COUNT, MEASURE_WAIT} measure_t;
+
+  measure_t   measure;
+  logic [5:0] measure_timer;
+  logic       measure_cleared;
+  logic       measure_start;
+  logic       measure_abort;
+  logic       measure_done;
+  logic [9:0] measure_count;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      measure         <= MEASURE_IDLE;
+      measure_timer   <= '0;
+      measure_cleared <= 1'b0;
+      measure_done    <= 1'b0;
+      measure_count   <= '0;
+      window          <= 1'b0;
+    end else begin
+      measure_done <= 1'b0;
+
+      if (measure_abort) begin
+        measure <= MEASURE_IDLE;
+        window  <= 1'b0;
+      end else case (measure)
+        MEASURE_IDLE:
+          if (measure_start) begin
+            measure       <= MEASURE_SETTLE;
+            measure_timer <= 6'(SETTLE_CYCLES - 1);
+          end
+
+        MEASURE_SETTLE:
+          if (measure_timer == 0) begin
+            measure         <= MEASURE_COUNT;
+            measure_timer   <= 6'(COUNT_WINDOW - 1);
+            measure_cleared <= 1'b0;
+            window          <= 1'b1;
+          end else begin
+            measure_timer <= measure_timer - 6'd1;
+          end
+
+        MEASURE_COUNT: begin
+          if (!done_sync[1]) measure_cleared <= 1'b1;
+          if (measure_timer == 0) begin
+            measure       <= MEASURE_WAIT;
+            measure_timer <= 6'(COUNT_TIMEOUT - 1);
+            window        <= 1'b0;
+          end else begin
+            measure_timer <= measure_timer - 6'd1;
+          end
+        end
+
+        MEASURE_WAIT:
+          if (measure_cleared && done_sync[1]) begin
+            measure       <= MEASURE_IDLE;
+            measure_count <= div4_count;
+            measure_done  <= 1'b1;
+          end else if (measure_timer == 0) begin
+            measure       <= MEASURE_IDLE;
+            measure_count <= '0;
+            measure_done  <= 1'b1;
+          end else begin
+            if (!done_sync[1]) measure_cleared <= 1'b1;
+            measure_timer <= measure_timer - 6'd1;
+          end
+      endcase
+    end
+
+  // distance of a count from the target
+  function automatic logic [9:0] error_of(input logic [9:0] value);
+    return (value >= 10'(COUNT_TARGET)) ? value - 10'(COUNT_TARGET) : 10'(COUNT_TARGET) - value;
+  endfunction
+
+  // ===========================================================================
+  // Lock window
+  // ===========================================================================
+
+  logic up_late, dn_late;
+  logic up_wide, dn_wide;
+  logic [1:0] up_wide_sync, dn_wide_sync;
+  logic wide;
+
+  torpor_delay_line up_delay (.in(up), .out(up_late));
+  torpor_delay_line dn_delay (.in(dn), .out(dn_late));
+
+  // A pulse still high when its delayed copy rises is wider than the window.
+  always_ff @(posedge up_late or negedge rst_n)
+    if (!rst_n) up_wide <= 1'b0;
+    else        up_wide <= up;
+
+  always_ff @(posedge dn_late or negedge rst_n)
+    if (!rst_n) dn_wide <= 1'b0;
+    else        dn_wide <= dn;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      up_wide_sync <= '0;
+      dn_wide_sync <= '0;
+    end else begin
+      up_wide_sync <= {up_wide_sync[0], up_wide};
+      dn_wide_sync <= {dn_wide_sync[0], dn_wide};
+    end
+
+  assign wide = up_wide_sync[1] || dn_wide_sync[1];
+
+  // ===========================================================================
+  // Reference watchdog and divider release
+  // ===========================================================================
+
+  logic       ref_toggle;
+  logic       ref_lost;
+  logic [1:0] ref_lost_chain;
+  logic       release_request;
+  logic [1:0] release_sync;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) ref_toggle <= 1'b0;
+    else        ref_toggle <= !ref_toggle;
+
+  torpor_watchdog watchdog (
+    .rst_n      (rst_n),
+    .div4       (div4),
+    .ref_toggle (ref_toggle),
+    .ref_lost   (ref_lost)
+  );
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) ref_lost_chain <= '0;
+    else        ref_lost_chain <= {ref_lost_chain[0], ref_lost};
+
+  assign ref_lost_sync = ref_lost_chain[1];
+
+  torpor_release divider_release (
+    .div4     (div4),
+    .ref_clk  (ref_clk),
+    .request  (release_request),
+    .div_rstb (div_rstb)
+  );
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) release_sync <= '0;
+    else        release_sync <= {release_sync[0], div_rstb};
+
+  // ===========================================================================
+  // Ring activity
+  // ===========================================================================
+
+  // Bit 2 of a div4 count changes every two reference periods at lock, slow
+  // enough to sample on the reference. A stopped ring leaves it still, which
+  // is how a ring that died beyond its control range is found with the loop
+  // closed, since the PFD then holds up and drives vctrl further out.
+  logic [2:0] div4_ticks;
+  logic [2:0] tick_sync;
+  logic [3:0] still_cycles;
+  logic       ring_stopped;
+
+  always_ff @(posedge div4 or negedge rst_n)
+    if (!rst_n) div4_ticks <= '0;
+    else        div4_ticks <= div4_ticks + 3'd1;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      tick_sync    <= '0;
+      still_cycles <= '0;
+    end else begin
+      tick_sync <= {tick_sync[1:0], div4_ticks[2]};
+      if (tick_sync[2] != tick_sync[1]) still_cycles <= '0;
+      else if (!ring_stopped)           still_cycles <= still_cycles + 4'd1;
+    end
+
+  assign ring_stopped = still_cycles == 4'(STILL_CYCLES);
+
+  // ===========================================================================
+  // Sequencer
+  // ===========================================================================
+
+  logic        standby_q;
+  logic        calibrated;
+  logic        searching;
+  logic [1:0]  search_step;
+  logic [2:0]  first_band;
+  logic [9:0]  first_count;
+  logic [8:0]  timer;
+  logic [4:0]  good_cycles;
+  logic [2:0]  bad_cycles;
+  logic [1:0]  kick_timer;
+  logic        pfd_hold;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) standby_q <= 1'b0;
+    else        standby_q <= standby;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      state           <= STATE_OFF;
+      band            <= '0;
+      calibrated      <= 1'b0;
+      searching       <= 1'b0;
+      search_step     <= '0;
+      first_band      <= '0;
+      first_count     <= '0;
+      last_count      <= '0;
+      timer           <= '0;
+      good_cycles     <= '0;
+      bad_cycles      <= '0;
+      kick_timer      <= '0;
+      lock_state      <= 1'b0;
+      cal_fail        <= 1'b0;
+      bias_en         <= 1'b0;
+      preset          <= 1'b0;
+      vco_en          <= 1'b0;
+      pump_en         <= 1'b0;
+      hold            <= 1'b0;
+      pfd_hold        <= 1'b1;
+      release_request <= 1'b0;
+      measure_start   <= 1'b0;
+      measure_abort   <= 1'b0;
+    end else begin
+      measure_start <= 1'b0;
+      measure_abort <= 1'b0;
+      if (kick_timer != 0) kick_timer <= kick_timer - 2'd1;
+      if (measure_done) last_count <= measure_count;
+
+      // -----------------------------------------------------------------------
+      // Mode changes that override every state
+      // -----------------------------------------------------------------------
+
+      if (!enable) begin
+        state           <= STATE_OFF;
+        calibrated      <= 1'b0;
+        searching       <= 1'b0;
+        lock_state      <= 1'b0;
+        bias_en         <= 1'b0;
+        preset          <= 1'b0;
+        vco_en          <= 1'b0;
+        pump_en         <= 1'b0;
+        hold            <= 1'b0;
+        pfd_hold        <= 1'b1;
+        release_request <= 1'b0;
+        measure_abort   <= 1'b1;
+
+      end else if (standby_q && state != STATE_STANDBY && state != STATE_OFF) begin
+        // The band and preset are left as they are.
+        state           <= STATE_STANDBY;
+        if (searching || state == STATE_PRESET || state == STATE_START) calibrated <= 1'b0;
+        searching       <= 1'b0;
+        lock_state      <= 1'b0;
+        bias_en         <= 1'b0;
+        vco_en          <= 1'b0;
+        pump_en         <= 1'b0;
+        hold            <= 1'b1;
+        pfd_hold        <= 1'b1;
+        release_request <= 1'b0;
+        measure_abort   <= 1'b1;
+
+      end else if (recalibrate && state != STATE_STANDBY && state != STATE_OFF) begin
+        state           <= STATE_PRESET;
+        timer           <= 9'(PRESET_CYCLES - 1);
+        lock_state      <= 1'b0;
+        preset          <= 1'b1;
+        pfd_hold        <= 1'b1;
+        release_request <= 1'b0;
+        measure_abort   <= 1'b1;
+
+      end else if (ref_lost_sync && (state == STATE_RELEASE || state == STATE_ACQUIRE || state == STATE_LOCKED)) begin
+        // Realign once the reference is back.
+        state           <= STATE_RELEASE;
+        timer           <= '1;
+        lock_state      <= 1'b0;
+        pfd_hold        <= 1'b1;
+        release_request <= 1'b0;
+
+      end else case (state)
+
+        // ---------------------------------------------------------------------
+        // Cold start
+        // ---------------------------------------------------------------------
+
+        STATE_OFF: begin
+          state   <= STATE_START;
+          timer   <= 9'(START_CYCLES - 1);
+          bias_en <= 1'b1;
+          preset  <= 1'b1;
+        end
+
+        STATE_START, STATE_PRESET:
+          if (timer == 0) begin
+            vco_en     <= 1'b1;
+            pump_en    <= 1'b1;
+            kick_timer <= 2'(KICK_CYCLES);
+            if (override) begin
+              band       <= override_band;
+              calibrated <= 1'b1;
+              cal_fail   <= 1'b0;
+              preset     <= 1'b0;
+              state      <= STATE_RELEASE;
+              timer      <= '1;
+            end else begin
+              state       <= STATE_SEARCH;
+              searching   <= 1'b1;
+              calibrated  <= 1'b0;
+              search_step <= '0;
+              band        <= 3'b100;
+              measure_start <= 1'b1;
+            end
+          end else begin
+            timer <= timer - 9'd1;
+          end
+
+        // ---------------------------------------------------------------------
+        // Band search: three binary steps, then the neighbour across the target
+        // ---------------------------------------------------------------------
+
+        STATE_SEARCH:
+          if (measure_done) begin
+            if (search_step < 2'd2) begin
+              // a fast ring needs more capacitance, so a higher code
+              if (measure_count <= 10'(COUNT_TARGET))
+                band[2 - search_step] <= 1'b0;
+              band[1 - search_step] <= 1'b1;
+              search_step   <= search_step + 2'd1;
+              measure_start <= 1'b1;
+            end else if (search_step == 2'd2) begin
+              first_band  <= band;
+              first_count <= measure_count;
+              if (measure_count == 10'(COUNT_TARGET) || (measure_count > 10'(COUNT_TARGET) && band == 3'd7)) begin
+                searching  <= 1'b0;
+                cal_fail   <= error_of(measure_count) > 10'(CAL_LIMIT);
+                state      <= STATE_FAILED;
+                if (error_of(measure_count) <= 10'(CAL_LIMIT)) begin
+                  calibrated <= 1'b1;
+                  preset     <= 1'b0;
+                  state      <= STATE_RELEASE;
+                  timer      <= '1;
+                end
+              end else begin
+                band          <= (measure_count > 10'(COUNT_TARGET)) ? band + 3'd1 : band - 3'd1;
+                search_step   <= 2'd3;
+                measure_start <= 1'b1;
+              end
+            end else begin
+              searching <= 1'b0;
+              if (error_of(measure_count) < error_of(first_count)) begin
+                cal_fail <= error_of(measure_count) > 10'(CAL_LIMIT);
+                if (error_of(measure_count) <= 10'(CAL_LIMIT)) begin
+                  calibrated <= 1'b1;
+                  preset     <= 1'b0;
+                end
+                state <= state_t'((error_of(measure_count) <= 10'(CAL_LIMIT)) ? STATE_RELEASE : STATE_FAILED);
+              end else begin
+                band     <= first_band;
+                cal_fail <= error_of(first_count) > 10'(CAL_LIMIT);
+                if (error_of(first_count) <= 10'(CAL_LIMIT)) begin
+                  calibrated <= 1'b1;
+                  preset     <= 1'b0;
+                end
+                state <= state_t'((error_of(first_count) <= 10'(CAL_LIMIT)) ? STATE_RELEASE : STATE_FAILED);
+              end
+              timer <= '1;
+            end
+          end
+
+        // loop open, ring at the preset voltage, until recalibrated
+        STATE_FAILED: ;
+
+        // ---------------------------------------------------------------------
+        // Loop closing and lock detection
+        // ---------------------------------------------------------------------
+
+        // div_rstb comes back from the div4 domain. pfd_rst then falls on the
+        // next falling reference edge, half a period from both inputs.
+        STATE_RELEASE: begin
+          release_request <= 1'b1;
+          pfd_hold        <= !release_sync[1];
+          if (release_sync[1]) begin
+            state       <= STATE_ACQUIRE;
+            timer       <= 9'(ACQUIRE_LIMIT - 1);
+            good_cycles <= '0;
+          end else if (timer == 0) begin
+            state <= state_t'(auto_recal ? STATE_PRESET : STATE_RELEASE);
+            timer <= auto_recal ? 9'(PRESET_CYCLES - 1) : '1;
+            if (auto_recal) preset <= 1'b1;
+            release_request <= 1'b0;
+          end else begin
+            timer <= timer - 9'd1;
+          end
+        end
+
+        STATE_ACQUIRE:
+          if (ring_stopped) begin
+            state           <= state_t'(auto_recal ? STATE_PRESET : STATE_RELEASE);
+            timer           <= auto_recal ? 9'(PRESET_CYCLES - 1) : '1;
+            if (auto_recal) preset <= 1'b1;
+            pfd_hold        <= 1'b1;
+            release_request <= 1'b0;
+          end else if (!wide && good_cycles == 5'(LOCK_CYCLES - 1)) begin
+            state      <= STATE_LOCKED;
+            lock_state <= 1'b1;
+            bad_cycles <= '0;
+          end else if (timer == 0) begin
+            // no lock in time, as with a ring stopped beyond its range
+            state           <= state_t'(auto_recal ? STATE_PRESET : STATE_RELEASE);
+            timer           <= auto_recal ? 9'(PRESET_CYCLES - 1) : '1;
+            if (auto_recal) preset <= 1'b1;
+            pfd_hold        <= 1'b1;
+            release_request <= 1'b0;
+          end else begin
+            good_cycles <= wide ? '0 : good_cycles + 5'd1;
+            timer       <= timer - 9'd1;
+          end
+
+        STATE_LOCKED:
+          if (ring_stopped || (wide && bad_cycles == 3'(UNLOCK_CYCLES - 1))) begin
+            lock_state      <= 1'b0;
+            state           <= state_t'(auto_recal ? STATE_PRESET : STATE_RELEASE);
+            timer           <= auto_recal ? 9'(PRESET_CYCLES - 1) : '1;
+            if (auto_recal) preset <= 1'b1;
+            pfd_hold        <= 1'b1;
+            release_request <= 1'b0;
+          end else begin
+            bad_cycles <= wide ? bad_cycles + 3'd1 : '0;
+          end
+
+        // ---------------------------------------------------------------------
+        // Standby and wake
+        // ---------------------------------------------------------------------
+
+        STATE_STANDBY:
+          if (!standby_q) begin
+            bias_en    <= 1'b1;
+            hold       <= 1'b0;
+            vco_en     <= 1'b1;
+            pump_en    <= 1'b1;
+            kick_timer <= 2'(KICK_CYCLES);
+            if (calibrated && !override) begin
+              state         <= STATE_WAKE;
+              measure_start <= 1'b1;
+            end else begin
+              state  <= STATE_PRESET;
+              timer  <= 9'(START_CYCLES - 1);
+              preset <= 1'b1;
+            end
+          end
+
+        // The pump still steers to vdump while the wake count runs.
+        STATE_WAKE:
+          if (measure_done) begin
+            if (error_of(measure_count) >= 10'(WAKE_LIMIT)) begin
+              state  <= STATE_PRESET;
+              timer  <= 9'(PRESET_CYCLES - 1);
+              preset <= 1'b1;
+            end else begin
+              state <= STATE_RELEASE;
+              timer <= '1;
+            end
+          end
+
+        default: state <= STATE_OFF;
+      endcase
+    end
+
+  // ===========================================================================
+  // Outputs
+  // ===========================================================================
+
+  logic pfd_hold_fall;
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) pfd_hold_fall <= 1'b1;
+    else        pfd_hold_fall <= pfd_hold;
+
+  assign pfd_rst = pfd_hold_fall || ref_lost;
+  assign lock    = lock_state && !ref_lost;
+  assign kick    = kick_timer != 0;
+
+  logic unused;
+  assign unused = fb;
+
+endmodule

@@ -1,0 +1,565 @@
+// -----------------------------------------------------------------------------
+// torpor_logic_tb.sv    self-checking testbench of torpor_ctrl on the models
+// -----------------------------------------------------------------------------
+
+`timescale 1fs / 1fs
+
+module torpor_logic_tb;
+
+  import torpor_model_pkg::*;
+  import torpor_ctrl_pkg::*;
+
+  // ===========================================================================
+  // System under test
+  // ===========================================================================
+
+  logic       ref_clk, rst_n, standby, reg_we, lock, cal_fail;
+  logic [3:0] reg_addr;
+  logic [7:0] reg_wdata, reg_rdata;
+
+  torpor_reference_model reference (.ref_clk);
+
+  torpor_system system (
+    .ref_clk, .rst_n, .standby, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .lock, .cal_fail
+  );
+
+  int searches = 0;
+  always @(posedge system.ctrl.searching) searches++;
+
+  // lock never rises in standby or with the reference stopped
+  int false_locks = 0;
+  always @(posedge lock)
+    if (standby || system.ctrl.state == STATE_STANDBY || reference.stopped) begin
+      false_locks++;
+      $display("note: lock rose in standby or with the reference stopped at %0.3f us", $realtime / 1e9);
+    end
+
+  // ===========================================================================
+  // Results
+  // ===========================================================================
+
+  string case_name;
+  int    case_misses;
+
+  task automatic check(bit condition, string what);
+    if (!condition) begin
+      case_misses++;
+      $display("miss %s: %s", case_name, what);
+    end
+  endtask
+
+  task automatic begin_case(string name);
+    case_name   = name;
+    case_misses = 0;
+    violations  = 0;
+  endtask
+
+  task automatic end_case(bit allow_violations = 0);
+    if (!allow_violations) check(violations == 0, $sformatf("%0d model assertions fired", violations));
+    $display("result %s %s", case_name, (case_misses == 0) ? "pass" : "fail");
+  endtask
+
+  // ===========================================================================
+  // Stimulus helpers
+  // ===========================================================================
+
+  function automatic real target_frequency();
+    return divide / reference.period_s;
+  endfunction
+
+  task automatic wait_us(real microseconds);
+    #(in_fs(microseconds * 1e-6));
+  endtask
+
+  task automatic power_on_reset(real hertz);
+    rst_n    = 1'b0;
+    standby  = 1'b0;
+    reg_we   = 1'b0;
+    reg_addr = '0;
+    ring_scale = 1.0;
+    ring_delay = 0.0;
+    reference.restart();
+    reference.set_frequency(hertz);
+    system.core.power_up(vdd, vdd);
+    repeat (4) @(posedge ref_clk);
+    searches = 0;
+    false_locks = 0;
+    @(negedge ref_clk) rst_n = 1'b1;
+  endtask
+
+  // lock, cal_fail or the time limit, whichever comes first; returns microseconds
+  task automatic wait_outcome(real limit_us, output real elapsed_us);
+    real started;
+    started = now_s();
+    forever begin
+      @(posedge ref_clk);
+      elapsed_us = (now_s() - started) * 1e6;
+      if (lock || cal_fail || elapsed_us > limit_us) return;
+    end
+  endtask
+
+  task automatic write_register(logic [3:0] address, logic [7:0] data);
+    @(negedge ref_clk);
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_we    = 1'b1;
+    @(negedge ref_clk);
+    reg_we    = 1'b0;
+  endtask
+
+  task automatic read_register(logic [3:0] address, output logic [7:0] data);
+    @(negedge ref_clk);
+    reg_addr = address;
+    @(negedge ref_clk);
+    data = reg_rdata;
+  endtask
+
+  task automatic enter_standby(real microseconds);
+    @(negedge ref_clk) standby = 1'b1;
+    wait_us(microseconds);
+    @(negedge ref_clk) standby = 1'b0;
+  endtask
+
+  // Band the search should keep: the one whose count at vmid is nearest 256
+  function automatic int nearest_band(real target);
+    int  best;
+    real error, best_error;
+    best = 0;
+    best_error = 1e30;
+    for (int b = 0; b < BANDS; b++) begin
+      error = frequency(b, vmid) - target;
+      if (error < 0) error = -error;
+      if (error < best_error) begin
+        best_error = error;
+        best = b;
+      end
+    end
+    return best;
+  endfunction
+
+  // some band reaches the target inside the table's control window
+  function automatic bit band_holds(real target);
+    for (int b = 0; b < BANDS; b++)
+      for (int k = 0; k + 1 < points; k++) begin
+        real low, high;
+        low  = freq_point[b][k] < freq_point[b][k + 1] ? freq_point[b][k] : freq_point[b][k + 1];
+        high = freq_point[b][k] < freq_point[b][k + 1] ? freq_point[b][k + 1] : freq_point[b][k];
+        if (target >= low && target <= high) return 1;
+      end
+    return 0;
+  endfunction
+
+  // ===========================================================================
+  // Cases
+  // ===========================================================================
+
+  task automatic case_cold_start(real hertz);
+    real elapsed_us;
+    int  expected;
+    begin_case($sformatf("cold_start_%0dmhz", int'(hertz / 1e6)));
+    power_on_reset(hertz);
+    wait_outcome(40, elapsed_us);
+    expected = nearest_band(target_frequency());
+    check(lock, $sformatf("no lock within 40 us at %0.1f MHz", hertz / 1e6));
+    check(!cal_fail, "cal_fail set");
+    check(elapsed_us <= 20, $sformatf("lock after %0.2f us, over 20 us", elapsed_us));
+    check(system.ctrl.band == expected, $sformatf("band %0d kept, %0d is nearest", system.ctrl.band, expected));
+    check(searches == 1, $sformatf("%0d searches", searches));
+    wait_us(5);
+    check(lock, "lock lost within 5 us");
+    $display("figure %s_us = %0.3f", case_name, elapsed_us);
+    end_case();
+  endtask
+
+  task automatic case_sweep(string corner);
+    real hertz, elapsed_us, target, worst_us;
+    int  expected, kept, steps;
+    begin_case({"sweep_", corner});
+    worst_us = 0;
+    steps = 0;
+    for (int step = 200; step <= 300; step++) begin
+      hertz  = step * 1e5;
+      target = divide * hertz;
+      power_on_reset(hertz);
+      wait_outcome(40, elapsed_us);
+      kept = system.ctrl.band;
+      expected = nearest_band(target);
+      steps++;
+      if (band_holds(target)) begin
+        check(!cal_fail, $sformatf("cal_fail at %0.1f MHz, band %0d holds %0.1f MHz", hertz / 1e6, expected, target / 1e6));
+        check(lock, $sformatf("no lock within 40 us at %0.1f MHz", hertz / 1e6));
+        // neighbours within one count of a tie may go either way
+        check(kept == expected || (frequency(kept, vmid) - target) ** 2 <= ((frequency(expected, vmid) - target) + target / 128) ** 2,
+              $sformatf("band %0d kept at %0.1f MHz, %0d is nearest", kept, hertz / 1e6, expected));
+        if (lock && elapsed_us > worst_us) worst_us = elapsed_us;
+      end else begin
+        check(cal_fail, $sformatf("no cal_fail at %0.1f MHz, which no band holds", hertz / 1e6));
+      end
+    end
+    $display("figure %s_points = %0d", case_name, steps);
+    $display("figure %s_worst_lock_us = %0.3f", case_name, worst_us);
+    end_case();
+  endtask
+
+  task automatic case_outside(string name, real hertz);
+    real elapsed_us;
+    begin_case(name);
+    power_on_reset(hertz);
+    wait_outcome(40, elapsed_us);
+    check(cal_fail, $sformatf("no cal_fail at %0.2f MHz", hertz / 1e6));
+    check(!lock, "lock with no band in reach");
+    repeat (400) begin
+      @(posedge ref_clk);
+      if (!system.ctrl.pfd_rst || system.ctrl.div_rstb || lock) begin
+        check(0, "loop closed after cal_fail");
+        break;
+      end
+    end
+    check(system.ctrl.state == STATE_FAILED, $sformatf("state %0d, not failed", system.ctrl.state));
+    end_case();
+  endtask
+
+  task automatic case_dead_ring(real hertz);
+    real elapsed_us;
+    begin_case("dead_ring");
+    power_on_reset(hertz);
+    wait_outcome(40, elapsed_us);
+    check(cal_fail, "no cal_fail within 40 us with a dead ring");
+    check(!lock, "lock with a dead ring");
+    check(system.ctrl.last_count == 0, $sformatf("last count %0d, not 0", system.ctrl.last_count));
+    $display("figure dead_ring_fail_us = %0.3f", elapsed_us);
+    end_case();
+  endtask
+
+  task automatic case_reference_stop(real hertz);
+    real elapsed_us, stopped_at, fell_at;
+    logic [7:0] status;
+    begin_case("reference_stop");
+    power_on_reset(hertz);
+    wait_outcome(40, elapsed_us);
+    check(lock, "no lock before the reference stops");
+    wait_us(2);
+    @(posedge ref_clk);
+    #(in_fs(reference.period_s * 0.25));
+    stopped_at = reference.last_edge;
+    reference.stop();
+    fell_at = -1;
+    fork
+      begin
+        wait (!lock);
+        fell_at = now_s();
+      end
+      wait_us(10);
+    join_any
+    disable fork;
+    check(fell_at >= 0, "lock still asserted 10 us after the reference stopped");
+    if (fell_at >= 0) begin
+      check(fell_at - stopped_at <= 4 * reference.period_s,
+            $sformatf("lock fell %0.1f ns after the last edge, over four periods", (fell_at - stopped_at) * 1e9));
+      $display("figure reference_stop_lock_fall_ns = %0.2f", (fell_at - stopped_at) * 1e9);
+    end
+    wait_us(10 - (now_s() - stopped_at) * 1e6);
+    check(!lock, "lock asserted with the reference stopped");
+    check(system.ctrl.pfd_rst, "PFD not held with the reference stopped");
+    reference.restart();
+    wait_outcome(20, elapsed_us);
+    check(lock, "no relock within 20 us of the reference's return");
+    $display("figure reference_stop_relock_us = %0.3f", elapsed_us);
+    read_register(ADDR_STATUS, status);
+    check(status[STATUS_REF_LOST], "reference-lost status bit not set");
+    write_register(ADDR_STATUS, 8'h04);
+    read_register(ADDR_STATUS, status);
+    check(!status[STATUS_REF_LOST], "reference-lost status bit not cleared by writing 1");
+    check(false_locks == 0, "lock rose with the reference stopped");
+    end_case();
+  endtask
+
+  // Ring offset at wake, swept over one div4 period of start phase
+  task automatic case_wake_offset(real offset_pct, bit expect_search);
+    real elapsed_us, period;
+    int  misses;
+    begin_case($sformatf("wake_offset_%s%0d", offset_pct < 0 ? "minus_" : "plus_", int'((offset_pct < 0 ? -offset_pct : offset_pct) * 100)));
+    misses = 0;
+    for (int phase = 0; phase < 20; phase++) begin
+      int before;
+      power_on_reset(20e6);
+      wait_outcome(40, elapsed_us);
+      check(lock, "no lock before standby");
+      wait_us(1);
+      period = 4 / target_frequency();
+      @(negedge ref_clk) standby = 1'b1;
+      wait_us(1);
+      ring_scale = 1 + offset_pct / 100;
+      ring_delay = period * phase / 20.0;
+      before = searches;
+      @(negedge ref_clk) standby = 1'b0;
+      wait (system.ctrl.state != STATE_STANDBY);
+      wait (system.ctrl.state != STATE_WAKE);
+      if ((searches != before || system.ctrl.state == STATE_PRESET) != expect_search) begin
+        misses++;
+        check(0, $sformatf("phase %0d/20: wake count %0d, search %s", phase, system.ctrl.last_count,
+                           expect_search ? "not started" : "started"));
+      end
+    end
+    $display("figure %s_misses = %0d", case_name, misses);
+    end_case();
+  endtask
+
+  // Standby and wake cycles at random points of the sequence, fixed seed
+  task automatic case_standby_cycles(int cycles);
+    real elapsed_us, run_us, sleep_us;
+    int  seed, hangs, wrong_locks;
+    begin_case("standby_cycles");
+    seed = 20261;
+    hangs = 0;
+    wrong_locks = 0;
+    power_on_reset(25e6);
+    wait_outcome(40, elapsed_us);
+    check(lock, "no lock before the cycles");
+    for (int cycle = 0; cycle < cycles; cycle++) begin
+      sleep_us = 0.2 + ($urandom(seed) % 1000) / 1000.0 * 3.0;
+      seed = $urandom(seed);
+      run_us = ($urandom(seed) % 1000) / 1000.0 * 12.0;
+      seed = $urandom(seed);
+      enter_standby(sleep_us);
+      // every third cycle waits for lock, the others cut in anywhere
+      if (cycle % 3 == 0) begin
+        wait_outcome(30, elapsed_us);
+        if (!lock) begin
+          hangs++;
+          check(0, $sformatf("cycle %0d: no lock within 30 us of the wake, state %0d", cycle, system.ctrl.state));
+        end else if (system.core.vco.frequency_now > 0) begin
+          real error;
+          error = system.core.vco.frequency_now / target_frequency() - 1;
+          if (error * error > 0.01 * 0.01) begin
+            wrong_locks++;
+            check(0, $sformatf("cycle %0d: lock with the ring %0.2f %% off", cycle, error * 100));
+          end
+        end
+      end else begin
+        wait_us(run_us);
+      end
+    end
+    wait_outcome(30, elapsed_us);
+    check(lock, "no lock after the last cycle");
+    check(false_locks == 0, $sformatf("lock rose in standby %0d times", false_locks));
+    $display("figure standby_cycles_hangs = %0d", hangs);
+    $display("figure standby_cycles_wrong_locks = %0d", wrong_locks);
+    end_case();
+  endtask
+
+  task automatic case_standby_mid_search();
+    real elapsed_us;
+    begin_case("standby_mid_search");
+    power_on_reset(25e6);
+    wait (system.ctrl.state == STATE_SEARCH && system.ctrl.search_step == 1);
+    @(negedge ref_clk) standby = 1'b1;
+    repeat (3) @(posedge ref_clk);
+    check(system.ctrl.state == STATE_STANDBY, "not in standby");
+    check(!system.ctrl.vco_en && !system.ctrl.pump_en && system.ctrl.hold && system.ctrl.pfd_rst && !system.ctrl.div_rstb,
+          "core not in its standby state");
+    check(!system.ctrl.window, "count window left open");
+    wait_us(2);
+    @(negedge ref_clk) standby = 1'b0;
+    wait_outcome(40, elapsed_us);
+    check(lock, "no lock after waking from a search");
+    check(!cal_fail, "cal_fail after waking from a search");
+    check(searches == 2, $sformatf("%0d searches, expected a fresh one after the wake", searches));
+    check(system.ctrl.band == nearest_band(target_frequency()), "wrong band after the second search");
+    end_case();
+  endtask
+
+  task automatic case_standby_mid_wake_check();
+    real elapsed_us;
+    begin_case("standby_mid_wake_check");
+    power_on_reset(25e6);
+    wait_outcome(40, elapsed_us);
+    check(lock, "no lock before standby");
+    enter_standby(1);
+    wait (system.ctrl.measure == 2);
+    @(negedge ref_clk) standby = 1'b1;
+    repeat (3) @(posedge ref_clk);
+    check(system.ctrl.state == STATE_STANDBY, "not in standby");
+    check(!system.ctrl.window, "count window left open");
+    wait_us(1);
+    @(negedge ref_clk) standby = 1'b0;
+    wait_outcome(20, elapsed_us);
+    check(lock, "no lock after the second wake");
+    check(searches == 1, $sformatf("%0d searches, the wake check should pass", searches));
+    $display("figure standby_mid_wake_check_relock_us = %0.3f", elapsed_us);
+    end_case();
+  endtask
+
+  // The ring stops below a control voltage that the lock point lies beyond.
+  task automatic case_dead_beyond(real hertz);
+    real elapsed_us;
+    int  presets;
+    begin_case("dead_beyond");
+    power_on_reset(hertz);
+    presets = 0;
+    fork
+      forever begin
+        @(posedge system.ctrl.preset);
+        presets++;
+      end
+    join_none
+    wait_us(60);
+    disable fork;
+    check(searches >= 2, $sformatf("%0d searches in 60 us, no search after the ring died", searches));
+    check(presets >= 2, $sformatf("preset closed %0d times, never again after the ring died", presets));
+    check(false_locks == 0 && !lock, "lock with a dead ring");
+    $display("figure dead_beyond_searches = %0d", searches);
+    // compliance is lost by the dead ring itself, which is the case
+    end_case(1);
+  endtask
+
+  // First PFD comparison after a wake, over one div4 period of ring phase
+  task automatic case_release_phase(real hertz);
+    real elapsed_us, worst, period;
+    begin_case("release_phase");
+    worst = 0;
+    power_on_reset(hertz);
+    wait_outcome(40, elapsed_us);
+    check(lock, "no lock before the sweep");
+    period = 4 / target_frequency();
+    for (int phase = 0; phase < 20; phase++) begin
+      @(negedge ref_clk) standby = 1'b1;
+      wait_us(0.5);
+      ring_delay = period * phase / 20.0;
+      @(negedge ref_clk) standby = 1'b0;
+      wait (system.ctrl.state == STATE_ACQUIRE);
+      wait (system.core.pfd.first_done);
+      if (system.core.pfd.first_pulse > worst) worst = system.core.pfd.first_pulse;
+      check(system.core.pfd.first_pulse < 5e-9,
+            $sformatf("phase %0d/20: first PFD pulse %0.2f ns", phase, system.core.pfd.first_pulse * 1e9));
+      wait_outcome(20, elapsed_us);
+      check(lock, $sformatf("phase %0d/20: no relock", phase));
+    end
+    $display("figure release_phase_worst_ns = %0.3f", worst * 1e9);
+    end_case();
+  endtask
+
+  task automatic case_registers();
+    logic [7:0] data;
+    real elapsed_us;
+    begin_case("registers");
+    power_on_reset(25e6);
+    read_register(ADDR_CONTROL, data);
+    check(data == 8'h09, $sformatf("control resets to %02x, not 09", data));
+    read_register(ADDR_OVERRIDE, data);
+    check(data == 8'h00, $sformatf("band override resets to %02x", data));
+
+    write_register(ADDR_OVERRIDE, 8'd5);
+    read_register(ADDR_OVERRIDE, data);
+    check(data == 8'd5, $sformatf("band override reads %0d after writing 5", data));
+    write_register(ADDR_OVERRIDE, 8'd9);
+    read_register(ADDR_OVERRIDE, data);
+    check(data == 8'd5, $sformatf("band override reads %0d after writing 9", data));
+    write_register(ADDR_OVERRIDE, 8'hff);
+    read_register(ADDR_OVERRIDE, data);
+    check(data == 8'd5, $sformatf("band override reads %0d after writing 255", data));
+
+    for (int address = 6; address < 16; address++) begin
+      write_register(4'(address), 8'hff);
+      read_register(4'(address), data);
+      check(data == 0, $sformatf("reserved address %0d reads %02x", address, data));
+    end
+    write_register(ADDR_BAND, 8'h07);
+    write_register(ADDR_COUNT_LOW, 8'hff);
+    wait_outcome(40, elapsed_us);
+    check(lock, "no lock with reserved and read-only writes");
+    read_register(ADDR_CONTROL, data);
+    check(data == 8'h09, $sformatf("control reads %02x after reserved writes", data));
+
+    read_register(ADDR_STATUS, data);
+    check(data[STATUS_LOCK] && data[7:4] == STATE_LOCKED, $sformatf("status reads %02x in lock", data));
+    read_register(ADDR_BAND, data);
+    check(data == {5'b0, system.ctrl.band}, "band register differs from band");
+    begin
+      logic [7:0] low, high;
+      read_register(ADDR_COUNT_LOW, low);
+      read_register(ADDR_COUNT_HIGH, high);
+      check({high[1:0], low} == system.ctrl.last_count && high[7:2] == 0, "count registers differ from the last count");
+      check({high[1:0], low} > 224 && {high[1:0], low} < 288, $sformatf("last count %0d far from 256", {high[1:0], low}));
+    end
+
+    // override to band 3 with a recalibration: no search, lock on band 3
+    begin
+      int before;
+      before = searches;
+      write_register(ADDR_CONTROL, 8'h0b);
+      write_register(ADDR_OVERRIDE, 8'd3);
+      write_register(ADDR_CONTROL, 8'h0f);
+      repeat (8) @(posedge ref_clk);
+      wait_outcome(40, elapsed_us);
+      check(lock && system.ctrl.band == 3'd3, $sformatf("band %0d, lock %0d under override 3", system.ctrl.band, lock));
+      check(searches == before, "band search under override");
+    end
+    read_register(ADDR_CONTROL, data);
+    check(data == 8'h0b, $sformatf("control reads %02x, recalibrate must clear", data));
+
+    // recalibrate without override: a fresh search
+    write_register(ADDR_CONTROL, 8'h09);
+    write_register(ADDR_CONTROL, 8'h0d);
+    wait (system.ctrl.searching);
+    wait_outcome(40, elapsed_us);
+    check(lock && system.ctrl.band == nearest_band(target_frequency()), "no lock on the searched band after recalibration");
+
+    // disable, then enable again
+    write_register(ADDR_CONTROL, 8'h08);
+    repeat (4) @(posedge ref_clk);
+    check(!system.ctrl.bias_en && !system.ctrl.vco_en && !lock, "core still on after disable");
+    write_register(ADDR_CONTROL, 8'h09);
+    wait_outcome(40, elapsed_us);
+    check(lock, "no lock after enable");
+    end_case();
+  endtask
+
+  // ===========================================================================
+  // Main
+  // ===========================================================================
+
+  initial begin
+    string params_path, name, corner;
+    real   hertz;
+
+    rst_n = 1'b0;
+    standby = 1'b0;
+    reg_we = 1'b0;
+    reg_addr = '0;
+    reg_wdata = '0;
+    fatal_assertions = 0;
+
+    if (!$value$plusargs("params=%s", params_path)) $fatal(1, "+params=FILE is required");
+    if (!$value$plusargs("case=%s", name)) $fatal(1, "+case=NAME is required");
+    if (!$value$plusargs("fref=%f", hertz)) hertz = 25e6;
+    if (!$value$plusargs("corner=%s", corner)) corner = "typical";
+    load(params_path);
+
+    case (name)
+      "cold_start":             case_cold_start(hertz);
+      "sweep":                  case_sweep(corner);
+      "outside_low":            case_outside(name, hertz);
+      "outside_high":           case_outside(name, hertz);
+      "dead_ring":              case_dead_ring(hertz);
+      "reference_stop":         case_reference_stop(hertz);
+      "wake_offsets": begin
+        case_wake_offset( 2.3,  0);
+        case_wake_offset(-2.3,  0);
+        case_wake_offset( 3.05, 1);
+        case_wake_offset(-3.05, 1);
+        case_wake_offset( 3.2,  1);
+        case_wake_offset(-3.2,  1);
+      end
+      "standby_cycles":         case_standby_cycles(1000);
+      "standby_mid_search":     case_standby_mid_search();
+      "standby_mid_wake_check": case_standby_mid_wake_check();
+      "dead_beyond":            case_dead_beyond(hertz);
+      "release_phase":          case_release_phase(hertz);
+      "registers":              case_registers();
+      default: $fatal(1, "unknown case");
+    endcase
+    $finish;
+  end
+
+endmodule
