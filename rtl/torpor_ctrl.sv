@@ -48,6 +48,8 @@ module torpor_ctrl
   logic       lock_state;
 
   logic       ref_lost_sync;
+  logic       loop_closed;
+  logic       standby_q;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -59,7 +61,7 @@ module torpor_ctrl
       ref_lost_seen <= 1'b0;
     end else begin
       recalibrate <= 1'b0;
-      if (ref_lost_sync) ref_lost_seen <= 1'b1;
+      if (ref_lost_sync && loop_closed) ref_lost_seen <= 1'b1;
 
       if (reg_we) begin
         case (reg_addr)
@@ -139,7 +141,8 @@ module torpor_ctrl
     end else begin
       measure_done <= 1'b0;
 
-      if (measure_abort) begin
+      // standby and disable close the window on their first cycle
+      if (measure_abort || standby_q || !enable) begin
         measure <= MEASURE_IDLE;
         window  <= 1'b0;
       end else case (measure)
@@ -294,7 +297,6 @@ module torpor_ctrl
   // Sequencer
   // ===========================================================================
 
-  logic        standby_q;
   logic        calibrated;
   logic        searching;
   logic [1:0]  search_step;
@@ -382,7 +384,7 @@ module torpor_ctrl
         release_request <= 1'b0;
         measure_abort   <= 1'b1;
 
-      end else if (ref_lost_sync && (state == STATE_RELEASE || state == STATE_ACQUIRE || state == STATE_LOCKED)) begin
+      end else if (ref_lost_sync && loop_closed) begin
         // Realign once the reference is back.
         state           <= STATE_RELEASE;
         timer           <= '1;
@@ -513,7 +515,9 @@ module torpor_ctrl
             if (auto_recal) preset <= 1'b1;
             pfd_hold        <= 1'b1;
             release_request <= 1'b0;
-          end else if (!wide && good_cycles == 5'(LOCK_CYCLES - 1)) begin
+          // standby comes synchronous to the reference, so it is read here
+          // unregistered, and no lock is declared in the cycle it rises
+          end else if (!wide && good_cycles == 5'(LOCK_CYCLES - 1) && !standby) begin
             state      <= STATE_LOCKED;
             lock_state <= 1'b1;
             bad_cycles <= '0;
@@ -589,7 +593,8 @@ module torpor_ctrl
     if (!rst_n) pfd_hold_fall <= 1'b1;
     else        pfd_hold_fall <= pfd_hold;
 
-  assign pfd_rst = pfd_hold_fall || ref_lost;
+  assign pfd_rst     = pfd_hold_fall || ref_lost;
+  assign loop_closed = state == STATE_RELEASE || state == STATE_ACQUIRE || state == STATE_LOCKED;
   assign lock    = lock_state && !ref_lost;
   assign kick    = kick_timer != 0;
 

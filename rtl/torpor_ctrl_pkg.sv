@@ -61,7 +61,7 @@ package torpor_ctrl_pkg;
   localparam int LOCK_CYCLES    = 16;
   localparam int UNLOCK_CYCLES  = 4;
   localparam int ACQUIRE_LIMIT  = 256;
-  localparam int WATCHDOG_DIV4  = 12;
+  localparam int WATCHDOG_DIV4  = 8;
   localparam int STILL_CYCLES   = 8;
 
 endpackage
