@@ -38,14 +38,13 @@ module torpor_divider_model (
   assign fb = !q4;
 
   // The settling run's divider gives its first fb edge one whole fb period
-  // after release, so the first two stages start from that phase there. The
-  // ring itself waits for the release.
+  // after release, so the first two stages start from that phase there (q1
+  // set, which sets div4). The ring itself waits for the release.
   initial begin
     wait (loaded);
     if (steps_mode) begin
       wait (vco_en);
-      q1   <= 1'b1;
-      div4 <= 1'b1;
+      q1 <= 1'b1;
     end
   end
 

@@ -41,9 +41,14 @@ module torpor_vco_model (
 
       // start-up
       started_epoch = epoch;
-      if (steps_mode) wait (div_rstb);
+      // In the settling run's drive the ring's first rising edge comes a
+      // whole period after release.
+      if (steps_mode) begin
+        wait (div_rstb);
+        #(in_fs(0.5 / (ring_scale * frequency(band, filter.vctrl_now()))));
+      end
       else            #(in_fs(ring_start + ring_delay));
-      if (epoch != started_epoch) continue;
+      if (epoch != started_epoch && !steps_mode) continue;
 
       frequency_now = -1;
       last_time     = now_s();

@@ -17,7 +17,7 @@ module torpor_delay_line (
   assign tap[0] = in;
 
   for (genvar stage = 0; stage < 5; stage++) begin : chain
-    (* keep *) sg13g2_dlygate4sd3_1 cell (.A(tap[stage]), .X(tap[stage + 1]));
+    (* keep *) sg13g2_dlygate4sd3_1 delay_cell (.A(tap[stage]), .X(tap[stage + 1]));
   end
 
   assign out = tap[5];
