@@ -32,4 +32,31 @@ module torpor_system (
     .pfd_rst, .div_rstb, .up, .dn, .div4, .fb
   );
 
+  // ===========================================================================
+  // Assertions
+  // ===========================================================================
+
+  import torpor_model_pkg::*;
+
+  real last_edge = -1, period = -1;
+
+  always @(posedge ref_clk) begin
+    if (last_edge >= 0) period = now_s() - last_edge;
+    last_edge = now_s();
+  end
+
+  // Lock may stay for the watchdog's four reference periods, not longer.
+  initial forever begin
+    wait (lock && period > 0);
+    #(in_fs(period));
+    if (lock && now_s() - last_edge > 5 * period)
+      violation("lock asserted with the reference stopped");
+  end
+
+  always @(posedge lock)
+    if (standby) violation("lock rose in standby");
+
+  always @(posedge cal_fail)
+    if (!pfd_rst || div_rstb) violation("cal_fail with the loop closed");
+
 endmodule
