@@ -423,29 +423,35 @@ module torpor_logic_tb;
     end_case(1);
   endtask
 
-  // First PFD comparison after a wake, over one div4 period of ring phase
-  task automatic case_release_phase(real hertz);
-    real elapsed_us, worst, period;
+  // First PFD comparison after a wake, over one div4 period of ring phase, at
+  // each end of the reference range and in the middle
+  task automatic case_release_phase();
+    real elapsed_us, worst, period, pulse;
     begin_case("release_phase");
-    worst = 0;
-    power_on_reset(hertz);
-    wait_outcome(40, elapsed_us);
-    check(lock, "no lock before the sweep");
-    period = 4 / target_frequency();
-    for (int phase = 0; phase < 20; phase++) begin
-      @(negedge ref_clk) standby = 1'b1;
-      wait_us(0.5);
-      ring_delay = period * phase / 20.0;
-      @(negedge ref_clk) standby = 1'b0;
-      wait (system.ctrl.state == STATE_ACQUIRE);
-      wait (system.core.pfd.first_done);
-      if (system.core.pfd.first_pulse > worst) worst = system.core.pfd.first_pulse;
-      check(system.core.pfd.first_pulse < 5e-9,
-            $sformatf("phase %0d/20: first PFD pulse %0.2f ns", phase, system.core.pfd.first_pulse * 1e9));
-      wait_outcome(20, elapsed_us);
-      check(lock, $sformatf("phase %0d/20: no relock", phase));
+    for (int index = 0; index < 3; index++) begin
+      real hertz;
+      hertz = 20e6 + index * 5e6;
+      worst = 0;
+      power_on_reset(hertz);
+      wait_outcome(40, elapsed_us);
+      check(lock, $sformatf("no lock at %0.0f MHz before the sweep", hertz / 1e6));
+      period = 4 / target_frequency();
+      for (int phase = 0; phase < 20; phase++) begin
+        @(negedge ref_clk) standby = 1'b1;
+        wait_us(0.5);
+        ring_delay = period * phase / 20.0;
+        @(negedge ref_clk) standby = 1'b0;
+        @(negedge system.core.pfd.rst);
+        #1;
+        wait (system.core.pfd.first_done);
+        pulse = system.core.pfd.first_pulse;
+        if (pulse > worst) worst = pulse;
+        check(pulse < 5e-9, $sformatf("%0.0f MHz, phase %0d/20: first PFD pulse %0.2f ns", hertz / 1e6, phase, pulse * 1e9));
+        wait_outcome(20, elapsed_us);
+        check(lock, $sformatf("%0.0f MHz, phase %0d/20: no relock", hertz / 1e6, phase));
+      end
+      $display("figure release_phase_%0dmhz_worst_ns = %0.3f", int'(hertz / 1e6), worst * 1e9);
     end
-    $display("figure release_phase_worst_ns = %0.3f", worst * 1e9);
     end_case();
   endtask
 
@@ -565,7 +571,7 @@ module torpor_logic_tb;
       "standby_mid_search":     case_standby_mid_search();
       "standby_mid_wake_check": case_standby_mid_wake_check();
       "dead_beyond":            case_dead_beyond(hertz);
-      "release_phase":          case_release_phase(hertz);
+      "release_phase":          case_release_phase();
       "registers":              case_registers();
       default: $fatal(1, "unknown case");
     endcase
