@@ -378,6 +378,7 @@ module torpor_ctrl
       end else if (recalibrate && state != STATE_STANDBY && state != STATE_OFF) begin
         state           <= STATE_PRESET;
         timer           <= 9'(PRESET_CYCLES - 1);
+        searching       <= 1'b0;
         lock_state      <= 1'b0;
         preset          <= 1'b1;
         pfd_hold        <= 1'b1;
@@ -595,10 +596,7 @@ module torpor_ctrl
 
   assign pfd_rst     = pfd_hold_fall || ref_lost;
   assign loop_closed = state == STATE_RELEASE || state == STATE_ACQUIRE || state == STATE_LOCKED;
-  assign lock    = lock_state && !ref_lost;
-  assign kick    = kick_timer != 0;
-
-  logic unused;
-  assign unused = fb;
+  assign lock        = lock_state && !ref_lost;
+  assign kick        = kick_timer != 0;
 
 endmodule
