@@ -30,7 +30,7 @@ module torpor_delay_line (
   // are rounded to whole units there.
   parameter longint DELAY_FS = 2_000_000;
 
-  longint fell_at = 0;
+  longint fell_at;
 
   always @(negedge in) fell_at = $time;
 

@@ -12,7 +12,8 @@ module torpor_reset_tb;
   logic [3:0] reg_addr = 4'h0;
   logic [7:0] reg_wdata = 8'h00;
   logic       reg_we = 1'b0;
-  logic       up = 1'b0, dn = 1'b0, div4 = 1'b0, fb = 1'b1;
+  // The core's outputs are unknown until the ring and PFD are reset.
+  logic       up = 1'bx, dn = 1'bx, div4 = 1'bx, fb = 1'bx;
 
   logic [7:0] reg_rdata;
   logic       lock, cal_fail, pfd_rst, div_rstb, pump_en, preset, vco_en, kick, hold, bias_en;
@@ -39,7 +40,8 @@ module torpor_reset_tb;
     repeat (4) @(posedge ref_clk);
     #1 sample();
 
-    // released, a few cycles of the sequencer
+    // released, a few cycles of the sequencer with the ring stopped
+    {up, dn, div4, fb} = 4'b0001;
     @(negedge ref_clk) rst_n = 1'b1;
     repeat (8) begin
       @(posedge ref_clk);
