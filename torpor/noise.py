@@ -1,0 +1,639 @@
+# ------------------------------------------------------------------------------
+# noise.py    phase noise and jitter budget at one corner
+# ------------------------------------------------------------------------------
+#
+# ngspice has no periodic noise analysis and its devices are silent in
+# transient, so every figure here is an estimate from simulated sensitivities
+# and .noise device densities, never a random jitter measured in a run.
+#
+# L(f) is single-sideband phase noise in dBc/Hz, so the phase spectrum is
+# S_phi = 2 L and the rms jitter is sqrt(2 * integral of L df) / (2 pi f_out).
+
+import math
+import re
+
+import numpy as np
+
+from torpor import measure, oscillator
+from torpor.measure import MeasureError
+from torpor.spice import ROOT, SimulationError, run
+
+BOLTZMANN = 1.380649e-23
+
+# integration band and reference floor
+BAND_LOW        = 10e3
+BAND_HIGH       = 10e6
+BAND_POINTS     = 400
+REFERENCE_FLOOR = -150.0
+
+# charge kicks
+KICKS        = 32
+KICK_CHARGE  = 2e-15
+KICK_WIDTH   = 10e-12
+KICK_EDGE    = 1e-12
+KICK_SPACING = 5
+KICK_START   = 40e-9
+MAX_STEP     = 10e-12
+
+# bias-line sensitivity
+BIAS_STEP   = 5e-3
+BIAS_STOP   = 60e-9
+BIAS_SETTLE = 0.5
+
+# .noise sweeps
+SWEEP_LOW    = 100.0
+SWEEP_HIGH   = 1e9
+SWEEP_DECADE = 20
+WHITE_LOW    = 20e6
+
+RESET_WIDTH = 270e-12
+
+SOURCES = ["vco_ring", "vco_bias", "pump", "resistor", "reference"]
+
+ESTIMATE = ("estimate from simulated sensitivities and .noise device densities "
+            "(ngspice has no periodic noise analysis and its devices are silent in transient)")
+
+
+# ------------------------------------------------------------------------------
+# Arithmetic
+# ------------------------------------------------------------------------------
+
+def band_offsets(low=BAND_LOW, high=BAND_HIGH, points=BAND_POINTS):
+    return np.logspace(math.log10(low), math.log10(high), points)
+
+
+def integrate(offsets, level):
+    """Integral of a linear L over the offsets, trapezoids in log frequency."""
+    offsets = np.asarray(offsets, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if offsets.shape != level.shape or offsets.size < 2 or np.any(np.diff(offsets) <= 0):
+        raise ValueError("offsets must rise and match the phase noise in length")
+    if not np.all(np.isfinite(level)) or np.any(level < 0):
+        raise ValueError("phase noise must be finite and not negative")
+    return float(np.trapezoid(level * offsets, np.log(offsets)))
+
+
+def jitter_seconds(integral, carrier):
+    return math.sqrt(2 * integral) / (2 * math.pi * carrier)
+
+
+def shares(integrals):
+    """Each source's part of the total phase power, in percent."""
+    total = sum(integrals.values())
+    if not total > 0:
+        raise ValueError("the phase noise integrates to nothing")
+    return {name: 100 * value / total for name, value in integrals.items()}
+
+
+def ring_phase_noise(offsets, gamma, q_max, white, flicker, nodes):
+    """Linear L of a ring from Hajimiri's relation, the node noise sampled at each kick's bias point.
+
+    gamma holds the impulse sensitivity at the sampled phases, white the white
+    current density (A^2/Hz) there and flicker the excess over it at each offset
+    (rows are phases). White noise weighs by the mean of gamma^2 over the cycle
+    and flicker by the square of the cycle mean of gamma times its amplitude.
+    Each of the ring's nodes is taken as an independent copy of the sampled one.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    gamma = np.atleast_1d(np.asarray(gamma, dtype=float))
+    white = np.broadcast_to(np.asarray(white, dtype=float), gamma.shape)
+    flicker = np.asarray(flicker, dtype=float)
+    flicker = np.broadcast_to(flicker.reshape(gamma.size if flicker.ndim > 1 else 1, -1), (gamma.size, offsets.size))
+    white_term = np.mean(gamma ** 2 * white)
+    flicker_term = np.mean(gamma[:, None] * np.sqrt(flicker), axis=0) ** 2
+    return nodes * (white_term + flicker_term) / (8 * math.pi ** 2 * q_max ** 2 * offsets ** 2)
+
+
+def flicker_corner(offsets, level):
+    """Offset below which L * f^2 exceeds twice its lowest (1/f^2) value."""
+    offsets = np.asarray(offsets, dtype=float)
+    scaled = np.asarray(level, dtype=float) * offsets ** 2
+    white = scaled.min()
+    above = np.nonzero(scaled >= 2 * white)[0]
+    below = above[offsets[above] < offsets[np.argmin(scaled)]]
+    if below.size == 0:
+        raise MeasureError(f"no flicker corner above {offsets[0]:g} Hz")
+    index = below.max()
+    ratio = (math.log(2 * white) - math.log(scaled[index])) / (math.log(scaled[index + 1]) - math.log(scaled[index]))
+    return float(math.exp(math.log(offsets[index]) + ratio * (math.log(offsets[index + 1]) - math.log(offsets[index]))))
+
+
+def dbc(value):
+    return 10 * np.log10(value)
+
+
+def log_interpolate(offsets, frequency, density):
+    if offsets.min() < frequency.min() or offsets.max() > frequency.max():
+        raise MeasureError("the .noise sweep does not cover the integration band")
+    return np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(density)))
+
+
+# ------------------------------------------------------------------------------
+# Simulation output
+# ------------------------------------------------------------------------------
+
+def read_spectrum(path):
+    """Frequency and onoise_spectrum (per root hertz) from a wrdata file; refused when empty or not positive."""
+    frequency, columns = measure.read_wrdata(path, ["onoise_spectrum"])
+    density = columns["onoise_spectrum"]
+    if frequency.size < 10 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: the frequency column does not rise over ten points or more")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise MeasureError(f"{path}: a noise density is not a positive number")
+    return frequency, density
+
+
+def printed(log, tag):
+    """Values echoed as 'tag name value' in an ngspice log."""
+    values = {}
+    for match in re.finditer(rf"^{tag} (\S+) (\S+)\s*$", log, re.M):
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError as error:
+            raise MeasureError(f"{tag} {match.group(1)} is not a number: {match.group(2)}") from error
+    return values
+
+
+def need(values, name):
+    if name not in values:
+        raise MeasureError(f"no value for {name} in the simulation log")
+    return values[name]
+
+
+# ------------------------------------------------------------------------------
+# Levels
+# ------------------------------------------------------------------------------
+
+def joined(text):
+    """SPICE lines with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subckt_lines(text, name):
+    lines = joined(text)
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            for stop in range(index + 1, len(lines)):
+                if lines[stop].lower().startswith(".ends"):
+                    return words[2:], lines[index + 1:stop]
+    raise SimulationError(f"no .subckt {name}")
+
+
+def subckt_ports(text, name):
+    return subckt_lines(text, name)[0]
+
+
+class Level:
+    """A SPICE level of the project with its ports and instances, read from spice/."""
+
+    def __init__(self, name, netlist):
+        self.name = name
+        self.text = (ROOT / "spice" / f"{name}.spice").read_text()
+        self.netlist = netlist.read_text()
+        self.ports, self.lines = subckt_lines(self.text, name)
+
+    def instances(self, model):
+        found = []
+        for line in self.lines:
+            words = line.split()
+            if words[0][0].lower() == "x" and words[-1] == model:
+                found.append(dict(zip(subckt_ports(self.netlist, model), words[1:-1]), line=line))
+        return found
+
+    def copy(self, name, ports=(), without=()):
+        """A renamed copy with extra ports and without the instances of the given models."""
+        kept = [line for line in self.lines if line.split()[-1] not in without]
+        return "\n".join([f".subckt {name} {' '.join(self.ports + list(ports))}", *kept, f".ends {name}", ""])
+
+
+def connect(ports, nets):
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise SimulationError(f"no net for port {', '.join(missing)}")
+    return " ".join(nets[port] for port in ports)
+
+
+class Ring:
+    """The ring of the vco level: its stages, nodes and bias lines."""
+
+    def __init__(self, corner):
+        self.level = Level("vco", corner.netlist)
+        self.stages = self.level.instances("vco_stage")
+        bias = self.level.instances("vco_bias")
+        if len(self.stages) < 2 or len(bias) != 1:
+            raise SimulationError(f"vco level has {len(self.stages)} stages and {len(bias)} vco_bias")
+        self.bias = (bias[0]["vbp"], bias[0]["vbn"])
+        self.nodes = list(dict.fromkeys(node for stage in self.stages for node in (stage["outp"], stage["outn"])))
+        self.kicked = self.stages[0]["outp"]
+        self.timing = (self.stages[-1]["outp"], self.stages[-1]["outn"])
+        self.probe_ports = self.nodes + list(self.bias)
+
+    def write(self, folder):
+        """Copies of the level with the ring nodes and bias lines as ports, with and without vco_bias."""
+        path = folder / "vco_noise_levels.spice"
+        path.write_text("* vco level with its ring nodes and bias lines brought out\n"
+                        + self.level.copy("vco_probe", self.probe_ports)
+                        + self.level.copy("vco_ring", self.probe_ports, without=("vco_bias",)))
+        return path
+
+    def instance(self, name, model, nets, prefix):
+        extra = " ".join(f"{prefix}_{node}" for node in self.probe_ports)
+        return f"x{name} {connect(self.level.ports, nets)} {extra} {model}"
+
+
+def band_nets(band, vdd="vdd", vss="0"):
+    return {f"band{bit}": vdd if band >> bit & 1 else vss for bit in range(3)}
+
+
+# ------------------------------------------------------------------------------
+# Impulse sensitivity
+# ------------------------------------------------------------------------------
+
+def kick_times(period):
+    return KICK_START + np.arange(KICKS) * (KICK_SPACING + 1 / KICKS) * period
+
+
+def kick_pwl(times):
+    current = KICK_CHARGE / KICK_WIDTH
+    points = [(0.0, 0.0)]
+    for time in times:
+        start, stop = time - KICK_WIDTH / 2, time + KICK_WIDTH / 2
+        points += [(start - KICK_EDGE / 2, 0.0), (start + KICK_EDGE / 2, current),
+                   (stop - KICK_EDGE / 2, current), (stop + KICK_EDGE / 2, 0.0)]
+    return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+
+
+def lock_deck(corner, ring, levels, band, vctrl):
+    """One copy of the vco level at the lock point, for its period, bias lines and node levels."""
+    nets = dict(vctrl="vctrl_l", en="vdd", kick="start_l", ibias="ib_vco_l", clk_div="div_l", clk_out="out_l",
+                vdd="vdd", vss="0", **band_nets(band))
+    lines = [f"* ring at the lock point at {corner.name}", corner.includes(), f".include {levels}", "",
+             "vdd vdd 0 {vdd}",
+             "xbias_l vdd ib_pump_l ib_rep_l ib_fol_l ib_vco_l vmid_l vdd 0 bias_gen",
+             f"vctrl_l vctrl_l 0 {vctrl:.5f}",
+             f"vstart_l start_l 0 pwl(0 {corner.vdd} 2n {corner.vdd} 2.2n 0)",
+             ring.instance("vco_l", "vco_probe", nets, "l"),
+             "xload_l out_l 0 cap_cmim w=11.5u l=11.5u"]
+    saved = ([f"v(l_{ring.timing[0]},l_{ring.timing[1]})"] + [f"v(l_{node})" for node in ring.nodes]
+             + [f"v(l_{line})" for line in ring.bias])
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=trap",
+              f"tran 1p {BIAS_STOP:g} 0 {MAX_STEP:g}", f"wrdata lock.txt {' '.join(saved)}", ".endc", ".end", ""]
+    return "\n".join(lines), saved
+
+
+def sensitivity_deck(corner, ring, levels, band, vctrl, period):
+    """Two copies of the product's vco level on their own bias_gen, one of them kicked."""
+    times = kick_times(period)
+    stop = times[-1] + (KICK_SPACING + 1) * period
+    lines = [f"* ring impulse sensitivity at {corner.name}", corner.includes(), f".include {levels}", "",
+             "vdd vdd 0 {vdd}"]
+    for copy in ("q", "k"):
+        nets = dict(vctrl=f"vctrl_{copy}", en="vdd", kick=f"start_{copy}", ibias=f"ib_vco_{copy}",
+                    clk_div=f"div_{copy}", clk_out=f"out_{copy}", vdd="vdd", vss="0", **band_nets(band))
+        lines += [f"xbias_{copy} vdd ib_pump_{copy} ib_rep_{copy} ib_fol_{copy} ib_vco_{copy} vmid_{copy} vdd 0 bias_gen",
+                  f"vctrl_{copy} vctrl_{copy} 0 {vctrl:.5f}",
+                  f"vstart_{copy} start_{copy} 0 pwl(0 {corner.vdd} 2n {corner.vdd} 2.2n 0)",
+                  ring.instance(f"vco_{copy}", "vco_probe", nets, copy),
+                  f"xload_{copy} out_{copy} 0 cap_cmim w=11.5u l=11.5u"]
+    lines += ["", "* charge kicks on one ring node",
+              f"ikick 0 k_{ring.kicked} pwl({kick_pwl(times)})", ""]
+    saved = ([f"v(q_{node})" for node in ring.nodes] + [f"v(k_{ring.kicked})", f"v(k_{ring.timing[0]})", f"v(k_{ring.timing[1]})"])
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=trap",
+              f"tran 1p {stop:.6e} 0 {MAX_STEP:g}", f"wrdata isf.txt {' '.join(saved)}", ".endc", ".end", ""]
+    return "\n".join(lines), times, stop, saved
+
+
+def timing_offsets(time, quiet, kicked, starts, stops):
+    """Mean delay of the kicked copy's rising zero crossings behind the quiet copy's in each window."""
+    quiet_edges = measure.crossings(time, quiet, 0.0)
+    kicked_edges = measure.crossings(time, kicked, 0.0)
+    if kicked_edges.size == 0:
+        raise MeasureError("the kicked ring does not oscillate")
+    offsets = []
+    for start, stop in zip(starts, stops):
+        edges = measure.edges_between(quiet_edges, start, stop)
+        if edges.size == 0:
+            raise MeasureError(f"no ring edge between {start:g} and {stop:g} s")
+        nearest = kicked_edges[np.clip(np.searchsorted(kicked_edges, edges), 1, kicked_edges.size - 1)]
+        before = kicked_edges[np.clip(np.searchsorted(kicked_edges, edges) - 1, 0, kicked_edges.size - 1)]
+        pair = np.where(np.abs(nearest - edges) < np.abs(before - edges), nearest, before)
+        offsets.append(np.mean(pair - edges))
+    return np.array(offsets)
+
+
+def impulse_sensitivity(time, columns, ring, times):
+    """Phase, Gamma and the node's capacitance and swing from the kicked and quiet copies."""
+    node_quiet = columns[f"v(q_{ring.kicked})"]
+    node_kicked = columns[f"v(k_{ring.kicked})"]
+    quiet = columns[f"v(q_{ring.timing[0]})"] - columns[f"v(q_{ring.timing[1]})"]
+    kicked = columns[f"v(k_{ring.timing[0]})"] - columns[f"v(k_{ring.timing[1]})"]
+
+    settled = (time > KICK_START / 2) & (time < times[0])
+    edges = measure.edges_between(measure.crossings(time, quiet, 0.0), KICK_START / 2, time[-1])
+    if edges.size < 20:
+        raise MeasureError(f"the quiet ring gave {edges.size} edges after settling")
+    period = float(np.mean(np.diff(edges)))
+    swing = float(node_quiet[settled].max() - node_quiet[settled].min())
+    middle = float(node_quiet[settled].mean())
+    if swing < 0.05:
+        raise MeasureError(f"the ring node swings {swing * 1e3:.1f} mV")
+
+    # offset ahead of each kick and after the last one
+    marks = np.append(times, times[-1] + (KICK_SPACING + 1 / KICKS) * period)
+    offsets = timing_offsets(time, quiet, kicked, marks - 2.6 * period, marks - 0.4 * period)
+    shift = np.diff(offsets)
+
+    # kick phase from the node's own rising crossing
+    rising = measure.crossings(time, node_quiet, middle)
+    phase = []
+    for kick in times:
+        earlier = rising[rising < kick]
+        if earlier.size == 0:
+            raise MeasureError("a kick falls before the node's first rising edge")
+        phase.append(2 * math.pi * ((kick - earlier[-1]) / period % 1.0))
+
+    # node capacitance from the step each kick leaves
+    after = times + KICK_WIDTH / 2 + KICK_EDGE
+    step = np.interp(after, time, node_kicked - node_quiet) - np.interp(times - KICK_WIDTH / 2 - KICK_EDGE, time,
+                                                                         node_kicked - node_quiet)
+    if np.median(step) <= 0:
+        raise MeasureError("the kicks do not raise the node")
+    capacitance = float(KICK_CHARGE / np.median(step))
+    q_max = capacitance * swing
+    gamma = -2 * math.pi * shift / period * q_max / KICK_CHARGE
+    order = np.argsort(phase)
+    gaps = np.diff(np.append(np.sort(phase), np.sort(phase)[0] + 2 * math.pi))
+    if gaps.max() > 3 * 2 * math.pi / KICKS:
+        raise MeasureError(f"the kicks leave {gaps.max():.2f} rad of the cycle unsampled")
+    return dict(phase=np.array(phase)[order], gamma=gamma[order], times=times[order], period=period,
+                swing=swing, middle=middle, capacitance=capacitance, q_max=q_max)
+
+
+# ------------------------------------------------------------------------------
+# Node noise across the cycle
+# ------------------------------------------------------------------------------
+
+def node_noise_deck(corner, ring, band, points, bias):
+    """The ring's stages with every node held at each sampled bias point; noise current into the kicked node."""
+    held = [f"vh_{node}" for node in ring.nodes]
+    lines = [f"* ring node noise at {corner.name}", corner.includes(), "",
+             "vdd vdd 0 {vdd}", "vvss vss 0 0",
+             f"vbias_p {ring.bias[0]} 0 {bias[0]:.5f}", f"vbias_n {ring.bias[1]} 0 {bias[1]:.5f}"]
+    lines += [f"vband{bit} band{bit} 0 {corner.vdd if band >> bit & 1 else 0}" for bit in range(3)]
+    lines += [stage["line"] for stage in ring.stages]
+    lines += [f"{source} {node} 0 {points[0][node]:.5f}" + (" ac 1" if node == ring.kicked else "")
+              for source, node in zip(held, ring.nodes)]
+    lines += [f"hsense sense 0 vh_{ring.kicked} 1", "", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames"]
+    for index, point in enumerate(points):
+        lines += [f"alter {source} dc={point[node]:.5f}" for source, node in zip(held, ring.nodes)]
+        lines += [f"noise v(sense) vh_{ring.kicked} dec {SWEEP_DECADE} {SWEEP_LOW:g} {SWEEP_HIGH:g}",
+                  "setplot previous", f"wrdata node_noise{index}.txt onoise_spectrum"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def split_white(frequency, density):
+    """White level (lowest density above WHITE_LOW) and the excess over it."""
+    high = frequency >= WHITE_LOW
+    if not np.any(high):
+        raise MeasureError("the .noise sweep stops below the white region")
+    white = float(density[high].min())
+    return white, np.clip(density - white, 0.0, None)
+
+
+# ------------------------------------------------------------------------------
+# Bias chain
+# ------------------------------------------------------------------------------
+
+def bias_step_deck(corner, ring, levels, band, vctrl, bias):
+    """Rings without vco_bias, their lines held at the lock point and stepped one at a time."""
+    steps = [(0, 0), (BIAS_STEP, 0), (-BIAS_STEP, 0), (0, BIAS_STEP), (0, -BIAS_STEP)]
+    lines = [f"* bias-line sensitivity at {corner.name}", corner.includes(), f".include {levels}", "",
+             "vdd vdd 0 {vdd}"]
+    for index, (vbp, vbn) in enumerate(steps):
+        prefix = f"s{index}"
+        nets = dict(vctrl=f"vctrl_{prefix}", en="vdd", kick="0", ibias="0", clk_div=f"div_{prefix}",
+                    clk_out=f"out_{prefix}", vdd="vdd", vss="0", **band_nets(band))
+        lines += [f"vctrl_{prefix} vctrl_{prefix} 0 {vctrl:.5f}",
+                  f"vbp_{prefix} {prefix}_{ring.bias[0]} 0 {bias[0] + vbp:.6f}",
+                  f"vbn_{prefix} {prefix}_{ring.bias[1]} 0 {bias[1] + vbn:.6f}",
+                  ring.instance(f"vco_{prefix}", "vco_ring", nets, prefix),
+                  f"xload_{prefix} out_{prefix} 0 cap_cmim w=11.5u l=11.5u",
+                  f"istart_{prefix} 0 {prefix}_{ring.kicked} pwl(0 0 1n 0 1.01n 100u 1.21n 100u 1.22n 0)"]
+    saved = [f"v(s{index}_{ring.timing[0]},s{index}_{ring.timing[1]})" for index in range(len(steps))]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=trap",
+              f"tran 1p {BIAS_STOP:g} 0 {MAX_STEP:g}", f"wrdata bias_steps.txt {' '.join(saved)}",
+              ".endc", ".end", ""]
+    return "\n".join(lines), saved
+
+
+def bias_noise_deck(corner, ring, band, vctrl, middle, gains):
+    """vco_bias on bias_gen, loaded by the stages at balanced bias; output Kn v(vbn) + Kp v(vbp) in MHz."""
+    vbp, vbn = ring.bias
+    stage_ports = subckt_ports(ring.level.netlist, "vco_stage")
+    lines = [f"* bias chain noise at {corner.name}", corner.includes(), "",
+             "vdd vdd 0 {vdd}",
+             "xbias_gen vdd ib_pump ib_rep ib_fol ib_vco vmid vdd 0 bias_gen",
+             f"vctrl vctrl 0 {vctrl:.5f} ac 1",
+             f"xvco_bias {connect(subckt_ports(ring.level.netlist, 'vco_bias'), dict(vctrl='vctrl', vbp=vbp, vbn=vbn, ibias='ib_vco', en='vdd', kick='0', vdd='vdd', vss='0'))} vco_bias",
+             f"vcm vcm 0 {middle:.5f}"]
+    for index in range(len(ring.stages)):
+        nets = dict(inp="vcm", inn="vcm", outp=f"o{index}p", outn=f"o{index}n", vbp=vbp, vbn=vbn,
+                    vdd="vdd", vss="0", **band_nets(band))
+        lines.append(f"xstage{index} {connect(stage_ports, nets)} vco_stage")
+    lines += ["", "* frequency deviation in MHz, the lines summed coherently",
+              f"esum_n sum_n 0 {vbn} 0 {gains[1] / 1e6:.6g}",
+              f"esum_p fsum sum_n {vbp} 0 {gains[0] / 1e6:.6g}", "",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"noise v(fsum) vctrl dec {SWEEP_DECADE} {SWEEP_LOW:g} {SWEEP_HIGH:g}",
+              "setplot previous", "wrdata bias_noise.txt onoise_spectrum", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Pump
+# ------------------------------------------------------------------------------
+
+PUMP_STATES = {"up": (1, 0), "dn": (0, 1), "both": (1, 1)}
+
+
+def pump_deck(corner, band, vctrl):
+    """Pump, OTAs and preset on bias_gen, vctrl and vcref held at the lock point; current into vctrl."""
+    level = Level("charge_pump", corner.netlist)
+    copy = corner.folder / "charge_pump_noise.spice"
+    copy.write_text("* charge_pump level without its loop filter\n"
+                    + level.copy("charge_pump_noise", without=("loop_filter",)))
+    nets = dict(vctrl="vctrl", vcref="vcref", vmid="vmid", ibias_pump="ib_pump", ibias_rep="ib_rep",
+                ibias_fol="ib_fol", vdd="vdd", vss="0")
+    controls = ["up", "upb", "dn", "dnb", "band0", "band1", "band2", "pump_en", "preset", "presetb", "hold"]
+    nets.update({name: name for name in controls})
+    static = dict(pump_en=1, preset=0, presetb=1, hold=0, **{f"band{bit}": band >> bit & 1 for bit in range(3)})
+    lines = [f"* pump noise at {corner.name}", corner.includes(stdcells=True), f".include {copy}", "",
+             "vdd vdd 0 {vdd}",
+             "xbias_gen vdd ib_pump ib_rep ib_fol ib_vco vmid vdd 0 bias_gen",
+             f"vhold vctrl 0 {vctrl:.5f} ac 1", f"vcref vcref 0 {vctrl:.5f}", "",
+             "* controls through kit inverters"]
+    for name in controls:
+        level_high = static.get(name, 0)
+        lines += [f"v{name}_in {name}_in 0 {corner.vdd * (1 - level_high):g}",
+                  f"x{name}_drv {name} {name}_in vdd 0 sg13g2_inv_1"]
+    lines += [f"x{level.name} {connect(level.ports, nets)} charge_pump_noise",
+              "hsense sense 0 vhold 1", "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for state, (up, dn) in PUMP_STATES.items():
+        lines += [f"alter vup_in dc={corner.vdd * (1 - up):g}", f"alter vupb_in dc={corner.vdd * up:g}",
+                  f"alter vdn_in dc={corner.vdd * (1 - dn):g}", f"alter vdnb_in dc={corner.vdd * dn:g}",
+                  "op", f"echo pump {state} $&i(vhold)"]
+    lines += [f"noise v(sense) vhold dec {SWEEP_DECADE} {SWEEP_LOW:g} {SWEEP_HIGH:g}",
+              "setplot previous", "wrdata pump_noise.txt onoise_spectrum", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Budget
+# ------------------------------------------------------------------------------
+
+def budget(corner, band, vctrl, loop, reset_width=RESET_WIDTH):
+    """Phase-noise and jitter estimate at one corner through the fitted loop.
+
+    This is an estimate from simulated sensitivities and .noise device densities
+    on the schematic netlists: ngspice has no periodic noise analysis and its
+    devices are silent in transient. The ring's own noise comes from its impulse
+    sensitivity (charge kicks) and its node noise at each kick's bias point, the
+    bias chain from .noise through the measured df/dvbn and df/dvbp, the pump from
+    .noise of its steered currents over the reset pulse, R1 from 4kTR and the
+    reference from a flat floor. Returns the figures as a dict and writes the
+    phase noise by source to phase_noise.txt in the corner's folder.
+    """
+    folder = corner.folder
+    carrier = loop.divide * loop.fref
+    seconds = 0.0
+    ring = Ring(corner)
+    levels = ring.write(folder)
+
+    # lock point
+    deck, saved = lock_deck(corner, ring, levels, band, vctrl)
+    _, spent = run(folder, "lock", deck)
+    seconds += spent
+    time, columns = measure.read_wrdata(folder / "lock.txt", saved)
+    rate = oscillator.settled_frequency(time, columns[saved[0]], 0.0, BIAS_SETTLE * BIAS_STOP, BIAS_STOP, "lock point")
+    if abs(rate - carrier) > 0.05 * carrier:
+        raise MeasureError(f"the ring runs at {rate / 1e6:.1f} MHz at vctrl = {vctrl:.4f} V, not near {carrier / 1e6:g} MHz")
+    window = time > BIAS_SETTLE * BIAS_STOP
+    bias = tuple(float(columns[f"v(l_{line})"][window].mean()) for line in ring.bias)
+    middle = float(np.mean([columns[f"v(l_{node})"][window].mean() for node in ring.nodes]))
+
+    # impulse sensitivity
+    deck, times, stop, saved = sensitivity_deck(corner, ring, levels, band, vctrl, 1 / rate)
+    _, spent = run(folder, "isf", deck)
+    seconds += spent
+    time, columns = measure.read_wrdata(folder / "isf.txt", saved)
+    isf = impulse_sensitivity(time, columns, ring, times)
+
+    # node noise at each kick's bias point
+    points = [{node: float(np.interp(kick, time, columns[f"v(q_{node})"])) for node in ring.nodes}
+              for kick in isf["times"]]
+    _, spent = run(folder, "node_noise", node_noise_deck(corner, ring, band, points, bias))
+    seconds += spent
+    spectra = [read_spectrum(folder / f"node_noise{index}.txt") for index in range(len(points))]
+    frequency = spectra[0][0]
+    whites, excess = zip(*(split_white(frequency, density ** 2) for _, density in spectra))
+    whites, excess = np.array(whites), np.array(excess)
+
+    # bias-line gains
+    deck, saved = bias_step_deck(corner, ring, levels, band, vctrl, bias)
+    _, spent = run(folder, "bias_steps", deck)
+    seconds += spent
+    time, columns = measure.read_wrdata(folder / "bias_steps.txt", saved)
+    rates = [oscillator.settled_frequency(time, columns[name], 0.0, BIAS_SETTLE * BIAS_STOP, BIAS_STOP,
+                                          f"bias step {index}") for index, name in enumerate(saved)]
+    gains = ((rates[1] - rates[2]) / (2 * BIAS_STEP), (rates[3] - rates[4]) / (2 * BIAS_STEP))
+
+    # bias chain noise
+    _, spent = run(folder, "bias_noise", bias_noise_deck(corner, ring, band, vctrl, middle, gains))
+    seconds += spent
+    bias_frequency, bias_density = read_spectrum(folder / "bias_noise.txt")
+
+    # pump current noise
+    log, spent = run(folder, "pump_noise", pump_deck(corner, band, vctrl))
+    seconds += spent
+    currents = printed(log, "pump")
+    up, dn = need(currents, "up"), need(currents, "dn")
+    if not (up < 0 < dn):
+        raise MeasureError(f"pump steering is wrong: {up:.3g} A with up, {dn:.3g} A with dn into the held vctrl")
+    need(currents, "both")
+    pump_frequency, pump_density = read_spectrum(folder / "pump_noise.txt")
+    duty = reset_width * loop.fref
+
+    # open-loop ring
+    offsets = band_offsets()
+    flicker = np.array([log_interpolate(offsets, frequency, np.maximum(row, 1e-60)) for row in excess])
+    ring_own = ring_phase_noise(offsets, isf["gamma"], isf["q_max"], whites, flicker, len(ring.nodes))
+    ring_bias = log_interpolate(offsets, bias_frequency, (1e6 * bias_density) ** 2) / (2 * offsets ** 2)
+
+    # closed loop
+    transfers = {name: np.abs(value) ** 2 for name, value in loop.transfers(offsets).items()}
+    kelvin = corner.temp + 273.15
+    # A white current sampled over a duty d keeps d of its density. Its flicker
+    # part would keep nearer d^2, so d for the whole spectrum is an upper bound.
+    pump_current = duty * log_interpolate(offsets, pump_frequency, pump_density ** 2)
+    output = {"vco_ring": transfers["vco"] * ring_own,
+              "vco_bias": transfers["vco"] * ring_bias,
+              "pump": transfers["pump"] * pump_current / 2,
+              "resistor": transfers["resistor"] * 4 * BOLTZMANN * kelvin * loop.r1 / 2,
+              "reference": transfers["reference"] * 10 ** (REFERENCE_FLOOR / 10)}
+    total = sum(output.values())
+
+    integrals = {name: integrate(offsets, value) for name, value in output.items()}
+    parts = shares(integrals)
+    figures = {"jitter_rms_ps": 1e12 * jitter_seconds(sum(integrals.values()), carrier)}
+    for name in SOURCES:
+        figures[f"jitter_share_{name}_pct"] = parts[name]
+    for name in SOURCES:
+        figures[f"jitter_{name}_ps"] = 1e12 * jitter_seconds(integrals[name], carrier)
+
+    at = np.argmin(np.abs(offsets - 1e6))
+    ring_total = ring_own + ring_bias
+    figures.update(ring_l1m_dbc_hz=dbc(ring_total[at]), ring_own_l1m_dbc_hz=dbc(ring_own[at]),
+                   bias_l1m_dbc_hz=dbc(ring_bias[at]))
+    for name in SOURCES:
+        figures[f"output_{name}_l1m_dbc_hz"] = dbc(output[name][at])
+    wide = np.logspace(math.log10(SWEEP_LOW * 10), math.log10(WHITE_LOW), 200)
+    wide_own = ring_phase_noise(wide, isf["gamma"], isf["q_max"], whites,
+                                np.array([log_interpolate(wide, frequency, np.maximum(row, 1e-60)) for row in excess]),
+                                len(ring.nodes))
+    wide_bias = log_interpolate(wide, bias_frequency, (1e6 * bias_density) ** 2) / (2 * wide ** 2)
+    figures.update(gamma_rms=float(np.sqrt(np.mean(isf["gamma"] ** 2))), gamma_dc=float(np.mean(isf["gamma"])),
+                   ring_flicker_corner_mhz=flicker_corner(wide, wide_own + wide_bias) / 1e6,
+                   ring_own_flicker_corner_mhz=flicker_corner(wide, wide_own) / 1e6,
+                   ring_node_cap_ff=1e15 * isf["capacitance"], ring_swing_v=isf["swing"],
+                   kn_mhz_per_v=gains[1] / 1e6, kp_mhz_per_v=gains[0] / 1e6,
+                   pump_up_ua=-1e6 * up, pump_dn_ua=1e6 * dn, pump_duty_pct=100 * duty,
+                   noise_cpu_s=seconds)
+
+    write_phase_noise(folder / "phase_noise.txt", corner, offsets, output, total, ring_total)
+    write_sensitivity(folder / "impulse_sensitivity.txt", corner, isf)
+    return figures
+
+
+def write_phase_noise(path, corner, offsets, output, total, ring_total):
+    columns = [offsets] + [dbc(output[name]) for name in SOURCES] + [dbc(total), dbc(ring_total)]
+    header = "frequency_hz " + " ".join(SOURCES) + " total ring_open_loop"
+    np.savetxt(path, np.column_stack(columns), fmt="%.6e",
+               header=f"generated by torpor/noise.py at {corner.name}: output phase noise by source, dBc/Hz, "
+                      f"an {ESTIMATE}\n{header}", comments="# ")
+
+
+def write_sensitivity(path, corner, isf):
+    np.savetxt(path, np.column_stack([isf["phase"], isf["gamma"]]), fmt="%.6e",
+               header=f"generated by torpor/noise.py at {corner.name}: impulse sensitivity of one ring node "
+                      f"from charge kicks, q_max = {isf['q_max']:.4e} C\nphase_rad gamma", comments="# ")
