@@ -4,7 +4,8 @@
 #
 # Usage: python3 tools/plots.py RUN_FOLDER OUTPUT_FOLDER
 # RUN_FOLDER is a signoff spec folder (build/signoff/torpor_clock/spec) that
-# holds loop/<corner>/settling.txt and vco/<corner>/command.log.
+# holds loop/<corner>/settling.txt, vco/<corner>/command.log and
+# model/<corner>/phase_noise.txt.
 
 import re
 import sys
@@ -83,11 +84,52 @@ def lock(runs, output, corner="typical"):
     fig.savefig(output / "lock_transient.png", dpi=90)
 
 
+# ------------------------------------------------------------------------------
+# Phase noise by source
+# ------------------------------------------------------------------------------
+
+def read_phase_noise(path):
+    with open(path) as handle:
+        header = [line for line in handle if line.startswith("#")]
+    if len(header) < 2:
+        raise SystemExit(f"{path} has no column names")
+    names = header[-1].lstrip("# ").split()
+    data = np.loadtxt(path, comments="#")
+    if data.ndim != 2 or data.shape[1] != len(names) or names[0] != "frequency_hz":
+        raise SystemExit(f"{path} is garbled: {data.shape} against {len(names)} names")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def phase_noise(runs, output):
+    found = [(corner, runs / "model" / corner / "phase_noise.txt") for corner in CORNERS]
+    found = [(corner, path) for corner, path in found if path.is_file()]
+    if not found:
+        raise SystemExit(f"no phase noise from the model bench under {runs / 'model'}")
+    fig, axes = plt.subplots(1, len(found), figsize=(3.6 * len(found), 3.6), sharey=True, squeeze=False)
+    for axis, (corner, path) in zip(axes[0], found):
+        columns = read_phase_noise(path)
+        frequency = columns.pop("frequency_hz")
+        columns.pop("ring_open_loop", None)
+        for name, level in columns.items():
+            style = dict(color="black", linewidth=1.4) if name == "total" else dict(linewidth=0.9)
+            axis.semilogx(frequency, level, label=name.replace("_", " "), **style)
+        axis.set_title(corner)
+        axis.set_xlabel("offset (Hz)")
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0][0].set_ylabel("L (dBc/Hz)")
+    axes[0][-1].legend(fontsize=7, loc="lower left")
+    fig.suptitle("Output phase noise at 480 MHz by source (model bench, schematic)\n"
+                 "estimate from .noise and the ring's impulse sensitivity", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(output / "phase_noise.png", dpi=90)
+
+
 def main():
     runs, output = Path(sys.argv[1]), Path(sys.argv[2])
     output.mkdir(parents=True, exist_ok=True)
     tuning(runs, output)
     lock(runs, output)
+    phase_noise(runs, output)
 
 
 if __name__ == "__main__":

@@ -272,17 +272,22 @@ def kick_pwl(times):
     return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
 
 
+def vco_copy(corner, ring, band, vctrl, prefix):
+    """The product's vco level on its own bias_gen, 200 fF on clk_out, as the oscillator points have it."""
+    nets = dict(vctrl=f"vctrl_{prefix}", en="vdd", kick=f"start_{prefix}", ibias=f"ib_vco_{prefix}",
+                clk_div=f"div_{prefix}", clk_out=f"out_{prefix}", vdd="vdd", vss="0", **band_nets(band))
+    return [f"xbias_{prefix} vdd ib_pump_{prefix} ib_rep_{prefix} ib_fol_{prefix} ib_vco_{prefix} vmid_{prefix} "
+            "vdd 0 bias_gen",
+            f"vctrl_{prefix} vctrl_{prefix} 0 {vctrl:.5f}",
+            f"vstart_{prefix} start_{prefix} 0 pwl(0 {corner.vdd} 2n {corner.vdd} 2.2n 0)",
+            ring.instance(f"vco_{prefix}", "vco_probe", nets, prefix),
+            f"xload_{prefix} out_{prefix} 0 cap_cmim w=11.5u l=11.5u"]
+
+
 def lock_deck(corner, ring, levels, band, vctrl):
-    """One copy of the vco level at the lock point, for its period, bias lines and node levels."""
-    nets = dict(vctrl="vctrl_l", en="vdd", kick="start_l", ibias="ib_vco_l", clk_div="div_l", clk_out="out_l",
-                vdd="vdd", vss="0", **band_nets(band))
+    """The vco level at the lock point, for its period, bias lines and node levels."""
     lines = [f"* ring at the lock point at {corner.name}", corner.includes(), f".include {levels}", "",
-             "vdd vdd 0 {vdd}",
-             "xbias_l vdd ib_pump_l ib_rep_l ib_fol_l ib_vco_l vmid_l vdd 0 bias_gen",
-             f"vctrl_l vctrl_l 0 {vctrl:.5f}",
-             f"vstart_l start_l 0 pwl(0 {corner.vdd} 2n {corner.vdd} 2.2n 0)",
-             ring.instance("vco_l", "vco_probe", nets, "l"),
-             "xload_l out_l 0 cap_cmim w=11.5u l=11.5u"]
+             "vdd vdd 0 {vdd}", *vco_copy(corner, ring, band, vctrl, "l")]
     saved = ([f"v(l_{ring.timing[0]},l_{ring.timing[1]})"] + [f"v(l_{node})" for node in ring.nodes]
              + [f"v(l_{line})" for line in ring.bias])
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=trap",
@@ -297,16 +302,10 @@ def sensitivity_deck(corner, ring, levels, band, vctrl, period):
     lines = [f"* ring impulse sensitivity at {corner.name}", corner.includes(), f".include {levels}", "",
              "vdd vdd 0 {vdd}"]
     for copy in ("q", "k"):
-        nets = dict(vctrl=f"vctrl_{copy}", en="vdd", kick=f"start_{copy}", ibias=f"ib_vco_{copy}",
-                    clk_div=f"div_{copy}", clk_out=f"out_{copy}", vdd="vdd", vss="0", **band_nets(band))
-        lines += [f"xbias_{copy} vdd ib_pump_{copy} ib_rep_{copy} ib_fol_{copy} ib_vco_{copy} vmid_{copy} vdd 0 bias_gen",
-                  f"vctrl_{copy} vctrl_{copy} 0 {vctrl:.5f}",
-                  f"vstart_{copy} start_{copy} 0 pwl(0 {corner.vdd} 2n {corner.vdd} 2.2n 0)",
-                  ring.instance(f"vco_{copy}", "vco_probe", nets, copy),
-                  f"xload_{copy} out_{copy} 0 cap_cmim w=11.5u l=11.5u"]
+        lines += vco_copy(corner, ring, band, vctrl, copy)
     lines += ["", "* charge kicks on one ring node",
               f"ikick 0 k_{ring.kicked} pwl({kick_pwl(times)})", ""]
-    saved = ([f"v(q_{node})" for node in ring.nodes] + [f"v(k_{ring.kicked})", f"v(k_{ring.timing[0]})", f"v(k_{ring.timing[1]})"])
+    saved = [f"v(q_{node})" for node in ring.nodes] + [f"v(k_{node})" for node in (ring.kicked, *ring.timing)]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=trap",
               f"tran 1p {stop:.6e} 0 {MAX_STEP:g}", f"wrdata isf.txt {' '.join(saved)}", ".endc", ".end", ""]
     return "\n".join(lines), times, stop, saved
