@@ -105,7 +105,7 @@ def phase_noise(runs, output):
     found = [(corner, path) for corner, path in found if path.is_file()]
     if not found:
         raise SystemExit(f"no phase noise from the model bench under {runs / 'model'}")
-    fig, axes = plt.subplots(1, len(found), figsize=(3.6 * len(found), 3.6), sharey=True, squeeze=False)
+    fig, axes = plt.subplots(1, len(found), figsize=(max(5.0, 3.6 * len(found)), 3.8), sharey=True, squeeze=False)
     for axis, (corner, path) in zip(axes[0], found):
         columns = read_phase_noise(path)
         frequency = columns.pop("frequency_hz")
