@@ -360,7 +360,9 @@ def impulse_sensitivity(time, columns, ring, times):
             raise MeasureError("a kick falls before the node's first rising edge")
         phase.append(2 * math.pi * ((kick - earlier[-1]) / period % 1.0))
 
-    # node capacitance from the step each kick leaves
+    # q_max is the node's capacitance, from the step each kick leaves, times its
+    # peak-to-peak swing. L depends on gamma / q_max alone, so this choice moves
+    # Gamma but not the phase noise.
     after = times + KICK_WIDTH / 2 + KICK_EDGE
     step = np.interp(after, time, node_kicked - node_quiet) - np.interp(times - KICK_WIDTH / 2 - KICK_EDGE, time,
                                                                          node_kicked - node_quiet)
@@ -574,10 +576,15 @@ def budget(corner, band, vctrl, loop, reset_width=RESET_WIDTH):
     duty = reset_width * loop.fref
 
     # open-loop ring
+    def ring_own(offsets):
+        flicker = np.array([log_interpolate(offsets, frequency, np.maximum(row, 1e-60)) for row in excess])
+        return ring_phase_noise(offsets, isf["gamma"], isf["q_max"], whites, flicker, len(ring.nodes))
+
+    def ring_bias(offsets):
+        return log_interpolate(offsets, bias_frequency, (1e6 * bias_density) ** 2) / (2 * offsets ** 2)
+
     offsets = band_offsets()
-    flicker = np.array([log_interpolate(offsets, frequency, np.maximum(row, 1e-60)) for row in excess])
-    ring_own = ring_phase_noise(offsets, isf["gamma"], isf["q_max"], whites, flicker, len(ring.nodes))
-    ring_bias = log_interpolate(offsets, bias_frequency, (1e6 * bias_density) ** 2) / (2 * offsets ** 2)
+    own, chain = ring_own(offsets), ring_bias(offsets)
 
     # closed loop
     transfers = {name: np.abs(value) ** 2 for name, value in loop.transfers(offsets).items()}
@@ -585,8 +592,8 @@ def budget(corner, band, vctrl, loop, reset_width=RESET_WIDTH):
     # A white current sampled over a duty d keeps d of its density. Its flicker
     # part would keep nearer d^2, so d for the whole spectrum is an upper bound.
     pump_current = duty * log_interpolate(offsets, pump_frequency, pump_density ** 2)
-    output = {"vco_ring": transfers["vco"] * ring_own,
-              "vco_bias": transfers["vco"] * ring_bias,
+    output = {"vco_ring": transfers["vco"] * own,
+              "vco_bias": transfers["vco"] * chain,
               "pump": transfers["pump"] * pump_current / 2,
               "resistor": transfers["resistor"] * 4 * BOLTZMANN * kelvin * loop.r1 / 2,
               "reference": transfers["reference"] * 10 ** (REFERENCE_FLOOR / 10)}
@@ -601,19 +608,15 @@ def budget(corner, band, vctrl, loop, reset_width=RESET_WIDTH):
         figures[f"jitter_{name}_ps"] = 1e12 * jitter_seconds(integrals[name], carrier)
 
     at = np.argmin(np.abs(offsets - 1e6))
-    ring_total = ring_own + ring_bias
-    figures.update(ring_l1m_dbc_hz=dbc(ring_total[at]), ring_own_l1m_dbc_hz=dbc(ring_own[at]),
-                   bias_l1m_dbc_hz=dbc(ring_bias[at]))
+    ring_total = own + chain
+    figures.update(ring_l1m_dbc_hz=dbc(ring_total[at]), ring_own_l1m_dbc_hz=dbc(own[at]),
+                   bias_l1m_dbc_hz=dbc(chain[at]))
     for name in SOURCES:
         figures[f"output_{name}_l1m_dbc_hz"] = dbc(output[name][at])
     wide = np.logspace(math.log10(SWEEP_LOW * 10), math.log10(WHITE_LOW), 200)
-    wide_own = ring_phase_noise(wide, isf["gamma"], isf["q_max"], whites,
-                                np.array([log_interpolate(wide, frequency, np.maximum(row, 1e-60)) for row in excess]),
-                                len(ring.nodes))
-    wide_bias = log_interpolate(wide, bias_frequency, (1e6 * bias_density) ** 2) / (2 * wide ** 2)
     figures.update(gamma_rms=float(np.sqrt(np.mean(isf["gamma"] ** 2))), gamma_dc=float(np.mean(isf["gamma"])),
-                   ring_flicker_corner_mhz=flicker_corner(wide, wide_own + wide_bias) / 1e6,
-                   ring_own_flicker_corner_mhz=flicker_corner(wide, wide_own) / 1e6,
+                   ring_flicker_corner_mhz=flicker_corner(wide, ring_own(wide) + ring_bias(wide)) / 1e6,
+                   ring_own_flicker_corner_mhz=flicker_corner(wide, ring_own(wide)) / 1e6,
                    ring_node_cap_ff=1e15 * isf["capacitance"], ring_swing_v=isf["swing"],
                    kn_mhz_per_v=gains[1] / 1e6, kp_mhz_per_v=gains[0] / 1e6,
                    pump_up_ua=-1e6 * up, pump_dn_ua=1e6 * dn, pump_duty_pct=100 * duty,
