@@ -129,3 +129,57 @@ def test_pump_log_without_a_value_fails():
         noise.need(values, "both")
     with pytest.raises(MeasureError):
         noise.printed("pump both nan(x)\n", "pump")
+
+
+# ------------------------------------------------------------------------------
+# Impulse sensitivity from kicked and quiet copies
+# ------------------------------------------------------------------------------
+
+class FakeRing:
+    kicked = "r1p"
+    timing = ("r4p", "r4n")
+
+
+def kicked_copies(gamma, period=2.08e-9, step_volts=5e-3, swing=0.6, step=2e-12):
+    """Sine rings whose kicked copy is advanced after each kick by gamma(phase) Q / q_max of a cycle."""
+    times = noise.kick_times(period)
+    time = np.arange(0, times[-1] + 6 * period, step)
+    q_max = noise.KICK_CHARGE / step_volts * swing
+    phase = 2 * np.pi * (times / period % 1.0)
+    advance = gamma(phase) * noise.KICK_CHARGE / q_max * period / (2 * np.pi)
+    before = np.searchsorted(times, time)
+    shifted = time + np.concatenate([[0.0], np.cumsum(advance)])[before]
+    steps = before * step_volts
+    columns = {"v(q_r4p)": 0.85 + swing / 4 * np.sin(2 * np.pi * time / period),
+               "v(q_r4n)": 0.85 - swing / 4 * np.sin(2 * np.pi * time / period),
+               "v(k_r4p)": 0.85 + swing / 4 * np.sin(2 * np.pi * shifted / period),
+               "v(k_r4n)": 0.85 - swing / 4 * np.sin(2 * np.pi * shifted / period),
+               "v(q_r1p)": 0.85 + swing / 2 * np.sin(2 * np.pi * time / period)}
+    columns["v(k_r1p)"] = columns["v(q_r1p)"] + steps
+    return time, columns, times, q_max
+
+
+def test_impulse_sensitivity_of_a_known_ring():
+    def gamma(phase):
+        return 0.5 * np.cos(phase) + 0.1
+    time, columns, times, q_max = kicked_copies(gamma)
+    isf = noise.impulse_sensitivity(time, columns, FakeRing(), times)
+    assert isf["q_max"] == pytest.approx(q_max, rel=0.02)
+    assert isf["gamma"] == pytest.approx(gamma(isf["phase"]), abs=0.02)
+    assert np.mean(isf["gamma"]) == pytest.approx(0.1, abs=0.01)
+
+
+def test_impulse_sensitivity_sign_follows_the_delay():
+    def gamma(phase):
+        return -0.4 * np.ones_like(phase)
+    time, columns, times, _ = kicked_copies(gamma)
+    isf = noise.impulse_sensitivity(time, columns, FakeRing(), times)
+    assert isf["gamma"] == pytest.approx(np.full(noise.KICKS, -0.4), abs=0.02)
+
+
+def test_impulse_sensitivity_refuses_a_dead_kicked_ring():
+    time, columns, times, _ = kicked_copies(lambda phase: 0.3 * np.cos(phase))
+    columns["v(k_r4p)"] = np.full(time.size, 0.85)
+    columns["v(k_r4n)"] = np.full(time.size, 0.85)
+    with pytest.raises(MeasureError):
+        noise.impulse_sensitivity(time, columns, FakeRing(), times)
