@@ -183,3 +183,60 @@ def test_impulse_sensitivity_refuses_a_dead_kicked_ring():
     columns["v(k_r4n)"] = np.full(time.size, 0.85)
     with pytest.raises(MeasureError):
         noise.impulse_sensitivity(time, columns, FakeRing(), times)
+
+
+# ------------------------------------------------------------------------------
+# Device contributions from the rawfile
+# ------------------------------------------------------------------------------
+
+RAW_NAMES = ["frequency", "inoise_spectrum", "onoise_spectrum",
+             "onoise_n.xbias_gen.xmp1.nsg13_lv_pmos", "onoise_n.xbias_gen.xmp1.nsg13_lv_pmos_flicker",
+             "onoise_n.xbias_gen.xmp1.nsg13_lv_pmos_idid", "onoise_n.xvco_bias.xm4.nsg13_lv_nmos",
+             "onoise_n.xvco_bias.xm4.nsg13_lv_nmos_idid", "onoise_r.xstage0.xr1.body thermal noise"]
+
+
+def write_raw(path, rows, names=RAW_NAMES):
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t{row[0]:.6e}")
+        lines += [f"\t{value:.6e}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def raw_row(frequency, flicker, white, vco_bias, stage):
+    device = math.hypot(flicker, white)
+    total = math.sqrt(device ** 2 + vco_bias ** 2 + stage ** 2)
+    return [frequency, 0.0, total, device, flicker, white, vco_bias, vco_bias, stage]
+
+
+def test_device_noise_adds_up_by_block(tmp_path):
+    rows = [raw_row(1e5, 4.0, 3.0, 1.0, 0.5), raw_row(1e6, 2.0, 1.0, 2.0, 0.1)]
+    names, data = noise.read_raw(write_raw(tmp_path / "bias.raw", rows))
+    devices = noise.noise_by_device(names, data)
+    assert devices["n.xbias_gen.xmp1.nsg13_lv_pmos"] == pytest.approx([25.0, 5.0])
+    assert devices["n.xvco_bias.xm4.nsg13_lv_nmos"] == pytest.approx([1.0, 4.0])
+    blocks = noise.by_block(devices)
+    assert blocks["xbias_gen"] == pytest.approx([25.0, 5.0])
+    assert blocks["xvco_bias"] == pytest.approx([1.0, 4.0])
+    assert blocks["xstage0"] == pytest.approx([0.25, 0.01])
+
+
+def test_device_noise_that_misses_the_total_fails(tmp_path):
+    row = raw_row(1e6, 2.0, 1.0, 2.0, 0.1)
+    row[2] *= 1.5
+    names, data = noise.read_raw(write_raw(tmp_path / "bias.raw", [row]))
+    with pytest.raises(MeasureError):
+        noise.noise_by_device(names, data)
+
+
+def test_truncated_or_missing_rawfile_fails(tmp_path):
+    path = write_raw(tmp_path / "bias.raw", [raw_row(1e6, 2.0, 1.0, 2.0, 0.1)])
+    path.write_text("\n".join(path.read_text().splitlines()[:-2]) + "\n")
+    with pytest.raises(MeasureError):
+        noise.read_raw(path)
+    with pytest.raises(MeasureError):
+        noise.read_raw(tmp_path / "absent.raw")

@@ -160,6 +160,51 @@ def need(values, name):
     return values[name]
 
 
+def read_raw(path):
+    """Vector names and values (rows are points) of an ASCII rawfile with one real plot."""
+    try:
+        lines = open(path).read().splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split("\t")[2] for index in range(count)]
+        values = [line.split()[-1] for line in lines[lines.index("Values:") + 1:] if line.strip()]
+        data = np.array(values, dtype=float)
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise MeasureError(f"{path} is missing or garbled: {error}") from error
+    if data.size != count * points:
+        raise MeasureError(f"{path} holds {data.size} values, not {points} points of {count} vectors")
+    return names, data.reshape(points, count)
+
+
+def noise_by_device(names, data):
+    """Output noise power of each device, summed over its own generators; refused unless they make the total."""
+    sources = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = {name for name in sources if any(other.startswith(name + "_") for other in sources)}
+    devices = {}
+    for index, name in enumerate(names):
+        if name in sources and name not in totals:
+            owner = max((total for total in totals if name.startswith(total + "_")), key=len, default=name)
+            device = owner[len("onoise_"):]
+            devices[device] = devices.get(device, 0.0) + data[:, index] ** 2
+    if "onoise_spectrum" not in names or not devices:
+        raise MeasureError("the rawfile holds no noise contributions")
+    total = data[:, names.index("onoise_spectrum")] ** 2
+    if np.any(np.abs(sum(devices.values()) - total) > 0.01 * total):
+        raise MeasureError("the noise contributions do not add up to the output noise")
+    return devices
+
+
+def by_block(devices):
+    """Device noise summed over each top-level instance (the second field of a device's path)."""
+    blocks = {}
+    for device, power in devices.items():
+        path = device.split(".")
+        block = path[1] if len(path) > 2 else device
+        blocks[block] = blocks.get(block, 0.0) + power
+    return blocks
+
+
 # ------------------------------------------------------------------------------
 # Levels
 # ------------------------------------------------------------------------------
@@ -456,8 +501,9 @@ def bias_noise_deck(corner, ring, band, vctrl, middle, gains):
               f"esum_n sum_n 0 {vbn} 0 {gains[1] / 1e6:.6g}",
               f"esum_p fsum sum_n {vbp} 0 {gains[0] / 1e6:.6g}", "",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"noise v(fsum) vctrl dec {SWEEP_DECADE} {SWEEP_LOW:g} {SWEEP_HIGH:g}",
-              "setplot previous", "wrdata bias_noise.txt onoise_spectrum", ".endc", ".end", ""]
+              f"noise v(fsum) vctrl dec {SWEEP_DECADE} {SWEEP_LOW:g} {SWEEP_HIGH:g} 1",
+              "setplot previous", "wrdata bias_noise.txt onoise_spectrum",
+              "set filetype=ascii", "write bias_noise.raw", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -563,6 +609,16 @@ def budget(corner, band, vctrl, loop, reset_width=RESET_WIDTH):
     _, spent = run(folder, "bias_noise", bias_noise_deck(corner, ring, band, vctrl, middle, gains))
     seconds += spent
     bias_frequency, bias_density = read_spectrum(folder / "bias_noise.txt")
+    names, data = read_raw(folder / "bias_noise.raw")
+    devices = noise_by_device(names, data)
+    blocks = by_block(devices)
+    near = np.argmin(np.abs(data[:, names.index("frequency")] - 1e6))
+    offset = data[near, names.index("frequency")]
+    write_devices(folder / "bias_noise_devices.txt", corner, {name: 1e12 * power[near] / (2 * offset ** 2)
+                                                             for name, power in devices.items()})
+    chain_parts = {name: 1e12 * blocks.pop(f"x{name}", np.zeros(data.shape[0]))[near] / (2 * offset ** 2)
+                   for name in ("bias_gen", "vco_bias")}
+    chain_parts["stages"] = sum(1e12 * value[near] / (2 * offset ** 2) for value in blocks.values())
 
     # pump current noise
     log, spent = run(folder, "pump_noise", pump_deck(corner, band, vctrl))
@@ -618,6 +674,7 @@ def budget(corner, band, vctrl, loop, reset_width=RESET_WIDTH):
                    ring_flicker_corner_mhz=flicker_corner(wide, ring_own(wide) + ring_bias(wide)) / 1e6,
                    ring_own_flicker_corner_mhz=flicker_corner(wide, ring_own(wide)) / 1e6,
                    ring_node_cap_ff=1e15 * isf["capacitance"], ring_swing_v=isf["swing"],
+                   **{f"bias_from_{name}_l1m_dbc_hz": dbc(value) for name, value in chain_parts.items()},
                    kn_mhz_per_v=gains[1] / 1e6, kp_mhz_per_v=gains[0] / 1e6,
                    pump_up_ua=-1e6 * up, pump_dn_ua=1e6 * dn, pump_duty_pct=100 * duty,
                    noise_cpu_s=seconds)
@@ -633,6 +690,15 @@ def write_phase_noise(path, corner, offsets, output, total, ring_total):
     np.savetxt(path, np.column_stack(columns), fmt="%.6e",
                header=f"generated by torpor/noise.py at {corner.name}: output phase noise by source, dBc/Hz, "
                       f"an {ESTIMATE}\n{header}", comments="# ")
+
+
+def write_devices(path, corner, parts):
+    ranked = sorted(parts.items(), key=lambda item: -item[1])
+    total = sum(parts.values())
+    lines = [f"# generated by torpor/noise.py at {corner.name}: each device's part of the bias chain's L(1 MHz), "
+             f"an {ESTIMATE}", "# device l1m_dbc_hz share_pct"]
+    lines += [f"{name} {dbc(value):.2f} {100 * value / total:.2f}" for name, value in ranked if value > 1e-4 * total]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def write_sensitivity(path, corner, isf):
