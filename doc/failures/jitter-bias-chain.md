@@ -1,6 +1,6 @@
 # Jitter estimate far above the limit, set by the ring's bias chain
 
-The noise budget (torpor/noise.py on the schematic netlists at 480 MHz) estimates 56.6 ps rms from 10 kHz to 10 MHz at typical and 69.8 ps at slow, against 15 ps. These are estimates from .noise and the ring's impulse sensitivity, not a noise simulation of the loop. The loop in these runs has the plan's filter with the oscillator gain and pump current at each lock point, as the table shows.
+The noise budget (torpor/noise.py on the schematic netlists at 480 MHz) estimates 56.6 ps rms from 10 kHz to 10 MHz at typical and 69.8 ps at slow, against 15 ps. These are estimates from .noise and the ring's impulse sensitivity, not a noise simulation of the loop. The loop in these runs has R1 = 12 kΩ, C1 = 55 pF and C2 = 0.8 pF, with the oscillator gain and pump current at each lock point, as the table shows.
 
 | Corner | Lock point | Oscillator gain | Pump current | Unity gain | Jitter |
 |---|---|---|---|---|---|
@@ -17,6 +17,6 @@ The device contributions of the same .noise run split the bias chain's L(1 MHz) 
 | vco_bias | -86.1 dBc/Hz | -87.7 dBc/Hz |
 | Stage loads | -157.9 dBc/Hz | -158.8 dBc/Hz |
 
-The ring's own noise is mostly flicker at 1 MHz. The noise current into a ring node has its flicker corner near 30 MHz with the minimum-length loads and input pair, and the white part alone would be -103.7 dBc/Hz at typical and -102.4 at slow. The -103 dBc/Hz that the plan sets for the whole ring at slow therefore also needs longer devices in the stages.
+The ring's own noise is mostly flicker at 1 MHz. The noise current into a ring node has its flicker corner near 30 MHz with the minimum-length loads and input pair, and the white part alone would be -103.7 dBc/Hz at typical and -102.4 at slow. The -103 dBc/Hz budgeted for the whole ring at slow (torpor-clock architecture, section 5) therefore also needs longer devices in the stages.
 
 No fix has been made in this change.
