@@ -11,6 +11,7 @@
 
 import math
 import re
+import sys
 
 import numpy as np
 
@@ -681,6 +682,7 @@ def budget(corner, band, vctrl, loop, reset_width=RESET_WIDTH):
 
     write_phase_noise(folder / "phase_noise.txt", corner, offsets, output, total, ring_total)
     write_sensitivity(folder / "impulse_sensitivity.txt", corner, isf)
+    print(f"noise budget at {corner.name}: {ESTIMATE}", file=sys.stderr)
     return figures
 
 
