@@ -488,11 +488,13 @@ def bias_noise_deck(corner, ring, band, vctrl, middle, gains):
     """vco_bias on bias_gen, loaded by the stages at balanced bias; output Kn v(vbn) + Kp v(vbp) in MHz."""
     vbp, vbn = ring.bias
     stage_ports = subckt_ports(ring.level.netlist, "vco_stage")
+    bias_ports = subckt_ports(ring.level.netlist, "vco_bias")
+    bias_nets = dict(vctrl="vctrl", vbp=vbp, vbn=vbn, ibias="ib_vco", en="vdd", kick="0", vdd="vdd", vss="0")
     lines = [f"* bias chain noise at {corner.name}", corner.includes(), "",
              "vdd vdd 0 {vdd}",
              "xbias_gen vdd ib_pump ib_rep ib_fol ib_vco vmid vdd 0 bias_gen",
              f"vctrl vctrl 0 {vctrl:.5f} ac 1",
-             f"xvco_bias {connect(subckt_ports(ring.level.netlist, 'vco_bias'), dict(vctrl='vctrl', vbp=vbp, vbn=vbn, ibias='ib_vco', en='vdd', kick='0', vdd='vdd', vss='0'))} vco_bias",
+             f"xvco_bias {connect(bias_ports, bias_nets)} vco_bias",
              f"vcm vcm 0 {middle:.5f}"]
     for index in range(len(ring.stages)):
         nets = dict(inp="vcm", inn="vcm", outp=f"o{index}p", outn=f"o{index}n", vbp=vbp, vbn=vbn,
@@ -575,7 +577,8 @@ def budget(corner, band, vctrl, loop, reset_width=RESET_WIDTH):
     time, columns = measure.read_wrdata(folder / "lock.txt", saved)
     rate = oscillator.settled_frequency(time, columns[saved[0]], 0.0, BIAS_SETTLE * BIAS_STOP, BIAS_STOP, "lock point")
     if abs(rate - carrier) > 0.05 * carrier:
-        raise MeasureError(f"the ring runs at {rate / 1e6:.1f} MHz at vctrl = {vctrl:.4f} V, not near {carrier / 1e6:g} MHz")
+        raise MeasureError(f"the ring runs at {rate / 1e6:.1f} MHz at vctrl = {vctrl:.4f} V, "
+                           f"not near {carrier / 1e6:g} MHz")
     window = time > BIAS_SETTLE * BIAS_STOP
     bias = tuple(float(columns[f"v(l_{line})"][window].mean()) for line in ring.bias)
     middle = float(np.mean([columns[f"v(l_{node})"][window].mean() for node in ring.nodes]))
