@@ -47,13 +47,13 @@ BEHAVIOURAL = """\
 * ------------------------------------------------------------------------------
 * cycles counts fb periods from the release of div_rstb, so fb rises first one
 * whole period after the release, as the TSPC chain's qb output does. The kit
-* buffer gives fb its edge rate.
+* buffer gives fb the divider's own output stage.
 .subckt ring_divider_model vctrl div_rstb fb vdd vss
 ccycles cycles vss 1p
 rcycles cycles vss 1e15
 bcycles vss cycles i=1p*(({f0:.6e}) + ({f1:.6e})*(v(vctrl)-{vmid:.4f}) + ({f2:.6e})*(v(vctrl)-{vmid:.4f})**2)/16*(v(div_rstb) > {half:.3f} ? 1 : 0)
 bedge edge vss v={half:.3f}*(1 + tanh(50*sin(6.283185307*v(cycles))))
-xbuffer fb edge vdd vss sg13g2_buf_1
+xbuffer fb edge vdd vss sg13g2_buf_4
 .ends ring_divider_model
 """
 

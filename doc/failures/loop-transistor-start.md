@@ -2,4 +2,4 @@
 
 The first transistor run placed the reference 300 ps ahead of the first fb edge and took the spur, power and phase error over the last 16 of 20 cycles. The phase error was still moving by 31, 147 and 21 ps peak-to-peak (typical, slow, fast) over that window, so the spur and the power were read in a transient.
 
-The run now starts from the settling run's state just before its frequency step: vctrl and vcref at their averages over the 16 settled cycles, trimmed together by the fitted slope to the ring in the core, and the reference placed at the settled phase error. A first attempt still started 85 ps off at typical (initial error -108.6 ps against -23.9 ps settled, spread 103.8 ps over the window), because the reference was placed at the source and the kit buffer in front of the PFD delays it. The release probe now measures that buffer's delay and the reference is placed behind it. After the settled window a 100 ps reference phase step shows the sign of the correction.
+The run now starts from the settling run's state just before its frequency step: vctrl and vcref at their averages over the 16 settled cycles, trimmed together by the fitted slope to the ring in the core, and the reference placed at the settled phase error. A first attempt still started 85 ps off at typical (initial error -108.6 ps against -23.9 ps settled, spread 103.8 ps over the window), because the reference was placed at the source and the kit buffer in front of the PFD delays it. The release probe now measures that buffer's delay and the reference is placed behind it. The second attempt started at -23.1 ps and settled to -41 ps within eight cycles (see the note on fb's edge rate), so the run now lets eight cycles pass before its 16-cycle window. After the window a 100 ps reference phase step shows the sign of the correction.
