@@ -1,0 +1,164 @@
+# ------------------------------------------------------------------------------
+# model.py    block fits, loop rows and model runs at one corner
+# ------------------------------------------------------------------------------
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from torpor import blocks, measure, model                    # noqa: E402
+from torpor.loop import Loop, LoopError                      # noqa: E402
+from torpor.spice import Corner, SimulationError             # noqa: E402
+
+REFERENCE_LOW  = 20e6
+REFERENCE_HIGH = 30e6
+STANDBY_US     = 100
+SCHEMATIC      = "schematic"
+LOOP           = "model (linear loop on the schematic block figures)"
+RUNNER         = "model (SystemVerilog real-number model)"
+
+
+def figure(name, value, digits, source):
+    print(f"{name} = {value:.{digits}f}")
+    print(f"{name}: {source}", file=sys.stderr)
+
+
+# ------------------------------------------------------------------------------
+# Pump current at a lock point
+# ------------------------------------------------------------------------------
+
+def pump_current(found, band, vctrl):
+    up = blocks.interpolate(found["controls"], found["icp_up"][band], vctrl)
+    dn = blocks.interpolate(found["controls"], found["icp_dn"][band], vctrl)
+    return up, dn
+
+
+def parameter_currents(found, vdd):
+    """Each band's currents at its lock point for the 20 MHz reference, or at vdd/2 where it has none."""
+    ups, dns = [], []
+    for band in blocks.BANDS:
+        vctrl = blocks.lock_voltage(found["controls"], found["table"][band], blocks.DIVIDE * REFERENCE_LOW)
+        up, dn = pump_current(found, band, vdd / 2 if vctrl is None else vctrl)
+        ups.append(up)
+        dns.append(dn)
+    return ups, dns
+
+
+# ------------------------------------------------------------------------------
+# Loop rows
+# ------------------------------------------------------------------------------
+
+def loop_at(found, fref, band, vctrl, slope):
+    up, dn = pump_current(found, band, vctrl)
+    loop = Loop((up + dn) / 2, found["r1"], found["c1"], found["c2_core"], abs(slope), blocks.DIVIDE, fref,
+                delay=True, pole=found["bias_pole"])
+    return loop.unity_gain_hz(), loop.phase_margin_deg()
+
+
+def loop_rows(found, vdd):
+    points = blocks.lock_points(found["controls"], found["table"], vdd)
+    if not points:
+        raise blocks.BlockError("no band holds any output from 320 to 480 MHz inside the control window")
+    rows = [(fref, band, vctrl, *loop_at(found, fref, band, vctrl, slope)) for fref, band, vctrl, slope in points]
+    bandwidths = [row[3] for row in rows]
+    margins = [row[4] for row in rows]
+    widest = rows[int(np.argmax(bandwidths))]
+    narrowest = rows[int(np.argmin(bandwidths))]
+    figure("lock_points", len(rows), 0, LOOP)
+    figure("bandwidth_min_mhz", min(bandwidths) / 1e6, 3, LOOP)
+    figure("bandwidth_max_mhz", max(bandwidths) / 1e6, 3, LOOP)
+    figure("phase_margin_deg", min(margins), 2, LOOP)
+    figure("bandwidth_max_band", widest[1], 0, LOOP)
+    figure("bandwidth_max_fref_mhz", widest[0] / 1e6, 0, LOOP)
+    figure("bandwidth_min_band", narrowest[1], 0, LOOP)
+    figure("bandwidth_min_fref_mhz", narrowest[0] / 1e6, 0, LOOP)
+
+    for fref, label in ((REFERENCE_HIGH, "480"), (REFERENCE_LOW, "320")):
+        band = found[f"band_{label}"]
+        vctrl = found[f"vctrl_{label}"]
+        slope = blocks.local_slope(found["controls"], found["table"][band], vctrl)
+        bandwidth, margin = loop_at(found, fref, band, vctrl, slope)
+        figure(f"band_{label}", band, 0, SCHEMATIC)
+        figure(f"vctrl_{label}_v", vctrl, 4, SCHEMATIC)
+        figure(f"kvco_{label}_mhz_per_v", slope / 1e6, 1, SCHEMATIC)
+        figure(f"bandwidth_{label}_mhz", bandwidth / 1e6, 3, LOOP)
+        figure(f"phase_margin_{label}_deg", margin, 2, LOOP)
+
+
+# ------------------------------------------------------------------------------
+# Block figures
+# ------------------------------------------------------------------------------
+
+def block_figures(found, ups, dns):
+    for band in blocks.BANDS:
+        for index, vctrl in enumerate(found["controls"]):
+            figure(f"freq_band{band}_point{index}_mhz", found["table"][band][index] / 1e6, 2, SCHEMATIC)
+    for band in blocks.BANDS:
+        figure(f"icp_up_band{band}_ua", ups[band] * 1e6, 3, SCHEMATIC)
+        figure(f"icp_dn_band{band}_ua", dns[band] * 1e6, 3, SCHEMATIC)
+    figure("pfd_reset_ps", found["pfd_reset"] * 1e12, 1, SCHEMATIC)
+    figure("leak_vctrl_na", found["leak_vctrl"] * 1e9, 4, SCHEMATIC)
+    figure("leak_vcref_na", found["leak_vcref"] * 1e9, 4, SCHEMATIC)
+    figure("bias_pole_mhz", found["bias_pole"] / 1e6, 1, SCHEMATIC)
+    figure("bias_start_ns", found["bias_start"] * 1e9, 1, SCHEMATIC)
+    figure("ring_start_ns", found["ring_start"] * 1e9, 2, SCHEMATIC)
+    figure("preset_tau_ns", found["preset_tau"] * 1e9, 1, SCHEMATIC)
+    figure("vmid_v", found["vmid"], 4, SCHEMATIC)
+    figure("r1_kohm", found["r1"] / 1e3, 3, SCHEMATIC)
+    figure("c1_pf", found["c1"] * 1e12, 2, SCHEMATIC)
+    figure("c2_pf", found["c2"] * 1e12, 4, SCHEMATIC)
+    figure("c2_loaded_pf", found["c2_core"] * 1e12, 4, SCHEMATIC)
+
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+
+def model_runs(parameters):
+    cold, cold_seconds = model.run(parameters, "cold_start", ["cold_start_us", "band", "band_searches", "cal_fail"],
+                                   fref=REFERENCE_LOW)
+    figure("cold_start_us", cold["cold_start_us"], 3, RUNNER)
+    figure("cold_start_band", cold["band"], 0, RUNNER)
+    figure("cold_start_band_searches", cold["band_searches"], 0, RUNNER)
+    figure("cold_start_cal_fail", cold["cal_fail"], 0, RUNNER)
+
+    relock, relock_seconds = model.run(parameters, "relock", ["relock_us", "relock_band_searches", "wake_count", "droop_mv"],
+                                       fref=REFERENCE_LOW, standby_us=STANDBY_US)
+    figure("relock_us", relock["relock_us"], 3, RUNNER)
+    figure("relock_band_searches", relock["relock_band_searches"], 0, RUNNER)
+    figure("relock_wake_count", relock["wake_count"], 0, RUNNER)
+    figure("relock_droop_mv", relock["droop_mv"], 3, RUNNER)
+    figure("model_cpu_s", cold_seconds + relock_seconds, 2, RUNNER)
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main():
+    corner = Corner()
+    found = blocks.measure_all(corner)
+    (corner.folder / "blocks.json").write_text(json.dumps(found, indent=1, default=float))
+    ups, dns = parameter_currents(found, corner.vdd)
+    block_figures(found, ups, dns)
+    figure("blocks_cpu_s", model.child_seconds(), 0, SCHEMATIC)
+    loop_rows(found, corner.vdd)
+
+    parameters = corner.folder / "torpor_model.params"
+    values = {name: found[name] for name in model.SCALARS if name in found}
+    values.update(vdd=corner.vdd, divide=blocks.DIVIDE, c2=found["c2_core"])
+    model.write_parameters(parameters, values, found["controls"], found["table"], ups, dns,
+                           f"written by benches/model.py from the schematic blocks at {corner.name}, {corner.temp:g} C")
+    model_runs(parameters)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, blocks.BlockError, LoopError, model.ModelError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
