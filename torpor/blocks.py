@@ -16,11 +16,14 @@ DIVIDE       = 16
 COMPLIANCE   = 0.25
 HALF_WINDOW  = 0.225
 REFERENCES   = [20e6 + step * 1e6 for step in range(11)]
-WORKERS      = 2
-TABLE_STOPS  = (60e-9, 150e-9, 300e-9)
-FIRST_STEP   = 25e-12
+WORKERS      = 1
+FIRST_STEP   = 30e-12
+FIRST_STOP   = 120e-9
 MIN_STEP     = 10e-12
 MAX_STEP     = 40e-12
+MIN_STOP     = 40e-9
+MAX_STOP     = 300e-9
+PERIODS      = 9
 SETTLED      = 0.03
 
 CONTROLS = ["band0", "band1", "band2", "bias_en", "vco_en", "kick", "pump_en",
@@ -161,50 +164,55 @@ def dead_points(corner, name, count, vdd):
     return dead
 
 
-def band_row(corner, band, controls, step):
+def band_row(corner, band, controls, step, stop):
     """One band at every control point; a point whose ring does not run reads 0 Hz."""
     wanted = list(range(len(controls)))
     row = {}
-    for stop in TABLE_STOPS:
-        name = f"band{band}"
+    name = f"band{band}"
+    while True:
         try:
             found = oscillator.points(corner, name, [(band, controls[index]) for index in wanted], stop=stop, step=step)
             row.update(zip(wanted, found))
             return [row[index] for index in range(len(controls))]
         except (SimulationError, measure.MeasureError) as error:
             dead = dead_points(corner, name, len(wanted), corner.vdd)
-            if len(dead) == len(wanted) or not dead:
-                if stop == TABLE_STOPS[-1]:
-                    raise BlockError(f"band {band}: {error}") from error
-                continue
-            for index in dead:
-                row[wanted[index]] = 0.0
-            wanted = [point for position, point in enumerate(wanted) if position not in dead]
-            try:
-                found = oscillator.points(corner, f"{name}_running", [(band, controls[index]) for index in wanted],
-                                          stop=stop, step=step)
-            except (SimulationError, measure.MeasureError):
-                continue
-            row.update(zip(wanted, found))
-            return [row[index] for index in range(len(controls))]
-    raise BlockError(f"band {band}: no settled frequency in {TABLE_STOPS[-1] * 1e9:.0f} ns")
+            if dead and len(dead) < len(wanted):
+                for index in dead:
+                    row[wanted[index]] = 0.0
+                wanted = [point for position, point in enumerate(wanted) if position not in dead]
+                name = f"band{band}_running"
+            elif stop < MAX_STOP:
+                stop = min(MAX_STOP, 2.5 * stop)
+            else:
+                raise BlockError(f"band {band}: {error}") from error
 
 
-def time_step(measured, band):
-    """Largest step that gives 50 steps a cycle at the band's fastest point, scaled from the bands already run.
+def scaled(measured, band, pick):
+    """A frequency of this band estimated from the bands already run.
 
     The band bank adds one unit to a five-unit base per code, so frequency goes as 1/(5 + band).
     """
+    return pick(pick(value for value in row if value > 0) * (5 + other) / (5 + band) for other, row in measured.items())
+
+
+def time_step(measured, band):
+    """Largest step that gives 50 steps a cycle at the band's fastest point, with 10 % to spare."""
     if not measured:
         return FIRST_STEP
-    fastest = max(max(row) * (5 + other) / (5 + band) for other, row in measured.items())
-    return min(MAX_STEP, max(MIN_STEP, 1 / (50 * 1.1 * fastest)))
+    return min(MAX_STEP, max(MIN_STEP, 1 / (50 * 1.1 * scaled(measured, band, max))))
+
+
+def stop_time(measured, band):
+    """A run whose settled second half holds PERIODS cycles at the band's slowest point, with 10 % to spare."""
+    if not measured:
+        return FIRST_STOP
+    return min(MAX_STOP, max(MIN_STOP, 2 * PERIODS * 1.1 / scaled(measured, band, min)))
 
 
 def band_table(corner, controls, pool, first=(7, 6)):
-    """Every band's row; the slowest bands run first and set the time step of the others."""
+    """Every band's row; the slowest bands run first and set the time step and length of the others."""
     measured = {}
-    jobs = {band: pool.submit(band_row, corner, band, controls, FIRST_STEP) for band in first}
+    jobs = {band: pool.submit(band_row, corner, band, controls, FIRST_STEP, FIRST_STOP) for band in first}
     return jobs, measured
 
 
@@ -212,7 +220,8 @@ def finish_table(corner, controls, pool, jobs, measured):
     for band, job in jobs.items():
         measured[band] = job.result()
     rest = [band for band in sorted(BANDS, reverse=True) if band not in measured]
-    later = {band: pool.submit(band_row, corner, band, controls, time_step(measured, band)) for band in rest}
+    later = {band: pool.submit(band_row, corner, band, controls, time_step(measured, band), stop_time(measured, band))
+             for band in rest}
     for band, job in later.items():
         measured[band] = job.result()
     return [measured[band] for band in BANDS]
@@ -491,7 +500,9 @@ def bias_and_preset(corner, start=10e-9, stop=2e-6):
               "xppresetb_drv ppresetb ppresetb_in vdd 0 sg13g2_inv_1",
               *core_blocks("p"), "",
               ".ic v(pvcref)={vdd} v(pvctrl)={vdd}", ""]
-    commands = ["option method=trap", f"tran 1n {stop:.4e} 0 1n",
+    # Trap integration leaves the branch currents ringing from step to step, so this
+    # deck, which judges settling on them, runs gear.
+    commands = ["option method=gear", f"tran 1n {stop:.4e} 0 1n",
                 "wrdata start.txt i(vspump) i(vsfol) v(svmid) v(pvcref) v(pvmid)"]
     _, seconds = run(corner.folder, "start", "\n".join(lines + control_block(*commands)))
     names = ["i(vspump)", "i(vsfol)", "v(svmid)", "v(pvcref)", "v(pvmid)"]
