@@ -59,11 +59,15 @@ def loop_at(found, fref, band, vctrl, slope):
     return loop.unity_gain_hz(), loop.phase_margin_deg()
 
 
-def loop_rows(found, vdd):
+def loop_rows(found, vdd, folder):
     points = blocks.lock_points(found["controls"], found["table"], vdd)
     if not points:
         raise blocks.BlockError("no band holds any output from 320 to 480 MHz inside the control window")
     rows = [(fref, band, vctrl, *loop_at(found, fref, band, vctrl, slope)) for fref, band, vctrl, slope in points]
+    lines = [f"{'fref_mhz':>9} {'band':>5} {'vctrl_v':>8} {'kvco_mhz_per_v':>15} {'fu_mhz':>8} {'margin_deg':>11}"]
+    lines += [f"{fref / 1e6:9.1f} {band:5d} {vctrl:8.4f} {slope / 1e6:15.1f} {fu / 1e6:8.3f} {margin:11.2f}"
+              for (fref, band, vctrl, fu, margin), (_, _, _, slope) in zip(rows, points)]
+    (folder / "lock_points.txt").write_text("\n".join(lines) + "\n")
     bandwidths = [row[3] for row in rows]
     margins = [row[4] for row in rows]
     widest = rows[int(np.argmax(bandwidths))]
@@ -146,7 +150,7 @@ def main():
     ups, dns = parameter_currents(found, corner.vdd)
     block_figures(found, ups, dns)
     figure("blocks_cpu_s", model.child_seconds(), 0, SCHEMATIC)
-    loop_rows(found, corner.vdd)
+    loop_rows(found, corner.vdd, corner.folder)
 
     parameters = corner.folder / "torpor_model.params"
     values = {name: found[name] for name in model.SCALARS if name in found}

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -26,9 +25,9 @@ MAX_STOP     = 300e-9
 PERIODS      = 9
 SETTLED      = 0.03
 
-CONTROLS = ["band0", "band1", "band2", "bias_en", "vco_en", "kick", "pump_en",
-            "preset", "presetb", "hold", "pfd_rst", "ref", "fb"]
 
+# signoff gives each bench one core, so the decks run one at a time
+# through the pool.
 
 class BlockError(Exception):
     pass
