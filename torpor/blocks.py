@@ -26,9 +26,6 @@ PERIODS      = 9
 SETTLED      = 0.03
 
 
-# signoff gives each bench one core, so the decks run one at a time
-# through the pool.
-
 class BlockError(Exception):
     pass
 
@@ -557,6 +554,7 @@ def first_full_edge(time, value, vdd, after):
 # ------------------------------------------------------------------------------
 
 def measure_all(corner):
+    # signoff gives each bench one core, so the pool runs one deck at a time
     controls = control_points(corner.vdd)
     seconds = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
