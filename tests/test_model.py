@@ -123,10 +123,12 @@ def test_runner_passes_plusargs_and_reads_figures(tmp_path):
     binary = executable(tmp_path, "args = dict(a[1:].split('=', 1) for a in sys.argv[1:])\n"
                                   "print('relock_us =', float(args['fref']) / 4e6)\n"
                                   "print('relock_band_searches =', args['standby_us'])\n"
-                                  "print('scenario_is_relock =', int(args['scenario'] == 'relock'))")
-    found, seconds = model.run(tmp_path / "p.params", "relock", ["relock_us", "relock_band_searches", "scenario_is_relock"],
+                                  "print('scenario_is_relock =', int(args['scenario'] == 'relock'))\n"
+                                  "print('fref_plain =', int(args['fref'] == '20000000'))")
+    found, seconds = model.run(tmp_path / "p.params", "relock",
+                               ["relock_us", "relock_band_searches", "scenario_is_relock", "fref_plain"],
                                binary=binary, fref=20e6, standby_us=100)
-    assert found == {"relock_us": 5.0, "relock_band_searches": 100.0, "scenario_is_relock": 1.0}
+    assert found == {"relock_us": 5.0, "relock_band_searches": 100.0, "scenario_is_relock": 1.0, "fref_plain": 1.0}
     assert seconds >= 0
 
 

@@ -121,7 +121,7 @@ def run(parameters, scenario, expected, binary=BINARY, timeout=600, **plusargs):
     if not binary.is_file():
         raise ModelError(f"the model binary {binary} is missing (build it with make model)")
     command = [str(binary), f"+params={parameters}", f"+scenario={scenario}"]
-    command += [f"+{name}={value:g}" if isinstance(value, float) else f"+{name}={value}" for name, value in plusargs.items()]
+    command += [f"+{name}={value:.9g}" if isinstance(value, float) else f"+{name}={value}" for name, value in plusargs.items()]
     before = child_seconds()
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
