@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from torpor import measure, oscillator                                       # noqa: E402
+from torpor import blocks, measure, model, oscillator                        # noqa: E402
 from torpor.spice import Corner, SimulationError, clock_pwl, level_pwl, run  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -37,6 +37,7 @@ AFTER_STEP     = 5
 PHASE_STEP     = 100e-12
 BANDS          = range(8)
 SWING          = 0.1
+TABLE_POINTS   = 61
 
 CONTROLS = ["band0", "band1", "band2", "bias_en", "vco_en", "kick", "pump_en",
             "preset", "presetb", "hold", "pfd_rst", "div_rstb"]
@@ -205,6 +206,90 @@ def settling(corner, band, vctrl, fit):
 
 
 # ------------------------------------------------------------------------------
+# Model against the settling run
+# ------------------------------------------------------------------------------
+
+def model_parameters(corner, band, state, fit, path):
+    """Parameter file of the real-number model from this corner's blocks, with the settling run's ring."""
+    controls = blocks.control_points(corner.vdd)
+    up, dn, _ = blocks.pump_currents(corner, controls)
+    reset, _ = blocks.pfd_reset(corner, corner.vdd / 2)
+    start, _ = blocks.bias_and_preset(corner)
+    leak_vctrl, leak_vcref, _ = blocks.hold_leakage(corner, band, state["vctrl"])
+    passives, _ = blocks.filter_values(corner, state["vctrl"])
+    pole, _ = blocks.bias_pole(corner, state["vctrl"])
+    ring, _ = blocks.ring_start(corner, band, state["vctrl"])
+
+    # Only the settling run's band is fitted here; the others read as stopped. The
+    # model interpolates its table linearly, so the fit is written on a fine grid
+    # to keep the chord's slope at the lock point within 1 % of the fit's.
+    grid = np.linspace(controls[0], controls[-1], TABLE_POINTS)
+    table = [[0.0] * grid.size for _ in blocks.BANDS]
+    offsets = grid - fit["vmid"]
+    table[band] = list(np.maximum(fit["f0"] + fit["f1"] * offsets + fit["f2"] * offsets ** 2, 0.0))
+    ups = [blocks.interpolate(controls, up[index], state["vctrl"]) for index in blocks.BANDS]
+    dns = [blocks.interpolate(controls, dn[index], state["vctrl"]) for index in blocks.BANDS]
+    values = dict(vdd=corner.vdd, vmid=start["vmid"], divide=DIVIDE, pfd_reset=reset, r1=passives["r1"],
+                  c1=passives["c1"], c2=passives["c2_core"], leak_vctrl=leak_vctrl, leak_vcref=leak_vcref,
+                  bias_pole=pole, bias_start=start["bias_start"], ring_start=ring, preset_tau=start["preset_tau"])
+    model.write_parameters(path, values, list(grid), table, ups, dns,
+                           f"written by benches/loop.py at {corner.name}: schematic blocks, band {band} from the settling run's fit")
+    print(f"compare_icp_up_ua = {ups[band] * 1e6:.2f}")
+    print(f"compare_icp_dn_ua = {dns[band] * 1e6:.2f}")
+    print(f"compare_r1_kohm = {passives['r1'] / 1e3:.3f}")
+    print(f"compare_c1_pf = {passives['c1'] * 1e12:.2f}")
+    print(f"compare_c2_pf = {passives['c2_core'] * 1e12:.3f}")
+
+
+def step_error(reference, transistor, modelled, start, stop, settled):
+    """Largest difference of the two phase errors over the window, as a share of the transistor's peak excursion from settled."""
+    measured = measure.phase_errors(reference, transistor, start, stop)
+    predicted = measure.phase_errors(reference, modelled, start, stop)
+    excursion = np.max(np.abs(measured - settled))
+    if excursion <= 0:
+        raise measure.MeasureError("the transistor response has no excursion")
+    return float(100 * np.max(np.abs(predicted - measured)) / excursion), float(excursion)
+
+
+def compare(corner, plan, band, vctrl, fit, state, reference, feedback):
+    """The model driven by the settling run's reference edges, against the transistor fb edges."""
+    parameters = corner.folder / "compare.params"
+    model_parameters(corner, band, state, fit, parameters)
+    time, wave = measure.read_wrdata(corner.folder / "settling.txt", ["v(ref_clk)"])
+    half = corner.vdd / 2
+    rising, falling = reference, measure.crossings(time, wave["v(ref_clk)"], half, rising=False)
+    edges = np.sort(np.concatenate((rising, falling)))
+    if rising[0] > falling[0] or not np.all(np.isin(edges[0::2], rising)):
+        raise measure.MeasureError("the reference's edges do not alternate from a rising one")
+    (corner.folder / "compare_edges.txt").write_text("".join(f"{edge:.12e}\n" for edge in edges))
+    out = corner.folder / "compare_fb.txt"
+    found, seconds = model.run(parameters, "steps", ["fb_edges"], band=band, vctrl=float(vctrl),
+                               edges=corner.folder / "compare_edges.txt", release=float(plan["release"]),
+                               pfd_release=float(plan["pfd_release"]), stop=float(plan["stop"]), out=out)
+    try:
+        modelled = np.loadtxt(out, ndmin=1)
+    except (OSError, ValueError) as error:
+        raise model.ModelError(f"cannot read the model's fb edges: {error}") from error
+    if modelled.size != int(found["fb_edges"]) or modelled.size < 10:
+        raise model.ModelError(f"the model wrote {modelled.size} fb edges and printed {found['fb_edges']:.0f}")
+    print(f"compare_model_cpu_s = {seconds:.1f}")
+
+    # phase step: from the first compared cycle to the frequency step, settled on the 16 cycles before it
+    period = 1 / REFERENCE
+    before = measure.phase_errors(reference, feedback, plan["step_at"] - WINDOW * period - 1e-10, plan["step_at"] - 1e-10)
+    error, excursion = step_error(reference, feedback, modelled, plan["pfd_release"], plan["step_at"] - 1e-10,
+                                  measure.mean(before))
+    print(f"phase_step_excursion_ps = {excursion * 1e12:.1f}")
+    print(f"phase_step_error_pct = {error:.2f}")
+
+    # frequency step: from the step to the end, against the settled error before it
+    error, excursion = step_error(reference, feedback, modelled, plan["step_at"] - 1e-10, plan["rising"][-2] + 1e-10,
+                                  measure.mean(before))
+    print(f"frequency_step_excursion_ps = {excursion * 1e12:.1f}")
+    print(f"frequency_step_error_pct = {error:.2f}")
+
+
+# ------------------------------------------------------------------------------
 # Transistor run, started in lock
 # ------------------------------------------------------------------------------
 
@@ -347,7 +432,8 @@ def main():
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"kvco_mhz_per_v = {fit['f1'] / 1e6:.1f}")
-    _, _, _, state = settling(corner, band, vctrl, fit)
+    plan, reference, feedback, state = settling(corner, band, vctrl, fit)
+    compare(corner, plan, band, vctrl, fit, state, reference, feedback)
     transistor(corner, band, state, fit["f1"])
     standby_current(corner, band, vctrl)
 
@@ -355,6 +441,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, measure.MeasureError) as error:
+    except (SimulationError, measure.MeasureError, blocks.BlockError, model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
