@@ -27,22 +27,27 @@ now, or the later work that will.
      - The first two divider stages run whenever the ring runs. div_rstb
        holds only the last two. A missing done flag reads as count 0.
      - divider bench (``div4_toggles_reset``, ``fb_toggles_reset``, schematic,
-       every corner). The logic's dead-ring case waits for the logic bench.
+       every corner). Logic bench case ``dead_ring`` (model): cal_fail with
+       a count of 0 and no hang.
    * - R2
      - A bit-by-bit search ends on the faster neighbour of the target and
        failed calibration for 13 to 31 % of references.
      - Blocks cold start over the reference range
      - After three steps the neighbouring code is counted and the nearer kept.
        cal_fail is judged on the kept band's count (32 of 256).
-     - Not built yet: logic bench sweep from 20 to 30 MHz in 0.1 MHz steps.
+     - Logic bench ``sweep_*`` cases on each corner's fitted bands (model).
+       Typical and slow pass. At fast, 20.0 to 22.4 MHz still ends in
+       cal_fail, because band 7 runs 13 to 27 % fast at vmid while it holds
+       the target inside the window; listed as a miss.
    * - R3
      - A band-coded pump current tracks frequency within one corner only, so
        the loop gain spread reached 3.1 to 3.3 to 1.
      - Blocks bandwidth and phase margin
      - Iu is the overdrive of a replica symmetric load over rppd, so it falls
        as the ring speeds up.
-     - bias bench (``ibias_pump_ua`` at every corner). The bandwidth rows
-       wait for the model bench.
+     - bias bench (``ibias_pump_ua`` at every corner). Model bench rows
+       ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` over every
+       band and lock point.
    * - R4
      - Kvco of 0.75 f per volt over a 0.35 V window gave 4.6 % overlap at a
        low-gain corner.
@@ -54,8 +59,8 @@ now, or the later work that will.
        to 49 degrees.
      - Blocks phase margin
      - fp near 16 MHz and the vco_bias pole above 100 MHz.
-     - vco bench (``bias_pole_mhz``, row ``bias_pole``). The margin itself
-       waits for the model bench.
+     - vco bench (``bias_pole_mhz``, row ``bias_pole``). Model bench row
+       ``phase_margin`` with the measured pole and the half-period delay.
    * - R6
      - A preset gate strong enough to charge C1 in 1 us leaks 70 nA in
        standby at fast and 125 C.
@@ -68,21 +73,26 @@ now, or the later work that will.
      - With the reference stopped, lock stayed asserted and vctrl ran to the
        rail.
      - Blocks loss-of-lock detection
-     - Watchdog in the div4 domain clears lock and holds pfd_rst.
-     - Not built yet: logic bench case with the reference stopped for 10 us.
+     - Watchdog in the div4 domain clears lock and holds pfd_rst. It fires
+       after 8 div4 cycles, because at 12 lock fell 245 ns after the last
+       edge while dn held the ring slow.
+     - Logic bench case ``reference_stop`` (model): lock falls within four
+       reference periods, the status bit is set, and the loop relocks.
    * - R8
      - Counting one edge of div4 left 3.05 % errors undetected by the wake
        check.
      - Blocks the wake check
      - Both edges of div4 are counted, threshold at a difference of 7.
-     - Not built yet: logic bench with the ring offset by 2.3, 3.05 and
-       3.2 %. Case S2 changes the threshold.
+     - Logic bench ``wake_offset_*`` cases (model), 20 clock phases each: no
+       search at 2.3 %, a search at every phase at 3.05 % and 3.2 %.
    * - R9
      - The jitter budget was taken at the nominal loop and 27 C.
      - Blocks the stretch limit, jitter row at risk
      - Budget at the slow corner with the lowest fitted gain, flicker corner
        from .noise.
-     - Not built yet: Python noise budget at every corner.
+     - Noise budget in the model bench at every corner (``jitter_rms_ps``
+       and each source's share, an estimate from .noise and the ring's
+       impulse sensitivity).
    * - R10
      - The loop bench had no CPU margin, and releasing div_rstb and pfd_rst
        on the same edge could leave dn on for a whole period.
@@ -90,7 +100,10 @@ now, or the later work that will.
      - The transistor loop is timed and split. div_rstb is released on a
        rising reference edge and pfd_rst on the next falling edge.
      - loop bench (release order in both runs, ``settling_cpu_s`` and
-       ``transistor_cpu_s``).
+       ``transistor_cpu_s``). Logic bench case ``release_phase`` (model):
+       the first PFD pulse stays under 5 ns at 30 MHz only, 6.6 ns at
+       20 MHz, because fb can land only on a div4 rising edge; listed as a
+       miss.
    * - S1
      - A band chosen at -40 C runs out of control range when the die warms
        to 125 C while locked, because no row holds a band across temperature.
@@ -105,6 +118,8 @@ now, or the later work that will.
      - The wake-check window opens and closes on one edge polarity of div4,
        so counts are even and a threshold of 7 acts as 8 (3.125 %).
      - Blocks the wake check above 3 %
-     - The wake check must rerun the search at a difference of 6 or more.
-     - Not built yet: the rule is in the pending row of the logic, with a
-       logic bench sweep of the clock phase.
+     - Each div4 edge polarity has its own window synchroniser, so odd
+       counts occur and the threshold stays at 7: a search is certain above
+       2.73 % and impossible below 2.34 %. A threshold of 6 on even counts
+       searched at 2.3 % at 94 % of clock phases.
+     - Logic bench ``wake_offset_*`` cases at 20 clock phases each (model).
