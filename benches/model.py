@@ -83,10 +83,14 @@ def loop_rows(found, vdd, folder):
 
     for fref, label in ((REFERENCE_HIGH, "480"), (REFERENCE_LOW, "320")):
         band = found[f"band_{label}"]
-        vctrl = found[f"vctrl_{label}"]
+        vctrl = found[f"lock_{label}"]
+        figure(f"band_{label}", band, 0, SCHEMATIC)
+        if vctrl is None:
+            print(f"listed miss: band {band}, which the search picks, does not hold {label} MHz inside the compliance "
+                  f"range, so bandwidth_{label}_mhz and phase_margin_{label}_deg are not computed", file=sys.stderr)
+            continue
         slope = blocks.local_slope(found["controls"], found["table"][band], vctrl)
         bandwidth, margin = loop_at(found, fref, band, vctrl, slope)
-        figure(f"band_{label}", band, 0, SCHEMATIC)
         figure(f"vctrl_{label}_v", vctrl, 4, SCHEMATIC)
         figure(f"kvco_{label}_mhz_per_v", slope / 1e6, 1, SCHEMATIC)
         figure(f"bandwidth_{label}_mhz", bandwidth / 1e6, 3, LOOP)

@@ -48,6 +48,15 @@ def test_lock_voltage_refuses_a_garbled_table():
         blocks.lock_voltage(list(reversed(CONTROLS)), falling_line(480e6, -320e6), 480e6)
 
 
+def test_held_voltage_is_the_lock_point_or_the_nearest_end():
+    row = falling_line(480e6, -320e6)
+    assert blocks.held_voltage(CONTROLS, row, 448e6) == pytest.approx(0.7)
+    assert blocks.held_voltage(CONTROLS, row, 300e6) == pytest.approx(0.95)
+    assert blocks.held_voltage(CONTROLS, row, 900e6) == pytest.approx(0.25)
+    with pytest.raises(BlockError):
+        blocks.held_voltage(CONTROLS, [0.0] * 5, 480e6)
+
+
 def test_local_slope_keeps_the_sign_and_the_size():
     row = [480e6 - 320e6 * (v - 0.6) - 200e6 * (v - 0.6) ** 2 for v in CONTROLS]
     assert blocks.local_slope(CONTROLS, row, 0.6) == pytest.approx(-320e6, rel=1e-6)

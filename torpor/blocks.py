@@ -58,6 +58,17 @@ def lock_voltage(controls, frequencies, target):
     return None
 
 
+def held_voltage(controls, frequencies, target):
+    """Lock voltage of the band, or the compliance end nearest to the target where the band cannot reach it."""
+    vctrl = lock_voltage(controls, frequencies, target)
+    if vctrl is not None:
+        return vctrl
+    running = [(control, frequency) for control, frequency in zip(controls, frequencies) if frequency > 0]
+    if not running:
+        raise BlockError("the band does not run anywhere in the compliance range")
+    return min(running, key=lambda point: abs(point[1] - target))[0]
+
+
 def local_slope(controls, frequencies, vctrl):
     """df/dvctrl at vctrl from a parabola through the three table points nearest to it."""
     controls = np.asarray(controls, dtype=float)
@@ -566,10 +577,13 @@ def measure_all(corner):
         middle = [table[band][2] for band in BANDS]
         band_480 = search_band(middle, DIVIDE * 30e6)
         band_320 = search_band(middle, DIVIDE * 20e6)
-        vctrl_480 = lock_voltage(controls, table[band_480], DIVIDE * 30e6)
-        vctrl_320 = lock_voltage(controls, table[band_320], DIVIDE * 20e6)
-        if vctrl_480 is None or vctrl_320 is None:
-            raise BlockError("the searched band does not hold 320 or 480 MHz inside the compliance range")
+        lock_480 = lock_voltage(controls, table[band_480], DIVIDE * 30e6)
+        lock_320 = lock_voltage(controls, table[band_320], DIVIDE * 20e6)
+
+        # A band that cannot reach its target leaves vctrl at the compliance end,
+        # which is where the standby and start-up decks then hold it.
+        vctrl_480 = held_voltage(controls, table[band_480], DIVIDE * 30e6)
+        vctrl_320 = held_voltage(controls, table[band_320], DIVIDE * 20e6)
         late = {"hold": pool.submit(hold_leakage, corner, band_320, vctrl_320),
                 "filter": pool.submit(filter_values, corner, vctrl_480),
                 "pole": pool.submit(bias_pole, corner, vctrl_480),
@@ -585,4 +599,5 @@ def measure_all(corner):
     return dict(controls=controls, table=table, icp_up=up, icp_dn=dn, pfd_reset=pfd,
                 leak_vctrl=leak_vctrl, leak_vcref=leak_vcref, bias_pole=pole, ring_start=ring,
                 band_480=band_480, vctrl_480=vctrl_480, band_320=band_320, vctrl_320=vctrl_320,
+                lock_480=lock_480, lock_320=lock_320,
                 **passives, **start, seconds=seconds)
