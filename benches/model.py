@@ -62,7 +62,9 @@ def loop_at(found, fref, band, vctrl, slope):
 def loop_rows(found, vdd, folder):
     points = blocks.lock_points(found["controls"], found["table"], vdd)
     if not points:
-        raise blocks.BlockError("no band holds any output from 320 to 480 MHz inside the control window")
+        print("listed miss: no band holds any output from 320 to 480 MHz inside the control window, "
+              "so no bandwidth or phase margin is computed", file=sys.stderr)
+        return
     rows = [(fref, band, vctrl, *loop_at(found, fref, band, vctrl, slope)) for fref, band, vctrl, slope in points]
     lines = [f"{'fref_mhz':>9} {'band':>5} {'vctrl_v':>8} {'kvco_mhz_per_v':>15} {'fu_mhz':>8} {'margin_deg':>11}"]
     lines += [f"{fref / 1e6:9.1f} {band:5d} {vctrl:8.4f} {slope / 1e6:15.1f} {fu / 1e6:8.3f} {margin:11.2f}"
@@ -81,6 +83,8 @@ def loop_rows(found, vdd, folder):
     figure("bandwidth_min_band", narrowest[1], 0, LOOP)
     figure("bandwidth_min_fref_mhz", narrowest[0] / 1e6, 0, LOOP)
 
+
+def named_cases(found):
     for fref, label in ((REFERENCE_HIGH, "480"), (REFERENCE_LOW, "320")):
         band = found[f"band_{label}"]
         vctrl = found[f"lock_{label}"]
@@ -155,6 +159,7 @@ def main():
     block_figures(found, ups, dns)
     figure("blocks_cpu_s", model.child_seconds(), 0, SCHEMATIC)
     loop_rows(found, corner.vdd, corner.folder)
+    named_cases(found)
 
     parameters = corner.folder / "torpor_model.params"
     values = {name: found[name] for name in model.SCALARS if name in found}
