@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from torpor import blocks, measure, model                    # noqa: E402
+from torpor import blocks, measure, model, noise             # noqa: E402
 from torpor.loop import Loop, LoopError                      # noqa: E402
 from torpor.spice import Corner, SimulationError             # noqa: E402
 
@@ -20,6 +20,7 @@ STANDBY_US     = 100
 SCHEMATIC      = "schematic"
 LOOP           = "model (linear loop on the schematic block figures)"
 RUNNER         = "model (SystemVerilog real-number model)"
+NOISE          = "model (noise budget: an estimate from .noise and the ring's impulse sensitivity on the schematic)"
 
 
 def figure(name, value, digits, source):
@@ -148,6 +149,24 @@ def model_runs(parameters):
 
 
 # ------------------------------------------------------------------------------
+# Noise budget at 480 MHz
+# ------------------------------------------------------------------------------
+
+def jitter(corner, found):
+    band, vctrl = found["band_480"], found["lock_480"]
+    if vctrl is None:
+        print(f"listed miss: band {band}, which the search picks, does not hold 480 MHz inside the control window, "
+              "so no noise budget is computed", file=sys.stderr)
+        return
+    slope = blocks.local_slope(found["controls"], found["table"][band], vctrl)
+    up, dn = pump_current(found, band, vctrl)
+    loop = Loop((up + dn) / 2, found["r1"], found["c1"], found["c2_core"], abs(slope), blocks.DIVIDE, REFERENCE_HIGH,
+                delay=True, pole=found["bias_pole"])
+    for name, value in noise.budget(corner, band, vctrl, loop, reset_width=found["pfd_reset"]).items():
+        figure(name, value, 3, NOISE)
+
+
+# ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
@@ -167,6 +186,7 @@ def main():
     model.write_parameters(parameters, values, found["controls"], found["table"], ups, dns,
                            f"written by benches/model.py from the schematic blocks at {corner.name}, {corner.temp:g} C")
     model_runs(parameters)
+    jitter(corner, found)
 
 
 if __name__ == "__main__":

@@ -24,6 +24,7 @@ def falling_line(f0, slope):
 
 def test_control_points_span_the_compliance_and_the_window():
     assert CONTROLS == pytest.approx([0.25, 0.375, 0.6, 0.825, 0.95])
+    assert blocks.window_points(1.2) == pytest.approx([0.375, 0.6, 0.825])
 
 
 def test_lock_voltage_of_a_falling_band():

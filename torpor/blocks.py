@@ -40,6 +40,12 @@ def control_points(vdd):
     return [COMPLIANCE, middle - HALF_WINDOW, middle, middle + HALF_WINDOW, vdd - COMPLIANCE]
 
 
+def window_points(vdd):
+    """Window ends and vdd/2, ascending."""
+    middle = vdd / 2
+    return [middle - HALF_WINDOW, middle, middle + HALF_WINDOW]
+
+
 def lock_voltage(controls, frequencies, target):
     """Control voltage at which one band's table crosses target, by linear interpolation; None if it never does."""
     controls = np.asarray(controls, dtype=float)
@@ -59,13 +65,13 @@ def lock_voltage(controls, frequencies, target):
 
 
 def held_voltage(controls, frequencies, target):
-    """Lock voltage of the band, or the compliance end nearest to the target where the band cannot reach it."""
+    """Lock voltage of the band, or the table's end nearest to the target where the band cannot reach it."""
     vctrl = lock_voltage(controls, frequencies, target)
     if vctrl is not None:
         return vctrl
     running = [(control, frequency) for control, frequency in zip(controls, frequencies) if frequency > 0]
     if not running:
-        raise BlockError("the band does not run anywhere in the compliance range")
+        raise BlockError("the band does not run anywhere in the table")
     return min(running, key=lambda point: abs(point[1] - target))[0]
 
 
@@ -565,8 +571,11 @@ def first_full_edge(time, value, vdd, after):
 # ------------------------------------------------------------------------------
 
 def measure_all(corner):
-    # signoff gives each bench one core, so the pool runs one deck at a time
-    controls = control_points(corner.vdd)
+    # signoff gives each bench one core, so the pool runs one deck at a time.
+    # The band table takes three quarters of the bench's time, so it is taken
+    # over the control window only, which holds every lock point the rows use;
+    # the vco bench covers the pump's whole compliance range.
+    controls = window_points(corner.vdd)
     seconds = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         table_jobs, measured = band_table(corner, controls, pool)
@@ -574,13 +583,13 @@ def measure_all(corner):
                  "pfd": pool.submit(pfd_reset, corner, corner.vdd / 2),
                  "start": pool.submit(bias_and_preset, corner)}
         table = finish_table(corner, controls, pool, table_jobs, measured)
-        middle = [table[band][2] for band in BANDS]
+        middle = [table[band][1] for band in BANDS]
         band_480 = search_band(middle, DIVIDE * 30e6)
         band_320 = search_band(middle, DIVIDE * 20e6)
         lock_480 = lock_voltage(controls, table[band_480], DIVIDE * 30e6)
         lock_320 = lock_voltage(controls, table[band_320], DIVIDE * 20e6)
 
-        # A band that cannot reach its target leaves vctrl at the compliance end,
+        # A band that cannot reach its target leaves vctrl at the window's end,
         # which is where the standby and start-up decks then hold it.
         vctrl_480 = held_voltage(controls, table[band_480], DIVIDE * 30e6)
         vctrl_320 = held_voltage(controls, table[band_320], DIVIDE * 20e6)
