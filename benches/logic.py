@@ -173,6 +173,7 @@ def main():
     print(f"logic_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     print(f"cases = {len(verdicts)}")
     print(f"failures = {len(failed)}")
+    print(f"wake_failures = {len([name for name in failed if name in WAKE_CASES])}")
     print(f"reset_unknown_outputs = {unknowns}")
 
 
