@@ -123,3 +123,90 @@ now, or the later work that will.
        2.73 % and impossible below 2.34 %. A threshold of 6 on even counts
        searched at 2.3 % at 94 % of clock phases.
      - Logic bench ``wake_offset_*`` cases at 20 clock phases each (model).
+
+2. Findings on the first loop
+=============================
+
+The first closed loop was reviewed from its netlists, the waveforms of a
+clean-clone sign-off run at all three corners, and a separate phase-noise
+estimate of the ring at 480 MHz. Its findings are listed below with the run
+that covers each one.
+
+.. list-table:: Findings on the first loop, fixes and coverage
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - L(1 MHz) near -84.5 dBc/Hz at typical and -85.3 at slow, the bias
+       chain 15 dB above the ring's own noise, about 26 and 36 ps through a
+       loop of the plan's shape.
+     - Blocks the jitter row
+     - Not fixed in the landed ring. The noise budget puts the bias chain at
+       -77.3 dBc/Hz at typical, of which the bias_gen core reaching the ring
+       through ibias_vco is 84 %. A second cut of vco_bias with a filtered
+       reference and fixed current and loads at twice the minimum length
+       reached -97.3 and -98.8 dBc/Hz (bias chain alone, .noise through the
+       measured sensitivities) but needs a longer kick at every start and
+       wake, so it is not in the loop yet.
+     - Model bench noise budget at every corner (``jitter_rms_ps`` and each
+       source's share, an estimate); row ``jitter`` unmet and pending.
+   * - F2
+     - Kvco of -276, -459 and -564 MHz/V at 480 MHz (slow, typical, fast),
+       so the unity-gain frequency spreads from 1.0 to 2.7 MHz.
+     - Blocks bandwidth_high and bandwidth_low
+     - Not fixed. The model bench measures 0.64 to 2.79 MHz over every band
+       and lock point, a 4.35 to 1 spread, because Kvco varies about four
+       times across the window within one band. No single change of Iu,
+       R1, C1 or C2 centres it.
+     - Model bench rows ``bandwidth_low``, ``bandwidth_high`` and
+       ``phase_margin``, with the 480 and 320 MHz cases named.
+   * - F3
+     - The vco bench fed the ring from an ideal 20 uA mirror and measured
+       start-up cycles.
+     - Band rows judged another oscillator
+     - Every point of the vco bench is a whole vco level fed by its own
+       bias_gen, measured over a settled window with a steadiness check.
+     - vco bench (band rows at every corner).
+   * - F4
+     - The transistor run's count and correction were printed but judged by
+       no row.
+     - Lock on transistors unjudged
+     - Rows ``lock_count_low``, ``lock_count_high`` and
+       ``lock_correction``.
+     - loop bench, transistor run, every corner.
+   * - F5
+     - The transistor run started 190 to 230 ps off and read its spur and
+       power in a transient.
+     - Spur and static error read in a transient
+     - The run starts from the settling run's state behind the reference
+       buffer, waits eight cycles, takes 16 settled cycles, then a 100 ps
+       reference phase step shows the correction. fb now leaves the divider
+       through a kit buffer like the reference, which took the static phase
+       error from -22.5 to -3.6 ps at typical.
+     - loop bench (``transistor_lock_spread_ps``,
+       ``transistor_static_phase_error_ps``, ``reference_spur_dbc``,
+       ``power_mw``, ``transistor_correction_right``).
+   * - F6
+     - At ss, -40 C and 1.14 V band 0 stops at vdd/2 - 0.225 V, and a dead
+       ring holds the loop dead.
+     - Lock-up at a crossing
+     - The logic re-presets vcref and reruns the search when the ring stops
+       or lock is lost. The landed ring still stops at that crossing; the
+       second cut with loads at twice the minimum length runs there.
+     - vco bench row ``ring_runs`` (dead points over 0.25 V to vdd - 0.25 V
+       at every corner); logic bench case ``dead_beyond`` (model). The
+       crossing itself is listed as pending.
+   * - F7
+     - Block benches repeated the project's environment, run and waveform
+       code.
+     - Maintenance
+     - The vco, loop, model, noise and logic code use torpor/spice.py,
+       torpor/measure.py and torpor/oscillator.py. The drift bench keeps its
+       own deck code, because on the shared module it ran past its time
+       limit.
+     - Test suite of the shared modules.
