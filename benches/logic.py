@@ -25,6 +25,7 @@ CORNERS = ["typical", "slow", "fast"]
 NOMINAL = ROOT / "tests/cases/loop_nominal.txt"
 
 WAKE_CASES = [f"wake_offset_{sign}{value}" for value in (230, 305, 320) for sign in ("plus_", "minus_")]
+SEARCH_CASES = [name for name in WAKE_CASES if not name.endswith("230")]
 
 
 def fail(message):
@@ -173,7 +174,8 @@ def main():
     print(f"logic_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     print(f"cases = {len(verdicts)}")
     print(f"failures = {len(failed)}")
-    print(f"wake_failures = {len([name for name in failed if name in WAKE_CASES])}")
+    print(f"wake_missed_searches = {len([name for name in failed if name in SEARCH_CASES])}")
+    print(f"wake_needless_searches = {len([name for name in failed if name in WAKE_CASES and name not in SEARCH_CASES])}")
     print(f"reset_unknown_outputs = {unknowns}")
 
 
