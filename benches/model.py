@@ -4,6 +4,7 @@
 
 import json
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -152,7 +153,22 @@ def model_runs(parameters):
 # Noise budget at 480 MHz
 # ------------------------------------------------------------------------------
 
+def own_condition(corner):
+    """False for a run at an `at` condition away from the corner's own temperature and supply."""
+    limits = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff/torpor_clock.limits.toml").read_text())
+    for entry in limits.get("corner", []):
+        if entry.get("name") == corner.name:
+            return abs(entry["temp"] - corner.temp) < 0.5 and abs(entry["vdd"] - corner.vdd) < 1e-3
+    return True
+
+
 def jitter(corner, found):
+    # The jitter rows are judged at each corner's own temperature and supply, and
+    # the budget costs a quarter of the bench, so runs at an `at` condition skip it.
+    if not own_condition(corner):
+        print(f"noise budget not run at {corner.temp:g} C and {corner.vdd:g} V, an `at` condition of the relock rows; "
+              "the jitter rows are judged at the corner's own condition", file=sys.stderr)
+        return
     band, vctrl = found["band_480"], found["lock_480"]
     if vctrl is None:
         print(f"listed miss: band {band}, which the search picks, does not hold 480 MHz inside the control window, "
