@@ -133,12 +133,16 @@ def block_figures(found, ups, dns):
 # ------------------------------------------------------------------------------
 
 def model_runs(parameters):
-    cold, cold_seconds = model.run(parameters, "cold_start", ["cold_start_us", "band", "band_searches", "cal_fail"],
-                                   fref=REFERENCE_LOW)
-    figure("cold_start_us", cold["cold_start_us"], 3, RUNNER)
+    cold, cold_seconds = model.run(parameters, "cold_start", ["band", "band_searches", "cal_fail"], fref=REFERENCE_LOW)
     figure("cold_start_band", cold["band"], 0, RUNNER)
     figure("cold_start_band_searches", cold["band_searches"], 0, RUNNER)
     figure("cold_start_cal_fail", cold["cal_fail"], 0, RUNNER)
+    if cold["cal_fail"] or "cold_start_us" not in cold:
+        print("listed miss: the cold start at 20 MHz ended in cal_fail, so cold_start_us is not measured and "
+              "the relock after standby, which starts from that lock, is not run", file=sys.stderr)
+        figure("model_cpu_s", cold_seconds, 2, RUNNER)
+        return
+    figure("cold_start_us", cold["cold_start_us"], 3, RUNNER)
 
     relock, relock_seconds = model.run(parameters, "relock", ["relock_us", "relock_band_searches", "wake_count", "droop_mv"],
                                        fref=REFERENCE_LOW, standby_us=STANDBY_US)
