@@ -188,6 +188,9 @@ def band_row(corner, band, controls, step, stop):
             row.update(zip(wanted, found))
             return [row[index] for index in range(len(controls))]
         except (SimulationError, measure.MeasureError) as error:
+            if "time steps a cycle" in str(error) and step > MIN_STEP:
+                step = max(MIN_STEP, step / 1.5)
+                continue
             dead = dead_points(corner, name, len(wanted), corner.vdd)
             if dead and len(dead) < len(wanted):
                 for index in dead:
