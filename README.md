@@ -15,97 +15,167 @@ logic keeps the band code.
     │             loop_filter)            │          │ clk_div
     │                  ▲ ibias, vmid      │          ▼
     └──────────────────┼───────────────── divider (4 x tspc_div2) ──► div4
-                    bias_gen
+                    bias_gen                         │
+                                                     ▼
+             torpor_ctrl (sequencer, band search, lock detect, standby, wake check, registers)
 ```
+
+The control logic, torpor_ctrl, runs on the reference clock. It raises the
+bias, presets the filter to vmid, starts the ring and searches the band by
+counting both edges of div4 over 32 reference cycles, then releases the divider
+from the div4 domain and closes the loop. Standby turns the pump sources off,
+stops the ring and keeps the band code and the filter's charge. Wake counts the
+ring with the loop open and searches again only at a count 7 or more away
+from 256.
 
 ## 1. Results
 
-Every figure below was printed by the sign-off command's benches on the
-schematic netlists (no block is drawn yet). The loop figures come from the
-`loop` bench, which splits the loop as the specification allows because the
-whole transistor loop needs about 90 CPU minutes for acquisition and the
-frequency step (section 3). The table below gives each figure at the typical,
-slow and fast corners of the specification, with the run that made it.
+The table gives each figure of the specification at the typical, slow and
+fast corners, with its source and the run that made it. Every figure was
+printed by the sign-off command's benches in one clean-clone CI run (`.ci/run` on a clean clone of commit 33b9d7a with an empty HOME).
+No block is drawn yet, so every transistor figure is from the schematic
+netlists. A model figure comes from the SystemVerilog real-number model or the
+linear loop, fitted at the same corner to block runs on the schematic. The
+jitter is an estimate from .noise and the ring's impulse sensitivity.
 
-| Figure | Limit | Typical | Slow | Fast | Run |
-|---|---|---|---|---|---|
-| Lowest band frequency (MHz) | at most 320 | 231.6 | 188.6 | 297.4 | vco bench |
-| Highest band frequency (MHz) | at least 480 | 715.0 | 530.5 | 963.0 | vco bench |
-| Least adjacent band overlap (%) | at least 5 | 35.7 | 22.6 | 45.1 | vco bench |
-| Lock spread, last 16 cycles (ps) | at most 20 | 4.84 | 7.25 | 1.26 | loop bench, settling run |
-| Static phase error (ps) | within +-60 | -22.5 | -24.4 | -17.5 | loop bench, settling run |
-| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 7.23 | | | pump bench, typical |
-| Static phase error plus 3 sigma (ps) | at most 60 | 46.1 (worst corner) | | | goal over the two rows above |
-| Reference spur at 480 MHz (dBc) | at most -35 | -51.0 | -45.4 | -51.3 | loop bench, transistor run |
-| Power at 480 MHz (mW) | at most 24 | 5.39 | 5.16 | 6.08 | loop bench, transistor run |
-| Standby current (uA) | stretch, under 50 | 21.9 | 20.9 | 25.1 | loop bench, standby point |
-| Clock edges in each fb period | 16 | 16 | 16 | 16 | loop bench, transistor run |
-| Band hold over temperature and supply (%) | at least 0 | -53.9 | no value | -55.9 | drift bench, unmet |
-| vco_bias pole (MHz) | at least 100 | 228.9 | 180.0 | 280.3 | vco bench |
-| Divider top clock (MHz) | at least 1100 | 4500 | 3000 | 5000 (top of the sweep) | divider bench |
-| PFD reset pulse (ps) | 200 to 350 | 268.4 | 340.8 | 216.3 | pfd bench |
-| Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.36 | 0.33 | 0.36 | pump bench |
-
-The rows of the model (bandwidth, phase margin, jitter, cold start, relock and
-the model's agreement with the transistors), of the logic and of its flow are
-not built yet. At slow the drift bench stops because the ring does not
-oscillate in band 0 at the fast end of the window at -40 C and 1.14 V.
-
-Two plots were made by `tools/plots.py` (`make plots`) from the runs above.
-![Tuning curves](doc/plots/tuning_curves.png)
-![Lock transient](doc/plots/lock_transient.png)
+| Figure | Limit | Typical | Slow | Fast | Source | Run |
+|---|---|---|---|---|---|---|
+| Lowest band frequency (MHz) | at most 320 | 231.79 | 210.12 | 274.17 | schematic | vco bench |
+| Highest band frequency (MHz) | at least 480 | 715.52 | 562.85 | 921.40 | schematic | vco bench |
+| Least adjacent band overlap (%) | at least 5 | 35.66 | 17.17 | 50.12 | schematic | vco bench |
+| Points from 0.25 V to vdd - 0.25 V where the ring stops | 0 (project row) | 0 | 0 | 0 | schematic | vco bench |
+| vco_bias pole (MHz) | at least 100 | 229.1 | 195.5 | 267.3 | schematic | vco bench |
+| Least loop bandwidth over bands and lock points (MHz) | at least 0.7 | 1.229 | 0.609 | 2.131 | model (linear loop on schematic blocks) | model bench |
+| Greatest loop bandwidth over bands and lock points (MHz) | at most 2.0 | 2.234 | 1.661 | 2.895 | model (linear loop on schematic blocks) | model bench |
+| Least phase margin (deg) | at least 50 | 57.98 | 62.91 | 51.06 | model (linear loop on schematic blocks) | model bench |
+| Bandwidth at 480 MHz, searched band (MHz) |  | 1.683 | 0.687 | 2.456 | model (linear loop on schematic blocks) | model bench |
+| Integrated jitter, 10 kHz to 10 MHz at 480 MHz (ps rms) | at most 15 | 58.0 | 66.6 | 47.9 | model (estimate from .noise and impulse sensitivity) | model bench, noise budget |
+| Share of that jitter from the ring's bias chain (%) |  | 99.5 | 97.7 | 99.2 | model (estimate) | model bench, noise budget |
+| Cold start to lock with band search, 20 MHz (us) | at most 20 | 13.675 | 13.975 | not measured | model (real-number) | model bench |
+| Relock after 100 us of standby at 125 C, 20 MHz (us) | at most 6 | not measured | 3.675 | not measured | model (real-number) | model bench at 125 C |
+| Band searches in that relock | 0 | not measured | 0 | not measured | model (real-number) | model bench at 125 C |
+| Static phase error (ps) | within +-60 | -3.57 | 1.26 | -5.85 | schematic | loop bench, settling run |
+| Static phase error, whole transistor loop (ps) |  | -6.01 | 22.50 | 11.97 | schematic | loop bench, transistor run |
+| Lock spread, last 16 cycles (ps) | at most 20 | 2.07 | 1.41 | 1.09 | schematic | loop bench, settling run |
+| Lock spread, whole transistor loop (ps) |  | 7.46 | 25.42 | 10.23 | schematic | loop bench, transistor run |
+| Reference spur at 480 MHz (dBc) | at most -35 | -64.3 | -60.0 | -59.9 | schematic | loop bench, transistor run |
+| Power at 480 MHz (mW) | at most 24 (typical) | 5.39 | 5.16 | 6.08 | schematic | loop bench, transistor run |
+| Standby current (uA) | stretch, under 50 (typical) | 21.90 | 20.85 | 25.15 | schematic | loop bench, standby point |
+| Clock edges in each fb period | 16 | 16 | 16 | 16 | schematic | loop bench, transistor run |
+| Correction of a 100 ps phase step of the right sign (1 yes) | 1 | 1 | 1 | 1 | schematic | loop bench, transistor run |
+| Model against transistors, phase step (%) | at most 20 | 5.19 | 7.29 | 4.27 | model against schematic | loop bench, model comparison |
+| Model against transistors, frequency step (%) | at most 20 | 2.07 | 3.53 | 1.70 | model against schematic | loop bench, model comparison |
+| Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.3584 | 0.3251 | 0.3552 | schematic | pump bench |
+| Divider top clock (MHz) | at least 1100 | 4500 | 3000 | 5000 | schematic | divider bench |
+| PFD reset pulse (ps) | 200 to 350 | 268.4 | 340.8 | 216.3 | schematic | pfd bench |
+| Band hold over temperature and supply (%) | at least 0 (project row) | -53.90 | not measured (ring stops cold) | -55.88 | schematic | drift bench |
+| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 7.23 | | | schematic | pump bench |
+| Failed cases of the logic bench | 0 | 4 | | | model and RTL | logic bench |
+| Cases of the logic bench | at least 6 | 22 | | | model and RTL | logic bench |
+| Outputs unknown after reset | 0 | 0 | | | model and RTL | logic bench |
+| Static phase error plus 3 sigma (ps) | at most 60 | 27.5 (worst corner) | | | schematic | goal over the settling run and the pump bench |
 
 Rows of the specification that are not met or not built yet are listed, with
-their reasons, in `signoff/pending`, which CI prints.
+their reasons, in `signoff/pending`, which CI prints. The largest gaps are the
+jitter estimate, set by the ring's bias chain, the loop bandwidth's spread over
+corners and lock points, and the ring's drift over temperature, which leaves
+no band near 320 MHz at 125 C and fails calibration at the fast corner's
+lowest references.
 
-## 2. Set-up and commands
+Three plots are made by `tools/plots.py` (`make plots`) from a sign-off run.
+![Tuning curves](doc/plots/tuning_curves.png)
+![Lock transient](doc/plots/lock_transient.png)
+![Phase noise by source](doc/plots/phase_noise.png)
 
-The project needs ngspice, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
-with pip, and `signoff`, the project's sign-off command. Only a run whose last
-line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
-item stands in `signoff/pending`.
+## 2. Register map
+
+The register port is synchronous to the reference clock. Read data is
+registered and appears one reference cycle after `reg_addr`.
+
+| Address | Register | Bits | Field | Reset | Access |
+|---|---|---|---|---|---|
+| 0x0 | control | 0 | enable | 1 | RW |
+| 0x0 | control | 1 | band override enable | 0 | RW |
+| 0x0 | control | 2 | recalibrate | 0 | W, self-clearing, reads 0 |
+| 0x0 | control | 3 | auto-recalibration (loss of lock, a stopped ring or no lock in 256 cycles re-presets and searches) | 1 | RW |
+| 0x1 | override | 2:0 | override band (a write above 7 is ignored) | 0 | RW |
+| 0x2 | status | 0 | lock | 0 | RO |
+| 0x2 | status | 1 | calibration failure | 0 | RO |
+| 0x2 | status | 2 | reference lost, sticky while the loop is closed | 0 | RO, write 1 to clear |
+| 0x2 | status | 7:4 | state: 0 off, 1 start, 2 search, 3 failed, 4 release, 5 acquire, 6 locked, 7 standby, 8 wake, 9 preset | 0 | RO |
+| 0x3 | band | 2:0 | band in use | 0 | RO |
+| 0x4 | count low | 7:0 | last count [7:0] | 0 | RO |
+| 0x5 | count high | 1:0 | last count [9:8] | 0 | RO |
+| 0x6 to 0xF | reserved | | | 0 | reads 0, writes ignored |
+
+## 3. Set-up and commands
+
+The project needs ngspice, xschem, Verilator, Icarus Verilog, the IHP SG13G2
+PDK under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off
+command. Only a run whose last line reads `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 Each of these commands does all of its own set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | Installs the Python packages, netlists every schematic and runs `signoff run` on each configuration in `signoff/` |
-| `make test` | Installs the Python packages and runs the tests of the measurement code |
+| `make signoff` | Installs the Python packages, netlists every schematic, builds the real-number model with Verilator and runs `signoff run` on each configuration in `signoff/` |
+| `make test` | Installs the Python packages and runs the tests of the measurement, loop, noise and model code |
 
-CI (`.ci/run`) runs `make test`, then `make signoff`, then prints `signoff/pending`.
+CI (`.ci/run`) runs `make test`, then `make signoff`, then prints
+`signoff/pending`. The loop analysis can be run on any charge-pump loop with
+`python3 -m torpor.loop --icp A --r1 OHM --c1 F --c2 F --kvco HZ_PER_V --n N --fref HZ`.
+`make cases` regenerates the logic bench's band tables from the vco bench.
 
-## 3. Loop runs and CPU time
+## 4. Runs and CPU time
 
-The `loop` bench runs three kinds of simulation at each corner, and every
-figure it prints names its run in its own name or in this section.
+The whole transistor loop costs about 810 CPU seconds per microsecond at
+typical, so the 8 us that acquisition and the frequency step need would take
+about 90 CPU minutes at each corner. The `loop` bench therefore splits the loop
+as the specification allows, and each of its figures names its run.
 
 | Run | Blocks on transistors | What it shows |
 |---|---|---|
-| Oscillator points | vco level and bias_gen | The band nearest 480 MHz at vdd/2, as the band search picks it, and f(vctrl) of that band fitted through vdd/2 and vdd/2 +- 0.1 V |
-| Settling run | bias_gen, pfd, pump, OTAs, preset, loop_filter | Acquisition from a 2 ns phase error with the preset band and vctrl, then a 1 % reference frequency step. The oscillator and divider are a behavioural model fitted to the oscillator points of the same corner. Gives `lock_spread_ps` and `static_phase_error_ps` over the last 16 reference cycles |
-| Transistor run | every block | The whole core started in lock for 20 reference cycles. Gives the count of clock edges in each fb period, the sign of the first correction, `reference_spur_dbc` and `power_mw` over the last 16 cycles |
-| Standby point | every block | Operating point of the whole core in the standby state, giving `standby_current_ua` |
+| Oscillator points | vco level and bias_gen | The band nearest 480 MHz at vdd/2 and f(vctrl) of that band through vdd/2 and vdd/2 +- 0.1 V |
+| Settling run | bias_gen, pfd, pump, OTAs, preset, loop_filter | Acquisition from a 2 ns phase error at 30 MHz, then a 1 % reference frequency step. The oscillator and divider are a behavioural model fitted to the oscillator points. Gives `lock_spread_ps` and `static_phase_error_ps` over the last 16 reference cycles |
+| Model comparison | the same blocks, measured | The real-number model, fitted to this corner's pump, PFD, filter, bias and the settling run's ring, driven by the settling run's own reference edges. Gives `phase_step_error_pct` and `frequency_step_error_pct`: the largest difference of the phase error, once a reference cycle, as a share of the transistor response's peak excursion from its settled value |
+| Transistor run | every block | The whole core started from the settling run's state before its step, eight cycles to settle, 16 cycles for the spur, power and static phase error, then a 100 ps reference phase step. Gives the count of clock edges in each fb period and the sign of the correction |
+| Standby point | every block | Operating point of the whole core in standby, giving `standby_current_ua` |
 
 The reference is 30 MHz (480 MHz out) through a kit buffer, and the controls
-come through 2 k of rppd. div_rstb is released just after a rising reference
-edge and pfd_rst on the next falling edge. clk_out drives 200 fF of cap_cmim.
+come through 2 k of rppd. clk_out drives 200 fF of cap_cmim.
 
-The whole transistor loop was timed first. A 0.3 us run of every block on
-transistors at typical took 195 CPU seconds, so the 8 us that acquisition and
-the frequency step need would take about 90 CPU minutes at each corner, past
-the 30 minutes the specification allows for one run. The loop is therefore
-split as the specification allows. The settling run takes about 7 CPU minutes and the
-transistor run about 10 at each corner (`settling_cpu_s` and
-`transistor_cpu_s` in the bench's output).
+The `model` bench measures every block at the corner (band table over the
+control window, pump currents of every band, PFD reset, hold leakage with every
+block on the filter in standby, filter values, vco_bias pole, start-up times),
+computes the loop's bandwidth and margin at every band and lock point from 320
+to 480 MHz through `torpor/loop.py`, runs the real-number model for the cold
+start and the relock, and runs the noise budget (`torpor/noise.py`) at the
+480 MHz lock point. The `logic` bench builds torpor_ctrl with the block models
+in Verilator, closes band search, standby and wake around them in 22 cases,
+and runs the reset test in Icarus.
 
-## 4. Layout of the repository
+The CPU seconds of each bench at each corner in the CI run are listed below.
+
+| Bench | Typical | Slow | Fast | What is counted |
+|---|---|---|---|---|
+| vco | 696 | 533 | 856 | vco_cpu_s, every band at five control points |
+| loop | 1140 | 1053 | 1197 | settling_cpu_s plus transistor_cpu_s |
+| model | 1051 | 961 | 1144 | blocks_cpu_s plus noise_cpu_s |
+| logic | 65 | | | logic_cpu_s, build and 22 cases |
+
+@WALL@
+
+## 5. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | One schematic for each leaf block |
 | `spice/` | Hand-written levels above the leaves (vco, divider, charge_pump, pll_core) |
+| `rtl/` | torpor_ctrl and its parts, synthesisable SystemVerilog |
+| `model/` | Real-number models of the analog blocks and the model's scenarios |
 | `benches/` | Command benches run by `signoff`, and `benches/dev/` with the behavioural stand-ins used to close the first loop |
-| `torpor/` | Deck writing and waveform measurement used by the benches |
-| `tests/` | Tests of the measurement code |
+| `torpor/` | Deck writing, waveform measurement, block measurement, loop analysis, noise budget and the model's runner |
+| `tests/` | Tests of the Python code, the logic testbenches, test cases and fault patches |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review table and notes on design failures |
