@@ -164,7 +164,12 @@ The CPU seconds of each bench at each corner in the CI run are listed below.
 | model | 1051 | 961 | 1144 | blocks_cpu_s plus noise_cpu_s |
 | logic | 65 | | | logic_cpu_s, build and 22 cases |
 
-@WALL@
+The clean-clone CI run took 58 minutes of wall time on 8 cores: under a
+minute for the tests and the model's build, 38 minutes for the benches
+(signoff's spec check) and 20 minutes for the two faults, whose phase-margin
+row reruns the model bench at every corner. That is past the 30 minutes that
+CI aims at. The model bench's band table and noise budget and the loop bench's
+transistor run are the longest single runs.
 
 ## 5. Layout of the repository
 
