@@ -99,10 +99,10 @@ vtail  vdd   vdd1 0
 xgen   vdd ib_pump ib_rep ib_fol ibias vmid vdd 0 bias_gen
 xbias  vctrl vbp vbn ibias en kick vdd 0 vco_bias
 
-xs1    vcm vcm o1p o1n vbp vbn band band band vdd1 0 vco_stage
-xs2    vcm vcm o2p o2n vbp vbn band band band vdd 0 vco_stage
-xs3    vcm vcm o3p o3n vbp vbn band band band vdd 0 vco_stage
-xs4    vcm vcm o4p o4n vbp vbn band band band vdd 0 vco_stage
+xs1    vcm vcm o1p o1n vbp vbn band band band vdd1 0 0 vco_stage
+xs2    vcm vcm o2p o2n vbp vbn band band band vdd 0 0 vco_stage
+xs3    vcm vcm o3p o3n vbp vbn band band band vdd 0 0 vco_stage
+xs4    vcm vcm o4p o4n vbp vbn band band band vdd 0 0 vco_stage
 
 .control
 set wr_singlescale

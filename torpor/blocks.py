@@ -427,7 +427,7 @@ def bias_pole(corner, vctrl):
              "xvcobias vctrl vbp vbn ibias_vco vco_en kick vdd 0 vco_bias",
              "* The stages' inputs sit on their own outputs, which is the ring's balanced",
              "* point, because the ring's own loop would add its oscillation poles to the response.",
-             *[f"xs{k} o{k}p o{k}n o{k}p o{k}n vbp vbn band0 band1 band2 vdd_ring 0 vco_stage" for k in range(1, 5)],
+             *[f"xs{k} o{k}p o{k}n o{k}p o{k}n vbp vbn band0 band1 band2 vdd_ring 0 0 vco_stage" for k in range(1, 5)],
              "xbuf o4p o4n vco_en clk_div clk_out vdd 0 out_buffer",
              "xload clk_out 0 cap_cmim w=11.5u l=11.5u",
              f"vctrl vctrl 0 dc {vctrl:.4f} ac 1", ""]

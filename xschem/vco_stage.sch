@@ -17,24 +17,25 @@ C {iopin.sym} 20 -600 0 0 {name=p8 lab=band1}
 C {iopin.sym} 20 -560 0 0 {name=p9 lab=band2}
 C {iopin.sym} 20 -520 0 0 {name=p10 lab=vdd}
 C {iopin.sym} 20 -480 0 0 {name=p11 lab=vss}
+C {iopin.sym} 20 -440 0 0 {name=p12 lab=kick}
 T {Symmetric loads} 200 -880 0 0 0.3 0.3 {}
-T {Minimum length to keep the band ratio near 12/5} 200 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -760 0 0 {name=M5 l=0.13u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Twice the minimum length, for less flicker and a lower threshold, so the stage keeps its headroom at ss and -40 C} 200 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -760 0 0 {name=M5 l=0.26u w=28u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 -790 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 200 -760 0 0 {name=l2 lab=outn}
 C {lab_pin.sym} 240 -730 0 0 {name=l3 lab=outn}
 C {lab_pin.sym} 240 -760 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -760 0 0 {name=M6 l=0.13u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -760 0 0 {name=M6 l=0.26u w=28u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -790 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 400 -760 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} 440 -730 0 0 {name=l7 lab=outn}
 C {lab_pin.sym} 440 -760 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 -760 0 0 {name=M7 l=0.13u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -760 0 0 {name=M7 l=0.26u w=28u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 -790 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 600 -760 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 640 -730 0 0 {name=l11 lab=outp}
 C {lab_pin.sym} 640 -760 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -760 0 0 {name=M8 l=0.13u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -760 0 0 {name=M8 l=0.26u w=28u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 -790 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 800 -760 0 0 {name=l14 lab=outp}
 C {lab_pin.sym} 840 -730 0 0 {name=l15 lab=outp}
@@ -142,3 +143,10 @@ C {sg13g2_pr/cap_cpara.sym} 2180 -460 0 0 {name=C25 model=cparasitic C=2f spicep
 C {lab_pin.sym} 2180 -490 0 0 {name=l85 lab=s2n}
 C {lab_pin.sym} 2180 -430 0 0 {name=l86 lab=vss}
 T {Switch width scales with its capacitor} 1000 -380 0 0 0.2 0.2 {}
+T {Start kick} 200 -1420 0 0 0.3 0.3 {}
+T {Holds outp low while kick is high, so a noiseless ring starts from a set state. Only the first stage gets kick.} 200 -1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -1300 0 0 {name=M26 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 -1330 0 0 {name=l1001 lab=outp}
+C {lab_pin.sym} 200 -1300 0 0 {name=l1002 lab=kick}
+C {lab_pin.sym} 240 -1270 0 0 {name=l1003 lab=vss}
+C {lab_pin.sym} 240 -1300 0 0 {name=l1004 lab=vss}
