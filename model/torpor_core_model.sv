@@ -28,7 +28,7 @@ module torpor_core_model (
   torpor_bias_model    bias    (.bias_en, .bias_ready);
   torpor_pfd_model     pfd     (.ref_clk, .fb, .rst(pfd_rst), .up, .dn);
   torpor_pump_model    pump    (.up, .dn, .band, .pump_en, .hold, .preset, .bias_ready);
-  torpor_vco_model     vco     (.vco_en, .bias_ready, .band, .div_rstb, .ring_clk, .running);
+  torpor_vco_model     vco     (.vco_en, .kick, .bias_ready, .band, .div_rstb, .ring_clk, .running);
   torpor_divider_model divider (.ring_clk, .vco_en, .div_rstb, .div4, .fb);
 
   // ===========================================================================

@@ -6,6 +6,7 @@
 
 module torpor_vco_model (
   input  logic       vco_en,
+  input  logic       kick,
   input  logic       bias_ready,
   input  logic [2:0] band,
   input  logic       div_rstb,
@@ -47,7 +48,12 @@ module torpor_vco_model (
         wait (div_rstb);
         #(in_fs(0.5 / (ring_scale * frequency(band, filter.vctrl_now()))));
       end
-      else            #(in_fs(ring_start + ring_delay));
+      else begin
+        // kick rises with vco_en and holds the first stage until it falls
+        #1;
+        wait (!kick || !(vco_en && bias_ready));
+        #(in_fs(ring_start + ring_delay));
+      end
       if (epoch != started_epoch && !steps_mode) continue;
 
       frequency_now = -1;

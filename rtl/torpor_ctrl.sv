@@ -152,8 +152,11 @@ module torpor_ctrl
             measure_timer <= 6'(SETTLE_CYCLES - 1);
           end
 
+        // The ring is held while kick is high, so settling starts after it.
         MEASURE_SETTLE:
-          if (measure_timer == 0) begin
+          if (kick) begin
+            measure_timer <= 6'(SETTLE_CYCLES - 1);
+          end else if (measure_timer == 0) begin
             measure         <= MEASURE_COUNT;
             measure_timer   <= 6'(COUNT_WINDOW - 1);
             measure_cleared <= 1'b0;
@@ -305,7 +308,7 @@ module torpor_ctrl
   logic [8:0]  timer;
   logic [4:0]  good_cycles;
   logic [2:0]  bad_cycles;
-  logic [1:0]  kick_timer;
+  logic [5:0]  kick_timer;
   logic        pfd_hold;
 
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -340,7 +343,7 @@ module torpor_ctrl
     end else begin
       measure_start <= 1'b0;
       measure_abort <= 1'b0;
-      if (kick_timer != 0) kick_timer <= kick_timer - 2'd1;
+      if (kick_timer != 0) kick_timer <= kick_timer - 6'd1;
       if (measure_done) last_count <= measure_count;
 
       // -----------------------------------------------------------------------
@@ -410,7 +413,7 @@ module torpor_ctrl
           if (timer == 0) begin
             vco_en     <= 1'b1;
             pump_en    <= 1'b1;
-            kick_timer <= 2'(KICK_CYCLES);
+            kick_timer <= 6'(KICK_CYCLES);
             if (override) begin
               band       <= override_band;
               calibrated <= 1'b1;
@@ -556,7 +559,7 @@ module torpor_ctrl
             hold       <= 1'b0;
             vco_en     <= 1'b1;
             pump_en    <= 1'b1;
-            kick_timer <= 2'(KICK_CYCLES);
+            kick_timer <= 6'(KICK_CYCLES);
             if (calibrated && !override) begin
               state         <= STATE_WAKE;
               measure_start <= 1'b1;

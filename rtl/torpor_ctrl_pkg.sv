@@ -57,7 +57,7 @@ package torpor_ctrl_pkg;
   localparam int WAKE_LIMIT     = 7;
   localparam int START_CYCLES   = 64;
   localparam int PRESET_CYCLES  = 32;
-  localparam int KICK_CYCLES    = 2;
+  localparam int KICK_CYCLES    = 24;  // bias filters charge through their bypasses
   localparam int LOCK_CYCLES    = 16;
   localparam int UNLOCK_CYCLES  = 4;
   localparam int ACQUIRE_LIMIT  = 256;

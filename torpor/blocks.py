@@ -530,26 +530,24 @@ def bias_and_preset(corner, start=10e-9, stop=2e-6):
 
 
 def ring_start(corner, band, vctrl, start=5e-9, stop=40e-9):
-    """Time from vco_en to clk_out's first full-swing rising edge, with the bias up and a 2 ns kick."""
+    """Time from kick's fall to clk_out's first full-swing rising edge, with vco_en and kick high from the operating point."""
     vdd = corner.vdd
-    levels = dict(band_levels(band), bias_en=1, pump_en=0, hold=0, preset=0, presetb=1,
+    levels = dict(band_levels(band), bias_en=1, vco_en=1, pump_en=0, hold=0, preset=0, presetb=1,
                   pfd_rst=1, div_rstb=0, ref=0, fb=0)
     lines = [f"* ring start-up at {corner.name}", corner.includes("vco", "divider", "charge_pump", stdcells=True), "",
              "vdd vdd 0 {vdd}", *drivers(levels, vdd), "",
-             f"vvco_en_in vco_en_in 0 pwl(0 {vdd} {start:.4e} {vdd} {start + 50e-12:.4e} 0)",
-             "xvco_en_drv vco_en vco_en_in vdd 0 sg13g2_inv_1",
-             f"vkick_in kick_in 0 pwl(0 {vdd} {start:.4e} {vdd} {start + 50e-12:.4e} 0 "
-             f"{start + 2e-9:.4e} 0 {start + 2.05e-9:.4e} {vdd})",
+             "* kick holds the ring and bypasses the bias filters until it falls",
+             f"vkick_in kick_in 0 pwl(0 0 {start:.4e} 0 {start + 50e-12:.4e} {vdd})",
              "xkick_drv kick kick_in vdd 0 sg13g2_inv_1",
              *core_blocks(), "",
              f".ic v(vctrl)={vctrl:.4f} v(vcref)={vctrl:.4f}", ""]
-    commands = ["option method=trap", f"tran 10p {stop:.4e} 0 20p", "wrdata ring.txt v(clk_out) v(vco_en)"]
+    commands = ["option method=trap", f"tran 10p {stop:.4e} 0 20p", "wrdata ring.txt v(clk_out) v(kick)"]
     _, seconds = run(corner.folder, "ring", "\n".join(lines + control_block(*commands)))
-    time, wave = measure.read_wrdata(corner.folder / "ring.txt", ["v(clk_out)", "v(vco_en)"])
-    enabled = measure.crossings(time, wave["v(vco_en)"], vdd / 2)
-    if enabled.size == 0:
-        raise BlockError("vco_en never rose")
-    return first_full_edge(time, wave["v(clk_out)"], vdd, enabled[0]) - enabled[0], seconds
+    time, wave = measure.read_wrdata(corner.folder / "ring.txt", ["v(clk_out)", "v(kick)"])
+    released = measure.crossings(time, wave["v(kick)"], vdd / 2, rising=False)
+    if released.size == 0:
+        raise BlockError("kick never fell")
+    return first_full_edge(time, wave["v(clk_out)"], vdd, released[0]) - released[0], seconds
 
 
 def first_full_edge(time, value, vdd, after):

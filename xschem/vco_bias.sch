@@ -250,14 +250,14 @@ C {sg13g2_pr/cap_cpara.sym} 1720 -200 0 0 {name=C16 model=cparasitic C=2f spicep
 C {lab_pin.sym} 1720 -230 0 0 {name=l163 lab=kickb}
 C {lab_pin.sym} 1720 -170 0 0 {name=l164 lab=vss}
 T {Reference filter} 200 -1660 0 0 0.3 0.3 {}
-T {about 400 k and 5 pF, 80 kHz. kick bypasses each filter so a wake settles in tens of ns.} 200 -1620 0 0 0.2 0.2 {}
+T {about 400 k and 5 pF, 80 kHz. kick bypasses each filter. The bypasses are 4 um NMOS, because every filtered node sits near 0.5 V, where a PMOS switch is nearly off at ss and 125 C.} 200 -1620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 220 -1500 0 0 {name=R5 w=0.5u l=770u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 -1530 0 0 {name=l1001 lab=nref}
 C {lab_pin.sym} 220 -1470 0 0 {name=l1002 lab=nfilt}
 C {sg13g2_pr/cap_cmim.sym} 320 -1500 0 0 {name=C17 model=cap_cmim w=57u l=57u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -1530 0 0 {name=l1003 lab=nfilt}
 C {lab_pin.sym} 320 -1470 0 0 {name=l1004 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -1500 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -1500 0 0 {name=M32 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -1530 0 0 {name=l1005 lab=nref}
 C {lab_pin.sym} 400 -1500 0 0 {name=l1006 lab=kick}
 C {lab_pin.sym} 440 -1470 0 0 {name=l1007 lab=nfilt}
@@ -270,11 +270,11 @@ C {lab_pin.sym} 720 -1470 0 0 {name=l1010 lab=p0f}
 C {sg13g2_pr/cap_cmim.sym} 820 -1500 0 0 {name=C18 model=cap_cmim w=57u l=57u m=1 spiceprefix=X}
 C {lab_pin.sym} 820 -1530 0 0 {name=l1011 lab=p0f}
 C {lab_pin.sym} 820 -1470 0 0 {name=l1012 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -1500 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -1500 0 0 {name=M33 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 -1530 0 0 {name=l1013 lab=p0f}
-C {lab_pin.sym} 900 -1500 0 0 {name=l1014 lab=kickb}
+C {lab_pin.sym} 900 -1500 0 0 {name=l1014 lab=kick}
 C {lab_pin.sym} 940 -1470 0 0 {name=l1015 lab=p0}
-C {lab_pin.sym} 940 -1500 0 0 {name=l1016 lab=vdd}
+C {lab_pin.sym} 940 -1500 0 0 {name=l1016 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -1500 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 -1530 0 0 {name=l1017 lab=vdd}
 C {lab_pin.sym} 1100 -1500 0 0 {name=l1018 lab=en}
@@ -304,11 +304,11 @@ C {lab_pin.sym} 1920 -1470 0 0 {name=l1034 lab=ptbf}
 C {sg13g2_pr/cap_cmim.sym} 2020 -1500 0 0 {name=C22 model=cap_cmim w=57u l=57u m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 -1530 0 0 {name=l1035 lab=ptbf}
 C {lab_pin.sym} 2020 -1470 0 0 {name=l1036 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -1500 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 -1500 0 0 {name=M38 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 -1530 0 0 {name=l1037 lab=ptbf}
-C {lab_pin.sym} 2100 -1500 0 0 {name=l1038 lab=kickb}
+C {lab_pin.sym} 2100 -1500 0 0 {name=l1038 lab=kick}
 C {lab_pin.sym} 2140 -1470 0 0 {name=l1039 lab=ptb}
-C {lab_pin.sym} 2140 -1500 0 0 {name=l1040 lab=vdd}
+C {lab_pin.sym} 2140 -1500 0 0 {name=l1040 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2320 -1500 0 0 {name=M39 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2340 -1530 0 0 {name=l1041 lab=vdd}
 C {lab_pin.sym} 2300 -1500 0 0 {name=l1042 lab=en}
