@@ -8,4 +8,4 @@ Two causes were found in the node voltages. The filtered nodes sit near 0.5 V, w
 
 The bypasses are now 4 um NMOS switches with kick on their gates. The same decks then settled within 0.1 % of the final current after a kick of 600 ns at typical and slow, and within 0.4 % at fast (ff, -40 C, 1.26 V), where ibias is lowest. The logic holds kick for 24 reference cycles (0.8 us at 30 MHz, 1.2 us at 20 MHz), and the frequency count's settling time starts only when kick falls, because the ring is held while kick is high.
 
-The longer kick costs time at every start and wake. Run on the fitted parameters of the last whole sign-off run at slow and 125 C (first-cut ring, model), the cold start at 20 MHz went from 14.0 to 15.0 us and the relock after 100 us of standby from 3.7 to 4.8 us, against 6 us. Holding the filtered nodes on their capacitors through standby, with the branches they drive cut by switches, would remove most of that cost; it is not built.
+The longer kick costs time at every start and wake. Run on the fitted parameters of the last whole sign-off run at slow and 125 C (first-cut ring, model), the cold start at 20 MHz went from 14.0 to 15.0 us and the relock after 100 us of standby from 3.7 to 4.8 us, against 6 us. Holding the filtered nodes on their capacitors through standby, with the branches they drive cut by switches, would remove most of that cost. It is not built, because each held node then sees an open switch's leakage on 5 pF for 100 us at 125 C, which nothing here has measured yet.
