@@ -31,7 +31,7 @@ build/spice/%.spice: xschem/%.sch
 # Logic and real-number model
 # ------------------------------------------------------------------------------
 
-RTL   := rtl/torpor_ctrl_pkg.sv rtl/torpor_delay_line.sv rtl/torpor_counter.sv \
+RTL   := rtl/torpor_ctrl_pkg.sv rtl/torpor_delay_line.sv rtl/torpor_sync.sv rtl/torpor_counter.sv \
          rtl/torpor_release.sv rtl/torpor_watchdog.sv rtl/torpor_ctrl.sv
 MODEL := model/torpor_model_pkg.sv model/torpor_bias_model.sv model/torpor_pfd_model.sv \
          model/torpor_pump_model.sv model/torpor_vco_model.sv model/torpor_divider_model.sv \

@@ -100,7 +100,7 @@ module torpor_ctrl
   logic       window;
   logic [9:0] div4_count;
   logic       div4_done;
-  logic [1:0] done_sync;
+  logic       done_sync;
 
   torpor_counter counter (
     .rst_n  (rst_n),
@@ -110,9 +110,7 @@ module torpor_ctrl
     .done   (div4_done)
   );
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) done_sync <= '0;
-    else        done_sync <= {done_sync[0], div4_done};
+  torpor_sync done_synchroniser (.clk(ref_clk), .rst_n, .in(div4_done), .out(done_sync));
 
   // ---------------------------------------------------------------------------
   // Measurement: settle, count over the window, then wait for done
@@ -166,7 +164,7 @@ module torpor_ctrl
           end
 
         MEASURE_COUNT: begin
-          if (!done_sync[1]) measure_cleared <= 1'b1;
+          if (!done_sync) measure_cleared <= 1'b1;
           if (measure_timer == 0) begin
             measure       <= MEASURE_WAIT;
             measure_timer <= 6'(COUNT_TIMEOUT - 1);
@@ -177,7 +175,7 @@ module torpor_ctrl
         end
 
         MEASURE_WAIT:
-          if (measure_cleared && done_sync[1]) begin
+          if (measure_cleared && done_sync) begin
             measure       <= MEASURE_IDLE;
             measure_count <= div4_count;
             measure_done  <= 1'b1;
@@ -186,7 +184,7 @@ module torpor_ctrl
             measure_count <= '0;
             measure_done  <= 1'b1;
           end else begin
-            if (!done_sync[1]) measure_cleared <= 1'b1;
+            if (!done_sync) measure_cleared <= 1'b1;
             measure_timer <= measure_timer - 6'd1;
           end
       endcase
@@ -203,7 +201,7 @@ module torpor_ctrl
 
   logic up_late, dn_late;
   logic up_wide, dn_wide;
-  logic [1:0] up_wide_sync, dn_wide_sync;
+  logic [1:0] wide_sync;
   logic wide;
 
   torpor_delay_line up_delay (.in(up), .out(up_late));
@@ -218,16 +216,14 @@ module torpor_ctrl
     if (!rst_n) dn_wide <= 1'b0;
     else        dn_wide <= dn;
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
-      up_wide_sync <= '0;
-      dn_wide_sync <= '0;
-    end else begin
-      up_wide_sync <= {up_wide_sync[0], up_wide};
-      dn_wide_sync <= {dn_wide_sync[0], dn_wide};
-    end
+  torpor_sync #(.WIDTH(2)) wide_synchroniser (
+    .clk   (ref_clk),
+    .rst_n (rst_n),
+    .in    ({up_wide, dn_wide}),
+    .out   (wide_sync)
+  );
 
-  assign wide = up_wide_sync[1] || dn_wide_sync[1];
+  assign wide = |wide_sync;
 
   // ===========================================================================
   // Reference watchdog and divider release
@@ -235,9 +231,8 @@ module torpor_ctrl
 
   logic       ref_toggle;
   logic       ref_lost;
-  logic [1:0] ref_lost_chain;
   logic       release_request;
-  logic [1:0] release_sync;
+  logic       release_sync;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) ref_toggle <= 1'b0;
@@ -250,11 +245,7 @@ module torpor_ctrl
     .ref_lost   (ref_lost)
   );
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) ref_lost_chain <= '0;
-    else        ref_lost_chain <= {ref_lost_chain[0], ref_lost};
-
-  assign ref_lost_sync = ref_lost_chain[1];
+  torpor_sync ref_lost_synchroniser (.clk(ref_clk), .rst_n, .in(ref_lost), .out(ref_lost_sync));
 
   torpor_release divider_release (
     .div4     (div4),
@@ -263,9 +254,7 @@ module torpor_ctrl
     .div_rstb (div_rstb)
   );
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) release_sync <= '0;
-    else        release_sync <= {release_sync[0], div_rstb};
+  torpor_sync release_synchroniser (.clk(ref_clk), .rst_n, .in(div_rstb), .out(release_sync));
 
   // ===========================================================================
   // Ring activity
@@ -276,7 +265,8 @@ module torpor_ctrl
   // is how a ring that died beyond its control range is found with the loop
   // closed, since the PFD then holds up and drives vctrl further out.
   logic [2:0] div4_ticks;
-  logic [2:0] tick_sync;
+  logic       tick_sync;
+  logic       tick_last;
   logic [3:0] still_cycles;
   logic       ring_stopped;
 
@@ -284,14 +274,16 @@ module torpor_ctrl
     if (!rst_n) div4_ticks <= '0;
     else        div4_ticks <= div4_ticks + 3'd1;
 
+  torpor_sync tick_synchroniser (.clk(ref_clk), .rst_n, .in(div4_ticks[2]), .out(tick_sync));
+
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      tick_sync    <= '0;
+      tick_last    <= 1'b0;
       still_cycles <= '0;
     end else begin
-      tick_sync <= {tick_sync[1:0], div4_ticks[2]};
-      if (tick_sync[2] != tick_sync[1]) still_cycles <= '0;
-      else if (!ring_stopped)           still_cycles <= still_cycles + 4'd1;
+      tick_last <= tick_sync;
+      if (tick_last != tick_sync) still_cycles <= '0;
+      else if (!ring_stopped)     still_cycles <= still_cycles + 4'd1;
     end
 
   assign ring_stopped = still_cycles == 4'(STILL_CYCLES);
@@ -497,8 +489,8 @@ module torpor_ctrl
         // next falling reference edge, half a period from both inputs.
         STATE_RELEASE: begin
           release_request <= 1'b1;
-          pfd_hold        <= !release_sync[1];
-          if (release_sync[1]) begin
+          pfd_hold        <= !release_sync;
+          if (release_sync) begin
             state       <= STATE_ACQUIRE;
             timer       <= 9'(ACQUIRE_LIMIT - 1);
             good_cycles <= '0;
