@@ -41,9 +41,9 @@ VERILATOR_FLAGS := --binary --timing -j 1 --build-jobs 1 -Wno-fatal -Wno-lint -W
 
 model: build/model/torpor_model
 
-build/model/torpor_model: $(RTL) $(MODEL) model/torpor_model_top.sv
+build/model/torpor_model: $(RTL) $(MODEL) model/torpor_system_harness.svh model/torpor_model_top.sv
 	@mkdir -p build/model
-	verilator $(VERILATOR_FLAGS) --Mdir build/model/obj --top-module torpor_model_top \
+	verilator $(VERILATOR_FLAGS) -Imodel --Mdir build/model/obj --top-module torpor_model_top \
 	    -o ../torpor_model $(RTL) $(MODEL) model/torpor_model_top.sv
 
 # Band tables for the logic bench, from the vco bench at each corner

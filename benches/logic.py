@@ -109,8 +109,8 @@ def main():
 
     sources = [str(ROOT / name) for name in RTL + MODEL + [TESTBENCH]]
     run(["verilator", "--binary", "--timing", "-j", "1", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint",
-         "-Wno-style", "-CFLAGS", "-O1", "--Mdir", str(folder / "obj"), "--top-module", "torpor_logic_tb",
-         "-o", str(folder / "torpor_logic_tb"), *sources], folder, "build")
+         "-Wno-style", "-CFLAGS", "-O1", f"-I{ROOT / 'model'}", "--Mdir", str(folder / "obj"),
+         "--top-module", "torpor_logic_tb", "-o", str(folder / "torpor_logic_tb"), *sources], folder, "build")
 
     # parameter files
     vmid = 0.6
