@@ -19,21 +19,10 @@ module torpor_divider_model (
   // fourth div4 rising edge after release.
   logic q1, q3, q4;
 
-  always @(posedge ring_clk or negedge vco_en)
-    if (!vco_en) q1 <= 1'b0;
-    else         q1 <= !q1;
-
-  always @(posedge q1 or negedge vco_en)
-    if (!vco_en) div4 <= 1'b0;
-    else         div4 <= !div4;
-
-  always @(posedge div4 or negedge div_rstb)
-    if (!div_rstb) q3 <= 1'b0;
-    else           q3 <= !q3;
-
-  always @(negedge q3 or negedge div_rstb)
-    if (!div_rstb) q4 <= 1'b0;
-    else           q4 <= !q4;
+  torpor_toggle_model stage1 (.clock(ring_clk), .clear_n(vco_en),   .q(q1));
+  torpor_toggle_model stage2 (.clock(q1),       .clear_n(vco_en),   .q(div4));
+  torpor_toggle_model stage3 (.clock(div4),     .clear_n(div_rstb), .q(q3));
+  torpor_toggle_model stage4 (.clock(!q3),      .clear_n(div_rstb), .q(q4));
 
   assign fb = !q4;
 
@@ -44,7 +33,7 @@ module torpor_divider_model (
     wait (loaded);
     if (steps_mode) begin
       wait (vco_en);
-      q1 <= 1'b1;
+      stage1.q <= 1'b1;
     end
   end
 
@@ -59,12 +48,5 @@ module torpor_divider_model (
   always @(fb)
     if (!div_rstb && $realtime > held_since && $realtime > 0)
       violation("fb edge while div_rstb is low");
-
-  initial begin
-    q1   = 1'b0;
-    div4 = 1'b0;
-    q3   = 1'b0;
-    q4   = 1'b0;
-  end
 
 endmodule
