@@ -114,6 +114,26 @@ def smooth(time, wave, width=20e-9):
     return np.where(time - width >= time[0], (area - earlier) / span, wave)
 
 
+def waveform(name, title, circuit_text, stop, signals, what):
+    run(name, f"""* {title}
+{circuit_text}
+.control
+set num_threads=1
+set wr_singlescale
+tran 5n {stop}
+wrdata {name}.txt {signals}
+.endc
+.end
+""")
+    try:
+        wave = np.loadtxt(os.path.join(run_dir, f"{name}.txt"))
+    except (OSError, ValueError) as error:
+        fail(f"no {what} waveform ({error})")
+    if wave.ndim != 2 or wave.shape[1] != len(signals.split()) + 1 or wave[-1, 0] < 0.99 * stop:
+        fail(f"{what} waveform incomplete")
+    return wave
+
+
 def settling(time, wave, start, stop, band):
     wave = smooth(time, wave)
     window = (time >= start) & (time <= stop)
@@ -182,24 +202,9 @@ op = values(steady, names + ["preset_vcref"])
 
 enable = (f"pwl(0 0 {sleep_time} 0 {sleep_time + 1e-9} {vdd} "
           f"{wake_time} {vdd} {wake_time + 1e-9} 0)")
-startup_deck = f"""* bias_gen start-up from a supply ramp, standby and wake
-{circuit(f"pwl(0 0 {ramp_time} {vdd})", enable)}
-.control
-set num_threads=1
-set wr_singlescale
-tran 5n {stop_time}
-wrdata startup.txt i(VLvco) i(VLpump) i(VLrep) v(vmid)
-.endc
-.end
-"""
-
-run("startup", startup_deck)
-try:
-    wave = np.loadtxt(os.path.join(run_dir, "startup.txt"))
-except (OSError, ValueError) as error:
-    fail(f"no start-up waveform ({error})")
-if wave.ndim != 2 or wave.shape[1] != 5 or wave[-1, 0] < 0.99 * stop_time:
-    fail("start-up waveform incomplete")
+wave = waveform("startup", "bias_gen start-up from a supply ramp, standby and wake",
+                circuit(f"pwl(0 0 {ramp_time} {vdd})", enable), stop_time,
+                "i(VLvco) i(VLpump) i(VLrep) v(vmid)", "start-up")
 time = wave[:, 0]
 
 startup, final = settling(time, wave[:, 1], ramp_time, sleep_time, relative)
@@ -222,26 +227,9 @@ wake = max(wake, delay)
 # A supply ramp alone starts the core through leakage even without its start-up
 # circuit, so the core gates are also held at the zero state and released with
 # the supply up. This refers to the block's own nets pg and ng.
-zero_deck = f"""* bias_gen restart from the zero-current state
-{circuit(f"dc {vdd}")}
-.ic v(Xdut.pg)={vdd} v(Xdut.ng)=0
-
-.control
-set num_threads=1
-set wr_singlescale
-tran 5n {zero_time}
-wrdata zero.txt i(VLvco)
-.endc
-.end
-"""
-
-run("zero", zero_deck)
-try:
-    wave = np.loadtxt(os.path.join(run_dir, "zero.txt"))
-except (OSError, ValueError) as error:
-    fail(f"no restart waveform ({error})")
-if wave.ndim != 2 or wave.shape[1] != 2 or wave[-1, 0] < 0.99 * zero_time:
-    fail("restart waveform incomplete")
+wave = waveform("zero", "bias_gen restart from the zero-current state",
+                circuit(f"dc {vdd}") + f"\n.ic v(Xdut.pg)={vdd} v(Xdut.ng)=0\n", zero_time,
+                "i(VLvco)", "restart")
 if wave[0, 1] > 0.01 * op["on_vco"]:
     fail("the core was not held in the zero state")
 
