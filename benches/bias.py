@@ -155,6 +155,13 @@ def relative(final):
 # Operating points and preset
 # ------------------------------------------------------------------------------
 
+def readings(state):
+    lines = [f"let {state}_{name} = i(VL{name})" for name in outputs]
+    lines += [f"let {state}_vmid = v(vmid)", f"let {state}_supply = -i(Vsup)"]
+    lines += ["print " + " ".join(f"{state}_{item}" for item in outputs + ["vmid", "supply"])]
+    return "\n".join(lines)
+
+
 # The preset capacitor starts at vdd, as C1 does after a cold start.
 steady_deck = f"""* bias_gen operating points and vmid preset
 {circuit(f"dc {vdd}")}
@@ -166,23 +173,11 @@ Cpre  vcref vdd {preset_cap}
 .control
 set num_threads=1
 op
-let on_pump = i(VLpump)
-let on_rep = i(VLrep)
-let on_fol = i(VLfol)
-let on_vco = i(VLvco)
-let on_vmid = v(vmid)
-let on_supply = -i(Vsup)
-print on_pump on_rep on_fol on_vco on_vmid on_supply
+{readings("on")}
 
 alter Ven dc={vdd}
 op
-let off_pump = i(VLpump)
-let off_rep = i(VLrep)
-let off_fol = i(VLfol)
-let off_vco = i(VLvco)
-let off_vmid = v(vmid)
-let off_supply = -i(Vsup)
-print off_pump off_rep off_fol off_vco off_vmid off_supply
+{readings("off")}
 
 alter Ven dc=0
 tran 2n {preset_time}
