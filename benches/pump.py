@@ -115,6 +115,15 @@ def head(title):
     ])
 
 
+def dut(subckt):
+    return ["xdut up upb dn dnb vctrl vcref vmid band0 band1 band2 pump_en preset presetb",
+            "+ hold ibias_pump ibias_rep ibias_fol vdd vss " + subckt]
+
+
+def control(*settings):
+    return [".control", "set num_threads=1", *settings, "option numdgt=12"]
+
+
 # ------------------------------------------------------------------------------
 # Deck 1: static currents and the locked-PFD transient
 # ------------------------------------------------------------------------------
@@ -147,14 +156,9 @@ main = [head("pump bench, static currents and locked transient"),
         "vvmid vmid 0 %g" % (VDD / 2),
         "vforce force 0 %g" % (VDD / 2),
         "rforce force vctrl 1e-3",
-        "xdut up upb dn dnb vctrl vcref vmid band0 band1 band2 pump_en preset presetb",
-        "+ hold ibias_pump ibias_rep ibias_fol vdd vss charge_pump_probe",
+        *dut("charge_pump_probe"),
         ".option reltol=1e-4 abstol=1e-13 method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12"]
+        *control("set wr_singlescale", "set wr_vecnames")]
 
 
 def held(state):
@@ -228,11 +232,8 @@ hold = [head("pump bench, standby hold leakage"),
         "vvmid vmid 0 %g" % HOLD_VMID,
         "vvctrl vctrl 0 %g" % (VDD / 2),
         "vvcref vcref 0 %g" % (VDD / 2),
-        "xdut up upb dn dnb vctrl vcref vmid band0 band1 band2 pump_en preset presetb",
-        "+ hold ibias_pump ibias_rep ibias_fol vdd vss charge_pump",
-        ".control",
-        "set num_threads=1",
-        "option numdgt=12",
+        *dut("charge_pump"),
+        *control(),
         "op",
         "echo hold leak $&i(vvctrl) $&i(vvcref)",
         "echo hold vdump $&v(xdut.vdump)",
