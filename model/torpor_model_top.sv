@@ -90,11 +90,7 @@ module torpor_model_top;
   initial begin
     real lock_time_us;
 
-    rst_n     = 1'b0;
-    standby   = 1'b0;
-    reg_we    = 1'b0;
-    reg_addr  = '0;
-    reg_wdata = '0;
+    clear_inputs();
     steps_on  = 1'b0;
     steps_ref = 1'b0;
     steps_kick = 1'b0;

@@ -14,3 +14,11 @@
 
   int searches = 0;
   always @(posedge system.ctrl.searching) searches++;
+
+  task automatic clear_inputs();
+    rst_n     = 1'b0;
+    standby   = 1'b0;
+    reg_we    = 1'b0;
+    reg_addr  = '0;
+    reg_wdata = '0;
+  endtask

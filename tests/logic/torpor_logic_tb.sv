@@ -528,11 +528,7 @@ module torpor_logic_tb;
     string params_path, name, corner;
     real   hertz;
 
-    rst_n = 1'b0;
-    standby = 1'b0;
-    reg_we = 1'b0;
-    reg_addr = '0;
-    reg_wdata = '0;
+    clear_inputs();
     fatal_assertions = 0;
 
     if (!$value$plusargs("params=%s", params_path)) $fatal(1, "+params=FILE is required");
