@@ -14,11 +14,12 @@ sys.path.insert(0, str(ROOT))
 
 from torpor import bands, logic_results  # noqa: E402
 
-RTL = ["rtl/torpor_ctrl_pkg.sv", "rtl/torpor_delay_line.sv", "rtl/torpor_counter.sv",
-       "rtl/torpor_release.sv", "rtl/torpor_watchdog.sv", "rtl/torpor_ctrl.sv"]
+RTL = ["rtl/torpor_ctrl_pkg.sv", "rtl/torpor_delay_line.sv", "rtl/torpor_sync.sv",
+       "rtl/torpor_counter.sv", "rtl/torpor_release.sv", "rtl/torpor_watchdog.sv", "rtl/torpor_ctrl.sv"]
 MODEL = ["model/torpor_model_pkg.sv", "model/torpor_bias_model.sv", "model/torpor_pfd_model.sv",
-         "model/torpor_pump_model.sv", "model/torpor_vco_model.sv", "model/torpor_divider_model.sv",
-         "model/torpor_core_model.sv", "model/torpor_reference_model.sv", "model/torpor_system.sv"]
+         "model/torpor_pump_model.sv", "model/torpor_vco_model.sv", "model/torpor_toggle_model.sv",
+         "model/torpor_divider_model.sv", "model/torpor_core_model.sv", "model/torpor_reference_model.sv",
+         "model/torpor_system.sv"]
 TESTBENCH = "tests/logic/torpor_logic_tb.sv"
 RESET_TESTBENCH = "tests/logic/torpor_reset_tb.sv"
 CORNERS = ["typical", "slow", "fast"]
@@ -109,8 +110,8 @@ def main():
 
     sources = [str(ROOT / name) for name in RTL + MODEL + [TESTBENCH]]
     run(["verilator", "--binary", "--timing", "-j", "1", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint",
-         "-Wno-style", "-CFLAGS", "-O1", "--Mdir", str(folder / "obj"), "--top-module", "torpor_logic_tb",
-         "-o", str(folder / "torpor_logic_tb"), *sources], folder, "build")
+         "-Wno-style", "-CFLAGS", "-O1", f"-I{ROOT / 'model'}", "--Mdir", str(folder / "obj"),
+         "--top-module", "torpor_logic_tb", "-o", str(folder / "torpor_logic_tb"), *sources], folder, "build")
 
     # parameter files
     vmid = 0.6
