@@ -98,13 +98,18 @@ def test_interpolate_refuses_outside_the_table():
         blocks.interpolate(CONTROLS, [1, 2, 3, 4, 5], 1.0)
 
 
+def test_pump_sweep_refuses_uneven_control_points():
+    with pytest.raises(BlockError):
+        blocks.pump_currents(None, [0.375, 0.6, 0.9])
+
+
 def test_time_step_and_stop_follow_the_measured_bands():
     assert blocks.time_step({}, 7) == blocks.FIRST_STEP
     assert blocks.stop_time({}, 7) == blocks.FIRST_STOP
     measured = {7: [400e6, 300e6, 0.0], 6: [420e6, 330e6, 200e6]}
     # fastest from band 7 (400 MHz x 12/7), slowest from band 6 (200 MHz x 11/7)
     assert blocks.time_step(measured, 2) == pytest.approx(1 / (50 * 1.1 * 400e6 * 12 / 7))
-    assert blocks.stop_time(measured, 2) == pytest.approx(2 * blocks.PERIODS * 1.1 / (200e6 * 11 / 7))
+    assert blocks.stop_time(measured, 2) == pytest.approx(blocks.SETTLE + blocks.PERIODS * 1.1 / (200e6 * 11 / 7))
     assert blocks.time_step({7: [100e6]}, 6) == blocks.MAX_STEP
     assert blocks.stop_time({7: [900e6]}, 0) == blocks.MIN_STOP
 

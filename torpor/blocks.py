@@ -17,11 +17,12 @@ HALF_WINDOW  = 0.225
 REFERENCES   = [20e6 + step * 1e6 for step in range(11)]
 WORKERS      = 1
 FIRST_STEP   = 30e-12
-FIRST_STOP   = 120e-9
+FIRST_STOP   = 60e-9
 MIN_STEP     = 10e-12
 MAX_STEP     = 40e-12
-MIN_STOP     = 40e-9
+MIN_STOP     = 30e-9
 MAX_STOP     = 300e-9
+SETTLE       = 12e-9
 PERIODS      = 9
 SETTLED      = 0.03
 
@@ -177,6 +178,19 @@ def dead_points(corner, name, count, vdd):
     return dead
 
 
+# The ring holds its period to 0.1 % from about 8 ns after kick falls, so the
+# window opens at SETTLE rather than halfway through the run.
+def settled_points(corner, name, points, stop, step):
+    """Frequencies of (band, vctrl) points over the window from SETTLE to the stop time."""
+    results, _ = oscillator.survey(corner, name, points, stop, step, start=SETTLE)
+    for index, point in enumerate(results):
+        if point.frequency is None:
+            raise SimulationError(f"{name} point {index}: {point.reason}")
+        if point.steps < oscillator.STEPS:
+            raise SimulationError(f"{name} point {index}: {point.steps:.0f} time steps a cycle")
+    return [point.frequency for point in results]
+
+
 def band_row(corner, band, controls, step, stop):
     """One band at every control point; a point whose ring does not run reads 0 Hz."""
     wanted = list(range(len(controls)))
@@ -184,7 +198,7 @@ def band_row(corner, band, controls, step, stop):
     name = f"band{band}"
     while True:
         try:
-            found = oscillator.points(corner, name, [(band, controls[index]) for index in wanted], stop=stop, step=step)
+            found = settled_points(corner, name, [(band, controls[index]) for index in wanted], stop, step)
             row.update(zip(wanted, found))
             return [row[index] for index in range(len(controls))]
         except (SimulationError, measure.MeasureError) as error:
@@ -219,14 +233,14 @@ def time_step(measured, band):
 
 
 def stop_time(measured, band):
-    """A run whose settled second half holds PERIODS cycles at the band's slowest point, with 10 % to spare."""
+    """A run whose window after SETTLE holds PERIODS cycles at the band's slowest point, with 10 % to spare."""
     if not measured:
         return FIRST_STOP
-    return min(MAX_STOP, max(MIN_STOP, 2 * PERIODS * 1.1 / scaled(measured, band, min)))
+    return min(MAX_STOP, max(MIN_STOP, SETTLE + PERIODS * 1.1 / scaled(measured, band, min)))
 
 
-def band_table(corner, controls, pool, first=(7, 6)):
-    """Every band's row; the slowest bands run first and set the time step and length of the others."""
+def band_table(corner, controls, pool, first=(7,)):
+    """Every band's row; the slowest band runs first and sets the time step and length of the others."""
     measured = {}
     jobs = {band: pool.submit(band_row, corner, band, controls, FIRST_STEP, FIRST_STOP) for band in first}
     return jobs, measured
@@ -248,6 +262,10 @@ def finish_table(corner, controls, pool, jobs, measured):
 # ------------------------------------------------------------------------------
 
 def pump_currents(corner, controls):
+    spacing = np.diff(controls)
+    if np.any(np.abs(spacing - spacing[0]) > 1e-9):
+        raise BlockError("the pump sweep needs evenly spaced control points")
+
     vdd = corner.vdd
     levels = dict(band_levels(0), bias_en=1, pump_en=1, hold=0, preset=0, presetb=1,
                   up=0, upb=1, dn=0, dnb=1, vco_en=1, kick=0)
@@ -258,26 +276,30 @@ def pump_currents(corner, controls):
              "+ ibias_pump ibias_rep ibias_fol vdd 0 charge_pump",
              "xvcobias vctrl vbp vbn ibias_vco vco_en kick vdd 0 vco_bias",
              f"vhold vctrl 0 {controls[0]:.4f}", ""]
+    # One dc sweep of vhold per band and state, since each later point starts
+    # from the one before and only the first needs a full operating point.
     commands = []
     for band in BANDS:
         commands += [f"alter vband{bit}_in dc={vdd * (1 - (band >> bit & 1)):.4f}" for bit in range(3)]
-        for index, vctrl in enumerate(controls):
-            commands.append(f"alter vhold dc={vctrl:.4f}")
-            for state in ("up", "dn"):
-                on = {"up": state == "up", "dn": state == "dn"}
-                commands += [f"alter vup_in dc={vdd * (1 - on['up']):.4f}", f"alter vupb_in dc={vdd * on['up']:.4f}",
-                             f"alter vdn_in dc={vdd * (1 - on['dn']):.4f}", f"alter vdnb_in dc={vdd * on['dn']:.4f}",
-                             "op", f"echo pump {state}_{band}_{index} $&i(vhold)"]
+        for state in ("up", "dn"):
+            on = {"up": state == "up", "dn": state == "dn"}
+            commands += [f"alter vup_in dc={vdd * (1 - on['up']):.4f}", f"alter vupb_in dc={vdd * on['up']:.4f}",
+                         f"alter vdn_in dc={vdd * (1 - on['dn']):.4f}", f"alter vdnb_in dc={vdd * on['dn']:.4f}",
+                         f"dc vhold {controls[0]:.4f} {controls[-1]:.4f} {spacing[0]:.4f}",
+                         f"echo pump {state}_{band} $&i(vhold)"]
     output, seconds = run(corner.folder, "pump", "\n".join(lines + control_block(*commands)))
     values = echoed(output, "pump")
     up, dn = [], []
     for band in BANDS:
         try:
             # vhold supplies what up sinks, so its current reads negative for up
-            up.append([-values[f"up_{band}_{index}"][0] for index in range(len(controls))])
-            dn.append([values[f"dn_{band}_{index}"][0] for index in range(len(controls))])
+            up.append([-value for value in values[f"up_{band}"]])
+            dn.append(list(values[f"dn_{band}"]))
         except KeyError as error:
             raise BlockError(f"pump deck printed no current for {error}") from error
+        if len(up[band]) != len(controls) or len(dn[band]) != len(controls):
+            raise BlockError(f"pump sweep of band {band} gave {len(up[band])} and {len(dn[band])} points, "
+                             f"not {len(controls)}")
         for index in range(len(controls)):
             if up[band][index] <= 0 or dn[band][index] <= 0:
                 raise BlockError(f"pump current of the wrong sign in band {band} at {controls[index]:.3f} V")
@@ -310,8 +332,10 @@ def pfd_reset(corner, vctrl, period=1 / 30e6, cycles=4):
              "+ ibias_pump ibias_rep ibias_fol vdd 0 charge_pump",
              "xvcobias vctrl vbp vbn ibias_vco vco_en kick vdd 0 vco_bias",
              f"vhold vctrl 0 {vctrl:.4f}", ""]
-    stop = start + cycles * period
-    commands = ["option method=trap", f"tran 2p {stop:.6e} 0 10p", "wrdata pfd.txt v(ref) v(up) v(dn)"]
+    # The run ends a quarter period after the last rising edge, whose pulse is
+    # the last one measured. A 20 ps step moves the width by 0.3 % against 10 ps.
+    stop = start + (cycles - 0.75) * period
+    commands = ["option method=trap", f"tran 2p {stop:.6e} 0 20p", "wrdata pfd.txt v(ref) v(up) v(dn)"]
     _, seconds = run(corner.folder, "pfd", "\n".join(lines + control_block(*commands)))
     time, wave = measure.read_wrdata(corner.folder / "pfd.txt", ["v(ref)", "v(up)", "v(dn)"])
     return pulse_width(time, wave["v(ref)"], wave["v(up)"], wave["v(dn)"], vdd / 2, period), seconds
@@ -393,8 +417,15 @@ def filter_values(corner, vctrl, frequency=10e6):
     for name, source in (("bare2", "vbarectrl"), ("bare1", "vbare1ref"), ("core2", "vahctrl")):
         commands += [f"let {name}_im = imag(i({source}))", f"let {name}_re = real(i({source}))",
                      f"echo filter {name} $&{name}_im $&{name}_re"]
-    output, seconds = run(corner.folder, "filter", "\n".join(lines + control_block(*commands)))
-    values = echoed(output, "filter")
+    # Gmin stepping fails on this deck before source stepping finds the operating
+    # point, for the op and again for the ac, so it starts at source stepping and
+    # falls back to the default order only if that fails.
+    try:
+        output, seconds = run(corner.folder, "filter", "\n".join(lines + control_block("option gminsteps=0", *commands)))
+        values = echoed(output, "filter")
+    except (SimulationError, BlockError):
+        output, seconds = run(corner.folder, "filter", "\n".join(lines + control_block(*commands)))
+        values = echoed(output, "filter")
     omega = 2 * math.pi * frequency
     try:
         r1 = 0.005 / abs(values["dc"][0])
@@ -491,7 +522,7 @@ def decay_time(time, value, start, final):
     return float(time[index - 1] + share * (time[index] - time[index - 1]) - start)
 
 
-def bias_and_preset(corner, start=10e-9, stop=2e-6):
+def bias_and_preset(corner, start=10e-9, stop=1e-6):
     """bias_gen raised from off with the core on its outputs; vcref preset onto vmid from vdd with the bias up."""
     vdd = corner.vdd
     lines = [f"* bias start-up and preset at {corner.name}", corner.includes("vco", "divider", "charge_pump", stdcells=True), "",
@@ -529,7 +560,7 @@ def bias_and_preset(corner, start=10e-9, stop=2e-6):
     return dict(bias_start=bias, preset_tau=tau, vmid=vmid), seconds
 
 
-def ring_start(corner, band, vctrl, start=5e-9, stop=40e-9):
+def ring_start(corner, band, vctrl, start=5e-9, stop=15e-9):
     """Time from kick's fall to clk_out's first full-swing rising edge, with vco_en and kick high from the operating point."""
     vdd = corner.vdd
     levels = dict(band_levels(band), bias_en=1, vco_en=1, pump_en=0, hold=0, preset=0, presetb=1,
