@@ -436,6 +436,11 @@ def node_noise_deck(corner, ring, band, points, bias):
              "vdd vdd 0 {vdd}", "vvss vss 0 0",
              f"vbias_p {ring.bias[0]} 0 {bias[0]:.5f}", f"vbias_n {ring.bias[1]} 0 {bias[1]:.5f}"]
     lines += [f"vband{bit} band{bit} 0 {corner.vdd if band >> bit & 1 else 0}" for bit in range(3)]
+
+    # The first stage's kick input is the level's kick port, which nothing else
+    # drives here, so it is held low as in a running ring.
+    kicks = sorted({stage["kick"] for stage in ring.stages if "kick" in stage} - {"vss", "0"})
+    lines += [f"vkick{index} {net} 0 0" for index, net in enumerate(kicks)]
     lines += [stage["line"] for stage in ring.stages]
     lines += [f"{source} {node} 0 {points[0][node]:.5f}" + (" ac 1" if node == ring.kicked else "")
               for source, node in zip(held, ring.nodes)]
@@ -498,7 +503,7 @@ def bias_noise_deck(corner, ring, band, vctrl, middle, gains):
              f"vcm vcm 0 {middle:.5f}"]
     for index in range(len(ring.stages)):
         nets = dict(inp="vcm", inn="vcm", outp=f"o{index}p", outn=f"o{index}n", vbp=vbp, vbn=vbn,
-                    vdd="vdd", vss="0", **band_nets(band))
+                    kick="0", vdd="vdd", vss="0", **band_nets(band))
         lines.append(f"xstage{index} {connect(stage_ports, nets)} vco_stage")
     lines += ["", "* frequency deviation in MHz, the lines summed coherently",
               f"esum_n sum_n 0 {vbn} 0 {gains[1] / 1e6:.6g}",
