@@ -423,6 +423,8 @@ def filter_values(corner, vctrl, frequency=10e6):
     try:
         output, seconds = run(corner.folder, "filter", "\n".join(lines + control_block("option gminsteps=0", *commands)))
         values = echoed(output, "filter")
+        if not {"dc", "bare2", "bare1", "core2"} <= values.keys():
+            raise BlockError("the filter deck printed only part of its values")
     except (SimulationError, BlockError):
         output, seconds = run(corner.folder, "filter", "\n".join(lines + control_block(*commands)))
         values = echoed(output, "filter")
