@@ -38,7 +38,7 @@ MAX_STEP     = 10e-12
 
 # bias-line sensitivity
 BIAS_STEP   = 5e-3
-BIAS_STOP   = 40e-9
+BIAS_STOP   = 60e-9
 BIAS_SETTLE = 0.5
 
 # .noise sweeps
