@@ -117,7 +117,7 @@ def control_levels(band, release=None, pfd_release=None):
     if release is None:
         levels.update(bias_en=[0], vco_en=[0], kick=[0], pump_en=[0], hold=[1], pfd_rst=[1], div_rstb=[0])
         return levels
-    levels.update(bias_en=[1], vco_en=[1], kick=[1, 2e-9], pump_en=[1], hold=[0],
+    levels.update(bias_en=[1], vco_en=[1], kick=[0], pump_en=[1], hold=[0],
                   pfd_rst=[1, pfd_release], div_rstb=[0, release])
     return levels
 
@@ -293,6 +293,13 @@ def compare(corner, plan, band, vctrl, fit, state, reference, feedback):
 # Transistor run, started in lock
 # ------------------------------------------------------------------------------
 
+# A run started in lock has its bias settled, so the ring is started from
+# unequal first-stage outputs instead of by kick, whose fall would disturb the
+# bias filters for microseconds.
+def ring_start(vdd):
+    return f".ic v(xcore.xvco.r1p)={0.8 * vdd:.3f} v(xcore.xvco.r1n)={0.4 * vdd:.3f}"
+
+
 def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name, analysis="tran", vcref=None):
     lines = [f"* transistor loop at {corner.name}: {name}",
              corner.includes("vco", "divider", "charge_pump", "pll_core", stdcells=True), "",
@@ -304,6 +311,7 @@ def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name
              "xload clk_out 0 cap_cmim w=11.5u l=11.5u",
              *CORE_LOADS, "",
              f".ic v(xcore.vcref)={vctrl if vcref is None else vcref:.4f} v(xcore.vctrl)={vctrl:.4f}",
+             *([] if analysis == "op" else [ring_start(corner.vdd)]), "",
              ".control", "set wr_singlescale", "set wr_vecnames", "option method=trap"]
     if analysis == "op":
         lines += ["op", "print -i(vdd)"]
@@ -342,19 +350,27 @@ def transistor(corner, band, state, slope):
     release = START + RELEASE * period + 0.3e-9
 
     # The ring in the core runs a little off the points deck's fit, so the
-    # settled control voltage is trimmed by the fitted slope. The first fb
-    # edge moves by whole clock periods with the ring's phase at the release,
-    # so it is found again at the trimmed voltage, in a run that the locked run
+    # settled control voltage is trimmed by the fitted slope, then again by the
+    # slope between the two probes, because a start 0.07 % off leaves a tail
+    # that the filter's zero stretches over microseconds. The first fb edge
+    # moves by whole clock periods with the ring's phase at the release, so it
+    # is found again at the trimmed voltage, in a run that the locked run
     # repeats exactly up to the PFD's release.
     vctrl, vcref = state["vctrl"], state["vcref"]
-    running, _, _, first_seconds = release_probe(corner, band, vctrl, vcref, release, "release")
+    running, _, _, seconds = release_probe(corner, band, vctrl, vcref, release, "release")
     print(f"release_ring_mhz = {running / 1e6:.3f}")
-    trim = (DIVIDE * REFERENCE - running) / slope
-    vctrl, vcref = vctrl + trim, vcref + trim
+    target = DIVIDE * REFERENCE
+    probes = [(vctrl, running)]
+    for name in ("trimmed", "retrimmed"):
+        if len(probes) > 1 and abs(probes[-1][1] - probes[-2][1]) > 1e-5 * target:
+            slope = (probes[-1][1] - probes[-2][1]) / (probes[-1][0] - probes[-2][0])
+        trim = (target - running) / slope
+        vctrl, vcref = vctrl + trim, vcref + trim
+        running, fb_first, delay, more = release_probe(corner, band, vctrl, vcref, release, name)
+        seconds += more
+        probes.append((vctrl, running))
+        print(f"{name}_ring_mhz = {running / 1e6:.3f}")
     print(f"locked_vctrl_v = {vctrl:.4f}")
-    running, fb_first, delay, seconds = release_probe(corner, band, vctrl, vcref, release, "trimmed")
-    seconds += first_seconds
-    print(f"trimmed_ring_mhz = {running / 1e6:.3f}")
     print(f"release_to_fb_ns = {(fb_first - release) * 1e9:.3f}")
     print(f"reference_buffer_ps = {delay * 1e12:.1f}")
 
