@@ -77,7 +77,7 @@ C {lab_pin.sym} 1520 -1030 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 1480 -1000 0 0 {name=l40 lab=pg}
 C {lab_pin.sym} 1520 -970 0 1 {name=l41 lab=ibias_fol}
 C {lab_pin.sym} 1520 -1000 0 1 {name=l42 lab=vdd}
-T {units of MP1: fol 2, rep 2, vco 8} 1480 -940 0 0 0.2 0.2 {}
+T {units of MP1: fol 2, rep 2} 1480 -940 0 0 0.2 0.2 {}
 T {ibias_fol has no switch because the follower holds vdump in standby.} 1480 -550 0 0 0.2 0.2 {}
 T {drain switches, off with en low} 1680 -790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -1000 0 0 {name=MO2 l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
@@ -90,11 +90,17 @@ C {lab_pin.sym} 1720 -870 0 1 {name=l47 lab=drep}
 C {lab_pin.sym} 1680 -840 0 0 {name=l48 lab=enb}
 C {lab_pin.sym} 1720 -810 0 1 {name=l49 lab=ibias_rep}
 C {lab_pin.sym} 1720 -840 0 1 {name=l50 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -1000 0 0 {name=MO3 l=2u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -1030 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 1880 -1000 0 0 {name=l52 lab=pg}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -1000 0 0 {name=MT2 l=0.52u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -1030 0 1 {name=l51 lab=su2}
+C {lab_pin.sym} 1880 -1000 0 0 {name=l52 lab=rep}
 C {lab_pin.sym} 1920 -970 0 1 {name=l53 lab=dvco}
-C {lab_pin.sym} 1920 -1000 0 1 {name=l54 lab=vdd}
+C {lab_pin.sym} 1920 -1000 0 1 {name=l54 lab=su2}
+C {sg13g2_pr/rppd.sym} 2060 -1000 0 0 {name=R7 w=2e-6 l=95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2060 -1030 0 0 {name=l300 lab=vdd}
+C {lab_pin.sym} 2060 -970 0 0 {name=l301 lab=su2}
+T {ibias_vco from the replica overdrive, as Iu but 4x wide and at twice the length} 1880 -1260 0 0 0.2 0.2 {}
+T {A beta-multiplier copy ran 1.39x higher at ff than at ss (125 C), which the ring's band span could not cover.} 1880 -1220 0 0 0.2 0.2 {}
+T {12.2 k, 21 uA at typical} 2100 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -840 0 0 {name=MW3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -870 0 1 {name=l55 lab=dvco}
 C {lab_pin.sym} 1880 -840 0 0 {name=l56 lab=enb}
@@ -303,3 +309,6 @@ C {lab_pin.sym} 2400 -170 0 0 {name=l194 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2500 -200 0 0 {name=CW23 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2500 -230 0 0 {name=l195 lab=vmid}
 C {lab_pin.sym} 2500 -170 0 0 {name=l196 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2600 -200 0 0 {name=CW24 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2600 -230 0 0 {name=l302 lab=su2}
+C {lab_pin.sym} 2600 -170 0 0 {name=l303 lab=vss}

@@ -66,12 +66,12 @@ C {lab_pin.sym} 840 -590 0 0 {name=l35 lab=p0}
 C {lab_pin.sym} 840 -620 0 0 {name=l36 lab=vdd}
 T {Control V-to-I} 1020 -880 0 0 0.3 0.3 {}
 T {vctrl against vdd/2} 1020 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -620 0 0 {name=M22 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -620 0 0 {name=M22 l=1u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 -650 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 1000 -620 0 0 {name=l38 lab=vctrl}
 C {lab_pin.sym} 1040 -590 0 0 {name=l39 lab=vgate}
 C {lab_pin.sym} 1040 -620 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -480 0 0 {name=M23 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -480 0 0 {name=M23 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 -510 0 0 {name=l41 lab=vgate}
 C {lab_pin.sym} 1000 -480 0 0 {name=l42 lab=nfilt}
 C {lab_pin.sym} 1040 -450 0 0 {name=l43 lab=vss}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 840 -510 0 0 {name=l53 lab=pc}
 C {lab_pin.sym} 800 -480 0 0 {name=l54 lab=vic}
 C {lab_pin.sym} 840 -450 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 840 -480 0 0 {name=l56 lab=vss}
-T {Matched followers give the pair its headroom, 4 ibias each to drive the pair gates} 1020 -320 0 0 0.2 0.2 {}
+T {Matched followers give the pair its headroom. Wide and at 2 ibias they shift by only about 0.3 V, so the follower sinks stay out of triode over the window and the control current stays linear.} 1020 -320 0 0 0.2 0.2 {}
 T {vic diode keeps the pair drain low for headroom} 1220 -400 0 0 0.2 0.2 {}
 T {Reference at vdd/2} 2420 -880 0 0 0.3 0.3 {}
 T {Half of a supply step reaches the pair, because vref is a divider and vctrl follows vdd.} 2420 -840 0 0 0.2 0.2 {}
@@ -106,18 +106,18 @@ C {lab_pin.sym} 2620 -730 0 0 {name=l62 lab=vref}
 C {sg13g2_pr/rppd.sym} 2620 -560 0 0 {name=R2 w=0.5u l=29u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2620 -590 0 0 {name=l63 lab=vref}
 C {lab_pin.sym} 2620 -530 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2820 -620 0 0 {name=M26 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 -620 0 0 {name=M26 l=1u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2840 -650 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 2800 -620 0 0 {name=l66 lab=vref}
 C {lab_pin.sym} 2840 -590 0 0 {name=l67 lab=vgref}
 C {lab_pin.sym} 2840 -620 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2820 -480 0 0 {name=M27 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 -480 0 0 {name=M27 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2840 -510 0 0 {name=l69 lab=vgref}
 C {lab_pin.sym} 2800 -480 0 0 {name=l70 lab=nfilt}
 C {lab_pin.sym} 2840 -450 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 2840 -480 0 0 {name=l72 lab=vss}
 T {Degenerated pair and its tail} 3020 -880 0 0 0.3 0.3 {}
-T {0.15 k per side, tail 44 ibias} 3020 -840 0 0 0.2 0.2 {}
+T {0.3 k per side, tail 44 ibias. The larger degeneration halves the pair's gain change over the window.} 3020 -840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3020 -780 0 0 {name=M29 l=0.5u w=176u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3040 -810 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 3000 -780 0 0 {name=l74 lab=ptbf}
@@ -133,10 +133,10 @@ C {lab_pin.sym} 3240 -650 0 0 {name=l81 lab=ptb}
 C {lab_pin.sym} 3200 -620 0 0 {name=l82 lab=nfilt}
 C {lab_pin.sym} 3240 -590 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 3240 -620 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/rppd.sym} 3420 -760 0 0 {name=R3 w=4u l=2.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3420 -760 0 0 {name=R3 w=4u l=4.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3420 -790 0 0 {name=l85 lab=ptail}
 C {lab_pin.sym} 3420 -730 0 0 {name=l86 lab=sa}
-C {sg13g2_pr/rppd.sym} 3620 -760 0 0 {name=R4 w=4u l=2.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3620 -760 0 0 {name=R4 w=4u l=4.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3620 -790 0 0 {name=l87 lab=ptail}
 C {lab_pin.sym} 3620 -730 0 0 {name=l88 lab=sb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3620 -620 0 0 {name=M28 l=0.5u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -69,14 +69,14 @@ C {sg13g2_pr/cap_cpara.sym} 420 -120 0 0 {name=C11 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 420 -150 0 0 {name=l33 lab=tail}
 C {lab_pin.sym} 420 -90 0 0 {name=l34 lab=vss}
 T {Band bank, outp and outn} 1000 -880 0 0 0.3 0.3 {}
-T {Cu about 39 fF, 5 Cu fixed} 1000 -840 0 0 0.2 0.2 {}
+T {Cu about 73 fF (1.84x the first bank), fixed capacitor about 2.7 Cu} 1000 -840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 -740 0 0 {name=C12 model=cap_cmim w=10.257u l=12.821u m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 -770 0 0 {name=l35 lab=outp}
 C {lab_pin.sym} 1020 -710 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1180 -740 0 0 {name=C13 model=cap_cmim w=5.128u l=5.128u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1180 -740 0 0 {name=C13 model=cap_cmim w=6.964u l=6.964u m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 -770 0 0 {name=l37 lab=outp}
 C {lab_pin.sym} 1180 -710 0 0 {name=l38 lab=s0p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -600 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -600 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -630 0 0 {name=l39 lab=s0p}
 C {lab_pin.sym} 1140 -600 0 0 {name=l40 lab=band0}
 C {lab_pin.sym} 1180 -570 0 0 {name=l41 lab=vss}
@@ -84,10 +84,10 @@ C {lab_pin.sym} 1180 -600 0 0 {name=l42 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1220 -460 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1220 -490 0 0 {name=l43 lab=s0p}
 C {lab_pin.sym} 1220 -430 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1340 -740 0 0 {name=C15 model=cap_cmim w=5.128u l=10.257u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1340 -740 0 0 {name=C15 model=cap_cmim w=6.964u l=13.928u m=1 spiceprefix=X}
 C {lab_pin.sym} 1340 -770 0 0 {name=l45 lab=outp}
 C {lab_pin.sym} 1340 -710 0 0 {name=l46 lab=s1p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -600 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -600 0 0 {name=M15 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 -630 0 0 {name=l47 lab=s1p}
 C {lab_pin.sym} 1300 -600 0 0 {name=l48 lab=band1}
 C {lab_pin.sym} 1340 -570 0 0 {name=l49 lab=vss}
@@ -95,10 +95,10 @@ C {lab_pin.sym} 1340 -600 0 0 {name=l50 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1380 -460 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1380 -490 0 0 {name=l51 lab=s1p}
 C {lab_pin.sym} 1380 -430 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 -740 0 0 {name=C17 model=cap_cmim w=10.257u l=10.257u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 -740 0 0 {name=C17 model=cap_cmim w=13.928u l=13.928u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -770 0 0 {name=l53 lab=outp}
 C {lab_pin.sym} 1500 -710 0 0 {name=l54 lab=s2p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -600 0 0 {name=M17 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -600 0 0 {name=M17 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 -630 0 0 {name=l55 lab=s2p}
 C {lab_pin.sym} 1460 -600 0 0 {name=l56 lab=band2}
 C {lab_pin.sym} 1500 -570 0 0 {name=l57 lab=vss}
@@ -109,10 +109,10 @@ C {lab_pin.sym} 1540 -430 0 0 {name=l60 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1660 -740 0 0 {name=C19 model=cap_cmim w=10.257u l=12.821u m=1 spiceprefix=X}
 C {lab_pin.sym} 1660 -770 0 0 {name=l61 lab=outn}
 C {lab_pin.sym} 1660 -710 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1820 -740 0 0 {name=C20 model=cap_cmim w=5.128u l=5.128u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1820 -740 0 0 {name=C20 model=cap_cmim w=6.964u l=6.964u m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 -770 0 0 {name=l63 lab=outn}
 C {lab_pin.sym} 1820 -710 0 0 {name=l64 lab=s0n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -600 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -600 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -630 0 0 {name=l65 lab=s0n}
 C {lab_pin.sym} 1780 -600 0 0 {name=l66 lab=band0}
 C {lab_pin.sym} 1820 -570 0 0 {name=l67 lab=vss}
@@ -120,10 +120,10 @@ C {lab_pin.sym} 1820 -600 0 0 {name=l68 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1860 -460 0 0 {name=C21 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1860 -490 0 0 {name=l69 lab=s0n}
 C {lab_pin.sym} 1860 -430 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1980 -740 0 0 {name=C22 model=cap_cmim w=5.128u l=10.257u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1980 -740 0 0 {name=C22 model=cap_cmim w=6.964u l=13.928u m=1 spiceprefix=X}
 C {lab_pin.sym} 1980 -770 0 0 {name=l71 lab=outn}
 C {lab_pin.sym} 1980 -710 0 0 {name=l72 lab=s1n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 -600 0 0 {name=M22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 -600 0 0 {name=M22 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 -630 0 0 {name=l73 lab=s1n}
 C {lab_pin.sym} 1940 -600 0 0 {name=l74 lab=band1}
 C {lab_pin.sym} 1980 -570 0 0 {name=l75 lab=vss}
@@ -131,10 +131,10 @@ C {lab_pin.sym} 1980 -600 0 0 {name=l76 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2020 -460 0 0 {name=C23 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2020 -490 0 0 {name=l77 lab=s1n}
 C {lab_pin.sym} 2020 -430 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2140 -740 0 0 {name=C24 model=cap_cmim w=10.257u l=10.257u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2140 -740 0 0 {name=C24 model=cap_cmim w=13.928u l=13.928u m=1 spiceprefix=X}
 C {lab_pin.sym} 2140 -770 0 0 {name=l79 lab=outn}
 C {lab_pin.sym} 2140 -710 0 0 {name=l80 lab=s2n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 -600 0 0 {name=M24 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 -600 0 0 {name=M24 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 -630 0 0 {name=l81 lab=s2n}
 C {lab_pin.sym} 2100 -600 0 0 {name=l82 lab=band2}
 C {lab_pin.sym} 2140 -570 0 0 {name=l83 lab=vss}
@@ -143,6 +143,7 @@ C {sg13g2_pr/cap_cpara.sym} 2180 -460 0 0 {name=C25 model=cparasitic C=2f spicep
 C {lab_pin.sym} 2180 -490 0 0 {name=l85 lab=s2n}
 C {lab_pin.sym} 2180 -430 0 0 {name=l86 lab=vss}
 T {Switch width scales with its capacitor} 1000 -380 0 0 0.2 0.2 {}
+T {Band 0 carries about 4.6 Cu with the node's own parasitics, so band 0 runs about 2.5x band 7. The span covers 1.19x the ff-to-ss spread at 125 C.} 1000 -340 0 0 0.2 0.2 {}
 T {Start kick} 200 -1420 0 0 0.3 0.3 {}
 T {Holds outp low while kick is high, so a noiseless ring starts from a set state. Only the first stage gets kick.} 200 -1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -1300 0 0 {name=M26 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
