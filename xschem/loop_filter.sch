@@ -11,8 +11,8 @@ C {iopin.sym} 20 -600 0 0 {name=p2 lab=vcref}
 C {iopin.sym} 20 -560 0 0 {name=p3 lab=vdd}
 C {iopin.sym} 20 -520 0 0 {name=p4 lab=vss}
 T {R1, zero at fu/5} 200 -680 0 0 0.3 0.3 {}
-T {12.0 k: 46 squares of rppd at 1 um width} 240 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 220 -560 0 0 {name=R1 w=1e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {13.2 k: 51 squares of rppd at 1 um width. Raised from 12.0 k to centre the bandwidth of the band-plan ring between 0.7 and 2.0 MHz.} 240 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 220 -560 0 0 {name=R1 w=1e-6 l=51e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 -590 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 220 -530 0 0 {name=l2 lab=vcref}
 T {C1, integrating capacitor} 480 -680 0 0 0.3 0.3 {}

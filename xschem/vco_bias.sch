@@ -91,7 +91,7 @@ C {lab_pin.sym} 840 -510 0 0 {name=l53 lab=pc}
 C {lab_pin.sym} 800 -480 0 0 {name=l54 lab=vic}
 C {lab_pin.sym} 840 -450 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 840 -480 0 0 {name=l56 lab=vss}
-T {Matched followers give the pair its headroom. Wide and at 2 ibias they shift by only about 0.3 V, so the follower sinks stay out of triode over the window and the control current stays linear.} 1020 -320 0 0 0.2 0.2 {}
+T {Matched followers give the pair its headroom. Wide and at 2 ibias they run in weak inversion and shift by about 0.3 V, so their sinks stay in saturation over the window and the control current no longer flattens at its low end.} 1020 -320 0 0 0.2 0.2 {}
 T {vic diode keeps the pair drain low for headroom} 1220 -400 0 0 0.2 0.2 {}
 T {Reference at vdd/2} 2420 -880 0 0 0.3 0.3 {}
 T {Half of a supply step reaches the pair, because vref is a divider and vctrl follows vdd.} 2420 -840 0 0 0.2 0.2 {}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 2800 -480 0 0 {name=l70 lab=nfilt}
 C {lab_pin.sym} 2840 -450 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 2840 -480 0 0 {name=l72 lab=vss}
 T {Degenerated pair and its tail} 3020 -880 0 0 0.3 0.3 {}
-T {0.3 k per side, tail 44 ibias. The larger degeneration halves the pair's gain change over the window.} 3020 -840 0 0 0.2 0.2 {}
+T {0.3 k per side, tail 44 ibias. The degeneration keeps the ring's tuning over the window near 1.4 to 1, which the band steps of 1.22 need with 5 % overlap.} 3020 -840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3020 -780 0 0 {name=M29 l=0.5u w=176u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3040 -810 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 3000 -780 0 0 {name=l74 lab=ptbf}

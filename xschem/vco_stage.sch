@@ -69,7 +69,7 @@ C {sg13g2_pr/cap_cpara.sym} 420 -120 0 0 {name=C11 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 420 -150 0 0 {name=l33 lab=tail}
 C {lab_pin.sym} 420 -90 0 0 {name=l34 lab=vss}
 T {Band bank, outp and outn} 1000 -880 0 0 0.3 0.3 {}
-T {Cu about 73 fF (1.84x the first bank), fixed capacitor about 2.7 Cu} 1000 -840 0 0 0.2 0.2 {}
+T {Cu about 73 fF, fixed capacitor about 2.7 Cu} 1000 -840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 -740 0 0 {name=C12 model=cap_cmim w=10.257u l=12.821u m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 -770 0 0 {name=l35 lab=outp}
 C {lab_pin.sym} 1020 -710 0 0 {name=l36 lab=vss}
