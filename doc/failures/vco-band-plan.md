@@ -26,6 +26,7 @@ Two causes were found.
 | vco_stage | band capacitors 1.84 times larger (Cu about 73 fF) and switches twice as wide, with the fixed capacitor unchanged | band 0 then carries about 4.6 Cu with the node's parasitics, so the span at vdd/2 is about 2.5 and the largest band step is 1.22 |
 | vco_bias | followers 64 um / 1 um at 2 ibias, degeneration 0.3 k per side | the followers run in weak inversion and shift by about 0.3 V, so their sinks stay in saturation across the window, and the larger degeneration halves the gain change of the pair |
 | loop_filter | R1 from 12.0 k to 13.2 k | centres the bandwidth of the new gain between 0.7 and 2.0 MHz |
+| loop_filter | C2 from 20 um to 29 um square (about 0.6 pF to 1.3 pF) | keeps vctrl inside the pump's compliance during the first pump pulses after the loop closes at fast and 125 C |
 
 The bias currents of the bias_gen change were read from DC operating points (scratch runs, schematic).
 
@@ -66,5 +67,16 @@ The loop was first computed with the loop module on these band tables, the pump 
 | fast, 125 C | 27 | 1.318 to 2.095 | 58.6 |
 
 The spread over the three corners fell from 4.75 to 1 to 2.23 to 1, which leaves room for the 2.86 to 1 that the range allows. Slow sat only 3 % above 0.7 MHz, so R1 was raised by 10 %, which moves the same arithmetic to 0.787 to 1.766 MHz.
+
+The model bench was then run with R1 at 13.2 k (schematic blocks, linear loop). Its loop figures are below. The fast corner's run stopped at the ring start-up measurement (see the note on the ring start at fast and -40 C), so its bandwidth at -40 C comes from the loop arithmetic above only.
+
+| Condition | Lock points | Bandwidth (MHz) | Least phase margin (deg) |
+|---|---|---|---|
+| typical | 24 | 0.975 to 1.601 | 62.61 |
+| slow | 15 | 0.789 to 1.290 | 65.05 |
+| typical, 125 C | 23 | 1.050 to 1.755 | 60.82 |
+| fast, 125 C | 27 | 1.443 to 2.298 | 56.38 |
+
+The same run at fast and 125 C found band 7 for 320 MHz, and the real-number model's cold start then stopped on its compliance check, with vctrl at 1.137 V 45 ns after the loop closed. Band 7 there takes 74.5 uA, and R1 turns the first long pump pulses into a step of nearly 0.9 V. The model rerun on that run's parameters with C2 doubled locked in 11.725 us and relocked after standby in 3.625 us with no band search, and the cold start and relock at typical, typical at 125 C and slow at 125 C passed as well (scratch runs of the model binary). The loop arithmetic with C2 doubled gives at least 57.8 degrees at the three corners and 52.7 degrees at fast and 125 C, with the bandwidths within 2 % of those above, so C2 was doubled.
 
 The control current is still not linear enough to hold the gain flat inside a corner. The local slope at the low end of the window is about half of that at the high end, so the bandwidth still varies about 1.6 to 1 inside a corner. The pair itself compresses as its input side takes most of the tail. A wider tail source and a wider pair were tried in DC sweeps and changed the slope ratio by less than 10 %, so they were not kept.
