@@ -79,4 +79,16 @@ The model bench was then run with R1 at 13.2 k (schematic blocks, linear loop). 
 
 The same run at fast and 125 C found band 7 for 320 MHz, and the real-number model's cold start then stopped on its compliance check, with vctrl at 1.137 V 45 ns after the loop closed. Band 7 there takes 74.5 uA, and R1 turns the first long pump pulses into a step of nearly 0.9 V. The model rerun on that run's parameters with C2 doubled locked in 11.725 us and relocked after standby in 3.625 us with no band search, and the cold start and relock at typical, typical at 125 C and slow at 125 C passed as well (scratch runs of the model binary). The loop arithmetic with C2 doubled gives at least 57.8 degrees at the three corners and 52.7 degrees at fast and 125 C, with the bandwidths within 2 % of those above, so C2 was doubled.
 
+The model bench was rerun at typical and slow, each with its 125 C condition, after C2 was doubled (schematic blocks, linear loop and real-number model). The table gives its figures.
+
+| Condition | Bandwidth (MHz) | Least phase margin (deg) | Cold start at 20 MHz (us) | Relock (us) | Band searches in relock |
+|---|---|---|---|---|---|
+| typical | 0.960 to 1.566 | 58.39 | 14.175 | 3.675 | 0 |
+| slow | 0.777 to 1.262 | 60.72 | 14.575 | 3.725 | 0 |
+| typical, 125 C | 1.033 to 1.712 | 56.05 | 14.025 | 3.625 | 0 |
+| slow, 125 C | 0.777 to 1.262 | 60.72 | 14.575 | 3.725 | 0 |
+
+The model bench was not rerun at fast after the C2 change. At fast and -40 C it cannot run until the ring starts there, and at fast and 125 C the cold start and relock above come from the model binary on that run's parameters with C2 doubled.
+
+
 The control current is still not linear enough to hold the gain flat inside a corner. The local slope at the low end of the window is about half of that at the high end, so the bandwidth still varies about 1.6 to 1 inside a corner. The pair itself compresses as its input side takes most of the tail. A wider tail source and a wider pair were tried in DC sweeps and changed the slope ratio by less than 10 %, so they were not kept.
