@@ -88,6 +88,8 @@ The model bench was rerun at typical and slow, each with its 125 C condition, af
 | typical, 125 C | 1.033 to 1.712 | 56.05 | 14.025 | 3.625 | 0 |
 | slow, 125 C | 0.777 to 1.262 | 60.72 | 14.575 | 3.725 | 0 |
 
+Both runs then stopped in the noise budget with "no net for port kick", because the noise tool builds its ring copy without the kick port that the second-cut stages carry. The figures above were printed before that step, but the sign-off command lists those rows as not measured, and no jitter figure was made for the band plan.
+
 The model bench was not rerun at fast after the C2 change. At fast and -40 C it cannot run until the ring starts there, and at fast and 125 C the cold start and relock above come from the model binary on that run's parameters with C2 doubled.
 
 
