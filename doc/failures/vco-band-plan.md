@@ -93,4 +93,6 @@ Both runs then stopped in the noise budget with "no net for port kick", because 
 The model bench was not rerun at fast after the C2 change. At fast and -40 C it cannot run until the ring starts there, and at fast and 125 C the cold start and relock above come from the model binary on that run's parameters with C2 doubled.
 
 
+The ss, -40 C and 1.14 V crossing was checked with the oscillator module (scratch run, schematic) at bands 0 and 7 and the five control points from 0.25 V to vdd - 0.25 V. Every point oscillated. Band 0 ran at 431.5, 419.7, 359.0, 274.3 and 234.9 MHz, and band 7 at 100.6 and 86.0 MHz at the two upper points. At its three lower points band 7 gave 12 to 15 rising edges but was still settling in the first window, and the longer rerun did not finish in this work. The vco bench was not run at typical and 125 C.
+
 The control current is still not linear enough to hold the gain flat inside a corner. The local slope at the low end of the window is about half of that at the high end, so the bandwidth still varies about 1.6 to 1 inside a corner. The pair itself compresses as its input side takes most of the tail. A wider tail source and a wider pair were tried in DC sweeps and changed the slope ratio by less than 10 %, so they were not kept.
