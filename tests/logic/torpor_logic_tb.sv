@@ -488,16 +488,20 @@ module torpor_logic_tb;
       check({high[1:0], low} > 224 && {high[1:0], low} < 288, $sformatf("last count %0d far from 256", {high[1:0], low}));
     end
 
-    // override to band 3 with a recalibration: no search, lock on band 3
+    // override to the searched band's faster neighbour with a recalibration:
+    // no search, lock on that band, which still holds the target in the window
     begin
       int searches_before;
+      int forced;
       searches_before = searches;
+      forced = nearest_band(target_frequency()) - 1;
       write_register(ADDR_CONTROL, 8'h0b);
-      write_register(ADDR_OVERRIDE, 8'd3);
+      write_register(ADDR_OVERRIDE, 8'(forced));
       write_register(ADDR_CONTROL, 8'h0f);
       repeat (8) @(posedge ref_clk);
       wait_outcome(40, elapsed_us);
-      check(lock && system.ctrl.band == 3'd3, $sformatf("band %0d, lock %0d under override 3", system.ctrl.band, lock));
+      check(forced >= 0 && lock && system.ctrl.band == 3'(forced),
+            $sformatf("band %0d, lock %0d under override %0d", system.ctrl.band, lock, forced));
       check(searches == searches_before, "band search under override");
     end
     read_register(ADDR_CONTROL, data);
