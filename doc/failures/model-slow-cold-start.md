@@ -7,3 +7,5 @@ The same stop came back with every band frequency changed at random by 5e-5 or 3
 
 The next step is to follow vctrl through that acquisition in the model and to check band 5's table at slow against the vco bench.
 Until then the slow corner gives no cold start, relock or jitter figure from this bench.
+
+With the band plan of vco-band-plan (larger band bank, linear control current, C2 doubled) the same bench at slow locked in its cold start at 20 MHz in 14.575 µs and relocked with no band search (model, fitted to the schematic).

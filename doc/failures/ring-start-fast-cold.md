@@ -5,3 +5,5 @@ The model bench at the fast corner (ff, -40 C, 1.26 V, schematic) stopped with "
 The same deck was rerun with the vco_bias, vco_stage and bias_gen netlists of the second cut before the band-plan changes (scratch run, schematic). It gave the same waveforms, with vbn at 0.29 V and then 0.18 V and no edge on clk_out, so the failure belongs to the second cut's filtered bias chain and not to the band plan. The reference and I0 filters (about 400 k and 5 pF each) start from 0 V, and a 2 ns kick cannot charge them, so vbn then rises only with their 2 us time constant.
 
 The next step is to hold kick until the bias filters have charged, as the second cut requires, or to precharge the filter capacitors while the ring is off. The ring start-up measurement and the model bench's fast-corner rows stay unmeasured until then.
+
+The ring start-up measurement now holds vco_en and kick high from the operating point, so the filters are charged through their bypasses as after a long kick, and it times the first edge from kick's fall. The logic holds kick for 24 reference cycles at every start and wake (vco-bias-wake-settling).
