@@ -1,6 +1,6 @@
-# Second cut of the ring's bias, not yet in the loop
+# Second cut of the ring's bias
 
-The landed ring is the first cut. A second cut of vco_bias and vco_stage was drawn and measured on its own (vco, bias and noise estimates, schematic) but is not in the loop, because every start and wake must then hold kick until the new bias filters settle, and the loop, model and logic benches have not been rerun on it. Its schematics are kept in the repository's history (commit c2260ea, with the crossing rows in cc188bd). The attempts are recorded below. The noise figures are .noise estimates of the bias lines alone at 480 MHz, through the measured sensitivities of the frequency to vbn and vbp (Kn·v(vbn) + Kp·v(vbp)), with bias_gen feeding vco_bias and the four stages held at their balanced bias. They are not phase-noise simulations of the loop.
+The second cut of vco_bias and vco_stage was first drawn and measured on its own (vco, bias and noise estimates, schematic) and is now the ring in the loop. Every start and wake holds kick until its bias filters have charged (vco-bias-wake-settling), and the band plan, the control current and ibias_vco were changed after it (vco-band-plan). The attempts are recorded below. The noise figures are .noise estimates of the bias lines alone at 480 MHz, through the measured sensitivities of the frequency to vbn and vbp (Kn·v(vbn) + Kp·v(vbp)), with bias_gen feeding vco_bias and the four stages held at their balanced bias. They are not phase-noise simulations of the loop.
 
 | Attempt | Change | Bias chain L(1 MHz), typical | slow |
 |---|---|---|---|
@@ -13,6 +13,6 @@ After the third attempt the bias chain is still 3.2 dB short of the -102 dBc/Hz 
 
 Two failures of the second cut were mended on the way. At ss, -40 C and 1.14 V the stages held each other in a static common-mode state (outputs alternating between 0.56 V and 1.11 V), because the output common mode fell below what the next pair and tail need. The loads at 0.26 um, whose longer channel has a lower threshold here, raised it, and every point in bands 0 and 7 from 0.25 V to vdd - 0.25 V then ran at that crossing. The larger vbn chain also took a quarter of the old start step, so some points started only after 17 ns. A kick input on the first stage, a 4 um NMOS holding outp low while kick is high, gave the first edge within 1.3 ns of kick's fall at typical.
 
-A temperature-compensated ibias_vco (a Vgs-over-R current, 0.79 of its cold value at 125 C and flat in supply within 1 %) was tried for the band hold over temperature. It cost band_high at slow (band 0 reached 466.4 MHz against 480 MHz), because the process spread of the ring was partly carried by the PTAT reference, which gives the hot slow corner more current, and with the first-cut loads the ring stopped at four of five points at ss and -40 C. bias_gen keeps its first-cut core. A band's frequency at vdd/2 still moves by 1.74 to 1.79 times over the four temperature and supply ends (drift survey at typical, second-cut ring).
+A temperature-compensated ibias_vco (a Vgs-over-R current, 0.79 of its cold value at 125 C and flat in supply within 1 %) was tried for the band hold over temperature. It cost band_high at slow (band 0 reached 466.4 MHz against 480 MHz), because the process spread of the ring was partly carried by the PTAT reference, which gives the hot slow corner more current, and with the first-cut loads the ring stopped at four of five points at ss and -40 C. bias_gen keeps its first-cut core, and ibias_vco now comes from the replica overdrive instead (vco-band-plan). A band's frequency at vdd/2 still moves by 1.74 to 1.79 times over the four temperature and supply ends (drift survey at typical, second-cut ring).
 
-With the second cut, the loop's arithmetic (loop module on the vco and bias bench figures, R1 12 k, C1 55 pF, C2 0.8 pF) still spread from 0.62 MHz at slow to 2.74 MHz at fast.
+With the second cut alone, before the band plan changed, the loop's arithmetic (loop module on the vco and bias bench figures, R1 12 k, C1 55 pF, C2 0.8 pF) still spread from 0.62 MHz at slow to 2.74 MHz at fast.
