@@ -6,5 +6,6 @@ The kicks are spaced from the lock deck's frequency, so over 32 kicks of five pe
 With the lock deck at its full 60 ns (481.27 MHz from 30 to 60 ns) the same quiet waveform leaves 0.661 rad, so the stop does not depend on the lock deck's length.
 No jitter figure exists at fast for the second-cut ring.
 
-The ring's own drift over a few hundred nanoseconds at fast is the cause, and its source (vco_bias filters or bias_gen) was not traced.
-The next step is to find that slow pole, or to space the kicks from the period that the quiet copy shows once it has settled.
+The ring's own drift over a few hundred nanoseconds at fast was the cause. Its source is the fall of the 2 ns start kick, which the copies used to start: it opens the bypasses of vco_bias's filters and leaves a small charge step on each, which then decays with the filters' microsecond time constants (vco-bias-wake-settling).
+The noise decks now start each copy from unequal first-stage outputs (an initial condition) with kick held low, so the filters stay at their operating point.
+Run again at fast on band 3 at 0.6611 V (tools/noise_budget.py with a 500 MHz/V gain, schematic, second cut before the band plan changed), the budget finished and gave 8.05 ps rms (estimate from .noise and the impulse sensitivity).
