@@ -67,7 +67,8 @@ def fit_oscillator(corner):
     """Band nearest the target at mid-window, as the band search picks it, and f(vctrl) there."""
     target = DIVIDE * REFERENCE
     middle = corner.vdd / 2
-    centre = oscillator.points(corner, "bands", [(band, middle) for band in BANDS])
+    # The slowest bands run near 170 MHz at slow, so the window is long.
+    centre = oscillator.points(corner, "bands", [(band, middle) for band in BANDS], stop=80e-9, start=16e-9)
     for band, frequency in zip(BANDS, centre):
         print(f"preset_band{band}_mhz = {frequency / 1e6:.2f}")
     band = min(BANDS, key=lambda b: abs(centre[b] - target))

@@ -98,9 +98,22 @@ def test_interpolate_refuses_outside_the_table():
         blocks.interpolate(CONTROLS, [1, 2, 3, 4, 5], 1.0)
 
 
-def test_pump_sweep_refuses_uneven_control_points():
+def test_sweep_grid_holds_every_control_point():
+    step, picked = blocks.sweep_grid([0.25, 0.345, 0.57, 0.795, 0.89])
+    assert step == pytest.approx(0.005)
+    assert picked == [0, 19, 64, 109, 128]
+    step, picked = blocks.sweep_grid([0.375, 0.6, 0.825])
+    assert step == pytest.approx(0.225)
+    assert picked == [0, 1, 2]
+
+
+def test_sweep_grid_refuses_points_off_the_grid_or_out_of_order():
     with pytest.raises(BlockError):
-        blocks.pump_currents(None, [0.375, 0.6, 0.9])
+        blocks.sweep_grid([0.375, 0.6005, 0.9])
+    with pytest.raises(BlockError):
+        blocks.sweep_grid([0.6, 0.375, 0.9])
+    with pytest.raises(BlockError):
+        blocks.pump_currents(None, [0.375, 0.375, 0.9])
 
 
 def test_time_step_and_stop_follow_the_measured_bands():

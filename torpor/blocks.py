@@ -261,10 +261,17 @@ def finish_table(corner, controls, pool, jobs, measured):
 # Pump currents, every band and control point
 # ------------------------------------------------------------------------------
 
+def sweep_grid(controls):
+    """Step of an even millivolt grid through every control point, and each point's index on it."""
+    millivolts = np.rint(np.asarray(controls, dtype=float) * 1e3).astype(int)
+    if np.any(np.abs(millivolts * 1e-3 - np.asarray(controls, dtype=float)) > 1e-9) or np.any(np.diff(millivolts) <= 0):
+        raise BlockError("the pump sweep needs ascending control points on a 1 mV grid")
+    step = int(np.gcd.reduce(np.diff(millivolts)))
+    return step * 1e-3, list((millivolts - millivolts[0]) // step)
+
+
 def pump_currents(corner, controls):
-    spacing = np.diff(controls)
-    if np.any(np.abs(spacing - spacing[0]) > 1e-9):
-        raise BlockError("the pump sweep needs evenly spaced control points")
+    step, picked = sweep_grid(controls)
 
     vdd = corner.vdd
     levels = dict(band_levels(0), bias_en=1, pump_en=1, hold=0, preset=0, presetb=1,
@@ -285,7 +292,7 @@ def pump_currents(corner, controls):
             on = {"up": state == "up", "dn": state == "dn"}
             commands += [f"alter vup_in dc={vdd * (1 - on['up']):.4f}", f"alter vupb_in dc={vdd * on['up']:.4f}",
                          f"alter vdn_in dc={vdd * (1 - on['dn']):.4f}", f"alter vdnb_in dc={vdd * on['dn']:.4f}",
-                         f"dc vhold {controls[0]:.4f} {controls[-1]:.4f} {spacing[0]:.4f}",
+                         f"dc vhold {controls[0]:.4f} {controls[-1]:.4f} {step:.4f}",
                          f"echo pump {state}_{band} $&i(vhold)"]
     output, seconds = run(corner.folder, "pump", "\n".join(lines + control_block(*commands)))
     values = echoed(output, "pump")
@@ -293,13 +300,14 @@ def pump_currents(corner, controls):
     for band in BANDS:
         try:
             # vhold supplies what up sinks, so its current reads negative for up
-            up.append([-value for value in values[f"up_{band}"]])
-            dn.append(list(values[f"dn_{band}"]))
+            swept_up, swept_dn = values[f"up_{band}"], values[f"dn_{band}"]
         except KeyError as error:
             raise BlockError(f"pump deck printed no current for {error}") from error
-        if len(up[band]) != len(controls) or len(dn[band]) != len(controls):
-            raise BlockError(f"pump sweep of band {band} gave {len(up[band])} and {len(dn[band])} points, "
-                             f"not {len(controls)}")
+        if len(swept_up) != picked[-1] + 1 or len(swept_dn) != picked[-1] + 1:
+            raise BlockError(f"pump sweep of band {band} gave {len(swept_up)} and {len(swept_dn)} points, "
+                             f"not {picked[-1] + 1}")
+        up.append([-swept_up[index] for index in picked])
+        dn.append([swept_dn[index] for index in picked])
         for index in range(len(controls)):
             if up[band][index] <= 0 or dn[band][index] <= 0:
                 raise BlockError(f"pump current of the wrong sign in band {band} at {controls[index]:.3f} V")

@@ -131,9 +131,9 @@ def sweep(corner, name, points, fast, slow, condition=None, cycles=9, settle=12e
     return results, seconds
 
 
-def points(corner, name, points, stop=60e-9, step=20e-12):
+def points(corner, name, points, stop=60e-9, step=20e-12, start=None):
     """Frequencies of (band, vctrl) points; any point without a steady frequency fails."""
-    results, _ = survey(corner, name, points, stop, step)
+    results, _ = survey(corner, name, points, stop, step, start=start)
     for index, point in enumerate(results):
         if point.frequency is None:
             raise SimulationError(f"{name} point {index}: {point.reason}")
