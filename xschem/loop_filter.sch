@@ -38,9 +38,9 @@ C {lab_pin.sym} 880 -530 0 0 {name=l14 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 960 -560 0 0 {name=C1g model=cap_cmim w=75.0e-6 l=70.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 -590 0 0 {name=l15 lab=vcref}
 C {lab_pin.sym} 960 -530 0 0 {name=l16 lab=vdd}
-T {C2, ripple pole near 9 MHz} 1100 -680 0 0 0.3 0.3 {}
-T {1.3 pF with the pump, vco_bias and wire loads on vctrl. Doubled so that the first pump pulses after the loop closes keep vctrl inside the pump's compliance at fast and 125 C, where band 7 takes about 75 uA.} 1100 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1120 -560 0 0 {name=C2 model=cap_cmim w=29.0e-6 l=29.0e-6 m=1 spiceprefix=X}
+T {C2, ripple pole near 5 MHz} 1100 -680 0 0 0.3 0.3 {}
+T {2.3 pF with the pump, vco_bias and wire loads on vctrl. Sized so that the pump pulses while the loop pulls in keep vctrl inside the pump's compliance at fast and 125 C, where band 7 takes about 75 uA. 1.8 pF there let vctrl reach 1.011 V in the model.} 1100 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1120 -560 0 0 {name=C2 model=cap_cmim w=38.0e-6 l=38.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1120 -590 0 0 {name=l20 lab=vctrl}
 C {lab_pin.sym} 1120 -530 0 0 {name=l21 lab=vdd}
 T {Wire load on the integrating node} 1300 -680 0 0 0.3 0.3 {}
