@@ -220,10 +220,11 @@ wake = max(wake, delay)
 # ------------------------------------------------------------------------------
 
 # A supply ramp alone starts the core through leakage even without its start-up
-# circuit, so the core gates are also held at the zero state and released with
-# the supply up. This refers to the block's own nets pg and ng.
+# circuit, so the core gates, and the replica gate that ibias_vco hangs from,
+# are also held at the zero state and released with the supply up. This refers
+# to the block's own nets pg, ng and rep.
 wave = waveform("zero", "bias_gen restart from the zero-current state",
-                circuit(f"dc {vdd}") + f"\n.ic v(Xdut.pg)={vdd} v(Xdut.ng)=0\n", zero_time,
+                circuit(f"dc {vdd}") + f"\n.ic v(Xdut.pg)={vdd} v(Xdut.ng)=0 v(Xdut.rep)={vdd}\n", zero_time,
                 "i(VLvco)", "restart")
 if wave[0, 1] > 0.01 * op["on_vco"]:
     fail("the core was not held in the zero state")
