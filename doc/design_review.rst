@@ -108,10 +108,11 @@ now, or the later work that will.
      - A band chosen at -40 C runs out of control range when the die warms
        to 125 C while locked, because no row holds a band across temperature.
      - Blocks lock inside the junction range
-     - Still open. The drift bench confirms it at every corner (about -54 %
-       margin), from the PTAT bias current and the ring's own drift. A
-       temperature-compensated ibias_vco and a ring less sensitive to supply
-       are needed.
+     - Still open. ibias_vco from the replica overdrive took the drift
+       bench's margin from about -54 % to about -22 % at every corner. The
+       ring's own drift, a reference that still rises with temperature and
+       the supply gain of vco_bias's PMOS sources leave a band moving about
+       1.43 times over the temperature and supply ends.
      - drift bench (``drift_margin_pct``, row ``band_temperature_hold``),
        unmet and listed as pending.
    * - S2
@@ -146,23 +147,27 @@ that covers each one.
        chain 15 dB above the ring's own noise, about 26 and 36 ps through a
        loop of the plan's shape.
      - Blocks the jitter row
-     - Not fixed in the landed ring. The noise budget puts the bias chain at
-       -77.3 dBc/Hz at typical, of which the bias_gen core reaching the ring
-       through ibias_vco is 84 %. A second cut of vco_bias with a filtered
-       reference and fixed current and loads at twice the minimum length
-       reached -97.3 and -98.8 dBc/Hz (bias chain alone, .noise through the
-       measured sensitivities) but needs a longer kick at every start and
-       wake, so it is not in the loop yet.
+     - Fixed by the second cut of vco_bias and vco_stage: a filtered
+       reference and I0 gate, a filtered pair tail gate, a larger and longer
+       bias chain and ring loads at twice the minimum length (bias chain
+       -97.3 dBc/Hz at 1 MHz at typical, from -77.3). The filters are
+       bypassed while kick is high, and the logic holds kick for 24
+       reference cycles at every start and wake. The budget now meets the
+       jitter row at every corner; the bias chain still gives most of it.
      - Model bench noise budget at every corner (``jitter_rms_ps`` and each
        source's share, an estimate); row ``jitter`` unmet and pending.
    * - F2
      - Kvco of -276, -459 and -564 MHz/V at 480 MHz (slow, typical, fast),
        so the unity-gain frequency spreads from 1.0 to 2.7 MHz.
      - Blocks bandwidth_high and bandwidth_low
-     - Not fixed. The model bench measures 0.64 to 2.79 MHz over every band
-       and lock point, a 4.35 to 1 spread, because Kvco varies about four
-       times across the window within one band. No single change of Iu,
-       R1, C1 or C2 centres it.
+     - Fixed by a new band plan (band bank 1.84 times larger, span about 2.5
+       at vdd/2), ibias_vco from the replica overdrive, which spreads less
+       over process than the core current, followers that keep the control
+       pair linear over the window, 0.3 k of degeneration, and R1 raised to
+       13.2 k. C2 was then enlarged so that vctrl stays inside the pump's
+       compliance while the loop pulls in at fast and 125 C. Every band and
+       lock point lies inside 0.7 to 2.0 MHz with at least 50 degrees at the
+       three corners.
      - Model bench rows ``bandwidth_low``, ``bandwidth_high`` and
        ``phase_margin``, with the 480 and 320 MHz cases named.
    * - F3
@@ -196,8 +201,9 @@ that covers each one.
        ring holds the loop dead.
      - Lock-up at a crossing
      - The logic re-presets vcref and reruns the search when the ring stops
-       or lock is lost. The landed ring still stops at that crossing; the
-       second cut with loads at twice the minimum length runs there.
+       or lock is lost. The second-cut ring, with loads at twice the minimum
+       length, oscillates at every point of bands 0 and 7 at that crossing
+       (scratch run of the oscillator module).
      - vco bench row ``ring_runs`` (dead points over 0.25 V to vdd - 0.25 V
        at every corner); logic bench case ``dead_beyond`` (model). The
        crossing itself is listed as pending.
