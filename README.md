@@ -21,7 +21,8 @@ logic keeps the band code.
 ```
 
 The control logic, torpor_ctrl, runs on the reference clock. It raises the
-bias, presets the filter to vmid, starts the ring and searches the band by
+bias, presets the filter to vmid, starts the ring with a kick held for 24
+reference cycles while the ring's bias filters charge, and searches the band by
 counting both edges of div4 over 32 reference cycles, then releases the divider
 from the div4 domain and closes the loop. Standby turns the pump sources off,
 stops the ring and keeps the band code and the filter's charge. Wake counts the
@@ -125,7 +126,9 @@ Each of these commands does all of its own set-up on a fresh machine:
 CI (`.ci/run`) runs `make test`, then `make signoff`, then prints
 `signoff/pending`. The loop analysis can be run on any charge-pump loop with
 `python3 -m torpor.loop --icp A --r1 OHM --c1 F --c2 F --kvco HZ_PER_V --n N --fref HZ`.
-`make cases` regenerates the logic bench's band tables from the vco bench.
+`make cases` regenerates the logic bench's band tables from the vco bench, and
+`python3 tools/results_table.py build/signoff/torpor_clock` prints the results
+and CPU tables below from a whole sign-off run.
 
 ## 4. Runs and CPU time
 
@@ -139,7 +142,7 @@ as the specification allows, and each of its figures names its run.
 | Oscillator points | vco level and bias_gen | The band nearest 480 MHz at vdd/2 and f(vctrl) of that band through vdd/2 and vdd/2 +- 0.1 V |
 | Settling run | bias_gen, pfd, pump, OTAs, preset, loop_filter | Acquisition from a 2 ns phase error at 30 MHz, then a 1 % reference frequency step. The oscillator and divider are a behavioural model fitted to the oscillator points. Gives `lock_spread_ps` and `static_phase_error_ps` over the last 16 reference cycles |
 | Model comparison | the same blocks, measured | The real-number model, fitted to this corner's pump, PFD, filter, bias and the settling run's ring, driven by the settling run's own reference edges. Gives `phase_step_error_pct` and `frequency_step_error_pct`: the largest difference of the phase error, once a reference cycle, as a share of the transistor response's peak excursion from its settled value |
-| Transistor run | every block | The whole core started from the settling run's state before its step, eight cycles to settle, 16 cycles for the spur, power and static phase error, then a 100 ps reference phase step. Gives the count of clock edges in each fb period and the sign of the correction |
+| Transistor run | every block | The whole core started from the settling run's state before its step, with the ring started from unequal first-stage outputs and its control voltage trimmed twice to 480 MHz, eight cycles to settle, 16 cycles for the spur, power and static phase error, then a 100 ps reference phase step. Gives the count of clock edges in each fb period and the sign of the correction |
 | Standby point | every block | Operating point of the whole core in standby, giving `standby_current_ua` |
 
 The reference is 30 MHz (480 MHz out) through a kit buffer, and the controls
