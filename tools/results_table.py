@@ -78,7 +78,9 @@ lines = ["| Figure | Limit | Typical | Slow | Fast | Source | Run |", "|---|---|
 for title, limit, bench, name, suffix, source, runname in rows:
     cells = [cell(bench, name, corner + suffix) for corner in CORNERS]
     lines.append(f"| {title} | {limit} | {' | '.join(cells)} | {source} | {runname} |")
-sigma = values.get(("phase_error_mismatch", "typical"), "not measured")
+sigma = next((value for (row, where), value in values.items()
+              if row == "phase_error_mismatch" and where.startswith("typical")), None)
+sigma = "not measured" if sigma is None else f"{float(sigma):.2f}"
 lines.append(f"| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | {sigma} | | | schematic | pump bench |")
 for title, limit, name in (("Failed cases of the logic bench", "0", "failures"), ("Cases of the logic bench", "at least 6", "cases"),
                            ("Outputs unknown after reset", "0", "reset_unknown_outputs")):

@@ -33,7 +33,7 @@ from 256.
 
 The table gives each figure of the specification at the typical, slow and
 fast corners, with its source and the run that made it. Every figure was
-printed by the sign-off command's benches in one clean-clone CI run (`.ci/run` on a clean clone of commit 33b9d7a with an empty HOME).
+printed by the sign-off command's benches in one clean-clone CI run (`.ci/run` on a clean clone of commit 609e0b4 with an empty HOME).
 No block is drawn yet, so every transistor figure is from the schematic
 netlists. A model figure comes from the SystemVerilog real-number model or the
 linear loop, fitted at the same corner to block runs on the schematic. The
@@ -41,47 +41,47 @@ jitter is an estimate from .noise and the ring's impulse sensitivity.
 
 | Figure | Limit | Typical | Slow | Fast | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest band frequency (MHz) | at most 320 | 231.79 | 210.12 | 274.17 | schematic | vco bench |
-| Highest band frequency (MHz) | at least 480 | 715.52 | 562.85 | 921.40 | schematic | vco bench |
-| Least adjacent band overlap (%) | at least 5 | 35.66 | 17.17 | 50.12 | schematic | vco bench |
+| Lowest band frequency (MHz) | at most 320 | 169.56 | 141.55 | 221.12 | schematic | vco bench |
+| Highest band frequency (MHz) | at least 480 | 639.08 | 508.09 | 816.81 | schematic | vco bench |
+| Least adjacent band overlap (%) | at least 5 | 17.26 | 9.80 | 18.95 | schematic | vco bench |
 | Points from 0.25 V to vdd - 0.25 V where the ring stops | 0 (project row) | 0 | 0 | 0 | schematic | vco bench |
-| vco_bias pole (MHz) | at least 100 | 229.1 | 195.5 | 267.3 | schematic | vco bench |
-| Least loop bandwidth over bands and lock points (MHz) | at least 0.7 | 1.229 | 0.609 | 2.131 | model (linear loop on schematic blocks) | model bench |
-| Greatest loop bandwidth over bands and lock points (MHz) | at most 2.0 | 2.234 | 1.661 | 2.895 | model (linear loop on schematic blocks) | model bench |
-| Least phase margin (deg) | at least 50 | 57.98 | 62.91 | 51.06 | model (linear loop on schematic blocks) | model bench |
-| Bandwidth at 480 MHz, searched band (MHz) |  | 1.683 | 0.687 | 2.456 | model (linear loop on schematic blocks) | model bench |
-| Integrated jitter, 10 kHz to 10 MHz at 480 MHz (ps rms) | at most 15 | 58.0 | 66.6 | 47.9 | model (estimate from .noise and impulse sensitivity) | model bench, noise budget |
-| Share of that jitter from the ring's bias chain (%) |  | 99.5 | 97.7 | 99.2 | model (estimate) | model bench, noise budget |
-| Cold start to lock with band search, 20 MHz (us) | at most 20 | 13.675 | 13.975 | not measured | model (real-number) | model bench |
-| Relock after 100 us of standby at 125 C, 20 MHz (us) | at most 6 | not measured | 3.675 | not measured | model (real-number) | model bench at 125 C |
-| Band searches in that relock | 0 | not measured | 0 | not measured | model (real-number) | model bench at 125 C |
-| Static phase error (ps) | within +-60 | -3.57 | 1.26 | -5.85 | schematic | loop bench, settling run |
-| Static phase error, whole transistor loop (ps) |  | -6.01 | 22.50 | 11.97 | schematic | loop bench, transistor run |
-| Lock spread, last 16 cycles (ps) | at most 20 | 2.07 | 1.41 | 1.09 | schematic | loop bench, settling run |
-| Lock spread, whole transistor loop (ps) |  | 7.46 | 25.42 | 10.23 | schematic | loop bench, transistor run |
-| Reference spur at 480 MHz (dBc) | at most -35 | -64.3 | -60.0 | -59.9 | schematic | loop bench, transistor run |
-| Power at 480 MHz (mW) | at most 24 (typical) | 5.39 | 5.16 | 6.08 | schematic | loop bench, transistor run |
-| Standby current (uA) | stretch, under 50 (typical) | 21.90 | 20.85 | 25.15 | schematic | loop bench, standby point |
+| vco_bias pole (MHz) | at least 100 | 285.4 | 235.7 | 339.2 | schematic | vco bench |
+| Least loop bandwidth over bands and lock points (MHz) | at least 0.7 | 0.946 | 0.764 | 1.166 | model (linear loop on schematic blocks) | model bench |
+| Greatest loop bandwidth over bands and lock points (MHz) | at most 2.0 | 1.513 | 1.221 | 1.687 | model (linear loop on schematic blocks) | model bench |
+| Least phase margin (deg) | at least 50 | 53.28 | 55.50 | 52.52 | model (linear loop on schematic blocks) | model bench |
+| Bandwidth at 480 MHz, searched band (MHz) |  | 1.117 | 0.823 | 1.504 | model (linear loop on schematic blocks) | model bench |
+| Integrated jitter, 10 kHz to 10 MHz at 480 MHz (ps rms) | at most 15 | 11.224 | 12.261 | 9.245 | model (estimate from .noise and impulse sensitivity) | model bench, noise budget |
+| Share of that jitter from the ring's bias chain (%) |  | 82.956 | 73.917 | 83.415 | model (estimate) | model bench, noise budget |
+| Cold start to lock with band search, 20 MHz (us) | at most 20 | 15.275 | 15.575 | 14.975 | model (real-number) | model bench |
+| Relock after 100 us of standby at 125 C, 20 MHz (us) | at most 6 | 4.875 | 4.975 | 4.875 | model (real-number) | model bench at 125 C |
+| Band searches in that relock | 0 | 0 | 0 | 0 | model (real-number) | model bench at 125 C |
+| Static phase error (ps) | within +-60 | -3.53 | 0.09 | -7.20 | schematic | loop bench, settling run |
+| Static phase error, whole transistor loop (ps) |  | -1.88 | -7.94 | -9.39 | schematic | loop bench, transistor run |
+| Lock spread, last 16 cycles (ps) | at most 20 | 1.69 | 2.31 | 1.43 | schematic | loop bench, settling run |
+| Lock spread, whole transistor loop (ps) |  | 6.57 | 7.97 | 10.65 | schematic | loop bench, transistor run |
+| Reference spur at 480 MHz (dBc) | at most -35 | -63.8 | -72.0 | -64.1 | schematic | loop bench, transistor run |
+| Power at 480 MHz (mW) | at most 24 (typical) | 9.59 | 8.12 | 10.57 | schematic | loop bench, transistor run |
+| Standby current (uA) | stretch, under 50 (typical) | 21.97 | 21.48 | 25.18 | schematic | loop bench, standby point |
 | Clock edges in each fb period | 16 | 16 | 16 | 16 | schematic | loop bench, transistor run |
 | Correction of a 100 ps phase step of the right sign (1 yes) | 1 | 1 | 1 | 1 | schematic | loop bench, transistor run |
-| Model against transistors, phase step (%) | at most 20 | 5.19 | 7.29 | 4.27 | model against schematic | loop bench, model comparison |
-| Model against transistors, frequency step (%) | at most 20 | 2.07 | 3.53 | 1.70 | model against schematic | loop bench, model comparison |
+| Model against transistors, phase step (%) | at most 20 | 5.72 | 7.31 | 4.44 | model against schematic | loop bench, model comparison |
+| Model against transistors, frequency step (%) | at most 20 | 1.63 | 1.13 | 1.64 | model against schematic | loop bench, model comparison |
 | Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.3584 | 0.3251 | 0.3552 | schematic | pump bench |
 | Divider top clock (MHz) | at least 1100 | 4500 | 3000 | 5000 | schematic | divider bench |
 | PFD reset pulse (ps) | 200 to 350 | 268.4 | 340.8 | 216.3 | schematic | pfd bench |
-| Band hold over temperature and supply (%) | at least 0 (project row) | -53.90 | not measured (ring stops cold) | -55.88 | schematic | drift bench |
-| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 7.23 | | | schematic | pump bench |
-| Failed cases of the logic bench | 0 | 4 | | | model and RTL | logic bench |
+| Band hold over temperature and supply (%) | at least 0 (project row) | -21.24 | -23.61 | -22.84 | schematic | drift bench |
+| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 7.33 | | | schematic | pump bench |
+| Failed cases of the logic bench | 0 | 1 | | | model and RTL | logic bench |
 | Cases of the logic bench | at least 6 | 22 | | | model and RTL | logic bench |
 | Outputs unknown after reset | 0 | 0 | | | model and RTL | logic bench |
-| Static phase error plus 3 sigma (ps) | at most 60 | 27.5 (worst corner) | | | schematic | goal over the settling run and the pump bench |
+| Static phase error plus 3 sigma (ps) | at most 60 | 29.2 (worst corner) | | | schematic | goal over the settling run and the pump bench |
 
 Rows of the specification that are not met or not built yet are listed, with
-their reasons, in `signoff/pending`, which CI prints. The largest gaps are the
-jitter estimate, set by the ring's bias chain, the loop bandwidth's spread over
-corners and lock points, and the ring's drift over temperature, which leaves
-no band near 320 MHz at 125 C and fails calibration at the fast corner's
-lowest references.
+their reasons, in `signoff/pending`, which CI prints. Of the rows measured so
+far, one case of the logic bench still misses (the first PFD pulse after a
+release at 20 and 25 MHz), and the project's own band-hold row is short by
+about 22 %, because a band still moves about 1.43 times over the temperature
+and supply ends.
 
 Three plots are made by `tools/plots.py` (`make plots`) from a sign-off run.
 ![Tuning curves](doc/plots/tuning_curves.png)
@@ -162,17 +162,19 @@ The CPU seconds of each bench at each corner in the CI run are listed below.
 
 | Bench | Typical | Slow | Fast | What is counted |
 |---|---|---|---|---|
-| vco | 696 | 533 | 856 | vco_cpu_s, every band at five control points |
-| loop | 1140 | 1053 | 1197 | settling_cpu_s plus transistor_cpu_s |
-| model | 1051 | 961 | 1144 | blocks_cpu_s plus noise_cpu_s |
-| logic | 65 | | | logic_cpu_s, build and 22 cases |
+| vco | 940 | 790 | 1072 | vco_cpu_s, every band at five control points |
+| loop | 1726 | 1525 | 1888 | settling_cpu_s plus transistor_cpu_s |
+| model | 1159 | 1266 | 1219 | blocks_cpu_s plus noise_cpu_s |
+| logic | 71 |  |  | logic_cpu_s, build and 22 cases |
 
-The clean-clone CI run took 58 minutes of wall time on 8 cores: under a
-minute for the tests and the model's build, 38 minutes for the benches
-(signoff's spec check) and 20 minutes for the two faults, whose phase-margin
-row reruns the model bench at every corner. That is past the 30 minutes that
-CI aims at. The model bench's band table and noise budget and the loop bench's
-transistor run are the longest single runs.
+The clean-clone CI run took 78 minutes of wall time on 8 cores: under a
+minute for the tests and the model's build, 56 minutes for the benches
+(signoff's spec check) and 21 minutes for the two faults, whose phase-margin
+row reruns the model bench at every corner. That is far past the 30 minutes
+that CI aims at. The loop bench is the longest single run (about 1,700 CPU
+seconds a corner on the second-cut ring), and its fast corner ran nearly alone
+for its last quarter of an hour. Other runs shared the machine during the first part
+of this CI run, so its wall time reads somewhat long.
 
 ## 5. Layout of the repository
 
