@@ -294,13 +294,6 @@ def compare(corner, plan, band, vctrl, fit, state, reference, feedback):
 # Transistor run, started in lock
 # ------------------------------------------------------------------------------
 
-# A run started in lock has its bias settled, so the ring is started from
-# unequal first-stage outputs instead of by kick, whose fall would disturb the
-# bias filters for microseconds.
-def ring_start(vdd):
-    return f".ic v(xcore.xvco.r1p)={0.8 * vdd:.3f} v(xcore.xvco.r1n)={0.4 * vdd:.3f}"
-
-
 def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name, analysis="tran", vcref=None):
     lines = [f"* transistor loop at {corner.name}: {name}",
              corner.includes("vco", "divider", "charge_pump", "pll_core", stdcells=True), "",
@@ -312,7 +305,8 @@ def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name
              "xload clk_out 0 cap_cmim w=11.5u l=11.5u",
              *CORE_LOADS, "",
              f".ic v(xcore.vcref)={vctrl if vcref is None else vcref:.4f} v(xcore.vctrl)={vctrl:.4f}",
-             *([] if analysis == "op" else [ring_start(corner.vdd)]), "",
+             *([] if analysis == "op" else [oscillator.start_condition("xcore.xvco.r1p", "xcore.xvco.r1n",
+                                                                       corner.vdd)]), "",
              ".control", "set wr_singlescale", "set wr_vecnames", "option method=trap"]
     if analysis == "op":
         lines += ["op", "print -i(vdd)"]

@@ -49,3 +49,7 @@ def test_labelled_refusal_names_the_point():
     time = np.arange(0, 60e-9, 2e-12)
     with pytest.raises(SimulationError, match="band 3"):
         oscillator.settled_frequency(time, np.zeros_like(time), 0.6, 30e-9, 60e-9, "band 3")
+
+
+def test_start_condition_holds_the_first_stage_apart():
+    assert oscillator.start_condition("k_r1p", "k_r1n", 1.2) == ".ic v(k_r1p)=0.960 v(k_r1n)=0.480"

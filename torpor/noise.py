@@ -320,8 +320,6 @@ def kick_pwl(times):
 
 def vco_copy(corner, ring, band, vctrl, prefix):
     """The product's vco level on its own bias_gen, 200 fF on clk_out, as the oscillator points have it."""
-    # The ring starts from unequal first-stage outputs with kick low, because
-    # kick's fall would disturb the bias filters for microseconds.
     first = ring.stages[0]
     nets = dict(vctrl=f"vctrl_{prefix}", en="vdd", kick=f"start_{prefix}", ibias=f"ib_vco_{prefix}",
                 clk_div=f"div_{prefix}", clk_out=f"out_{prefix}", vdd="vdd", vss="0", **band_nets(band))
@@ -330,7 +328,7 @@ def vco_copy(corner, ring, band, vctrl, prefix):
             f"vctrl_{prefix} vctrl_{prefix} 0 {vctrl:.5f}",
             f"vstart_{prefix} start_{prefix} 0 0",
             ring.instance(f"vco_{prefix}", "vco_probe", nets, prefix),
-            f".ic v({prefix}_{first['outp']})={0.8 * corner.vdd:.3f} v({prefix}_{first['outn']})={0.4 * corner.vdd:.3f}",
+            oscillator.start_condition(f"{prefix}_{first['outp']}", f"{prefix}_{first['outn']}", corner.vdd),
             f"xload_{prefix} out_{prefix} 0 cap_cmim w=11.5u l=11.5u"]
 
 

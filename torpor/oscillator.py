@@ -21,6 +21,13 @@ STEPS   = 50
 KICK    = 2e-9
 
 
+# A ring whose bias is already settled is started from unequal first-stage
+# outputs with kick low, because kick's fall would disturb vco_bias's filters
+# for microseconds.
+def start_condition(outp, outn, vdd):
+    return f".ic v({outp})={0.8 * vdd:.3f} v({outn})={0.4 * vdd:.3f}"
+
+
 @dataclass
 class Point:
     band: int
