@@ -9,9 +9,9 @@ PYTHON   ?= python3
 CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLIST := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all setup netlist test signoff plots cases model clean
+.PHONY: all setup netlist layout test signoff plots cases model clean
 
-all: netlist
+all: netlist layout
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -26,6 +26,22 @@ build/spice/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/spice $*.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Layouts
+# ------------------------------------------------------------------------------
+
+# One Magic script a drawn cell, each writing build/gds/CELL.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN   := $(sort $(basename $(notdir $(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))))
+GDS     := $(DRAWN:%=build/gds/%.gds)
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
+	@test -s $@ || { echo "no $@ from layout/$*.tcl"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Logic and real-number model
@@ -64,7 +80,7 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlist model
+signoff: setup netlist layout model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Datasheet plots from the last whole sign-off run
