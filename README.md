@@ -111,8 +111,8 @@ registered and appears one reference cycle after `reg_addr`.
 
 ## 3. Set-up and commands
 
-The project needs ngspice, xschem, Verilator, Icarus Verilog, the IHP SG13G2
-PDK under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off
+The project needs ngspice, xschem, Magic, Netgen, KLayout, Verilator, Icarus
+Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off
 command. Only a run whose last line reads `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
@@ -120,7 +120,7 @@ Each of these commands does all of its own set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | Installs the Python packages, netlists every schematic, builds the real-number model with Verilator and runs `signoff run` on each configuration in `signoff/` |
+| `make signoff` | Installs the Python packages, netlists every schematic, draws the pump and its two OTAs with Magic, builds the real-number model with Verilator and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | Installs the Python packages and runs the tests of the measurement, loop, noise and model code |
 
 CI (`.ci/run`) runs `make test`, then `make signoff`, then prints
