@@ -9,7 +9,7 @@ PYTHON   ?= python3
 CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLIST := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all setup netlist layout test signoff plots cases model clean
+.PHONY: all setup netlist layout layout-plots test signoff plots cases model clean
 
 all: netlist layout
 
@@ -42,6 +42,15 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	@test -s $@ || { echo "no $@ from layout/$*.tcl"; exit 1; }
+
+# Layout pictures for the datasheet, from the kit's layer properties
+PYTHON_EXE  ?= $(PYTHON)
+LAYOUT_PNGS := $(DRAWN:%=doc/plots/%_layout.png)
+
+layout-plots: $(LAYOUT_PNGS)
+
+doc/plots/%_layout.png: build/gds/%.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py --width 800 $< $@
 
 # ------------------------------------------------------------------------------
 # Logic and real-number model
