@@ -33,9 +33,6 @@ C {lab_pin.sym} 500 -1220 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 540 -1250 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 540 -1220 0 0 {name=l8 lab=vdd}
 T {enb for the rail clamps} 480 -1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 -1220 0 0 {name=Cenb model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 700 -1250 0 0 {name=l9 lab=enb}
-C {lab_pin.sym} 700 -1190 0 0 {name=l10 lab=vss}
 T {Unit current Iu and band legs} 300 -1030 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 -960 0 0 {name=MB0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -990 0 0 {name=l11 lab=ibias}
@@ -90,18 +87,6 @@ C {lab_pin.sym} 1980 -990 0 0 {name=l47 lab=leg4}
 C {lab_pin.sym} 1940 -960 0 0 {name=l48 lab=band2}
 C {lab_pin.sym} 1980 -930 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1980 -960 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 340 -700 0 0 {name=Cleg5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 340 -730 0 0 {name=l51 lab=leg5}
-C {lab_pin.sym} 340 -670 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 -700 0 0 {name=Cleg1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 520 -730 0 0 {name=l53 lab=leg1}
-C {lab_pin.sym} 520 -670 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 -700 0 0 {name=Cleg2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 700 -730 0 0 {name=l55 lab=leg2}
-C {lab_pin.sym} 700 -670 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 880 -700 0 0 {name=Cleg4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 880 -730 0 0 {name=l57 lab=leg4}
-C {lab_pin.sym} 880 -670 0 0 {name=l58 lab=vss}
 T {Source bias vbp} 300 -510 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -440 0 0 {name=MPD l=0.5u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -410 0 0 {name=l59 lab=vbp}
@@ -119,9 +104,6 @@ C {sg13g2_pr/cap_cmim.sym} 700 -440 0 0 {name=CBP model=cap_cmim w=16e-6 l=16e-6
 C {lab_pin.sym} 700 -470 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 700 -410 0 0 {name=l68 lab=vbp}
 T {0.38 pF quiets vbp} 660 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 880 -440 0 0 {name=Cvbp model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 880 -470 0 0 {name=l69 lab=vbp}
-C {lab_pin.sym} 880 -410 0 0 {name=l70 lab=vss}
 T {PMOS source, steered by dn} 300 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -180 0 0 {name=MPS l=0.5u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -150 0 0 {name=l71 lab=xsrc}
@@ -159,9 +141,6 @@ C {lab_pin.sym} 1440 -150 0 0 {name=l95 lab=gctrl_p}
 C {lab_pin.sym} 1400 -180 0 0 {name=l96 lab=en}
 C {lab_pin.sym} 1440 -210 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 1440 -180 0 0 {name=l98 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 1600 -180 0 0 {name=Cgctrl_p_m model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 -210 0 0 {name=l99 lab=gctrl_p_m}
-C {lab_pin.sym} 1600 -150 0 0 {name=l100 lab=vss}
 T {en low parks both pairs on vdump} 1560 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -180 0 0 {name=Mgdump_p_pa l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 -150 0 0 {name=l101 lab=gdump_p}
@@ -183,18 +162,6 @@ C {lab_pin.sym} 540 50 0 0 {name=l113 lab=gdump_p}
 C {lab_pin.sym} 500 80 0 0 {name=l114 lab=enb}
 C {lab_pin.sym} 540 110 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 540 80 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 80 0 0 {name=Cgdump_p_m model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 700 50 0 0 {name=l117 lab=gdump_p_m}
-C {lab_pin.sym} 700 110 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 880 80 0 0 {name=Cxsrc model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 880 50 0 0 {name=l119 lab=xsrc}
-C {lab_pin.sym} 880 110 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1060 80 0 0 {name=Cgctrl_p model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1060 50 0 0 {name=l121 lab=gctrl_p}
-C {lab_pin.sym} 1060 110 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1240 80 0 0 {name=Cgdump_p model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1240 50 0 0 {name=l123 lab=gdump_p}
-C {lab_pin.sym} 1240 110 0 0 {name=l124 lab=vss}
 T {NMOS sink, steered by up} 300 270 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 340 0 0 {name=MNK l=3u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 310 0 0 {name=l125 lab=xsnk}
@@ -232,9 +199,6 @@ C {lab_pin.sym} 1440 310 0 0 {name=l149 lab=gctrl_n}
 C {lab_pin.sym} 1400 340 0 0 {name=l150 lab=enb}
 C {lab_pin.sym} 1440 370 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 1440 340 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 340 0 0 {name=Cgctrl_n_m model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 310 0 0 {name=l153 lab=gctrl_n_m}
-C {lab_pin.sym} 1600 370 0 0 {name=l154 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 340 0 0 {name=Mgdump_n_na l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1800 310 0 0 {name=l155 lab=gdump_n}
 C {lab_pin.sym} 1760 340 0 0 {name=l156 lab=up}
@@ -255,24 +219,12 @@ C {lab_pin.sym} 540 630 0 0 {name=l167 lab=gdump_n}
 C {lab_pin.sym} 500 600 0 0 {name=l168 lab=en}
 C {lab_pin.sym} 540 570 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 540 600 0 0 {name=l170 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 700 600 0 0 {name=Cgdump_n_m model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 700 570 0 0 {name=l171 lab=gdump_n_m}
-C {lab_pin.sym} 700 630 0 0 {name=l172 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 600 0 0 {name=MNoff l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 570 0 0 {name=l173 lab=vbn}
 C {lab_pin.sym} 860 600 0 0 {name=l174 lab=enb}
 C {lab_pin.sym} 900 630 0 0 {name=l175 lab=vss}
 C {lab_pin.sym} 900 600 0 0 {name=l176 lab=vss}
 T {sink gate to vss} 840 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1060 600 0 0 {name=Cxsnk model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1060 570 0 0 {name=l177 lab=xsnk}
-C {lab_pin.sym} 1060 630 0 0 {name=l178 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1240 600 0 0 {name=Cgctrl_n model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1240 570 0 0 {name=l179 lab=gctrl_n}
-C {lab_pin.sym} 1240 630 0 0 {name=l180 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1420 600 0 0 {name=Cgdump_n model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1420 570 0 0 {name=l181 lab=gdump_n}
-C {lab_pin.sym} 1420 630 0 0 {name=l182 lab=vss}
 T {Replica branch, half scale} 300 790 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 860 0 0 {name=MRPS l=0.5u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 890 0 0 {name=l183 lab=xrs}
@@ -296,12 +248,6 @@ C {lab_pin.sym} 900 830 0 0 {name=l195 lab=xrk}
 C {lab_pin.sym} 860 860 0 0 {name=l196 lab=vbn}
 C {lab_pin.sym} 900 890 0 0 {name=l197 lab=vss}
 C {lab_pin.sym} 900 860 0 0 {name=l198 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1060 860 0 0 {name=Cxrs model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1060 830 0 0 {name=l199 lab=xrs}
-C {lab_pin.sym} 1060 890 0 0 {name=l200 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1240 860 0 0 {name=Cxrk model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1240 830 0 0 {name=l201 lab=xrk}
-C {lab_pin.sym} 1240 890 0 0 {name=l202 lab=vss}
 T {Replica loop compensation} 300 1050 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 340 1120 0 0 {name=CC model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 340 1090 0 0 {name=l203 lab=vbn}
@@ -311,19 +257,3 @@ C {sg13g2_pr/rppd.sym} 520 1120 0 0 {name=RZ w=1e-6 l=38e-6 model=rppd body=vss 
 C {lab_pin.sym} 520 1090 0 0 {name=l205 lab=ncz}
 C {lab_pin.sym} 520 1150 0 0 {name=l206 lab=vrep}
 T {10 k zero-nulling resistor} 480 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 1120 0 0 {name=Cncz model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 700 1090 0 0 {name=l207 lab=ncz}
-C {lab_pin.sym} 700 1150 0 0 {name=l208 lab=vss}
-T {Wire loads on outputs} 300 1310 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 340 1380 0 0 {name=Cvctrl model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 340 1350 0 0 {name=l209 lab=vctrl}
-C {lab_pin.sym} 340 1410 0 0 {name=l210 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 1380 0 0 {name=Cvdump model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 520 1350 0 0 {name=l211 lab=vdump}
-C {lab_pin.sym} 520 1410 0 0 {name=l212 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 1380 0 0 {name=Cvrep model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 1350 0 0 {name=l213 lab=vrep}
-C {lab_pin.sym} 700 1410 0 0 {name=l214 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 880 1380 0 0 {name=Cvbn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 880 1350 0 0 {name=l215 lab=vbn}
-C {lab_pin.sym} 880 1410 0 0 {name=l216 lab=vss}
