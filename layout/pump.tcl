@@ -244,7 +244,7 @@ set drivers_p {
     {Mgdump_n_pb sg13_lv_pmos 1 0.13 gdump_n   en      vdd}
     {MENp        sg13_lv_pmos 1 0.13 enb       en      vdd}
 }
-lassign [block n $y {vss vctrl vdump vss:shield xsrc xrs vrep vbp vdd \
+lassign [block n $y {vss:low vctrl vdump vss:shield xsrc xrs vrep vbp vdd \
                      gctrl_p gdump_p gdump_p_m gctrl_n gctrl_n_m gdump_n enb} \
                     {gctrl_p gdump_p vss en dn dnb enb upb up} vdd $drivers_p] y edge
 set east [expr {max($east, $edge)}]

@@ -27,10 +27,11 @@ def main():
     view.load_layout(args.gds, True)
     view.load_layer_props(args.lyp)
     view.max_hier()
-    view.zoom_fit()
 
-    # Height follows the cell's aspect ratio
-    box = view.box()
+    # Height follows the cell's aspect ratio, with a small margin
+    cell_view = view.active_cellview()
+    box = cell_view.cell.dbbox().enlarged(1.0, 1.0)
+    view.zoom_box(box)
     height = max(1, int(round(args.width * box.height() / box.width())))
     os.makedirs(os.path.dirname(os.path.abspath(args.png)), exist_ok=True)
     view.save_image(args.png, args.width, height)
