@@ -27,6 +27,7 @@ set trunk_nets {
     en enb band0 band1 band2 gctrl_p gdump_p gctrl_n gdump_n up upb dn dnb
 }
 
+# Extent of every track and trunk, keyed net/height and trunk/x
 array set reach {}
 
 proc note_reach {key x y} {
@@ -74,10 +75,10 @@ proc row {x0 y0 entries} {
     return [list $x0 $y0 [expr {$x - $gap}] $top]
 }
 
-# Stubs of every placed device to its row's tracks. The gate's via sits
-# 0.45 um above its contact because the generated gate via on a 0.5 um
-# device is closer than 0.21 um to the drain and source Metal2 (M2.b). Track keys are the net
-# names, with a suffix where a net has a second track (vss:shield).
+# Stubs of every placed device to its row's tracks. The gate via sits
+# 0.45 um above the gate contact, because the generator's own gate via on
+# a 0.5 um wide device comes within 0.21 um of its drain and source Metal2
+# (M2.b). A second track of a net takes a suffix (vss:shield).
 proc connect {entries below above} {
     foreach entry $entries {
         lassign $entry name drain gate source
