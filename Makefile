@@ -31,7 +31,9 @@ build/spice/%.spice: xschem/%.sch
 # Layouts
 # ------------------------------------------------------------------------------
 
-# One Magic script a drawn cell, each writing build/gds/CELL.gds
+# One Magic script a drawn cell, each writing build/gds/CELL.gds. The
+# scripts add EXTBlock to the GDS with the klayout module of PYTHON_EXE.
+PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := $(sort $(basename $(notdir $(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))))
 GDS     := $(DRAWN:%=build/gds/%.gds)
@@ -40,11 +42,11 @@ layout: $(GDS)
 
 build/gds/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/gds
-	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
+	cd build/gds && PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/$*.tcl </dev/null
 	@test -s $@ || { echo "no $@ from layout/$*.tcl"; exit 1; }
 
 # Layout pictures for the datasheet, from the kit's layer properties
-PYTHON_EXE  ?= $(PYTHON)
 LAYOUT_PNGS := $(DRAWN:%=doc/plots/%_layout.png)
 
 layout-plots: $(LAYOUT_PNGS)
