@@ -9,7 +9,7 @@ PYTHON   ?= python3
 CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLIST := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all setup netlist layout test signoff plots cases model clean
+.PHONY: all setup netlist layout layout-plots test signoff plots cases model clean
 
 all: netlist layout
 
@@ -31,7 +31,9 @@ build/spice/%.spice: xschem/%.sch
 # Layouts
 # ------------------------------------------------------------------------------
 
-# One Magic script a drawn cell, each writing build/gds/CELL.gds
+# One Magic script a drawn cell, each writing build/gds/CELL.gds. The
+# scripts add EXTBlock to the GDS with the klayout module of PYTHON_EXE.
+PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := $(sort $(basename $(notdir $(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))))
 GDS     := $(DRAWN:%=build/gds/%.gds)
@@ -40,8 +42,17 @@ layout: $(GDS)
 
 build/gds/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/gds
-	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
+	cd build/gds && PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/$*.tcl </dev/null
 	@test -s $@ || { echo "no $@ from layout/$*.tcl"; exit 1; }
+
+# Layout pictures for the datasheet, from the kit's layer properties
+LAYOUT_PNGS := $(DRAWN:%=doc/plots/%_layout.png)
+
+layout-plots: $(LAYOUT_PNGS)
+
+doc/plots/%_layout.png: build/gds/%.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py --width 800 $< $@
 
 # ------------------------------------------------------------------------------
 # Logic and real-number model
