@@ -111,25 +111,3 @@ C {lab_pin.sym} 1040 -700 0 0 {name=l70 lab=enb}
 C {lab_pin.sym} 1080 -670 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1080 -700 0 0 {name=l72 lab=vss}
 T {parks out low} 1020 -610 0 0 0.2 0.2 {}
-T {Wire loads} 300 -510 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 340 -440 0 0 {name=Cenb model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 340 -470 0 0 {name=l73 lab=enb}
-C {lab_pin.sym} 340 -410 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 -440 0 0 {name=Ctn model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 520 -470 0 0 {name=l75 lab=tn}
-C {lab_pin.sym} 520 -410 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 -440 0 0 {name=Ctp model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 700 -470 0 0 {name=l77 lab=tp}
-C {lab_pin.sym} 700 -410 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 880 -440 0 0 {name=Cpb model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 880 -470 0 0 {name=l79 lab=pb}
-C {lab_pin.sym} 880 -410 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1060 -440 0 0 {name=Cd1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1060 -470 0 0 {name=l81 lab=d1}
-C {lab_pin.sym} 1060 -410 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1240 -440 0 0 {name=Ce1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1240 -470 0 0 {name=l83 lab=e1}
-C {lab_pin.sym} 1240 -410 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1420 -440 0 0 {name=Cout model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1420 -470 0 0 {name=l85 lab=out}
-C {lab_pin.sym} 1420 -410 0 0 {name=l86 lab=vss}

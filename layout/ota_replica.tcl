@@ -1,0 +1,274 @@
+# ------------------------------------------------------------------------------
+# ota_replica.tcl    replica OTA, matched rows and channel wiring
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] common.tcl]
+
+# A saved ota_replica.mag from an earlier run would be loaded under the new
+# drawing, so it is removed first.
+file delete -force ota_replica.mag
+layout::begin ota_replica
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+set gap          0.6
+set pitch        0.6
+set group_gap    0.3
+set track_margin 0.5
+set ring_margin  0.9
+set spine_pitch  0.6
+
+# On 0.13 um gates the generator's poly contact sits too close to the
+# source and drain pads (Metal1, Via1 and Metal2 spacing), so it is moved out.
+set short_gate_contact 0.35
+
+# The Metal1 pad of a 0.3 um wide source or drain is below the minimum area
+# (M1.d), so it is lengthened downwards.
+proc widen_pad {point} {
+    lassign $point x y
+    layout::rect m1 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+}
+
+# Each row lists {name kind w l drain gate source}, left to right, first
+# the ringed or matched group (centred on the cell axis), then devices that
+# sit to its right. The a/b halves are placed ABBA so that each pair shares
+# its centroid, and the row ends carry dummies tied to the rail.
+#
+# MN1 and MN2 stay single 0.3 um fingers next to each other. Halves of
+# 0.15 um would sit at the generator's minimum width with dogbone contacts,
+# and two such fingers carry 1.9 times the current of one 0.3 um finger at
+# the pair's bias in the kit model, so the split would not be the
+# schematic's device. Their own dummies and the axis of the cell hold the
+# pair symmetric instead.
+set rows {
+    {p
+     {{DN1 n 1 2 vss vss vss} {MBa n 1 2 ibias ibias vss} {MTN n 1 2 tn ibias vss}
+      {MPBN n 1 2 pb ibias vss} {MBb n 1 2 ibias ibias vss} {DN2 n 1 2 vss vss vss}}
+     {}}
+    {none
+     {{DN3 n 0.5 1 vss vss vss} {MN3a n 0.5 1 e1 e1 vss} {MN4a n 0.5 1 out e1 vss}
+      {MN4b n 0.5 1 out e1 vss} {MN3b n 0.5 1 e1 e1 vss} {DN4 n 0.5 1 vss vss vss}}
+     {{MBoff n 0.5 0.13 ibias enb vss} {MENn n 0.5 0.13 enb en vss}
+      {MOff n 0.5 0.13 out enb vss}}}
+    {none
+     {{DN5 n 0.3 0.13 vss vss vss} {MN1 n 0.3 0.13 d1 inp tn} {MN2 n 0.3 0.13 out inm tn}
+      {DN6 n 0.3 0.13 vss vss vss}}
+     {}}
+    {none
+     {{DP1 p 2 0.5 vdd vdd vdd} {MP1a p 2 0.5 e1 inp tp} {MP2a p 2 0.5 out inm tp}
+      {MP2b p 2 0.5 out inm tp} {MP1b p 2 0.5 e1 inp tp} {DP2 p 2 0.5 vdd vdd vdd}}
+     {}}
+    {none
+     {{DP3 p 1 1 vdd vdd vdd} {MP3a p 1 1 d1 d1 vdd} {MP4a p 1 1 out d1 vdd}
+      {MP4b p 1 1 out d1 vdd} {MP3b p 1 1 d1 d1 vdd} {DP4 p 1 1 vdd vdd vdd}}
+     {}}
+    {n
+     {{DP5 p 2 1 vdd vdd vdd} {MPBDa p 2 1 pb pb vdd} {MTPa p 2 1 tp pb vdd}
+      {MTPb p 2 1 tp pb vdd} {MPBDb p 2 1 pb pb vdd} {DP6 p 2 1 vdd vdd vdd}}
+     {{MENp p 1 0.13 enb en vdd} {MPBoff p 0.5 0.13 pb en vdd}}}
+}
+
+# Metal3 tracks of each channel, bottom to top: the gates of the row below,
+# then the sources and drains of the row above. A ring's tie runs on the
+# last track under its row.
+set channels {
+    {{} {pb tn ibias vss}}
+    {{vss ibias} {enb ibias out e1 vss}}
+    {{vss e1 enb en} {out tn d1 vss}}
+    {{vss inp inm} {out tp e1 vdd}}
+    {{vdd inp inm} {out d1 vdd}}
+    {{vdd d1} {enb tp pb vdd}}
+    {{vdd pb en} {}}
+}
+
+# Metal2 spines outside the rows, inner one first
+set left_spines  {vss ibias tn pb enb en tp}
+set right_spines {vdd out e1 d1 inp inm}
+set ports        {inp inm out ibias en vdd vss}
+
+# ------------------------------------------------------------------------------
+# Local drawing procs
+# ------------------------------------------------------------------------------
+
+# Via2 on a 0.2 um Metal2 stub, with the Metal2 end cap along the stub
+proc drop {x y} {
+    layout::rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    layout::rect m2   [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+}
+
+proc device_width {l} {
+    return [expr {$l + 0.68}]
+}
+
+proc group_width {devices} {
+    global gap
+    set total 0.0
+    foreach device $devices {
+        set total [expr {$total + [device_width [lindex $device 3]] + $gap}]
+    }
+    return [expr {$total - $gap}]
+}
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+
+set widest 0.0
+foreach row $rows {
+    set widest [expr {max($widest, [group_width [lindex $row 1]])}]
+}
+set axis [expr {[llength $left_spines] * $spine_pitch + $ring_margin + 1.0 + $widest / 2.0}]
+
+# Terminals of each channel: net -> list of {x y} points
+array set terminals {}
+set y 0.0
+set track_y {}
+set ring_boxes {}
+set core_right 0.0
+
+for {set index 0} {$index < [llength $rows]} {incr index} {
+    lassign [lindex $channels $index] below above
+    set tracks {}
+    set y [expr {$y + $track_margin}]
+    foreach net $below {
+        lappend tracks [list $net $y gate]
+        set y [expr {$y + $pitch}]
+    }
+    if {[llength $below] && [llength $above]} {
+        set y [expr {$y + $group_gap}]
+    }
+    if {[lindex $rows $index 1 0 1] eq "p" && ![info exists well_bottom]} {
+        set well_bottom [expr {$y - ($pitch + $group_gap) / 2.0}]
+    }
+    foreach net $above {
+        lappend tracks [list $net $y source]
+        set y [expr {$y + $pitch}]
+    }
+    lappend track_y $tracks
+    set last [expr {$y - $pitch}]
+
+    lassign [lindex $rows $index] ring group extra
+    set bottom [expr {$ring eq "none" ? $y - $pitch + $track_margin : $last + $ring_margin}]
+    set x [expr {$axis - [group_width $group] / 2.0}]
+    set left $x
+    set top $bottom
+    foreach device [concat $group {{}} $extra] {
+        if {$device eq ""} {
+            set right [expr {$x - $gap}]
+            set x [expr {$x + $ring_margin * 2.0}]
+            continue
+        }
+        lassign $device name kind w l drain gate source
+        set generator [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+        set options {}
+        if {$l < 0.3} {
+            lappend options gate_to_polycont $short_gate_contact
+        }
+        layout::place $generator $name $x $bottom w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 {*}$options
+        set box [layout::bounds $name]
+        set top [expr {max($top, [lindex $box 3])}]
+        set core_right [expr {max($core_right, [lindex $box 2])}]
+        set drain_pin  [layout::pin $name D]
+        set source_pin [layout::pin $name S]
+        lappend terminals($index,source,$drain)  $drain_pin
+        lappend terminals($index,source,$source) $source_pin
+        if {$w < 0.5} {
+            widen_pad $drain_pin
+            widen_pad $source_pin
+        }
+        lappend terminals([expr {$index + 1}],gate,$gate) [layout::pin $name G]
+        set x [expr {[lindex $box 2] + $gap}]
+    }
+    if {$ring ne "none"} {
+        lappend ring_boxes [list $ring [expr {$left - $ring_margin}] $last \
+                                [expr {$right + $ring_margin}] [expr {$top + $ring_margin}] $index]
+        set y [expr {$top + $ring_margin}]
+    } else {
+        set y $top
+    }
+}
+
+# Gate tracks above the last row
+set tracks {}
+set y [expr {$y + $track_margin}]
+foreach net [lindex $channels end 0] {
+    lappend tracks [list $net $y gate]
+    set y [expr {$y + $pitch}]
+}
+lappend track_y $tracks
+set cell_top [expr {$y + $track_margin}]
+
+# ------------------------------------------------------------------------------
+# Guard rings and nwell
+# ------------------------------------------------------------------------------
+
+foreach entry $ring_boxes {
+    lassign $entry kind x1 y1 x2 y2 index
+    layout::guard_ring $kind $x1 $y1 $x2 $y2
+    set net [expr {$kind eq "p" ? "vss" : "vdd"}]
+    set corner [expr {$kind eq "p" ? $x1 : $x2}]
+    layout::via $corner $y1 1 3
+    lappend terminals($index,tie,$net) [list $corner $y1]
+}
+
+layout::rect nwell [expr {$axis - $widest / 2.0 - $ring_margin - 1.2}] $well_bottom \
+                   [expr {$core_right + $ring_margin + 0.6}] [expr {$cell_top - $track_margin}]
+
+# ------------------------------------------------------------------------------
+# Stubs, tracks and spines
+# ------------------------------------------------------------------------------
+
+set spine_x [dict create]
+set x [expr {$axis - $widest / 2.0 - $ring_margin - 1.0}]
+foreach net $left_spines {
+    dict set spine_x $net $x
+    set x [expr {$x - $spine_pitch}]
+}
+set x [expr {$core_right + $ring_margin + 1.2}]
+foreach net $right_spines {
+    dict set spine_x $net $x
+    set x [expr {$x + $spine_pitch}]
+}
+set spine_span [dict create]
+
+for {set index 0} {$index < [llength $track_y]} {incr index} {
+    foreach track [lindex $track_y $index] {
+        lassign $track net ty kind
+        set points {}
+        if {[info exists terminals($index,$kind,$net)]} {
+            set points $terminals($index,$kind,$net)
+        }
+        foreach point $points {
+            lassign $point px py
+            layout::wire m2 $px $py $px $ty 0.2
+            drop $px $ty
+        }
+        if {$kind eq "source" && [info exists terminals($index,tie,$net)]} {
+            lappend points {*}$terminals($index,tie,$net)
+        }
+        set sx [dict get $spine_x $net]
+        set xs [concat $sx [lmap point $points {lindex $point 0}]]
+        layout::wire m3 [tcl::mathfunc::min {*}$xs] $ty [tcl::mathfunc::max {*}$xs] $ty 0.3
+        drop $sx $ty
+        dict lappend spine_span $net $ty
+    }
+}
+
+dict for {net span} $spine_span {
+    set sx [dict get $spine_x $net]
+    set low  [tcl::mathfunc::min {*}$span]
+    set high [tcl::mathfunc::max {*}$span]
+    layout::wire m2 $sx $low $sx $high 0.3
+    if {$net in $ports} {
+        layout::port $net m2 $sx [expr {($low + $high) / 2.0}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+layout::write_gds ota_replica
+quit -noprompt
