@@ -24,17 +24,11 @@ set spine_pitch  0.6
 # source and drain pads (Metal1, Via1 and Metal2 spacing), so it is moved out.
 set short_gate_contact 0.35
 
-# The Metal1 pad of a 0.3 um wide source or drain is below the minimum area
-# (M1.d), so it is lengthened downwards.
-proc widen_pad {point} {
-    lassign $point x y
-    layout::rect m1 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-}
-
-# Each row lists {name kind w l drain gate source}, left to right, first
-# the ringed or matched group (centred on the cell axis), then devices that
-# sit to its right. The a/b halves are placed ABBA so that each pair shares
-# its centroid, and the row ends carry dummies tied to the rail.
+# Each row gives its ring (p, n or none), then the matched group centred on
+# the cell axis, then the devices to its right, each as {name kind w l drain
+# gate source}. The a and b halves are placed ABBA so that each pair shares
+# its centroid, and the group ends carry dummies tied to the rail. MB is
+# split into two 1 um halves, the unit of the tails it mirrors into.
 #
 # MN1 and MN2 stay single 0.3 um fingers next to each other. Halves of
 # 0.15 um would sit at the generator's minimum width with dogbone contacts,
@@ -83,10 +77,7 @@ set channels {
     {{vdd pb en} {}}
 }
 
-# Metal2 spines outside the rows, inner one first
-set left_spines  {vss ibias tn pb enb en tp}
-set right_spines {vdd out e1 d1 inp inm}
-set ports        {inp inm out ibias en vdd vss}
+set ports {inp inm out ibias en vdd vss}
 
 # ------------------------------------------------------------------------------
 # Local drawing procs
@@ -96,6 +87,13 @@ set ports        {inp inm out ibias en vdd vss}
 proc drop {x y} {
     layout::rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     layout::rect m2   [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+}
+
+# The Metal1 pad of a 0.3 um wide source or drain is below the minimum area
+# (M1.d), so it is lengthened downwards.
+proc widen_pad {point} {
+    lassign $point x y
+    layout::rect m1 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] [expr {$y + 0.105}]
 }
 
 proc device_width {l} {
@@ -119,7 +117,7 @@ set widest 0.0
 foreach row $rows {
     set widest [expr {max($widest, [group_width [lindex $row 1]])}]
 }
-set axis [expr {[llength $left_spines] * $spine_pitch + $ring_margin + 1.0 + $widest / 2.0}]
+set axis [expr {$ring_margin + 1.0 + $widest / 2.0}]
 
 # Terminals of each channel: net -> list of {x y} points
 array set terminals {}
@@ -220,18 +218,47 @@ layout::rect nwell [expr {$axis - $widest / 2.0 - $ring_margin - 1.2}] $well_bot
 # Stubs, tracks and spines
 # ------------------------------------------------------------------------------
 
+# Metal4 spine of each net as near the middle of its terminals as the
+# spines already placed allow
+set wanted [dict create]
+set span [dict create]
+for {set index 0} {$index < [llength $track_y]} {incr index} {
+    foreach track [lindex $track_y $index] {
+        lassign $track net ty kind
+        foreach key [list $index,$kind,$net $index,tie,$net] {
+            if {[info exists terminals($key)]} {
+                foreach point $terminals($key) {
+                    dict lappend wanted $net [lindex $point 0]
+                }
+            }
+        }
+        dict lappend span $net $ty
+    }
+}
+
+set order [lsort -real -index 1 [lmap net [dict keys $wanted] {
+    set xs [dict get $wanted $net]
+    list $net [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+}]]
 set spine_x [dict create]
-set x [expr {$axis - $widest / 2.0 - $ring_margin - 1.0}]
-foreach net $left_spines {
-    dict set spine_x $net $x
-    set x [expr {$x - $spine_pitch}]
+foreach entry $order {
+    lassign $entry net centre
+    set low  [tcl::mathfunc::min {*}[dict get $span $net]]
+    set high [tcl::mathfunc::max {*}[dict get $span $net]]
+    for {set step 0} {1} {incr step} {
+        set x [layout::grid [expr {$centre + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * $spine_pitch}]]
+        set free 1
+        dict for {other placed} $spine_x {
+            lassign $placed ox olow ohigh
+            if {abs($ox - $x) < $spine_pitch && $olow <= $high + 1.0 && $low <= $ohigh + 1.0} {
+                set free 0
+                break
+            }
+        }
+        if {$free} break
+    }
+    dict set spine_x $net [list $x $low $high]
 }
-set x [expr {$core_right + $ring_margin + 1.2}]
-foreach net $right_spines {
-    dict set spine_x $net $x
-    set x [expr {$x + $spine_pitch}]
-}
-set spine_span [dict create]
 
 for {set index 0} {$index < [llength $track_y]} {incr index} {
     foreach track [lindex $track_y $index] {
@@ -248,21 +275,18 @@ for {set index 0} {$index < [llength $track_y]} {incr index} {
         if {$kind eq "source" && [info exists terminals($index,tie,$net)]} {
             lappend points {*}$terminals($index,tie,$net)
         }
-        set sx [dict get $spine_x $net]
+        set sx [lindex [dict get $spine_x $net] 0]
         set xs [concat $sx [lmap point $points {lindex $point 0}]]
         layout::wire m3 [tcl::mathfunc::min {*}$xs] $ty [tcl::mathfunc::max {*}$xs] $ty 0.3
-        drop $sx $ty
-        dict lappend spine_span $net $ty
+        layout::rect via3 [expr {$sx - 0.1}] [expr {$ty - 0.1}] [expr {$sx + 0.1}] [expr {$ty + 0.1}]
     }
 }
 
-dict for {net span} $spine_span {
-    set sx [dict get $spine_x $net]
-    set low  [tcl::mathfunc::min {*}$span]
-    set high [tcl::mathfunc::max {*}$span]
-    layout::wire m2 $sx $low $sx $high 0.3
+dict for {net placed} $spine_x {
+    lassign $placed sx low high
+    layout::wire m4 $sx $low $sx $high 0.3
     if {$net in $ports} {
-        layout::port $net m2 $sx [expr {($low + $high) / 2.0}]
+        layout::port $net m4 $sx [expr {($low + $high) / 2.0}]
     }
 }
 
