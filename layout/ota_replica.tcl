@@ -124,7 +124,8 @@ array set terminals {}
 set y 0.0
 set track_y {}
 set ring_boxes {}
-set core_right 0.0
+set well_left  1e9
+set well_right 0.0
 
 for {set index 0} {$index < [llength $rows]} {incr index} {
     lassign [lindex $channels $index] below above
@@ -167,7 +168,10 @@ for {set index 0} {$index < [llength $rows]} {incr index} {
         layout::place $generator $name $x $bottom w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 {*}$options
         set box [layout::bounds $name]
         set top [expr {max($top, [lindex $box 3])}]
-        set core_right [expr {max($core_right, [lindex $box 2])}]
+        if {$kind eq "p"} {
+            set well_left  [expr {min($well_left, [lindex $box 0] - 1.5)}]
+            set well_right [expr {max($well_right, [lindex $box 2] + 1.5)}]
+        }
         set drain_pin  [layout::pin $name D]
         set source_pin [layout::pin $name S]
         lappend terminals($index,source,$drain)  $drain_pin
@@ -189,6 +193,7 @@ for {set index 0} {$index < [llength $rows]} {incr index} {
 }
 
 # Gate tracks above the last row
+set well_top [expr {$y + 0.6}]
 set tracks {}
 set y [expr {$y + $track_margin}]
 foreach net [lindex $channels end 0] {
@@ -196,7 +201,6 @@ foreach net [lindex $channels end 0] {
     set y [expr {$y + $pitch}]
 }
 lappend track_y $tracks
-set cell_top [expr {$y + $track_margin}]
 
 # ------------------------------------------------------------------------------
 # Guard rings and nwell
@@ -211,8 +215,7 @@ foreach entry $ring_boxes {
     lappend terminals($index,tie,$net) [list $corner $y1]
 }
 
-layout::rect nwell [expr {$axis - $widest / 2.0 - $ring_margin - 1.2}] $well_bottom \
-                   [expr {$core_right + $ring_margin + 0.6}] [expr {$cell_top - $track_margin}]
+layout::rect nwell $well_left $well_bottom $well_right $well_top
 
 # ------------------------------------------------------------------------------
 # Stubs, tracks and spines
