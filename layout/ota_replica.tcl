@@ -96,15 +96,17 @@ proc widen_pad {point} {
     layout::rect m1 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] [expr {$y + 0.105}]
 }
 
-proc device_width {l} {
-    return [expr {$l + 0.68}]
+# Diffusion length of a one-finger device, and the PMOS generator's own
+# nwell around it
+proc device_width {kind l} {
+    return [expr {$l + 0.68 + ($kind eq "p" ? 0.62 : 0.0)}]
 }
 
 proc group_width {devices} {
     global gap
     set total 0.0
     foreach device $devices {
-        set total [expr {$total + [device_width [lindex $device 3]] + $gap}]
+        set total [expr {$total + [device_width [lindex $device 1] [lindex $device 3]] + $gap}]
     }
     return [expr {$total - $gap}]
 }
@@ -119,7 +121,7 @@ foreach row $rows {
 }
 set axis [expr {$ring_margin + 1.0 + $widest / 2.0}]
 
-# Terminals of each channel: net -> list of {x y} points
+# Terminal points by channel, track kind and net
 array set terminals {}
 set y 0.0
 set track_y {}
@@ -280,7 +282,14 @@ for {set index 0} {$index < [llength $track_y]} {incr index} {
         }
         set sx [lindex [dict get $spine_x $net] 0]
         set xs [concat $sx [lmap point $points {lindex $point 0}]]
-        layout::wire m3 [tcl::mathfunc::min {*}$xs] $ty [tcl::mathfunc::max {*}$xs] $ty 0.3
+        set low  [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        if {$high - $low < 0.2} {
+            # Metal3 minimum area (M3.d)
+            set low  [expr {($low + $high) / 2.0 - 0.1}]
+            set high [expr {$low + 0.2}]
+        }
+        layout::wire m3 $low $ty $high $ty 0.3
         layout::rect via3 [expr {$sx - 0.1}] [expr {$ty - 0.1}] [expr {$sx + 0.1}] [expr {$ty + 0.1}]
     }
 }
