@@ -26,6 +26,14 @@ proc layout::begin {cell} {
     box values 0 0 0 0
 }
 
+# Starts from an empty cell. A .mag left by an earlier run would be loaded
+# by layout::begin with its generated subcells missing, and the labels of
+# those empty placeholders then fail to resolve.
+proc layout::start {cell} {
+    file delete -force $cell.mag
+    begin $cell
+}
+
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------

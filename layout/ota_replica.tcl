@@ -4,10 +4,7 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# A saved ota_replica.mag from an earlier run would be loaded under the new
-# drawing, so it is removed first.
-file delete -force ota_replica.mag
-layout::begin ota_replica
+layout::start ota_replica
 
 # ------------------------------------------------------------------------------
 # Floorplan
