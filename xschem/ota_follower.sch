@@ -148,40 +148,3 @@ C {sg13g2_pr/cap_cmim.sym} 340 -180 0 0 {name=CD model=cap_cmim w=36e-6 l=36e-6 
 C {lab_pin.sym} 340 -210 0 0 {name=l97 lab=out}
 C {lab_pin.sym} 340 -150 0 0 {name=l98 lab=vss}
 T {2 pF takes the steering edges} 300 -90 0 0 0.2 0.2 {}
-T {Wire loads} 300 10 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 340 80 0 0 {name=Cenb model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 340 50 0 0 {name=l99 lab=enb}
-C {lab_pin.sym} 340 110 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 80 0 0 {name=Ctn model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 520 50 0 0 {name=l101 lab=tn}
-C {lab_pin.sym} 520 110 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 80 0 0 {name=Ctp model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 700 50 0 0 {name=l103 lab=tp}
-C {lab_pin.sym} 700 110 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 880 80 0 0 {name=Cpb model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 880 50 0 0 {name=l105 lab=pb}
-C {lab_pin.sym} 880 110 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1060 80 0 0 {name=Cd1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1060 50 0 0 {name=l107 lab=d1}
-C {lab_pin.sym} 1060 110 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1240 80 0 0 {name=Ce1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1240 50 0 0 {name=l109 lab=e1}
-C {lab_pin.sym} 1240 110 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1420 80 0 0 {name=Cns1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1420 50 0 0 {name=l111 lab=ns1}
-C {lab_pin.sym} 1420 110 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 80 0 0 {name=Cns2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 50 0 0 {name=l113 lab=ns2}
-C {lab_pin.sym} 1600 110 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1780 80 0 0 {name=Cns3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1780 50 0 0 {name=l115 lab=ns3}
-C {lab_pin.sym} 1780 110 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1960 80 0 0 {name=Cps1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1960 50 0 0 {name=l117 lab=ps1}
-C {lab_pin.sym} 1960 110 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 340 340 0 0 {name=Cpz model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 340 310 0 0 {name=l119 lab=pz}
-C {lab_pin.sym} 340 370 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 340 0 0 {name=Cout model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 520 310 0 0 {name=l121 lab=out}
-C {lab_pin.sym} 520 370 0 0 {name=l122 lab=vss}
