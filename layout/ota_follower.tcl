@@ -15,14 +15,14 @@ layout::start ota_follower
 # stubs up to the channel above, and Metal4 trunks east of the rows for
 # every net that leaves its row.
 set pitch      0.6
-set gap        0.6
+set gap        {sg13_lv_nmos 0.3 sg13_lv_pmos 0.0}
 set ring_space 1.0
 set stub       0.2
 set track      0.3
 
 # inp and out trunks run between vss trunks
 set trunk_nets {
-    vdd pb ibias en enb hold tn tp d1 e1
+    vdd ps1 pb ibias en enb hold ns1 tn tp d1 e1
     vss inp vss out vss
 }
 
@@ -56,7 +56,8 @@ proc drop {x y ty key} {
 # Rows
 # ------------------------------------------------------------------------------
 
-# Each entry: instance, device, w, l, drain, gate and source nets
+# Each entry: instance, device, w, l, drain, gate and source nets. PMOS
+# units abut, since the ring's nwell covers the whole row.
 proc row {x0 y0 entries} {
     global gap placed
     set x $x0
@@ -65,11 +66,11 @@ proc row {x0 y0 entries} {
         lassign $entry name device w l drain gate source
         layout::place $device $name $x $y0 w $w l $l nf 1 guard 0 topc 1 botc 0 viagate 0
         lassign [layout::bounds $name] llx lly urx ury
-        set x [expr {$urx + $gap}]
+        set x [expr {$urx + [dict get $gap $device]}]
         set top [expr {max($top, $ury)}]
         lappend placed [list $name $drain $gate $source]
     }
-    return [list $x0 $y0 [expr {$x - $gap}] $top]
+    return [list $x0 $y0 [expr {$x - [dict get $gap $device]}] $top]
 }
 
 # The gate via sits 0.45 um above its contact to keep it 0.21 um from the
@@ -170,26 +171,35 @@ set bands {}
 # NMOS tail, bias mirror and switches
 # ------------------------------------------------------------------------------
 
-# MTNE as 32 units of 2u/2u either side of its diode MB, with the hold tail
-# and the PMOS bias leg next to the diode
-set tail_n [list {MTNX1 sg13_lv_nmos 2 2 vss vss vss}]
-for {set n 1} {$n <= 16} {incr n} {
-    lappend tail_n [list MTNE_$n sg13_lv_nmos 2 2 tn ibias ns1]
+# MTNE as 32 units of 2u/2u in two rows, the upper one split by its diode
+# MB with the hold tail and the PMOS bias leg beside it
+proc tail_units {prefix device w l drain gate source first last} {
+    set units {}
+    for {set n $first} {$n <= $last} {incr n} {
+        lappend units [list ${prefix}_$n $device $w $l $drain $gate $source]
+    }
+    return $units
 }
-lappend tail_n {MTNH sg13_lv_nmos 0.5 2 tn    ibias ns2} \
-               {MB   sg13_lv_nmos 2   2 ibias ibias vss} \
-               {MPBN sg13_lv_nmos 0.5 2 pb    ibias ns3}
-for {set n 17} {$n <= 32} {incr n} {
-    lappend tail_n [list MTNE_$n sg13_lv_nmos 2 2 tn ibias ns1]
-}
-lappend tail_n {MTNX2 sg13_lv_nmos 2    2    vss vss  vss} \
-               {MSWN  sg13_lv_nmos 4    0.13 ns1 en   vss} \
-               {MSWH  sg13_lv_nmos 0.5  0.13 ns2 hold vss} \
-               {MSB1  sg13_lv_nmos 0.5  0.13 ns3 en   vss} \
-               {MSB2  sg13_lv_nmos 0.5  0.13 ns3 hold vss} \
-               {MENn  sg13_lv_nmos 0.5  0.13 enb en   vss}
 
-lassign [block p 0 {tn ns1 ns2 ns3 ibias pb enb vss} {ibias vss en hold} vss $tail_n] y east
+set tail_n [concat {{MTNX1 sg13_lv_nmos 2 2 vss vss vss}} \
+                   [tail_units MTNE sg13_lv_nmos 2 2 tn ibias ns1 1 16] \
+                   {{MTNX2 sg13_lv_nmos 2    2    vss vss vss}} \
+                   {{MSWN  sg13_lv_nmos 4    0.13 ns1 en  vss}}]
+lassign [block p 0 {tn ns1 vss} {ibias vss en} vss $tail_n] y east
+
+set tail_n [concat {{MTNX3 sg13_lv_nmos 2 2 vss vss vss}} \
+                   [tail_units MTNE sg13_lv_nmos 2 2 tn ibias ns1 17 24] \
+                   {{MTNH sg13_lv_nmos 0.5 2 tn    ibias ns2}
+                    {MB   sg13_lv_nmos 2   2 ibias ibias vss}
+                    {MPBN sg13_lv_nmos 0.5 2 pb    ibias ns3}} \
+                   [tail_units MTNE sg13_lv_nmos 2 2 tn ibias ns1 25 32] \
+                   {{MTNX4 sg13_lv_nmos 2    2    vss vss  vss}
+                    {MSWH  sg13_lv_nmos 0.5  0.13 ns2 hold vss}
+                    {MSB1  sg13_lv_nmos 0.5  0.13 ns3 en   vss}
+                    {MSB2  sg13_lv_nmos 0.5  0.13 ns3 hold vss}
+                    {MENn  sg13_lv_nmos 0.5  0.13 enb en   vss}}]
+lassign [block p $y {tn ns1 ns2 ns3 ibias pb enb vss} {ibias vss en hold} vss $tail_n] y edge
+set east [expr {max($east, $edge)}]
 
 # ------------------------------------------------------------------------------
 # NMOS input pair and PMOS-half mirror
@@ -219,26 +229,25 @@ set east [expr {max($east, $edge)}]
 # PMOS tail, bias diode and switches
 # ------------------------------------------------------------------------------
 
-# MTPE as 32 units of 4u/2u either side of the bias diode MPBD and the hold
-# tail. MSWP is four 4u units.
-set tail_p [list {MTPX1 sg13_lv_pmos 4 2 vdd vdd vdd}]
-for {set n 1} {$n <= 16} {incr n} {
-    lappend tail_p [list MTPE_$n sg13_lv_pmos 4 2 tp pb ps1]
-}
-lappend tail_p {MTPH sg13_lv_pmos 1 2 tp pb vdd} \
-               {MPBD sg13_lv_pmos 1 2 pb pb vdd}
-for {set n 17} {$n <= 32} {incr n} {
-    lappend tail_p [list MTPE_$n sg13_lv_pmos 4 2 tp pb ps1]
-}
-lappend tail_p {MTPX2 sg13_lv_pmos 4 2 vdd vdd vdd}
-for {set n 1} {$n <= 4} {incr n} {
-    lappend tail_p [list MSWP_$n sg13_lv_pmos 4 0.13 ps1 enb vdd]
-}
-lappend tail_p {MPoff1 sg13_lv_pmos 0.5 0.13 pz  en   vdd} \
-               {MPoff2 sg13_lv_pmos 0.5 0.13 pb  hold pz} \
-               {MENp   sg13_lv_pmos 1   0.13 enb en   vdd}
+# MTPE as 32 units of 4u/2u in two rows, the upper one split by the bias
+# diode MPBD and the hold tail. MSWP is four 4u units.
+set tail_p [concat {{MTPX1 sg13_lv_pmos 4 2 vdd vdd vdd}} \
+                   [tail_units MTPE sg13_lv_pmos 4 2 tp pb ps1 1 16] \
+                   {{MTPX2 sg13_lv_pmos 4 2 vdd vdd vdd}} \
+                   [tail_units MSWP sg13_lv_pmos 4 0.13 ps1 enb vdd 1 4]]
+lassign [block n $y {tp ps1 vdd} {pb enb vdd} vdd $tail_p] y edge
+set east [expr {max($east, $edge)}]
 
-lassign [block n $y {tp ps1 pb pz enb vdd} {pb en enb hold vdd} vdd $tail_p] y edge
+set tail_p [concat {{MTPX3 sg13_lv_pmos 4 2 vdd vdd vdd}} \
+                   [tail_units MTPE sg13_lv_pmos 4 2 tp pb ps1 17 24] \
+                   {{MTPH sg13_lv_pmos 1 2 tp pb vdd}
+                    {MPBD sg13_lv_pmos 1 2 pb pb vdd}} \
+                   [tail_units MTPE sg13_lv_pmos 4 2 tp pb ps1 25 32] \
+                   {{MTPX4  sg13_lv_pmos 4   2    vdd vdd  vdd}
+                    {MPoff1 sg13_lv_pmos 0.5 0.13 pz  en   vdd}
+                    {MPoff2 sg13_lv_pmos 0.5 0.13 pb  hold pz}
+                    {MENp   sg13_lv_pmos 1   0.13 enb en   vdd}}]
+lassign [block n $y {tp ps1 pb pz enb vdd} {pb en hold vdd} vdd $tail_p] y edge
 set east [expr {max($east, $edge)}]
 
 # ------------------------------------------------------------------------------
@@ -317,10 +326,10 @@ proc band_middle {index} {
 }
 
 set x_cap [expr {$bus_end + 14.0}]
-layout::place cap_cmim CD $x_cap 10 w 36 l 36 wmax 75 lmax 75
+layout::place cap_cmim CD $x_cap 29 w 36 l 36 wmax 75 lmax 75
 
-to_trunk [top_plate CD 20.6] [band_middle 3] out
-to_trunk [bottom_plate CD 19.8] [band_middle 2] vss
+to_trunk [top_plate CD 20.6] [band_middle 4] out
+to_trunk [bottom_plate CD 19.8] [band_middle 3] vss
 
 # ------------------------------------------------------------------------------
 # Trunks and ports
