@@ -165,6 +165,15 @@ proc pair {device w l rail a b count} {
     return $units
 }
 
+# Numbered units of one device
+proc unit_run {prefix device w l drain gate source first last} {
+    set units {}
+    for {set n $first} {$n <= $last} {incr n} {
+        lappend units [list ${prefix}_$n $device $w $l $drain $gate $source]
+    }
+    return $units
+}
+
 set bands {}
 
 # ------------------------------------------------------------------------------
@@ -173,26 +182,18 @@ set bands {}
 
 # MTNE as 32 units of 2u/2u in two rows, the upper one split by its diode
 # MB with the hold tail and the PMOS bias leg beside it
-proc tail_units {prefix device w l drain gate source first last} {
-    set units {}
-    for {set n $first} {$n <= $last} {incr n} {
-        lappend units [list ${prefix}_$n $device $w $l $drain $gate $source]
-    }
-    return $units
-}
-
 set tail_n [concat {{MTNX1 sg13_lv_nmos 2 2 vss vss vss}} \
-                   [tail_units MTNE sg13_lv_nmos 2 2 tn ibias ns1 1 16] \
+                   [unit_run MTNE sg13_lv_nmos 2 2 tn ibias ns1 1 16] \
                    {{MTNX2 sg13_lv_nmos 2    2    vss vss vss}} \
                    {{MSWN  sg13_lv_nmos 4    0.13 ns1 en  vss}}]
 lassign [block p 0 {tn ns1 vss} {ibias vss en} vss $tail_n] y east
 
 set tail_n [concat {{MTNX3 sg13_lv_nmos 2 2 vss vss vss}} \
-                   [tail_units MTNE sg13_lv_nmos 2 2 tn ibias ns1 17 24] \
+                   [unit_run MTNE sg13_lv_nmos 2 2 tn ibias ns1 17 24] \
                    {{MTNH sg13_lv_nmos 0.5 2 tn    ibias ns2}
                     {MB   sg13_lv_nmos 2   2 ibias ibias vss}
                     {MPBN sg13_lv_nmos 0.5 2 pb    ibias ns3}} \
-                   [tail_units MTNE sg13_lv_nmos 2 2 tn ibias ns1 25 32] \
+                   [unit_run MTNE sg13_lv_nmos 2 2 tn ibias ns1 25 32] \
                    {{MTNX4 sg13_lv_nmos 2    2    vss vss  vss}
                     {MSWH  sg13_lv_nmos 0.5  0.13 ns2 hold vss}
                     {MSB1  sg13_lv_nmos 0.5  0.13 ns3 en   vss}
@@ -232,17 +233,17 @@ set east [expr {max($east, $edge)}]
 # MTPE as 32 units of 4u/2u in two rows, the upper one split by the bias
 # diode MPBD and the hold tail. MSWP is four 4u units.
 set tail_p [concat {{MTPX1 sg13_lv_pmos 4 2 vdd vdd vdd}} \
-                   [tail_units MTPE sg13_lv_pmos 4 2 tp pb ps1 1 16] \
+                   [unit_run MTPE sg13_lv_pmos 4 2 tp pb ps1 1 16] \
                    {{MTPX2 sg13_lv_pmos 4 2 vdd vdd vdd}} \
-                   [tail_units MSWP sg13_lv_pmos 4 0.13 ps1 enb vdd 1 4]]
+                   [unit_run MSWP sg13_lv_pmos 4 0.13 ps1 enb vdd 1 4]]
 lassign [block n $y {tp ps1 vdd} {pb enb vdd} vdd $tail_p] y edge
 set east [expr {max($east, $edge)}]
 
 set tail_p [concat {{MTPX3 sg13_lv_pmos 4 2 vdd vdd vdd}} \
-                   [tail_units MTPE sg13_lv_pmos 4 2 tp pb ps1 17 24] \
+                   [unit_run MTPE sg13_lv_pmos 4 2 tp pb ps1 17 24] \
                    {{MTPH sg13_lv_pmos 1 2 tp pb vdd}
                     {MPBD sg13_lv_pmos 1 2 pb pb vdd}} \
-                   [tail_units MTPE sg13_lv_pmos 4 2 tp pb ps1 25 32] \
+                   [unit_run MTPE sg13_lv_pmos 4 2 tp pb ps1 25 32] \
                    {{MTPX4  sg13_lv_pmos 4   2    vdd vdd  vdd}
                     {MPoff1 sg13_lv_pmos 0.5 0.13 pz  en   vdd}
                     {MPoff2 sg13_lv_pmos 0.5 0.13 pb  hold pz}
