@@ -19,12 +19,14 @@ set ring_space 1.0
 set stub       0.2
 set track      0.3
 
-# Trunk order: vctrl and vdump run between two vss trunks, away from the
-# switch drivers
+# Trunk order: vctrl and vdump run between two vss trunks, and a third vss
+# trunk parts the enable lines from the band lines. The switch gate lines
+# and the pulse inputs have no trunk. They are joined by short Metal4
+# jumpers beside or just west of their drivers.
 set trunk_nets {
     vdd vbp xsrc xrs vrep ibias vbn
     vss vctrl vdump vss
-    en enb band0 band1 band2 gctrl_p gdump_p gctrl_n gdump_n up upb dn dnb
+    en enb vss band0 band1 band2
 }
 
 # Extent of every track and trunk, keyed net/height and trunk/x
@@ -84,15 +86,25 @@ proc connect {entries below above} {
         lassign $entry name drain gate source
         foreach {label net} [list D $drain S $source] {
             lassign [layout::pin $name $label] x y
-            drop $x $y [dict get $below $net] $net/[dict get $below $net]
+            set ty [track_of $below $net]
+            drop $x $y $ty $net/$ty
         }
         lassign [layout::pin $name G] x y
         set y [expr {$y + 0.45}]
         layout::rect m1 [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$x + 0.13}] [expr {$y + 0.15}]
         layout::rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         layout::rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] $y
-        drop $x $y [dict get $above $gate] $gate/[dict get $above $gate]
+        set ty [track_of $above $gate]
+        drop $x $y $ty $gate/$ty
     }
+}
+
+# Height of a net's track in a channel, its shield track if it has no other
+proc track_of {channel net} {
+    if {[dict exists $channel $net]} {
+        return [dict get $channel $net]
+    }
+    return [dict get $channel $net:shield]
 }
 
 # Tracks bottom up from height y: returns dict net -> y
@@ -140,9 +152,11 @@ proc block {kind y below above tie entries} {
     connect $placed $below $above
     set outer [ring $kind $box [dict get $below $tie] $tie]
     lappend bands [list [lindex $outer 1] [lindex $outer 3]]
-    dict for {key height} $below {
-        if {[string match *:* $key]} {
-            shield $key $height [lindex $outer 0] [lindex $outer 2]
+    foreach channel [list $below $above] {
+        dict for {key height} $channel {
+            if {[string match *:* $key]} {
+                shield $key $height [lindex $outer 0] [lindex $outer 2]
+            }
         }
     }
     set next [expr {[lindex [dict values $above] end] + 2 * $pitch}]
@@ -188,7 +202,7 @@ lassign [block p 0 {leg1 leg2 leg4 leg5 vbp ibias vss} \
                    {ibias vss en band0 band1 band2 enb} vss $legs] y east
 
 # ------------------------------------------------------------------------------
-# Sink, replica sink and steering switches
+# Sink and replica sink
 # ------------------------------------------------------------------------------
 
 # MNK as two 3u/3u units either side of the replica unit MRNK
@@ -198,57 +212,96 @@ set sinks {
     {MRNK   sg13_lv_nmos 3   3    xrk   vbn     vss}
     {MNK_2  sg13_lv_nmos 3   3    xsnk  vbn     vss}
     {MNKX2  sg13_lv_nmos 3   3    vss   vss     vss}
-    {MSNC   sg13_lv_nmos 4   0.13 vctrl gctrl_n xsnk}
-    {MSND   sg13_lv_nmos 4   0.13 vdump gdump_n xsnk}
     {MRSN   sg13_lv_nmos 2   0.13 vrep  vdd     xrk}
     {MNoff  sg13_lv_nmos 0.5 0.13 vbn   enb     vss}
 }
-lassign [block p $y {vbn xsnk xrk vrep vss vctrl vdump vss:shield} \
-                    {vbn vss gctrl_n gdump_n vdd enb} vss $sinks] y edge
+lassign [block p $y {vbn xsnk xrk vrep vss} {vbn vss vdd enb} vss $sinks] y edge
 set east [expr {max($east, $edge)}]
 
 # ------------------------------------------------------------------------------
-# NMOS halves of the switch drivers and the enable inverter
+# NMOS switches and NMOS driver halves
 # ------------------------------------------------------------------------------
 
-set drivers_n {
-    {Mgctrl_p_na sg13_lv_nmos 1   0.13 gctrl_p   dn  gctrl_p_m}
-    {Mgctrl_p_nb sg13_lv_nmos 1   0.13 gctrl_p_m en  vss}
-    {Mgdump_p_na sg13_lv_nmos 0.5 0.13 gdump_p   dnb vss}
-    {Mgdump_p_nb sg13_lv_nmos 0.5 0.13 gdump_p   enb vss}
-    {Mgctrl_n_na sg13_lv_nmos 0.5 0.13 gctrl_n   upb vss}
-    {Mgctrl_n_nb sg13_lv_nmos 0.5 0.13 gctrl_n   enb vss}
-    {Mgdump_n_na sg13_lv_nmos 1   0.13 gdump_n   up  gdump_n_m}
-    {Mgdump_n_nb sg13_lv_nmos 1   0.13 gdump_n_m en  vss}
-    {MENn        sg13_lv_nmos 0.5 0.13 enb       en  vss}
+# Each switch sits beside the halves of its own drivers, and the PMOS row
+# above keeps the same order, so that every gate line stays within a few
+# um. The switches drive vctrl and vdump from their east terminals, so the
+# two tracks leave eastward from the last switch and no gate jumper crosses
+# them. vss tracks part the gate lines from vctrl and vdump, the pulse
+# inputs from the gate lines, and the enable lines from the pulse inputs.
+set switches_n {
+    {Mgctrl_n_nb sg13_lv_nmos 0.5 0.13 gctrl_n   enb     vss}
+    {Mgctrl_n_na sg13_lv_nmos 0.5 0.13 gctrl_n   upb     vss}
+    {MSNC        sg13_lv_nmos 4   0.13 xsnk      gctrl_n vctrl}
+    {MSND        sg13_lv_nmos 4   0.13 xsnk      gdump_n vdump}
+    {Mgdump_n_na sg13_lv_nmos 1   0.13 gdump_n   up      gdump_n_m}
+    {Mgdump_n_nb sg13_lv_nmos 1   0.13 gdump_n_m en      vss}
+    {Mgctrl_p_na sg13_lv_nmos 1   0.13 gctrl_p   dn      gctrl_p_m}
+    {Mgctrl_p_nb sg13_lv_nmos 1   0.13 gctrl_p_m en      vss}
+    {Mgdump_p_na sg13_lv_nmos 0.5 0.13 gdump_p   dnb     vss}
+    {Mgdump_p_nb sg13_lv_nmos 0.5 0.13 gdump_p   enb     vss}
+    {MENn        sg13_lv_nmos 0.5 0.13 enb       en      vss}
 }
-lassign [block p $y {gctrl_p gctrl_p_m gdump_p gctrl_n gdump_n gdump_n_m enb vss} \
-                    {dn en dnb enb upb up} vss $drivers_n] y edge
+lassign [block p $y {vss:low vctrl vdump vss:shield xsnk gctrl_n gdump_n gdump_n_m \
+                     gctrl_p gctrl_p_m gdump_p vss vss:mid enb} \
+                    {gctrl_n gdump_n vss:low up dn vss:inputs upb dnb vss:shield en enb} vss $switches_n] y edge
 set east [expr {max($east, $edge)}]
 
 # ------------------------------------------------------------------------------
 # PMOS switches, replica switch and PMOS driver halves
 # ------------------------------------------------------------------------------
 
-set drivers_p {
-    {MSPC        sg13_lv_pmos 4 0.13 vctrl     gctrl_p xsrc}
-    {MSPD        sg13_lv_pmos 4 0.13 vdump     gdump_p xsrc}
-    {MRSP        sg13_lv_pmos 2 0.13 vrep      vss     xrs}
-    {MPoff       sg13_lv_pmos 1 0.13 vbp       en      vdd}
-    {Mgctrl_p_pa sg13_lv_pmos 1 0.13 gctrl_p   dn      vdd}
-    {Mgctrl_p_pb sg13_lv_pmos 1 0.13 gctrl_p   en      vdd}
-    {Mgdump_p_pa sg13_lv_pmos 2 0.13 gdump_p   dnb     gdump_p_m}
-    {Mgdump_p_pb sg13_lv_pmos 2 0.13 gdump_p_m enb     vdd}
-    {Mgctrl_n_pa sg13_lv_pmos 2 0.13 gctrl_n   upb     gctrl_n_m}
+set switches_p {
     {Mgctrl_n_pb sg13_lv_pmos 2 0.13 gctrl_n_m enb     vdd}
+    {Mgctrl_n_pa sg13_lv_pmos 2 0.13 gctrl_n   upb     gctrl_n_m}
     {Mgdump_n_pa sg13_lv_pmos 1 0.13 gdump_n   up      vdd}
     {Mgdump_n_pb sg13_lv_pmos 1 0.13 gdump_n   en      vdd}
+    {Mgctrl_p_pb sg13_lv_pmos 1 0.13 gctrl_p   en      vdd}
+    {Mgctrl_p_pa sg13_lv_pmos 1 0.13 gctrl_p   dn      vdd}
+    {Mgdump_p_pa sg13_lv_pmos 2 0.13 gdump_p   dnb     gdump_p_m}
+    {Mgdump_p_pb sg13_lv_pmos 2 0.13 gdump_p_m enb     vdd}
+    {MSPC        sg13_lv_pmos 4 0.13 xsrc      gctrl_p vctrl}
+    {MSPD        sg13_lv_pmos 4 0.13 xsrc      gdump_p vdump}
+    {MRSP        sg13_lv_pmos 2 0.13 vrep      vss     xrs}
+    {MPoff       sg13_lv_pmos 1 0.13 vbp       en      vdd}
     {MENp        sg13_lv_pmos 1 0.13 enb       en      vdd}
 }
-lassign [block n $y {vss:low vctrl vdump vss:shield xsrc xrs vrep vbp vdd \
-                     gctrl_p gdump_p gdump_p_m gctrl_n gctrl_n_m gdump_n enb} \
-                    {gctrl_p gdump_p vss en dn dnb enb upb up} vdd $drivers_p] y edge
+lassign [block n $y {vss:low vctrl vdump vss:shield gctrl_n gctrl_n_m gdump_n gctrl_p gdump_p \
+                     gdump_p_m vdd xsrc xrs vrep vbp vdd:mid enb} \
+                    {gctrl_p gdump_p vss:low up dn vss:inputs upb dnb vss:shield en enb} vdd $switches_p] y edge
 set east [expr {max($east, $edge)}]
+
+# ------------------------------------------------------------------------------
+# Gate and sink jumpers
+# ------------------------------------------------------------------------------
+
+# Metal4 from a net's lowest track to its highest at x, with a via on each.
+# Every jumper lies west of the switch terminal that starts vctrl or vdump
+# in its rows, so none crosses them.
+proc jumper {net x} {
+    global reach track
+    set heights {}
+    foreach key [array names reach $net/*] {
+        set y [lindex [split $key /] 1]
+        lappend heights $y
+        note_reach $key $x $y
+        layout::rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+    set heights [lsort -real $heights]
+    layout::wire m4 $x [lindex $heights 0] $x [lindex $heights end] $track
+}
+
+jumper gctrl_n 2.0
+jumper xsnk    2.97
+jumper gdump_n 5.2
+jumper gctrl_p 9.6
+jumper gdump_p 12.2
+
+# Pulse inputs west of the rows, rising pair and falling pair apart, so
+# that no input sees a neighbour switch the other way
+set inputs {up -2.0 dn -2.6 upb -3.8 dnb -4.4}
+dict for {net x} $inputs {
+    jumper $net $x
+}
 
 # ------------------------------------------------------------------------------
 # Source, diode and replica source
@@ -389,10 +442,15 @@ foreach key [array names reach trunk/*] {
     layout::wire m4 $x $y1 $x $y2 $track
 }
 
-foreach net {up upb dn dnb vctrl vdump vrep vbn ibias band0 band1 band2 en vdd vss} {
+foreach net {vctrl vdump vrep vbn ibias band0 band1 band2 en vdd vss} {
     set x [lindex [dict get $trunks $net] 0]
     lassign $reach(trunk/$x) x1 x2 y1 y2
     layout::port $net m4 $x $y2
+}
+
+dict for {net x} $inputs {
+    set heights [lmap key [array names reach $net/*] {lindex [split $key /] 1}]
+    layout::port $net m4 $x [tcl::mathfunc::max {*}$heights]
 }
 
 layout::write_gds pump
