@@ -21,10 +21,10 @@ set track      0.3
 
 # Trunk order: vctrl and vdump run between two vss trunks, and a third vss
 # trunk parts the enable lines from the band lines. The switch gate lines
-# and the pulse inputs have no trunk. They are joined by short Metal4
+# the pulse inputs and xsrc have no trunk. They are joined by short Metal4
 # jumpers beside or just west of their drivers.
 set trunk_nets {
-    vdd vbp xsrc xrs vrep ibias vbn
+    vdd vbp xrs vrep ibias vbn
     vss vctrl vdump vss
     en enb vss band0 band1 band2
 }
@@ -242,8 +242,8 @@ set switches_n {
     {MENn        sg13_lv_nmos 0.5 0.13 enb       en      vss}
 }
 lassign [block p $y {vss:low vctrl vdump vss:shield xsnk gctrl_n gdump_n gdump_n_m \
-                     gctrl_p gctrl_p_m gdump_p vss vss:mid enb} \
-                    {gctrl_n gdump_n vss:low up dn vss:inputs upb dnb vss:shield en enb} vss $switches_n] y edge
+                     gctrl_p gctrl_p_m gdump_p gap_gate vss enb} \
+                    {gctrl_n gdump_n gap_gate vss:low up dn vss:inputs upb dnb vss:shield en enb} vss $switches_n] y edge
 set east [expr {max($east, $edge)}]
 
 # ------------------------------------------------------------------------------
@@ -266,8 +266,8 @@ set switches_p {
     {MENp        sg13_lv_pmos 1 0.13 enb       en      vdd}
 }
 lassign [block n $y {vss:low vctrl vdump vss:shield gctrl_n gctrl_n_m gdump_n gctrl_p gdump_p \
-                     gdump_p_m vdd xsrc xrs vrep vbp vdd:mid enb} \
-                    {gctrl_p gdump_p vss:low up dn vss:inputs upb dnb vss:shield en enb} vdd $switches_p] y edge
+                     gdump_p_m vdd xsrc xrs vrep vbp enb} \
+                    {gctrl_p gdump_p gap_gate vss:low up dn vss:inputs upb dnb vss:shield en enb} vdd $switches_p] y edge
 set east [expr {max($east, $edge)}]
 
 # ------------------------------------------------------------------------------
@@ -323,10 +323,14 @@ foreach half {1 2} {
         }
     }
     lappend sources [list MPX${half}b sg13_lv_pmos 2 0.5 vdd vdd vdd]
-    lassign [block n $y {vdd xsrc vbp xrs} {vbp vdd} vdd $sources] y edge
+    lassign [block n $y {vdd gap_low xsrc gap_high vbp xrs} {vbp vdd} vdd $sources] y edge
     set east [expr {max($east, $edge)}]
     set order [lreverse $order]
 }
+
+# xsrc rises from the PMOS switches east of MSPD. Its tracks in the source
+# rows keep an empty slot either side, against vdd and vbp.
+jumper xsrc 19.6
 
 # ------------------------------------------------------------------------------
 # Trunks and tracks
