@@ -235,10 +235,10 @@ set switches_n {
     {MSND        sg13_lv_nmos 4   0.13 xsnk      gdump_n vdump}
     {Mgdump_n_na sg13_lv_nmos 1   0.13 gdump_n   up      gdump_n_m}
     {Mgdump_n_nb sg13_lv_nmos 1   0.13 gdump_n_m en      vss}
-    {Mgctrl_p_na sg13_lv_nmos 1   0.13 gctrl_p   dn      gctrl_p_m}
-    {Mgctrl_p_nb sg13_lv_nmos 1   0.13 gctrl_p_m en      vss}
-    {Mgdump_p_na sg13_lv_nmos 0.5 0.13 gdump_p   dnb     vss}
-    {Mgdump_p_nb sg13_lv_nmos 0.5 0.13 gdump_p   enb     vss}
+    {Mgctrl_p_na sg13_lv_nmos 2   0.13 gctrl_p   dn      gctrl_p_m}
+    {Mgctrl_p_nb sg13_lv_nmos 2   0.13 gctrl_p_m en      vss}
+    {Mgdump_p_na sg13_lv_nmos 1   0.13 gdump_p   dnb     vss}
+    {Mgdump_p_nb sg13_lv_nmos 1   0.13 gdump_p   enb     vss}
     {MENn        sg13_lv_nmos 0.5 0.13 enb       en      vss}
 }
 lassign [block p $y {vss:low vctrl vdump vss:shield xsnk gctrl_n gdump_n gdump_n_m \
@@ -255,10 +255,10 @@ set switches_p {
     {Mgctrl_n_pa sg13_lv_pmos 2 0.13 gctrl_n   upb     gctrl_n_m}
     {Mgdump_n_pa sg13_lv_pmos 1 0.13 gdump_n   up      vdd}
     {Mgdump_n_pb sg13_lv_pmos 1 0.13 gdump_n   en      vdd}
-    {Mgctrl_p_pb sg13_lv_pmos 1 0.13 gctrl_p   en      vdd}
-    {Mgctrl_p_pa sg13_lv_pmos 1 0.13 gctrl_p   dn      vdd}
-    {Mgdump_p_pa sg13_lv_pmos 2 0.13 gdump_p   dnb     gdump_p_m}
-    {Mgdump_p_pb sg13_lv_pmos 2 0.13 gdump_p_m enb     vdd}
+    {Mgctrl_p_pb sg13_lv_pmos 2 0.13 gctrl_p   en      vdd}
+    {Mgctrl_p_pa sg13_lv_pmos 2 0.13 gctrl_p   dn      vdd}
+    {Mgdump_p_pa sg13_lv_pmos 4 0.13 gdump_p   dnb     gdump_p_m}
+    {Mgdump_p_pb sg13_lv_pmos 4 0.13 gdump_p_m enb     vdd}
     {MSPC        sg13_lv_pmos 4 0.13 xsrc      gctrl_p vctrl}
     {MSPD        sg13_lv_pmos 4 0.13 xsrc      gdump_p vdump}
     {MRSP        sg13_lv_pmos 2 0.13 vrep      vss     xrs}

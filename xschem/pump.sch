@@ -116,48 +116,56 @@ C {lab_pin.sym} 500 -180 0 0 {name=l76 lab=gctrl_p}
 C {lab_pin.sym} 540 -210 0 0 {name=l77 lab=xsrc}
 C {lab_pin.sym} 540 -180 0 0 {name=l78 lab=vdd}
 T {dn steers the source to vctrl} 480 -90 0 0 0.2 0.2 {}
+T {doubled: PMOS switch turns far from the rail} 840 -140 0 0 0.12 0.12 {}
+T {doubled: PMOS switch turns far from the rail} 1020 -140 0 0 0.12 0.12 {}
+T {doubled: PMOS switch turns far from the rail} 1200 -140 0 0 0.12 0.12 {}
+T {doubled: PMOS switch turns far from the rail} 1380 -140 0 0 0.12 0.12 {}
+T {doubled: PMOS switch turns far from the rail} 1740 -140 0 0 0.12 0.12 {}
+T {doubled: PMOS switch turns far from the rail} 1920 -140 0 0 0.12 0.12 {}
+T {doubled: PMOS switch turns far from the rail} 300 120 0 0 0.12 0.12 {}
+T {doubled: PMOS switch turns far from the rail} 480 120 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -180 0 0 {name=MSPD l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -150 0 0 {name=l79 lab=vdump}
 C {lab_pin.sym} 680 -180 0 0 {name=l80 lab=gdump_p}
 C {lab_pin.sym} 720 -210 0 0 {name=l81 lab=xsrc}
 C {lab_pin.sym} 720 -180 0 0 {name=l82 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 -180 0 0 {name=Mgctrl_p_na l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -180 0 0 {name=Mgctrl_p_na l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 -210 0 0 {name=l83 lab=gctrl_p}
 C {lab_pin.sym} 860 -180 0 0 {name=l84 lab=dn}
 C {lab_pin.sym} 900 -150 0 0 {name=l85 lab=gctrl_p_m}
 C {lab_pin.sym} 900 -180 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -180 0 0 {name=Mgctrl_p_nb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -180 0 0 {name=Mgctrl_p_nb l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 -210 0 0 {name=l87 lab=gctrl_p_m}
 C {lab_pin.sym} 1040 -180 0 0 {name=l88 lab=en}
 C {lab_pin.sym} 1080 -150 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 1080 -180 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -180 0 0 {name=Mgctrl_p_pa l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -180 0 0 {name=Mgctrl_p_pa l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 -150 0 0 {name=l91 lab=gctrl_p}
 C {lab_pin.sym} 1220 -180 0 0 {name=l92 lab=dn}
 C {lab_pin.sym} 1260 -210 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 1260 -180 0 0 {name=l94 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -180 0 0 {name=Mgctrl_p_pb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -180 0 0 {name=Mgctrl_p_pb l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 -150 0 0 {name=l95 lab=gctrl_p}
 C {lab_pin.sym} 1400 -180 0 0 {name=l96 lab=en}
 C {lab_pin.sym} 1440 -210 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 1440 -180 0 0 {name=l98 lab=vdd}
 T {en low parks both pairs on vdump} 1560 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -180 0 0 {name=Mgdump_p_pa l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -180 0 0 {name=Mgdump_p_pa l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 -150 0 0 {name=l101 lab=gdump_p}
 C {lab_pin.sym} 1760 -180 0 0 {name=l102 lab=dnb}
 C {lab_pin.sym} 1800 -210 0 0 {name=l103 lab=gdump_p_m}
 C {lab_pin.sym} 1800 -180 0 0 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -180 0 0 {name=Mgdump_p_pb l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -180 0 0 {name=Mgdump_p_pb l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 -150 0 0 {name=l105 lab=gdump_p_m}
 C {lab_pin.sym} 1940 -180 0 0 {name=l106 lab=enb}
 C {lab_pin.sym} 1980 -210 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 1980 -180 0 0 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 80 0 0 {name=Mgdump_p_na l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 80 0 0 {name=Mgdump_p_na l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 50 0 0 {name=l109 lab=gdump_p}
 C {lab_pin.sym} 320 80 0 0 {name=l110 lab=dnb}
 C {lab_pin.sym} 360 110 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 360 80 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 80 0 0 {name=Mgdump_p_nb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 80 0 0 {name=Mgdump_p_nb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 50 0 0 {name=l113 lab=gdump_p}
 C {lab_pin.sym} 500 80 0 0 {name=l114 lab=enb}
 C {lab_pin.sym} 540 110 0 0 {name=l115 lab=vss}
