@@ -76,3 +76,16 @@ The whole configuration then passed (`signoff run signoff/charge_pump.toml`: drc
 | Fast | 15.49 / 4.58 / -9.18 | 15.49 |
 
 The offset still moves by about 24 ps across the control range at each corner. The schematic has not been rerun with the doubled drivers.
+
+The pump bench of the product configuration was run once at the fast corner on the drawn cells (`signoff sim signoff/torpor_clock.toml pump --corner fast`, 20 mismatch samples with the default seed, only the preset and loop filter from their schematics). Its figures are given in the following table.
+
+| Figure | Nominal | 20 samples |
+|---|---|---|
+| Phase offset (ps) | 3.162 | -14.28 to 16.41, sigma 7.37 |
+| Up current, mid window (uA) | 34.097 | sigma 1.02 |
+| Down current, mid window (uA) | 34.036 | sigma 0.847 |
+| Band 0 and band 7 currents (uA) | 24.235, 57.42 | sigma 0.607, 1.31 |
+| Up-down mismatch, low, mid and high (%) | 0.154, -0.181, -1.156 | mid sigma 2.44 |
+| Hold leakage (nA) | 0.3719 | 0.3704 to 0.373 |
+
+The bench was not run at typical or slow after the rework.
