@@ -27,7 +27,7 @@ The redrawn layout alone brought the gates to the rails at the fast corner but f
 | Slow | -27.09 / -38.07 / -22.86 |
 | Fast | 3.31 / -1.24 / -10.17 |
 
-Every offset was negative, so the NMOS sink's window was the longer. The PMOS switches turn at a gate voltage near 0.3 V, about 0.4 V below xsrc, which the gate reaches late on its falling edge and leaves early on its rising edge. At ss and 125 C the slower edges make that window loss larger than the NMOS pair's. Scratch runs of the bench's deck at the slow corner and the middle control point, on the extracted netlist with the driver widths scaled, gave the figures in the following table.
+All but one offset were negative, so the NMOS sink's window was the longer. The likely cause is that the PMOS switches turn at a gate voltage about one threshold below xsrc (0.69 V at slow), which the gate reaches late on its falling edge and leaves early on its rising edge, and at ss and 125 C the slower edges make that loss larger than the NMOS pair's. Scratch runs of the bench's deck at the slow corner and the middle control point, on the extracted netlist with the driver widths scaled, gave the figures in the following table.
 
 | Drivers scaled | Slow, vdd/2 (ps) |
 |---|---|
