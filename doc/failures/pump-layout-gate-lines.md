@@ -27,7 +27,7 @@ The redrawn layout alone brought the gates to the rails at the fast corner but f
 | Slow | -27.09 / -38.07 / -22.86 |
 | Fast | 3.31 / -1.24 / -10.17 |
 
-Every offset was negative, so the NMOS sink's window was the longer. The PMOS switches turn at a gate voltage near 0.3 V, about 0.4 V below xsrc, which the gate reaches late on its falling edge and leaves early on its rising edge. At ss and 125 C the slower edges make that window loss larger than the NMOS pair's. Scratch runs of the bench's deck at the slow corner and the middle control point, on the extracted netlist with the driver widths scaled, gave the figures in the following table.
+All but one offset were negative, so the NMOS sink's window was the longer. The likely cause is that the PMOS switches turn at a gate voltage about one threshold below xsrc (0.69 V at slow), which the gate reaches late on its falling edge and leaves early on its rising edge, and at ss and 125 C the slower edges make that loss larger than the NMOS pair's. Scratch runs of the bench's deck at the slow corner and the middle control point, on the extracted netlist with the driver widths scaled, gave the figures in the following table.
 
 | Drivers scaled | Slow, vdd/2 (ps) |
 |---|---|
@@ -76,3 +76,16 @@ The whole configuration then passed (`signoff run signoff/charge_pump.toml`: drc
 | Fast | 15.49 / 4.58 / -9.18 | 15.49 |
 
 The offset still moves by about 24 ps across the control range at each corner. The schematic has not been rerun with the doubled drivers.
+
+The pump bench of the product configuration was run once at the fast corner on the drawn cells (`signoff sim signoff/torpor_clock.toml pump --corner fast`, 20 mismatch samples with the default seed, only the preset and loop filter from their schematics). Its figures are given in the following table.
+
+| Figure | Nominal | 20 samples |
+|---|---|---|
+| Phase offset (ps) | 3.162 | -14.28 to 16.41, sigma 7.37 |
+| Up current, mid window (uA) | 34.097 | sigma 1.02 |
+| Down current, mid window (uA) | 34.036 | sigma 0.847 |
+| Band 0 and band 7 currents (uA) | 24.235, 57.42 | sigma 0.607, 1.31 |
+| Up-down mismatch, low, mid and high (%) | 0.154, -0.181, -1.156 | mid sigma 2.44 |
+| Hold leakage (nA) | 0.3719 | 0.3704 to 0.373 |
+
+The bench was not run at typical or slow after the rework.
