@@ -34,8 +34,9 @@ from 256.
 The table gives each figure of the specification at the typical, slow and
 fast corners, with its source and the run that made it. Every figure was
 printed by the sign-off command's benches in one clean-clone CI run (`.ci/run` on a clean clone of commit 609e0b4 with an empty HOME).
-No block is drawn yet, so every transistor figure is from the schematic
-netlists. A model figure comes from the SystemVerilog real-number model or the
+No block was drawn at that commit, so every transistor figure is from the
+schematic netlists. The drawn pump and OTAs of section 2 came later, and their
+figures beside the schematic's are given there. A model figure comes from the SystemVerilog real-number model or the
 linear loop, fitted at the same corner to block runs on the schematic. The
 jitter is an estimate from .noise and the ring's impulse sensitivity.
 
@@ -88,7 +89,51 @@ Three plots are made by `tools/plots.py` (`make plots`) from a sign-off run.
 ![Lock transient](doc/plots/lock_transient.png)
 ![Phase noise by source](doc/plots/phase_noise.png)
 
-## 2. Register map
+## 2. Drawn blocks
+
+The pump and its two OTAs are drawn, because their static offset, matching and
+standby leakage are what a layout can spoil. Each is placed by a short Magic
+script of its own in `layout/` from the kit's device generators (`make layout`
+writes `build/gds/CELL.gds`), with the procs that the three share in
+`layout/common.tcl`. The up source, its diode and the replica source are 2 um
+unit devices in two mirrored rows with dummies, and the sinks are drawn as
+dummy, MNK, MRNK, MNK, dummy, each group inside its own tap ring. The band legs
+are one array of identical units. Each switch has its two gate drivers beside
+it, and vctrl and vdump run side by side between vss shields, away from the
+gate lines. The OTAs' input pairs and mirrors are split into halves in ABBA
+order with dummies at the row ends, except the replica's 0.3 um NMOS pair,
+which stays one finger a side because a 0.15 um half would not carry half the
+current. Every bench of both configurations simulates these cells from their
+extracted netlists (capacitance only). The other blocks are still schematics.
+
+The drawn cells' own configuration, `signoff/charge_pump.toml`, holds them to
+zero DRC errors in the kit's KLayout deck, an LVS match and the `pump_offset`
+row on the extracted netlist. The following table gives the figures of
+`signoff run signoff/charge_pump.toml` on commit 8b01e98, which printed
+SIGNOFF PASS.
+
+| Cell | Area (um2) | Wiring (fF) | DRC | LVS |
+|---|---|---|---|---|
+| pump | 10,844 | 603.0 | 0 errors | match |
+| ota_replica | 1,097 | 77.3 | 0 errors | match |
+| ota_follower | 12,575 | 878.1 | 0 errors | match |
+
+The `pump_alone` deck drives up and dn through kit inverters with coincident
+250 ps pulses at 30 MHz and prints the worst charge per cycle over the pump
+current at three control voltages. Its figures on both netlists are listed
+below (the schematic runs used `signoff sim ... --schematic`, with the same
+driver sizes and no wire loads).
+
+| pump_offset (ps), limit +-25 | Typical | Slow | Fast |
+|---|---|---|---|
+| Extracted, vdd/2 - 0.225 V, vdd/2, vdd/2 + 0.225 V | 8.24, -6.20, -16.10 | 8.36, -8.72, -10.34 | 15.49, 4.58, -9.18 |
+| Schematic, the same points | 12.32, 1.43, -16.70 | 17.44, -0.75, -16.87 | 15.91, 8.14, -8.71 |
+
+![pump](doc/plots/pump_layout.png)
+![ota_replica](doc/plots/ota_replica_layout.png)
+![ota_follower](doc/plots/ota_follower_layout.png)
+
+## 3. Register map
 
 The register port is synchronous to the reference clock. Read data is
 registered and appears one reference cycle after `reg_addr`.
@@ -109,7 +154,7 @@ registered and appears one reference cycle after `reg_addr`.
 | 0x5 | count high | 1:0 | last count [9:8] | 0 | RO |
 | 0x6 to 0xF | reserved | | | 0 | reads 0, writes ignored |
 
-## 3. Set-up and commands
+## 4. Set-up and commands
 
 The project needs ngspice, xschem, Magic, Netgen, KLayout, Verilator, Icarus
 Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off
@@ -130,7 +175,7 @@ CI (`.ci/run`) runs `make test`, then `make signoff`, then prints
 `python3 tools/results_table.py build/signoff/torpor_clock` prints the results
 and CPU tables below from a whole sign-off run.
 
-## 4. Runs and CPU time
+## 5. Runs and CPU time
 
 The whole transistor loop costs about 810 CPU seconds per microsecond at
 typical, so the 8 us that acquisition and the frequency step need would take
@@ -176,12 +221,13 @@ seconds a corner on the second-cut ring), and its fast corner ran nearly alone
 for its last quarter of an hour. Other runs shared the machine during the first part
 of this CI run, so its wall time reads somewhat long.
 
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | One schematic for each leaf block |
 | `spice/` | Hand-written levels above the leaves (vco, divider, charge_pump, pll_core) |
+| `layout/` | Magic scripts that draw the pump and its two OTAs |
 | `rtl/` | torpor_ctrl and its parts, synthesisable SystemVerilog |
 | `model/` | Real-number models of the analog blocks and the model's scenarios |
 | `benches/` | Command benches run by `signoff`, and `benches/dev/` with the behavioural stand-ins used to close the first loop |
