@@ -129,6 +129,35 @@ driver sizes and no wire loads).
 | Extracted, vdd/2 - 0.225 V, vdd/2, vdd/2 + 0.225 V | 8.24, -6.20, -16.10 | 8.36, -8.72, -10.34 | 15.49, 4.58, -9.18 |
 | Schematic, the same points | 12.32, 1.43, -16.70 | 17.44, -0.75, -16.87 | 15.91, 8.14, -8.71 |
 
+The following table sets the figures that a layout can move on the extracted
+cells beside the schematic's. The schematic figures are those of section 1
+(clean-clone CI run of 609e0b4, with the estimated wire loads and the pump's
+first driver sizes). The extracted figures come from `signoff sim
+signoff/torpor_clock.toml BENCH --corner C -j 1` runs of the loop and pump
+benches on commit 8b01e98, except the pump bench at fast, which ran on the
+same pump on its own branch. Only preset, loop_filter and the blocks outside
+the charge pump stay schematic in those runs.
+
+| Figure | Schematic, typical / slow / fast | Extracted, typical / slow / fast | Run |
+|---|---|---|---|
+| Static phase error (ps) | -3.53 / 0.09 / -7.20 | 2.52 / 5.31 / 3.26 | loop bench, settling run |
+| Static phase error, whole transistor loop (ps) | -1.88 / -7.94 / -9.39 | 12.82 / -6.45 / 10.67 | loop bench, transistor run |
+| Lock spread, last 16 cycles (ps) | 1.69 / 2.31 / 1.43 | 1.26 / 1.04 / 1.11 | loop bench, settling run |
+| Lock spread, whole transistor loop (ps) | 6.57 / 7.97 / 10.65 | 11.47 / 13.51 / 11.09 | loop bench, transistor run |
+| Pump phase offset, sigma of 20 mismatch samples (ps) | 7.33 / - / - | 6.55 / 6.25 / 7.37 | pump bench |
+| Hold leakage onto the filter at 125 C (nA) | 0.3584 / 0.3251 / 0.3552 | 0.3614 / 0.3254 / 0.3719 | pump bench |
+
+The transistor run's spread grew by 1 to 5 ps on the drawn cells, and its
+static phase error moved by up to 20 ps. Both are printed and not gated, and
+both stay inside the 60 ps and 20 ps limits that the settling run is held to.
+The extracted cells also cost CPU time. The loop bench took 3,088, 2,901 and
+3,093 CPU seconds at typical, slow and fast in those runs (settling plus
+transistor run), against 1,726, 1,525 and 1,888 on the schematic. The three
+extracted cells hold 321 transistors against 87 in their schematics (the
+follower alone 194 against 25), because sources, pairs and tails are drawn as
+unit devices with dummies. Those runs shared the machine with up to ten other
+simulations, so their CPU seconds may read somewhat high.
+
 ![pump](doc/plots/pump_layout.png)
 ![ota_replica](doc/plots/ota_replica_layout.png)
 ![ota_follower](doc/plots/ota_follower_layout.png)
