@@ -158,6 +158,267 @@ proc layout::guard_ring {kind x1 y1 x2 y2} {
 }
 
 # ------------------------------------------------------------------------------
+# Rows and channels
+# ------------------------------------------------------------------------------
+
+# Devices sit in rows of single-finger units, each row in its own tap ring.
+# Source and drain stubs drop on Metal2 to Metal3 tracks in a channel under
+# the row, gate stubs rise to a channel above it, and nets that leave a row
+# meet Metal4 trunks east of the rows.
+#
+# These procs share their settings and state with the calling script as
+# globals:
+#   pitch       track pitch
+#   gap         space after a device, by device name
+#   ring_space  ring centre line to row
+#   stub        Metal2 stub width
+#   track       Metal3 and Metal4 wire width
+#   reach       extent of every track and trunk, keyed net/height and trunk/x
+#   placed      terminal nets of the row being connected
+#   bands       bottom and top of every ring, in block order
+#   trunks      trunk x of every net, set by layout::trunk_bus
+
+proc layout::note_reach {key x y} {
+    global reach
+    if {![info exists reach($key)]} {
+        set reach($key) [list $x $x $y $y]
+    } else {
+        lassign $reach($key) x1 x2 y1 y2
+        set reach($key) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}] \
+                              [expr {min($y1, $y)}] [expr {max($y2, $y)}]]
+    }
+}
+
+# Metal2 stub from (x, y) to a track at height ty, with a via to Metal3
+proc layout::drop {x y ty key} {
+    global stub
+    set half [expr {$stub / 2.0}]
+    if {$ty < $y} {
+        rect m2 [expr {$x - $half}] [expr {$ty - 0.2}] [expr {$x + $half}] $y
+    } else {
+        rect m2 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$ty + 0.2}]
+    }
+    rect via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+    note_reach $key $x $ty
+}
+
+# Each entry: instance, device, w, l, drain, gate and source nets. Returns
+# the row's bounding box.
+proc layout::row {x0 y0 entries} {
+    global gap placed
+    set x $x0
+    set top $y0
+    foreach entry $entries {
+        lassign $entry name device w l drain gate source
+        place $device $name $x $y0 w $w l $l nf 1 guard 0 topc 1 botc 0 viagate 0
+        lassign [bounds $name] llx lly urx ury
+        set x [expr {$urx + [dict get $gap $device]}]
+        set top [expr {max($top, $ury)}]
+        lappend placed [list $name $drain $gate $source]
+    }
+    return [list $x0 $y0 [expr {$x - [dict get $gap $device]}] $top]
+}
+
+# Stubs of every placed device to its row's tracks. The gate via sits
+# 0.45 um above the gate contact, because the generator's own gate via on
+# a 0.5 um wide device comes within 0.21 um of its drain and source Metal2
+# (M2.b). A second track of a net takes a suffix (vss:shield).
+proc layout::connect {entries below above} {
+    foreach entry $entries {
+        lassign $entry name drain gate source
+        foreach {label net} [list D $drain S $source] {
+            lassign [pin $name $label] x y
+            set ty [track_of $below $net]
+            drop $x $y $ty $net/$ty
+        }
+        lassign [pin $name G] x y
+        set y [expr {$y + 0.45}]
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] $y
+        set ty [track_of $above $gate]
+        drop $x $y $ty $gate/$ty
+    }
+}
+
+# Height of a net's track in a channel, its shield track if it has no other
+proc layout::track_of {channel net} {
+    if {[dict exists $channel $net]} {
+        return [dict get $channel $net]
+    }
+    return [dict get $channel $net:shield]
+}
+
+# Tracks bottom up from height y: returns dict net -> y
+proc layout::tracks {y nets} {
+    global pitch
+    set result [dict create]
+    foreach net $nets {
+        dict set result $net $y
+        set y [expr {$y + $pitch}]
+    }
+    return $result
+}
+
+# Tap ring tie: Metal1 pad on the ring, via up to Metal2 and a stub down to
+# the given track
+proc layout::ring_tie {x y ty net} {
+    rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.2}]
+    drop $x $y $ty $net/$ty
+}
+
+# Ring round a row with its tie to a track in the channel below
+proc layout::ring {kind box ty net} {
+    global ring_space
+    lassign $box x1 y1 x2 y2
+    set x1 [expr {$x1 - $ring_space}]
+    set y1 [expr {$y1 - $ring_space}]
+    set x2 [expr {$x2 + $ring_space}]
+    set y2 [expr {$y2 + $ring_space}]
+    guard_ring $kind $x1 $y1 $x2 $y2
+    ring_tie [expr {$x1 + 0.6}] $y1 $ty $net
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Row of devices with its ring and both channels, its lowest track at
+# height y. Returns the height for the next block and the ring's east edge.
+proc layout::block {kind y below above tie entries} {
+    global placed ring_space pitch bands
+    set below [tracks $y $below]
+    set y0 [expr {$y + ([dict size $below] - 1) * $pitch + $ring_space + 0.9}]
+    set placed {}
+    set box [row 0 $y0 $entries]
+    set above [tracks [expr {[lindex $box 3] + $ring_space + 0.9}] $above]
+    connect $placed $below $above
+    set outer [ring $kind $box [dict get $below $tie] $tie]
+    lappend bands [list [lindex $outer 1] [lindex $outer 3]]
+    foreach channel [list $below $above] {
+        dict for {key height} $channel {
+            if {[string match *:* $key]} {
+                shield $key $height [lindex $outer 0] [lindex $outer 2]
+            }
+        }
+    }
+    set next [expr {[lindex [dict values $above] end] + 2 * $pitch}]
+    return [list $next [lindex $outer 2]]
+}
+
+# Shield track along a whole row
+proc layout::shield {key y x1 x2} {
+    set net [lindex [split $key :] 0]
+    note_reach $net/$y $x1 $y
+    note_reach $net/$y $x2 $y
+}
+
+# ------------------------------------------------------------------------------
+# Trunks and capacitor plates
+# ------------------------------------------------------------------------------
+
+proc layout::via3 {x y} {
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    note_reach trunk/$x $x $y
+}
+
+# Trunks a pitch apart east from x, in the given order, where a net listed
+# twice gets two. Returns the x of the last trunk.
+proc layout::trunk_bus {x nets} {
+    global trunks pitch
+    set trunks [dict create]
+    set index 0
+    foreach net $nets {
+        dict lappend trunks $net [expr {$x + $index * $pitch}]
+        incr index
+    }
+    return [expr {$x + ($index - 1) * $pitch}]
+}
+
+# Metal3 along every track, carried east to each trunk of its net
+proc layout::track_wires {} {
+    global reach trunks track
+    foreach key [array names reach] {
+        lassign [split $key /] net y
+        lassign $reach($key) x1 x2
+        if {[dict exists $trunks $net]} {
+            foreach x [dict get $trunks $net] {
+                set x2 [expr {max($x2, $x)}]
+                via3 $x $y
+            }
+        }
+        wire m3 $x1 $y $x2 $y $track
+    }
+}
+
+# Metal4 along every trunk, at least 1 um long
+proc layout::trunk_wires {} {
+    global reach track
+    foreach key [array names reach trunk/*] {
+        set x [lindex [split $key /] 1]
+        lassign $reach($key) x1 x2 y1 y2
+        set y2 [expr {max($y2, $y1 + 1.0)}]
+        set reach($key) [list $x1 $x2 $y1 $y2]
+        wire m4 $x $y1 $x $y2 $track
+    }
+}
+
+# Port at the north end of a net's first trunk
+proc layout::trunk_ports {nets} {
+    global reach trunks
+    foreach net $nets {
+        set x [lindex [dict get $trunks $net] 0]
+        lassign $reach(trunk/$x) x1 x2 y1 y2
+        port $net m4 $x $y2
+    }
+}
+
+# Top plate out through TopMetal1 to a TopVia1 and Via4 stack west of the
+# cap, bottom plate out through a Metal5 tab on the given side. Via4 is
+# kept 0.8 um clear of the MIM (MIM.i).
+proc layout::top_plate {cap offset} {
+    lassign [pin $cap C1] cx cy
+    set x [expr {$cx - $offset}]
+    set y [expr {$cy + 3.0}]
+    rect m6 [expr {$x - 0.8}] [expr {$y - 1.0}] $cx [expr {$y + 1.0}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    via $x $y 4 5
+    return [list $x $y]
+}
+
+proc layout::bottom_plate {cap offset {side west}} {
+    lassign [pin $cap C1] cx cy
+    lassign [bounds $cap] llx lly urx ury
+    set y [expr {$cy - 5.0}]
+    if {$side eq "west"} {
+        set x [expr {$cx - $offset}]
+        rect m5 [expr {$x - 0.4}] [expr {$y - 1.0}] [expr {$llx + 0.1}] [expr {$y + 1.0}]
+    } else {
+        set x [expr {$cx + $offset}]
+        rect m5 [expr {$urx - 0.1}] [expr {$y - 1.0}] [expr {$x + 0.4}] [expr {$y + 1.0}]
+    }
+    via $x $y 4 5
+    return [list $x $y]
+}
+
+# Metal4 from a stack to height y, then Metal3 west to the net's trunk
+proc layout::to_trunk {point y net} {
+    global trunks track
+    lassign $point x y0
+    wire m4 $x $y0 $x $y $track
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    set tx [lindex [dict get $trunks $net] 0]
+    wire m3 $tx $y $x $y $track
+    via3 $tx $y
+}
+
+# Band interiors carry no Metal3, so the cap wires cross the bus there
+proc layout::band_middle {index} {
+    global bands
+    lassign [lindex $bands $index] y1 y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+# ------------------------------------------------------------------------------
 # Ports and output
 # ------------------------------------------------------------------------------
 

@@ -10,11 +10,8 @@ layout::start pump
 # Routing plan
 # ------------------------------------------------------------------------------
 
-# Devices sit in rows. Source and drain stubs drop on Metal2 to Metal3
-# tracks in a channel under their row, gate stubs rise to a channel above
-# it, and nets shared between rows meet Metal4 trunks east of the rows.
 set pitch      0.6
-set gap        0.6
+set gap        {sg13_lv_nmos 0.6 sg13_lv_pmos 0.6}
 set ring_space 1.0
 set stub       0.2
 set track      0.3
@@ -31,144 +28,6 @@ set trunk_nets {
 
 # Extent of every track and trunk, keyed net/height and trunk/x
 array set reach {}
-
-proc note_reach {key x y} {
-    global reach
-    if {![info exists reach($key)]} {
-        set reach($key) [list $x $x $y $y]
-    } else {
-        lassign $reach($key) x1 x2 y1 y2
-        set reach($key) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}] \
-                              [expr {min($y1, $y)}] [expr {max($y2, $y)}]]
-    }
-}
-
-# Metal2 stub from (x, y) to a track at height ty, with a via to Metal3
-proc drop {x y ty key} {
-    global stub
-    set half [expr {$stub / 2.0}]
-    if {$ty < $y} {
-        layout::rect m2 [expr {$x - $half}] [expr {$ty - 0.2}] [expr {$x + $half}] $y
-    } else {
-        layout::rect m2 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$ty + 0.2}]
-    }
-    layout::rect via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
-    note_reach $key $x $ty
-}
-
-# ------------------------------------------------------------------------------
-# Rows
-# ------------------------------------------------------------------------------
-
-# Each entry: instance, device, w, l, drain, gate and source nets. Returns
-# the row's bounding box.
-proc row {x0 y0 entries} {
-    global gap placed
-    set x $x0
-    set top $y0
-    foreach entry $entries {
-        lassign $entry name device w l drain gate source
-        layout::place $device $name $x $y0 w $w l $l nf 1 guard 0 topc 1 botc 0 viagate 0
-        lassign [layout::bounds $name] llx lly urx ury
-        set x [expr {$urx + $gap}]
-        set top [expr {max($top, $ury)}]
-        lappend placed [list $name $drain $gate $source]
-    }
-    return [list $x0 $y0 [expr {$x - $gap}] $top]
-}
-
-# Stubs of every placed device to its row's tracks. The gate via sits
-# 0.45 um above the gate contact, because the generator's own gate via on
-# a 0.5 um wide device comes within 0.21 um of its drain and source Metal2
-# (M2.b). A second track of a net takes a suffix (vss:shield).
-proc connect {entries below above} {
-    foreach entry $entries {
-        lassign $entry name drain gate source
-        foreach {label net} [list D $drain S $source] {
-            lassign [layout::pin $name $label] x y
-            set ty [track_of $below $net]
-            drop $x $y $ty $net/$ty
-        }
-        lassign [layout::pin $name G] x y
-        set y [expr {$y + 0.45}]
-        layout::rect m1 [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$x + 0.13}] [expr {$y + 0.15}]
-        layout::rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-        layout::rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] $y
-        set ty [track_of $above $gate]
-        drop $x $y $ty $gate/$ty
-    }
-}
-
-# Height of a net's track in a channel, its shield track if it has no other
-proc track_of {channel net} {
-    if {[dict exists $channel $net]} {
-        return [dict get $channel $net]
-    }
-    return [dict get $channel $net:shield]
-}
-
-# Tracks bottom up from height y: returns dict net -> y
-proc tracks {y nets} {
-    global pitch
-    set result [dict create]
-    foreach net $nets {
-        dict set result $net $y
-        set y [expr {$y + $pitch}]
-    }
-    return $result
-}
-
-# Tap ring tie: Metal1 pad on the ring, via up to Metal2 and a stub down to
-# the given track
-proc ring_tie {x y ty net} {
-    layout::rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    layout::rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    layout::rect m2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.2}]
-    drop $x $y $ty $net/$ty
-}
-
-# Ring round a row with its tie to a track in the channel below
-proc ring {kind box ty net} {
-    global ring_space
-    lassign $box x1 y1 x2 y2
-    set x1 [expr {$x1 - $ring_space}]
-    set y1 [expr {$y1 - $ring_space}]
-    set x2 [expr {$x2 + $ring_space}]
-    set y2 [expr {$y2 + $ring_space}]
-    layout::guard_ring $kind $x1 $y1 $x2 $y2
-    ring_tie [expr {$x1 + 0.6}] $y1 $ty $net
-    return [list $x1 $y1 $x2 $y2]
-}
-
-# Row of devices with its ring and both channels, its lowest track at
-# height y. Returns the height for the next block and the ring's east edge.
-proc block {kind y below above tie entries} {
-    global placed ring_space pitch bands
-    set below [tracks $y $below]
-    set y0 [expr {$y + ([dict size $below] - 1) * $pitch + $ring_space + 0.9}]
-    set placed {}
-    set box [row 0 $y0 $entries]
-    set above [tracks [expr {[lindex $box 3] + $ring_space + 0.9}] $above]
-    connect $placed $below $above
-    set outer [ring $kind $box [dict get $below $tie] $tie]
-    lappend bands [list [lindex $outer 1] [lindex $outer 3]]
-    foreach channel [list $below $above] {
-        dict for {key height} $channel {
-            if {[string match *:* $key]} {
-                shield $key $height [lindex $outer 0] [lindex $outer 2]
-            }
-        }
-    }
-    set next [expr {[lindex [dict values $above] end] + 2 * $pitch}]
-    return [list $next [lindex $outer 2]]
-}
-
-# Shield track along a whole row
-proc shield {key y x1 x2} {
-    set net [lindex [split $key :] 0]
-    note_reach $net/$y $x1 $y
-    note_reach $net/$y $x2 $y
-}
 
 # ------------------------------------------------------------------------------
 # Band legs and Iu diode
@@ -198,7 +57,7 @@ lappend legs {MS5    sg13_lv_nmos 2   0.13 leg5  en    vss} \
              {MB0off sg13_lv_nmos 0.5 0.13 ibias enb   vss}
 
 set bands {}
-lassign [block p 0 {leg1 leg2 leg4 leg5 vbp ibias vss} \
+lassign [layout::block p 0 {leg1 leg2 leg4 leg5 vbp ibias vss} \
                    {ibias vss en band0 band1 band2 enb} vss $legs] y east
 
 # ------------------------------------------------------------------------------
@@ -215,7 +74,7 @@ set sinks {
     {MRSN   sg13_lv_nmos 2   0.13 vrep  vdd     xrk}
     {MNoff  sg13_lv_nmos 0.5 0.13 vbn   enb     vss}
 }
-lassign [block p $y {vbn xsnk xrk vrep vss} {vbn vss vdd enb} vss $sinks] y edge
+lassign [layout::block p $y {vbn xsnk xrk vrep vss} {vbn vss vdd enb} vss $sinks] y edge
 set east [expr {max($east, $edge)}]
 
 # ------------------------------------------------------------------------------
@@ -241,7 +100,7 @@ set switches_n {
     {Mgdump_p_nb sg13_lv_nmos 1   0.13 gdump_p   enb     vss}
     {MENn        sg13_lv_nmos 0.5 0.13 enb       en      vss}
 }
-lassign [block p $y {vss:low vctrl vdump vss:shield xsnk gctrl_n gdump_n gdump_n_m \
+lassign [layout::block p $y {vss:low vctrl vdump vss:shield xsnk gctrl_n gdump_n gdump_n_m \
                      gctrl_p gctrl_p_m gdump_p gap_gate vss enb} \
                     {gctrl_n gdump_n gap_gate vss:low up dn vss:inputs upb dnb vss:shield en enb} vss $switches_n] y edge
 set east [expr {max($east, $edge)}]
@@ -265,7 +124,7 @@ set switches_p {
     {MPoff       sg13_lv_pmos 1 0.13 vbp       en      vdd}
     {MENp        sg13_lv_pmos 1 0.13 enb       en      vdd}
 }
-lassign [block n $y {vss:low vctrl vdump vss:shield gctrl_n gctrl_n_m gdump_n gctrl_p gdump_p \
+lassign [layout::block n $y {vss:low vctrl vdump vss:shield gctrl_n gctrl_n_m gdump_n gctrl_p gdump_p \
                      gdump_p_m vdd xsrc xrs vrep vbp enb} \
                     {gctrl_p gdump_p gap_gate vss:low up dn vss:inputs upb dnb vss:shield en enb} vdd $switches_p] y edge
 set east [expr {max($east, $edge)}]
@@ -283,7 +142,7 @@ proc jumper {net x} {
     foreach key [array names reach $net/*] {
         set y [lindex [split $key /] 1]
         lappend heights $y
-        note_reach $key $x $y
+        layout::note_reach $key $x $y
         layout::rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
     set heights [lsort -real $heights]
@@ -323,7 +182,7 @@ foreach half {1 2} {
         }
     }
     lappend sources [list MPX${half}b sg13_lv_pmos 2 0.5 vdd vdd vdd]
-    lassign [block n $y {vdd gap_low xsrc gap_high vbp xrs} {vbp vdd} vdd $sources] y edge
+    lassign [layout::block n $y {vdd gap_low xsrc gap_high vbp xrs} {vbp vdd} vdd $sources] y edge
     set east [expr {max($east, $edge)}]
     set order [lreverse $order]
 }
@@ -336,81 +195,12 @@ jumper xsrc 19.6
 # Trunks and tracks
 # ------------------------------------------------------------------------------
 
-set bus [expr {$east + 1.5}]
-set trunks [dict create]
-set index 0
-foreach net $trunk_nets {
-    dict lappend trunks $net [expr {$bus + $index * $pitch}]
-    incr index
-}
-set bus_end [expr {$bus + ($index - 1) * $pitch}]
-
-proc via3 {x y} {
-    layout::rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    note_reach trunk/$x $x $y
-}
-
-foreach key [array names reach] {
-    lassign [split $key /] net y
-    lassign $reach($key) x1 x2
-    if {[dict exists $trunks $net]} {
-        foreach x [dict get $trunks $net] {
-            set x2 [expr {max($x2, $x)}]
-            via3 $x $y
-        }
-    }
-    layout::wire m3 $x1 $y $x2 $y $track
-}
+set bus_end [layout::trunk_bus [expr {$east + 1.5}] $trunk_nets]
+layout::track_wires
 
 # ------------------------------------------------------------------------------
 # Capacitors and zero-nulling resistor
 # ------------------------------------------------------------------------------
-
-# Top plate out through TopMetal1 to a TopVia1 and Via4 stack west of the
-# cap, bottom plate out through a Metal5 tab. Via4 is kept 0.8 um clear of
-# the MIM (MIM.i).
-proc top_plate {cap offset} {
-    lassign [layout::pin $cap C1] cx cy
-    set x [expr {$cx - $offset}]
-    set y [expr {$cy + 3.0}]
-    layout::rect m6 [expr {$x - 0.8}] [expr {$y - 1.0}] $cx [expr {$y + 1.0}]
-    layout::rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-    layout::via $x $y 4 5
-    return [list $x $y]
-}
-
-proc bottom_plate {cap side offset} {
-    lassign [layout::pin $cap C1] cx cy
-    lassign [layout::bounds $cap] llx lly urx ury
-    set y [expr {$cy - 5.0}]
-    if {$side eq "west"} {
-        set x [expr {$cx - $offset}]
-        layout::rect m5 [expr {$x - 0.4}] [expr {$y - 1.0}] [expr {$llx + 0.1}] [expr {$y + 1.0}]
-    } else {
-        set x [expr {$cx + $offset}]
-        layout::rect m5 [expr {$urx - 0.1}] [expr {$y - 1.0}] [expr {$x + 0.4}] [expr {$y + 1.0}]
-    }
-    layout::via $x $y 4 5
-    return [list $x $y]
-}
-
-# Metal4 from a stack to height y, then Metal3 west to the net's trunk
-proc to_trunk {point y net} {
-    global trunks track
-    lassign $point x y0
-    layout::wire m4 $x $y0 $x $y $track
-    layout::rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    set tx [lindex [dict get $trunks $net] 0]
-    layout::wire m3 $tx $y $x $y $track
-    via3 $tx $y
-}
-
-# Band interiors carry no Metal3, so the cap wires cross the bus there
-proc band_middle {index} {
-    global bands
-    lassign [lindex $bands $index] y1 y2
-    return [expr {($y1 + $y2) / 2.0}]
-}
 
 set x_cap [expr {$bus_end + 14.0}]
 layout::place cap_cmim CBP $x_cap 8 w 16 l 16
@@ -418,12 +208,12 @@ layout::place cap_cmim CC $x_cap 28 w 18 l 18
 lassign [layout::bounds CC] llx lly urx ury
 layout::place rppd RZ [expr {$urx + 4.0}] 8 w 1 l 38 bar 0 guard 0
 
-to_trunk [top_plate CBP 10.6] [band_middle 0] vdd
-to_trunk [bottom_plate CBP west 9.8] [band_middle 1] vbp
-to_trunk [top_plate CC 11.4] [band_middle 2] vbn
+layout::to_trunk [layout::top_plate CBP 10.6] [layout::band_middle 0] vdd
+layout::to_trunk [layout::bottom_plate CBP 9.8] [layout::band_middle 1] vbp
+layout::to_trunk [layout::top_plate CC 11.4] [layout::band_middle 2] vbn
 
 # ncz: CC bottom plate east to the resistor's top end
-set tab [bottom_plate CC east 10.6]
+set tab [layout::bottom_plate CC 10.6 east]
 lassign [layout::pin RZ R1] rx ry
 layout::wire m4 [lindex $tab 0] [lindex $tab 1] [lindex $tab 0] $ry $track
 layout::via [lindex $tab 0] $ry 3 4
@@ -432,25 +222,14 @@ layout::via $rx $ry 2 3
 
 lassign [layout::pin RZ R2] rx ry
 layout::via $rx $ry 2 4
-to_trunk [list $rx $ry] [band_middle 3] vrep
+layout::to_trunk [list $rx $ry] [layout::band_middle 3] vrep
 
 # ------------------------------------------------------------------------------
 # Trunks and ports
 # ------------------------------------------------------------------------------
 
-foreach key [array names reach trunk/*] {
-    set x [lindex [split $key /] 1]
-    lassign $reach($key) x1 x2 y1 y2
-    set y2 [expr {max($y2, $y1 + 1.0)}]
-    set reach($key) [list $x1 $x2 $y1 $y2]
-    layout::wire m4 $x $y1 $x $y2 $track
-}
-
-foreach net {vctrl vdump vrep vbn ibias band0 band1 band2 en vdd vss} {
-    set x [lindex [dict get $trunks $net] 0]
-    lassign $reach(trunk/$x) x1 x2 y1 y2
-    layout::port $net m4 $x $y2
-}
+layout::trunk_wires
+layout::trunk_ports {vctrl vdump vrep vbn ibias band0 band1 band2 en vdd vss}
 
 dict for {net x} $inputs {
     set heights [lmap key [array names reach $net/*] {lindex [split $key /] 1}]
