@@ -17,7 +17,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from torpor import blocks, measure, model, oscillator                        # noqa: E402
-from torpor.spice import Corner, SimulationError, clock_pwl, level_pwl, run  # noqa: E402
+from torpor.spice import Corner, SimulationError, clock_pwl, level_pwl, netlist_source, run  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run plan
@@ -234,7 +234,8 @@ def model_parameters(corner, band, state, fit, path):
                   c1=passives["c1"], c2=passives["c2_core"], leak_vctrl=leak_vctrl, leak_vcref=leak_vcref,
                   bias_pole=pole, bias_start=start["bias_start"], ring_start=ring, preset_tau=start["preset_tau"])
     model.write_parameters(path, values, list(grid), table, ups, dns,
-                           f"written by benches/loop.py at {corner.name}: schematic blocks, band {band} from the settling run's fit")
+                           f"written by benches/loop.py at {corner.name}: blocks ({netlist_source(corner.netlist)}), "
+                           f"band {band} from the settling run's fit")
     print(f"compare_icp_up_ua = {ups[band] * 1e6:.2f}")
     print(f"compare_icp_dn_ua = {dns[band] * 1e6:.2f}")
     print(f"compare_r1_kohm = {passives['r1'] / 1e3:.3f}")

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import json
+import os
 import sys
 import tomllib
 from pathlib import Path
@@ -13,15 +14,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from torpor import blocks, measure, model, noise             # noqa: E402
 from torpor.loop import Loop, LoopError                      # noqa: E402
-from torpor.spice import Corner, SimulationError             # noqa: E402
+from torpor.spice import Corner, SimulationError, netlist_source  # noqa: E402
 
 REFERENCE_LOW  = 20e6
 REFERENCE_HIGH = 30e6
 STANDBY_US     = 100
 SCHEMATIC      = "schematic"
-LOOP           = "model (linear loop on the schematic block figures)"
+BLOCKS         = netlist_source(os.environ.get("SIGNOFF_NETLIST"))
+LOOP           = f"model (linear loop on the block figures, {BLOCKS})"
 RUNNER         = "model (SystemVerilog real-number model)"
-NOISE          = "model (noise budget: an estimate from .noise and the ring's impulse sensitivity on the schematic)"
+NOISE          = f"model (noise budget: an estimate from .noise and the ring's impulse sensitivity, {BLOCKS})"
 
 
 def figure(name, value, digits, source):
@@ -112,11 +114,11 @@ def block_figures(found, ups, dns):
         for index, vctrl in enumerate(found["controls"]):
             figure(f"freq_band{band}_point{index}_mhz", found["table"][band][index] / 1e6, 2, SCHEMATIC)
     for band in blocks.BANDS:
-        figure(f"icp_up_band{band}_ua", ups[band] * 1e6, 3, SCHEMATIC)
-        figure(f"icp_dn_band{band}_ua", dns[band] * 1e6, 3, SCHEMATIC)
+        figure(f"icp_up_band{band}_ua", ups[band] * 1e6, 3, BLOCKS)
+        figure(f"icp_dn_band{band}_ua", dns[band] * 1e6, 3, BLOCKS)
     figure("pfd_reset_ps", found["pfd_reset"] * 1e12, 1, SCHEMATIC)
-    figure("leak_vctrl_na", found["leak_vctrl"] * 1e9, 4, SCHEMATIC)
-    figure("leak_vcref_na", found["leak_vcref"] * 1e9, 4, SCHEMATIC)
+    figure("leak_vctrl_na", found["leak_vctrl"] * 1e9, 4, BLOCKS)
+    figure("leak_vcref_na", found["leak_vcref"] * 1e9, 4, BLOCKS)
     figure("bias_pole_mhz", found["bias_pole"] / 1e6, 1, SCHEMATIC)
     figure("bias_start_ns", found["bias_start"] * 1e9, 1, SCHEMATIC)
     figure("ring_start_ns", found["ring_start"] * 1e9, 2, SCHEMATIC)
@@ -196,7 +198,7 @@ def main():
     (corner.folder / "blocks.json").write_text(json.dumps(found, indent=1, default=float))
     ups, dns = parameter_currents(found, corner.vdd)
     block_figures(found, ups, dns)
-    figure("blocks_cpu_s", model.child_seconds(), 0, SCHEMATIC)
+    figure("blocks_cpu_s", model.child_seconds(), 0, BLOCKS)
     loop_rows(found, corner.vdd, corner.folder)
     named_cases(found)
 
@@ -204,7 +206,7 @@ def main():
     values = {name: found[name] for name in model.SCALARS if name in found}
     values.update(vdd=corner.vdd, divide=blocks.DIVIDE, c2=found["c2_core"])
     model.write_parameters(parameters, values, found["controls"], found["table"], ups, dns,
-                           f"written by benches/model.py from the schematic blocks at {corner.name}, {corner.temp:g} C")
+                           f"written by benches/model.py from the blocks ({BLOCKS}) at {corner.name}, {corner.temp:g} C")
     model_runs(parameters)
     jitter(corner, found)
 

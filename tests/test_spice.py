@@ -51,3 +51,13 @@ def test_missing_header_fails(monkeypatch, tmp_path):
 def test_failed_simulation_raises(tmp_path):
     with pytest.raises(SimulationError):
         spice.run(tmp_path, "broken", "* broken deck\nx1 a 0 nosuch\nr1 a 0 1k\n.control\ntran 1n 10n\n.endc\n.end\n")
+
+
+def test_netlist_source_names_the_extracted_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* pump, extracted by Magic\n.subckt pump a b\n.ends pump\n* pfd\n.subckt pfd a\n.ends pfd\n"
+                       "* ota_replica, extracted by Magic\n.subckt ota_replica a\n.ends ota_replica\n")
+    assert spice.netlist_source(netlist) == "schematic, with ota_replica and pump extracted"
+    netlist.write_text("* pfd\n.subckt pfd a\n.ends pfd\n")
+    assert spice.netlist_source(netlist) == "schematic"
+    assert spice.netlist_source(tmp_path / "missing.spice") == "schematic"

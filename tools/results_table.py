@@ -42,33 +42,37 @@ with open(spec / "values.csv") as handle:
     for row in csv.DictReader(handle):
         values[(row["row"], row["where"])] = row["value"]
 
+# sources: the drawn pump and OTAs are simulated from their extracted netlists
+CORE = "schematic, pump and OTAs extracted"
+LINEAR = "model (linear loop on block figures, pump and OTAs extracted)"
+
 rows = [
  ("Lowest band frequency (MHz)", "at most 320", "vco", "band_low_mhz", "", "schematic", "vco bench"),
  ("Highest band frequency (MHz)", "at least 480", "vco", "band_high_mhz", "", "schematic", "vco bench"),
  ("Least adjacent band overlap (%)", "at least 5", "vco", "band_overlap_pct", "", "schematic", "vco bench"),
  ("Points from 0.25 V to vdd - 0.25 V where the ring stops", "0 (project row)", "vco", "dead_points", "", "schematic", "vco bench"),
  ("vco_bias pole (MHz)", "at least 100", "vco", "bias_pole_mhz", "", "schematic", "vco bench"),
- ("Least loop bandwidth over bands and lock points (MHz)", "at least 0.7", "model", "bandwidth_min_mhz", "", "model (linear loop on schematic blocks)", "model bench"),
- ("Greatest loop bandwidth over bands and lock points (MHz)", "at most 2.0", "model", "bandwidth_max_mhz", "", "model (linear loop on schematic blocks)", "model bench"),
- ("Least phase margin (deg)", "at least 50", "model", "phase_margin_deg", "", "model (linear loop on schematic blocks)", "model bench"),
- ("Bandwidth at 480 MHz, searched band (MHz)", "", "model", "bandwidth_480_mhz", "", "model (linear loop on schematic blocks)", "model bench"),
+ ("Least loop bandwidth over bands and lock points (MHz)", "at least 0.7", "model", "bandwidth_min_mhz", "", LINEAR, "model bench"),
+ ("Greatest loop bandwidth over bands and lock points (MHz)", "at most 2.0", "model", "bandwidth_max_mhz", "", LINEAR, "model bench"),
+ ("Least phase margin (deg)", "at least 50", "model", "phase_margin_deg", "", LINEAR, "model bench"),
+ ("Bandwidth at 480 MHz, searched band (MHz)", "", "model", "bandwidth_480_mhz", "", LINEAR, "model bench"),
  ("Integrated jitter, 10 kHz to 10 MHz at 480 MHz (ps rms)", "at most 15", "model", "jitter_rms_ps", "", "model (estimate from .noise and impulse sensitivity)", "model bench, noise budget"),
  ("Share of that jitter from the ring's bias chain (%)", "", "model", "jitter_share_vco_bias_pct", "", "model (estimate)", "model bench, noise budget"),
  ("Cold start to lock with band search, 20 MHz (us)", "at most 20", "model", "cold_start_us", "", "model (real-number)", "model bench"),
  ("Relock after 100 us of standby at 125 C, 20 MHz (us)", "at most 6", "model", "relock_us", "_temp_125", "model (real-number)", "model bench at 125 C"),
  ("Band searches in that relock", "0", "model", "relock_band_searches", "_temp_125", "model (real-number)", "model bench at 125 C"),
- ("Static phase error (ps)", "within +-60", "loop", "static_phase_error_ps", "", "schematic", "loop bench, settling run"),
- ("Static phase error, whole transistor loop (ps)", "", "loop", "transistor_static_phase_error_ps", "", "schematic", "loop bench, transistor run"),
- ("Lock spread, last 16 cycles (ps)", "at most 20", "loop", "lock_spread_ps", "", "schematic", "loop bench, settling run"),
- ("Lock spread, whole transistor loop (ps)", "", "loop", "transistor_lock_spread_ps", "", "schematic", "loop bench, transistor run"),
- ("Reference spur at 480 MHz (dBc)", "at most -35", "loop", "reference_spur_dbc", "", "schematic", "loop bench, transistor run"),
- ("Power at 480 MHz (mW)", "at most 24 (typical)", "loop", "power_mw", "", "schematic", "loop bench, transistor run"),
- ("Standby current (uA)", "stretch, under 50 (typical)", "loop", "standby_current_ua", "", "schematic", "loop bench, standby point"),
- ("Clock edges in each fb period", "16", "loop", "transistor_count_min", "", "schematic", "loop bench, transistor run"),
- ("Correction of a 100 ps phase step of the right sign (1 yes)", "1", "loop", "transistor_correction_right", "", "schematic", "loop bench, transistor run"),
- ("Model against transistors, phase step (%)", "at most 20", "loop", "phase_step_error_pct", "", "model against schematic", "loop bench, model comparison"),
- ("Model against transistors, frequency step (%)", "at most 20", "loop", "frequency_step_error_pct", "", "model against schematic", "loop bench, model comparison"),
- ("Hold leakage onto the filter at 125 C (nA)", "at most 5", "pump", "hold_leak_na", "", "schematic", "pump bench"),
+ ("Static phase error (ps)", "within +-60", "loop", "static_phase_error_ps", "", CORE, "loop bench, settling run"),
+ ("Static phase error, whole transistor loop (ps)", "", "loop", "transistor_static_phase_error_ps", "", CORE, "loop bench, transistor run"),
+ ("Lock spread, last 16 cycles (ps)", "at most 20", "loop", "lock_spread_ps", "", CORE, "loop bench, settling run"),
+ ("Lock spread, whole transistor loop (ps)", "", "loop", "transistor_lock_spread_ps", "", CORE, "loop bench, transistor run"),
+ ("Reference spur at 480 MHz (dBc)", "at most -35", "loop", "reference_spur_dbc", "", CORE, "loop bench, transistor run"),
+ ("Power at 480 MHz (mW)", "at most 24 (typical)", "loop", "power_mw", "", CORE, "loop bench, transistor run"),
+ ("Standby current (uA)", "stretch, under 50 (typical)", "loop", "standby_current_ua", "", CORE, "loop bench, standby point"),
+ ("Clock edges in each fb period", "16", "loop", "transistor_count_min", "", CORE, "loop bench, transistor run"),
+ ("Correction of a 100 ps phase step of the right sign (1 yes)", "1", "loop", "transistor_correction_right", "", CORE, "loop bench, transistor run"),
+ ("Model against transistors, phase step (%)", "at most 20", "loop", "phase_step_error_pct", "", "model against transistors (pump and OTAs extracted)", "loop bench, model comparison"),
+ ("Model against transistors, frequency step (%)", "at most 20", "loop", "frequency_step_error_pct", "", "model against transistors (pump and OTAs extracted)", "loop bench, model comparison"),
+ ("Hold leakage onto the filter at 125 C (nA)", "at most 5", "pump", "hold_leak_na", "", CORE, "pump bench"),
  ("Divider top clock (MHz)", "at least 1100", "divider", "div_fmax_mhz", "", "schematic", "divider bench"),
  ("PFD reset pulse (ps)", "200 to 350", "pfd", "pfd_reset_ps", "", "schematic", "pfd bench"),
  ("Band hold over temperature and supply (%)", "at least 0 (project row)", "drift", "drift_margin_pct", "", "schematic", "drift bench"),
@@ -81,7 +85,7 @@ for title, limit, bench, name, suffix, source, runname in rows:
 sigma = next((value for (row, where), value in values.items()
               if row == "phase_error_mismatch" and where.startswith("typical")), None)
 sigma = "not measured" if sigma is None else f"{float(sigma):.2f}"
-lines.append(f"| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | {sigma} | | | schematic | pump bench |")
+lines.append(f"| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | {sigma} | | | {CORE} | pump bench |")
 for title, limit, name in (("Failed cases of the logic bench", "0", "failures"), ("Cases of the logic bench", "at least 6", "cases"),
                            ("Outputs unknown after reset", "0", "reset_unknown_outputs")):
     lines.append(f"| {title} | {limit} | {cell('logic', name, 'typical')} | | | model and RTL | logic bench |")

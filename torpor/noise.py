@@ -563,7 +563,8 @@ def budget(corner, band, vctrl, loop, reset_width=RESET_WIDTH):
     """Phase-noise and jitter estimate at one corner through the fitted loop.
 
     This is an estimate from simulated sensitivities and .noise device densities
-    on the schematic netlists: ngspice has no periodic noise analysis and its
+    on the sign-off netlists (schematic, and extracted where a cell is drawn):
+    ngspice has no periodic noise analysis and its
     devices are silent in transient. The ring's own noise comes from its impulse
     sensitivity (charge kicks) and its node noise at each kick's bias point, the
     bias chain from .noise through the measured df/dvbn and df/dvbp, the pump from

@@ -16,6 +16,17 @@ class SimulationError(Exception):
     pass
 
 
+def netlist_source(path):
+    """Which cells of a sign-off netlist are extracted layouts, in words."""
+    if not path or not Path(path).is_file():
+        return "schematic"
+    drawn = sorted(re.findall(r"(?m)^\*\s*(\S+), extracted\b", Path(path).read_text()))
+    if not drawn:
+        return "schematic"
+    names = drawn[0] if len(drawn) == 1 else ", ".join(drawn[:-1]) + " and " + drawn[-1]
+    return f"schematic, with {names} extracted"
+
+
 class Corner:
     """The sign-off corner a command bench runs at, from its environment."""
 

@@ -33,12 +33,13 @@ from 256.
 
 The table gives each figure of the specification at the typical, slow and
 fast corners, with its source and the run that made it. Every figure was
-printed by the sign-off command's benches in one clean-clone CI run (`.ci/run` on a clean clone of commit 609e0b4 with an empty HOME).
-No block was drawn at that commit, so every transistor figure is from the
-schematic netlists. The drawn pump and OTAs of section 2 came later, and their
-figures beside the schematic's are given there. A model figure comes from the SystemVerilog real-number model or the
-linear loop, fitted at the same corner to block runs on the schematic. The
-jitter is an estimate from .noise and the ring's impulse sensitivity.
+printed by the sign-off command's benches in one clean-clone CI run (`.ci/run`
+on a clean clone of commit db6f9ca with an empty HOME). The pump and its two
+OTAs are simulated from their extracted layouts in every bench that holds
+them, and every other block from its schematic netlist. A model figure comes
+from the SystemVerilog real-number model or the linear loop, fitted at the
+same corner to block runs on those netlists. The jitter is an estimate from
+.noise and the ring's impulse sensitivity.
 
 | Figure | Limit | Typical | Slow | Fast | Source | Run |
 |---|---|---|---|---|---|---|
@@ -47,35 +48,34 @@ jitter is an estimate from .noise and the ring's impulse sensitivity.
 | Least adjacent band overlap (%) | at least 5 | 17.26 | 9.80 | 18.95 | schematic | vco bench |
 | Points from 0.25 V to vdd - 0.25 V where the ring stops | 0 (project row) | 0 | 0 | 0 | schematic | vco bench |
 | vco_bias pole (MHz) | at least 100 | 285.4 | 235.7 | 339.2 | schematic | vco bench |
-| Least loop bandwidth over bands and lock points (MHz) | at least 0.7 | 0.946 | 0.764 | 1.166 | model (linear loop on schematic blocks) | model bench |
-| Greatest loop bandwidth over bands and lock points (MHz) | at most 2.0 | 1.513 | 1.221 | 1.687 | model (linear loop on schematic blocks) | model bench |
-| Least phase margin (deg) | at least 50 | 53.28 | 55.50 | 52.52 | model (linear loop on schematic blocks) | model bench |
-| Bandwidth at 480 MHz, searched band (MHz) |  | 1.117 | 0.823 | 1.504 | model (linear loop on schematic blocks) | model bench |
-| Integrated jitter, 10 kHz to 10 MHz at 480 MHz (ps rms) | at most 15 | 11.224 | 12.261 | 9.245 | model (estimate from .noise and impulse sensitivity) | model bench, noise budget |
-| Share of that jitter from the ring's bias chain (%) |  | 82.956 | 73.917 | 83.415 | model (estimate) | model bench, noise budget |
+| Least loop bandwidth over bands and lock points (MHz) | at least 0.7 | 0.945 | 0.763 | 1.165 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Greatest loop bandwidth over bands and lock points (MHz) | at most 2.0 | 1.511 | 1.219 | 1.685 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Least phase margin (deg) | at least 50 | 53.09 | 55.34 | 52.33 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Bandwidth at 480 MHz, searched band (MHz) |  | 1.116 | 0.823 | 1.502 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Integrated jitter, 10 kHz to 10 MHz at 480 MHz (ps rms) | at most 15 | 11.241 | 12.277 | 9.261 | model (estimate from .noise and impulse sensitivity) | model bench, noise budget |
+| Share of that jitter from the ring's bias chain (%) |  | 82.958 | 73.921 | 83.424 | model (estimate) | model bench, noise budget |
 | Cold start to lock with band search, 20 MHz (us) | at most 20 | 15.275 | 15.575 | 14.975 | model (real-number) | model bench |
 | Relock after 100 us of standby at 125 C, 20 MHz (us) | at most 6 | 4.875 | 4.975 | 4.875 | model (real-number) | model bench at 125 C |
 | Band searches in that relock | 0 | 0 | 0 | 0 | model (real-number) | model bench at 125 C |
-| Static phase error (ps) | within +-60 | -3.53 | 0.09 | -7.20 | schematic | loop bench, settling run |
-| Static phase error, whole transistor loop (ps) |  | -1.88 | -7.94 | -9.39 | schematic | loop bench, transistor run |
-| Lock spread, last 16 cycles (ps) | at most 20 | 1.69 | 2.31 | 1.43 | schematic | loop bench, settling run |
-| Lock spread, whole transistor loop (ps) |  | 6.57 | 7.97 | 10.65 | schematic | loop bench, transistor run |
-| Reference spur at 480 MHz (dBc) | at most -35 | -63.8 | -72.0 | -64.1 | schematic | loop bench, transistor run |
-| Power at 480 MHz (mW) | at most 24 (typical) | 9.59 | 8.12 | 10.57 | schematic | loop bench, transistor run |
-| Standby current (uA) | stretch, under 50 (typical) | 21.97 | 21.48 | 25.18 | schematic | loop bench, standby point |
-| Clock edges in each fb period | 16 | 16 | 16 | 16 | schematic | loop bench, transistor run |
-| Correction of a 100 ps phase step of the right sign (1 yes) | 1 | 1 | 1 | 1 | schematic | loop bench, transistor run |
-| Model against transistors, phase step (%) | at most 20 | 5.72 | 7.31 | 4.44 | model against schematic | loop bench, model comparison |
-| Model against transistors, frequency step (%) | at most 20 | 1.63 | 1.13 | 1.64 | model against schematic | loop bench, model comparison |
-| Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.3584 | 0.3251 | 0.3552 | schematic | pump bench |
+| Static phase error (ps) | within +-60 | 2.52 | 5.31 | 3.26 | schematic, pump and OTAs extracted | loop bench, settling run |
+| Static phase error, whole transistor loop (ps) |  | 12.82 | -6.45 | 10.67 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Lock spread, last 16 cycles (ps) | at most 20 | 1.26 | 1.04 | 1.11 | schematic, pump and OTAs extracted | loop bench, settling run |
+| Lock spread, whole transistor loop (ps) |  | 11.47 | 13.51 | 11.09 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Reference spur at 480 MHz (dBc) | at most -35 | -71.0 | -67.7 | -72.3 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Power at 480 MHz (mW) | at most 24 (typical) | 9.59 | 8.12 | 10.58 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Standby current (uA) | stretch, under 50 (typical) | 21.97 | 21.47 | 25.16 | schematic, pump and OTAs extracted | loop bench, standby point |
+| Clock edges in each fb period | 16 | 16 | 16 | 16 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Correction of a 100 ps phase step of the right sign (1 yes) | 1 | 1 | 1 | 1 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Model against transistors, phase step (%) | at most 20 | 5.79 | 7.21 | 4.48 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
+| Model against transistors, frequency step (%) | at most 20 | 1.25 | 1.06 | 2.69 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
+| Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.3614 | 0.3254 | 0.3719 | schematic, pump and OTAs extracted | pump bench |
 | Divider top clock (MHz) | at least 1100 | 4500 | 3000 | 5000 | schematic | divider bench |
 | PFD reset pulse (ps) | 200 to 350 | 268.4 | 340.8 | 216.3 | schematic | pfd bench |
 | Band hold over temperature and supply (%) | at least 0 (project row) | -21.24 | -23.61 | -22.84 | schematic | drift bench |
-| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 7.33 | | | schematic | pump bench |
+| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 6.55 | | | schematic, pump and OTAs extracted | pump bench |
 | Failed cases of the logic bench | 0 | 1 | | | model and RTL | logic bench |
 | Cases of the logic bench | at least 6 | 22 | | | model and RTL | logic bench |
 | Outputs unknown after reset | 0 | 0 | | | model and RTL | logic bench |
-| Static phase error plus 3 sigma (ps) | at most 60 | 29.2 (worst corner) | | | schematic | goal over the settling run and the pump bench |
 
 Rows of the specification that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, which CI prints. Of the rows measured so
@@ -130,13 +130,12 @@ driver sizes and no wire loads).
 | Schematic, the same points | 12.32, 1.43, -16.70 | 17.44, -0.75, -16.87 | 15.91, 8.14, -8.71 |
 
 The following table sets the figures that a layout can move on the extracted
-cells beside the schematic's. The schematic figures are those of section 1
-(clean-clone CI run of 609e0b4, with the estimated wire loads and the pump's
-first driver sizes). The extracted figures come from `signoff sim
-signoff/torpor_clock.toml BENCH --corner C -j 1` runs of the loop and pump
-benches on commit 8b01e98, except the pump bench at fast, which ran on the
-same pump on its own branch. Only preset, loop_filter and the blocks outside
-the charge pump stay schematic in those runs.
+cells beside the schematic's. The schematic figures come from the clean-clone
+CI run of commit 609e0b4, with the estimated wire loads and the pump's first
+driver sizes. The extracted figures come from the clean-clone CI run of commit
+db6f9ca (section 1), which printed the same values as the earlier `signoff sim`
+runs of the loop and pump benches, except the pump's sigma at slow and fast,
+which come from those runs (the CI run draws mismatch at typical only).
 
 | Figure | Schematic, typical / slow / fast | Extracted, typical / slow / fast | Run |
 |---|---|---|---|
@@ -236,19 +235,19 @@ The CPU seconds of each bench at each corner in the CI run are listed below.
 
 | Bench | Typical | Slow | Fast | What is counted |
 |---|---|---|---|---|
-| vco | 940 | 790 | 1072 | vco_cpu_s, every band at five control points |
-| loop | 1726 | 1525 | 1888 | settling_cpu_s plus transistor_cpu_s |
-| model | 1159 | 1266 | 1219 | blocks_cpu_s plus noise_cpu_s |
-| logic | 71 |  |  | logic_cpu_s, build and 22 cases |
+| vco | 877 | 769 | 1018 | vco_cpu_s, every band at five control points |
+| loop | 2694 | 2437 | 2972 | settling_cpu_s plus transistor_cpu_s |
+| model | 1153 | 1274 | 1179 | blocks_cpu_s plus noise_cpu_s |
+| logic | 55 |  |  | logic_cpu_s, build and 22 cases |
 
-The clean-clone CI run took 78 minutes of wall time on 8 cores: under a
-minute for the tests and the model's build, 56 minutes for the benches
-(signoff's spec check) and 21 minutes for the two faults, whose phase-margin
-row reruns the model bench at every corner. That is far past the 30 minutes
-that CI aims at. The loop bench is the longest single run (about 1,700 CPU
-seconds a corner on the second-cut ring), and its fast corner ran nearly alone
-for its last quarter of an hour. Other runs shared the machine during the first part
-of this CI run, so its wall time reads somewhat long.
+In the clean-clone CI run of db6f9ca the drawn cells' configuration took
+about 6 minutes, and the benches of the analog core took 4,452 seconds of wall
+time (74 minutes) on 8 cores, against 56 minutes before the pump was drawn.
+The loop bench is the longest single run (2,400 to 3,000 CPU seconds a corner
+on the extracted cells), and its fast corner started 13 minutes after the
+others because the first eight runs filled the cores. The two faults of the
+analog core, whose phase-margin row reruns the model bench at every corner,
+follow the benches. That is far past the 30 minutes that CI aims at.
 
 ## 6. Layout of the repository
 
