@@ -7,9 +7,11 @@
 # specification allows. The settling run has a behavioural oscillator and
 # divider fitted at this corner, with the PFD, pump, OTAs, preset, filter and
 # bias on transistors. The transistor run is every block on transistors,
-# started in lock, for a few reference cycles.
+# started in lock at the fitted control voltage, for ten reference cycles.
+# The two share nothing but the oscillator points, so they run side by side.
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,14 +32,19 @@ PHASE_ERROR    = 2e-9
 START          = 10e-9
 RELEASE        = 2
 SETTLE         = 110
-RESETTLE       = 170
+RESETTLE       = 80
 WINDOW         = 16
-SETTLE_IN      = 8
-AFTER_STEP     = 5
-PHASE_STEP     = 100e-12
 BANDS          = range(8)
 SWING          = 0.1
 TABLE_POINTS   = 61
+
+# transistor run: ten reference cycles in lock, the last three after a phase step
+LOCKED_SETTLE  = 2
+LOCKED_WINDOW  = 5
+AFTER_STEP     = 3
+PHASE_STEP     = 100e-12
+PROBES         = 3
+TRIMMED        = 1e-4
 
 CONTROLS = ["band0", "band1", "band2", "bias_en", "vco_en", "kick", "pump_en",
             "preset", "presetb", "hold", "pfd_rst", "div_rstb"]
@@ -63,15 +70,22 @@ xbuffer fb edge vdd vss sg13g2_buf_4
 # Oscillator points
 # ------------------------------------------------------------------------------
 
-def fit_oscillator(corner):
-    """Band nearest the target at mid-window, as the band search picks it, and f(vctrl) there."""
+def fit_oscillator(corner, out):
+    """Band nearest the target at mid-window, as the band search picks it, and f(vctrl) there.
+
+    The bands run from the fastest down and stop at the first one below the
+    target, because the nearest band is that one or the one before it.
+    """
     target = DIVIDE * REFERENCE
     middle = corner.vdd / 2
-    # The slowest bands run near 170 MHz at slow, so the window is long.
-    centre = oscillator.points(corner, "bands", [(band, middle) for band in BANDS], stop=80e-9, start=16e-9)
-    for band, frequency in zip(BANDS, centre):
-        print(f"preset_band{band}_mhz = {frequency / 1e6:.2f}")
-    band = min(BANDS, key=lambda b: abs(centre[b] - target))
+    centre = {}
+    for band in BANDS:
+        # The slowest bands run near 170 MHz at slow, so the window is long.
+        centre[band], = oscillator.points(corner, f"band{band}", [(band, middle)], stop=80e-9, start=16e-9)
+        out.append(f"preset_band{band}_mhz = {centre[band] / 1e6:.2f}")
+        if centre[band] < target:
+            break
+    band = min(centre, key=lambda b: abs(centre[b] - target))
     low, high = oscillator.points(corner, "tuning", [(band, middle - SWING), (band, middle + SWING)])
     slope = (high - low) / (2 * SWING)
     curve = (high + low - 2 * centre[band]) / (2 * SWING ** 2)
@@ -171,11 +185,11 @@ def settling_deck(corner, band, vctrl, fit, plan):
     return "\n".join(lines)
 
 
-def settling(corner, band, vctrl, fit):
+def settling(corner, band, vctrl, fit, out):
     """Acquisition and frequency step; returns the plan, the edges and the settled state before the step."""
     plan = settling_plan()
     _, seconds = run(corner.folder, "settling", settling_deck(corner, band, vctrl, fit, plan), minutes=40)
-    print(f"settling_cpu_s = {seconds:.0f}")
+    out.append(f"settling_cpu_s = {seconds:.0f}")
     names = ["v(ref_clk)", "v(fb)", "v(vctrl)", "v(vcref)"]
     time, wave = measure.read_wrdata(corner.folder / "settling.txt", names)
     half = corner.vdd / 2
@@ -184,25 +198,26 @@ def settling(corner, band, vctrl, fit):
     period = 1 / REFERENCE
 
     first = measure.phase_errors(reference, feedback, plan["pfd_release"], plan["pfd_release"] + period)
-    print(f"settling_initial_phase_error_ps = {first[0] * 1e12:.1f}")
+    out.append(f"settling_initial_phase_error_ps = {first[0] * 1e12:.1f}")
 
-    # settled state before the frequency step, which starts the transistor run
+    # Lock is judged on the last 16 cycles of the acquisition, before the
+    # frequency step, which serves the model comparison alone and is run only
+    # past its peak and most of its decay.
     start, stop = plan["step_at"] - WINDOW * period - 1e-10, plan["step_at"] - 1e-10
     before = measure.phase_errors(reference, feedback, start, stop)
     state = dict(error=measure.mean(before),
                  vctrl=measure.average(time, wave["v(vctrl)"], start, stop),
                  vcref=measure.average(time, wave["v(vcref)"], start, stop))
-    print(f"settling_step_spread_ps = {measure.spread(before) * 1e12:.2f}")
-    print(f"settling_step_phase_error_ps = {state['error'] * 1e12:.2f}")
-    print(f"settling_step_vctrl_v = {state['vctrl']:.4f}")
-    print(f"settling_step_vcref_v = {state['vcref']:.4f}")
+    out.append(f"lock_spread_ps = {measure.spread(before) * 1e12:.2f}")
+    out.append(f"static_phase_error_ps = {state['error'] * 1e12:.2f}")
+    out.append(f"settling_vctrl_v = {state['vctrl']:.4f}")
+    out.append(f"settling_vcref_v = {state['vcref']:.4f}")
 
     stop = plan["rising"][-2] + 1e-10
     start = stop - WINDOW * plan["stepped"]
-    errors = measure.phase_errors(reference, feedback, start, stop)
-    print(f"lock_spread_ps = {measure.spread(errors) * 1e12:.2f}")
-    print(f"static_phase_error_ps = {measure.mean(errors) * 1e12:.2f}")
-    print(f"settling_vctrl_v = {measure.average(time, wave['v(vctrl)'], start, stop):.4f}")
+    after = measure.phase_errors(reference, feedback, start, stop)
+    out.append(f"settling_end_spread_ps = {measure.spread(after) * 1e12:.2f}")
+    out.append(f"settling_end_phase_error_ps = {measure.mean(after) * 1e12:.2f}")
     return plan, reference, feedback, state
 
 
@@ -210,16 +225,23 @@ def settling(corner, band, vctrl, fit):
 # Model against the settling run
 # ------------------------------------------------------------------------------
 
-def model_parameters(corner, band, state, fit, path):
-    """Parameter file of the real-number model from this corner's blocks, with the settling run's ring."""
+def compare_blocks(corner, band, vctrl):
+    """This corner's pump, PFD, bias, filter, pole and ring start at the lock point, for the model."""
     controls = blocks.control_points(corner.vdd)
     up, dn, _ = blocks.pump_currents(corner, controls)
     reset, _ = blocks.pfd_reset(corner, corner.vdd / 2)
     start, _ = blocks.bias_and_preset(corner)
-    leak_vctrl, leak_vcref, _ = blocks.hold_leakage(corner, band, state["vctrl"])
-    passives, _ = blocks.filter_values(corner, state["vctrl"])
-    pole, _ = blocks.bias_pole(corner, state["vctrl"])
-    ring, _ = blocks.ring_start(corner, band, state["vctrl"])
+    leak_vctrl, leak_vcref, _ = blocks.hold_leakage(corner, band, vctrl)
+    passives, _ = blocks.filter_values(corner, vctrl)
+    pole, _ = blocks.bias_pole(corner, vctrl)
+    ring, _ = blocks.ring_start(corner, band, vctrl)
+    return dict(controls=controls, up=up, dn=dn, reset=reset, start=start, leak_vctrl=leak_vctrl,
+                leak_vcref=leak_vcref, passives=passives, pole=pole, ring=ring)
+
+
+def model_parameters(corner, band, state, fit, found, path, out):
+    """Parameter file of the real-number model from this corner's blocks, with the settling run's ring."""
+    controls, start, passives = found["controls"], found["start"], found["passives"]
 
     # Only the settling run's band is fitted here; the others read as stopped. The
     # model interpolates its table linearly, so the fit is written on a fine grid
@@ -228,19 +250,20 @@ def model_parameters(corner, band, state, fit, path):
     table = [[0.0] * grid.size for _ in blocks.BANDS]
     offsets = grid - fit["vmid"]
     table[band] = list(np.maximum(fit["f0"] + fit["f1"] * offsets + fit["f2"] * offsets ** 2, 0.0))
-    ups = [blocks.interpolate(controls, up[index], state["vctrl"]) for index in blocks.BANDS]
-    dns = [blocks.interpolate(controls, dn[index], state["vctrl"]) for index in blocks.BANDS]
-    values = dict(vdd=corner.vdd, vmid=start["vmid"], divide=DIVIDE, pfd_reset=reset, r1=passives["r1"],
-                  c1=passives["c1"], c2=passives["c2_core"], leak_vctrl=leak_vctrl, leak_vcref=leak_vcref,
-                  bias_pole=pole, bias_start=start["bias_start"], ring_start=ring, preset_tau=start["preset_tau"])
+    ups = [blocks.interpolate(controls, found["up"][index], state["vctrl"]) for index in blocks.BANDS]
+    dns = [blocks.interpolate(controls, found["dn"][index], state["vctrl"]) for index in blocks.BANDS]
+    values = dict(vdd=corner.vdd, vmid=start["vmid"], divide=DIVIDE, pfd_reset=found["reset"], r1=passives["r1"],
+                  c1=passives["c1"], c2=passives["c2_core"], leak_vctrl=found["leak_vctrl"],
+                  leak_vcref=found["leak_vcref"], bias_pole=found["pole"], bias_start=start["bias_start"],
+                  ring_start=found["ring"], preset_tau=start["preset_tau"])
     model.write_parameters(path, values, list(grid), table, ups, dns,
                            f"written by benches/loop.py at {corner.name}: blocks ({netlist_source(corner.netlist)}), "
                            f"band {band} from the settling run's fit")
-    print(f"compare_icp_up_ua = {ups[band] * 1e6:.2f}")
-    print(f"compare_icp_dn_ua = {dns[band] * 1e6:.2f}")
-    print(f"compare_r1_kohm = {passives['r1'] / 1e3:.3f}")
-    print(f"compare_c1_pf = {passives['c1'] * 1e12:.2f}")
-    print(f"compare_c2_pf = {passives['c2_core'] * 1e12:.3f}")
+    out.append(f"compare_icp_up_ua = {ups[band] * 1e6:.2f}")
+    out.append(f"compare_icp_dn_ua = {dns[band] * 1e6:.2f}")
+    out.append(f"compare_r1_kohm = {passives['r1'] / 1e3:.3f}")
+    out.append(f"compare_c1_pf = {passives['c1'] * 1e12:.2f}")
+    out.append(f"compare_c2_pf = {passives['c2_core'] * 1e12:.3f}")
 
 
 def step_error(reference, transistor, modelled, start, stop, settled):
@@ -253,10 +276,10 @@ def step_error(reference, transistor, modelled, start, stop, settled):
     return float(100 * np.max(np.abs(predicted - measured)) / excursion), float(excursion)
 
 
-def compare(corner, plan, band, vctrl, fit, state, reference, feedback):
+def compare(corner, plan, band, vctrl, fit, state, reference, feedback, found, out):
     """The model driven by the settling run's reference edges, against the transistor fb edges."""
     parameters = corner.folder / "compare.params"
-    model_parameters(corner, band, state, fit, parameters)
+    model_parameters(corner, band, state, fit, found, parameters, out)
     time, wave = measure.read_wrdata(corner.folder / "settling.txt", ["v(ref_clk)"])
     half = corner.vdd / 2
     rising, falling = reference, measure.crossings(time, wave["v(ref_clk)"], half, rising=False)
@@ -264,38 +287,38 @@ def compare(corner, plan, band, vctrl, fit, state, reference, feedback):
     if rising[0] > falling[0] or not np.all(np.isin(edges[0::2], rising)):
         raise measure.MeasureError("the reference's edges do not alternate from a rising one")
     (corner.folder / "compare_edges.txt").write_text("".join(f"{edge:.12e}\n" for edge in edges))
-    out = corner.folder / "compare_fb.txt"
-    found, seconds = model.run(parameters, "steps", ["fb_edges"], band=band, vctrl=float(vctrl),
-                               edges=corner.folder / "compare_edges.txt", release=float(plan["release"]),
-                               pfd_release=float(plan["pfd_release"]), stop=float(plan["stop"]), out=out)
+    written = corner.folder / "compare_fb.txt"
+    printed, seconds = model.run(parameters, "steps", ["fb_edges"], band=band, vctrl=float(vctrl),
+                                 edges=corner.folder / "compare_edges.txt", release=float(plan["release"]),
+                                 pfd_release=float(plan["pfd_release"]), stop=float(plan["stop"]), out=written)
     try:
-        modelled = np.loadtxt(out, ndmin=1)
+        modelled = np.loadtxt(written, ndmin=1)
     except (OSError, ValueError) as error:
         raise model.ModelError(f"cannot read the model's fb edges: {error}") from error
-    if modelled.size != int(found["fb_edges"]) or modelled.size < 10:
-        raise model.ModelError(f"the model wrote {modelled.size} fb edges and printed {found['fb_edges']:.0f}")
-    print(f"compare_model_cpu_s = {seconds:.1f}")
+    if modelled.size != int(printed["fb_edges"]) or modelled.size < 10:
+        raise model.ModelError(f"the model wrote {modelled.size} fb edges and printed {printed['fb_edges']:.0f}")
+    out.append(f"compare_model_cpu_s = {seconds:.1f}")
 
     # phase step: from the first compared cycle to the frequency step, settled on the 16 cycles before it
     period = 1 / REFERENCE
     before = measure.phase_errors(reference, feedback, plan["step_at"] - WINDOW * period - 1e-10, plan["step_at"] - 1e-10)
     error, excursion = step_error(reference, feedback, modelled, plan["pfd_release"], plan["step_at"] - 1e-10,
                                   measure.mean(before))
-    print(f"phase_step_excursion_ps = {excursion * 1e12:.1f}")
-    print(f"phase_step_error_pct = {error:.2f}")
+    out.append(f"phase_step_excursion_ps = {excursion * 1e12:.1f}")
+    out.append(f"phase_step_error_pct = {error:.2f}")
 
     # frequency step: from the step to the end, against the settled error before it
     error, excursion = step_error(reference, feedback, modelled, plan["step_at"] - 1e-10, plan["rising"][-2] + 1e-10,
                                   measure.mean(before))
-    print(f"frequency_step_excursion_ps = {excursion * 1e12:.1f}")
-    print(f"frequency_step_error_pct = {error:.2f}")
+    out.append(f"frequency_step_excursion_ps = {excursion * 1e12:.1f}")
+    out.append(f"frequency_step_error_pct = {error:.2f}")
 
 
 # ------------------------------------------------------------------------------
 # Transistor run, started in lock
 # ------------------------------------------------------------------------------
 
-def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name, analysis="tran", vcref=None):
+def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name, analysis="tran"):
     lines = [f"* transistor loop at {corner.name}: {name}",
              corner.includes("vco", "divider", "charge_pump", "pll_core", stdcells=True), "",
              "* the core alone on vdd",
@@ -305,7 +328,7 @@ def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name
              "+ pfd_rst div_rstb up dn div4 fb vdd 0 pll_core",
              "xload clk_out 0 cap_cmim w=11.5u l=11.5u",
              *CORE_LOADS, "",
-             f".ic v(xcore.vcref)={vctrl if vcref is None else vcref:.4f} v(xcore.vctrl)={vctrl:.4f}",
+             f".ic v(xcore.vcref)={vctrl:.4f} v(xcore.vctrl)={vctrl:.4f}",
              *([] if analysis == "op" else [oscillator.start_condition("xcore.xvco.r1p", "xcore.xvco.r1n",
                                                                        corner.vdd)]), "",
              ".control", "set wr_singlescale", "set wr_vecnames", "option method=trap"]
@@ -313,20 +336,20 @@ def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name
         lines += ["op", "print -i(vdd)"]
     else:
         lines += [f"tran 40p {stop:.6e} 0 40p",
-                  f"wrdata {name}.txt v(ref_clk) v(fb) v(clk_out) v(xcore.clk_div) i(vdd) v(xcore.vctrl)"]
+                  f"wrdata {name}.txt v(ref_clk) v(fb) v(clk_out) v(xcore.clk_div) v(div4) i(vdd) v(xcore.vctrl)"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def release_probe(corner, band, vctrl, vcref, release, name):
+def release_probe(corner, band, vctrl, release, name):
     """Ring frequency before the release, the first fb edge after it with the PFD held, and the reference buffer's delay."""
     period = 1 / REFERENCE
     half = corner.vdd / 2
     trial = [START + k * period for k in range(RELEASE + 3)]
     stop = release + 1.3 * period
     _, seconds = run(corner.folder, name, transistor_deck(corner, band, vctrl, clock_edges(trial, period), release,
-                                                          stop, stop, name, vcref=vcref), minutes=20)
-    time, wave = measure.read_wrdata(corner.folder / f"{name}.txt", ["v(ref_clk)", "v(fb)", "v(xcore.clk_div)"])
+                                                          stop, stop, name), minutes=20)
+    time, wave = measure.read_wrdata(corner.folder / f"{name}.txt", ["v(ref_clk)", "v(fb)", "v(xcore.clk_div)", "v(div4)"])
     running = measure.frequency(time, wave["v(xcore.clk_div)"], half, 0.4 * release, release)
     first = measure.crossings(time, wave["v(fb)"], half)
     first = first[first > release]
@@ -336,100 +359,112 @@ def release_probe(corner, band, vctrl, vcref, release, name):
     buffered = measure.crossings(time, wave["v(ref_clk)"], half)
     if buffered.size != driven.size:
         raise SimulationError(f"{buffered.size} reference edges through the buffer, {driven.size} driven")
-    delay = float(np.mean(buffered - driven))
-    return running, first[0], delay, seconds
+    quarters = np.concatenate((measure.crossings(time, wave["v(div4)"], half),
+                               measure.crossings(time, wave["v(div4)"], half, rising=False)))
+    return dict(vctrl=vctrl, running=running, fb_first=float(first[0]), delay=float(np.mean(buffered - driven)),
+                clear=float(np.min(np.abs(quarters - release))), seconds=seconds)
 
 
-def transistor(corner, band, state, slope):
+# The ring in the core runs a little off the points deck's fit, so the fitted
+# control voltage is probed, trimmed by the fitted slope and probed again, and
+# then trimmed by the slope between the probes, because a start 0.07 % off
+# leaves a tail that the filter's zero stretches over microseconds. Every ring
+# edge up to the release moves in time by the ratio of the frequencies, so the
+# first fb edge of the last trim is predicted from the last probe, unless a
+# div4 edge lies so near the release that the divider could start a clock
+# period earlier or later; that trim is then probed as well.
+def locked_start(corner, band, vctrl, slope, release, out):
+    target = DIVIDE * REFERENCE
+    probes = []
+    for index in range(PROBES):
+        probe = release_probe(corner, band, vctrl, release, f"probe{index}")
+        probes.append(probe)
+        out.append(f"probe{index}_vctrl_v = {vctrl:.4f}")
+        out.append(f"probe{index}_ring_mhz = {probe['running'] / 1e6:.3f}")
+        if abs(probe["running"] - target) < TRIMMED * target:
+            return probe, probes
+        if len(probes) > 1 and abs(probes[-1]["running"] - probes[-2]["running"]) > 1e-5 * target:
+            slope = (probes[-1]["running"] - probes[-2]["running"]) / (probes[-1]["vctrl"] - probes[-2]["vctrl"])
+        vctrl = vctrl + (target - probe["running"]) / slope
+        ratio = probe["running"] / target
+        if len(probes) > 1 and probe["clear"] > 2 * release * abs(ratio - 1) + 200e-12:
+            predicted = dict(probe, vctrl=vctrl, running=target, fb_first=probe["fb_first"] * ratio)
+            return predicted, probes
+    raise SimulationError(f"the ring in the core is still {probe['running'] / target - 1:+.3%} off after {PROBES} probes")
+
+
+def transistor(corner, band, vctrl, slope, out):
     period = 1 / REFERENCE
     half = corner.vdd / 2
     release = START + RELEASE * period + 0.3e-9
+    start, probes = locked_start(corner, band, vctrl, slope, release, out)
+    vctrl, fb_first, delay = start["vctrl"], start["fb_first"], start["delay"]
+    out.append(f"locked_vctrl_v = {vctrl:.4f}")
+    out.append(f"release_to_fb_ns = {(fb_first - release) * 1e9:.3f}")
+    out.append(f"reference_buffer_ps = {delay * 1e12:.1f}")
 
-    # The ring in the core runs a little off the points deck's fit, so the
-    # settled control voltage is trimmed by the fitted slope, then again by the
-    # slope between the two probes, because a start 0.07 % off leaves a tail
-    # that the filter's zero stretches over microseconds. The first fb edge
-    # moves by whole clock periods with the ring's phase at the release, so it
-    # is found again at the trimmed voltage, in a run that the locked run
-    # repeats exactly up to the PFD's release.
-    vctrl, vcref = state["vctrl"], state["vcref"]
-    running, _, _, seconds = release_probe(corner, band, vctrl, vcref, release, "release")
-    print(f"release_ring_mhz = {running / 1e6:.3f}")
-    target = DIVIDE * REFERENCE
-    probes = [(vctrl, running)]
-    for name in ("trimmed", "retrimmed"):
-        if len(probes) > 1 and abs(probes[-1][1] - probes[-2][1]) > 1e-5 * target:
-            slope = (probes[-1][1] - probes[-2][1]) / (probes[-1][0] - probes[-2][0])
-        trim = (target - running) / slope
-        vctrl, vcref = vctrl + trim, vcref + trim
-        running, fb_first, delay, more = release_probe(corner, band, vctrl, vcref, release, name)
-        seconds += more
-        probes.append((vctrl, running))
-        print(f"{name}_ring_mhz = {running / 1e6:.3f}")
-    print(f"locked_vctrl_v = {vctrl:.4f}")
-    print(f"release_to_fb_ns = {(fb_first - release) * 1e9:.3f}")
-    print(f"reference_buffer_ps = {delay * 1e12:.1f}")
-
-    # reference placed at the settled phase error behind its buffer, then stepped earlier after the window
-    cycles = SETTLE_IN + WINDOW + 1 + AFTER_STEP
-    first_edge = fb_first - state["error"] - delay
+    # reference edges on the predicted fb edges behind their buffer, then stepped earlier after the window
+    cycles = LOCKED_SETTLE + LOCKED_WINDOW + 1 + AFTER_STEP
+    first_edge = fb_first - delay
     rising = np.array([first_edge + k * period for k in range(-(RELEASE + 3), cycles + 2)])
-    stepped = first_edge + (SETTLE_IN + WINDOW + 0.5) * period
+    stepped = first_edge + (LOCKED_SETTLE + LOCKED_WINDOW + 0.5) * period
     rising[rising > stepped] -= PHASE_STEP
     rising = rising[rising > 2e-9]
     pfd_release = first_edge - period / 2
     stop = fb_first + cycles * period + 0.2 * period
-    _, more = run(corner.folder, "locked", transistor_deck(corner, band, vctrl, clock_edges(list(rising), period), release,
-                                                           pfd_release, stop, "locked", vcref=vcref), minutes=60)
-    print(f"transistor_cpu_s = {seconds + more:.0f}")
+    _, seconds = run(corner.folder, "locked", transistor_deck(corner, band, vctrl, clock_edges(list(rising), period),
+                                                              release, pfd_release, stop, "locked"), minutes=60)
+    out.append(f"transistor_probes = {len(probes)}")
+    out.append(f"transistor_cpu_s = {seconds + sum(probe['seconds'] for probe in probes):.0f}")
 
     names = ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(xcore.clk_div)", "i(vdd)", "v(xcore.vctrl)"]
     time, wave = measure.read_wrdata(corner.folder / "locked.txt", names)
     reference = measure.crossings(time, wave["v(ref_clk)"], half)
     feedback = measure.crossings(time, wave["v(fb)"], half)
     clock = measure.crossings(time, wave["v(xcore.clk_div)"], half)
+    out.append(f"locked_ring_mhz = {measure.frequency(time, wave['v(xcore.clk_div)'], half, 0.4 * release, release) / 1e6:.3f}")
 
     # count in every fb period
-    compared = feedback[feedback >= fb_first - 1e-12]
+    compared = feedback[feedback >= fb_first - period / 4]
     counts = [int(np.count_nonzero((clock > a) & (clock <= b))) for a, b in zip(compared[:-1], compared[1:])]
-    print(f"transistor_count_min = {min(counts)}")
-    print(f"transistor_count_max = {max(counts)}")
+    out.append(f"transistor_count_min = {min(counts)}")
+    out.append(f"transistor_count_max = {max(counts)}")
     errors = measure.phase_errors(reference, feedback, fb_first - period / 2, stop)
-    print(f"transistor_initial_phase_error_ps = {errors[0] * 1e12:.1f}")
+    out.append(f"transistor_initial_phase_error_ps = {errors[0] * 1e12:.1f}")
 
-    # settled window
-    window_start = reference[reference > fb_first - period / 2][SETTLE_IN] - 1e-12
-    window_stop = window_start + WINDOW * period
+    # window after the first cycles
+    window_start = reference[reference > fb_first - period / 2][LOCKED_SETTLE] - 1e-12
+    window_stop = window_start + LOCKED_WINDOW * period
     settled = measure.phase_errors(reference, feedback, window_start, window_stop)
-    print(f"transistor_lock_spread_ps = {measure.spread(settled) * 1e12:.2f}")
-    print(f"transistor_static_phase_error_ps = {measure.mean(settled) * 1e12:.2f}")
+    out.append(f"transistor_lock_spread_ps = {measure.spread(settled) * 1e12:.2f}")
+    out.append(f"transistor_static_phase_error_ps = {measure.mean(settled) * 1e12:.2f}")
     carrier = DIVIDE * REFERENCE
-    print(f"output_mhz = {measure.frequency(time, wave['v(clk_out)'], half, window_start, window_stop) / 1e6:.3f}")
-    print(f"reference_spur_dbc = {measure.spur_dbc(time, wave['v(clk_out)'], carrier, REFERENCE, window_start, window_stop):.1f}")
+    out.append(f"output_mhz = {measure.frequency(time, wave['v(clk_out)'], half, window_start, window_stop) / 1e6:.3f}")
+    out.append(f"reference_spur_dbc = {measure.spur_dbc(time, wave['v(clk_out)'], carrier, REFERENCE, window_start, window_stop):.1f}")
     current = -measure.average(time, wave["i(vdd)"], window_start, window_stop)
-    print(f"power_mw = {current * corner.vdd * 1e3:.2f}")
+    out.append(f"power_mw = {current * corner.vdd * 1e3:.2f}")
 
     # correction of the phase step: fb lags more, so the ring must speed up and vctrl fall
     step_edge = reference[reference > stepped + delay][0]
     jump = measure.phase_errors(reference, feedback, step_edge - 1e-12, stop)
-    print(f"transistor_step_phase_error_ps = {jump[0] * 1e12:.1f}")
-    print(f"transistor_after_step_phase_error_ps = {jump[-1] * 1e12:.1f}")
+    out.append(f"transistor_step_phase_error_ps = {jump[0] * 1e12:.1f}")
+    out.append(f"transistor_after_step_phase_error_ps = {jump[-1] * 1e12:.1f}")
     early = measure.average(time, wave["v(xcore.vctrl)"], step_edge - period, step_edge - 0.1 * period)
-    later = measure.average(time, wave["v(xcore.vctrl)"], step_edge + 2.5 * period, step_edge + 3.5 * period)
-    print(f"transistor_vctrl_step_mv = {(later - early) * 1e3:.2f}")
+    later = measure.average(time, wave["v(xcore.vctrl)"], step_edge + 1.5 * period, step_edge + 2.5 * period)
+    out.append(f"transistor_vctrl_step_mv = {(later - early) * 1e3:.2f}")
     change = jump[0] - measure.mean(settled)
     right = np.sign(later - early) == -np.sign(change) and abs(jump[-1] - measure.mean(settled)) < abs(change)
-    print(f"transistor_correction_right = {int(right)}")
+    out.append(f"transistor_correction_right = {int(right)}")
 
 
-def standby_current(corner, band, vctrl):
+def standby_current(corner, band, vctrl, out):
     """Supply current of the whole core held in the standby state."""
     text = transistor_deck(corner, band, vctrl, [], None, None, 0, "standby", analysis="op")
     output, _ = run(corner.folder, "standby", text)
     for line in output.splitlines():
         words = line.replace("=", " = ").split()
         if len(words) == 3 and words[0].lower() == "-i(vdd)":
-            print(f"standby_current_ua = {float(words[2]) * 1e6:.2f}")
+            out.append(f"standby_current_ua = {float(words[2]) * 1e6:.2f}")
             return
     raise SimulationError("the standby operating point printed no supply current")
 
@@ -438,16 +473,34 @@ def standby_current(corner, band, vctrl):
 # Bench
 # ------------------------------------------------------------------------------
 
+def settling_lane(corner, band, vctrl, fit, found, out):
+    plan, reference, feedback, state = settling(corner, band, vctrl, fit, out)
+    compare(corner, plan, band, vctrl, fit, state, reference, feedback, found.result(), out)
+
+
+def transistor_lane(corner, band, vctrl, fit, out):
+    transistor(corner, band, vctrl, fit["f1"], out)
+    standby_current(corner, band, vctrl, out)
+    return compare_blocks(corner, band, vctrl)
+
+
 def main():
     corner = Corner()
-    band, vctrl, fit = fit_oscillator(corner)
-    print(f"preset_band = {band}")
-    print(f"preset_vctrl_v = {vctrl:.4f}")
-    print(f"kvco_mhz_per_v = {fit['f1'] / 1e6:.1f}")
-    plan, reference, feedback, state = settling(corner, band, vctrl, fit)
-    compare(corner, plan, band, vctrl, fit, state, reference, feedback)
-    transistor(corner, band, state, fit["f1"])
-    standby_current(corner, band, vctrl)
+    shared = []
+    band, vctrl, fit = fit_oscillator(corner, shared)
+    shared += [f"preset_band = {band}", f"preset_vctrl_v = {vctrl:.4f}", f"kvco_mhz_per_v = {fit['f1'] / 1e6:.1f}"]
+
+    # The settling run is the longest run, so it starts at once and the
+    # transistor run, the standby point and the block runs for the model
+    # follow one another beside it.
+    settled, locked = [], []
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = pool.submit(transistor_lane, corner, band, vctrl, fit, locked)
+        settling_job = pool.submit(settling_lane, corner, band, vctrl, fit, found, settled)
+        failures = [job.exception() for job in (settling_job, found) if job.exception() is not None]
+    print("\n".join(shared + settled + locked))
+    if failures:
+        raise failures[0]
 
 
 if __name__ == "__main__":

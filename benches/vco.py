@@ -35,15 +35,15 @@ LOW, MID, HIGH = 1, 2, 3
 # Band sweep
 # ------------------------------------------------------------------------------
 
+# Each point's guesses come from the same point of the band before, whose
+# capacitance is one Cu less of about 7 Cu in all.
 results, cpu = {}, {}
-fast, slow = F_CEILING, F_FLOOR
+fast, slow = [F_CEILING] * len(controls), [F_FLOOR] * len(controls)
 for band in BANDS:
     results[band], cpu[band] = oscillator.sweep(corner, f"band{band}", [(band, vctrl) for vctrl in controls], fast, slow)
-    running = [point.frequency for point in results[band] if point.frequency is not None]
-    if running:
-        # the next band's capacitance is one Cu more, of about 7 Cu in all
-        fast = 1.15 * max(running) * (7.0 + band) / (8.0 + band)
-        slow = 0.8 * min(running) * (7.0 + band) / (8.0 + band)
+    scale = (7.0 + band) / (8.0 + band)
+    fast = [1.15 * scale * point.frequency if point.frequency else high for point, high in zip(results[band], fast)]
+    slow = [0.8 * scale * point.frequency if point.frequency else low for point, low in zip(results[band], slow)]
 
 dead = [(band, point.vctrl, point.reason) for band in BANDS for point in results[band] if point.frequency is None]
 for band, vctrl, reason in dead:

@@ -165,56 +165,36 @@ def echoed(log, tag):
 # Band table
 # ------------------------------------------------------------------------------
 
-def dead_points(corner, name, count, vdd):
-    """Indexes of the points whose clk_out made no full swing in the second half of the run."""
-    names = [f"v(out{index})" for index in range(count)]
-    time, columns = measure.read_wrdata(corner.folder / f"{name}.txt", names)
-    half = time[-1] / 2
-    dead = []
-    for index, column in enumerate(names):
-        wave = columns[column][time >= half]
-        if wave.max() < 0.9 * vdd or wave.min() > 0.1 * vdd:
-            dead.append(index)
-    return dead
-
-
-# The ring holds its period to 0.1 % from about 8 ns after kick falls, so the
+# The ring holds its period to 0.1 % from about 12 ns after its start, so the
 # window opens at SETTLE rather than halfway through the run.
-def settled_points(corner, name, points, stop, step):
-    """Frequencies of (band, vctrl) points over the window from SETTLE to the stop time."""
-    results, _ = oscillator.survey(corner, name, points, stop, step, start=SETTLE)
-    for index, point in enumerate(results):
-        if point.frequency is None:
-            raise SimulationError(f"{name} point {index}: {point.reason}")
-        if point.steps < oscillator.STEPS:
-            raise SimulationError(f"{name} point {index}: {point.steps:.0f} time steps a cycle")
-    return [point.frequency for point in results]
-
-
 def band_row(corner, band, controls, step, stop):
     """One band at every control point; a point whose ring does not run reads 0 Hz."""
     wanted = list(range(len(controls)))
     row = {}
     name = f"band{band}"
     while True:
-        try:
-            found = settled_points(corner, name, [(band, controls[index]) for index in wanted], stop, step)
-            row.update(zip(wanted, found))
+        results, _ = oscillator.survey(corner, name, [(band, controls[index]) for index in wanted], stop, step,
+                                       start=SETTLE)
+        running = [(index, point) for index, point in zip(wanted, results) if point.frequency is not None]
+        coarse = [point for _, point in running if point.steps < oscillator.STEPS]
+        if coarse and step > MIN_STEP:
+            step = max(MIN_STEP, step / 1.5)
+            continue
+        if coarse:
+            raise BlockError(f"band {band}: {coarse[0].steps:.0f} time steps a cycle at the finest step")
+        dead = [index for index, point in zip(wanted, results) if point.frequency is None and not point.swings]
+        failed = [point for point in results if point.frequency is None]
+
+        # a row with no running point may only have started late, so it runs longer first
+        if running or not dead:
+            row.update((index, point.frequency) for index, point in running)
+            row.update((index, 0.0) for index in dead)
+            wanted = [index for index in wanted if index not in row]
+        if not wanted:
             return [row[index] for index in range(len(controls))]
-        except (SimulationError, measure.MeasureError) as error:
-            if "time steps a cycle" in str(error) and step > MIN_STEP:
-                step = max(MIN_STEP, step / 1.5)
-                continue
-            dead = dead_points(corner, name, len(wanted), corner.vdd)
-            if dead and len(dead) < len(wanted):
-                for index in dead:
-                    row[wanted[index]] = 0.0
-                wanted = [point for position, point in enumerate(wanted) if position not in dead]
-                name = f"band{band}_running"
-            elif stop < MAX_STOP:
-                stop = min(MAX_STOP, 2.5 * stop)
-            else:
-                raise BlockError(f"band {band}: {error}") from error
+        if stop >= MAX_STOP:
+            raise BlockError(f"band {band}: {failed[0].reason}")
+        stop = min(MAX_STOP, 2.5 * stop)
 
 
 def scaled(measured, band, pick):

@@ -28,13 +28,16 @@ BAND_POINTS     = 400
 REFERENCE_FLOOR = -150.0
 
 # charge kicks
-KICKS        = 32
+# Sixteen kicks four cycles apart with a 20 ps step gave 11.22 ps of jitter at
+# typical against 11.24 ps from 32 kicks five cycles apart with a 10 ps step,
+# for 30 % of the CPU time (gamma_rms 0.366 against 0.367).
+KICKS        = 16
 KICK_CHARGE  = 2e-15
 KICK_WIDTH   = 10e-12
 KICK_EDGE    = 1e-12
-KICK_SPACING = 5
+KICK_SPACING = 4
 KICK_START   = 40e-9
-MAX_STEP     = 10e-12
+MAX_STEP     = 20e-12
 
 # bias-line sensitivity
 BIAS_STEP   = 5e-3
@@ -469,24 +472,28 @@ def split_white(frequency, density):
 # Bias chain
 # ------------------------------------------------------------------------------
 
-def bias_step_deck(corner, ring, levels, band, vctrl, bias):
-    """Rings without vco_bias, their lines held at the lock point and stepped one at a time."""
-    steps = [(0, 0), (BIAS_STEP, 0), (-BIAS_STEP, 0), (0, BIAS_STEP), (0, -BIAS_STEP)]
-    lines = [f"* bias-line sensitivity at {corner.name}", corner.includes(), f".include {levels}", "",
-             "vdd vdd 0 {vdd}"]
-    for index, (vbp, vbn) in enumerate(steps):
-        prefix = f"s{index}"
-        nets = dict(vctrl=f"vctrl_{prefix}", en="vdd", kick="0", ibias="0", clk_div=f"div_{prefix}",
-                    clk_out=f"out_{prefix}", vdd="vdd", vss="0", **band_nets(band))
-        lines += [f"vctrl_{prefix} vctrl_{prefix} 0 {vctrl:.5f}",
-                  f"vbp_{prefix} {prefix}_{ring.bias[0]} 0 {bias[0] + vbp:.6f}",
-                  f"vbn_{prefix} {prefix}_{ring.bias[1]} 0 {bias[1] + vbn:.6f}",
-                  ring.instance(f"vco_{prefix}", "vco_ring", nets, prefix),
-                  f"xload_{prefix} out_{prefix} 0 cap_cmim w=11.5u l=11.5u",
-                  f"istart_{prefix} 0 {prefix}_{ring.kicked} pwl(0 0 1n 0 1.01n 100u 1.21n 100u 1.22n 0)"]
-    saved = [f"v(s{index}_{ring.timing[0]},s{index}_{ring.timing[1]})" for index in range(len(steps))]
+BIAS_STEPS = [(BIAS_STEP, 0), (-BIAS_STEP, 0), (0, BIAS_STEP), (0, -BIAS_STEP)]
+
+
+# Each step runs in a deck of its own, because free-running rings in one
+# transient hold each other's time step at every edge.
+def bias_step_deck(corner, ring, levels, band, vctrl, bias, index):
+    """A ring without vco_bias, its lines held at the lock point with one of them stepped."""
+    vbp, vbn = BIAS_STEPS[index]
+    prefix = f"s{index}"
+    nets = dict(vctrl=f"vctrl_{prefix}", en="vdd", kick="0", ibias="0", clk_div=f"div_{prefix}",
+                clk_out=f"out_{prefix}", vdd="vdd", vss="0", **band_nets(band))
+    lines = [f"* bias-line sensitivity at {corner.name}, step {index}", corner.includes(), f".include {levels}", "",
+             "vdd vdd 0 {vdd}",
+             f"vctrl_{prefix} vctrl_{prefix} 0 {vctrl:.5f}",
+             f"vbp_{prefix} {prefix}_{ring.bias[0]} 0 {bias[0] + vbp:.6f}",
+             f"vbn_{prefix} {prefix}_{ring.bias[1]} 0 {bias[1] + vbn:.6f}",
+             ring.instance(f"vco_{prefix}", "vco_ring", nets, prefix),
+             f"xload_{prefix} out_{prefix} 0 cap_cmim w=11.5u l=11.5u",
+             f"istart_{prefix} 0 {prefix}_{ring.kicked} pwl(0 0 1n 0 1.01n 100u 1.21n 100u 1.22n 0)"]
+    saved = f"v({prefix}_{ring.timing[0]},{prefix}_{ring.timing[1]})"
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=trap",
-              f"tran 1p {BIAS_STOP:g} 0 {MAX_STEP:g}", f"wrdata bias_steps.txt {' '.join(saved)}",
+              f"tran 1p {BIAS_STOP:g} 0 {MAX_STEP:g}", f"wrdata bias_step{index}.txt {saved}",
               ".endc", ".end", ""]
     return "\n".join(lines), saved
 
@@ -609,13 +616,15 @@ def budget(corner, band, vctrl, loop, reset_width=RESET_WIDTH):
     whites, excess = np.array(whites), np.array(excess)
 
     # bias-line gains
-    deck, saved = bias_step_deck(corner, ring, levels, band, vctrl, bias)
-    _, spent = run(folder, "bias_steps", deck)
-    seconds += spent
-    time, columns = measure.read_wrdata(folder / "bias_steps.txt", saved)
-    rates = [oscillator.settled_frequency(time, columns[name], 0.0, BIAS_SETTLE * BIAS_STOP, BIAS_STOP,
-                                          f"bias step {index}") for index, name in enumerate(saved)]
-    gains = ((rates[1] - rates[2]) / (2 * BIAS_STEP), (rates[3] - rates[4]) / (2 * BIAS_STEP))
+    rates = []
+    for index in range(len(BIAS_STEPS)):
+        deck, saved = bias_step_deck(corner, ring, levels, band, vctrl, bias, index)
+        _, spent = run(folder, f"bias_step{index}", deck)
+        seconds += spent
+        time, columns = measure.read_wrdata(folder / f"bias_step{index}.txt", [saved])
+        rates.append(oscillator.settled_frequency(time, columns[saved], 0.0, BIAS_SETTLE * BIAS_STOP, BIAS_STOP,
+                                                  f"bias step {index}"))
+    gains = ((rates[0] - rates[1]) / (2 * BIAS_STEP), (rates[2] - rates[3]) / (2 * BIAS_STEP))
 
     # bias chain noise
     _, spent = run(folder, "bias_noise", bias_noise_deck(corner, ring, band, vctrl, middle, gains))

@@ -18,12 +18,11 @@ SETTLED = 0.5
 STEADY  = 0.003
 EDGES   = 7
 STEPS   = 50
-KICK    = 2e-9
 
 
-# A ring whose bias is already settled is started from unequal first-stage
-# outputs with kick low, because kick's fall would disturb vco_bias's filters
-# for microseconds.
+# A ring is started from unequal first-stage outputs with kick low and its
+# bias at the operating point, which is the bias of a locked ring. A kick's
+# fall would disturb vco_bias's filters by 0.1 to 0.3 % for microseconds.
 def start_condition(outp, outn, vdd):
     return f".ic v({outp})={0.8 * vdd:.3f} v({outn})={0.4 * vdd:.3f}"
 
@@ -38,102 +37,121 @@ class Point:
     steps: float = None
     ibias: float = None
     edges: int = 0
+    swings: bool = False
     reason: str = ""
 
 
-def deck(corner, name, points, stop, step, condition=None):
-    """One transient of every (band, vctrl) point, each with its own bias_gen and 200 fF on clk_out.
+def deck(corner, name, band, vctrl, stop, step, condition=None):
+    """One transient of a (band, vctrl) point, with its own bias_gen and 200 fF on clk_out.
 
     condition, a (temp, vdd) pair, replaces the corner's own temperature and supply.
     """
     temp, vdd = condition or (None, corner.vdd)
     supply = f"{vdd:g}" if condition else "{vdd}"
-    lines = [f"* oscillator points at {corner.name}", corner.includes("vco", stdcells=True), "",
+    bits = " ".join("vdd" if band >> bit & 1 else "0" for bit in range(3))
+    lines = [f"* oscillator point at {corner.name}: band {band}, vctrl {vctrl:.4f} V",
+             corner.includes("vco", stdcells=True), "",
              f"vdd vdd 0 {supply}",
              f"vio vio 0 {supply}", "",
-             "* en from the operating point, kick through a kit buffer",
-             f"vkicksrc kicksrc 0 pwl(0 {vdd:g} {KICK:g} {vdd:g} {KICK + 0.1e-9:g} 0)",
-             "xkickbuf kick kicksrc vio 0 sg13g2_buf_4",
-             "xenbuf en vio vio 0 sg13g2_buf_4", ""]
-    for index, (band, vctrl) in enumerate(points):
-        bits = " ".join("vdd" if band >> bit & 1 else "0" for bit in range(3))
-        lines += [f"xbias{index} vdd ib_pump{index} ib_rep{index} ib_fol{index} ib_vco{index} vmid{index} vdd 0 bias_gen",
-                  f"xpump{index} ib_pump{index} ib_pump{index} 0 0 sg13_lv_nmos w=2u l=2u ng=1",
-                  f"xrep{index} ib_rep{index} ib_rep{index} 0 0 sg13_lv_nmos w=2u l=2u ng=1",
-                  f"xfol{index} ib_fol{index} ib_fol{index} 0 0 sg13_lv_nmos w=2u l=2u ng=1",
-                  f"vib{index} ib_vco{index} ibias{index} 0",
-                  f"vsup{index} vdd vring{index} 0",
-                  f"vctrl{index} vctrl{index} 0 {vctrl:.4f}",
-                  f"xvco{index} vctrl{index} {bits} en kick ibias{index} div{index} out{index} vring{index} 0 vco",
-                  f"xload{index} out{index} 0 cap_cmim w=11.5u l=11.5u",
-                  f"xdivload{index} divn{index} div{index} vio 0 sg13g2_inv_1"]
-    waves = [f"v(out{index})" for index in range(len(points))]
-    supplies = [f"i(vsup{index})" for index in range(len(points))]
-    biases = [f"i(vib{index})" for index in range(len(points))]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option method=trap"]
+             "* en high and kick low through kit buffers",
+             "xkickbuf kick 0 vio 0 sg13g2_buf_4",
+             "xenbuf en vio vio 0 sg13g2_buf_4", "",
+             "xbias vdd ib_pump ib_rep ib_fol ib_vco vmid vdd 0 bias_gen",
+             "xpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=2u ng=1",
+             "xrep ib_rep ib_rep 0 0 sg13_lv_nmos w=2u l=2u ng=1",
+             "xfol ib_fol ib_fol 0 0 sg13_lv_nmos w=2u l=2u ng=1",
+             "vib ib_vco ibias 0",
+             "vsup vdd vring 0",
+             f"vctrl vctrl 0 {vctrl:.4f}",
+             f"xvco vctrl {bits} en kick ibias div out vring 0 vco",
+             "xload out 0 cap_cmim w=11.5u l=11.5u",
+             "xdivload divn div vio 0 sg13g2_inv_1",
+             start_condition("xvco.r1p", "xvco.r1n", vdd), "",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option method=trap"]
     if temp is not None:
         lines.append(f"option temp={temp:g}")
-    lines += [f"tran {step:g} {stop:g} 0 {step:g}", f"wrdata {name}.txt {' '.join(waves + supplies + biases)}",
+    lines += [f"tran {step:g} {stop:g} 0 {step:g}", f"wrdata {name}.txt v(out) i(vsup) i(vib)",
               ".endc", ".end", ""]
-    return "\n".join(lines), waves, supplies, biases
+    return "\n".join(lines)
 
 
 def survey(corner, name, points, stop=60e-9, step=20e-12, condition=None, start=None):
-    """Every point of one transient, a dead or unsteady one with its frequency left at None.
+    """Every point, each in a transient of its own; a dead or unsteady one has its frequency left at None.
 
     The settled window runs from start, or from SETTLED of the stop time, to the stop time.
     """
     start = SETTLED * stop if start is None else start
-    text, waves, supplies, biases = deck(corner, name, points, stop, step, condition)
-    log, seconds = run(corner.folder, name, text)
+    results, seconds = [], 0.0
+    for index, (band, vctrl) in enumerate(points):
+        label = name if len(points) == 1 else f"{name}_{index}"
+        point, used = single(corner, label, band, vctrl, stop, step, condition, start)
+        results.append(point)
+        seconds += used
+    return results, seconds
+
+
+# Each point runs in a deck of its own. Eight free-running rings in one
+# transient cost about 25 times one ring a time step, because every ring's
+# edges hold the step of all.
+def single(corner, name, band, vctrl, stop, step, condition, start):
+    log, seconds = run(corner.folder, name, deck(corner, name, band, vctrl, stop, step, condition))
     if condition is not None:
         temps = [float(line.split("=")[1].split()[0]) for line in log.splitlines() if line.startswith("Doing analysis at TEMP")]
         if temps != [condition[0]]:
             raise SimulationError(f"{name}: ran at {temps} instead of {condition[0]:g} C")
-    time, columns = measure.read_wrdata(corner.folder / f"{name}.txt", waves + supplies + biases)
+    time, columns = measure.read_wrdata(corner.folder / f"{name}.txt", ["v(out)", "i(vsup)", "i(vib)"])
     if time[-1] < 0.999 * stop:
         raise SimulationError(f"{name}: transient stopped at {time[-1]:.3g} s")
     stop = time[-1]
     level = (condition[1] if condition else corner.vdd) / 2
-    results = []
-    for index, (band, vctrl) in enumerate(points):
-        point = Point(band, vctrl)
-        rises = measure.crossings(time, columns[waves[index]], level)
-        point.edges = int(measure.edges_between(rises, start, stop).size)
-        point.ibias = measure.average(time, columns[biases[index]], start, stop)
-        try:
-            point.frequency, point.duty, point.steps = settled(time, columns[waves[index]], level, start, stop)
-            point.current = measure.average(time, columns[supplies[index]], start, stop)
-        except (SimulationError, measure.MeasureError) as error:
-            point.reason = str(error)
-        results.append(point)
-    return results, seconds
+    point = Point(band, vctrl)
+    wave = columns["v(out)"]
+    rises = measure.crossings(time, wave, level)
+    point.edges = int(measure.edges_between(rises, start, stop).size)
+    point.ibias = measure.average(time, columns["i(vib)"], start, stop)
+    later = wave[time >= stop / 2]
+    point.swings = bool(later.max() >= 0.9 * 2 * level and later.min() <= 0.1 * 2 * level)
+    try:
+        point.frequency, point.duty, point.steps = settled(time, wave, level, start, stop)
+        point.current = measure.average(time, columns["i(vsup)"], start, stop)
+    except (SimulationError, measure.MeasureError) as error:
+        point.reason = str(error)
+    return point, seconds
 
 
 # The settled window opens at settle and covers cycles periods of the slowest
 # point, and the step gives STEPS points a cycle at the fastest one with a
-# margin. A wrong guess of either is corrected and the transient rerun, and a
-# point still settling gets a longer start and window.
+# margin. A point whose step was too coarse is run again with a finer one, and
+# a point still settling gets a longer start and window.
 def sweep(corner, name, points, fast, slow, condition=None, cycles=9, settle=12e-9, attempts=3):
-    """survey() with its stop time and step from guessed fastest and slowest frequencies."""
+    """survey() with each point's stop time and step from guessed fastest and slowest frequencies.
+
+    fast and slow are one guess for every point or a list with one for each.
+    """
     seconds = 0.0
+    results = [None] * len(points)
+    fast = list(fast) if np.iterable(fast) else [fast] * len(points)
+    slow = list(slow) if np.iterable(slow) else [slow] * len(points)
+    guesses = [(high, low, settle) for high, low in zip(fast, slow)]
+    waiting = list(range(len(points)))
     for attempt in range(attempts):
-        stop = settle + cycles / slow
-        step = 1 / (1.1 * STEPS * fast)
-        results, used = survey(corner, name, points, stop, step, condition, start=settle)
-        seconds += used
-        running = [point for point in results if point.frequency is not None]
-        short = [point for point in results if point.frequency is None and point.edges > 0]
-        coarse = [point for point in running if point.steps < STEPS]
-        if not short and not coarse:
+        for index in list(waiting):
+            fast, slow, settle = guesses[index]
+            band, vctrl = points[index]
+            label = name if len(points) == 1 else f"{name}_{index}"
+            point, used = single(corner, label, band, vctrl, settle + cycles / slow, 1 / (1.1 * STEPS * fast),
+                                 condition, settle)
+            seconds += used
+            results[index] = point
+            if point.frequency is None and point.edges > 0:
+                guesses[index] = (fast, slow / 1.5, 2 * settle)
+            elif point.frequency is not None and point.steps < STEPS:
+                guesses[index] = (max(fast, 1.1 * point.frequency), slow, settle)
+            else:
+                waiting.remove(index)
+        if not waiting:
             return results, seconds
-        if running:
-            fast = max(fast, 1.1 * max(point.frequency for point in running))
-            slow = min(slow, min(point.frequency for point in running) / 1.2)
-        if short:
-            settle *= 2
-            slow /= 1.5
-    if coarse:
+    if any(results[index].frequency is not None for index in waiting):
         raise SimulationError(f"{name}: fewer than {STEPS} time steps a cycle after {attempts} runs")
     return results, seconds
 

@@ -4,8 +4,8 @@
 
 import os
 import re
-import resource
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,21 +55,30 @@ class Corner:
 
 
 def run(folder, name, text, minutes=30):
-    """Run one deck in batch; returns the log and the CPU seconds it took."""
+    """Run one deck in batch; returns the log and the CPU seconds it took.
+
+    The CPU time is the child's own, so runs made side by side from threads
+    each count only themselves.
+    """
     deck = Path(folder) / f"{name}.sp"
     log = Path(folder) / f"{name}.log"
     deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{deck} ran past {minutes} minutes") from error
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    output = result.stdout + result.stderr
-    log.write_text(output)
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        timer = threading.Timer(minutes * 60, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    output = log.read_text(errors="replace")
+    seconds = usage.ru_utime + usage.ru_stime
+    if process.returncode == -9:
+        raise SimulationError(f"{deck} ran past {minutes} minutes or was killed")
     fatal = [line for line in output.splitlines() if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if result.returncode != 0 or fatal:
-        raise SimulationError(f"{deck} failed (exit {result.returncode}): {'; '.join(fatal[:3]) or 'see ' + str(log)}")
+    if process.returncode != 0 or fatal:
+        raise SimulationError(f"{deck} failed (exit {process.returncode}): {'; '.join(fatal[:3]) or 'see ' + str(log)}")
     return output, seconds
 
 
