@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import resource
 import re
 import subprocess
 import sys
@@ -255,3 +256,7 @@ figures = {
 }
 for name, value in figures.items():
     print(f"{name} = {value:.4g}")
+
+# whole bench, its own process and every simulation
+usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+print(f"bench_cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.0f}")

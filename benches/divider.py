@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import resource
 import subprocess
 import sys
 
@@ -212,3 +213,7 @@ print(f"fb_release_cycles_max = {max(cycles):.2f}")
 print(f"fb_release_div4_edges_min = {min(div4_counts)}")
 print(f"fb_release_div4_edges_max = {max(div4_counts)}")
 print(f"divider_current_ua = {current * 1e6:.1f}")
+
+# whole bench, its own process and every simulation
+usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+print(f"bench_cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.0f}")

@@ -307,3 +307,7 @@ for temp, vdd in CONDITIONS:
     print(f"drift_{tag}_ibias_vco_ua = {ibias[temp, vdd] * 1e6:.2f}")
     print(f"drift_{tag}_band3_fmid_mhz = {mid[(temp, vdd), 3] / 1e6:.1f}")
 print(f"drift_cpu_s = {cpu:.1f}")
+
+# whole bench, its own process and every simulation
+usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+print(f"bench_cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.0f}")

@@ -10,6 +10,7 @@
 # started in lock at the fitted control voltage, for ten reference cycles.
 # The two share nothing but the oscillator points, so they run side by side.
 
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -328,7 +329,7 @@ def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name
              "+ pfd_rst div_rstb up dn div4 fb vdd 0 pll_core",
              "xload clk_out 0 cap_cmim w=11.5u l=11.5u",
              *CORE_LOADS, "",
-             f".ic v(xcore.vcref)={vctrl:.4f} v(xcore.vctrl)={vctrl:.4f}",
+             f".ic v(xcore.vcref)={vctrl:.6f} v(xcore.vctrl)={vctrl:.6f}",
              *([] if analysis == "op" else [oscillator.start_condition("xcore.xvco.r1p", "xcore.xvco.r1n",
                                                                        corner.vdd)]), "",
              ".control", "set wr_singlescale", "set wr_vecnames", "option method=trap"]
@@ -379,7 +380,7 @@ def locked_start(corner, band, vctrl, slope, release, out):
     for index in range(PROBES):
         probe = release_probe(corner, band, vctrl, release, f"probe{index}")
         probes.append(probe)
-        out.append(f"probe{index}_vctrl_v = {vctrl:.4f}")
+        out.append(f"probe{index}_vctrl_v = {vctrl:.6f}")
         out.append(f"probe{index}_ring_mhz = {probe['running'] / 1e6:.3f}")
         if abs(probe["running"] - target) < TRIMMED * target:
             return probe, probes
@@ -399,7 +400,7 @@ def transistor(corner, band, vctrl, slope, out):
     release = START + RELEASE * period + 0.3e-9
     start, probes = locked_start(corner, band, vctrl, slope, release, out)
     vctrl, fb_first, delay = start["vctrl"], start["fb_first"], start["delay"]
-    out.append(f"locked_vctrl_v = {vctrl:.4f}")
+    out.append(f"locked_vctrl_v = {vctrl:.6f}")
     out.append(f"release_to_fb_ns = {(fb_first - release) * 1e9:.3f}")
     out.append(f"reference_buffer_ps = {delay * 1e12:.1f}")
 
@@ -501,6 +502,8 @@ def main():
     print("\n".join(shared + settled + locked))
     if failures:
         raise failures[0]
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"bench_cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.0f}")
 
 
 if __name__ == "__main__":

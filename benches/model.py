@@ -4,6 +4,7 @@
 
 import json
 import os
+import resource
 import sys
 import tomllib
 from pathlib import Path
@@ -209,6 +210,7 @@ def main():
                            f"written by benches/model.py from the blocks ({BLOCKS}) at {corner.name}, {corner.temp:g} C")
     model_runs(parameters)
     jitter(corner, found)
+    figure("bench_cpu_s", model.child_seconds() + sum(resource.getrusage(resource.RUSAGE_SELF)[:2]), 0, BLOCKS)
 
 
 if __name__ == "__main__":

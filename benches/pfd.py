@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import resource
 import subprocess
 import sys
 
@@ -188,3 +189,7 @@ print(f"pfd_min_pulse_ps = {narrowest:.1f}")
 print(f"pfd_min_swing_pct = {100 * swing:.1f}")
 print(f"pfd_gain_linear = {int(linear)}")
 print(f"pfd_skew_ps = {max(skew('up', 'upb'), skew('dn', 'dnb')):.1f}")
+
+# whole bench, its own process and every simulation
+usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+print(f"bench_cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.0f}")

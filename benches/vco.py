@@ -2,6 +2,7 @@
 # vco.py    ring oscillator band and gain bench
 # ------------------------------------------------------------------------------
 
+import resource
 import sys
 from pathlib import Path
 
@@ -162,3 +163,7 @@ print(f"vco_standby_ua = {standby * 1e6:.2f}")
 print(f"bias_pole_mhz = {pole / 1e6:.1f}")
 print(f"band2_cpu_s = {cpu[2]:.1f}")
 print(f"vco_cpu_s = {sum(cpu.values()):.1f}")
+
+# whole bench, its own process and every simulation
+usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+print(f"bench_cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.0f}")

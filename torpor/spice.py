@@ -63,8 +63,9 @@ def run(folder, name, text, minutes=30):
     deck = Path(folder) / f"{name}.sp"
     log = Path(folder) / f"{name}.log"
     deck.write_text(text)
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    errors = Path(folder) / f"{name}.stderr"
+    with open(log, "w") as standard, open(errors, "w") as diagnostic:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=standard, stderr=diagnostic)
         timer = threading.Timer(minutes * 60, process.kill)
         timer.start()
         try:
@@ -72,7 +73,9 @@ def run(folder, name, text, minutes=30):
         finally:
             timer.cancel()
     process.returncode = os.waitstatus_to_exitcode(status)
-    output = log.read_text(errors="replace")
+    output = log.read_text(errors="replace") + errors.read_text(errors="replace")
+    log.write_text(output)
+    errors.unlink()
     seconds = usage.ru_utime + usage.ru_stime
     if process.returncode == -9:
         raise SimulationError(f"{deck} ran past {minutes} minutes or was killed")
