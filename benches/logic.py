@@ -27,6 +27,15 @@ NOMINAL = ROOT / "tests/cases/loop_nominal.txt"
 
 WAKE_CASES = [f"wake_offset_{sign}{value}" for value in (230, 305, 320) for sign in ("plus_", "minus_")]
 SEARCH_CASES = [name for name in WAKE_CASES if not name.endswith("230")]
+REFERENCES_MHZ = (20, 25, 30)
+
+
+def jump_cases(mhz):
+    return [f"jump_{mhz}mhz_{sign}{percent}" for percent, sign in ((3, "plus_"), (3, "minus_"), (10, "plus_"), (10, "minus_"))]
+
+
+def search_stop_cases(mhz):
+    return [f"search_stop_{mhz}mhz_step{step}_{stop}ns" for stop in (200, 1000) for step in range(4)]
 
 
 def fail(message):
@@ -140,7 +149,14 @@ def main():
             ("typical", "standby_mid_wake_check", 25e6, ["standby_mid_wake_check"]),
             ("dead_beyond", "dead_beyond", dead_reference, ["dead_beyond"]),
             ("typical", "release_phase", 30e6, ["release_phase"]),
-            ("typical", "registers", 25e6, ["registers"])]
+            ("typical", "registers", 25e6, ["registers"]),
+            *[("typical", "reference_jumps", mhz * 1e6, jump_cases(mhz)) for mhz in REFERENCES_MHZ],
+            *[("typical", "search_stops", mhz * 1e6, search_stop_cases(mhz)) for mhz in REFERENCES_MHZ],
+            ("typical", "recal_with_standby", 25e6, ["recal_with_standby"]),
+            ("typical", "recal_in_standby", 25e6, ["recal_in_standby"]),
+            ("typical", "cal_fail_cleared", 0.8 * lowest / 16, ["cal_fail_cleared"]),
+            ("typical", "reset_async", 25e6, ["reset_async"]),
+            ("typical", "standby_anywhere", 25e6, ["standby_anywhere"])]
 
     verdicts, misses, figures = {}, [], {}
     for table_name, case, reference, expected in runs:

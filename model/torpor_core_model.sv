@@ -15,8 +15,10 @@ module torpor_core_model (
   input  logic       hold,
   input  logic       pfd_rst,
   input  logic       div_rstb,
+  input  logic       div4_rstb,
   output logic       up,
   output logic       dn,
+  output logic       div2,
   output logic       div4,
   output logic       fb
 );
@@ -29,7 +31,7 @@ module torpor_core_model (
   torpor_pfd_model     pfd     (.ref_clk, .fb, .rst(pfd_rst), .up, .dn);
   torpor_pump_model    pump    (.up, .dn, .band, .pump_en, .hold, .preset, .bias_ready);
   torpor_vco_model     vco     (.vco_en, .kick, .bias_ready, .band, .div_rstb, .ring_clk, .running);
-  torpor_divider_model divider (.ring_clk, .vco_en, .div_rstb, .div4, .fb);
+  torpor_divider_model divider (.ring_clk, .vco_en, .div4_rstb, .div_rstb, .div2, .div4, .fb);
 
   // ===========================================================================
   // Assertions

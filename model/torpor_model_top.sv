@@ -26,14 +26,14 @@ module torpor_model_top;
   // ===========================================================================
 
   logic       steps_ref, steps_pfd_rst, steps_div_rstb, steps_kick;
-  logic       steps_up, steps_dn, steps_div4, steps_fb;
+  logic       steps_up, steps_dn, steps_div2, steps_div4, steps_fb;
   logic [2:0] steps_band;
   logic       steps_on;
 
   torpor_core_model steps_core (
     .ref_clk(steps_ref), .band(steps_band), .bias_en(steps_on), .vco_en(steps_on), .kick(steps_kick),
     .pump_en(steps_on), .preset(1'b0), .hold(1'b0), .pfd_rst(steps_pfd_rst), .div_rstb(steps_div_rstb),
-    .up(steps_up), .dn(steps_dn), .div4(steps_div4), .fb(steps_fb)
+    .div4_rstb(steps_on), .up(steps_up), .dn(steps_dn), .div2(steps_div2), .div4(steps_div4), .fb(steps_fb)
   );
 
   // ===========================================================================

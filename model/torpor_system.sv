@@ -17,19 +17,19 @@ module torpor_system (
 );
 
   logic [2:0] band;
-  logic bias_en, vco_en, kick, pump_en, preset, hold, pfd_rst, div_rstb;
-  logic up, dn, div4, fb;
+  logic bias_en, vco_en, kick, pump_en, preset, hold, pfd_rst, div_rstb, div4_rstb;
+  logic up, dn, div2, div4, fb;
 
   torpor_ctrl ctrl (
     .ref_clk, .rst_n, .standby, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .lock, .cal_fail,
-    .band, .pfd_rst, .div_rstb, .pump_en, .preset, .vco_en, .kick, .hold, .bias_en,
-    .up, .dn, .div4, .fb
+    .band, .pfd_rst, .div_rstb, .div4_rstb, .pump_en, .preset, .vco_en, .kick, .hold, .bias_en,
+    .up, .dn, .div2, .div4, .fb
   );
 
   torpor_core_model core (
     .ref_clk, .band, .bias_en, .vco_en, .kick, .pump_en, .preset, .hold,
-    .pfd_rst, .div_rstb, .up, .dn, .div4, .fb
+    .pfd_rst, .div_rstb, .div4_rstb, .up, .dn, .div2, .div4, .fb
   );
 
   // ===========================================================================
@@ -53,8 +53,17 @@ module torpor_system (
       violation("lock asserted with the reference stopped");
   end
 
+  // Standby passes the logic's two-flop synchroniser, so a lock declared in
+  // the first two reference cycles of standby falls on the third.
+  int standby_edges = 0;
+
+  always @(posedge ref_clk) standby_edges = standby ? standby_edges + 1 : 0;
+
   always @(posedge lock)
-    if (standby) violation("lock rose in standby");
+    if (standby_edges > 2) violation("lock rose in standby");
+
+  always @(negedge ref_clk)
+    if (lock && standby_edges > 2) violation("lock held in standby");
 
   always @(posedge cal_fail)
     if (!pfd_rst || div_rstb) violation("cal_fail with the loop closed");

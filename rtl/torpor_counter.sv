@@ -8,7 +8,9 @@ module torpor_counter (
   input  logic       rst_n,
   input  logic       div4,
   input  logic       window,
+  input  logic [5:0] idle,
   output logic [9:0] count,
+  output logic [5:0] longest,
   output logic       done
 );
 
@@ -51,6 +53,16 @@ module torpor_counter (
   logic [10:0] total;
   assign total = rise_count + fall_count;
   assign count = total[10] ? 10'd1023 : total[9:0];
+
+  // ---------------------------------------------------------------------------
+  // Longest wait for a reference toggle
+  // ---------------------------------------------------------------------------
+
+  // A reference that stops during the window stretches it, which shows as a
+  // long gap between toggles against the count's own rate.
+  always_ff @(posedge div4 or negedge rst_n)
+    if (!rst_n)              longest <= '0;
+    else if (rise_window[1]) longest <= (rise_window[2] && longest > idle) ? longest : idle;
 
   // ---------------------------------------------------------------------------
   // Done flag

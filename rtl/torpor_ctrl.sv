@@ -22,6 +22,7 @@ module torpor_ctrl
   output logic [2:0] band,
   output logic       pfd_rst,
   output logic       div_rstb,
+  output logic       div4_rstb,
   output logic       pump_en,
   output logic       preset,
   output logic       vco_en,
@@ -32,15 +33,25 @@ module torpor_ctrl
   // pll_core observations
   input  logic       up,
   input  logic       dn,
+  input  logic       div2,
   input  logic       div4,
   input  logic       fb
 );
 
   // ===========================================================================
+  // Reset
+  // ===========================================================================
+
+  logic reset_n;
+
+  torpor_reset_sync reset_synchroniser (.clk(ref_clk), .in_n(rst_n), .out_n(reset_n));
+
+  // ===========================================================================
   // Registers
   // ===========================================================================
 
-  logic       enable, override, recalibrate, auto_recal;
+  logic       enable, override, auto_recal;
+  logic       recal_write;
   logic [2:0] override_band;
   logic       ref_lost_seen;
   logic [9:0] last_count;
@@ -51,25 +62,24 @@ module torpor_ctrl
   logic       loop_closed;
   logic       standby_q;
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
+  assign recal_write = reg_we && reg_addr == ADDR_CONTROL && reg_wdata[CONTROL_RECALIBRATE];
+
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
       enable        <= 1'b1;
       override      <= 1'b0;
-      recalibrate   <= 1'b0;
       auto_recal    <= 1'b1;
       override_band <= '0;
       ref_lost_seen <= 1'b0;
     end else begin
-      recalibrate <= 1'b0;
       if (ref_lost_sync && loop_closed) ref_lost_seen <= 1'b1;
 
       if (reg_we) begin
         case (reg_addr)
           ADDR_CONTROL: begin
-            enable      <= reg_wdata[CONTROL_ENABLE];
-            override    <= reg_wdata[CONTROL_OVERRIDE];
-            recalibrate <= reg_wdata[CONTROL_RECALIBRATE];
-            auto_recal  <= reg_wdata[CONTROL_AUTO_RECAL];
+            enable     <= reg_wdata[CONTROL_ENABLE];
+            override   <= reg_wdata[CONTROL_OVERRIDE];
+            auto_recal <= reg_wdata[CONTROL_AUTO_RECAL];
           end
           ADDR_OVERRIDE:
             if (reg_wdata <= 8'd7) override_band <= reg_wdata[2:0];
@@ -81,8 +91,8 @@ module torpor_ctrl
     end
 
   // read back, one cycle after the address
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) reg_rdata <= '0;
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) reg_rdata <= '0;
     else case (reg_addr)
       ADDR_CONTROL:    reg_rdata <= {4'b0, auto_recal, 1'b0, override, enable};
       ADDR_OVERRIDE:   reg_rdata <= {5'b0, override_band};
@@ -99,25 +109,37 @@ module torpor_ctrl
 
   logic       window;
   logic [9:0] div4_count;
+  logic [5:0] idle;
+  logic [5:0] longest;
   logic       div4_done;
   logic       done_sync;
+  logic       gap_seen;
 
   torpor_counter counter (
-    .rst_n  (rst_n),
-    .div4   (div4),
-    .window (window),
-    .count  (div4_count),
-    .done   (div4_done)
+    .rst_n   (reset_n),
+    .div4    (div4),
+    .window  (window),
+    .idle    (idle),
+    .count   (div4_count),
+    .longest (longest),
+    .done    (div4_done)
   );
 
-  torpor_sync done_synchroniser (.clk(ref_clk), .rst_n, .in(div4_done), .out(done_sync));
+  torpor_sync done_synchroniser (.clk(ref_clk), .rst_n(reset_n), .in(div4_done), .out(done_sync));
+
+  // A wait for a reference toggle of over two reference periods, at the rate
+  // that the count itself gives, means that the reference stopped in the
+  // window. Below GAP_MIN_COUNT div4 may miss toggles, and a saturated count
+  // has no rate.
+  assign gap_seen = div4_count >= 10'(GAP_MIN_COUNT) && div4_count != '1 && longest > 6'(div4_count[9:5]);
 
   // ---------------------------------------------------------------------------
   // Measurement: settle, count over the window, then wait for done
   // ---------------------------------------------------------------------------
 
   // The done flag must be seen low during the window before its rise is
-  // trusted, because a stopped div4 leaves the last done flag standing.
+  // trusted, because a stopped div4 leaves the last done flag standing. A
+  // count with a gap is taken again.
   typedef enum logic [1:0] {MEASURE_IDLE, MEASURE_SETTLE, MEASURE_COUNT, MEASURE_WAIT} measure_t;
 
   measure_t   measure;
@@ -128,8 +150,8 @@ module torpor_ctrl
   logic       measure_done;
   logic [9:0] measure_count;
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
       measure         <= MEASURE_IDLE;
       measure_timer   <= '0;
       measure_cleared <= 1'b0;
@@ -175,7 +197,10 @@ module torpor_ctrl
         end
 
         MEASURE_WAIT:
-          if (measure_cleared && done_sync) begin
+          if (measure_cleared && done_sync && gap_seen) begin
+            measure       <= MEASURE_SETTLE;
+            measure_timer <= 6'(SETTLE_CYCLES - 1);
+          end else if (measure_cleared && done_sync) begin
             measure       <= MEASURE_IDLE;
             measure_count <= div4_count;
             measure_done  <= 1'b1;
@@ -208,17 +233,17 @@ module torpor_ctrl
   torpor_delay_line dn_delay (.in(dn), .out(dn_late));
 
   // A pulse still high when its delayed copy rises is wider than the window.
-  always_ff @(posedge up_late or negedge rst_n)
-    if (!rst_n) up_wide <= 1'b0;
-    else        up_wide <= up;
+  always_ff @(posedge up_late or negedge reset_n)
+    if (!reset_n) up_wide <= 1'b0;
+    else          up_wide <= up;
 
-  always_ff @(posedge dn_late or negedge rst_n)
-    if (!rst_n) dn_wide <= 1'b0;
-    else        dn_wide <= dn;
+  always_ff @(posedge dn_late or negedge reset_n)
+    if (!reset_n) dn_wide <= 1'b0;
+    else          dn_wide <= dn;
 
   torpor_sync #(.WIDTH(2)) wide_synchroniser (
     .clk   (ref_clk),
-    .rst_n (rst_n),
+    .rst_n (reset_n),
     .in    ({up_wide, dn_wide}),
     .out   (wide_sync)
   );
@@ -229,32 +254,41 @@ module torpor_ctrl
   // Reference watchdog and divider release
   // ===========================================================================
 
-  logic       ref_toggle;
-  logic       ref_lost;
-  logic       release_request;
-  logic       release_sync;
+  logic ref_toggle;
+  logic ref_lost;
+  logic ref_present;
+  logic release_request;
+  logic release_sync;
+  logic hold_div4;
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) ref_toggle <= 1'b0;
-    else        ref_toggle <= !ref_toggle;
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) ref_toggle <= 1'b0;
+    else          ref_toggle <= !ref_toggle;
 
   torpor_watchdog watchdog (
-    .rst_n      (rst_n),
+    .rst_n      (reset_n),
     .div4       (div4),
     .ref_toggle (ref_toggle),
+    .idle       (idle),
     .ref_lost   (ref_lost)
   );
 
-  torpor_sync ref_lost_synchroniser (.clk(ref_clk), .rst_n, .in(ref_lost), .out(ref_lost_sync));
+  torpor_sync ref_lost_synchroniser (.clk(ref_clk), .rst_n(reset_n), .in(ref_lost), .out(ref_lost_sync));
+
+  // With the reference stopped there is no edge to register the loss on, so
+  // it clears lock and holds the PFD at once and ends on reference edges.
+  torpor_reset_sync ref_present_synchroniser (.clk(ref_clk), .in_n(reset_n && !ref_lost), .out_n(ref_present));
 
   torpor_release divider_release (
-    .div4     (div4),
-    .ref_clk  (ref_clk),
-    .request  (release_request),
-    .div_rstb (div_rstb)
+    .div2      (div2),
+    .div4      (div4),
+    .ref_clk   (ref_clk),
+    .request   (release_request),
+    .hold_div4 (hold_div4),
+    .div_rstb  (div_rstb)
   );
 
-  torpor_sync release_synchroniser (.clk(ref_clk), .rst_n, .in(div_rstb), .out(release_sync));
+  torpor_sync release_synchroniser (.clk(ref_clk), .rst_n(reset_n), .in(div_rstb), .out(release_sync));
 
   // ===========================================================================
   // Ring activity
@@ -270,14 +304,14 @@ module torpor_ctrl
   logic [3:0] still_cycles;
   logic       ring_stopped;
 
-  always_ff @(posedge div4 or negedge rst_n)
-    if (!rst_n) div4_ticks <= '0;
-    else        div4_ticks <= div4_ticks + 3'd1;
+  always_ff @(posedge div4 or negedge reset_n)
+    if (!reset_n) div4_ticks <= '0;
+    else          div4_ticks <= div4_ticks + 3'd1;
 
-  torpor_sync tick_synchroniser (.clk(ref_clk), .rst_n, .in(div4_ticks[2]), .out(tick_sync));
+  torpor_sync tick_synchroniser (.clk(ref_clk), .rst_n(reset_n), .in(div4_ticks[2]), .out(tick_sync));
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
       tick_last    <= 1'b0;
       still_cycles <= '0;
     end else begin
@@ -294,25 +328,55 @@ module torpor_ctrl
 
   logic        calibrated;
   logic        searching;
+  logic        recal_pending;
   logic [1:0]  search_step;
   logic [2:0]  first_band;
   logic [9:0]  first_count;
+  logic        keep_first;
+  logic [9:0]  kept_error;
   logic [8:0]  timer;
   logic [4:0]  good_cycles;
   logic [2:0]  bad_cycles;
   logic [5:0]  kick_timer;
   logic        pfd_hold;
+  logic        release_low;
+  logic        released;
+  logic        lock_ready;
+  logic        retry;
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) standby_q <= 1'b0;
-    else        standby_q <= standby;
+  torpor_sync standby_synchroniser (.clk(ref_clk), .rst_n(reset_n), .in(standby), .out(standby_q));
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
+  // release_sync lags div_rstb by two cycles and still shows the last release
+  // when the request rises again, so it counts only once seen low since then.
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n)              release_low <= 1'b0;
+    else if (!release_request) release_low <= 1'b0;
+    else if (!release_sync)    release_low <= 1'b1;
+
+  assign released = release_request && release_low && release_sync;
+
+  // end of the search: the nearer of the last two counts, or the last alone
+  assign keep_first = search_step == 2'd3 && error_of(measure_count) >= error_of(first_count);
+  assign kept_error = keep_first ? error_of(first_count) : error_of(measure_count);
+
+  // loss with the loop closed
+  assign lock_ready = !wide && good_cycles == 5'(LOCK_CYCLES - 1);
+
+  always_comb
+    case (state)
+      STATE_RELEASE: retry = !released && timer == 0;
+      STATE_ACQUIRE: retry = ring_stopped || (timer == 0 && !lock_ready);
+      STATE_LOCKED:  retry = ring_stopped || (wide && bad_cycles == 3'(UNLOCK_CYCLES - 1));
+      default:       retry = 1'b0;
+    endcase
+
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
       state           <= STATE_OFF;
       band            <= '0;
       calibrated      <= 1'b0;
       searching       <= 1'b0;
+      recal_pending   <= 1'b0;
       search_step     <= '0;
       first_band      <= '0;
       first_count     <= '0;
@@ -338,6 +402,9 @@ module torpor_ctrl
       if (kick_timer != 0) kick_timer <= kick_timer - 6'd1;
       if (measure_done) last_count <= measure_count;
 
+      // A recalibration is kept until a preset or start has run.
+      if (recal_write) recal_pending <= 1'b1;
+
       // -----------------------------------------------------------------------
       // Mode changes that override every state
       // -----------------------------------------------------------------------
@@ -347,6 +414,7 @@ module torpor_ctrl
         calibrated      <= 1'b0;
         searching       <= 1'b0;
         lock_state      <= 1'b0;
+        cal_fail        <= 1'b0;
         bias_en         <= 1'b0;
         preset          <= 1'b0;
         vco_en          <= 1'b0;
@@ -370,11 +438,13 @@ module torpor_ctrl
         release_request <= 1'b0;
         measure_abort   <= 1'b1;
 
-      end else if (recalibrate && state != STATE_STANDBY && state != STATE_OFF) begin
+      end else if (recal_pending && state != STATE_STANDBY && state != STATE_OFF && state != STATE_START
+                   && state != STATE_PRESET) begin
         state           <= STATE_PRESET;
         timer           <= 9'(PRESET_CYCLES - 1);
         searching       <= 1'b0;
         lock_state      <= 1'b0;
+        cal_fail        <= 1'b0;
         preset          <= 1'b1;
         pfd_hold        <= 1'b1;
         release_request <= 1'b0;
@@ -384,6 +454,14 @@ module torpor_ctrl
         // Realign once the reference is back.
         state           <= STATE_RELEASE;
         timer           <= '1;
+        lock_state      <= 1'b0;
+        pfd_hold        <= 1'b1;
+        release_request <= 1'b0;
+
+      end else if (retry) begin
+        state           <= state_t'(auto_recal ? STATE_PRESET : STATE_RELEASE);
+        timer           <= auto_recal ? 9'(PRESET_CYCLES - 1) : '1;
+        if (auto_recal) preset <= 1'b1;
         lock_state      <= 1'b0;
         pfd_hold        <= 1'b1;
         release_request <= 1'b0;
@@ -403,22 +481,22 @@ module torpor_ctrl
 
         STATE_START, STATE_PRESET:
           if (timer == 0) begin
-            vco_en     <= 1'b1;
-            pump_en    <= 1'b1;
-            kick_timer <= 6'(KICK_CYCLES);
+            vco_en        <= 1'b1;
+            pump_en       <= 1'b1;
+            kick_timer    <= 6'(KICK_CYCLES);
+            recal_pending <= 1'b0;
             if (override) begin
               band       <= override_band;
               calibrated <= 1'b1;
-              cal_fail   <= 1'b0;
               preset     <= 1'b0;
               state      <= STATE_RELEASE;
               timer      <= '1;
             end else begin
-              state       <= STATE_SEARCH;
-              searching   <= 1'b1;
-              calibrated  <= 1'b0;
-              search_step <= '0;
-              band        <= 3'b100;
+              state         <= STATE_SEARCH;
+              searching     <= 1'b1;
+              calibrated    <= 1'b0;
+              search_step   <= '0;
+              band          <= 3'b100;
               measure_start <= 1'b1;
             end
           end else begin
@@ -438,48 +516,40 @@ module torpor_ctrl
               band[1 - search_step] <= 1'b1;
               search_step   <= search_step + 2'd1;
               measure_start <= 1'b1;
-            end else if (search_step == 2'd2) begin
-              first_band  <= band;
-              first_count <= measure_count;
-              if (measure_count == 10'(COUNT_TARGET) || (measure_count > 10'(COUNT_TARGET) && band == 3'd7)) begin
-                searching  <= 1'b0;
-                cal_fail   <= error_of(measure_count) > 10'(CAL_LIMIT);
-                state      <= STATE_FAILED;
-                if (error_of(measure_count) <= 10'(CAL_LIMIT)) begin
-                  calibrated <= 1'b1;
-                  preset     <= 1'b0;
-                  state      <= STATE_RELEASE;
-                  timer      <= '1;
-                end
-              end else begin
-                band          <= (measure_count > 10'(COUNT_TARGET)) ? band + 3'd1 : band - 3'd1;
-                search_step   <= 2'd3;
-                measure_start <= 1'b1;
-              end
+            end else if (search_step == 2'd2 && measure_count != 10'(COUNT_TARGET)
+                         && !(measure_count > 10'(COUNT_TARGET) && band == 3'd7)) begin
+              first_band    <= band;
+              first_count   <= measure_count;
+              band          <= (measure_count > 10'(COUNT_TARGET)) ? band + 3'd1 : band - 3'd1;
+              search_step   <= 2'd3;
+              measure_start <= 1'b1;
             end else begin
               searching <= 1'b0;
-              if (error_of(measure_count) < error_of(first_count)) begin
-                cal_fail <= error_of(measure_count) > 10'(CAL_LIMIT);
-                if (error_of(measure_count) <= 10'(CAL_LIMIT)) begin
-                  calibrated <= 1'b1;
-                  preset     <= 1'b0;
-                end
-                state <= state_t'((error_of(measure_count) <= 10'(CAL_LIMIT)) ? STATE_RELEASE : STATE_FAILED);
+              if (keep_first) band <= first_band;
+              if (kept_error <= 10'(CAL_LIMIT)) begin
+                calibrated <= 1'b1;
+                preset     <= 1'b0;
+                state      <= STATE_RELEASE;
+                timer      <= '1;
               end else begin
-                band     <= first_band;
-                cal_fail <= error_of(first_count) > 10'(CAL_LIMIT);
-                if (error_of(first_count) <= 10'(CAL_LIMIT)) begin
-                  calibrated <= 1'b1;
-                  preset     <= 1'b0;
-                end
-                state <= state_t'((error_of(first_count) <= 10'(CAL_LIMIT)) ? STATE_RELEASE : STATE_FAILED);
+                cal_fail <= 1'b1;
+                state    <= STATE_FAILED;
+                timer    <= 9'(HOLDOFF_CYCLES - 1);
               end
-              timer <= '1;
             end
           end
 
-        // loop open, ring at the preset voltage, until recalibrated
-        STATE_FAILED: ;
+        // Loop open, ring at the preset voltage. Auto-recalibration tries
+        // again after the hold-off, because the reference may have stopped
+        // or moved during the search.
+        STATE_FAILED:
+          if (timer != 0) begin
+            timer <= timer - 9'd1;
+          end else if (auto_recal) begin
+            state    <= STATE_PRESET;
+            timer    <= 9'(PRESET_CYCLES - 1);
+            cal_fail <= 1'b0;
+          end
 
         // ---------------------------------------------------------------------
         // Loop closing and lock detection
@@ -489,57 +559,28 @@ module torpor_ctrl
         // next falling reference edge, half a period from both inputs.
         STATE_RELEASE: begin
           release_request <= 1'b1;
-          pfd_hold        <= !release_sync;
-          if (release_sync) begin
+          pfd_hold        <= !released;
+          if (released) begin
             state       <= STATE_ACQUIRE;
             timer       <= 9'(ACQUIRE_LIMIT - 1);
             good_cycles <= '0;
-          end else if (timer == 0) begin
-            state <= state_t'(auto_recal ? STATE_PRESET : STATE_RELEASE);
-            timer <= auto_recal ? 9'(PRESET_CYCLES - 1) : '1;
-            if (auto_recal) preset <= 1'b1;
-            release_request <= 1'b0;
           end else begin
             timer <= timer - 9'd1;
           end
         end
 
         STATE_ACQUIRE:
-          if (ring_stopped) begin
-            state           <= state_t'(auto_recal ? STATE_PRESET : STATE_RELEASE);
-            timer           <= auto_recal ? 9'(PRESET_CYCLES - 1) : '1;
-            if (auto_recal) preset <= 1'b1;
-            pfd_hold        <= 1'b1;
-            release_request <= 1'b0;
-          // standby comes synchronous to the reference, so it is read here
-          // unregistered, and no lock is declared in the cycle it rises
-          end else if (!wide && good_cycles == 5'(LOCK_CYCLES - 1) && !standby) begin
+          if (lock_ready) begin
             state      <= STATE_LOCKED;
             lock_state <= 1'b1;
             bad_cycles <= '0;
-          end else if (timer == 0) begin
-            // no lock in time, as with a ring stopped beyond its range
-            state           <= state_t'(auto_recal ? STATE_PRESET : STATE_RELEASE);
-            timer           <= auto_recal ? 9'(PRESET_CYCLES - 1) : '1;
-            if (auto_recal) preset <= 1'b1;
-            pfd_hold        <= 1'b1;
-            release_request <= 1'b0;
           end else begin
             good_cycles <= wide ? '0 : good_cycles + 5'd1;
             timer       <= timer - 9'd1;
           end
 
         STATE_LOCKED:
-          if (ring_stopped || (wide && bad_cycles == 3'(UNLOCK_CYCLES - 1))) begin
-            lock_state      <= 1'b0;
-            state           <= state_t'(auto_recal ? STATE_PRESET : STATE_RELEASE);
-            timer           <= auto_recal ? 9'(PRESET_CYCLES - 1) : '1;
-            if (auto_recal) preset <= 1'b1;
-            pfd_hold        <= 1'b1;
-            release_request <= 1'b0;
-          end else begin
-            bad_cycles <= wide ? bad_cycles + 3'd1 : '0;
-          end
+          bad_cycles <= wide ? bad_cycles + 3'd1 : '0;
 
         // ---------------------------------------------------------------------
         // Standby and wake
@@ -552,13 +593,14 @@ module torpor_ctrl
             vco_en     <= 1'b1;
             pump_en    <= 1'b1;
             kick_timer <= 6'(KICK_CYCLES);
-            if (calibrated && !override) begin
+            if (calibrated && !override && !recal_pending) begin
               state         <= STATE_WAKE;
               measure_start <= 1'b1;
             end else begin
-              state  <= STATE_PRESET;
-              timer  <= 9'(START_CYCLES - 1);
-              preset <= 1'b1;
+              state    <= STATE_PRESET;
+              timer    <= 9'(START_CYCLES - 1);
+              preset   <= 1'b1;
+              cal_fail <= 1'b0;
             end
           end
 
@@ -585,13 +627,14 @@ module torpor_ctrl
 
   logic pfd_hold_fall;
 
-  always_ff @(negedge ref_clk or negedge rst_n)
-    if (!rst_n) pfd_hold_fall <= 1'b1;
-    else        pfd_hold_fall <= pfd_hold;
+  always_ff @(negedge ref_clk or negedge reset_n)
+    if (!reset_n) pfd_hold_fall <= 1'b1;
+    else          pfd_hold_fall <= pfd_hold;
 
-  assign pfd_rst     = pfd_hold_fall || ref_lost;
+  assign pfd_rst     = pfd_hold_fall || !ref_present;
+  assign div4_rstb   = vco_en && !hold_div4;
   assign loop_closed = state == STATE_RELEASE || state == STATE_ACQUIRE || state == STATE_LOCKED;
-  assign lock        = lock_state && !ref_lost;
+  assign lock        = lock_state && ref_present;
   assign kick        = kick_timer != 0;
 
 endmodule

@@ -61,7 +61,9 @@ package torpor_ctrl_pkg;
   localparam int LOCK_CYCLES    = 16;
   localparam int UNLOCK_CYCLES  = 4;
   localparam int ACQUIRE_LIMIT  = 256;
+  localparam int HOLDOFF_CYCLES = 512;   // in FAILED before auto-recalibration
   localparam int WATCHDOG_DIV4  = 8;
   localparam int STILL_CYCLES   = 8;
+  localparam int GAP_MIN_COUNT  = 128;   // div4 too slow below this to see every toggle
 
 endpackage

@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// torpor_sync.sv    two-flop synchroniser
+// torpor_sync.sv    two-flop synchronisers
 // -----------------------------------------------------------------------------
 
 `timescale 1fs / 1fs
@@ -22,6 +22,31 @@ module torpor_sync #(
     end else begin
       first <= in;
       out   <= first;
+    end
+
+endmodule
+
+// ---------------------------------------------------------------------------
+// Asynchronous assertion, release on the second clock edge
+// ---------------------------------------------------------------------------
+
+// out_n falls as soon as in_n falls, with no clock, and rises two edges
+// after in_n has risen.
+module torpor_reset_sync (
+  input  logic clk,
+  input  logic in_n,
+  output logic out_n
+);
+
+  logic first;
+
+  always_ff @(posedge clk or negedge in_n)
+    if (!in_n) begin
+      first <= 1'b0;
+      out_n <= 1'b0;
+    end else begin
+      first <= 1'b1;
+      out_n <= first;
     end
 
 endmodule

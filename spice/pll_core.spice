@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt pll_core ref_clk clk_out band0 band1 band2 bias_en vco_en kick pump_en
-+ preset presetb hold pfd_rst div_rstb up dn div4 fb vdd vss
++ preset presetb hold pfd_rst div_rstb div4_rstb up dn div2 div4 fb vdd vss
 
 * bias
 xbias  bias_en ibias_pump ibias_rep ibias_fol ibias_vco vmid vdd vss bias_gen
@@ -15,6 +15,6 @@ xcp    up upb dn dnb vctrl vcref vmid band0 band1 band2 pump_en preset presetb h
 
 * oscillator and divider
 xvco   vctrl band0 band1 band2 vco_en kick ibias_vco clk_div clk_out vdd vss vco
-xdiv   clk_div vco_en div_rstb div4 fb vdd vss divider
+xdiv   clk_div vco_en div4_rstb div_rstb div2 div4 fb vdd vss divider_taps
 
 .ends pll_core

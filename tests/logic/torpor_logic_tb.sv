@@ -15,10 +15,11 @@ module torpor_logic_tb;
 
   `include "torpor_system_harness.svh"
 
-  // lock never rises in standby or with the reference stopped
+  // Lock never rises with the reference stopped, nor in standby once standby
+  // has passed the logic's two-flop synchroniser.
   int false_locks = 0;
   always @(posedge lock)
-    if (standby || system.ctrl.state == STATE_STANDBY || reference.stopped) begin
+    if (system.standby_edges > 2 || system.ctrl.state == STATE_STANDBY || reference.stopped) begin
       false_locks++;
       $display("note: lock rose in standby or with the reference stopped at %0.3f us", $realtime / 1e9);
     end
@@ -69,6 +70,8 @@ module torpor_logic_tb;
     ring_delay = 0.0;
     reference.restart();
     reference.set_frequency(hertz);
+    // the reset opens the loop before the filter is emptied
+    #1;
     system.core.power_up(vdd, vdd);
     repeat (4) @(posedge ref_clk);
     searches = 0;
@@ -142,6 +145,25 @@ module torpor_logic_tb;
     return 0;
   endfunction
 
+  // the band reaches the target inside the pump's compliance window
+  function automatic bit band_reaches(int b, real target);
+    real low, high;
+    low  = frequency(b, vdd - 0.25);
+    high = frequency(b, 0.25);
+    return target >= low && target <= high;
+  endfunction
+
+  // Count window of the search step, or a timeout in microseconds
+  task automatic wait_search_window(int step, real limit_us, output bit found);
+    real started;
+    started = now_s();
+    found = 0;
+    while (!found && (now_s() - started) * 1e6 < limit_us) begin
+      @(posedge ref_clk);
+      found = system.ctrl.state == STATE_SEARCH && system.ctrl.search_step == 2'(step) && system.ctrl.measure == 2;
+    end
+  endtask
+
   // ===========================================================================
   // Cases
   // ===========================================================================
@@ -196,19 +218,41 @@ module torpor_logic_tb;
 
   task automatic case_outside(string name, real hertz);
     real elapsed_us;
+    bit  closed, left;
+    int  searches_before;
     begin_case(name);
     power_on_reset(hertz);
+    closed = 0;
+    fork
+      forever begin
+        @(posedge ref_clk);
+        if (!system.ctrl.pfd_rst || system.ctrl.div_rstb || lock) closed = 1;
+      end
+    join_none
     wait_outcome(40, elapsed_us);
     check(cal_fail, $sformatf("no cal_fail at %0.2f MHz", hertz / 1e6));
     check(!lock, "lock with no band in reach");
-    repeat (400) begin
+    repeat (400) @(posedge ref_clk);
+    check(system.ctrl.state == STATE_FAILED, $sformatf("state %0d, not failed", system.ctrl.state));
+
+    // auto-recalibration searches again after the hold-off, and fails again
+    searches_before = searches;
+    left = 0;
+    repeat (HOLDOFF_CYCLES) begin
       @(posedge ref_clk);
-      if (!system.ctrl.pfd_rst || system.ctrl.div_rstb || lock) begin
-        check(0, "loop closed after cal_fail");
+      if (system.ctrl.state != STATE_FAILED) begin
+        left = 1;
         break;
       end
     end
-    check(system.ctrl.state == STATE_FAILED, $sformatf("state %0d, not failed", system.ctrl.state));
+    check(left, "still failed after the hold-off");
+    #1;
+    check(!cal_fail, "cal_fail still set after leaving failed");
+    wait_outcome(40, elapsed_us);
+    check(cal_fail && searches == searches_before + 1,
+          $sformatf("cal_fail %0d after %0d more searches, expected the second search to fail", cal_fail, searches - searches_before));
+    disable fork;
+    check(!closed, "loop closed with no band in reach");
     end_case();
   endtask
 
@@ -305,10 +349,13 @@ module torpor_logic_tb;
   endtask
 
   // Standby and wake cycles at random points of the sequence, fixed seed
-  task automatic case_standby_cycles(int cycles);
-    real elapsed_us, run_us, sleep_us;
+  // Standby and wake cycles at random points of the sequence, fixed seed.
+  // With anywhere set, standby also changes at random points of the reference
+  // period instead of its falling edge.
+  task automatic case_standby_cycles(string name, int cycles, bit anywhere);
+    real elapsed_us, run_us, sleep_us, rise_at, fall_at;
     int  seed, hangs, wrong_locks;
-    begin_case("standby_cycles");
+    begin_case(name);
     seed = 20261;
     hangs = 0;
     wrong_locks = 0;
@@ -320,7 +367,19 @@ module torpor_logic_tb;
       seed = $urandom(seed);
       run_us = ($urandom(seed) % 1000) / 1000.0 * 12.0;
       seed = $urandom(seed);
-      enter_standby(sleep_us);
+      if (anywhere) begin
+        rise_at = 0.05 + ($urandom(seed) % 1000) / 1000.0 * 0.9;
+        seed = $urandom(seed);
+        fall_at = 0.05 + ($urandom(seed) % 1000) / 1000.0 * 0.9;
+        seed = $urandom(seed);
+        @(posedge ref_clk);
+        #(in_fs(reference.period_s * rise_at)) standby = 1'b1;
+        wait_us(sleep_us);
+        @(posedge ref_clk);
+        #(in_fs(reference.period_s * fall_at)) standby = 1'b0;
+      end else begin
+        enter_standby(sleep_us);
+      end
       // every third cycle waits for lock, the others cut in anywhere
       if (cycle % 3 == 0) begin
         wait_outcome(30, elapsed_us);
@@ -342,8 +401,8 @@ module torpor_logic_tb;
     wait_outcome(30, elapsed_us);
     check(lock, "no lock after the last cycle");
     check(false_locks == 0, $sformatf("lock rose in standby %0d times", false_locks));
-    $display("figure standby_cycles_hangs = %0d", hangs);
-    $display("figure standby_cycles_wrong_locks = %0d", wrong_locks);
+    $display("figure %s_hangs = %0d", case_name, hangs);
+    $display("figure %s_wrong_locks = %0d", case_name, wrong_locks);
     end_case();
   endtask
 
@@ -353,7 +412,9 @@ module torpor_logic_tb;
     power_on_reset(25e6);
     wait (system.ctrl.state == STATE_SEARCH && system.ctrl.search_step == 1);
     @(negedge ref_clk) standby = 1'b1;
+    // two edges through the synchroniser, the third enters standby
     repeat (3) @(posedge ref_clk);
+    #1;
     check(system.ctrl.state == STATE_STANDBY, "not in standby");
     check(!system.ctrl.vco_en && !system.ctrl.pump_en && system.ctrl.hold && system.ctrl.pfd_rst && !system.ctrl.div_rstb,
           "core not in its standby state");
@@ -377,7 +438,9 @@ module torpor_logic_tb;
     enter_standby(1);
     wait (system.ctrl.measure == 2);
     @(negedge ref_clk) standby = 1'b1;
+    // two edges through the synchroniser, the third enters standby
     repeat (3) @(posedge ref_clk);
+    #1;
     check(system.ctrl.state == STATE_STANDBY, "not in standby");
     check(!system.ctrl.window, "count window left open");
     wait_us(1);
@@ -444,11 +507,190 @@ module torpor_logic_tb;
     end_case();
   endtask
 
+  // Auto-recalibration off, reference moved while locked
+  task automatic case_reference_jumps(real hertz);
+    real percent [4] = '{3, -3, 10, -10};
+    foreach (percent[index]) begin
+      real   elapsed_us, error, jumped, last_lock;
+      int    kept, searches_before;
+      bit    reachable;
+      string sign;
+      logic [7:0] status;
+      sign = (percent[index] < 0) ? "minus_" : "plus_";
+      begin_case($sformatf("jump_%0dmhz_%s%0d", int'(hertz / 1e6), sign, int'((percent[index] < 0) ? -percent[index] : percent[index])));
+      power_on_reset(hertz);
+      wait_outcome(40, elapsed_us);
+      check(lock, "no lock before the jump");
+      write_register(ADDR_CONTROL, 8'h01);
+      wait_us(2);
+      kept = system.ctrl.band;
+      searches_before = searches;
+      reference.set_frequency(hertz * (1 + percent[index] / 100));
+      jumped = now_s();
+      reachable = band_reaches(kept, target_frequency());
+      last_lock = -1;
+      fork
+        forever begin
+          @(posedge lock);
+          last_lock = now_s();
+        end
+      join_none
+      wait_us(40);
+      disable fork;
+      read_register(ADDR_STATUS, status);
+      check(searches == searches_before, "band search with auto-recalibration off");
+      if (reachable) begin
+        check(lock && status[STATUS_LOCK], $sformatf("no lock 40 us after the jump, band %0d holds %0.1f MHz", kept, target_frequency() / 1e6));
+        error = system.core.vco.frequency_now / target_frequency() - 1;
+        check(error * error < 0.005 * 0.005, $sformatf("lock with the ring %0.2f %% off", error * 100));
+        wait_us(5);
+        check(lock, "lock lost within 5 us");
+      end else begin
+        check(!lock && !status[STATUS_LOCK] && status[7:4] inside {STATE_RELEASE, STATE_ACQUIRE},
+              $sformatf("status %02x, band %0d cannot reach %0.1f MHz", status, kept, target_frequency() / 1e6));
+      end
+      if (last_lock >= 0) $display("figure %s_lock_us = %0.3f", case_name, (last_lock - jumped) * 1e6);
+      end_case();
+    end
+  endtask
+
+  // Reference stopped inside the count window of each search step
+  task automatic case_search_stops(real hertz);
+    real stop_us [2] = '{0.2, 1.0};
+    foreach (stop_us[index])
+      for (int step = 0; step < 4; step++) begin
+        real elapsed_us;
+        bit  found;
+        begin_case($sformatf("search_stop_%0dmhz_step%0d_%0dns", int'(hertz / 1e6), step, int'(stop_us[index] * 1000)));
+        power_on_reset(hertz);
+        wait_search_window(step, 40, found);
+        check(found, $sformatf("search step %0d not reached", step));
+        if (found) begin
+          repeat (8) @(posedge ref_clk);
+          #(in_fs(reference.period_s * 0.25));
+          reference.stop();
+          wait_us(stop_us[index]);
+          reference.restart();
+        end
+        wait_outcome(60, elapsed_us);
+        check(lock, "no lock after the search");
+        check(!cal_fail, "cal_fail set");
+        check(system.ctrl.band == nearest_band(target_frequency()),
+              $sformatf("band %0d kept, %0d is nearest", system.ctrl.band, nearest_band(target_frequency())));
+        check(searches == 1, $sformatf("%0d searches", searches));
+        wait_us(5);
+        check(lock, "lock lost within 5 us");
+        end_case();
+      end
+  endtask
+
+  // Recalibration written in the cycle standby rises, or during standby
+  task automatic case_recal_standby(string name, bit same_cycle);
+    real elapsed_us;
+    int  searches_before;
+    begin_case(name);
+    power_on_reset(25e6);
+    wait_outcome(40, elapsed_us);
+    check(lock, "no lock before standby");
+    wait_us(1);
+    searches_before = searches;
+    @(negedge ref_clk);
+    standby = 1'b1;
+    if (same_cycle) begin
+      reg_addr  = ADDR_CONTROL;
+      reg_wdata = 8'h0d;
+      reg_we    = 1'b1;
+      @(negedge ref_clk) reg_we = 1'b0;
+    end
+    wait_us(1);
+    if (!same_cycle) write_register(ADDR_CONTROL, 8'h0d);
+    wait_us(1);
+    @(negedge ref_clk) standby = 1'b0;
+    wait_outcome(40, elapsed_us);
+    check(searches == searches_before + 1, $sformatf("%0d band searches after the wake, expected one", searches - searches_before));
+    check(lock && !cal_fail, "no lock after the wake");
+    check(system.ctrl.band == nearest_band(target_frequency()), "wrong band after the search");
+    end_case();
+  endtask
+
+  // cal_fail cleared by a recalibration and by disable
+  task automatic case_cal_fail_cleared(real hertz);
+    real elapsed_us;
+    bit  raised;
+    logic [7:0] status;
+    begin_case("cal_fail_cleared");
+    power_on_reset(hertz);
+    wait_outcome(40, elapsed_us);
+    check(cal_fail, $sformatf("no cal_fail at %0.2f MHz", hertz / 1e6));
+
+    // a good reference and a recalibration
+    reference.set_frequency(25e6);
+    write_register(ADDR_CONTROL, 8'h0d);
+    wait (system.ctrl.searching);
+    raised = cal_fail;
+    fork
+      forever begin
+        @(posedge ref_clk);
+        if (cal_fail) raised = 1;
+      end
+    join_none
+    read_register(ADDR_STATUS, status);
+    check(!status[STATUS_CAL_FAIL] && status[7:4] == STATE_SEARCH, $sformatf("status reads %02x during the new search", status));
+    wait_outcome(40, elapsed_us);
+    disable fork;
+    check(!raised, "cal_fail set during the new search");
+    check(lock && system.ctrl.band == nearest_band(target_frequency()), "no lock on the nearest band after the recalibration");
+
+    // failed again, then disabled
+    write_register(ADDR_CONTROL, 8'h0d);
+    wait (!lock);
+    reference.set_frequency(hertz);
+    wait_outcome(60, elapsed_us);
+    check(cal_fail, "no cal_fail after the second recalibration");
+    write_register(ADDR_CONTROL, 8'h08);
+    read_register(ADDR_STATUS, status);
+    check(!cal_fail && !status[STATUS_CAL_FAIL], $sformatf("status reads %02x after disable", status));
+    reference.set_frequency(25e6);
+    write_register(ADDR_CONTROL, 8'h09);
+    wait_outcome(40, elapsed_us);
+    check(lock, "no lock after enable");
+    end_case();
+  endtask
+
+  // rst_n changed between reference edges
+  task automatic case_reset_async();
+    real elapsed_us;
+    begin_case("reset_async");
+    power_on_reset(25e6);
+    wait_outcome(40, elapsed_us);
+    check(lock, "no lock before the reset");
+    @(posedge ref_clk);
+    #(in_fs(reference.period_s * 0.3)) rst_n = 1'b0;
+    #1;
+    check(!lock && !system.ctrl.bias_en && !system.ctrl.vco_en && !system.ctrl.pump_en && system.ctrl.pfd_rst
+          && !system.ctrl.div_rstb && system.ctrl.state == STATE_OFF, "outputs not cleared at once by rst_n");
+    wait_us(1);
+    searches = 0;
+    @(posedge ref_clk);
+    #(in_fs(reference.period_s * 0.7)) rst_n = 1'b1;
+    repeat (2) @(posedge ref_clk);
+    #1;
+    check(system.ctrl.state == STATE_OFF, "sequencer left reset before the second reference edge");
+    @(posedge ref_clk);
+    #1;
+    check(system.ctrl.state == STATE_START, $sformatf("state %0d on the third reference edge, not start", system.ctrl.state));
+    wait_outcome(40, elapsed_us);
+    check(lock && searches == 1, "no lock after the reset");
+    end_case();
+  endtask
+
   task automatic case_registers();
     logic [7:0] data;
     real elapsed_us;
     begin_case("registers");
     power_on_reset(25e6);
+    // the reset is released on the second reference edge
+    repeat (2) @(posedge ref_clk);
     read_register(ADDR_CONTROL, data);
     check(data == 8'h09, $sformatf("control resets to %02x, not 09", data));
     read_register(ADDR_OVERRIDE, data);
@@ -556,12 +798,19 @@ module torpor_logic_tb;
         case_wake_offset( 3.2,  1);
         case_wake_offset(-3.2,  1);
       end
-      "standby_cycles":         case_standby_cycles(1000);
+      "standby_cycles":         case_standby_cycles("standby_cycles", 1000, 0);
+      "standby_anywhere":       case_standby_cycles("standby_anywhere", 200, 1);
       "standby_mid_search":     case_standby_mid_search();
       "standby_mid_wake_check": case_standby_mid_wake_check();
       "dead_beyond":            case_dead_beyond(hertz);
       "release_phase":          case_release_phase();
       "registers":              case_registers();
+      "reference_jumps":        case_reference_jumps(hertz);
+      "search_stops":           case_search_stops(hertz);
+      "recal_with_standby":     case_recal_standby(name, 1);
+      "recal_in_standby":       case_recal_standby(name, 0);
+      "cal_fail_cleared":       case_cal_fail_cleared(hertz);
+      "reset_async":            case_reset_async();
       default: $fatal(1, "unknown case");
     endcase
     $finish;
