@@ -164,17 +164,19 @@ simulations, so their CPU seconds may read somewhat high.
 ## 3. Register map
 
 The register port is synchronous to the reference clock. Read data is
-registered and appears one reference cycle after `reg_addr`.
+registered and appears one reference cycle after `reg_addr`. `rst_n` is released
+through a synchroniser, so the port answers from the third rising reference
+edge after `rst_n` rises.
 
 | Address | Register | Bits | Field | Reset | Access |
 |---|---|---|---|---|---|
 | 0x0 | control | 0 | enable | 1 | RW |
 | 0x0 | control | 1 | band override enable | 0 | RW |
-| 0x0 | control | 2 | recalibrate | 0 | W, self-clearing, reads 0 |
-| 0x0 | control | 3 | auto-recalibration (loss of lock, a stopped ring or no lock in 256 cycles re-presets and searches) | 1 | RW |
+| 0x0 | control | 2 | recalibrate (kept pending, through standby too, until a preset or start runs) | 0 | W, self-clearing, reads 0 |
+| 0x0 | control | 3 | auto-recalibration (loss of lock, a stopped ring, no lock in 256 cycles or a failed calibration after 512 cycles re-presets and searches) | 1 | RW |
 | 0x1 | override | 2:0 | override band (a write above 7 is ignored) | 0 | RW |
 | 0x2 | status | 0 | lock | 0 | RO |
-| 0x2 | status | 1 | calibration failure | 0 | RO |
+| 0x2 | status | 1 | calibration failure, cleared by the next preset or start and by disable | 0 | RO |
 | 0x2 | status | 2 | reference lost, sticky while the loop is closed | 0 | RO, write 1 to clear |
 | 0x2 | status | 7:4 | state: 0 off, 1 start, 2 search, 3 failed, 4 release, 5 acquire, 6 locked, 7 standby, 8 wake, 9 preset | 0 | RO |
 | 0x3 | band | 2:0 | band in use | 0 | RO |
