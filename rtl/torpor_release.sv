@@ -14,9 +14,9 @@ module torpor_release (
 );
 
   // Every flop is cleared while request is low, so div_rstb falls at once and
-  // a stopped divider cannot leave a stale release behind. Only the four flops
-  // on div2 run at half the ring's rate, which reaches 500 MHz at the fast
-  // corner's fastest band, so nothing else may be added there.
+  // a stopped divider cannot leave a stale release behind. The four flops on
+  // div2 run at half the ring's rate, near 500 MHz in the fast corner's
+  // fastest band, so no other logic may be clocked there.
 
   // ---------------------------------------------------------------------------
   // Reference samples on falling div2 edges
