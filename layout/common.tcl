@@ -313,6 +313,99 @@ proc layout::shield {key y x1 x2} {
 }
 
 # ------------------------------------------------------------------------------
+# Multi-finger rows
+# ------------------------------------------------------------------------------
+
+# Rows of the kit's multi-finger devices, in the same channels and rings as
+# the rows above. Magic extracts one transistor a finger, so a device drawn
+# with few wide fingers costs few transistors in every simulation of the
+# extracted cell. Each entry: instance, device, finger width, l, fingers,
+# drain, gate and source nets.
+proc layout::finger_row {x0 y0 entries} {
+    global gap placed
+    set x $x0
+    set top $y0
+    foreach entry $entries {
+        lassign $entry name device w l fingers drain gate source
+        place $device $name $x $y0 w $w l $l nf $fingers guard 0 topc 1 botc 0 viagate 0 conn_gates 1
+        lassign [bounds $name] llx lly urx ury
+        set x [expr {$urx + [dict get $gap $device]}]
+        set top [expr {max($top, $ury)}]
+        lappend placed [list $name $fingers $drain $gate $source]
+    }
+    return [list $x0 $y0 [expr {$x - [dict get $gap $device]}] $top]
+}
+
+# Centres of a device's diffusion strips, west to east, drain first. The
+# generator leaves the east strip of an even finger count unlabelled, so
+# the strips are stepped at the pitch of the first two.
+proc layout::strips {inst fingers} {
+    if {$fingers == 1} {
+        return [list [pin $inst D] [pin $inst S]]
+    }
+    lassign [pin $inst D0] west y
+    set step [expr {[lindex [pin $inst S1] 0] - $west}]
+    set result {}
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        lappend result [list [grid [expr {$west + $strip * $step}]] $y]
+    }
+    return $result
+}
+
+# Gate stub raised 0.45 um above the joined gate contacts, for the same
+# Metal2 spacing as in layout::connect
+proc layout::gate_stub {inst channel net} {
+    lassign [pin $inst G] x y
+    set y [expr {$y + 0.45}]
+    rect m1   [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.1}]  [expr {$y - 0.1}]  [expr {$x + 0.1}]  [expr {$y + 0.1}]
+    rect m2   [expr {$x - 0.1}]  [expr {$y - 0.15}] [expr {$x + 0.1}]  $y
+    set height [track_of $channel $net]
+    drop $x $y $height $net/$height
+}
+
+# Every strip to its net's track below the row, the gate to its track above
+proc layout::finger_connect {entries below above} {
+    foreach entry $entries {
+        lassign $entry name fingers drain gate source
+        set strip 0
+        foreach point [strips $name $fingers] {
+            set net [expr {$strip % 2 ? $source : $drain}]
+            set height [track_of $below $net]
+            drop {*}$point $height $net/$height
+            incr strip
+        }
+        gate_stub $name $above $gate
+    }
+}
+
+# Tap ring and shield tracks round a placed row. Returns the height for
+# the next block and the ring's east edge.
+proc layout::enclose {kind box below above tie} {
+    global pitch bands
+    set outer [ring $kind $box [dict get $below $tie] $tie]
+    lappend bands [list [lindex $outer 1] [lindex $outer 3]]
+    foreach channel [list $below $above] {
+        foreach key [dict keys $channel *:*] {
+            shield $key [dict get $channel $key] [lindex $outer 0] [lindex $outer 2]
+        }
+    }
+    return [list [expr {[lindex [dict values $above] end] + 2 * $pitch}] [lindex $outer 2]]
+}
+
+# Multi-finger row with its ring and both channels, its lowest track at
+# height y
+proc layout::finger_block {kind y below above tie entries} {
+    global placed ring_space pitch
+    set below [tracks $y $below]
+    set placed {}
+    set box [finger_row 0 [expr {$y + ([dict size $below] - 1) * $pitch + $ring_space + 0.9}] $entries]
+    set above [tracks [expr {[lindex $box 3] + $ring_space + 0.9}] $above]
+    finger_connect $placed $below $above
+    return [enclose $kind $box $below $above $tie]
+}
+
+# ------------------------------------------------------------------------------
 # Trunks and capacitor plates
 # ------------------------------------------------------------------------------
 

@@ -10,8 +10,8 @@ layout::start ota_follower
 # Routing plan
 # ------------------------------------------------------------------------------
 
-# Same rows and channels as the pump. PMOS units abut, since the ring's
-# nwell covers the whole row.
+# Same channels as the pump. PMOS devices abut, since the ring's nwell
+# covers the whole row.
 set pitch      0.6
 set gap        {sg13_lv_nmos 0.3 sg13_lv_pmos 0.0}
 set ring_space 1.0
@@ -25,111 +25,99 @@ set trunk_nets {
 }
 
 array set reach {}
-
-# ------------------------------------------------------------------------------
-# Rows
-# ------------------------------------------------------------------------------
-
-# Matched pair as units in ABBA order with a dummy at each end. Each
-# entry of a and b: name, drain, gate, source.
-proc pair {device w l rail a b count} {
-    set units [list [list [lindex $a 0]X1 $device $w $l $rail $rail $rail]]
-    set index [dict create A 0 B 0]
-    for {set unit 0} {$unit < 2 * $count} {incr unit} {
-        set side [expr {($unit % 4 == 0 || $unit % 4 == 3) ? "A" : "B"}]
-        dict incr index $side
-        set n [dict get $index $side]
-        lassign [expr {$side eq "A" ? $a : $b}] name drain gate source
-        lappend units [list ${name}_$n $device $w $l $drain $gate $source]
-    }
-    lappend units [list [lindex $a 0]X2 $device $w $l $rail $rail $rail]
-    return $units
-}
-
-# Numbered units of one device
-proc unit_run {prefix device w l drain gate source first last} {
-    set units {}
-    for {set n $first} {$n <= $last} {incr n} {
-        lappend units [list ${prefix}_$n $device $w $l $drain $gate $source]
-    }
-    return $units
-}
-
 set bands {}
 
 # ------------------------------------------------------------------------------
-# NMOS tail, bias mirror and switches
+# Matched groups
 # ------------------------------------------------------------------------------
 
-# MTNE as 32 units of 2u/2u in two rows, the upper one split by its diode
-# MB with the hold tail and the PMOS bias leg beside it
-set tail_n [concat {{MTNX1 sg13_lv_nmos 2 2 vss vss vss}} \
-                   [unit_run MTNE sg13_lv_nmos 2 2 tn ibias ns1 1 16] \
-                   {{MTNX2 sg13_lv_nmos 2    2    vss vss vss}} \
-                   {{MSWN  sg13_lv_nmos 4    0.13 ns1 en  vss}}]
-lassign [layout::block p 0 {tn ns1 vss} {ibias vss en} vss $tail_n] y east
+# Halves of a and b in ABBA order. Each of a and b: name, drain, gate,
+# source.
+proc abba {device w l fingers a b} {
+    set units {}
+    foreach side {A B B A} half {a a b b} {
+        lassign [expr {$side eq "A" ? $a : $b}] name drain gate source
+        lappend units [list $name$half $device $w $l $fingers $drain $gate $source]
+    }
+    return $units
+}
 
-set tail_n [concat {{MTNX3 sg13_lv_nmos 2 2 vss vss vss}} \
-                   [unit_run MTNE sg13_lv_nmos 2 2 tn ibias ns1 17 24] \
-                   {{MTNH sg13_lv_nmos 0.5 2 tn    ibias ns2}
-                    {MB   sg13_lv_nmos 2   2 ibias ibias vss}
-                    {MPBN sg13_lv_nmos 0.5 2 pb    ibias ns3}} \
-                   [unit_run MTNE sg13_lv_nmos 2 2 tn ibias ns1 25 32] \
-                   {{MTNX4 sg13_lv_nmos 2    2    vss vss  vss}
-                    {MSWH  sg13_lv_nmos 0.5  0.13 ns2 hold vss}
-                    {MSB1  sg13_lv_nmos 0.5  0.13 ns3 en   vss}
-                    {MSB2  sg13_lv_nmos 0.5  0.13 ns3 hold vss}
-                    {MENn  sg13_lv_nmos 0.5  0.13 enb en   vss}}]
-lassign [layout::block p $y {tn ns1 ns2 ns3 ibias pb enb vss} {ibias vss en hold} vss $tail_n] y edge
+# The offset of the follower moves vdump against vcref, and the input pairs
+# carry most of it, so each pair is placed ABBA with a dummy at each end.
+proc pair {device w l fingers rail a b} {
+    set name [lindex $a 0]
+    return [concat [list [list ${name}X1 $device $w $l 1 $rail $rail $rail]] \
+                   [abba $device $w $l $fingers $a $b] \
+                   [list [list ${name}X2 $device $w $l 1 $rail $rail $rail]]]
+}
+
+# ------------------------------------------------------------------------------
+# Finger widths
+# ------------------------------------------------------------------------------
+
+# Magic extracts one transistor a finger, so devices are drawn with few
+# fingers, none wider than 8 um. The kit's model is fitted up to 10 um, and
+# its PMOS current density falls steeply above about 16 um.
+#
+# MTNE and MTPE keep the schematic's 2 um and 4 um fingers. Their currents
+# are ratios to the narrow diodes MB and MPBD, and wider fingers move them
+# in the kit's model (MTNE +11 % at 4 um fingers and +52 % at 16 um, at a
+# typical operating point with MB at 5 uA).
+#
+# The mirrors need two fingers a side at this width anyway, so they are
+# placed ABBA at no cost in transistors.
+
+# ------------------------------------------------------------------------------
+# NMOS tail, bias and switches
+# ------------------------------------------------------------------------------
+
+set row_n {
+    {MTNE1 sg13_lv_nmos 2   2    16 tn    ibias ns1}
+    {MSWN  sg13_lv_nmos 4   0.13 1  ns1   en    vss}
+    {MTNH  sg13_lv_nmos 0.5 2    1  tn    ibias ns2}
+    {MSWH  sg13_lv_nmos 0.5 0.13 1  ns2   hold  vss}
+    {MB    sg13_lv_nmos 2   2    1  ibias ibias vss}
+    {MPBN  sg13_lv_nmos 0.5 2    1  pb    ibias ns3}
+    {MSB1  sg13_lv_nmos 0.5 0.13 1  ns3   en    vss}
+    {MSB2  sg13_lv_nmos 0.5 0.13 1  ns3   hold  vss}
+    {MENn  sg13_lv_nmos 0.5 0.13 1  enb   en    vss}
+}
+lassign [layout::finger_block p 0 {tn ns1 ns2 ns3 ibias pb enb vss} {ibias en hold} vss $row_n] y east
+
+# ------------------------------------------------------------------------------
+# NMOS input pair, mirror and tail
+# ------------------------------------------------------------------------------
+
+set row_n [concat [pair sg13_lv_nmos 8 0.5 1 vss {MN1 d1 inp tn} {MN2 out out tn}] \
+                  [abba sg13_lv_nmos 6 0.5 1 {MN3 e1 e1 vss} {MN4 out e1 vss}] \
+                  {{MTNE2 sg13_lv_nmos 2 2 16 tn ibias ns1}}]
+lassign [layout::finger_block p $y {vss:shield d1 tn out e1 ns1 vss} {inp vss out e1 ibias} vss $row_n] y edge
 set east [expr {max($east, $edge)}]
 
 # ------------------------------------------------------------------------------
-# NMOS input pair and PMOS-half mirror
+# PMOS input pair, mirror and tail
 # ------------------------------------------------------------------------------
 
-set pair_n [pair sg13_lv_nmos 2 0.5 vss {MN1 d1 inp tn} {MN2 out out tn} 8]
-lassign [layout::block p $y {vss:shield d1 tn out vss} {inp vss out} vss $pair_n] y edge
-set east [expr {max($east, $edge)}]
-
-set mirror_n [pair sg13_lv_nmos 1.5 0.5 vss {MN3 e1 e1 vss} {MN4 out e1 vss} 8]
-lassign [layout::block p $y {e1 out vss} {e1 vss} vss $mirror_n] y edge
-set east [expr {max($east, $edge)}]
-
-# ------------------------------------------------------------------------------
-# PMOS mirror and input pair
-# ------------------------------------------------------------------------------
-
-set mirror_p [pair sg13_lv_pmos 2 0.5 vdd {MP3 d1 d1 vdd} {MP4 out d1 vdd} 16]
-lassign [layout::block n $y {d1 out vdd} {d1 vdd} vdd $mirror_p] y edge
-set east [expr {max($east, $edge)}]
-
-set pair_p [pair sg13_lv_pmos 3 0.5 vdd {MP1 e1 inp tp} {MP2 out out tp} 16]
-lassign [layout::block n $y {vdd:shield e1 tp out vdd} {inp vdd out} vdd $pair_p] y edge
+set row_p [concat [pair sg13_lv_pmos 8 0.5 3 vdd {MP1 e1 inp tp} {MP2 out out tp}] \
+                  [abba sg13_lv_pmos 8 0.5 2 {MP3 d1 d1 vdd} {MP4 out d1 vdd}] \
+                  {{MTPE1 sg13_lv_pmos 4 2 12 tp pb ps1}}]
+lassign [layout::finger_block n $y {vdd:shield e1 tp out d1 ps1 vdd} {inp vdd out d1 pb} vdd $row_p] y edge
 set east [expr {max($east, $edge)}]
 
 # ------------------------------------------------------------------------------
 # PMOS tail, bias diode and switches
 # ------------------------------------------------------------------------------
 
-# MTPE as 32 units of 4u/2u in two rows, the upper one split by the bias
-# diode MPBD and the hold tail. MSWP is four 4u units.
-set tail_p [concat {{MTPX1 sg13_lv_pmos 4 2 vdd vdd vdd}} \
-                   [unit_run MTPE sg13_lv_pmos 4 2 tp pb ps1 1 16] \
-                   {{MTPX2 sg13_lv_pmos 4 2 vdd vdd vdd}} \
-                   [unit_run MSWP sg13_lv_pmos 4 0.13 ps1 enb vdd 1 4]]
-lassign [layout::block n $y {tp ps1 vdd} {pb enb vdd} vdd $tail_p] y edge
-set east [expr {max($east, $edge)}]
-
-set tail_p [concat {{MTPX3 sg13_lv_pmos 4 2 vdd vdd vdd}} \
-                   [unit_run MTPE sg13_lv_pmos 4 2 tp pb ps1 17 24] \
-                   {{MTPH sg13_lv_pmos 1 2 tp pb vdd}
-                    {MPBD sg13_lv_pmos 1 2 pb pb vdd}} \
-                   [unit_run MTPE sg13_lv_pmos 4 2 tp pb ps1 25 32] \
-                   {{MTPX4  sg13_lv_pmos 4   2    vdd vdd  vdd}
-                    {MPoff1 sg13_lv_pmos 0.5 0.13 pz  en   vdd}
-                    {MPoff2 sg13_lv_pmos 0.5 0.13 pb  hold pz}
-                    {MENp   sg13_lv_pmos 1   0.13 enb en   vdd}}]
-lassign [layout::block n $y {tp ps1 pb pz enb vdd} {pb en hold vdd} vdd $tail_p] y edge
+set row_p {
+    {MTPE2  sg13_lv_pmos 4   2    20 tp  pb   ps1}
+    {MSWP   sg13_lv_pmos 8   0.13 2  ps1 enb  vdd}
+    {MTPH   sg13_lv_pmos 1   2    1  tp  pb   vdd}
+    {MPBD   sg13_lv_pmos 1   2    1  pb  pb   vdd}
+    {MPoff2 sg13_lv_pmos 0.5 0.13 1  pb  hold pz}
+    {MPoff1 sg13_lv_pmos 0.5 0.13 1  pz  en   vdd}
+    {MENp   sg13_lv_pmos 1   0.13 1  enb en   vdd}
+}
+lassign [layout::finger_block n $y {tp ps1 pz pb enb vdd} {pb enb en hold} vdd $row_p] y edge
 set east [expr {max($east, $edge)}]
 
 # ------------------------------------------------------------------------------
@@ -143,11 +131,12 @@ layout::track_wires
 # Reservoir capacitor
 # ------------------------------------------------------------------------------
 
-set x_cap [expr {$bus_end + 14.0}]
-layout::place cap_cmim CD $x_cap 29 w 36 l 36 wmax 75 lmax 75
+# Centred between the two pair rows, whose band middles carry its wires
+set y_cap [expr {([layout::band_middle 1] + [layout::band_middle 2]) / 2.0 - 19.0}]
+layout::place cap_cmim CD [expr {$bus_end + 14.0}] $y_cap w 36 l 36 wmax 75 lmax 75
 
-layout::to_trunk [layout::top_plate CD 20.6] [layout::band_middle 4] out
-layout::to_trunk [layout::bottom_plate CD 19.8] [layout::band_middle 3] vss
+layout::to_trunk [layout::top_plate CD 20.6] [layout::band_middle 2] out
+layout::to_trunk [layout::bottom_plate CD 19.8] [layout::band_middle 1] vss
 
 # ------------------------------------------------------------------------------
 # Trunks and ports
