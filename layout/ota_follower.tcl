@@ -64,15 +64,20 @@ proc pair {device w l fingers rail a b} {
 # in the kit's model (MTNE +11 % at 4 um fingers and +52 % at 16 um, at a
 # typical operating point with MB at 5 uA).
 #
-# The mirrors need two fingers a side at this width anyway, so they are
-# placed ABBA at no cost in transistors.
+# MN3 and MN4 take 1 um fingers, narrower than the schematic's 1.5 um,
+# because their gate-source voltage sets e1 and with it the follower's
+# systematic offset. At 6 um fingers the offset grew from -1.89 mV to
+# -2.56 mV (typical), and at 1 um it is -1.81 mV.
+#
+# Each mirror has several fingers a side, so it is placed ABBA at no cost
+# in transistors.
 
 # ------------------------------------------------------------------------------
 # NMOS tail, bias and switches
 # ------------------------------------------------------------------------------
 
 set row_n {
-    {MTNE1 sg13_lv_nmos 2   2    16 tn    ibias ns1}
+    {MTNE1 sg13_lv_nmos 2   2    20 tn    ibias ns1}
     {MSWN  sg13_lv_nmos 4   0.13 1  ns1   en    vss}
     {MTNH  sg13_lv_nmos 0.5 2    1  tn    ibias ns2}
     {MSWH  sg13_lv_nmos 0.5 0.13 1  ns2   hold  vss}
@@ -89,8 +94,8 @@ lassign [layout::finger_block p 0 {tn ns1 ns2 ns3 ibias pb enb vss} {ibias en ho
 # ------------------------------------------------------------------------------
 
 set row_n [concat [pair sg13_lv_nmos 8 0.5 1 vss {MN1 d1 inp tn} {MN2 out out tn}] \
-                  [abba sg13_lv_nmos 6 0.5 1 {MN3 e1 e1 vss} {MN4 out e1 vss}] \
-                  {{MTNE2 sg13_lv_nmos 2 2 16 tn ibias ns1}}]
+                  [abba sg13_lv_nmos 1 0.5 6 {MN3 e1 e1 vss} {MN4 out e1 vss}] \
+                  {{MTNE2 sg13_lv_nmos 2 2 12 tn ibias ns1}}]
 lassign [layout::finger_block p $y {vss:shield d1 tn out e1 ns1 vss} {inp vss out e1 ibias} vss $row_n] y edge
 set east [expr {max($east, $edge)}]
 
