@@ -100,34 +100,47 @@ unit devices in two mirrored rows with dummies, and the sinks are drawn as
 dummy, MNK, MRNK, MNK, dummy, each group inside its own tap ring. The band legs
 are one array of identical units. Each switch has its two gate drivers beside
 it, and vctrl and vdump run side by side between vss shields, away from the
-gate lines. The OTAs' input pairs and mirrors are split into halves in ABBA
-order with dummies at the row ends, except the replica's 0.3 um NMOS pair,
-which stays one finger a side because a 0.15 um half would not carry half the
-current. Every bench of both configurations simulates these cells from their
+gate lines. The replica's input pairs and mirrors are split into halves in
+ABBA order with dummies at the row ends, except its 0.3 um NMOS pair, which
+stays one finger a side because a 0.15 um half would not carry half the
+current. The follower is drawn from the kit's multi-finger devices in four
+rows. Its input pairs and mirrors are in ABBA order with dummies at the pairs'
+ends alone, no finger is wider than 8 um, and its tails keep the schematic's
+2 um and 4 um fingers, because their currents are ratios to narrow bias
+diodes. Every bench of both configurations simulates these cells from their
 extracted netlists (capacitance only). The other blocks are still schematics.
 
 The drawn cells' own configuration, `signoff/charge_pump.toml`, holds them to
 zero DRC errors in the kit's KLayout deck, an LVS match and the `pump_offset`
 row on the extracted netlist. The following table gives the figures of
-`signoff run signoff/charge_pump.toml` on commit 8b01e98, which printed
+`signoff run signoff/charge_pump.toml` on commit 7a2ed8e, which printed
 SIGNOFF PASS.
 
 | Cell | Area (um2) | Wiring (fF) | DRC | LVS |
 |---|---|---|---|---|
 | pump | 10,844 | 603.0 | 0 errors | match |
 | ota_replica | 1,097 | 77.3 | 0 errors | match |
-| ota_follower | 12,575 | 878.1 | 0 errors | match |
+| ota_follower | 9,147 | 583.0 | 0 errors | match |
 
 The `pump_alone` deck drives up and dn through kit inverters with coincident
 250 ps pulses at 30 MHz and prints the worst charge per cycle over the pump
 current at three control voltages. Its figures on both netlists are listed
-below (the schematic runs used `signoff sim ... --schematic`, with the same
-driver sizes and no wire loads).
+below. The extracted figures come from the same run on commit 7a2ed8e, and the
+schematic runs used `signoff sim ... --schematic`, with the same driver sizes
+and no wire loads.
 
 | pump_offset (ps), limit +-25 | Typical | Slow | Fast |
 |---|---|---|---|
-| Extracted, vdd/2 - 0.225 V, vdd/2, vdd/2 + 0.225 V | 8.24, -6.20, -16.10 | 8.36, -8.72, -10.34 | 15.49, 4.58, -9.18 |
+| Extracted, vdd/2 - 0.225 V, vdd/2, vdd/2 + 0.225 V | 7.20, -6.12, -16.35 | 7.33, -8.11, -13.58 | 15.58, 4.78, -10.18 |
 | Schematic, the same points | 12.32, 1.43, -16.70 | 17.44, -0.75, -16.87 | 15.91, 8.14, -8.71 |
+| Extracted, unit-device follower of commit a58ec4d | 8.24, -6.20, -16.10 | 8.36, -8.72, -10.34 | 15.49, 4.58, -9.18 |
+
+The redrawn follower moved the slow figure at vdd/2 + 0.225 V from -10.34 to
+-13.58 ps. The slow deck of that run with the follower's schematic netlist in
+place of its extraction, and the pump and replica still extracted, gives
+-13.36 ps there (an ngspice run outside the sign-off command). The redrawn
+follower is therefore within 0.3 ps of its schematic at that point, where the
+unit-device drawing was 3 ps away.
 
 The following table sets the figures that a layout can move on the extracted
 cells beside the schematic's. The schematic figures come from the clean-clone
@@ -146,16 +159,34 @@ which come from those runs (the CI run draws mismatch at typical only).
 | Pump phase offset, sigma of 20 mismatch samples (ps) | 7.33 / - / - | 6.55 / 6.25 / 7.37 | pump bench |
 | Hold leakage onto the filter at 125 C (nA) | 0.3584 / 0.3251 / 0.3552 | 0.3614 / 0.3254 / 0.3719 | pump bench |
 
+The follower was redrawn after those runs, and of these benches only the pump
+bench has been rerun on it, at typical. `signoff sim signoff/torpor_clock.toml
+pump --corner typical --samples 2` gave a phase offset of -3.20 ps and a hold
+leakage of 0.3616 nA on commit 7a2ed8e, against -3.36 ps and 0.3614 nA from
+the same command on commit a58ec4d. The 0.2 pA of added leakage comes with
+vdump held 5.0 mV below vcref in standby instead of 6.0 mV. The loop bench,
+the 20-sample sigma and the slow and fast corners have not been rerun on the
+redrawn follower.
+
 The transistor run's spread grew by 1 to 5 ps on the drawn cells, and its
 static phase error moved by up to 20 ps. Both are printed and not gated, and
 both stay inside the 60 ps and 20 ps limits that the settling run is held to.
 The extracted cells also cost CPU time. The loop bench took 3,088, 2,901 and
 3,093 CPU seconds at typical, slow and fast in those runs (settling plus
-transistor run), against 1,726, 1,525 and 1,888 on the schematic. The three
-extracted cells hold 321 transistors against 87 in their schematics (the
-follower alone 194 against 25), because sources, pairs and tails are drawn as
-unit devices with dummies. Those runs shared the machine with up to ten other
-simulations, so their CPU seconds may read somewhat high.
+transistor run), against 1,726, 1,525 and 1,888 on the schematic. Those runs
+shared the machine with up to ten other simulations, so their CPU seconds may
+read somewhat high. In them the follower's sources, pairs and tails were drawn
+as unit devices with dummies. Magic extracts one transistor for each finger,
+so the follower was redrawn with few, wider fingers. It now holds 131
+transistors against its schematic's 25, and the three cells hold 255 against
+87 in their schematics (netlists of `signoff run signoff/charge_pump.toml` on
+commit 7a2ed8e). On commit a58ec4d the same count gave 193 and 317. The 64
+fingers of the tails remain, because wider ones would change the tail
+currents. The pump bench's locked run (ten operating points and a 250 ns
+transient of the charge pump level at typical) took 101 CPU seconds on the
+redrawn follower against 122 to 124 before. Both decks came from the two
+`signoff sim` runs of the pump bench above and were each run twice, two at a
+time, on a shared machine.
 
 ![pump](doc/plots/pump_layout.png)
 ![ota_replica](doc/plots/ota_replica_layout.png)
