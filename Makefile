@@ -40,8 +40,10 @@ GDS     := $(DRAWN:%=build/gds/%.gds)
 
 layout: $(GDS)
 
+# A script that fails leaves no GDS, so a stale one from an earlier run must go first.
 build/gds/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/gds
+	@rm -f $@
 	cd build/gds && PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../layout/$*.tcl </dev/null
 	@test -s $@ || { echo "no $@ from layout/$*.tcl"; exit 1; }

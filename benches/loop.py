@@ -33,7 +33,7 @@ PHASE_ERROR    = 2e-9
 START          = 10e-9
 RELEASE        = 2
 SETTLE         = 110
-RESETTLE       = 80
+RESETTLE       = 64
 WINDOW         = 16
 BANDS          = range(8)
 SWING          = 0.1
@@ -48,7 +48,7 @@ PROBES         = 3
 TRIMMED        = 1e-4
 
 CONTROLS = ["band0", "band1", "band2", "bias_en", "vco_en", "kick", "pump_en",
-            "preset", "presetb", "hold", "pfd_rst", "div_rstb"]
+            "preset", "presetb", "hold", "pfd_rst", "div_rstb", "div4_rstb"]
 
 BEHAVIOURAL = """\
 * ------------------------------------------------------------------------------
@@ -131,10 +131,11 @@ def control_levels(band, release=None, pfd_release=None):
     levels = {f"band{bit}": [band >> bit & 1] for bit in range(3)}
     levels.update(preset=[0], presetb=[1])
     if release is None:
-        levels.update(bias_en=[0], vco_en=[0], kick=[0], pump_en=[0], hold=[1], pfd_rst=[1], div_rstb=[0])
+        levels.update(bias_en=[0], vco_en=[0], kick=[0], pump_en=[0], hold=[1], pfd_rst=[1], div_rstb=[0],
+                      div4_rstb=[0])
         return levels
     levels.update(bias_en=[1], vco_en=[1], kick=[0], pump_en=[1], hold=[0],
-                  pfd_rst=[1, pfd_release], div_rstb=[0, release])
+                  pfd_rst=[1, pfd_release], div_rstb=[0, release], div4_rstb=[1])
     return levels
 
 
@@ -326,9 +327,10 @@ def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name
              "vdd vdd 0 {vdd}", "",
              *stimulus(corner, edges, control_levels(band, release=release, pfd_release=pfd_release)), "",
              "xcore ref_clk clk_out band0 band1 band2 bias_en vco_en kick pump_en preset presetb hold",
-             "+ pfd_rst div_rstb up dn div4 fb vdd 0 pll_core",
+             "+ pfd_rst div_rstb div4_rstb up dn div2 div4 fb vdd 0 pll_core",
              "xload clk_out 0 cap_cmim w=11.5u l=11.5u",
-             *CORE_LOADS, "",
+             *CORE_LOADS,
+             "xd2load div2_n div2 vio 0 sg13g2_inv_1", "",
              f".ic v(xcore.vcref)={vctrl:.6f} v(xcore.vctrl)={vctrl:.6f}",
              *([] if analysis == "op" else [oscillator.start_condition("xcore.xvco.r1p", "xcore.xvco.r1n",
                                                                        corner.vdd)]), "",

@@ -41,82 +41,93 @@ class Point:
     reason: str = ""
 
 
-def deck(corner, name, band, vctrl, stop, step, condition=None):
-    """One transient of a (band, vctrl) point, with its own bias_gen and 200 fF on clk_out.
+def deck(corner, name, runs, condition=None):
+    """The product's vco level on its own bias_gen with 200 fF on clk_out, one transient for each run.
 
-    condition, a (temp, vdd) pair, replaces the corner's own temperature and supply.
+    Each run is (band, vctrl, stop, step) and writes NAME_INDEX.txt. condition, a
+    (temp, vdd) pair, replaces the corner's own temperature and supply.
     """
     temp, vdd = condition or (None, corner.vdd)
     supply = f"{vdd:g}" if condition else "{vdd}"
-    bits = " ".join("vdd" if band >> bit & 1 else "0" for bit in range(3))
-    lines = [f"* oscillator point at {corner.name}: band {band}, vctrl {vctrl:.4f} V",
-             corner.includes("vco", stdcells=True), "",
+    lines = [f"* oscillator points at {corner.name}", corner.includes("vco", stdcells=True), "",
              f"vdd vdd 0 {supply}",
              f"vio vio 0 {supply}", "",
-             "* en high and kick low through kit buffers",
+             "* en high and kick low through kit buffers, band code from sources",
              "xkickbuf kick 0 vio 0 sg13g2_buf_4",
-             "xenbuf en vio vio 0 sg13g2_buf_4", "",
+             "xenbuf en vio vio 0 sg13g2_buf_4",
+             *[f"vband{bit} band{bit} 0 0" for bit in range(3)], "",
              "xbias vdd ib_pump ib_rep ib_fol ib_vco vmid vdd 0 bias_gen",
              "xpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=2u ng=1",
              "xrep ib_rep ib_rep 0 0 sg13_lv_nmos w=2u l=2u ng=1",
              "xfol ib_fol ib_fol 0 0 sg13_lv_nmos w=2u l=2u ng=1",
              "vib ib_vco ibias 0",
              "vsup vdd vring 0",
-             f"vctrl vctrl 0 {vctrl:.4f}",
-             f"xvco vctrl {bits} en kick ibias div out vring 0 vco",
+             "vctrl vctrl 0 0",
+             "xvco vctrl band0 band1 band2 en kick ibias div out vring 0 vco",
              "xload out 0 cap_cmim w=11.5u l=11.5u",
              "xdivload divn div vio 0 sg13g2_inv_1",
              start_condition("xvco.r1p", "xvco.r1n", vdd), "",
              ".control", "set wr_singlescale", "set wr_vecnames", "option method=trap"]
     if temp is not None:
         lines.append(f"option temp={temp:g}")
-    lines += [f"tran {step:g} {stop:g} 0 {step:g}", f"wrdata {name}.txt v(out) i(vsup) i(vib)",
-              ".endc", ".end", ""]
+    for index, (band, vctrl, stop, step) in enumerate(runs):
+        lines += [f"* band {band}, vctrl {vctrl:.4f} V",
+                  *[f"alter vband{bit} dc={vdd if band >> bit & 1 else 0:g}" for bit in range(3)],
+                  f"alter vctrl dc={vctrl:.5f}",
+                  f"tran {step:g} {stop:g} 0 {step:g}", f"wrdata {name}_{index}.txt v(out) i(vsup) i(vib)",
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
+# Each point has a transient of its own, because free-running rings in one
+# transient cost about 25 times one ring a time step: every ring's edges hold
+# the step of all. The transients share one ngspice session, which saves
+# loading the models again for each point.
 def survey(corner, name, points, stop=60e-9, step=20e-12, condition=None, start=None):
-    """Every point, each in a transient of its own; a dead or unsteady one has its frequency left at None.
+    """Every point in a transient of its own; a dead or unsteady one has its frequency left at None.
 
-    The settled window runs from start, or from SETTLED of the stop time, to the stop time.
+    stop, step and start are one value for every point or a list with one for
+    each. The settled window runs from start, or from SETTLED of the stop time,
+    to the stop time.
     """
-    start = SETTLED * stop if start is None else start
-    results, seconds = [], 0.0
-    for index, (band, vctrl) in enumerate(points):
-        label = name if len(points) == 1 else f"{name}_{index}"
-        point, used = single(corner, label, band, vctrl, stop, step, condition, start)
-        results.append(point)
-        seconds += used
+    count = len(points)
+    stops = list(stop) if np.iterable(stop) else [stop] * count
+    steps = list(step) if np.iterable(step) else [step] * count
+    if start is None:
+        starts = [SETTLED * value for value in stops]
+    else:
+        starts = list(start) if np.iterable(start) else [start] * count
+    runs = [(band, vctrl, stops[index], steps[index]) for index, (band, vctrl) in enumerate(points)]
+    log, seconds = run(corner.folder, name, deck(corner, name, runs, condition))
+    if condition is not None:
+        temps = [float(line.split("=")[1].split()[0]) for line in log.splitlines() if line.startswith("Doing analysis at TEMP")]
+        if temps != [condition[0]] * count:
+            raise SimulationError(f"{name}: ran at {temps} instead of {condition[0]:g} C")
+    level = (condition[1] if condition else corner.vdd) / 2
+    results = [point_from(corner.folder / f"{name}_{index}.txt", band, vctrl, stops[index], starts[index], level)
+               for index, (band, vctrl) in enumerate(points)]
     return results, seconds
 
 
-# Each point runs in a deck of its own. Eight free-running rings in one
-# transient cost about 25 times one ring a time step, because every ring's
-# edges hold the step of all.
-def single(corner, name, band, vctrl, stop, step, condition, start):
-    log, seconds = run(corner.folder, name, deck(corner, name, band, vctrl, stop, step, condition))
-    if condition is not None:
-        temps = [float(line.split("=")[1].split()[0]) for line in log.splitlines() if line.startswith("Doing analysis at TEMP")]
-        if temps != [condition[0]]:
-            raise SimulationError(f"{name}: ran at {temps} instead of {condition[0]:g} C")
-    time, columns = measure.read_wrdata(corner.folder / f"{name}.txt", ["v(out)", "i(vsup)", "i(vib)"])
+def point_from(path, band, vctrl, stop, start, level):
+    time, columns = measure.read_wrdata(path, ["v(out)", "i(vsup)", "i(vib)"])
     if time[-1] < 0.999 * stop:
-        raise SimulationError(f"{name}: transient stopped at {time[-1]:.3g} s")
+        raise SimulationError(f"{path.name}: transient stopped at {time[-1]:.3g} s")
     stop = time[-1]
-    level = (condition[1] if condition else corner.vdd) / 2
     point = Point(band, vctrl)
     wave = columns["v(out)"]
     rises = measure.crossings(time, wave, level)
     point.edges = int(measure.edges_between(rises, start, stop).size)
     point.ibias = measure.average(time, columns["i(vib)"], start, stop)
     later = wave[time >= stop / 2]
-    point.swings = bool(later.max() >= 0.9 * 2 * level and later.min() <= 0.1 * 2 * level)
+    point.swings = bool(later.max() >= 1.8 * level and later.min() <= 0.2 * level)
     try:
         point.frequency, point.duty, point.steps = settled(time, wave, level, start, stop)
         point.current = measure.average(time, columns["i(vsup)"], start, stop)
     except (SimulationError, measure.MeasureError) as error:
         point.reason = str(error)
-    return point, seconds
+    return point
 
 
 # The settled window opens at settle and covers cycles periods of the slowest
@@ -135,18 +146,20 @@ def sweep(corner, name, points, fast, slow, condition=None, cycles=9, settle=12e
     guesses = [(high, low, settle) for high, low in zip(fast, slow)]
     waiting = list(range(len(points)))
     for attempt in range(attempts):
-        for index in list(waiting):
-            fast, slow, settle = guesses[index]
-            band, vctrl = points[index]
-            label = name if len(points) == 1 else f"{name}_{index}"
-            point, used = single(corner, label, band, vctrl, settle + cycles / slow, 1 / (1.1 * STEPS * fast),
-                                 condition, settle)
-            seconds += used
+        label = name if attempt == 0 else f"{name}_retry{attempt}"
+        plans = [guesses[index] for index in waiting]
+        found, used = survey(corner, label, [points[index] for index in waiting],
+                             [wait + cycles / low for _, low, wait in plans],
+                             [1 / (1.1 * STEPS * high) for high, _, _ in plans],
+                             condition, [wait for _, _, wait in plans])
+        seconds += used
+        for index, point in zip(list(waiting), found):
+            high, low, wait = guesses[index]
             results[index] = point
             if point.frequency is None and point.edges > 0:
-                guesses[index] = (fast, slow / 1.5, 2 * settle)
+                guesses[index] = (high, low / 1.5, 2 * wait)
             elif point.frequency is not None and point.steps < STEPS:
-                guesses[index] = (max(fast, 1.1 * point.frequency), slow, settle)
+                guesses[index] = (max(high, 1.1 * point.frequency), low, wait)
             else:
                 waiting.remove(index)
         if not waiting:
