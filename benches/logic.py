@@ -189,6 +189,8 @@ def main():
         print(f"{name} = {value:g}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"logic_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"bench_cpu_s = {cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime:.0f}")
     print(f"cases = {len(verdicts)}")
     print(f"failures = {len(failed)}")
     print(f"wake_missed_searches = {len([name for name in failed if name in SEARCH_CASES])}")

@@ -98,12 +98,14 @@ now, or the later work that will.
        on the same edge could leave dn on for a whole period.
      - Erodes the CI aim and relock
      - The transistor loop is timed and split. div_rstb is released on a
-       rising reference edge and pfd_rst on the next falling edge.
+       rising reference edge and pfd_rst on the next falling edge. The
+       logic samples the reference on div2 and, where the nearest edge is a
+       falling div4 edge, holds the divider's second stage for one div2
+       period, so fb lands within a div2 period of the reference edge.
      - loop bench (release order in both runs, ``settling_cpu_s`` and
        ``transistor_cpu_s``). Logic bench case ``release_phase`` (model):
-       the first PFD pulse stays under 5 ns at 30 MHz only, 6.6 ns at
-       20 MHz, because fb can land only on a div4 rising edge; listed as a
-       miss.
+       the first PFD pulse is at most 2.85, 2.46 and 2.06 ns at 20, 25 and
+       30 MHz, against 5 ns.
    * - S1
      - A band chosen at -40 C runs out of control range when the die warms
        to 125 C while locked, because no row holds a band across temperature.
@@ -216,3 +218,116 @@ that covers each one.
        own deck code, because on the shared module it ran past its time
        limit.
      - Test suite of the shared modules.
+
+3. Findings on the drawn pump
+=============================
+
+The landed logic, model, noise budget, second-cut ring and drawn pump were
+reviewed from a clean-clone sign-off run, the netlists and waveforms, short
+runs on the extracted cells, the vco bench at two crossings, a wake run of the
+whole core and a separate phase-noise estimate. Its findings are listed below
+with the run that covers each one, or the later work that will.
+
+.. list-table:: Findings on the drawn pump, fixes and coverage
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A clean-clone CI run took 111 of its 120 minutes on 8 cores and about
+       25,000 CPU seconds, so a 2-core machine could not finish.
+     - Blocks every landing
+     - Oscillator points each in a transient of their own (eight free-running
+       rings in one transient cost about 25 times one ring a step), sharing
+       one ngspice session. The loop bench runs its settling run beside the
+       transistor run, which now takes ten reference cycles after two
+       probes, and judges lock before the frequency step, which is run only
+       past its peak. The noise budget uses sixteen kicks and a 20 ps step.
+       The follower OTA is drawn with multi-finger devices (131 transistors
+       against 193). The pump benches take a 100 ps step between pulses.
+     - ``.ci/run`` prints the wall and CPU time of ``make signoff``; every
+       bench prints ``bench_cpu_s``; the README gives both from the
+       clean-clone CI run.
+   * - D2
+     - At ff, 125 C and 1.14 V, code 7, the sink current is 7.7 % under the
+       source current at the lock window's end, because the replica OTA
+       pins vbn near 0.75 V.
+     - Erodes static phase error
+     - Not fixed yet. The sink is to be widened or the replica OTA's output
+       range extended, and the pump redrawn.
+     - Later work: a ``pump_mismatch`` row on the pump bench at codes 0 and 7
+       over the lock window, every corner and both temperature ends.
+   * - D3
+     - The pump benches fed the pump and OTAs from ideal 4.5, 5 and 5 uA
+       sources, while bias_gen gives 3.57 to 5.92 uA over the corners.
+     - Rows measured on another pump current
+     - Both pump benches take their bias from bias_gen and print the
+       currents they see.
+     - pump bench and ``pump_alone`` (``ibias_*_ua`` figures).
+   * - D4
+     - The pump benches ran code 2 only, so D2 was invisible.
+     - Coverage
+     - Not fixed yet.
+     - Later work: codes 0 and 7 and the compliance ends in both benches.
+   * - D5
+     - Standby exit was never simulated on transistors, so the claim that
+       the held voltage is undisturbed at wake was unmeasured.
+     - Unmeasured claim
+     - Not fixed yet.
+     - Later work: a wake run of the whole core and a ``wake_step`` row.
+   * - D6
+     - With auto-recalibration off, a reference jump while locked released
+       the PFD with the divider held, because a stale release flag was
+       trusted.
+     - Lock-up of the loop
+     - The release flag is trusted only after it has been seen low since the
+       request was raised.
+     - Logic bench ``jump_*`` cases (model): jumps of 3 and 10 % both ways
+       at 20, 25 and 30 MHz with auto-recalibration off.
+   * - D7
+     - A 1 us reference stop during a search step kept the wrong band and
+       ended in a FAILED state that nothing left.
+     - Calibration lost after a glitch
+     - A count during which the reference stopped for more than two periods
+       is repeated, and auto-recalibration leaves FAILED for PRESET after
+       512 reference cycles.
+     - Logic bench ``search_stop_*`` cases (model): stops of 0.2 and 1 us in
+       each of the four search steps at 20, 25 and 30 MHz; ``outside_low``
+       and ``outside_high`` still end in cal_fail.
+   * - D8
+     - A recalibrate written with or during standby was dropped.
+     - A host request lost
+     - The request stays pending until a preset or start serves it.
+     - Logic bench ``recal_with_standby`` and ``recal_in_standby`` (model).
+   * - D9
+     - cal_fail stayed set during a new search and after disable.
+     - Wrong status
+     - cal_fail is cleared on disable, on a recalibrate, at the end of the
+       hold-off and on a wake from a failed state.
+     - Logic bench ``cal_fail_cleared`` (model).
+   * - D10
+     - rst_n had no reset synchroniser, standby passed one flop and was also
+       read raw, and ref_lost drove pfd_rst and lock unregistered.
+     - Hazards in the flow and in silicon
+     - Reset synchroniser, standby through two flops and read only there,
+       ref_lost through a flop pair of the reference domain. The lock
+       window's delay cells stay kit cell instances.
+     - Logic bench ``reset_async`` and ``standby_anywhere`` (model); the
+       flow bench, with dont_touch on the delay cells, is later work.
+   * - D11
+     - 2 dB more flicker in vco_bias's mirrors would take the jitter at slow
+       to 15 ps; the margin is thin.
+     - Thin margin on the jitter row
+     - Not fixed yet. Larger mirrors are planned for the next cut of the
+       ring.
+     - Model bench noise budget at every corner, each source printed.
+   * - D12
+     - At ss, -40 C and 1.14 V the bands reach only 421 MHz, because the
+       ring's current still rises 1.33 times from -40 to 125 C.
+     - Blocks the output range at a crossing
+     - Not fixed yet. The same cause as S1.
+     - Later work: a row that CI runs at the slow, cold end.

@@ -63,7 +63,7 @@ rows = [
  ("Band searches in that relock", "0", "model", "relock_band_searches", "_temp_125", "model (real-number)", "model bench at 125 C"),
  ("Static phase error (ps)", "within +-60", "loop", "static_phase_error_ps", "", CORE, "loop bench, settling run"),
  ("Static phase error, whole transistor loop (ps)", "", "loop", "transistor_static_phase_error_ps", "", CORE, "loop bench, transistor run"),
- ("Lock spread, last 16 cycles (ps)", "at most 20", "loop", "lock_spread_ps", "", CORE, "loop bench, settling run"),
+ ("Lock spread, last 16 cycles of the acquisition (ps)", "at most 20", "loop", "lock_spread_ps", "", CORE, "loop bench, settling run"),
  ("Lock spread, whole transistor loop (ps)", "", "loop", "transistor_lock_spread_ps", "", CORE, "loop bench, transistor run"),
  ("Reference spur at 480 MHz (dBc)", "at most -35", "loop", "reference_spur_dbc", "", CORE, "loop bench, transistor run"),
  ("Power at 480 MHz (mW)", "at most 24 (typical)", "loop", "power_mw", "", CORE, "loop bench, transistor run"),
@@ -92,14 +92,27 @@ for title, limit, name in (("Failed cases of the logic bench", "0", "failures"),
 print("\n".join(lines))
 
 print()
-# CPU seconds per bench and corner
-cpu = ["| Bench | Typical | Slow | Fast |", "|---|---|---|---|"]
-for bench, names in (("vco", ["vco_cpu_s"]), ("loop", ["settling_cpu_s", "transistor_cpu_s"]),
-                     ("model", ["blocks_cpu_s", "noise_cpu_s"]), ("logic", ["logic_cpu_s"])):
-    row = []
-    for corner in CORNERS:
-        found = figures(bench, corner)
-        parts = [float(found[n]) for n in names if n in found]
-        row.append(f"{sum(parts):.0f}" if parts else "")
-    cpu.append(f"| {bench} | {' | '.join(row)} |")
+# CPU seconds of every bench run, its own process and its simulations, from bench_cpu_s
+runs = sorted(folder for folder in spec.glob("*/*") if (folder / "command.log").is_file())
+benches = sorted({folder.parent.name for folder in runs})
+cpu = ["| Bench | Typical | Slow | Fast | Other runs | Total |", "|---|---|---|---|---|---|"]
+grand, silent = 0.0, []
+for bench in benches:
+    own, other = {}, 0.0
+    for folder in (folder for folder in runs if folder.parent.name == bench):
+        value = figures(bench, folder.name).get("bench_cpu_s")
+        if value is None:
+            silent.append(f"{bench}/{folder.name}")
+            continue
+        if folder.name in CORNERS:
+            own[folder.name] = float(value)
+        else:
+            other += float(value)
+    total = sum(own.values()) + other
+    grand += total
+    cells = [f"{own[corner]:.0f}" if corner in own else "" for corner in CORNERS]
+    cpu.append(f"| {bench} | {' | '.join(cells)} | {other:.0f} | {total:.0f} |")
+cpu.append(f"| all benches | | | | | {grand:.0f} |")
 print("\n".join(cpu))
+if silent:
+    print(f"\nRuns that printed no bench_cpu_s, left out of the totals: {', '.join(silent)}")
