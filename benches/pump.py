@@ -22,8 +22,6 @@ LEVEL = os.path.join(ROOT, "spice", "charge_pump.spice")
 # Operating point
 # ------------------------------------------------------------------------------
 
-IU = 4.5e-6
-IOTA = 5e-6
 TREF = 1 / 30e6
 TRST = 250e-12
 TEDGE = 30e-12
@@ -115,6 +113,31 @@ def head(title):
     ])
 
 
+# Bias currents come from bias_gen as in the core, each read through a 0 V
+# source, and ibias_vco is loaded by a diode like the ring's bias input. Its
+# vmid output is left open, because the bench's vmid has to follow vctrl at
+# the static points and sit below vcref in standby.
+METERS = ["pump", "rep", "fol"]
+
+
+def bias():
+    lines = ["xbias bias_en gen_pump gen_rep gen_fol ibias_vco vmid_gen vdd vss bias_gen"]
+    lines += ["vmeter_%s gen_%s ibias_%s 0" % (name, name, name) for name in METERS]
+    lines.append("xvcoload ibias_vco ibias_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1")
+    return lines
+
+
+def echo_bias(tag):
+    return "echo %s %s" % (tag, " ".join("$&i(vmeter_%s)" % name for name in METERS))
+
+
+def read_bias(log, tag):
+    match = re.search(r"^%s (\S+) (\S+) (\S+)$" % tag, log, re.M)
+    if not match:
+        fail("no bias currents for " + tag)
+    return dict(zip(METERS, (float(value) for value in match.groups())))
+
+
 def dut(subckt):
     return ["xdut up upb dn dnb vctrl vcref vmid band0 band1 band2 pump_en preset presetb",
             "+ hold ibias_pump ibias_rep ibias_fol vdd vss " + subckt]
@@ -141,7 +164,8 @@ window_start = window_end - AVERAGED * TREF
 # before the transient so that the filter alone holds vctrl.
 main = [head("pump bench, static currents and locked transient"),
         ".include " + os.path.join(RUN, "charge_pump_probe.spice"),
-        drivers({"band0": 0, "band1": VDD, "band2": 0, "pump_en": VDD, "hold": 0}),
+        drivers({"band0": 0, "band1": VDD, "band2": 0, "pump_en": VDD, "hold": 0,
+                 "bias_en": VDD}),
         pulse_chain("up", 0, pulse_true),
         pulse_chain("dn", 0, pulse_true),
         pulse_chain("upb", VDD, pulse_complement),
@@ -150,9 +174,7 @@ main = [head("pump bench, static currents and locked transient"),
         "xpreset_drv preset preset_in vdd vss sg13g2_inv_1",
         "vpresetb_in presetb_in 0 " + falling,
         "xpresetb_drv presetb presetb_in vdd vss sg13g2_inv_1",
-        "ipump vdd ibias_pump %g" % IU,
-        "irep vdd ibias_rep %g" % IOTA,
-        "ifol vdd ibias_fol %g" % IOTA,
+        *bias(),
         "vvmid vmid 0 %g" % (VDD / 2),
         "vforce force 0 %g" % (VDD / 2),
         "rforce force vctrl 1e-3",
@@ -171,6 +193,9 @@ def held(state):
 def band_code(code):
     return ["alter vband%d_in dc=%g" % (bit, 0 if code >> bit & 1 else VDD) for bit in range(3)]
 
+
+# bias currents at vdd/2, up and dn off
+main += ["op", echo_bias("bias")]
 
 # static operating points
 POINTS = [("mid", 2, VDD / 2), ("band0", 0, VDD / 2), ("band7", 7, VDD / 2),
@@ -193,6 +218,7 @@ main += ["alter vforce dc=%g" % (VDD / 2), "alter vvmid dc=%g" % (VDD / 2),
 
 log = run("\n".join(main), "locked")
 static = figures(log, "static")
+currents = read_bias(log, "bias")
 
 current = {}
 for name, code, vctrl in POINTS:
@@ -220,15 +246,15 @@ icp = (current["mid_up"] + current["mid_dn"]) / 2
 # ------------------------------------------------------------------------------
 
 # vmid sits 0.25 V below vcref so that the open T-switch carries a real
-# voltage across its outer gate.
+# voltage across its outer gate. bias_gen is in standby, as in the core, so
+# the follower's current alone stays on.
 hold = [head("pump bench, standby hold leakage"),
         ".temp %g" % HOLD_TEMP,
         ".include " + LEVEL,
         drivers({"band0": 0, "band1": VDD, "band2": 0, "pump_en": 0, "hold": VDD,
-                 "up": 0, "upb": VDD, "dn": 0, "dnb": VDD, "preset": 0, "presetb": VDD}),
-        "ifol vdd ibias_fol %g" % IOTA,
-        "rpump ibias_pump vss 1e9",
-        "rrep ibias_rep vss 1e9",
+                 "up": 0, "upb": VDD, "dn": 0, "dnb": VDD, "preset": 0, "presetb": VDD,
+                 "bias_en": 0}),
+        *bias(),
         "vvmid vmid 0 %g" % HOLD_VMID,
         "vvctrl vctrl 0 %g" % (VDD / 2),
         "vvcref vcref 0 %g" % (VDD / 2),
@@ -236,6 +262,7 @@ hold = [head("pump bench, standby hold leakage"),
         *control(),
         "op",
         "echo hold leak $&i(vvctrl) $&i(vvcref)",
+        echo_bias("standby"),
         "echo hold vdump $&v(xdut.vdump)",
         ".endc", ".end", ""]
 log = run("\n".join(hold), "hold")
@@ -243,6 +270,7 @@ match = re.search(r"^hold leak (\S+) (\S+)", log, re.M)
 if not match:
     fail("no hold leakage result")
 leak = float(match.group(1)) + float(match.group(2))
+standby = read_bias(log, "standby")
 
 # ------------------------------------------------------------------------------
 # Figures
@@ -265,3 +293,6 @@ print("mismatch_mid_pct = %.3f" % mismatch("mid"))
 print("mismatch_low_pct = %.3f" % mismatch("low"))
 print("mismatch_high_pct = %.3f" % mismatch("high"))
 print("hold_leak_na = %.4f" % (leak * 1e9))
+for name in METERS:
+    print("ibias_%s_ua = %.4f" % (name, currents[name] * 1e6))
+print("hold_ibias_fol_ua = %.4f" % (standby["fol"] * 1e6))

@@ -3,24 +3,31 @@ pump alone, charge per reference cycle at zero phase error
 * pump_alone.sp    drawn pump and OTAs, static offset at three control points
 * ------------------------------------------------------------------------------
 
-* supplies and bias currents
+* supplies
 vvdd   vdd 0 {vdd}
 vvss   vss 0 0
-ipump  vdd ibias_pump 4.5u
-irep   vdd ibias_rep  5u
-ifol   vdd ibias_fol  5u
 
-* band 2 and enabled, through kit inverters
-vband0_in band0_in 0 {vdd}
-vband1_in band1_in 0 0
-vband2_in band2_in 0 {vdd}
-ven_in    en_in    0 0
-vhold_in  hold_in  0 {vdd}
-xband0 band0 band0_in vdd vss sg13g2_inv_1
-xband1 band1 band1_in vdd vss sg13g2_inv_1
-xband2 band2 band2_in vdd vss sg13g2_inv_1
-xen    en    en_in    vdd vss sg13g2_inv_1
-xhold  hold  hold_in  vdd vss sg13g2_inv_1
+* band 2, bias and pump enabled, through kit inverters
+vband0_in   band0_in   0 {vdd}
+vband1_in   band1_in   0 0
+vband2_in   band2_in   0 {vdd}
+ven_in      en_in      0 0
+vbias_en_in bias_en_in 0 0
+vhold_in    hold_in    0 {vdd}
+xband0   band0   band0_in   vdd vss sg13g2_inv_1
+xband1   band1   band1_in   vdd vss sg13g2_inv_1
+xband2   band2   band2_in   vdd vss sg13g2_inv_1
+xen      en      en_in      vdd vss sg13g2_inv_1
+xbias_en bias_en bias_en_in vdd vss sg13g2_inv_1
+xhold    hold    hold_in    vdd vss sg13g2_inv_1
+
+* Bias currents come from bias_gen as in the core, each read through a 0 V
+* source, and ibias_vco is loaded by a diode like the ring's bias input.
+xbias    bias_en gen_pump gen_rep gen_fol ibias_vco vmid vdd vss bias_gen
+vmeter_pump gen_pump ibias_pump 0
+vmeter_rep  gen_rep  ibias_rep  0
+vmeter_fol  gen_fol  ibias_fol  0
+xvcoload ibias_vco ibias_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 * Coincident 250 ps up and dn pulses at 30 MHz, as in lock. Each drive is a
 * pulse plus a dc level, so that the control section can hold up or dn on.
@@ -59,6 +66,14 @@ op
 let supply = v(vdd)
 set supply = "$&supply"
 set worst = 0
+
+* bias currents at vdd/2, up and dn off
+let ibias_pump_ua = i(vmeter_pump) * 1e6
+let ibias_rep_ua  = i(vmeter_rep) * 1e6
+let ibias_fol_ua  = i(vmeter_fol) * 1e6
+echo "ibias_pump_ua = $&ibias_pump_ua"
+echo "ibias_rep_ua = $&ibias_rep_ua"
+echo "ibias_fol_ua = $&ibias_fol_ua"
 
 * Charge per cycle over the average of the held up and dn currents, at
 * vdd/2 - 0.225 V, vdd/2 and vdd/2 + 0.225 V. Results pass between plots
