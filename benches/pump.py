@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -296,3 +297,6 @@ print("hold_leak_na = %.4f" % (leak * 1e9))
 for name in METERS:
     print("ibias_%s_ua = %.4f" % (name, currents[name] * 1e6))
 print("hold_ibias_fol_ua = %.4f" % (standby["fol"] * 1e6))
+
+cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+print("pump_cpu_s = %.1f" % (cpu.ru_utime + cpu.ru_stime))
