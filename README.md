@@ -68,11 +68,11 @@ same corner to block runs on those netlists. The jitter is an estimate from
 | Correction of a 100 ps phase step of the right sign (1 yes) | 1 | 1 | 1 | 1 | schematic, pump and OTAs extracted | loop bench, transistor run |
 | Model against transistors, phase step (%) | at most 20 | 5.79 | 7.21 | 4.48 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
 | Model against transistors, frequency step (%) | at most 20 | 1.25 | 1.06 | 2.69 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
-| Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.3614 | 0.3254 | 0.3719 | schematic, pump and OTAs extracted | pump bench |
+| Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.3621 | 0.3255 | 0.3755 | schematic, pump and OTAs extracted | pump bench, bias from bias_gen (`signoff sim` on commit 541cbfd) |
 | Divider top clock (MHz) | at least 1100 | 4500 | 3000 | 5000 | schematic | divider bench |
 | PFD reset pulse (ps) | 200 to 350 | 268.4 | 340.8 | 216.3 | schematic | pfd bench |
 | Band hold over temperature and supply (%) | at least 0 (project row) | -21.24 | -23.61 | -22.84 | schematic | drift bench |
-| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 6.55 | | | schematic, pump and OTAs extracted | pump bench |
+| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 6.70 | | | schematic, pump and OTAs extracted | pump bench, bias from bias_gen (`signoff sim` on commit 541cbfd) |
 | Failed cases of the logic bench | 0 | 1 | | | model and RTL | logic bench |
 | Cases of the logic bench | at least 6 | 22 | | | model and RTL | logic bench |
 | Outputs unknown after reset | 0 | 0 | | | model and RTL | logic bench |
@@ -120,14 +120,23 @@ SIGNOFF PASS.
 
 The `pump_alone` deck drives up and dn through kit inverters with coincident
 250 ps pulses at 30 MHz and prints the worst charge per cycle over the pump
-current at three control voltages. Its figures on both netlists are listed
-below (the schematic runs used `signoff sim ... --schematic`, with the same
-driver sizes and no wire loads).
+current at three control voltages. The pump and both OTAs take their bias
+currents from a bias_gen instance, as in the core, whose schematic netlist
+the configuration includes. Its figures on both netlists are listed below.
+The extracted figures come from `signoff run signoff/charge_pump.toml` on
+commit 0674d4f, which printed SIGNOFF PASS, and the schematic figures from
+`signoff sim signoff/charge_pump.toml pump_alone --schematic` on the same
+commit, with the same driver sizes and no wire loads.
 
 | pump_offset (ps), limit +-25 | Typical | Slow | Fast |
 |---|---|---|---|
-| Extracted, vdd/2 - 0.225 V, vdd/2, vdd/2 + 0.225 V | 8.24, -6.20, -16.10 | 8.36, -8.72, -10.34 | 15.49, 4.58, -9.18 |
-| Schematic, the same points | 12.32, 1.43, -16.70 | 17.44, -0.75, -16.87 | 15.91, 8.14, -8.71 |
+| Extracted, vdd/2 - 0.225 V, vdd/2, vdd/2 + 0.225 V | 7.44, -6.22, -16.09 | 9.08, -7.88, -10.45 | 15.65, 3.62, -6.86 |
+| Schematic, the same points | 12.19, 1.41, -12.55 | 18.23, -0.79, -15.95 | 16.04, 8.25, -8.79 |
+| Pump bias from bias_gen (uA) | 4.54 | 4.98 | 4.42 |
+
+The worst points moved by less than 0.2 ps on the extracted cells against
+the earlier ideal 4.5 and 5 uA sources (-16.10, -10.34 and 15.49 ps), because
+bias_gen's pump current at these three corners stays within 11 % of 4.5 uA.
 
 The following table sets the figures that a layout can move on the extracted
 cells beside the schematic's. The schematic figures come from the clean-clone
@@ -135,7 +144,12 @@ CI run of commit 609e0b4, with the estimated wire loads and the pump's first
 driver sizes. The extracted figures come from the clean-clone CI run of commit
 db6f9ca (section 1), which printed the same values as the earlier `signoff sim`
 runs of the loop and pump benches, except the pump's sigma at slow and fast,
-which come from those runs (the CI run draws mismatch at typical only).
+which come from those runs (the CI run draws mismatch at typical only). The
+pump bench was then run with its bias currents from bias_gen (`signoff sim
+signoff/torpor_clock.toml pump` on commit 541cbfd, 20 samples at typical and
+2 at slow and fast), and its extracted figures below come from those runs,
+except the sigma at slow and fast, which is still that of the ideal 4.5 and
+5 uA sources.
 
 | Figure | Schematic, typical / slow / fast | Extracted, typical / slow / fast | Run |
 |---|---|---|---|
@@ -143,8 +157,8 @@ which come from those runs (the CI run draws mismatch at typical only).
 | Static phase error, whole transistor loop (ps) | -1.88 / -7.94 / -9.39 | 12.82 / -6.45 / 10.67 | loop bench, transistor run |
 | Lock spread, last 16 cycles (ps) | 1.69 / 2.31 / 1.43 | 1.26 / 1.04 / 1.11 | loop bench, settling run |
 | Lock spread, whole transistor loop (ps) | 6.57 / 7.97 / 10.65 | 11.47 / 13.51 / 11.09 | loop bench, transistor run |
-| Pump phase offset, sigma of 20 mismatch samples (ps) | 7.33 / - / - | 6.55 / 6.25 / 7.37 | pump bench |
-| Hold leakage onto the filter at 125 C (nA) | 0.3584 / 0.3251 / 0.3552 | 0.3614 / 0.3254 / 0.3719 | pump bench |
+| Pump phase offset, sigma of 20 mismatch samples (ps) | 7.33 / - / - | 6.70 / 6.25 / 7.37 | pump bench |
+| Hold leakage onto the filter at 125 C (nA) | 0.3584 / 0.3251 / 0.3552 | 0.3621 / 0.3255 / 0.3755 | pump bench |
 
 The transistor run's spread grew by 1 to 5 ps on the drawn cells, and its
 static phase error moved by up to 20 ps. Both are printed and not gated, and
