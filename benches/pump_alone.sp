@@ -99,6 +99,8 @@ foreach offset -0.225 0 0.225
     alter vdn_dc dc = 0
     alter vdnb_dc dc = $supply
 
+    * vctrl is a source here, so its current spikes at every switch edge and
+    * needs the 20 ps step limit: 100 ps moved the offsets by up to 3 ps.
     tran 2p 220n 0 20p
     meas tran charge integ i(vvctrl) from=136.667n to=203.333n
     let here = charge / 2 / (($iup + $idn) / 2) * 1e12
