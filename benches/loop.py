@@ -33,7 +33,7 @@ PHASE_ERROR    = 2e-9
 START          = 10e-9
 RELEASE        = 2
 SETTLE         = 110
-RESETTLE       = 64
+RESETTLE       = 48
 WINDOW         = 16
 BANDS          = range(8)
 SWING          = 0.1
@@ -46,6 +46,7 @@ AFTER_STEP     = 3
 PHASE_STEP     = 100e-12
 PROBES         = 3
 TRIMMED        = 1e-4
+NEAR           = 2e-3
 
 CONTROLS = ["band0", "band1", "band2", "bias_en", "vco_en", "kick", "pump_en",
             "preset", "presetb", "hold", "pfd_rst", "div_rstb", "div4_rstb"]
@@ -369,13 +370,14 @@ def release_probe(corner, band, vctrl, release, name):
 
 
 # The ring in the core runs a little off the points deck's fit, so the fitted
-# control voltage is probed, trimmed by the fitted slope and probed again, and
-# then trimmed by the slope between the probes, because a start 0.07 % off
-# leaves a tail that the filter's zero stretches over microseconds. Every ring
-# edge up to the release moves in time by the ratio of the frequencies, so the
-# first fb edge of the last trim is predicted from the last probe, unless a
-# div4 edge lies so near the release that the divider could start a clock
-# period earlier or later; that trim is then probed as well.
+# control voltage is probed and trimmed by the fitted slope, which leaves
+# about a seventh of the error. A probe more than NEAR off is trimmed again by
+# the slope between two probes, because a start 0.07 % off leaves a tail that
+# the filter's zero stretches over microseconds. Every ring edge up to the
+# release moves in time by the ratio of the frequencies, so the first fb edge
+# of the last trim is predicted from the last probe, unless a div4 edge lies so
+# near the release that the divider could start a clock period earlier or
+# later; that trim is then probed as well.
 def locked_start(corner, band, vctrl, slope, release, out):
     target = DIVIDE * REFERENCE
     probes = []
@@ -390,7 +392,8 @@ def locked_start(corner, band, vctrl, slope, release, out):
             slope = (probes[-1]["running"] - probes[-2]["running"]) / (probes[-1]["vctrl"] - probes[-2]["vctrl"])
         vctrl = vctrl + (target - probe["running"]) / slope
         ratio = probe["running"] / target
-        if len(probes) > 1 and probe["clear"] > 2 * release * abs(ratio - 1) + 200e-12:
+        near = len(probes) > 1 or abs(ratio - 1) < NEAR
+        if near and probe["clear"] > 2 * release * abs(ratio - 1) + 200e-12:
             predicted = dict(probe, vctrl=vctrl, running=target, fb_first=probe["fb_first"] * ratio)
             return predicted, probes
     raise SimulationError(f"the ring in the core is still {probe['running'] / target - 1:+.3%} off after {PROBES} probes")

@@ -16,10 +16,10 @@ COMPLIANCE   = 0.25
 HALF_WINDOW  = 0.225
 REFERENCES   = [20e6 + step * 1e6 for step in range(11)]
 WORKERS      = 1
-FIRST_STEP   = 30e-12
+FIRST_STEP   = 50e-12
 FIRST_STOP   = 60e-9
 MIN_STEP     = 10e-12
-MAX_STEP     = 40e-12
+MAX_STEP     = 100e-12
 MIN_STOP     = 30e-9
 MAX_STOP     = 300e-9
 SETTLE       = 12e-9
@@ -298,7 +298,9 @@ def pump_currents(corner, controls):
 # PFD reset width, the pump as its load
 # ------------------------------------------------------------------------------
 
-def pfd_reset(corner, vctrl, period=1 / 30e6, cycles=4):
+# The reset pulse is set by the PFD's own delay, not by the clock period, so
+# the coincident edges come every 10 ns to keep the run short.
+def pfd_reset(corner, vctrl, period=1 / 100e6, cycles=4):
     vdd = corner.vdd
     start = 5e-9
     edges = []
@@ -539,7 +541,7 @@ def bias_and_preset(corner, start=10e-9, stop=1e-6):
               ".ic v(pvcref)={vdd} v(pvctrl)={vdd}", ""]
     # Trap integration leaves the branch currents ringing from step to step, so this
     # deck, which judges settling on them, runs gear.
-    commands = ["option method=gear", f"tran 1n {stop:.4e} 0 1n",
+    commands = ["option method=gear", f"tran 1n {stop:.4e} 0 2.5n",
                 "wrdata start.txt i(vspump) i(vsfol) v(svmid) v(pvcref) v(pvmid)"]
     _, seconds = run(corner.folder, "start", "\n".join(lines + control_block(*commands)))
     names = ["i(vspump)", "i(vsfol)", "v(svmid)", "v(pvcref)", "v(pvmid)"]

@@ -24,7 +24,8 @@ The control logic, torpor_ctrl, runs on the reference clock. It raises the
 bias, presets the filter to vmid, starts the ring with a kick held for 24
 reference cycles while the ring's bias filters charge, and searches the band by
 counting both edges of div4 over 32 reference cycles, then releases the divider
-from the div4 domain and closes the loop. Standby turns the pump sources off,
+from the div2 domain, so that fb lands within a div2 period of the reference
+edge, and closes the loop. Standby turns the pump sources off,
 stops the ring and keeps the band code and the filter's charge. Wake counts the
 ring with the loop open and searches again only at a count 7 or more away
 from 256.
@@ -253,18 +254,22 @@ and CPU tables below from a whole sign-off run.
 The whole transistor loop costs about 810 CPU seconds per microsecond at
 typical, so the 8 us that acquisition and the frequency step need would take
 about 90 CPU minutes at each corner. The `loop` bench therefore splits the loop
-as the specification allows, and each of its figures names its run.
+as the specification allows, and each of its figures names its run. The
+settling run and the transistor run start from the same oscillator points and
+share nothing else, so the bench runs them side by side on two threads, with
+the standby point and the comparison's block runs after the transistor run.
 
 | Run | Blocks on transistors | What it shows |
 |---|---|---|
-| Oscillator points | vco level and bias_gen | The band nearest 480 MHz at vdd/2 and f(vctrl) of that band through vdd/2 and vdd/2 +- 0.1 V |
-| Settling run | bias_gen, pfd, pump, OTAs, preset, loop_filter | Acquisition from a 2 ns phase error at 30 MHz, then a 1 % reference frequency step. The oscillator and divider are a behavioural model fitted to the oscillator points. Gives `lock_spread_ps` and `static_phase_error_ps` over the last 16 reference cycles |
+| Oscillator points | vco level and bias_gen | f(vctrl) at vdd/2 of each band from band 0 down to the first one below 480 MHz, the nearest of those as the band search picks it, and its f(vctrl) through vdd/2 and vdd/2 +- 0.1 V |
+| Settling run | bias_gen, pfd, pump, OTAs, preset, loop_filter | Acquisition from a 2 ns phase error at 30 MHz over 110 reference cycles, then a 1 % reference frequency step run for 48 cycles, past its peak and nine tenths of its decay. The oscillator and divider are a behavioural model fitted to the oscillator points. Gives `lock_spread_ps` and `static_phase_error_ps` over the last 16 cycles of the acquisition |
 | Model comparison | the same blocks, measured | The real-number model, fitted to this corner's pump, PFD, filter, bias and the settling run's ring, driven by the settling run's own reference edges. Gives `phase_step_error_pct` and `frequency_step_error_pct`: the largest difference of the phase error, once a reference cycle, as a share of the transistor response's peak excursion from its settled value |
-| Transistor run | every block | The whole core started from the settling run's state before its step, with the ring started from unequal first-stage outputs and its control voltage trimmed twice to 480 MHz, eight cycles to settle, 16 cycles for the spur, power and static phase error, then a 100 ps reference phase step. Gives the count of clock edges in each fb period and the sign of the correction |
+| Transistor run | every block | The whole core at the fitted control voltage, the ring started from unequal first-stage outputs. A probe measures the ring in the core before the release and its control voltage is trimmed by the fitted slope. A ring more than 0.2 % off is probed again at the trimmed voltage and trimmed by the slope between the two probes. The first fb edge at the last trim is predicted from the last probe. Ten reference cycles follow in lock: two to settle, four for the spur, power and static phase error, then a 100 ps reference phase step and three cycles of correction. Gives the count of clock edges in each fb period and the sign of the correction |
 | Standby point | every block | Operating point of the whole core in standby, giving `standby_current_ua` |
 
 The reference is 30 MHz (480 MHz out) through a kit buffer, and the controls
-come through 2 k of rppd. clk_out drives 200 fF of cap_cmim.
+come through 2 k of rppd. clk_out drives 200 fF of cap_cmim, and up, dn, div2,
+div4 and fb each drive a kit inverter.
 
 The `model` bench measures every block at the corner (band table over the
 control window, pump currents of every band, PFD reset, hold leakage with every
@@ -273,7 +278,7 @@ computes the loop's bandwidth and margin at every band and lock point from 320
 to 480 MHz through `torpor/loop.py`, runs the real-number model for the cold
 start and the relock, and runs the noise budget (`torpor/noise.py`) at the
 480 MHz lock point. The `logic` bench builds torpor_ctrl with the block models
-in Verilator, closes band search, standby and wake around them in 22 cases,
+in Verilator, closes band search, standby and wake around them in 63 cases,
 and runs the reset test in Icarus.
 
 The CPU seconds of each bench at each corner in the CI run are listed below.
