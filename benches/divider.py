@@ -18,8 +18,8 @@ PDK     = os.environ.get("PDK_ROOT", "/opt/pdk")
 STDCELL = os.path.join(PDK, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 DIVIDER = os.path.join(ROOT, "spice/divider.spice")
 
-SWEEP_GHZ    = [0.8, 1.2, 2.0, 3.0, 4.0, 5.0]
-REFINE_STEPS = 2
+SWEEP_GHZ    = [1.2, 2.4, 4.8]
+REFINE_STEPS = 3
 SPEED_CYCLES = 96
 RESET_MHZ    = 480.0
 RELEASES     = 3

@@ -82,8 +82,8 @@ def fit_oscillator(corner, out):
     middle = corner.vdd / 2
     centre = {}
     for band in BANDS:
-        # The slowest bands run near 170 MHz at slow, so the window is long.
-        centre[band], = oscillator.points(corner, f"band{band}", [(band, middle)], stop=80e-9, start=16e-9)
+        # The window holds ten periods of a ring at 300 MHz.
+        centre[band], = oscillator.points(corner, f"band{band}", [(band, middle)], stop=50e-9, start=16e-9)
         out.append(f"preset_band{band}_mhz = {centre[band] / 1e6:.2f}")
         if centre[band] < target:
             break
