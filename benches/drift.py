@@ -33,7 +33,9 @@ SETTLE_CYCLES = 1.5
 
 # Survey segment per band at vdd/2, and the fastest ring assumed for its steps
 T_SURVEY  = 7.5e-9
-F_CEILING = 1.5e9
+# The fastest survey ring is band 0 near 850 MHz (ff, 125 C, 1.26 V), and
+# measure() refuses any segment with fewer than 50 steps a cycle.
+F_CEILING = 1.1e9
 
 # Tuning-end windows in periods at vdd/2, and the speed-up at the fast end
 FAST_PERIODS = 3

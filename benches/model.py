@@ -161,7 +161,13 @@ def model_runs(parameters):
 # ------------------------------------------------------------------------------
 
 def own_condition(corner):
-    """False for a run at an `at` condition away from the corner's own temperature and supply."""
+    """False for a run at an `at` condition, even one that repeats the corner's own temperature and supply.
+
+    The sign-off command names an `at` run's folder after the corner and the
+    condition (slow_temp_125), and the corner's own run after the corner alone.
+    """
+    if corner.folder.name != corner.name:
+        return False
     limits = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff/torpor_clock.limits.toml").read_text())
     for entry in limits.get("corner", []):
         if entry.get("name") == corner.name:
@@ -173,8 +179,8 @@ def jitter(corner, found):
     # The jitter rows are judged at each corner's own temperature and supply, and
     # the budget costs a quarter of the bench, so runs at an `at` condition skip it.
     if not own_condition(corner):
-        print(f"noise budget not run at {corner.temp:g} C and {corner.vdd:g} V, an `at` condition of the relock rows; "
-              "the jitter rows are judged at the corner's own condition", file=sys.stderr)
+        print(f"noise budget not run in {corner.folder.name}, a run at {corner.temp:g} C and {corner.vdd:g} V for the "
+              "relock rows; the jitter rows are judged in the corner's own run", file=sys.stderr)
         return
     band, vctrl = found["band_480"], found["lock_480"]
     if vctrl is None:
