@@ -93,8 +93,16 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because the drawn cells' checks are
+# mostly single-threaded tools. Each one's log is printed once both have ended.
 signoff: setup netlist layout model
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build
+	@pids=""; for config in $(CONFIGS); do \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # Datasheet plots from the last whole sign-off run
 plots: setup

@@ -271,6 +271,12 @@ The reference is 30 MHz (480 MHz out) through a kit buffer, and the controls
 come through 2 k of rppd. clk_out drives 200 fF of cap_cmim, and up, dn, div2,
 div4 and fb each drive a kit inverter.
 
+Every oscillator point, in the vco, loop and model benches, is a whole vco
+level on its own bias_gen in a transient of its own, because free-running
+rings in one transient hold each other's time step at every edge. The ring
+starts from unequal first-stage outputs with kick low and its bias at the
+operating point, which is the bias of a locked ring.
+
 The `model` bench measures every block at the corner (band table over the
 control window, pump currents of every band, PFD reset, hold leakage with every
 block on the filter in standby, filter values, vco_bias pole, start-up times),

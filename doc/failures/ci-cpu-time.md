@@ -1,0 +1,11 @@
+# Sign-off past its CPU and wall-time budget
+
+A clean-clone CI run of the drawn pump took 111 of CI's 120 minutes on 8 cores and about 25,000 CPU seconds, so a 2-core machine could not finish. Runs of single benches at the typical corner (`signoff sim`, the machine shared with other runs) showed where the time went.
+
+- The loop bench's eight oscillator points ran as eight rings in one transient and took about 440 seconds of wall time, while one ring alone took 24 CPU seconds. Free-running rings in one transient hold each other's time step at every edge, so a step cost about 25 times that of one ring. Every oscillator point now has a transient of its own. The vco bench went from 960 to 312 CPU seconds with identical band figures.
+- The ring was started by a 2 ns kick from a biased operating point, whose fall disturbs vco_bias's filters by 0.1 to 0.3 % for microseconds. The points now start from unequal first-stage outputs with kick low, as the transistor run already did, and read 0.3 to 0.4 % lower. The fit of the settling run then matches the ring in the core within 0.11 %.
+- The noise budget's impulse sensitivity took 13 minutes of wall time with 32 kicks five cycles apart and a 10 ps step. Sixteen kicks four cycles apart with a 20 ps step gave 11.22 against 11.24 ps of jitter at typical for 30 % of the CPU time. Its four bias-line steps now run one ring each, and the unused unstepped ring is gone.
+- The pump bench's locked transient was limited to 20 ps steps and took 110 to 165 CPU seconds a sample. Between the pulses' breakpoints a 100 ps limit read the offset within 0.07 ps, and the last two of four cycles give the offset of the last two of six within 0.15 ps. The pump_alone deck holds vctrl on a source, so its current spikes at every switch edge, and 100 ps steps moved its offsets by up to 3 ps there. It keeps 20 ps.
+- The settling run acquired from a 2 ns phase error over 110 cycles and then ran 170 cycles after the frequency step, on which lock was judged. Lock is now judged on the last 16 cycles of the acquisition, which had settled to within 0.5 ps of their final phase error (2.6 and 3.6 ps of spread at typical in two runs, against 1.26 ps after the step in the earlier CI run), and the frequency step runs 48 cycles, past its peak and nine tenths of its decay, for the model comparison.
+- The transistor run took three release probes and 30 cycles. It now takes one or two probes and the specification's ten cycles, and runs beside the settling run.
+- The follower OTA's extraction held 193 transistors for 25 schematic devices. Its multi-finger redraw holds 131, because its two tails keep 64 fingers to hold their currents.
