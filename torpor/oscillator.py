@@ -134,7 +134,7 @@ def point_from(path, band, vctrl, stop, start, level):
 # point, and the step gives STEPS points a cycle at the fastest one with a
 # margin. A point whose step was too coarse is run again with a finer one, and
 # a point still settling gets a longer start and window.
-def sweep(corner, name, points, fast, slow, condition=None, cycles=7, settle=12e-9, attempts=3):
+def sweep(corner, name, points, fast, slow, condition=None, cycles=9, settle=12e-9, attempts=3):
     """survey() with each point's stop time and step from guessed fastest and slowest frequencies.
 
     fast and slow are one guess for every point or a list with one for each.
