@@ -248,10 +248,14 @@ with the run that covers each one, or the later work that will.
        probes, and judges lock before the frequency step, which is run only
        past its peak. The noise budget uses sixteen kicks and a 20 ps step.
        The follower OTA is drawn with multi-finger devices (131 transistors
-       against 193). The pump benches take a 100 ps step between pulses.
+       against 193). The pump bench takes a 100 ps step between pulses and
+       four reference cycles, the model blocks a 10 ns PFD clock and a
+       2.5 ns start-up step, and the two configurations run side by side.
      - ``.ci/run`` prints the wall and CPU time of ``make signoff``; every
-       bench prints ``bench_cpu_s``; the README gives both from the
-       clean-clone CI run.
+       bench prints ``bench_cpu_s``. The clean-clone CI run of commit
+       907704b took 37 minutes and 13,271 CPU seconds, inside the 45 minutes
+       but still 1,271 seconds over the 12,000 that a 2-core machine needs;
+       that part stays open.
    * - D2
      - At ff, 125 C and 1.14 V, code 7, the sink current is 7.7 % under the
        source current at the lock window's end, because the replica OTA

@@ -35,57 +35,64 @@ from 256.
 The table gives each figure of the specification at the typical, slow and
 fast corners, with its source and the run that made it. Every figure was
 printed by the sign-off command's benches in one clean-clone CI run (`.ci/run`
-on a clean clone of commit db6f9ca with an empty HOME). The pump and its two
-OTAs are simulated from their extracted layouts in every bench that holds
-them, and every other block from its schematic netlist. A model figure comes
-from the SystemVerilog real-number model or the linear loop, fitted at the
-same corner to block runs on those netlists. The jitter is an estimate from
-.noise and the ring's impulse sensitivity.
+on a clean clone of commit 907704b with an empty HOME), and the table was
+written from that run by `tools/results_table.py`. The pump and its two OTAs
+are simulated from their extracted layouts in every bench that holds them, and
+every other block from its schematic netlist. A model figure comes from the
+SystemVerilog real-number model or the linear loop, fitted at the same corner
+to block runs on those netlists. The jitter is an estimate from .noise and the
+ring's impulse sensitivity.
 
 | Figure | Limit | Typical | Slow | Fast | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest band frequency (MHz) | at most 320 | 169.56 | 141.55 | 221.12 | schematic | vco bench |
-| Highest band frequency (MHz) | at least 480 | 639.08 | 508.09 | 816.81 | schematic | vco bench |
-| Least adjacent band overlap (%) | at least 5 | 17.26 | 9.80 | 18.95 | schematic | vco bench |
+| Lowest band frequency (MHz) | at most 320 | 168.74 | 141.13 | 219.62 | schematic | vco bench |
+| Highest band frequency (MHz) | at least 480 | 637.21 | 507.17 | 813.17 | schematic | vco bench |
+| Least adjacent band overlap (%) | at least 5 | 17.40 | 9.89 | 19.17 | schematic | vco bench |
 | Points from 0.25 V to vdd - 0.25 V where the ring stops | 0 (project row) | 0 | 0 | 0 | schematic | vco bench |
 | vco_bias pole (MHz) | at least 100 | 285.4 | 235.7 | 339.2 | schematic | vco bench |
-| Least loop bandwidth over bands and lock points (MHz) | at least 0.7 | 0.945 | 0.763 | 1.165 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Greatest loop bandwidth over bands and lock points (MHz) | at most 2.0 | 1.511 | 1.219 | 1.685 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Least phase margin (deg) | at least 50 | 53.09 | 55.34 | 52.33 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Bandwidth at 480 MHz, searched band (MHz) |  | 1.116 | 0.823 | 1.502 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Integrated jitter, 10 kHz to 10 MHz at 480 MHz (ps rms) | at most 15 | 11.241 | 12.277 | 9.261 | model (estimate from .noise and impulse sensitivity) | model bench, noise budget |
-| Share of that jitter from the ring's bias chain (%) |  | 82.958 | 73.921 | 83.424 | model (estimate) | model bench, noise budget |
-| Cold start to lock with band search, 20 MHz (us) | at most 20 | 15.275 | 15.575 | 14.975 | model (real-number) | model bench |
-| Relock after 100 us of standby at 125 C, 20 MHz (us) | at most 6 | 4.875 | 4.975 | 4.875 | model (real-number) | model bench at 125 C |
+| Least loop bandwidth over bands and lock points (MHz) | at least 0.7 | 0.934 | 0.755 | 1.163 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Greatest loop bandwidth over bands and lock points (MHz) | at most 2.0 | 1.508 | 1.219 | 1.707 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Least phase margin (deg) | at least 50 | 53.17 | 55.36 | 52.42 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Bandwidth at 480 MHz, searched band (MHz) |  | 1.107 | 0.818 | 1.494 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Integrated jitter, 10 kHz to 10 MHz at 480 MHz (ps rms) | at most 15 | 11.305 | 12.308 | 9.301 | model (estimate from .noise and impulse sensitivity) | model bench, noise budget |
+| Share of that jitter from the ring's bias chain (%) |  | 83.236 | 73.979 | 83.611 | model (estimate) | model bench, noise budget |
+| Cold start to lock with band search, 20 MHz (us) | at most 20 | 15.225 | 15.925 | 15.125 | model (real-number) | model bench |
+| Relock after 100 us of standby at 125 C, 20 MHz (us) | at most 6 | 4.625 | 4.625 | 4.625 | model (real-number) | model bench at 125 C |
 | Band searches in that relock | 0 | 0 | 0 | 0 | model (real-number) | model bench at 125 C |
-| Static phase error (ps) | within +-60 | 2.52 | 5.31 | 3.26 | schematic, pump and OTAs extracted | loop bench, settling run |
-| Static phase error, whole transistor loop (ps) |  | 12.82 | -6.45 | 10.67 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Lock spread, last 16 cycles (ps) | at most 20 | 1.26 | 1.04 | 1.11 | schematic, pump and OTAs extracted | loop bench, settling run |
-| Lock spread, whole transistor loop (ps) |  | 11.47 | 13.51 | 11.09 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Reference spur at 480 MHz (dBc) | at most -35 | -71.0 | -67.7 | -72.3 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Power at 480 MHz (mW) | at most 24 (typical) | 9.59 | 8.12 | 10.58 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Static phase error (ps) | within +-60 | -0.49 | -5.21 | 2.81 | schematic, pump and OTAs extracted | loop bench, settling run |
+| Static phase error, whole transistor loop (ps) |  | 32.54 | 41.33 | 10.09 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Lock spread, last 16 cycles of the acquisition (ps) | at most 20 | 3.60 | 5.79 | 1.41 | schematic, pump and OTAs extracted | loop bench, settling run |
+| Lock spread, whole transistor loop (ps) |  | 12.81 | 11.36 | 13.08 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Reference spur at 480 MHz (dBc) | at most -35 | -60.1 | -60.3 | -58.6 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Power at 480 MHz (mW) | at most 24 (typical) | 9.60 | 8.14 | 10.58 | schematic, pump and OTAs extracted | loop bench, transistor run |
 | Standby current (uA) | stretch, under 50 (typical) | 21.97 | 21.47 | 25.16 | schematic, pump and OTAs extracted | loop bench, standby point |
 | Clock edges in each fb period | 16 | 16 | 16 | 16 | schematic, pump and OTAs extracted | loop bench, transistor run |
 | Correction of a 100 ps phase step of the right sign (1 yes) | 1 | 1 | 1 | 1 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Model against transistors, phase step (%) | at most 20 | 5.79 | 7.21 | 4.48 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
-| Model against transistors, frequency step (%) | at most 20 | 1.25 | 1.06 | 2.69 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
-| Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.3621 | 0.3255 | 0.3755 | schematic, pump and OTAs extracted | pump bench, bias from bias_gen (`signoff sim` on commit 541cbfd) |
-| Divider top clock (MHz) | at least 1100 | 4500 | 3000 | 5000 | schematic | divider bench |
+| Model against transistors, phase step (%) | at most 20 | 5.66 | 7.08 | 4.48 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
+| Model against transistors, frequency step (%) | at most 20 | 1.36 | 1.17 | 2.68 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
+| Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.3624 | 0.3257 | 0.3759 | schematic, pump and OTAs extracted | pump bench |
+| Divider top clock (MHz) | at least 1100 | 4500 | 3000 | 4800 | schematic | divider bench |
 | PFD reset pulse (ps) | 200 to 350 | 268.4 | 340.8 | 216.3 | schematic | pfd bench |
 | Band hold over temperature and supply (%) | at least 0 (project row) | -21.24 | -23.61 | -22.84 | schematic | drift bench |
-| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 6.70 | | | schematic, pump and OTAs extracted | pump bench, bias from bias_gen (`signoff sim` on commit 541cbfd) |
-| Failed cases of the logic bench | 0 | 1 | | | model and RTL | logic bench |
-| Cases of the logic bench | at least 6 | 22 | | | model and RTL | logic bench |
+| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 7.19 | | | schematic, pump and OTAs extracted | pump bench |
+| Failed cases of the logic bench | 0 | 0 | | | model and RTL | logic bench |
+| Cases of the logic bench | at least 6 | 63 | | | model and RTL | logic bench |
 | Outputs unknown after reset | 0 | 0 | | | model and RTL | logic bench |
 
 Rows of the specification that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, which CI prints. Of the rows measured so
-far, one case of the logic bench still misses (the first PFD pulse after a
-release at 20 and 25 MHz), and the project's own band-hold row is short by
-about 22 %, because a band still moves about 1.43 times over the temperature
-and supply ends.
+far, only the project's own band-hold row misses, short by about 22 %, because
+a band still moves about 1.43 times over the temperature and supply ends. The
+logic bench passes all 63 cases.
+
+The transistor run's own static phase error and spread are printed and not
+gated. Its ring starts after one trim by the fitted slope, up to 0.02 % off
+480 MHz (479.937, 479.958 and 480.075 MHz at typical, slow and fast), so its
+phase error drifts by a few picoseconds a cycle over its ten cycles. The rows of lock and static phase
+error are the settling run's, as the specification allows for the split loop.
 
 Three plots are made by `tools/plots.py` (`make plots`) from a sign-off run.
+The ones below come from the clean-clone CI run of commit 907704b.
 ![Tuning curves](doc/plots/tuning_curves.png)
 ![Lock transient](doc/plots/lock_transient.png)
 ![Phase noise by source](doc/plots/phase_noise.png)
@@ -127,79 +134,54 @@ The `pump_alone` deck drives up and dn through kit inverters with coincident
 250 ps pulses at 30 MHz and prints the worst charge per cycle over the pump
 current at three control voltages. The pump and both OTAs take their bias
 currents from a bias_gen instance, as in the core, whose schematic netlist
-the configuration includes. Its figures on both netlists are listed below.
-The extracted figures come from `signoff run signoff/charge_pump.toml` on
-commit 0674d4f, which printed SIGNOFF PASS, and the schematic figures from
-`signoff sim signoff/charge_pump.toml pump_alone --schematic` on the same
-commit, with the same driver sizes and no wire loads.
+the configuration includes. The extracted figures below come from the
+clean-clone CI run of commit 907704b (section 1). The schematic figures come
+from `signoff sim signoff/charge_pump.toml pump_alone --schematic` on commit
+0674d4f, with the same driver sizes, no wire loads and the same bias_gen.
 
 | pump_offset (ps), limit +-25 | Typical | Slow | Fast |
 |---|---|---|---|
-| Extracted, vdd/2 - 0.225 V, vdd/2, vdd/2 + 0.225 V | 7.44, -6.22, -16.09 | 9.08, -7.88, -10.45 | 15.65, 3.62, -6.86 |
+| Extracted, vdd/2 - 0.225 V, vdd/2, vdd/2 + 0.225 V | 8.85, -6.15, -16.35 | 10.57, -7.90, -12.42 | 15.92, 3.87, -9.06 |
 | Schematic, the same points | 12.19, 1.41, -12.55 | 18.23, -0.79, -15.95 | 16.04, 8.25, -8.79 |
 | Pump bias from bias_gen (uA) | 4.54 | 4.98 | 4.42 |
 
-The worst points moved by less than 0.2 ps on the extracted cells against
-the earlier ideal 4.5 and 5 uA sources (-16.10, -10.34 and 15.49 ps), because
-bias_gen's pump current at these three corners stays within 11 % of 4.5 uA.
-
-The redrawn follower moved the slow figure at vdd/2 + 0.225 V from -10.34 to
--13.58 ps. The slow deck of that run with the follower's schematic netlist in
-place of its extraction, and the pump and replica still extracted, gives
--13.36 ps there (an ngspice run outside the sign-off command). The redrawn
-follower is therefore within 0.3 ps of its schematic at that point, where the
-unit-device drawing was 3 ps away.
+With the earlier ideal 4.5 and 5 uA sources and the unit-device follower the
+worst points read -16.10, -10.34 and 15.49 ps (clean-clone CI run of commit
+db6f9ca). bias_gen's pump current at these three corners stays within 11 % of
+4.5 uA. In a slow run of the earlier deck with ideal bias sources, the
+multi-finger follower read within 0.3 ps of its schematic netlist at
+vdd/2 + 0.225 V, where the unit-device drawing was 3 ps away (an ngspice run
+outside the sign-off command).
 
 The following table sets the figures that a layout can move on the extracted
 cells beside the schematic's. The schematic figures come from the clean-clone
-CI run of commit 609e0b4, with the estimated wire loads and the pump's first
-driver sizes. The extracted figures come from the clean-clone CI run of commit
-db6f9ca (section 1), which printed the same values as the earlier `signoff sim`
-runs of the loop and pump benches, except the pump's sigma at slow and fast,
-which come from those runs (the CI run draws mismatch at typical only). The
-pump bench was then run with its bias currents from bias_gen (`signoff sim
-signoff/torpor_clock.toml pump` on commit 541cbfd, 20 samples at typical and
-2 at slow and fast), and its extracted figures below come from those runs,
-except the sigma at slow and fast, which is still that of the ideal 4.5 and
-5 uA sources.
+CI run of commit 609e0b4, with the estimated wire loads, the pump's first
+driver sizes and ideal bias sources on the pump bench. The extracted figures
+come from the clean-clone CI run of commit 907704b (section 1), on the
+multi-finger follower with the pump benches on bias_gen. In that run the
+settling run judges lock over the last 16 cycles of its acquisition and the
+transistor run takes ten cycles after one trim (section 5), while the
+schematic run judged lock after the frequency step and started the transistor
+run from two trims, so those rows compare runs of different plans.
 
 | Figure | Schematic, typical / slow / fast | Extracted, typical / slow / fast | Run |
 |---|---|---|---|
-| Static phase error (ps) | -3.53 / 0.09 / -7.20 | 2.52 / 5.31 / 3.26 | loop bench, settling run |
-| Static phase error, whole transistor loop (ps) | -1.88 / -7.94 / -9.39 | 12.82 / -6.45 / 10.67 | loop bench, transistor run |
-| Lock spread, last 16 cycles (ps) | 1.69 / 2.31 / 1.43 | 1.26 / 1.04 / 1.11 | loop bench, settling run |
-| Lock spread, whole transistor loop (ps) | 6.57 / 7.97 / 10.65 | 11.47 / 13.51 / 11.09 | loop bench, transistor run |
-| Pump phase offset, sigma of 20 mismatch samples (ps) | 7.33 / - / - | 6.70 / 6.25 / 7.37 | pump bench |
-| Hold leakage onto the filter at 125 C (nA) | 0.3584 / 0.3251 / 0.3552 | 0.3621 / 0.3255 / 0.3755 | pump bench |
+| Static phase error (ps) | -3.53 / 0.09 / -7.20 | -0.49 / -5.21 / 2.81 | loop bench, settling run |
+| Static phase error, whole transistor loop (ps) | -1.88 / -7.94 / -9.39 | 32.54 / 41.33 / 10.09 | loop bench, transistor run |
+| Lock spread (ps) | 1.69 / 2.31 / 1.43 | 3.60 / 5.79 / 1.41 | loop bench, settling run |
+| Lock spread, whole transistor loop (ps) | 6.57 / 7.97 / 10.65 | 12.81 / 11.36 / 13.08 | loop bench, transistor run |
+| Pump phase offset, sigma of 20 mismatch samples (ps) | 7.33 / - / - | 7.19 / - / - | pump bench |
+| Hold leakage onto the filter at 125 C (nA) | 0.3584 / 0.3251 / 0.3552 | 0.3624 / 0.3257 / 0.3759 | pump bench |
 
-The follower was redrawn after those runs, and of these benches only the pump
-bench has been rerun on it, at typical. `signoff sim signoff/torpor_clock.toml
-pump --corner typical --samples 2` gave a phase offset of -3.20 ps and a hold
-leakage of 0.3616 nA on commit 7a2ed8e, against -3.36 ps and 0.3614 nA from
-the same command on commit a58ec4d. The 0.2 pA of added leakage comes with
-vdump held 5.0 mV below vcref in standby instead of 6.0 mV. The loop bench,
-the 20-sample sigma and the slow and fast corners have not been rerun on the
-redrawn follower.
-
-The transistor run's spread grew by 1 to 5 ps on the drawn cells, and its
-static phase error moved by up to 20 ps. Both are printed and not gated, and
-both stay inside the 60 ps and 20 ps limits that the settling run is held to.
-The extracted cells also cost CPU time. The loop bench took 3,088, 2,901 and
-3,093 CPU seconds at typical, slow and fast in those runs (settling plus
-transistor run), against 1,726, 1,525 and 1,888 on the schematic. Those runs
-shared the machine with up to ten other simulations, so their CPU seconds may
-read somewhat high. In them the follower's sources, pairs and tails were drawn
-as unit devices with dummies. Magic extracts one transistor for each finger,
-so the follower was redrawn with few, wider fingers. It now holds 131
-transistors against its schematic's 25, and the three cells hold 255 against
-87 in their schematics (netlists of `signoff run signoff/charge_pump.toml` on
-commit 7a2ed8e). On commit a58ec4d the same count gave 193 and 317. The 64
-fingers of the tails remain, because wider ones would change the tail
-currents. The pump bench's locked run (ten operating points and a 250 ns
-transient of the charge pump level at typical) took 101 CPU seconds on the
-redrawn follower against 122 to 124 before. Both decks came from the two
-`signoff sim` runs of the pump bench above and were each run twice, two at a
-time, on a shared machine.
+The follower was first drawn from unit devices with dummies. Magic extracts
+one transistor for each finger, so it was redrawn with few, wider fingers. It
+now holds 131 transistors against its schematic's 25, and the three cells hold
+255 against 87 in their schematics (netlists of `signoff run
+signoff/charge_pump.toml` on commit 7a2ed8e), against 193 and 317 before. The
+64 fingers of the tails remain, because wider ones would change the tail
+currents. The pump bench's locked run took 101 CPU seconds on the redrawn
+follower against 122 to 124 before (two `signoff sim` runs of the pump bench
+at typical on a shared machine, each deck run twice).
 
 ![pump](doc/plots/pump_layout.png)
 ![ota_replica](doc/plots/ota_replica_layout.png)
@@ -239,11 +221,11 @@ Each of these commands does all of its own set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | Installs the Python packages, netlists every schematic, draws the pump and its two OTAs with Magic, builds the real-number model with Verilator and runs `signoff run` on each configuration in `signoff/` |
+| `make signoff` | Installs the Python packages, netlists every schematic, draws the pump and its two OTAs with Magic, builds the real-number model with Verilator and runs `signoff run` on each configuration in `signoff/`, side by side, printing each log when both have ended |
 | `make test` | Installs the Python packages and runs the tests of the measurement, loop, noise and model code |
 
-CI (`.ci/run`) runs `make test`, then `make signoff`, then prints
-`signoff/pending`. The loop analysis can be run on any charge-pump loop with
+CI (`.ci/run`) runs `make test`, then `make signoff` with its wall and CPU
+time, then prints `signoff/pending`. The loop analysis can be run on any charge-pump loop with
 `python3 -m torpor.loop --icp A --r1 OHM --c1 F --c2 F --kvco HZ_PER_V --n N --fref HZ`.
 `make cases` regenerates the logic bench's band tables from the vco bench, and
 `python3 tools/results_table.py build/signoff/torpor_clock` prints the results
@@ -287,23 +269,36 @@ start and the relock, and runs the noise budget (`torpor/noise.py`) at the
 in Verilator, closes band search, standby and wake around them in 63 cases,
 and runs the reset test in Icarus.
 
-The CPU seconds of each bench at each corner in the CI run are listed below.
+Every bench prints `bench_cpu_s`, the CPU seconds of its own process and of
+every simulation it ran. The following table gives them for each bench and
+corner in the clean-clone CI run of commit 907704b, with the model bench's
+relock runs at 125 C and the pump bench's 20 mismatch samples under other
+runs.
 
-| Bench | Typical | Slow | Fast | What is counted |
-|---|---|---|---|---|
-| vco | 877 | 769 | 1018 | vco_cpu_s, every band at five control points |
-| loop | 2694 | 2437 | 2972 | settling_cpu_s plus transistor_cpu_s |
-| model | 1153 | 1274 | 1179 | blocks_cpu_s plus noise_cpu_s |
-| logic | 55 |  |  | logic_cpu_s, build and 22 cases |
+| Bench | Typical | Slow | Fast | Other runs | Total |
+|---|---|---|---|---|---|
+| bias | 8 | 8 | 8 | 0 | 24 |
+| divider | 238 | 216 | 167 | 0 | 621 |
+| drift | 352 | 287 | 363 | 0 | 1002 |
+| logic | 82 |  |  | 0 | 82 |
+| loop | 1436 | 1380 | 1485 | 0 | 4301 |
+| model | 541 | 523 | 576 | 1017 | 2657 |
+| pfd | 25 | 25 | 25 | 0 | 75 |
+| pump | 35 | 35 | 28 | 670 | 768 |
+| vco | 392 | 379 | 408 | 0 | 1179 |
+| all benches | | | | | 10709 |
 
-In the clean-clone CI run of db6f9ca the drawn cells' configuration took
-about 6 minutes, and the benches of the analog core took 4,452 seconds of wall
-time (74 minutes) on 8 cores, against 56 minutes before the pump was drawn.
-The loop bench is the longest single run (2,400 to 3,000 CPU seconds a corner
-on the extracted cells), and its fast corner started 13 minutes after the
-others because the first eight runs filled the cores. The two faults of the
-analog core, whose phase-margin row reruns the model bench at every corner,
-follow the benches. That is far past the 30 minutes that CI aims at.
+In that run `make signoff` took 2,218 seconds of wall time (37 minutes) on 8
+cores and 13,271 CPU seconds, as `.ci/run` prints them, against 111 minutes and
+about 25,000 CPU seconds measured on commit a58ec4d (design review, finding
+D1). The two
+configurations run side by side. The drawn cells' configuration passed in
+about 9 minutes, the spec check of the analog core took 1,654 seconds and its
+two faults 531 seconds, the phase-margin fault rerunning the model bench at
+every corner. The run is 1,271 CPU seconds over the 12,000 that lets a 2-core
+machine finish inside CI's 120 minutes. The loop bench is the largest part
+(1,380 to 1,485 CPU seconds a corner), then the model bench, which runs nine
+times with its relock runs and the fault.
 
 ## 6. Layout of the repository
 

@@ -9,3 +9,6 @@ A clean-clone CI run of the drawn pump took 111 of CI's 120 minutes on 8 cores a
 - The settling run acquired from a 2 ns phase error over 110 cycles and then ran 170 cycles after the frequency step, on which lock was judged. Lock is now judged on the last 16 cycles of the acquisition, which had settled to within 0.5 ps of their final phase error (2.6 and 3.6 ps of spread at typical in two runs, against 1.26 ps after the step in the earlier CI run), and the frequency step runs 48 cycles, past its peak and nine tenths of its decay, for the model comparison.
 - The transistor run took three release probes and 30 cycles. It now takes one or two probes and the specification's ten cycles, and runs beside the settling run.
 - The follower OTA's extraction held 193 transistors for 25 schematic devices. Its multi-finger redraw holds 131, because its two tails keep 64 fingers to hold their currents.
+- Smaller steps followed: the model's PFD reset on 10 ns clock edges (267.7, 339.1 and 215.4 ps at typical, slow and fast against 268.2, 339.9 and 215.6 ps on 33 ns edges), its start-up deck at 2.5 ns steps, band-table steps up to 100 ps where 50 a cycle allow, the divider's speed sweep doubling from 1.2 GHz, the drift survey's steps for rings up to 1.1 GHz, and no noise budget in the model bench's relock runs at 125 C.
+
+The clean-clone CI run of commit 907704b then took 37 minutes of wall time and 13,271 CPU seconds for `make signoff` on 8 cores, against 111 minutes and about 25,000 CPU seconds. It is inside the 45 minutes, and still 1,271 CPU seconds over the 12,000 that lets a 2-core machine finish inside CI's 120 minutes. The loop bench (4,301 CPU seconds over three corners) and the model bench (2,657, and about 1,650 more in the phase-margin fault) are where the rest must come from. Each extracted charge-pump deck still pays for the follower's 64 tail fingers, and the transistor run for about 45 CPU seconds a reference cycle.
