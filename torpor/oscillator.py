@@ -82,8 +82,8 @@ def deck(corner, name, runs, condition=None):
 
 # Each point has a transient of its own, because free-running rings in one
 # transient cost about 25 times one ring a time step: every ring's edges hold
-# the step of all. The transients share one ngspice session, which saves
-# loading the models again for each point.
+# the step of all. The transients of one survey share an ngspice session,
+# which costs the same CPU time as a deck for each point.
 def survey(corner, name, points, stop=60e-9, step=20e-12, condition=None, start=None):
     """Every point in a transient of its own; a dead or unsteady one has its frequency left at None.
 

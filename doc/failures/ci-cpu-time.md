@@ -7,6 +7,7 @@ A clean-clone CI run of the drawn pump took 111 of CI's 120 minutes on 8 cores a
 - The noise budget's impulse sensitivity took 13 minutes of wall time with 32 kicks five cycles apart and a 10 ps step. Sixteen kicks four cycles apart with a 20 ps step gave 11.22 against 11.24 ps of jitter at typical for 30 % of the CPU time. Its four bias-line steps now run one ring each, and the unused unstepped ring is gone.
 - The pump bench's locked transient was limited to 20 ps steps and took 110 to 165 CPU seconds a sample. Between the pulses' breakpoints a 100 ps limit read the offset within 0.07 ps, and the last two of four cycles give the offset of the last two of six within 0.15 ps. The pump_alone deck holds vctrl on a source, so its current spikes at every switch edge, and 100 ps steps moved its offsets by up to 3 ps there. It keeps 20 ps.
 - The settling run acquired from a 2 ns phase error over 110 cycles and then ran 170 cycles after the frequency step, on which lock was judged. Lock is now judged on the last 16 cycles of the acquisition, which had settled to within 0.5 ps of their final phase error (2.6 and 3.6 ps of spread at typical in two runs, against 1.26 ps after the step in the earlier CI run), and the frequency step runs 48 cycles, past its peak and nine tenths of its decay, for the model comparison.
+- The loop bench's runs now go side by side from two threads, so each run's CPU time is taken from its own ngspice process. Merging ngspice's standard error into its log for that first broke the bench, because a gmin-stepping note landed inside an echoed line of pump currents. Standard output and standard error are now written apart and joined after the run, as before.
 - The transistor run took three release probes and 30 cycles. It now takes one or two probes and the specification's ten cycles, and runs beside the settling run.
 - The follower OTA's extraction held 193 transistors for 25 schematic devices. Its multi-finger redraw holds 131, because its two tails keep 64 fingers to hold their currents.
 - Smaller steps followed: the model's PFD reset on 10 ns clock edges (267.7, 339.1 and 215.4 ps at typical, slow and fast against 268.2, 339.9 and 215.6 ps on 33 ns edges), its start-up deck at 2.5 ns steps, band-table steps up to 100 ps where 50 a cycle allow, the divider's speed sweep doubling from 1.2 GHz, the drift survey's steps for rings up to 1.1 GHz, and no noise budget in the model bench's relock runs at 125 C.
