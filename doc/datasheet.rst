@@ -1,0 +1,1256 @@
+==========================
+torpor-clock datasheet
+==========================
+
+1. Description
+==============
+
+torpor-clock is an integer-N clock generator IP in IHP SG13G2 at 1.2 V. It is
+a type-II, third-order charge-pump PLL that multiplies a 20 to 30 MHz
+reference by 16, giving 320 to 480 MHz. The oscillator is a four-stage
+differential ring with symmetric loads, tuned coarsely by a 3-bit band bank
+and finely by the control voltage. Its frequency falls as vctrl rises.
+
+The charge pump steers two always-on currents between the filter and a dump
+node (vdump). A unity-gain OTA holds vdump at the filter's integrating node
+(vcref), and a replica-bias OTA matches the down current to the up current.
+Standby can therefore stop the ring and the pump sources while the filter
+keeps its charge and the logic keeps the band code. The pump current is
+Iu x (5 + band), which follows the band's capacitance and holds the loop gain
+within a narrow spread over the bands.
+
+The control logic, torpor_ctrl, runs on the reference clock. It sequences
+start-up, searches the band by counting the divided clock, detects lock,
+handles standby and the wake check, and holds the register block.
+
+The block diagram is shown below.
+
+::
+
+                 up/dn                    vctrl
+    ref_clk ─► pfd ─────► charge_pump ───────┬──► vco ─────────────► clk_out (200 fF)
+      fb ───►       (pump, ota_replica,      │   (vco_bias, 4 x vco_stage,
+       ▲             ota_follower, preset,   │    band bank, out_buffer)
+       │             loop_filter)            │          │ clk_div
+       │                  ▲ ibias, vmid      │          ▼
+       └──────────────────┼───────────────── divider (4 x tspc_div2) ──► div2, div4
+                       bias_gen                         │
+                                                        ▼
+                torpor_ctrl (sequencer, band search, lock detect, standby, wake check, registers)
+
+The following table gives the main figures as the specification sets them.
+The figures measured at each corner are given in section 5.
+
+.. list-table:: Key figures
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Feature
+     - Value
+   * - Process and supply
+     - IHP SG13G2, sg13_lv devices, 1.2 V +-5 %
+   * - Junction temperature
+     - -40 to 125 C
+   * - Reference
+     - 20 to 30 MHz, CMOS levels
+   * - Output
+     - 320 to 480 MHz (16 x reference) into up to 200 fF
+   * - Loop
+     - Type II, third order, bandwidth 0.7 to 2.0 MHz, phase margin at
+       least 50 deg at every band and lock point
+   * - Integrated jitter, 10 kHz to 10 MHz at 480 MHz
+     - At most 15 ps rms (estimate), stretch 10 ps
+   * - Reference spur at 480 MHz
+     - At most -35 dBc
+   * - Static phase error
+     - Within +-60 ps without trim, 3 sigma of mismatch included
+   * - Power at 480 MHz, typical
+     - At most 24 mW
+   * - Standby current, typical
+     - Under 50 uA (stretch)
+   * - Cold start to lock, 20 MHz reference
+     - At most 20 us, band search included
+   * - Relock after 100 us of standby at 125 C, 20 MHz reference
+     - At most 6 us, with no band search
+
+2. Ports
+========
+
+The ports of the IP are listed in the following table. The register port
+and the status outputs are synchronous to ref_clk.
+
+.. list-table:: IP ports
+   :header-rows: 1
+   :widths: 18 10 18 54
+
+   * - Port
+     - Direction
+     - Domain
+     - Description
+   * - vdd
+     - supply
+     -
+     - 1.2 V +-5 %
+   * - vss
+     - ground
+     -
+     -
+   * - ref_clk
+     - input
+     - reference
+     - Reference clock, 20 to 30 MHz. It also clocks torpor_ctrl.
+   * - clk_out
+     - output
+     - output clock
+     - 16 x ref_clk when locked, drives up to 200 fF
+   * - rst_n
+     - input
+     - asynchronous
+     - Reset, active low. It is asserted at once and released through a
+       two-flop synchroniser on the second rising ref_clk edge.
+   * - standby
+     - input
+     - asynchronous
+     - High enters standby, low wakes. Read through a two-flop synchroniser.
+   * - reg_addr[3:0]
+     - input
+     - ref_clk
+     - Register address
+   * - reg_wdata[7:0]
+     - input
+     - ref_clk
+     - Write data
+   * - reg_we
+     - input
+     - ref_clk
+     - Write strobe, sampled on the rising edge
+   * - reg_rdata[7:0]
+     - output
+     - ref_clk
+     - Read data, registered, valid one cycle after reg_addr
+   * - lock
+     - output
+     - ref_clk
+     - Lock detected. It falls at once when the reference is lost.
+   * - cal_fail
+     - output
+     - ref_clk
+     - Band search failed
+
+torpor_ctrl drives the analog core, pll_core, through the signals in the
+following table. They matter to whoever joins the two at the top level. The
+last column gives each signal's level in standby.
+
+.. list-table:: Signals between torpor_ctrl and pll_core
+   :header-rows: 1
+   :widths: 12 14 14 46 14
+
+   * - Signal
+     - Direction
+     - Domain
+     - Function
+     - In standby
+   * - band[2:0]
+     - to pll_core
+     - ref_clk
+     - Band code of the ring's bank and of the pump current (band0 to band2
+       on pll_core)
+     - held
+   * - bias_en
+     - to pll_core
+     - ref_clk
+     - Main currents of bias_gen. Its core stays on.
+     - low
+   * - preset
+     - to pll_core
+     - ref_clk
+     - T-switch from vmid to vcref, closed from a start or preset until the
+       search ends, and in the failed state
+     - held
+   * - presetb
+     - to pll_core
+     - ref_clk
+     - Complement of preset. torpor_ctrl has no such output, so the top level
+       must make it with an inverter.
+     - held
+   * - vco_en
+     - to pll_core
+     - ref_clk
+     - Runs the ring and the first two divider stages
+     - low
+   * - kick
+     - to pll_core
+     - ref_clk
+     - Gives the ring a defined start, for 24 cycles each time it starts
+     - low
+   * - pump_en
+     - to pll_core
+     - ref_clk
+     - Pump sources on. Low leaves both switches on the dump side.
+     - low
+   * - hold
+     - to pll_core
+     - ref_clk
+     - Follower in its low-current hold mode
+     - high
+   * - pfd_rst
+     - to pll_core
+     - ref_clk, falling edge
+     - Holds the PFD cleared. It is released on a falling reference edge and
+       asserted at once when the reference is lost.
+     - high
+   * - div_rstb
+     - to pll_core
+     - div4
+     - Releases the last two divider stages, aligned to the reference
+     - low
+   * - div4_rstb
+     - to pll_core
+     - div2
+     - Releases the first two divider stages. It follows vco_en, with a slip
+       of one div2 period when the release needs one.
+     - low
+   * - up, dn
+     - to torpor_ctrl
+     - PFD pulses
+     - Lock detection, against a window of about 2 ns
+     - low
+   * - div2
+     - to torpor_ctrl
+     - ring / 2
+     - Samples the reference for the divider release
+     - stopped
+   * - div4
+     - to torpor_ctrl
+     - ring / 4
+     - Frequency counter, reference watchdog, ring activity
+     - stopped
+   * - fb
+     - to torpor_ctrl
+     - ring / 16
+     - Feedback clock. The logic does not use it.
+     - stopped
+
+Note that div2 clocks four flip-flops of the divider release at up to about
+500 MHz. No other logic may be clocked from it.
+
+3. Register map
+===============
+
+The register port is synchronous to ref_clk. A write is taken on a rising
+edge with reg_we high. Read data is registered and appears one cycle after
+reg_addr. Because rst_n is released through a synchroniser, the port answers
+from the third rising edge after rst_n rises. The registers are listed in the
+following table. Bits that are not listed read 0, and writes to them are
+ignored.
+
+.. list-table:: Registers
+   :header-rows: 1
+   :widths: 9 12 7 44 8 20
+
+   * - Address
+     - Register
+     - Bits
+     - Field
+     - Reset
+     - Access
+   * - 0x0
+     - control
+     - 0
+     - enable
+     - 1
+     - RW
+   * - 0x0
+     - control
+     - 1
+     - band override, applied at the next start or preset
+     - 0
+     - RW
+   * - 0x0
+     - control
+     - 2
+     - recalibrate, kept pending (through standby too) until a preset or
+       start runs
+     - 0
+     - W, reads 0
+   * - 0x0
+     - control
+     - 3
+     - auto-recalibration
+     - 1
+     - RW
+   * - 0x1
+     - override
+     - 2:0
+     - override band (a write above 7 is ignored)
+     - 0
+     - RW
+   * - 0x2
+     - status
+     - 0
+     - lock
+     - 0
+     - RO
+   * - 0x2
+     - status
+     - 1
+     - calibration failure (cal_fail)
+     - 0
+     - RO
+   * - 0x2
+     - status
+     - 2
+     - reference lost, set only while the loop is closed
+     - 0
+     - RO, write 1 to clear
+   * - 0x2
+     - status
+     - 7:4
+     - state (table below)
+     - 0
+     - RO
+   * - 0x3
+     - band
+     - 2:0
+     - band in use
+     - 0
+     - RO
+   * - 0x4
+     - count low
+     - 7:0
+     - last count [7:0]
+     - 0
+     - RO
+   * - 0x5
+     - count high
+     - 1:0
+     - last count [9:8]
+     - 0
+     - RO
+   * - 0x6 to 0xF
+     - reserved
+     -
+     -
+     - 0
+     - reads 0
+
+Every write to the control register sets enable, band override and
+auto-recalibration from the written byte. A recalibration request must
+therefore carry the other bits as wanted (0x0D keeps the IP enabled with
+auto-recalibration on). The last count is the count of both div4 edges over
+32 reference cycles from the latest band search step or wake check. It is 256
+at the target, saturates at 1023, and reads 0 when no count returned.
+
+The state field reads as in the following table.
+
+.. list-table:: State codes
+   :header-rows: 1
+   :widths: 10 15 75
+
+   * - Code
+     - State
+     - Meaning
+   * - 0
+     - off
+     - Disabled or leaving reset
+   * - 1
+     - start
+     - Bias and preset after enable
+   * - 2
+     - search
+     - Band search
+   * - 3
+     - failed
+     - Calibration failed, loop open
+   * - 4
+     - release
+     - Divider and PFD being released
+   * - 5
+     - acquire
+     - Loop closed, waiting for lock
+   * - 6
+     - locked
+     - Lock detected
+   * - 7
+     - standby
+     - Ring and pump sources off, band and filter charge held
+   * - 8
+     - wake
+     - Wake check with the loop open
+   * - 9
+     - preset
+     - Preset before a new search, or before the override band is applied
+
+4. Operating modes and sequences
+================================
+
+4.1 Cold start
+--------------
+
+After reset, or when enable is set, the sequence below runs and the loop
+locks with no register access. All times are in reference cycles. The table
+gives each step in the order it runs.
+
+.. list-table:: Cold start
+   :header-rows: 1
+   :widths: 18 10 14 58
+
+   * - Step
+     - State
+     - Cycles
+     - Action
+   * - Reset release
+     - off
+     - 3
+     - The internal reset ends on the second rising edge after rst_n rises,
+       and off is left on the next.
+   * - Bias and preset
+     - start
+     - 64
+     - bias_en and preset are asserted. bias_gen starts and vcref is
+       preset to vmid. The ring, the pump and the divider are off.
+   * - Kick
+     - search
+     - 24
+     - vco_en, pump_en and kick rise. The ring starts from a defined
+       state while its bias filters charge. The first two divider stages run
+       from here on, and the PFD and last two stages stay held.
+   * - Band search
+     - search
+     - 8 + 32 and a few more a count, up to 4 counts
+     - The search starts at band 4. Each count waits 8 cycles after kick
+       has fallen, then counts both div4 edges over a window of 32 cycles
+       (256 at the target). A higher count means a fast ring, which needs a
+       higher code. Three binary steps are followed by a count of the
+       neighbouring band on the other side of 256, and the nearer of the two
+       is kept.
+   * - Release
+     - release
+     - a few
+     - The preset opens. div_rstb rises in the div4 domain, so that the
+       first fb edge lands within a div2 period of a reference edge, and
+       pfd_rst falls on the next falling reference edge.
+   * - Acquisition and lock
+     - acquire, locked
+     - at least 16
+     - Lock is declared after 16 consecutive cycles in which neither up
+       nor dn is wider than the lock window of about 2 ns.
+
+A count whose done flag has not returned 48 cycles after its window reads
+as 0, so a dead ring ends in a calibration failure and never stalls the
+sequencer. A count during which the reference stopped is taken again.
+
+4.2 Lock and loss of lock
+-------------------------
+
+In the locked state lock is high. Lock is lost after 4 consecutive cycles
+with a pulse wider than the window, or when the ring has stopped (a count of
+div4 edges stands still for 8 cycles). Acquisition that reaches no lock within
+256 cycles, and a release that does not complete within 512 cycles, are
+treated the same way. With auto-recalibration on, each of these presets vcref
+for 32 cycles and searches again. With it off, the loop is released again
+with the same band and no search.
+
+4.3 Standby and wake
+--------------------
+
+Standby is entered from any state except off, on the third rising reference
+edge after standby rises. lock, bias_en, vco_en and pump_en fall, hold
+rises, and the divider and the PFD are held. The band code stays in its register and
+vcref and vctrl float on the filter, while the follower in hold mode keeps
+vdump and the preset's middle node at vcref.
+
+Wake starts on the third rising edge after standby falls. The bias, the
+OTAs and the ring are started with a kick of 24 cycles, while the pump still
+steers to vdump. A wake check then counts the ring over 32 cycles with the
+loop open. If the count is within 6 of 256, the divider and the PFD are
+released as after a search and the loop closes on the held filter charge. A
+count 7 or more away from 256 presets vcref for 32 cycles and runs the band
+search. The search always runs at a difference above 3.0 % and never below
+2.34 %.
+
+A wake check is made only when the band was calibrated before standby. If
+standby was entered during a start, a preset or a search, or if band override
+is set or a recalibration is pending, the wake presets vcref for 64 cycles
+and then searches (or applies the override band).
+
+4.4 Recalibration and band override
+-----------------------------------
+
+Writing 1 to control bit 2 opens the loop, presets vcref for 32 cycles,
+clears cal_fail and runs the band search as at cold start. A request written
+during standby is served at the wake. With band override set, the next
+start or preset takes the band from the override register, skips the search
+and goes straight to release.
+
+4.5 Calibration failure
+-----------------------
+
+If the kept band's count differs from 256 by more than 32 (12.5 %), cal_fail
+is set, the state becomes failed and the loop stays open with the ring at
+the preset voltage. With auto-recalibration on, the sequencer presets and
+searches again after a hold-off of 512 cycles and clears cal_fail as it does
+so. With it off, the failed state is kept until a recalibration is
+requested, a standby ends or enable is cleared. Each of these clears
+cal_fail.
+
+4.6 Reference-lost watchdog
+---------------------------
+
+A watchdog in the div4 domain fires when 8 rising div4 edges pass with no
+reference edge, which is about two reference periods at lock. lock falls
+and pfd_rst is asserted at once, with no reference edge needed. When the loop
+is closed, status bit 2 is set and the sequencer returns to release, which
+realigns the divider once the reference is back. The watchdog's flag is
+kept for three reference edges after the reference returns.
+
+4.7 Disable
+-----------
+
+Clearing enable turns every block off at once (state off), clears lock,
+cal_fail and the calibration, and keeps the band register. Setting enable
+again starts the cold start of section 4.1.
+
+5. Electrical characteristics
+=============================
+
+Every figure in this section was printed by the sign-off command's benches
+in one whole run (``make signoff``) and copied from that run's folder by
+``tools/datasheet_table.py``. Its source says whether it comes from the
+model, the schematic or the extracted layout. The sign-off configuration
+adds rows of the project's own to those of the specification, and every row
+is given. A run whose verdict reads OPEN has every failing row on the
+pending list. The tables are regenerated from a later whole run with the
+command below.
+
+::
+
+    python3 tools/datasheet_table.py build/signoff/torpor_clock \
+        --name "clean-clone CI run" --commit COMMIT
+
+.. begin tables written by tools/datasheet_table.py
+
+The figures below were printed by the clean-clone CI run of commit 9560108
+(verdict OPEN), and written here from that run's folder by
+``tools/datasheet_table.py``.
+
+The run simulated each corner with the following kit sections, supply and
+temperature.
+
+.. list-table:: Corners of the run
+   :header-rows: 1
+   :widths: 14 14 14 14 14 14 16
+
+   * - Corner
+     - MOS
+     - Resistors
+     - Capacitors
+     - HBT
+     - vdd (V)
+     - Temperature (C)
+   * - typical
+     - mos_tt
+     - res_typ
+     - cap_typ
+     - hbt_typ
+     - 1.2
+     - 27
+   * - slow
+     - mos_ss
+     - res_wcs
+     - cap_wcs
+     - hbt_wcs
+     - 1.14
+     - 125
+   * - fast
+     - mos_ff
+     - res_bcs
+     - cap_bcs
+     - hbt_bcs
+     - 1.26
+     - -40
+
+Each row of the sign-off configuration is given in the following table with
+its figure at every corner. Where a row is held at some corners only, the
+figure that its bench printed at the others is shown in italics.
+
+.. list-table:: Specification rows at every corner
+   :header-rows: 1
+   :widths: 24 10 6 8 8 8 9 13 12
+
+   * - Parameter
+     - Limit
+     - Unit
+     - Typical
+     - Slow
+     - Fast
+     - Status
+     - Source
+     - Run
+   * - Lowest frequency of the eight bands (``band_low``)
+     - at most 320
+     - MHz
+     - 168.74
+     - 141.13
+     - 219.62
+     - met
+     - schematic
+     - vco bench
+   * - Highest frequency of the eight bands (``band_high``)
+     - at least 480
+     - MHz
+     - 637.21
+     - 507.17
+     - 813.17
+     - met
+     - schematic
+     - vco bench
+   * - Least overlap of adjacent bands (``band_overlap``)
+     - at least 5
+     - %
+     - 17.4
+     - 9.89
+     - 19.17
+     - met
+     - schematic
+     - vco bench
+   * - Least loop bandwidth over bands and lock points (``bandwidth_low``)
+     - at least 0.7
+     - MHz
+     - 0.934
+     - 0.755
+     - 1.163
+     - met
+     - model (linear loop on the block figures)
+     - model bench
+   * - Greatest loop bandwidth over bands and lock points (``bandwidth_high``)
+     - at most 2
+     - MHz
+     - 1.508
+     - 1.219
+     - 1.707
+     - met
+     - model (linear loop on the block figures)
+     - model bench
+   * - Least phase margin over bands and lock points (``phase_margin``)
+     - at least 50
+     - deg
+     - 53.17
+     - 55.36
+     - 52.42
+     - met
+     - model (linear loop on the block figures)
+     - model bench
+   * - Static phase error of the locked transistor loop (``phase_error_loop``)
+     - -60 to 60
+     - ps
+     - -0.49
+     - -5.21
+     - 2.81
+     - met
+     - schematic and extracted layout
+     - loop bench, settling run
+   * - Sigma of the pump's phase offset over mismatch (``phase_error_mismatch``)
+     - at most 20
+     - ps
+     - 7.1913
+     - not measured
+     - not measured
+     - met
+     - schematic and extracted layout
+     - pump bench, sigma of 20 samples
+   * - Reference spur at 480 MHz (``reference_spur``)
+     - at most -35
+     - dBc
+     - -60.1
+     - -60.3
+     - -58.6
+     - met
+     - schematic and extracted layout
+     - loop bench, transistor run
+   * - Integrated jitter, 10 kHz to 10 MHz at 480 MHz, estimated from .noise and the ring's impulse sensitivity (``jitter``)
+     - at most 15
+     - ps
+     - 11.305
+     - 12.308
+     - 9.301
+     - met
+     - model (noise budget)
+     - model bench, noise budget
+   * - Integrated jitter, stretch limit (``jitter_stretch``)
+     - at most 10
+     - ps
+     - 11.305
+     - 12.308
+     - 9.301
+     - stretch, missed
+     - model (noise budget)
+     - model bench, noise budget
+   * - Power at 480 MHz (``power``)
+     - at most 24 at typical
+     - mW
+     - 9.6
+     - *8.14*
+     - *10.58*
+     - met
+     - schematic and extracted layout
+     - loop bench, transistor run
+   * - Standby current, stretch limit (``standby_current``)
+     - at most 50 at typical
+     - uA
+     - 21.97
+     - *21.47*
+     - *25.16*
+     - stretch, met
+     - schematic and extracted layout
+     - loop bench, standby point
+   * - Cold start to lock detect with band search, 20 MHz reference (``cold_start``)
+     - at most 20
+     - us
+     - 15.225
+     - 15.925
+     - 15.125
+     - met
+     - model (SystemVerilog real-number model)
+     - model bench, cold start
+   * - Relock after 100 us of standby at 125 C, 20 MHz reference (``relock``)
+     - at most 6
+     - us
+     - 4.625
+     - 4.625
+     - 4.625
+     - met
+     - model (SystemVerilog real-number model)
+     - model bench, relock, 125 C
+   * - Band searches during that relock (``relock_without_search``)
+     - at most 0
+     -
+     - 0
+     - 0
+     - 0
+     - met
+     - model (SystemVerilog real-number model)
+     - model bench, relock, 125 C
+   * - Spread of the phase error over the last 16 reference cycles, typical corner (``lock_typical``)
+     - at most 20 at typical
+     - ps
+     - 3.6
+     - *5.79*
+     - *1.41*
+     - met
+     - schematic and extracted layout
+     - loop bench, settling run
+   * - Spread of the phase error over the last 16 reference cycles (``lock``)
+     - at most 20
+     - ps
+     - 3.6
+     - 5.79
+     - 1.41
+     - met
+     - schematic and extracted layout
+     - loop bench, settling run
+   * - Fewest clock edges in an fb period of the transistor run started in lock (``lock_count_low``)
+     - at least 16
+     -
+     - 16
+     - 16
+     - 16
+     - met
+     - schematic and extracted layout
+     - loop bench, transistor run
+   * - Most clock edges in an fb period of the transistor run started in lock (``lock_count_high``)
+     - at most 16
+     -
+     - 16
+     - 16
+     - 16
+     - met
+     - schematic and extracted layout
+     - loop bench, transistor run
+   * - The first correction of the transistor run reduces the phase error: 1 yes, 0 no (``lock_correction``)
+     - at least 1
+     -
+     - 1
+     - 1
+     - 1
+     - met
+     - schematic and extracted layout
+     - loop bench, transistor run
+   * - Model against transistors, response to a reference phase step (``model_phase_step``)
+     - at most 20
+     - %
+     - 5.66
+     - 7.08
+     - 4.48
+     - met
+     - schematic and extracted layout
+     - loop bench, model comparison
+   * - Model against transistors, response to a reference frequency step (``model_frequency_step``)
+     - at most 20
+     - %
+     - 1.36
+     - 1.17
+     - 2.68
+     - met
+     - schematic and extracted layout
+     - loop bench, model comparison
+   * - Failed checks of the self-checking logic bench (``logic_failures``)
+     - at most 0 at typical
+     -
+     - 0
+     -
+     -
+     - met
+     - RTL and model
+     - logic bench
+   * - Cases run by the logic bench (``logic_cases``)
+     - at least 6 at typical
+     -
+     - 63
+     -
+     -
+     - met
+     - RTL and model
+     - logic bench
+   * - Outputs unknown after reset (``reset_unknowns``)
+     - at most 0 at typical
+     -
+     - 0
+     -
+     -
+     - met
+     - RTL and model
+     - logic bench
+   * - Routing violations after the stock OpenROAD flow (``route_violations``)
+     - at most 0 at typical
+     -
+     - not measured
+     -
+     -
+     - unmet, pending
+     -
+     - flow bench
+   * - Worst setup slack at the slow and fast corners with a 5% derate (``setup_slack``)
+     - at least 0 at typical
+     - ns
+     - not measured
+     -
+     -
+     - unmet, pending
+     -
+     - flow bench
+   * - Worst hold slack at the slow and fast corners with a 5% derate (``hold_slack``)
+     - at least 0 at typical
+     - ns
+     - not measured
+     -
+     -
+     - unmet, pending
+     -
+     - flow bench
+   * - Pole of vco_bias from vctrl to the ring current (``bias_pole``)
+     - at least 100
+     - MHz
+     - 285.4
+     - 235.7
+     - 339.2
+     - met
+     - schematic
+     - vco bench
+   * - Band and control points from 0.25 V to vdd - 0.25 V where the ring gives no steady frequency (``ring_runs``)
+     - at most 0
+     -
+     - 0
+     - 0
+     - 0
+     - met
+     - schematic
+     - vco bench
+   * - Wake cases with the ring 3.05 or 3.2 % off, at 20 clock phases each, in which the search did not start (``logic_wake_search``)
+     - at most 0 at typical
+     -
+     - 0
+     -
+     -
+     - met
+     - RTL and model
+     - logic bench
+   * - A band chosen at any temperature and supply end still holds 320, 400 and 480 MHz inside the control window at the others (``band_temperature_hold``)
+     - at least 0
+     - %
+     - -21.24
+     - -23.61
+     - -22.84
+     - unmet, pending
+     - schematic
+     - drift bench
+   * - Highest clock the divider divides by 16 exactly (``divider_speed``)
+     - at least 1100
+     - MHz
+     - 4500
+     - 3000
+     - 4800
+     - met
+     - schematic
+     - divider bench
+   * - div4 edges in 1 us with div_rstb low and the ring running (``div4_in_reset``)
+     - at least 1
+     -
+     - 240
+     - 240
+     - 240
+     - met
+     - schematic
+     - divider bench
+   * - fb edges in 1 us with div_rstb low (``fb_in_reset``)
+     - at most 0
+     -
+     - 0
+     - 0
+     - 0
+     - met
+     - schematic
+     - divider bench
+   * - Width of the coincident up and dn pulses (``pfd_reset_low``)
+     - at least 200
+     - ps
+     - 268.4
+     - 340.8
+     - 216.3
+     - met
+     - schematic
+     - pfd bench
+   * - Width of the coincident up and dn pulses (``pfd_reset_high``)
+     - at most 350
+     - ps
+     - 268.4
+     - 340.8
+     - 216.3
+     - met
+     - schematic
+     - pfd bench
+   * - Leakage onto vcref and vctrl in standby at 125 C (``hold_leakage``)
+     - at most 5
+     - nA
+     - 0.3624
+     - 0.3257
+     - 0.3759
+     - met
+     - schematic and extracted layout
+     - pump bench
+   * - bias_gen supply current in standby (``bias_standby``)
+     - at most 20
+     - uA
+     - 12.36
+     - 13.93
+     - 12
+     - met
+     - schematic
+     - bias bench
+
+In this run 4 rows are unmet (``route_violations``, ``setup_slack``,
+``hold_slack``, ``band_temperature_hold``). Each stands in the pending list
+(``signoff/pending``) with its reason.
+
+The following goal combines rows of the table above.
+
+.. list-table:: Goals over the rows
+   :header-rows: 1
+   :widths: 22 40 12 12 14
+
+   * - Goal
+     - Value
+     - Limit
+     - Figure
+     - Status
+   * - ``static_phase_error_ps``
+     - ``abs(spec.phase_error_loop) + 3 * spec.phase_error_mismatch``
+     - at most 60
+     - 26.7838
+     - met
+
+The same run printed the following figures, which hold no limit of their own.
+
+.. list-table:: Figures that hold no limit
+   :header-rows: 1
+   :widths: 30 8 9 9 9 16 14
+
+   * - Figure
+     - Unit
+     - Typical
+     - Slow
+     - Fast
+     - Source
+     - Run
+   * - clk_out duty cycle, band 2 at vdd/2
+     - %
+     - 50.3
+     - 50.2
+     - 50.7
+     - schematic
+     - vco bench
+   * - Oscillator gain at 480 MHz, searched band
+     - MHz/V
+     - -314.7
+     - -238.9
+     - -401.4
+     - schematic
+     - model bench
+   * - Loop bandwidth at 480 MHz, searched band
+     - MHz
+     - 1.107
+     - 0.818
+     - 1.494
+     - model (linear loop on the block figures)
+     - model bench
+   * - Phase margin at 480 MHz, searched band
+     - deg
+     - 60.37
+     - 62.07
+     - 57.84
+     - model (linear loop on the block figures)
+     - model bench
+   * - Share of the jitter from the ring's bias chain
+     - %
+     - 83.236
+     - 73.979
+     - 83.611
+     - model (noise budget)
+     - model bench, noise budget
+   * - Static phase error, whole transistor loop
+     - ps
+     - 32.54
+     - 41.33
+     - 10.09
+     - schematic and extracted layout
+     - loop bench, transistor run
+   * - Phase error spread, whole transistor loop
+     - ps
+     - 12.81
+     - 11.36
+     - 13.08
+     - schematic and extracted layout
+     - loop bench, transistor run
+   * - Cold start to lock, 30 MHz reference
+     - us
+     - 11.017
+     -
+     -
+     - RTL and model
+     - logic bench
+   * - Lock cleared after the reference stops, 25 MHz
+     - ns
+     - 114.6
+     -
+     -
+     - RTL and model
+     - logic bench
+   * - Relock after the reference returns, 25 MHz
+     - us
+     - 1.94
+     -
+     -
+     - RTL and model
+     - logic bench
+
+The sources named in both tables are listed below in the words the benches
+printed.
+
+.. list-table:: Sources
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Source
+     - As printed by the run
+   * - RTL and model
+     - RTL of torpor_ctrl closed around the real-number block models, which no transistor corner bears on
+   * - model (SystemVerilog real-number model)
+     - model (SystemVerilog real-number model)
+   * - model (linear loop on the block figures)
+     - model (linear loop on the block figures, schematic, with ota_follower, ota_replica and pump extracted)
+   * - model (noise budget)
+     - model (noise budget: an estimate from .noise and the ring's impulse sensitivity, schematic, with ota_follower, ota_replica and pump extracted)
+   * - schematic
+     - schematic
+   * - schematic and extracted layout
+     - schematic, with ota_follower, ota_replica and pump extracted
+
+The drawn cells' own configuration, run beside it in the same clean-clone CI
+run (verdict PASS), gave the following area, wiring capacitance, DRC and LVS.
+
+.. list-table:: Drawn cells
+   :header-rows: 1
+   :widths: 16 14 14 22 34
+
+   * - Cell
+     - Area (um2)
+     - Wiring (fF)
+     - DRC
+     - LVS
+   * - ota_follower
+     - 9,147
+     - 583.0
+     - no violation
+     - 25 devices and 7 ports match
+   * - ota_replica
+     - 1,097
+     - 77.3
+     - no violation
+     - 18 devices and 7 ports match
+   * - pump
+     - 10,844
+     - 603.0
+     - no violation
+     - 44 devices and 15 ports match
+
+.. end tables written by tools/datasheet_table.py
+
+6. Sources of the figures
+=========================
+
+The pump, ota_replica and ota_follower are drawn in Magic and simulated from
+their extracted netlists (capacitance only) in every bench that holds them.
+Every other block is simulated from its schematic netlist, with junction
+areas and estimated wire loads. A model figure comes from the linear loop,
+the SystemVerilog real-number model or the noise budget, each fitted at the
+same corner to block runs on those netlists. ngspice has no periodic noise
+analysis, so the jitter and phase noise are estimates from .noise and the
+ring's impulse sensitivity.
+
+The benches that print the figures are listed in the following table.
+
+.. list-table:: Benches
+   :header-rows: 1
+   :widths: 12 28 60
+
+   * - Bench
+     - Netlists
+     - What it gives
+   * - vco
+     - schematic
+     - Every band over the control window, each oscillator point a whole vco
+       level on its own bias_gen. Band rows, the vco_bias pole and the points
+       where the ring stops.
+   * - drift
+     - schematic
+     - Bands chosen at one temperature and supply end and held at the others
+   * - divider, pfd, bias
+     - schematic
+     - Top clock of the divider, the PFD's reset pulse, bias_gen's currents
+       and standby current
+   * - pump
+     - extracted pump and OTAs, schematic filter, preset and bias_gen
+     - Hold leakage onto the filter at 125 C, and the pump's phase offset
+       over 20 mismatch samples at typical
+   * - loop
+     - extracted pump and OTAs, every other block schematic
+     - Settling run, model comparison, transistor run and standby point
+       (below)
+   * - model
+     - extracted pump and OTAs, every other block schematic
+     - Every block measured at the corner, then the linear loop at every band
+       and lock point, the real-number model's cold start and relock, and the
+       noise budget at 480 MHz
+   * - logic
+     - RTL and block models
+     - torpor_ctrl in Verilator, closed around the real-number block models
+       in 63 cases, and a reset test in Icarus
+
+The whole transistor loop costs about 810 CPU seconds per microsecond at
+typical, so the loop bench splits it as the specification allows. Each of
+its figures names its run, as described in the following table.
+
+.. list-table:: Runs of the loop bench
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Run
+     - What it does
+   * - Settling run
+     - bias_gen, PFD, pump, OTAs, preset and filter on transistors, with the
+       ring and divider a behavioural model fitted to the corner's
+       oscillator points. It acquires from a 2 ns phase error at 30 MHz, then
+       takes a 1 % reference frequency step. Lock spread and static phase
+       error are taken over the last 16 cycles of the acquisition.
+   * - Model comparison
+     - The real-number model, fitted to the same corner and driven by the
+       settling run's reference edges, against the settling run's phase
+       error after the phase and frequency steps
+   * - Transistor run
+     - The whole core on transistors for ten reference cycles, started in
+       lock at 480 MHz. It gives the spur, the power, the edge count of each
+       fb period and the sign of the correction after a 100 ps phase step.
+   * - Standby point
+     - Operating point of the whole core in standby
+
+7. Plots
+========
+
+The tuning curves, the lock transient and the phase noise were made by
+``tools/plots.py`` (``make plots``) from the clean-clone CI run of commit
+907704b. That run printed the same figures as the run of section 5 in every
+row of the results table in the project README, section 1 (Results).
+
+The tuning curves of every band at each corner come from the vco bench
+(schematic).
+
+.. figure:: plots/tuning_curves.png
+
+   Tuning curves (vco bench, schematic)
+
+The lock transient is the loop bench's settling run at typical (pump and
+OTAs extracted, ring and divider behavioural).
+
+.. figure:: plots/lock_transient.png
+
+   Lock from a 2 ns phase error, then a 1 % reference step (loop bench,
+   settling run)
+
+The phase noise at 480 MHz is the model bench's noise budget, an estimate
+from .noise and the ring's impulse sensitivity, split by source.
+
+.. figure:: plots/phase_noise.png
+
+   Phase noise by source (model bench, noise budget)
+
+Relock time against hold time belongs to the standby characterisation of
+section 8, which has not been run.
+
+.. figure:: plots/relock_hold.png
+
+   Relock against hold time
+
+The drawn cells are shown below. The pictures are made by
+``tools/layout_png.py`` (``make layout-plots``) from the cells' GDS.
+
+.. figure:: plots/pump_layout.png
+
+   pump
+
+.. figure:: plots/ota_replica_layout.png
+
+   ota_replica
+
+.. figure:: plots/ota_follower_layout.png
+
+   ota_follower
+
+8. Standby characterisation and crossings
+=========================================
+
+8.1 Standby characterisation
+----------------------------
+
+Relock time against hold time, up to the hold at which droop forces a band
+search, and the wake-time frequency error at both temperature ends have not
+been run yet. Until they are, the standby figures of this datasheet are the
+relock after 100 us at 125 C from the model bench, the hold leakage from the
+pump bench and the standby current from the loop bench (section 5).
+
+8.2 Range crossings
+-------------------
+
+The benches run at the three corners of section 5. Each block's shortest
+bench at the crossings of process, supply and temperature (for example the
+slow process at -40 C and 1.14 V) has not been run yet, and no figure at a
+crossing is given here.

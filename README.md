@@ -32,6 +32,10 @@ from 256.
 
 ## 1. Results
 
+The [torpor-clock datasheet](doc/datasheet.rst), section 5 (Electrical characteristics), gives every row
+of the sign-off configuration at each corner with its status, source and run, written by
+`tools/datasheet_table.py` from the whole sign-off run that it names.
+
 The table gives each figure of the specification at the typical, slow and
 fast corners, with its source and the run that made it. Every figure was
 printed by the sign-off command's benches in one clean-clone CI run (`.ci/run`
