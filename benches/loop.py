@@ -88,14 +88,23 @@ def fit_oscillator(corner, out):
         if centre[band] < target:
             break
     band = min(centre, key=lambda b: abs(centre[b] - target))
-    low, high = oscillator.points(corner, "tuning", [(band, middle - SWING), (band, middle + SWING)])
+
+    # The fit's three points share one time step, about 55 a cycle at the
+    # fastest, as the core's ring has in the transistor run.
+    tuning = [(band, middle - SWING), (band, middle), (band, middle + SWING)]
+    points, _ = oscillator.sweep(corner, "tuning", tuning, 1.2 * centre[band], 0.8 * centre[band])
+    for point in points:
+        if point.frequency is None:
+            raise SimulationError(f"tuning point at {point.vctrl:.3f} V: {point.reason}")
+    low, mid, high = (point.frequency for point in points)
+    out.append(f"tuning_mid_mhz = {mid / 1e6:.2f}")
     slope = (high - low) / (2 * SWING)
-    curve = (high + low - 2 * centre[band]) / (2 * SWING ** 2)
-    fit = dict(f0=centre[band], f1=slope, f2=curve, vmid=middle, half=corner.vdd / 2)
-    if curve != 0 and slope ** 2 - 4 * curve * (centre[band] - target) >= 0:
-        offset = (-slope + np.sign(slope) * np.sqrt(slope ** 2 - 4 * curve * (centre[band] - target))) / (2 * curve)
+    curve = (high + low - 2 * mid) / (2 * SWING ** 2)
+    fit = dict(f0=mid, f1=slope, f2=curve, vmid=middle, half=corner.vdd / 2)
+    if curve != 0 and slope ** 2 - 4 * curve * (mid - target) >= 0:
+        offset = (-slope + np.sign(slope) * np.sqrt(slope ** 2 - 4 * curve * (mid - target))) / (2 * curve)
     else:
-        offset = (target - centre[band]) / slope
+        offset = (target - mid) / slope
     vctrl = middle + offset
     if not 0.25 < vctrl < corner.vdd - 0.25:
         raise SimulationError(f"band {band} needs vctrl = {vctrl:.3f} V for {target / 1e6:g} MHz, outside the pump's compliance")

@@ -22,8 +22,8 @@ MIN_STEP     = 10e-12
 MAX_STEP     = 100e-12
 MIN_STOP     = 30e-9
 MAX_STOP     = 300e-9
-SETTLE       = 12e-9
-PERIODS      = 9
+SETTLE       = 10e-9
+PERIODS      = 7
 SETTLED      = 0.03
 
 
@@ -165,8 +165,9 @@ def echoed(log, tag):
 # Band table
 # ------------------------------------------------------------------------------
 
-# The ring holds its period to 0.1 % from about 12 ns after its start, so the
-# window opens at SETTLE rather than halfway through the run.
+# Seven periods from 10 ns after the ring's start read every point of the
+# typical table within 0.05 % of nine periods from 12 ns, so the window opens
+# at SETTLE rather than halfway through the run.
 def band_row(corner, band, controls, step, stop):
     """One band at every control point; a point whose ring does not run reads 0 Hz."""
     wanted = list(range(len(controls)))

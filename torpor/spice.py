@@ -74,9 +74,9 @@ def run(folder, name, text, minutes=30):
             timer.cancel()
     process.returncode = os.waitstatus_to_exitcode(status)
     output = log.read_text(errors="replace") + errors.read_text(errors="replace")
-    log.write_text(output)
-    errors.unlink()
     seconds = usage.ru_utime + usage.ru_stime
+    log.write_text(output + f"\ndeck_cpu_s = {seconds:.1f}\n")
+    errors.unlink()
     if process.returncode == -9:
         raise SimulationError(f"{deck} ran past {minutes} minutes or was killed")
     fatal = [line for line in output.splitlines() if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
