@@ -9,7 +9,7 @@ PYTHON   ?= python3
 CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLIST := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all setup netlist layout layout-plots test signoff plots cases model clean
+.PHONY: all setup netlist layout layout-plots test signoff crossings plots cases model clean
 
 all: netlist layout
 
@@ -84,7 +84,8 @@ cases: netlist
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The crossings' configurations run outside CI, from their own target.
+CONFIGS := $(filter-out %.limits.toml signoff/crossings%,$(wildcard signoff/*.toml))
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -102,6 +103,21 @@ signoff: setup netlist layout model
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
+
+# Block benches at the range crossings, outside CI. The pump's mismatch
+# samples get a run and a table of their own.
+CROSSINGS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
+
+crossings: setup netlist layout
+	@mkdir -p build/crossings
+	@status=0; \
+	signoff sim signoff/crossings.toml bias pfd divider vco pump --corner $(CROSSINGS) --samples 0 -j 2 \
+	    --out build/crossings/blocks || status=1; \
+	signoff sim signoff/crossings.toml pump --corner $(CROSSINGS) --samples 20 -j 2 \
+	    --out build/crossings/mismatch || status=1; \
+	signoff sim signoff/crossings_pump.toml pump_alone --corner $(CROSSINGS) -j 2 \
+	    --out build/crossings/pump_alone || status=1; \
 	exit $$status
 
 # Datasheet plots from the last whole sign-off run

@@ -1,0 +1,85 @@
+# torpor-clock block benches at the range crossings
+
+The sign-off corners put the slow process hot and the fast process cold, each with its own supply and passives. The specification's ranges also allow the crossings between them, where a block can be slower, faster or worse matched than at any sign-off corner. Each block's shortest bench was therefore run once at four crossings, outside CI, on the netlists that the sign-off simulates. The pump and its two OTAs are extracted from their layouts (capacitance only), and every other block is simulated from its schematic netlist with its estimated wire loads.
+
+## 1. Crossings
+
+The crossings are defined in `signoff/crossings.corners.toml` and are listed in the following table. No HBT is used in the IP, so the hbt corner follows the transistors and changes nothing.
+
+| Crossing | Process | vdd (V) | Temperature (C) | res and cap | hbt |
+|---|---|---|---|---|---|
+| slow_cold | ss | 1.14 | -40 | wcs | wcs |
+| fast_hot_low | ff | 1.14 | 125 | bcs | bcs |
+| slow_fast_passives | ss | 1.14 | 125 | bcs | wcs |
+| fast_slow_passives | ff | 1.26 | -40 | wcs | bcs |
+
+`signoff/crossings.toml` includes the analog core's configuration and these corners, so its rows are exactly the rows that CI holds at the sign-off corners. `signoff/crossings_pump.toml` does the same for the drawn cells' configuration. `make signoff` skips both files, and `make crossings` runs them with `signoff sim` at the four crossings only. The benches and their blocks are given below.
+
+| Bench | Blocks |
+|---|---|
+| bias | bias_gen |
+| pfd | pfd |
+| divider | tspc_div2 |
+| vco | vco_stage, vco_bias, out_buffer, with bias_gen |
+| pump | pump, ota_replica, ota_follower, preset, loop_filter, with bias_gen |
+| pump_alone | pump, ota_replica, ota_follower, with bias_gen |
+
+The loop, model and drift benches are not block benches and were not run at the crossings.
+
+## 2. Results
+
+The following table gives every row of these benches at each crossing. All figures come from the three commands that `make crossings` runs, each run once by hand in this order on commit 9560108 with the crossings' configurations added: the blocks run (`signoff sim signoff/crossings.toml bias pfd divider vco pump --samples 0`), the mismatch run (`signoff sim signoff/crossings.toml pump --samples 20`) and the pump_alone run (`signoff sim signoff/crossings_pump.toml pump_alone`), each with `--corner slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives -j 2`. "Schematic" means every block of the bench from its schematic netlist. "Extracted pump" means the pump and both OTAs from their extracted layouts, with the other blocks of the bench from their schematics.
+
+| Row | Figure (unit) | Limit | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives | Source | Run | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| band_low | vco.band_low_mhz (MHz) | at most 320 | 100.47 | 253.93 | 182.40 | 155.74 | schematic | blocks | pass |
+| band_high | vco.band_high_mhz (MHz) | at least 480 | 419.98 | 844.15 | 613.62 | 618.14 | schematic | blocks | miss at slow_cold |
+| band_overlap | vco.band_overlap_pct (%) | at least 5 | 24.03 | 10.74 | 8.72 | 20.47 | schematic | blocks | pass |
+| bias_pole | vco.bias_pole_mhz (MHz) | at least 100 | 317.4 | 240.4 | 243.5 | 295.7 | schematic | blocks | pass |
+| ring_runs | vco.dead_points | at most 0 | 0 | 0 | 0 | 0 | schematic | blocks | pass |
+| divider_speed | divider.div_fmax_mhz (MHz) | at least 1100 | 3000 | 4800 | 3300 | 4800 | schematic | blocks | pass |
+| div4_in_reset | divider.div4_toggles_reset | at least 1 | 240 | 240 | 240 | 240 | schematic | blocks | pass |
+| fb_in_reset | divider.fb_toggles_reset | at most 0 | 0 | 0 | 0 | 0 | schematic | blocks | pass |
+| pfd_reset_low | pfd.pfd_reset_ps (ps) | at least 200 | 346.0 | 243.9 | 315.3 | 239.8 | schematic | blocks | pass |
+| pfd_reset_high | pfd.pfd_reset_ps (ps) | at most 350 | 346.0 | 243.9 | 315.3 | 239.8 | schematic | blocks | pass |
+| bias_standby | bias.standby_core_ua (uA) | at most 20 | 8.533 | 18.75 | 17.98 | 9.501 | schematic | blocks | pass |
+| hold_leakage | pump.hold_leak_na (nA) | at most 5 | 0.3257 | 0.3483 | 0.3258 | 0.3739 | extracted pump | blocks | pass |
+| phase_error_mismatch | pump.phase_offset_ps, sigma of 20 samples (ps) | at most 20 | 8.95 | 6.16 | 6.06 | 8.56 | extracted pump | mismatch | pass |
+| pump_offset | pump_alone.offset_ps (ps) | -25 to 25 | 12.36 | -17.60 | 13.77 | 20.12 | extracted pump | pump_alone | pass |
+
+The hold_leakage row is measured at 125 C at every crossing, as its bench sets that temperature for the standby point. The figures repeated by the mismatch run (the nominal pump run at each crossing) matched the blocks run exactly.
+
+Every block kept working at every crossing. The ring ran at every band and control point from 0.25 V to vdd - 0.25 V, including slow_cold, where the note "Ring stops at slow and cold at the fast end of the window" records a dead point in band 0 found earlier by the drift bench. Two rows hold with little margin. The PFD reset pulse at slow_cold is 346.0 ps against the 350 ps limit, against 340.8 ps at the slow corner in the clean-clone CI run of commit 907704b. The pump offset at fast_slow_passives is 20.12 ps against 25 ps, because the pump current is lowest there, so the same charge per cycle reads as a longer time.
+
+## 3. Misses
+
+One row misses. At slow_cold the highest band frequency is 419.98 MHz against the 480 MHz that band_high needs. Band 0 reaches 419.98 MHz at vdd/2 - 0.225 V and 431.77 MHz at the 0.25 V compliance end, so no band covers 480 MHz there. This is finding D12 of the design review. The ring's current rises with temperature (17.02 uA of ibias_vco at slow_cold in the bias bench), so the ring is slowest cold and the slow corner does not bound its top band. The repair belongs with the band hold over temperature and is not made here. The case stays in the crossings' configuration as a listed miss, and its failure note is "No band reaches 480 MHz at slow and cold".
+
+## 4. Figures outside the rows
+
+The following table gives figures that the benches print but no row judges, where they move more at the crossings than a reader might expect. They come from the blocks run, on the same netlists as section 2.
+
+| Figure | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
+|---|---|---|---|---|
+| Pump bias from bias_gen, ibias_pump (uA) | 3.574 | 5.919 | 6.435 | 3.399 |
+| Pump current at vdd/2, up (uA) | 24.17 | 41.97 | 42.32 | 26.87 |
+| Pump current, band 0 and band 7 (uA) | 17.18, 40.63 | 29.82, 70.65 | 30.06, 71.10 | 19.12, 45.25 |
+| ibias_vco (uA) | 17.02 | 26.74 | 27.55 | 16.05 |
+| Gated bias outputs in standby (nA) | 0.0003 | 18.5 | 0.766 | 0.021 |
+| PFD linear within 10 ps (1 yes) | 1 | 1 | 1 | 1 |
+| PFD up and dn skew (ps) | 3.8 | 9.5 | 10.9 | 5.2 |
+
+The pump current follows ibias_pump, which is set by rppd, so it spreads 1.75 to 1 over the crossings. The loop's bandwidth and phase margin scale with it, but the model bench, which judges them, was not run at the crossings.
+
+## 5. Runs and CPU time
+
+Each bench prints `bench_cpu_s`, its own CPU seconds and those of every simulation it ran. The following table sums them over the four crossings, with the user and system time of each `signoff sim` command.
+
+| Run | Benches | CPU seconds (benches) | CPU seconds (command) | Wall time |
+|---|---|---|---|---|
+| blocks | bias 33, pfd 111, divider 782, vco 1504, pump 143 | 2573 | 2582 | 22 min 43 s |
+| mismatch | pump, 20 samples and the nominal run at each crossing | 2428 | 2440 | 22 min 42 s |
+| pump_alone | pump_alone (deck, no `bench_cpu_s`) | | 911 | 7 min 46 s |
+| all | | | 5933 | 53 min 11 s |
+
+The vco bench took 329 to 422 CPU seconds a crossing and the divider bench 161 to 249, against 379 to 408 and 167 to 238 at the sign-off corners in the clean-clone CI run of commit 907704b.
