@@ -49,7 +49,7 @@ The following table gives every row of these benches at each crossing. All figur
 
 The hold_leakage row is measured at 125 C at every crossing, as its bench sets that temperature for the standby point. The figures repeated by the mismatch run (the nominal pump run at each crossing) matched the blocks run exactly.
 
-Every block kept working at every crossing. The ring ran at every band and control point from 0.25 V to vdd - 0.25 V, including slow_cold, where the note "Ring stops at slow and cold at the fast end of the window" records a dead point in band 0 found earlier by the drift bench. Two rows hold with little margin. The PFD reset pulse at slow_cold is 346.0 ps against the 350 ps limit, against 340.8 ps at the slow corner in the clean-clone CI run of commit 907704b. The pump offset at fast_slow_passives is 20.12 ps against 25 ps, because the pump current is lowest there, so the same charge per cycle reads as a longer time.
+Every block kept working at every crossing. The ring ran at every band and control point from 0.25 V to vdd - 0.25 V, including slow_cold, where the note "Ring stops at slow and cold at the fast end of the window" records a dead point in band 0 found earlier by the drift bench. Two rows hold with little margin. The PFD reset pulse at slow_cold is 346.0 ps for a limit of 350 ps, where the slow corner gave 340.8 ps in the clean-clone CI run of commit 907704b. The pump offset at fast_slow_passives is 20.12 ps against 25 ps, because the pump current is lowest there, so the same charge per cycle reads as a longer time.
 
 ## 3. Misses
 
@@ -62,14 +62,14 @@ The following table gives figures that the benches print but no row judges, wher
 | Figure | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|
 | Pump bias from bias_gen, ibias_pump (uA) | 3.574 | 5.919 | 6.435 | 3.399 |
-| Pump current at vdd/2, up (uA) | 24.17 | 41.97 | 42.32 | 26.87 |
-| Pump current, band 0 and band 7 (uA) | 17.18, 40.63 | 29.82, 70.65 | 30.06, 71.10 | 19.12, 45.25 |
+| Pump up current, band 2 at vdd/2 (uA) | 24.17 | 41.97 | 42.32 | 26.87 |
+| Pump current, band 0 and band 7 at vdd/2 (uA) | 17.18, 40.63 | 29.82, 70.65 | 30.06, 71.10 | 19.12, 45.25 |
 | ibias_vco (uA) | 17.02 | 26.74 | 27.55 | 16.05 |
 | Gated bias outputs in standby (nA) | 0.0003 | 18.5 | 0.766 | 0.021 |
 | PFD linear within 10 ps (1 yes) | 1 | 1 | 1 | 1 |
 | PFD up and dn skew (ps) | 3.8 | 9.5 | 10.9 | 5.2 |
 
-The pump current follows ibias_pump, which is set by rppd, so it spreads 1.75 to 1 over the crossings. The loop's bandwidth and phase margin scale with it, but the model bench, which judges them, was not run at the crossings.
+The pump current follows ibias_pump, which is highest with the bcs resistors and lowest with the wcs ones, and it spreads 1.75 to 1 over the crossings. The loop bandwidth scales with it, but the model bench, which judges the bandwidth and phase margin, was not run at the crossings.
 
 ## 5. Runs and CPU time
 
