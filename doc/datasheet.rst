@@ -1250,7 +1250,34 @@ pump bench and the standby current from the loop bench (section 5).
 8.2 Range crossings
 -------------------
 
-The benches run at the three corners of section 5. Each block's shortest
-bench at the crossings of process, supply and temperature (for example the
-slow process at -40 C and 1.14 V) has not been run yet, and no figure at a
-crossing is given here.
+Each block's shortest bench was run once, outside CI, at four crossings of
+the specification's ranges (``make crossings``): slow process at -40 C and
+1.14 V, fast process at 125 C and 1.14 V, and each process extreme with the
+resistors and capacitors at the opposite one. The table below gives the
+figures that moved furthest towards a limit. Every other block row holds at
+every crossing, and the full table is in the crossings results.
+
+.. list-table:: Block rows at the crossings (schematic; pump and OTAs extracted)
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Row
+     - Limit
+     - Slow cold / fast hot low / slow with fast passives / fast with slow passives
+   * - band_high (MHz)
+     - at least 480
+     - 419.98 (unmet) / 844.15 / 613.62 / 618.14
+   * - band_low (MHz)
+     - at most 320
+     - 100.47 / 253.93 / 182.40 / 155.74
+   * - pfd_reset (ps)
+     - 200 to 350
+     - 346.0 / 243.9 / 315.3 / 239.8
+   * - pump_offset (ps)
+     - within 25
+     - 12.36 / -17.60 / 13.77 / 20.12
+
+At the slow process, -40 C and 1.14 V the top band reaches only 420 MHz,
+because the ring's bias current rises with temperature and the ring is
+slowest cold. The IP therefore does not reach 480 MHz at that crossing.
+This is listed as unmet in the pending list of the sign-off.
