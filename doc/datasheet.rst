@@ -1257,7 +1257,7 @@ resistors and capacitors at the opposite one. The table below gives the
 figures that moved furthest towards a limit. Every other block row holds at
 every crossing, and the full table is in the crossings results.
 
-.. list-table:: Block rows at the crossings (schematic; pump and OTAs extracted)
+.. list-table:: Block rows at the crossings (make crossings on commit 9560108; schematic, with the pump and OTAs extracted)
    :header-rows: 1
    :widths: 30 20 50
 
