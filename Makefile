@@ -9,7 +9,7 @@ PYTHON   ?= python3
 CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLIST := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all setup netlist layout layout-plots test signoff plots cases model clean
+.PHONY: all setup netlist layout layout-plots test signoff plots cases model flow clean
 
 all: netlist layout
 
@@ -75,6 +75,10 @@ build/model/torpor_model: $(RTL) $(MODEL) model/torpor_system_harness.svh model/
 	@mkdir -p build/model
 	verilator $(VERILATOR_FLAGS) -Imodel --Mdir build/model/obj --top-module torpor_model_top \
 	    -o ../torpor_model $(RTL) $(MODEL) model/torpor_model_top.sv
+
+# torpor_ctrl through the stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh
 
 # Band tables for the logic bench, from the vco bench at each corner
 cases: netlist

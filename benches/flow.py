@@ -1,0 +1,96 @@
+# ------------------------------------------------------------------------------
+# flow.py    torpor_ctrl through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LOGS = ROOT / "build/flow/logs/ihp-sg13g2/torpor_ctrl/base"
+CORNERS = ("slow", "fast")
+DELAY_CELLS = 10
+MINUTES = 40
+
+
+def fail(message):
+    print(f"flow.py: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# ==============================================================================
+# Flow run
+# ==============================================================================
+
+folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/flow_bench"))
+folder.mkdir(parents=True, exist_ok=True)
+
+start = time.monotonic()
+try:
+    result = subprocess.run(["bash", str(ROOT / "flow/run.sh")], cwd=ROOT, capture_output=True, text=True,
+                            timeout=MINUTES * 60)
+except subprocess.TimeoutExpired:
+    fail(f"flow/run.sh ran past {MINUTES} minutes")
+wall = time.monotonic() - start
+
+(folder / "flow.log").write_text(result.stdout + result.stderr)
+if result.returncode != 0:
+    sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
+    fail(f"flow/run.sh exited with {result.returncode}")
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+# The detailed router's last count is the one after its final iteration.
+try:
+    route_log = (LOGS / "5_2_route.log").read_text()
+except OSError as error:
+    fail(f"cannot read the detailed route log: {error}")
+counts = re.findall(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$", route_log, re.MULTILINE)
+if not counts:
+    fail("the detailed route log gives no count of violations")
+route_violations = int(counts[-1])
+
+slack = {}
+cells = {}
+for corner in CORNERS:
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(rf"{corner} (setup_slack_ns|hold_slack_ns|delay_cells) = (\S+)", line.strip())
+        if match:
+            name, value = match.groups()
+            try:
+                number = float(value)
+            except ValueError:
+                fail(f"unreadable {name} at the {corner} corner: {value}")
+            if name == "delay_cells":
+                cells[corner] = int(number)
+            else:
+                slack[(name, corner)] = number
+
+for name in ("setup_slack_ns", "hold_slack_ns"):
+    for corner in CORNERS:
+        value = slack.get((name, corner))
+        if value is None:
+            fail(f"no {name} at the {corner} corner")
+        if abs(value) > 1e6:
+            fail(f"{name} at the {corner} corner is {value}, so no path was timed")
+
+for corner in CORNERS:
+    if cells.get(corner) != DELAY_CELLS:
+        fail(f"{cells.get(corner)} lock window delay cells with dont_touch at the {corner} corner, not {DELAY_CELLS}")
+
+usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+
+print(f"route_violations = {route_violations}")
+for name in ("setup_slack_ns", "hold_slack_ns"):
+    for corner in CORNERS:
+        print(f"{name.replace('_ns', '')}_{corner}_ns = {slack[(name, corner)]:.4f}")
+    print(f"{name} = {min(slack[(name, corner)] for corner in CORNERS):.4f}")
+print(f"delay_cells = {cells['slow']}")
+print(f"flow_wall_s = {wall:.0f}")
+print(f"bench_cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.0f}")
