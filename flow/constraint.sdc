@@ -72,6 +72,10 @@ set_output_delay -clock div4 -min 0.0             [get_ports div_rstb]
 set_output_delay -clock div2 -max $divider_budget [get_ports div4_rstb]
 set_output_delay -clock div2 -min 0.0             [get_ports div4_rstb]
 
+# up and dn are the PFD's pulses. The lock window flops sample each pulse on
+# its own copy from the delay line, a width check with no clock to time, and
+# their results enter the reference domain through two flops. fb is not read.
+
 # rst_n and standby each enter through two flops of the reference domain.
 set_input_delay -clock ref_clk 0.0 $async_inputs
 set_false_path -hold -from $async_inputs
