@@ -9,7 +9,8 @@ PYTHON   ?= python3
 CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLIST := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all setup netlist layout layout-plots test signoff plots cases model clean
+.PHONY: all setup netlist layout layout-plots test signoff plots cases model standby standby-sweep \
+        standby-wake clean
 
 all: netlist layout
 
@@ -84,7 +85,9 @@ cases: netlist
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The standby characterisation has a configuration of its own, run by the
+# standby target and never by sign-off.
+CONFIGS := $(filter-out %.limits.toml signoff/standby.toml,$(wildcard signoff/*.toml))
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -108,6 +111,28 @@ signoff: setup netlist layout model
 plots: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plots.py build/signoff/torpor_clock/spec doc/plots
+
+# ------------------------------------------------------------------------------
+# Standby characterisation, outside sign-off
+# ------------------------------------------------------------------------------
+
+# The sweep and the wake on transistors take one core each, side by side.
+standby: setup netlist layout model
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(MAKE) -j 2 standby-sweep standby-wake
+	$(PYTHON) tools/standby_plot.py build/standby/sweep/spec doc/plots/relock_hold.png
+
+standby-sweep:
+	@mkdir -p build/standby
+	signoff sim signoff/standby.toml standby --corner typical,slow,fast --at temp=-40,125 -j 1 \
+	    --out build/standby/sweep > build/standby/sweep.log 2>&1 || { cat build/standby/sweep.log; exit 1; }
+	cat build/standby/sweep.log
+
+standby-wake:
+	@mkdir -p build/standby
+	signoff sim signoff/standby.toml standby_wake --corner typical --at temp=125 -j 1 \
+	    --out build/standby/wake > build/standby/wake.log 2>&1 || { cat build/standby/wake.log; exit 1; }
+	cat build/standby/wake.log
 
 clean:
 	rm -rf build

@@ -118,7 +118,8 @@ module torpor_model_top;
 
       "relock": begin
         real standby_us, entered, vctrl_before, woken;
-        int  searches_before;
+        int  searches_before, check_count;
+        bit  checking;
         require_plus("fref");
         fref       = plus_real("fref", 0);
         standby_us = plus_real("standby_us", 100);
@@ -136,12 +137,23 @@ module torpor_model_top;
         searches_before = searches;
         @(negedge ref_clk);
         $display("droop_mv = %0.3f", (filter.vctrl_now() - vctrl_before) * 1e3);
+        $display("wake_vctrl = %0.6f", filter.vctrl_now());
+        $display("wake_error_pct = %0.4f",
+                 (frequency(system.ctrl.band, filter.vctrl_now()) / (divide * fref) - 1) * 100);
         standby = 1'b0;
         woken   = now_s();
+        checking    = 0;
+        check_count = -1;
         while (!lock) begin
           @(posedge ref_clk);
           if ((now_s() - woken) * 1e6 > timeout_us) give_up("no lock after the wake");
+
+          // the wake check's own count, taken as the state leaves wake
+          if (system.ctrl.state == torpor_ctrl_pkg::STATE_WAKE) checking = 1;
+          else if (checking && check_count < 0) check_count = system.ctrl.last_count;
         end
+        if (check_count < 0) give_up("the wake check never ended");
+        $display("wake_check_count = %0d", check_count);
         $display("relock_us = %0.3f", (now_s() - woken) * 1e6);
         $display("relock_band_searches = %0d", searches - searches_before);
         $display("wake_count = %0d", system.ctrl.last_count);
