@@ -119,8 +119,9 @@ plots: setup
 # The sweep and the wake on transistors take one core each, side by side.
 standby: setup netlist layout model
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(MAKE) -j 2 standby-sweep standby-wake
-	$(PYTHON) tools/standby_plot.py build/standby/sweep/spec doc/plots/relock_hold.png
+	@status=0; $(MAKE) -j 2 -k standby-sweep standby-wake || status=1; \
+	$(PYTHON) tools/standby_plot.py build/standby/sweep/spec doc/plots/relock_hold.png || status=1; \
+	exit $$status
 
 standby-sweep:
 	@mkdir -p build/standby

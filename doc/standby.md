@@ -1,0 +1,234 @@
+# torpor-clock standby characterisation
+
+In standby torpor_ctrl lowers bias_en, vco_en and pump_en and raises hold, so
+the ring stops and the pump's sources are switched off. The band code stays in
+the logic, and the filter's charge stays on C1 (vcref) and C2 (vctrl), which
+float. Whatever leaks from the blocks on those two nodes moves vctrl while the
+PLL sleeps. At the wake the logic counts the ring with the loop open, and a
+count 7 or more away from 256 starts a preset and a band search. Otherwise the
+divider is released and the loop closes at once.
+
+The figures below come from `make standby`, which runs the `standby` and
+`standby_wake` benches of `signoff/standby.toml` through `signoff sim`. That
+configuration is never run by `make signoff`. Every block is simulated from its
+schematic netlist except the pump, ota_replica and ota_follower, which are
+simulated from their extracted layouts (capacitance only), as in the sign-off
+benches. Relock figures come from the real-number model, fitted at each corner
+and temperature to block runs on those netlists.
+
+## 1. Wake sequence
+
+The wake takes the following steps, counted in reference cycles after standby
+falls. Relock time is measured from standby's fall to lock, at 20 MHz.
+
+| Step | Reference cycles |
+|---|---|
+| standby through the logic's synchroniser | 2 to 3 |
+| bias, ring and pump enabled, kick high while the ring's bias filters charge | 24 |
+| count settles after kick falls | 8 |
+| both div4 edges counted (256 at the target frequency) | 32 |
+| count result through its synchroniser | about 3 |
+| divider released, loop closed, 16 cycles without a wide pulse to lock | about 20 |
+
+A relock with no search therefore takes about 92 cycles (4.6 us at 20 MHz),
+and a relock with a search about 17 us. The specification's relock row asks
+for 6 us after 100 us of standby at 125 C with no search.
+
+## 2. Leakage onto the filter
+
+Leakage is taken from an operating point of the whole core in the standby
+state (bias_gen, pfd, the charge_pump level with pump, OTAs and preset,
+loop_filter, the vco level with vco_bias and the stages, the divider, and
+clk_out's load), with vctrl and vcref held by sources at the 320 MHz lock
+voltage of the band that the search picks. It is the same deck as the model
+bench's. The following table gives the current into each node (positive raises
+the node) and the droop rate of C1 + C2 at typical process and 1.2 V.
+
+| Temperature (C) | Band | vctrl (V) | Into vctrl (pA) | Into vcref (pA) | C1 + C2 (pF) | Droop (mV/ms) |
+|---|---|---|---|---|---|---|
+| -40 | 3 | 0.5053 | 4.745 | 1.809 | 57.53 | 0.114 |
+| 125 | 4 | 0.6384 | 247.0 | 99.43 | 57.57 | 6.02 |
+
+The leakage depends on vctrl. At typical, 125 C, it reads 383.9 pA at 50 mV
+below the lock voltage and 309.0 pA at 50 mV above it, and at -40 C 8.46 pA
+and 4.77 pA. The current is positive at every point, so vctrl rises in standby
+and, because the ring's gain is negative, the ring wakes slow. The slow and
+fast corners, run at their own process and supply (ss at 1.14 V, ff at 1.26 V),
+give the following figures. The band is the one that the search picks for 320
+MHz at that corner and temperature.
+
+| Corner | Temperature (C) | Band | vctrl (V) | Into vctrl (pA) | Into vcref (pA) | 50 mV below, total (pA) | 50 mV above, total (pA) | C1 + C2 (pF) | Droop (mV/ms) |
+|---|---|---|---|---|---|---|---|---|---|
+| slow | -40 | 1 | 0.4347 | 1.21 | 0.91 | not run | not run | not measured | not computed |
+| slow | 125 | 2 | 0.5107 | 247.5 | 116.0 | 393.4 | 333.8 | 63.32 | 5.74 |
+| fast | -40 | 5 | 0.6746 | 11.54 | -6.81 | 11.82 | -2.32 | 51.81 | 0.091 |
+| fast | 125 | 7 | 0.7010 | 300.9 | 47.75 | 412.6 | 284.7 | 51.85 | 6.72 |
+
+The slow run at -40 C failed in its filter deck, which found no operating
+point, so only its hold deck's leakage is known (failure note "Filter deck
+has no operating point at slow process, -40 C"). At fast, -40 C, the total leakage changes sign about 30 mV above the
+lock voltage, so the filter drifts towards a balance point just beyond the
+droop that forces a search.
+
+## 3. Relock against hold time
+
+The model runs a cold start at 20 MHz, locks, enters standby for the hold time
+and wakes. Holds up to 10 ms are simulated in full. A longer hold is simulated
+for 10 ms with both leakage currents scaled by the ratio of the two times,
+because the reference keeps running through standby and seconds of it would
+cost hours of model time. The filter integrates a constant current in standby,
+so the droop at the wake is unchanged. At typical, 125 C, a 3 ms hold run in
+full gave 17.408 mV, and an earlier run of the same bench that scaled every
+hold past 1 ms gave 17.412 mV for it. The holds from 10 us rise in steps of 1 and 3 per decade until the wake
+check searches, and the hold at which it first searches is then bisected eight
+times between the last two steps.
+
+The droop in these tables is vctrl at the wake less vctrl two reference cycles
+into standby, as the model bench reports it. It holds a small part that does
+not grow with the hold, about -0.64 mV at typical, 125 C, and +0.02 mV at
+-40 C, from the filter's state in the first cycles of standby. That part was
+not traced further.
+
+The following table gives the typical runs at both temperature ends.
+
+| Temperature (C) | Hold | Droop (mV) | Wake error (%) | Wake count | Band searches | Relock (us) |
+|---|---|---|---|---|---|---|
+| -40 | 10 us | 0.021 | -0.003 | 256 | 0 | 4.875 |
+| -40 | 100 us | 0.032 | -0.004 | 256 | 0 | 4.875 |
+| -40 | 1 ms | 0.134 | -0.011 | 256 | 0 | 4.875 |
+| -40 | 10 ms | 1.160 | -0.085 | 256 | 0 | 4.625 |
+| -40 | 30 ms | 3.438 | -0.249 | 255 | 0 | 4.975 |
+| -40 | 100 ms | 11.413 | -0.822 | 254 | 0 | 4.625 |
+| -40 | 300 ms | 34.198 | -2.461 | 250 | 0 | 5.525 |
+| -40 | 320.4 ms | 36.524 | -2.628 | 250 | 0 | 5.375 |
+| -40 | 321.9 ms | 36.696 | -2.641 | 249 | 1 | 17.675 |
+| -40 | 1 s | 113.944 | -8.572 | 235 | 1 | 17.725 |
+| 125 | 10 us | -0.584 | 0.014 | 256 | 0 | 4.825 |
+| 125 | 30 us | -0.463 | 0.005 | 256 | 0 | 4.825 |
+| 125 | 100 us | -0.042 | -0.027 | 256 | 0 | 4.625 |
+| 125 | 300 us | 1.161 | -0.117 | 255 | 0 | 4.675 |
+| 125 | 1 ms | 5.373 | -0.433 | 254 | 0 | 4.925 |
+| 125 | 3 ms | 17.408 | -1.337 | 253 | 0 | 4.625 |
+| 125 | 5.823 ms | 34.391 | -2.613 | 250 | 0 | 5.075 |
+| 125 | 5.85 ms | 34.556 | -2.625 | 249 | 1 | 17.025 |
+| 125 | 10 ms | 59.527 | -4.501 | 244 | 1 | 17.025 |
+
+The -40 C runs also took 30 us, 300 us and 3 ms, which read as their
+neighbours (4.825 to 4.875 us, no search), and the bisection's other holds,
+which the plot shows.
+
+![Relock time and wake error against hold time](plots/relock_hold.png)
+
+The plot comes from the `make standby` run of the model on block figures with
+the pump and OTAs extracted. Relock time stays between 4.6 and 5.7 us, inside
+the 6 us row, up to the hold at which the wake check searches, and then jumps
+to 14.6 to 17.8 us. The following table gives, for every corner that ran, the
+first hold at which a search happens.
+
+| Corner | Temperature (C) | First hold with a search | Droop (mV) | Wake error (%) | Relock (us) | Leakage-following estimate |
+|---|---|---|---|---|---|---|
+| typical | -40 | 321.9 ms | 36.70 | -2.64 | 17.675 | 359.9 ms |
+| typical | 125 | 5.85 ms | 34.56 | -2.63 | 17.025 | 6.08 ms |
+| slow | -40 | not run | | | | |
+| slow | 125 | 8.643 ms | 49.73 | -2.62 | 17.725 | 9.016 ms |
+| fast | -40 | 308.6 ms | 28.05 | -2.62 | 17.025 | 668.9 ms |
+| fast | 125 | 5.4 ms | 35.89 | -2.62 | 14.725 | 5.791 ms |
+
+The longest relock without a search is 5.675 us (slow, 125 C, 7.4 to 8.6
+ms of hold).
+
+The model holds the leakage at its value at the lock voltage. The last column
+of that table estimates the same hold with the leakage following vctrl, from a
+parabola through the three measured points of section 2. It is an estimate from
+the leakage figures, not a model run. Because the leakage falls as vctrl rises,
+the search comes later, by 4 % at 125 C and 12 % at -40 C at typical, and at
+fast, -40 C, more than twice as late, where the estimate rests on a parabola
+that nearly reaches zero current.
+
+## 4. Frequency error at the wake
+
+The wake error is the ring's frequency at the wake's vctrl, from the model's
+band table, against 320 MHz. The wake check first searches at a count of 249,
+which the model reaches between -2.62 % and -2.64 % at every corner that ran.
+A count of 250 still passes, so the wake check acts at about 2.6 % rather than
+at 3 %. The following table gives the error at both temperature ends at
+typical.
+
+| Hold | Wake error at -40 C (%) | Wake error at 125 C (%) |
+|---|---|---|
+| 10 us | -0.003 | 0.014 |
+| 100 us | -0.004 | -0.027 |
+| 1 ms | -0.011 | -0.433 |
+| 10 ms | -0.085 | -4.501 (searched) |
+| 100 ms | -0.822 | |
+| 1 s | -8.572 (searched) | |
+
+At 125 C the error passes 1 % after about 2.3 ms of hold, and at -40 C after
+about 120 ms. At typical a wake needs no search for holds up to 5.8 ms at 125 C
+and 320 ms at -40 C.
+
+## 5. Wake on the transistor core
+
+The `standby_wake` bench checks one point on transistors, at typical and
+125 C after a 100 us hold. The model's droop for that hold is applied to the
+ring's own lock voltage, found from three points of the vco level around the
+model's, because the model's band table is a chord through three control
+points and puts the lock 4 mV low. The whole transistor core (pll_core with
+every block) then starts in the standby state with the filter at that voltage
+and is driven through the wake by the logic's timing: bias, ring and pump
+enabled, kick for 24 cycles, then 8 cycles of settling and the 32-cycle count.
+The reference comes through a kit buffer and the controls through 2 k of rppd,
+as in the loop bench. The following table sets the transistor wake beside the
+model's.
+
+| Figure | Model | Transistors |
+|---|---|---|
+| vctrl at the wake (V) | 0.638778 | 0.642376 |
+| Ring in the count window (MHz) | 319.915 | 320.684 |
+| Frequency error over the count window (%) | -0.027 | +0.213 |
+| Wake count | 256 | 256 |
+| Band searches | 0 | none started, since the count is 256 |
+| Relock (us) | 4.625 | not run |
+
+The count agrees. The transistor ring runs 0.24 % faster than the model's over
+the window, because vco_bias's filters are still recovering from kick's fall:
+the ring reads 320.99 MHz in the first quarter microsecond after kick falls
+and 320.51 MHz in the last, still falling by about 0.03 % every 250 ns. The
+model has only the bias pole and does not show this tail. A ring that wakes
+fast by 0.2 % needs that much more droop before its count reaches 249, so the
+model's search holds are early by roughly 8 % at 125 C (an estimate from the
+droop rate), on top of the leakage estimate of section 3. As the pump and
+OTAs come up, vctrl rises by 0.6 mV and falls to 1.9 mV below its standby value
+within 100 ns of the wake, and it is back within 0.1 mV of that value 500 ns
+after the wake.
+
+The relock time itself was not run on transistors. After the count the logic
+releases the divider at a moment set by the ring's own phase, so a transistor
+run of the release and the acquisition needs the loop bench's probes of the
+ring before the release. The wake deck cost about 520 CPU seconds per
+simulated microsecond, so the whole relock of about 4.6 us would take about
+40 CPU minutes besides those probes, which did not fit in the time of this
+characterisation.
+
+## 6. Runs and CPU time
+
+The two benches were run as `make standby-sweep` and `make standby-wake` side
+by side, one core each, and the tables and plot were then written by
+`python3 tools/standby_plot.py build/standby/sweep/spec doc/plots/relock_hold.png`,
+which are the steps of `make standby`. The plot tool lists the slow run at
+-40 C as a miss and exits 1, so `make standby` fails until that run passes.
+The following table gives the CPU seconds that each run printed in
+`bench_cpu_s`.
+
+| Run | Corner | Temperature (C) | CPU (s) | Of which the model (s) |
+|---|---|---|---|---|
+| standby | typical | -40 | 375 | 16.0 |
+| standby | typical | 125 | 312 | 5.3 |
+| standby | slow | -40 | failed, not printed | |
+| standby | slow | 125 | 293 | 7.5 |
+| standby | fast | -40 | 312 | 10.2 |
+| standby | fast | 125 | 252 | 5.1 |
+| standby_wake | typical | 125 | 2113 | 1748 in the transistor wake deck |
+
+Nearly all of a standby run is the block measurements that fit the model. The
+model itself runs about 7.5 ms of simulated time per CPU second.
