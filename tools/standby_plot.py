@@ -11,11 +11,7 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
 import numpy as np
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ["typical", "slow", "fast"]
 STYLES  = {-40.0: ("tab:blue", "-40 C"), 125.0: ("tab:red", "125 C")}
@@ -108,6 +104,11 @@ def searches(found):
 
 
 def plot(found, output):
+    # matplotlib is installed by the standby target alone, so the tests import this file without it
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
     figure, (relocks, errors) = plt.subplots(1, 2, figsize=(10, 3.8))
     for (corner, temp), data in sorted(found.items()):
         colour, label = STYLES.get(temp, ("tab:grey", f"{temp:g} C"))
