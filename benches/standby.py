@@ -215,7 +215,7 @@ def wake_deck(corner, band, vctrl, vcref, plan):
 
 
 def wake_run(corner, found):
-    """The 100 us relock in the model, then its wake on the transistor core from the model's filter voltage."""
+    """The 100 us relock in the model, then the same wake on the transistor core with the model's droop."""
     row, _ = relock(corner, found, WAKE_HOLD_US, corner.folder)
     figure("model_wake_hold_us", WAKE_HOLD_US, 0, RUNNER)
     figure("model_wake_vctrl_v", row["wake_vctrl"], 6, RUNNER)
