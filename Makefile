@@ -9,7 +9,8 @@ PYTHON   ?= python3
 CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLIST := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all setup netlist layout layout-plots test signoff crossings flow plots cases model clean
+.PHONY: all setup netlist layout layout-plots test signoff crossings flow plots cases model standby \
+        standby-sweep standby-wake clean
 
 all: netlist layout
 
@@ -88,8 +89,9 @@ cases: netlist
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# The crossings' configurations run outside CI, from their own target.
-CONFIGS := $(filter-out %.limits.toml signoff/crossings%,$(wildcard signoff/*.toml))
+# The crossings and the standby characterisation have configurations of
+# their own, run from their own targets and never by sign-off.
+CONFIGS := $(filter-out %.limits.toml signoff/crossings% signoff/standby.toml,$(wildcard signoff/*.toml))
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -128,6 +130,29 @@ crossings: setup netlist layout
 plots: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plots.py build/signoff/torpor_clock/spec doc/plots
+
+# ------------------------------------------------------------------------------
+# Standby characterisation, outside sign-off
+# ------------------------------------------------------------------------------
+
+# The sweep and the wake on transistors take one core each, side by side.
+standby: setup netlist layout model
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	@status=0; $(MAKE) -j 2 -k standby-sweep standby-wake || status=1; \
+	$(PYTHON) tools/standby_plot.py build/standby/sweep/spec doc/plots/relock_hold.png || status=1; \
+	exit $$status
+
+standby-sweep:
+	@mkdir -p build/standby
+	signoff sim signoff/standby.toml standby --corner typical,slow,fast --at temp=-40,125 -j 1 \
+	    --out build/standby/sweep > build/standby/sweep.log 2>&1 || { cat build/standby/sweep.log; exit 1; }
+	cat build/standby/sweep.log
+
+standby-wake:
+	@mkdir -p build/standby
+	signoff sim signoff/standby.toml standby_wake --corner typical --at temp=125 -j 1 \
+	    --out build/standby/wake > build/standby/wake.log 2>&1 || { cat build/standby/wake.log; exit 1; }
+	cat build/standby/wake.log
 
 clean:
 	rm -rf build
