@@ -1241,11 +1241,53 @@ The drawn cells are shown below. The pictures are made by
 8.1 Standby characterisation
 ----------------------------
 
-Relock time against hold time, up to the hold at which droop forces a band
-search, and the wake-time frequency error at both temperature ends have not
-been run yet. Until they are, the standby figures of this datasheet are the
-relock after 100 us at 125 C from the model bench, the hold leakage from the
-pump bench and the standby current from the loop bench (section 5).
+Relock time was mapped against hold time with the real-number model, fitted
+at each corner and temperature to block runs with the pump and OTAs
+extracted, and with the leakage onto the filter taken from the whole core in
+its standby state (``make standby``). Relock stays between 4.6 and 5.7 us with
+no band search until droop moves the ring about 2.6 % from its lock
+frequency. The wake check then searches, and relock takes 14.7 to 17.8 us.
+The following table gives the hold at which the first search occurs.
+
+.. list-table:: Hold time that forces a band search, at 20 MHz (model, make standby)
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Corner
+     - Temperature (C)
+     - Droop of vctrl (mV/ms)
+     - First hold with a search
+   * - typical
+     - -40
+     - 0.114
+     - 321.9 ms
+   * - typical
+     - 125
+     - 6.02
+     - 5.85 ms
+   * - slow
+     - 125
+     - 5.74
+     - 8.643 ms
+   * - fast
+     - -40
+     - 0.091
+     - 308.6 ms
+   * - fast
+     - 125
+     - 6.72
+     - 5.4 ms
+
+At the slow process and -40 C the model could not be fitted, because the
+filter deck found no operating point, so no figure is given there. The
+frequency error at the wake after 100 us of hold is -0.004 % at -40 C and
+-0.027 % at 125 C (typical, model). One wake at typical, 125 C and 100 us was
+run on the transistor core and gave the same count of 256 with an error of
++0.213 %, because vco_bias is still recovering from kick when the count is
+taken. The relock itself was not run on transistors.
+
+.. image:: plots/relock_hold.png
+   :alt: Relock time and wake frequency error against hold time
 
 8.2 Range crossings
 -------------------
