@@ -1284,10 +1284,8 @@ frequency error at the wake after 100 us of hold is -0.004 % at -40 C and
 -0.027 % at 125 C (typical, model). One wake at typical, 125 C and 100 us was
 run on the transistor core and gave the same count of 256 with an error of
 +0.213 %, because vco_bias is still recovering from kick when the count is
-taken. The relock itself was not run on transistors.
-
-.. image:: plots/relock_hold.png
-   :alt: Relock time and wake frequency error against hold time
+taken. The relock itself was not run on transistors. Relock against hold
+time is plotted in section 7.
 
 8.2 Range crossings
 -------------------
