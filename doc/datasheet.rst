@@ -1213,12 +1213,13 @@ from .noise and the ring's impulse sensitivity, split by source.
 
    Phase noise by source (model bench, noise budget)
 
-Relock time against hold time belongs to the standby characterisation of
-section 8, which has not been run.
+Relock time and the frequency error at the wake are plotted against hold
+time below, from the standby characterisation of section 8 (model, make
+standby).
 
 .. figure:: plots/relock_hold.png
 
-   Relock against hold time
+   Relock and wake error against hold time
 
 The drawn cells are shown below. The pictures are made by
 ``tools/layout_png.py`` (``make layout-plots``) from the cells' GDS.
