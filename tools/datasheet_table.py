@@ -85,8 +85,10 @@ class Run:
         return others[0] if others else exact
 
     def log(self, folder):
-        path = folder / "command.log"
-        return path.read_text() if path.is_file() else ""
+        for name in ("command.log", "run.log"):
+            if (folder / name).is_file():
+                return (folder / name).read_text()
+        return ""
 
     def printed(self, figure, folder):
         name = figure.split(".")[1]

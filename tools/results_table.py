@@ -20,9 +20,17 @@ if not (spec / "values.csv").is_file():
 CORNERS = ["typical", "slow", "fast"]
 
 
+# A command bench logs to command.log, a deck to run.log
+def bench_log(folder):
+    for name in ("command.log", "run.log"):
+        if (folder / name).is_file():
+            return folder / name
+    return None
+
+
 def figures(bench, where):
-    log = spec / bench / where / "command.log"
-    if not log.is_file():
+    log = bench_log(spec / bench / where)
+    if log is None:
         return {}
     return {n: v for n, v in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", log.read_text())}
 
@@ -93,7 +101,7 @@ print("\n".join(lines))
 
 print()
 # CPU seconds of every bench run, its own process and its simulations, from bench_cpu_s
-runs = sorted(folder for folder in spec.glob("*/*") if (folder / "command.log").is_file())
+runs = sorted(folder for folder in spec.glob("*/*") if bench_log(folder) is not None)
 benches = sorted({folder.parent.name for folder in runs})
 cpu = ["| Bench | Typical | Slow | Fast | Other runs | Total |", "|---|---|---|---|---|---|"]
 grand, silent = 0.0, []
