@@ -15,7 +15,7 @@ DIVIDE       = 16
 COMPLIANCE   = 0.25
 HALF_WINDOW  = 0.225
 REFERENCES   = [20e6 + step * 1e6 for step in range(11)]
-WORKERS      = 1
+WORKERS      = 2
 FIRST_STEP   = 50e-12
 FIRST_STOP   = 60e-9
 MIN_STEP     = 10e-12
@@ -596,7 +596,9 @@ def first_full_edge(time, value, vdd, after):
 # ------------------------------------------------------------------------------
 
 def measure_all(corner):
-    # signoff gives each bench one core, so the pool runs one deck at a time.
+    # Two decks at a time. The phase-margin fault reruns this bench at three
+    # corners on two of signoff's slots, with cores to spare, and the loop
+    # bench's two threads set the sign-off's wall time anyway.
     # The band table takes three quarters of the bench's time, so it is taken
     # over the control window only, which holds every lock point the rows use;
     # the vco bench covers the pump's whole compliance range.

@@ -12,6 +12,7 @@
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -598,58 +599,68 @@ def budget(corner, band, vctrl, loop, reset_width=RESET_WIDTH):
     bias = tuple(float(columns[f"v(l_{line})"][window].mean()) for line in ring.bias)
     middle = float(np.mean([columns[f"v(l_{node})"][window].mean() for node in ring.nodes]))
 
-    # impulse sensitivity
-    deck, times, stop, saved = sensitivity_deck(corner, ring, levels, band, vctrl, 1 / rate)
-    _, spent = run(folder, "isf", deck)
-    seconds += spent
-    time, columns = measure.read_wrdata(folder / "isf.txt", saved)
-    isf = impulse_sensitivity(time, columns, ring, times)
+    # The ring's own noise (impulse sensitivity, then node noise at each kick)
+    # runs beside the bias and pump decks, which do not depend on it.
+    def ring_noise():
+        deck, times, stop, saved = sensitivity_deck(corner, ring, levels, band, vctrl, 1 / rate)
+        _, kicked = run(folder, "isf", deck)
+        time, columns = measure.read_wrdata(folder / "isf.txt", saved)
+        isf = impulse_sensitivity(time, columns, ring, times)
+        points = [{node: float(np.interp(kick, time, columns[f"v(q_{node})"])) for node in ring.nodes}
+                  for kick in isf["times"]]
+        _, noted = run(folder, "node_noise", node_noise_deck(corner, ring, band, points, bias))
+        spectra = [read_spectrum(folder / f"node_noise{index}.txt") for index in range(len(points))]
+        frequency = spectra[0][0]
+        whites, excess = zip(*(split_white(frequency, density ** 2) for _, density in spectra))
+        return isf, frequency, np.array(whites), np.array(excess), kicked + noted
 
-    # node noise at each kick's bias point
-    points = [{node: float(np.interp(kick, time, columns[f"v(q_{node})"])) for node in ring.nodes}
-              for kick in isf["times"]]
-    _, spent = run(folder, "node_noise", node_noise_deck(corner, ring, band, points, bias))
-    seconds += spent
-    spectra = [read_spectrum(folder / f"node_noise{index}.txt") for index in range(len(points))]
-    frequency = spectra[0][0]
-    whites, excess = zip(*(split_white(frequency, density ** 2) for _, density in spectra))
-    whites, excess = np.array(whites), np.array(excess)
+    def bias_and_pump():
+        seconds = 0.0
+        # bias-line gains
+        rates = []
+        for index in range(len(BIAS_STEPS)):
+            deck, saved = bias_step_deck(corner, ring, levels, band, vctrl, bias, index)
+            _, spent = run(folder, f"bias_step{index}", deck)
+            seconds += spent
+            time, columns = measure.read_wrdata(folder / f"bias_step{index}.txt", [saved])
+            rates.append(oscillator.settled_frequency(time, columns[saved], 0.0, BIAS_SETTLE * BIAS_STOP, BIAS_STOP,
+                                                      f"bias step {index}"))
+        gains = ((rates[0] - rates[1]) / (2 * BIAS_STEP), (rates[2] - rates[3]) / (2 * BIAS_STEP))
 
-    # bias-line gains
-    rates = []
-    for index in range(len(BIAS_STEPS)):
-        deck, saved = bias_step_deck(corner, ring, levels, band, vctrl, bias, index)
-        _, spent = run(folder, f"bias_step{index}", deck)
+        # bias chain noise
+        _, spent = run(folder, "bias_noise", bias_noise_deck(corner, ring, band, vctrl, middle, gains))
         seconds += spent
-        time, columns = measure.read_wrdata(folder / f"bias_step{index}.txt", [saved])
-        rates.append(oscillator.settled_frequency(time, columns[saved], 0.0, BIAS_SETTLE * BIAS_STOP, BIAS_STOP,
-                                                  f"bias step {index}"))
-    gains = ((rates[0] - rates[1]) / (2 * BIAS_STEP), (rates[2] - rates[3]) / (2 * BIAS_STEP))
+        bias_frequency, bias_density = read_spectrum(folder / "bias_noise.txt")
+        names, data = read_raw(folder / "bias_noise.raw")
+        devices = noise_by_device(names, data)
+        blocks = by_block(devices)
+        near = np.argmin(np.abs(data[:, names.index("frequency")] - 1e6))
+        offset = data[near, names.index("frequency")]
+        write_devices(folder / "bias_noise_devices.txt", corner, {name: 1e12 * power[near] / (2 * offset ** 2)
+                                                                 for name, power in devices.items()})
+        chain_parts = {name: 1e12 * blocks.pop(f"x{name}", np.zeros(data.shape[0]))[near] / (2 * offset ** 2)
+                       for name in ("bias_gen", "vco_bias")}
+        chain_parts["stages"] = sum(1e12 * value[near] / (2 * offset ** 2) for value in blocks.values())
 
-    # bias chain noise
-    _, spent = run(folder, "bias_noise", bias_noise_deck(corner, ring, band, vctrl, middle, gains))
-    seconds += spent
-    bias_frequency, bias_density = read_spectrum(folder / "bias_noise.txt")
-    names, data = read_raw(folder / "bias_noise.raw")
-    devices = noise_by_device(names, data)
-    blocks = by_block(devices)
-    near = np.argmin(np.abs(data[:, names.index("frequency")] - 1e6))
-    offset = data[near, names.index("frequency")]
-    write_devices(folder / "bias_noise_devices.txt", corner, {name: 1e12 * power[near] / (2 * offset ** 2)
-                                                             for name, power in devices.items()})
-    chain_parts = {name: 1e12 * blocks.pop(f"x{name}", np.zeros(data.shape[0]))[near] / (2 * offset ** 2)
-                   for name in ("bias_gen", "vco_bias")}
-    chain_parts["stages"] = sum(1e12 * value[near] / (2 * offset ** 2) for value in blocks.values())
+        # pump current noise
+        log, spent = run(folder, "pump_noise", pump_deck(corner, band, vctrl))
+        seconds += spent
+        currents = printed(log, "pump")
+        up, dn = need(currents, "up"), need(currents, "dn")
+        if not (up < 0 < dn):
+            raise MeasureError(f"pump steering is wrong: {up:.3g} A with up, {dn:.3g} A with dn into the held vctrl")
+        need(currents, "both")
+        pump_frequency, pump_density = read_spectrum(folder / "pump_noise.txt")
+        return gains, bias_frequency, bias_density, chain_parts, up, dn, pump_frequency, pump_density, seconds
 
-    # pump current noise
-    log, spent = run(folder, "pump_noise", pump_deck(corner, band, vctrl))
-    seconds += spent
-    currents = printed(log, "pump")
-    up, dn = need(currents, "up"), need(currents, "dn")
-    if not (up < 0 < dn):
-        raise MeasureError(f"pump steering is wrong: {up:.3g} A with up, {dn:.3g} A with dn into the held vctrl")
-    need(currents, "both")
-    pump_frequency, pump_density = read_spectrum(folder / "pump_noise.txt")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ring_job = pool.submit(ring_noise)
+        try:
+            gains, bias_frequency, bias_density, chain_parts, up, dn, pump_frequency, pump_density, spent = bias_and_pump()
+            seconds += spent
+        finally:
+            isf, frequency, whites, excess, spent = ring_job.result()
+            seconds += spent
     duty = reset_width * loop.fref
 
     # open-loop ring
