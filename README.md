@@ -217,7 +217,8 @@ edge after `rst_n` rises.
 ## 4. Set-up and commands
 
 The project needs ngspice, xschem, Magic, Netgen, KLayout, Verilator, Icarus
-Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off
+Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, the IHP
+SG13G2 PDK under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off
 command. Only a run whose last line reads `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
@@ -227,6 +228,12 @@ Each of these commands does all of its own set-up on a fresh machine:
 |---|---|
 | `make signoff` | Installs the Python packages, netlists every schematic, draws the pump and its two OTAs with Magic, builds the real-number model with Verilator and runs `signoff run` on each configuration in `signoff/`, side by side, printing each log when both have ended |
 | `make test` | Installs the Python packages and runs the tests of the measurement, loop, noise and model code |
+
+Three more targets run outside CI: `make flow` runs the OpenROAD flow on
+torpor_ctrl alone, `make crossings` runs each block's shortest bench at the
+crossings of the specification's ranges, and `make standby` maps relock
+against hold time. Their results are in `doc/flow.md`, `doc/crossings.md` and
+`doc/standby.md`.
 
 CI (`.ci/run`) runs `make test`, then `make signoff` with its wall and CPU
 time, then prints `signoff/pending`. The loop analysis can be run on any charge-pump loop with
@@ -312,9 +319,11 @@ times with its relock runs and the fault.
 | `spice/` | Hand-written levels above the leaves (vco, divider, charge_pump, pll_core) |
 | `layout/` | Magic scripts that draw the pump and its two OTAs |
 | `rtl/` | torpor_ctrl and its parts, synthesisable SystemVerilog |
+| `flow/` | The stock OpenROAD flow's settings, constraints and hooks for torpor_ctrl, and `flow/run.sh` |
 | `model/` | Real-number models of the analog blocks and the model's scenarios |
-| `benches/` | Command benches run by `signoff`, and `benches/dev/` with the behavioural stand-ins used to close the first loop |
+| `benches/` | Command benches and plain ngspice decks (pfd, divider, bias, pump_alone) run by `signoff`, and `benches/dev/` with the behavioural stand-ins used to close the first loop |
 | `torpor/` | Deck writing, waveform measurement, block measurement, loop analysis, noise budget and the model's runner |
 | `tests/` | Tests of the Python code, the logic testbenches, test cases and fault patches |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table and notes on design failures |
+| `signoff/` | Sign-off configurations, the locked limits, the pending list, and the crossings' and standby characterisation's own configurations, which CI does not run |
+| `tools/` | Results, datasheet and plot generators |
+| `doc/` | Datasheet, design review table, flow, crossings and standby results, and notes on design failures |
