@@ -15,7 +15,7 @@ module torpor_release (
 
   // Every flop is cleared while request is low, so div_rstb falls at once and
   // a stopped divider cannot leave a stale release behind. The four flops on
-  // div2 run at half the ring's rate, near 500 MHz in the fast corner's
+  // div2 run at half the ring's rate, about 410 MHz in the fast corner's
   // fastest band, so no other logic may be clocked there.
 
   // ---------------------------------------------------------------------------

@@ -118,7 +118,7 @@ def phase_noise(runs, output):
         axis.grid(True, which="both", linewidth=0.3)
     axes[0][0].set_ylabel("L (dBc/Hz)")
     axes[0][-1].legend(fontsize=7, loc="lower left")
-    fig.suptitle("Output phase noise at 480 MHz by source (model bench, schematic)\n"
+    fig.suptitle("Output phase noise at 480 MHz by source (model bench, schematic with the pump and OTAs extracted)\n"
                  "estimate from .noise and the ring's impulse sensitivity", fontsize=8)
     fig.tight_layout()
     fig.savefig(output / "phase_noise.png", dpi=90)

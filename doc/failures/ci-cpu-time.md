@@ -13,3 +13,22 @@ A clean-clone CI run of the drawn pump took 111 of CI's 120 minutes on 8 cores a
 - Smaller steps followed: the model's PFD reset on 10 ns clock edges (267.7, 339.1 and 215.4 ps at typical, slow and fast against 268.2, 339.9 and 215.6 ps on 33 ns edges), its start-up deck at 2.5 ns steps, band-table steps up to 100 ps where 50 a cycle allow, the divider's speed sweep doubling from 1.2 GHz, the drift survey's steps for rings up to 1.1 GHz, and no noise budget in the model bench's relock runs at 125 C.
 
 The clean-clone CI run of commit 907704b then took 37 minutes of wall time and 13,271 CPU seconds for `make signoff` on 8 cores, against 111 minutes and about 25,000 CPU seconds. It is inside the 45 minutes, and still 1,271 CPU seconds over the 12,000 that lets a 2-core machine finish inside CI's 120 minutes. The loop bench (4,301 CPU seconds over three corners) and the model bench (2,657, and about 1,650 more in the phase-margin fault) are where the rest must come from. Each extracted charge-pump deck still pays for the follower's 64 tail fingers, and the transistor run for about 45 CPU seconds a reference cycle.
+
+## Second pass
+
+Each deck's log now ends with its own CPU seconds, which showed where the model and loop benches spend theirs. A band-table deck of the model bench takes 20 to 30 seconds for three points, the noise budget's kick transient 95 to 135, the loop bench's settling run 520 to 580, its probe 80 to 130 and its locked run 390 to 460 (typical, with other runs on the machine). Device evaluation dominates: KLU in place of the default solver made 0.6 us of the settling run 51.3 against 50.0 seconds, and replacing the extracted follower by its schematic made the model's PFD deck 15 % cheaper.
+
+Kept:
+- The model bench's band table takes seven periods from 10 ns instead of nine from 12 ns. In the typical table every point read within 0.05 % of the longer window, and the model's figures moved by at most 0.02 % in frequency and 0.001 MHz in bandwidth. A band deck holds 884 instead of 1,114 time points.
+- The loop bench fits its oscillator from three tuning points on one time step of about 55 a cycle, as the core's ring runs in the transistor run, instead of two points at 20 ps beside a centre at 20 ps. The probe then read 479.745 instead of 479.418 MHz for a 480 MHz target, and the tuning deck took 31.9 against 45.5 CPU seconds.
+- The vco bench takes seven periods from 10 ns. Every figure at the three corners stayed within 0.07 % in frequency and 0.3 % in gain, and band overlap at slow read 9.96 against 9.89 %. The bench took 269 to 274 against 405 to 442 CPU seconds a corner.
+- The model bench runs two decks at a time, and the noise budget runs its kick transient and node noise beside its bias-line steps and pump deck. Its figures are unchanged to the last digit, and its typical and 125 C runs took 4 minutes 16 seconds of wall time side by side. With three faults signoff gives each fault two slots, so the phase-margin fault runs its three corners on two of them.
+
+Tried and not kept:
+- Releasing the transistor run after one reference cycle instead of two saved about 120 CPU seconds at typical, but the spur went from -60.1 to -52.8 dBc and the transistor run's lock spread from 12.8 to 26.6 ps, because vco_bias's filters are still settling from the start.
+- A 0.5 ns step limit in the settling run saved 17 % of its CPU time, but moved the phase error during acquisition by up to 25 ps, which the model comparison would follow. At 1 ns the run stopped with a time step too small.
+- `itl1 = 1000` for the pump deck's operating points made it 55 against 18 seconds, since each still fell back to gmin stepping.
+- pump_alone over reference cycles 3 and 4 instead of 5 and 6 moved its offsets by up to 2.9 ps at slow, so it keeps its 220 ns.
+- The follower's tails on wider fingers are ruled out. Each tail is a 1:32 ratio to a one-finger bias diode, so matched finger widths fix its 32 fingers, and wider fingers move its current through the narrow-width effect.
+
+The noise budget cannot become a bench of its own, as the design review proposes, because the locked rows read it as `model.jitter_rms_ps` beside `model.phase_margin_deg`, so the phase-margin fault reruns it.
