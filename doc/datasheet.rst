@@ -530,7 +530,7 @@ command below.
 
 .. begin tables written by tools/datasheet_table.py
 
-The figures below were printed by the clean-clone CI run of commit 9560108
+The figures below were printed by the clean-clone CI run of commit d6fdbb9
 (verdict OPEN), and written here from that run's folder by
 ``tools/datasheet_table.py``.
 
@@ -590,36 +590,36 @@ figure that its bench printed at the others is shown in italics.
    * - Lowest frequency of the eight bands (``band_low``)
      - at most 320
      - MHz
-     - 168.74
-     - 141.13
-     - 219.62
+     - 168.77
+     - 141.14
+     - 219.59
      - met
      - schematic
      - vco bench
    * - Highest frequency of the eight bands (``band_high``)
      - at least 480
      - MHz
-     - 637.21
-     - 507.17
-     - 813.17
+     - 637.3
+     - 507.39
+     - 813.26
      - met
      - schematic
      - vco bench
    * - Least overlap of adjacent bands (``band_overlap``)
      - at least 5
      - %
-     - 17.4
-     - 9.89
-     - 19.17
+     - 17.45
+     - 9.96
+     - 19.16
      - met
      - schematic
      - vco bench
    * - Least loop bandwidth over bands and lock points (``bandwidth_low``)
      - at least 0.7
      - MHz
-     - 0.934
+     - 0.935
      - 0.755
-     - 1.163
+     - 1.162
      - met
      - model (linear loop on the block figures)
      - model bench
@@ -628,7 +628,7 @@ figure that its bench printed at the others is shown in italics.
      - MHz
      - 1.508
      - 1.219
-     - 1.707
+     - 1.706
      - met
      - model (linear loop on the block figures)
      - model bench
@@ -637,16 +637,16 @@ figure that its bench printed at the others is shown in italics.
      - deg
      - 53.17
      - 55.36
-     - 52.42
+     - 52.45
      - met
      - model (linear loop on the block figures)
      - model bench
    * - Static phase error of the locked transistor loop (``phase_error_loop``)
      - -60 to 60
      - ps
-     - -0.49
-     - -5.21
-     - 2.81
+     - -0.35
+     - -5.5
+     - 2.84
      - met
      - schematic and extracted layout
      - loop bench, settling run
@@ -662,27 +662,27 @@ figure that its bench printed at the others is shown in italics.
    * - Reference spur at 480 MHz (``reference_spur``)
      - at most -35
      - dBc
-     - -60.1
      - -60.3
-     - -58.6
+     - -60.1
+     - -55.7
      - met
      - schematic and extracted layout
      - loop bench, transistor run
    * - Integrated jitter, 10 kHz to 10 MHz at 480 MHz, estimated from .noise and the ring's impulse sensitivity (``jitter``)
      - at most 15
      - ps
-     - 11.305
-     - 12.308
-     - 9.301
+     - 11.296
+     - 12.303
+     - 9.304
      - met
      - model (noise budget)
      - model bench, noise budget
    * - Integrated jitter, stretch limit (``jitter_stretch``)
      - at most 10
      - ps
-     - 11.305
-     - 12.308
-     - 9.301
+     - 11.296
+     - 12.303
+     - 9.304
      - stretch, missed
      - model (noise budget)
      - model bench, noise budget
@@ -708,8 +708,8 @@ figure that its bench printed at the others is shown in italics.
      - at most 20
      - us
      - 15.225
-     - 15.925
-     - 15.125
+     - 15.975
+     - 15.275
      - met
      - model (SystemVerilog real-number model)
      - model bench, cold start
@@ -734,18 +734,18 @@ figure that its bench printed at the others is shown in italics.
    * - Spread of the phase error over the last 16 reference cycles, typical corner (``lock_typical``)
      - at most 20 at typical
      - ps
-     - 3.6
-     - *5.79*
-     - *1.41*
+     - 3.49
+     - *6.86*
+     - *1.45*
      - met
      - schematic and extracted layout
      - loop bench, settling run
    * - Spread of the phase error over the last 16 reference cycles (``lock``)
      - at most 20
      - ps
-     - 3.6
-     - 5.79
-     - 1.41
+     - 3.49
+     - 6.86
+     - 1.45
      - met
      - schematic and extracted layout
      - loop bench, settling run
@@ -779,18 +779,18 @@ figure that its bench printed at the others is shown in italics.
    * - Model against transistors, response to a reference phase step (``model_phase_step``)
      - at most 20
      - %
-     - 5.66
-     - 7.08
-     - 4.48
+     - 5.84
+     - 7.31
+     - 4.44
      - met
      - schematic and extracted layout
      - loop bench, model comparison
    * - Model against transistors, response to a reference frequency step (``model_frequency_step``)
      - at most 20
      - %
-     - 1.36
-     - 1.17
-     - 2.68
+     - 1.37
+     - 1.21
+     - 2.69
      - met
      - schematic and extracted layout
      - loop bench, model comparison
@@ -824,29 +824,29 @@ figure that its bench printed at the others is shown in italics.
    * - Routing violations after the stock OpenROAD flow (``route_violations``)
      - at most 0 at typical
      -
-     - not measured
+     - 0
      -
      -
-     - unmet, pending
-     -
+     - met
+     - the stock OpenROAD flow on torpor_ctrl, timed at its own slow and fast library corners
      - flow bench
    * - Worst setup slack at the slow and fast corners with a 5% derate (``setup_slack``)
      - at least 0 at typical
      - ns
-     - not measured
+     - 0.2101
      -
      -
-     - unmet, pending
-     -
+     - met
+     - the stock OpenROAD flow on torpor_ctrl, timed at its own slow and fast library corners
      - flow bench
    * - Worst hold slack at the slow and fast corners with a 5% derate (``hold_slack``)
      - at least 0 at typical
      - ns
-     - not measured
+     - 0.0517
      -
      -
-     - unmet, pending
-     -
+     - met
+     - the stock OpenROAD flow on torpor_ctrl, timed at its own slow and fast library corners
      - flow bench
    * - Pole of vco_bias from vctrl to the ring current (``bias_pole``)
      - at least 100
@@ -911,21 +911,39 @@ figure that its bench printed at the others is shown in italics.
      - met
      - schematic
      - divider bench
+   * - div4 edges over six clock periods with div4_rstb low and the ring running (``div4_held``)
+     - at most 0
+     -
+     - 0
+     - 0
+     - 0
+     - met
+     - schematic
+     - divider bench
+   * - Delay of div4 after div4_rstb is held low over one div2 period, in div2 periods (``div4_slip``)
+     - 0.95 to 1.05
+     -
+     - 1.0025
+     - 1.0034
+     - 1.0019
+     - met
+     - schematic
+     - divider bench
    * - Width of the coincident up and dn pulses (``pfd_reset_low``)
      - at least 200
      - ps
-     - 268.4
-     - 340.8
-     - 216.3
+     - 268.38
+     - 340.77
+     - 216.33
      - met
      - schematic
      - pfd bench
    * - Width of the coincident up and dn pulses (``pfd_reset_high``)
      - at most 350
      - ps
-     - 268.4
-     - 340.8
-     - 216.3
+     - 268.38
+     - 340.77
+     - 216.33
      - met
      - schematic
      - pfd bench
@@ -941,16 +959,15 @@ figure that its bench printed at the others is shown in italics.
    * - bias_gen supply current in standby (``bias_standby``)
      - at most 20
      - uA
-     - 12.36
-     - 13.93
-     - 12
+     - 12.3581
+     - 13.9344
+     - 12.0042
      - met
      - schematic
      - bias bench
 
-In this run 4 rows are unmet (``route_violations``, ``setup_slack``,
-``hold_slack``, ``band_temperature_hold``). Each stands in the pending list
-(``signoff/pending``) with its reason.
+In this run 1 rows are unmet (``band_temperature_hold``). Each stands in the
+pending list (``signoff/pending``) with its reason.
 
 The following goal combines rows of the table above.
 
@@ -966,7 +983,7 @@ The following goal combines rows of the table above.
    * - ``static_phase_error_ps``
      - ``abs(spec.phase_error_loop) + 3 * spec.phase_error_mismatch``
      - at most 60
-     - 26.7838
+     - 27.0738
      - met
 
 The same run printed the following figures, which hold no limit of their own.
@@ -991,44 +1008,44 @@ The same run printed the following figures, which hold no limit of their own.
      - vco bench
    * - Oscillator gain at 480 MHz, searched band
      - MHz/V
-     - -314.7
-     - -238.9
-     - -401.4
+     - -315.1
+     - -239.2
+     - -401.2
      - schematic
      - model bench
    * - Loop bandwidth at 480 MHz, searched band
      - MHz
-     - 1.107
-     - 0.818
+     - 1.108
+     - 0.819
      - 1.494
      - model (linear loop on the block figures)
      - model bench
    * - Phase margin at 480 MHz, searched band
      - deg
-     - 60.37
+     - 60.36
      - 62.07
-     - 57.84
+     - 57.85
      - model (linear loop on the block figures)
      - model bench
    * - Share of the jitter from the ring's bias chain
      - %
-     - 83.236
-     - 73.979
-     - 83.611
+     - 83.202
+     - 73.941
+     - 83.619
      - model (noise budget)
      - model bench, noise budget
    * - Static phase error, whole transistor loop
      - ps
-     - 32.54
-     - 41.33
-     - 10.09
+     - 19.57
+     - 45.91
+     - 11.91
      - schematic and extracted layout
      - loop bench, transistor run
    * - Phase error spread, whole transistor loop
      - ps
-     - 12.81
-     - 11.36
-     - 13.08
+     - 11.46
+     - 12.2
+     - 10.97
      - schematic and extracted layout
      - loop bench, transistor run
    * - Cold start to lock, 30 MHz reference
@@ -1074,6 +1091,8 @@ printed.
      - schematic
    * - schematic and extracted layout
      - schematic, with ota_follower, ota_replica and pump extracted
+   * - the stock OpenROAD flow on torpor_ctrl, timed at its own slow and fast library corners
+     - the stock OpenROAD flow on torpor_ctrl, timed at its own slow and fast library corners
 
 The drawn cells' own configuration, run beside it in the same clean-clone CI
 run (verdict PASS), gave the following area, wiring capacitance, DRC and LVS.
@@ -1188,8 +1207,7 @@ its figures names its run, as described in the following table.
 
 The tuning curves, the lock transient and the phase noise were made by
 ``tools/plots.py`` (``make plots``) from the clean-clone CI run of commit
-907704b. That run printed the same figures as the run of section 5 in every
-row of the results table in the project README, section 1 (Results).
+d6fdbb9, the run of section 5.
 
 The tuning curves of every band at each corner come from the vco bench
 (schematic).

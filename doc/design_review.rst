@@ -252,10 +252,13 @@ with the run that covers each one, or the later work that will.
        four reference cycles, the model blocks a 10 ns PFD clock and a
        2.5 ns start-up step, and the two configurations run side by side.
      - ``.ci/run`` prints the wall and CPU time of ``make signoff``; every
-       bench prints ``bench_cpu_s``. The clean-clone CI run of commit
-       907704b took 37 minutes and 13,271 CPU seconds, inside the 45 minutes
-       but still 1,271 seconds over the 12,000 that a 2-core machine needs;
-       that part stays open.
+       command bench prints ``bench_cpu_s``. A second pass took the model's
+       band table and the vco bench to seven periods from 10 ns, fitted the
+       loop's ring on one time step and runs the model bench two decks at a
+       time. With the flow bench and a third fault added, the clean-clone CI
+       run of commit d6fdbb9 took 39 minutes and 13,186 CPU seconds, inside
+       the 45 minutes but 1,186 seconds over the 12,000 that a 2-core machine
+       needs. That part stays open, with the attempts in the CPU note.
    * - D2
      - At ff, 125 C and 1.14 V, code 7, the sink current is 7.7 % under the
        source current at the lock window's end, because the replica OTA
@@ -334,4 +337,8 @@ with the run that covers each one, or the later work that will.
        ring's current still rises 1.33 times from -40 to 125 C.
      - Blocks the output range at a crossing
      - Not fixed yet. The same cause as S1.
-     - Later work: a row that CI runs at the slow, cold end.
+     - The crossing runs (make crossings on commit 9560108) confirm it: the
+       top band reaches 419.98 MHz at ss, -40 C and 1.14 V with the slow
+       corner's passives, and every other block row holds at the four
+       crossings. Listed in the pending list. Later work: a row that CI runs
+       at the slow, cold end.

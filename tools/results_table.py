@@ -82,6 +82,8 @@ rows = [
  ("Model against transistors, frequency step (%)", "at most 20", "loop", "frequency_step_error_pct", "", "model against transistors (pump and OTAs extracted)", "loop bench, model comparison"),
  ("Hold leakage onto the filter at 125 C (nA)", "at most 5", "pump", "hold_leak_na", "", CORE, "pump bench"),
  ("Divider top clock (MHz)", "at least 1100", "divider", "div_fmax_mhz", "", "schematic", "divider bench"),
+ ("div4 edges with stage 2 held (count)", "0 (project row)", "divider", "div4_toggles_held", "", "schematic", "divider bench"),
+ ("div4 slip from one div2 period of stage 2 held (div2 periods)", "0.95 to 1.05 (project row)", "divider", "div4_slip_div2_periods", "", "schematic", "divider bench"),
  ("PFD reset pulse (ps)", "200 to 350", "pfd", "pfd_reset_ps", "", "schematic", "pfd bench"),
  ("Band hold over temperature and supply (%)", "at least 0 (project row)", "drift", "drift_margin_pct", "", "schematic", "drift bench"),
 ]
@@ -97,6 +99,10 @@ lines.append(f"| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 
 for title, limit, name in (("Failed cases of the logic bench", "0", "failures"), ("Cases of the logic bench", "at least 6", "cases"),
                            ("Outputs unknown after reset", "0", "reset_unknown_outputs")):
     lines.append(f"| {title} | {limit} | {cell('logic', name, 'typical')} | | | model and RTL | logic bench |")
+for title, limit, name in (("Routing violations of torpor_ctrl", "0", "route_violations"),
+                           ("Worst setup slack, slow and fast libraries, 5 % derate (ns)", "at least 0", "setup_slack_ns"),
+                           ("Worst hold slack, slow and fast libraries, 5 % derate (ns)", "at least 0", "hold_slack_ns")):
+    lines.append(f"| {title} | {limit} | {cell('flow', name, 'typical')} | | | OpenROAD flow | flow bench |")
 print("\n".join(lines))
 
 print()
@@ -116,6 +122,9 @@ for bench in benches:
             own[folder.name] = float(value)
         else:
             other += float(value)
+    if not own and not other:
+        cpu.append(f"| {bench} | no figure | no figure | no figure | | |")
+        continue
     total = sum(own.values()) + other
     grand += total
     cells = [f"{own[corner]:.0f}" if corner in own else "" for corner in CORNERS]

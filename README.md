@@ -39,7 +39,7 @@ of the sign-off configuration at each corner with its status, source and run, wr
 The table gives each figure of the specification at the typical, slow and
 fast corners, with its source and the run that made it. Every figure was
 printed by the sign-off command's benches in one clean-clone CI run (`.ci/run`
-on a clean clone of commit 907704b with an empty HOME), and the table was
+on a clean clone of commit d6fdbb9 with an empty HOME), and the table was
 written from that run by `tools/results_table.py`. The pump and its two OTAs
 are simulated from their extracted layouts in every bench that holds them, and
 every other block from its schematic netlist. A model figure comes from the
@@ -49,39 +49,44 @@ ring's impulse sensitivity.
 
 | Figure | Limit | Typical | Slow | Fast | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest band frequency (MHz) | at most 320 | 168.74 | 141.13 | 219.62 | schematic | vco bench |
-| Highest band frequency (MHz) | at least 480 | 637.21 | 507.17 | 813.17 | schematic | vco bench |
-| Least adjacent band overlap (%) | at least 5 | 17.40 | 9.89 | 19.17 | schematic | vco bench |
+| Lowest band frequency (MHz) | at most 320 | 168.77 | 141.14 | 219.59 | schematic | vco bench |
+| Highest band frequency (MHz) | at least 480 | 637.30 | 507.39 | 813.26 | schematic | vco bench |
+| Least adjacent band overlap (%) | at least 5 | 17.45 | 9.96 | 19.16 | schematic | vco bench |
 | Points from 0.25 V to vdd - 0.25 V where the ring stops | 0 (project row) | 0 | 0 | 0 | schematic | vco bench |
 | vco_bias pole (MHz) | at least 100 | 285.4 | 235.7 | 339.2 | schematic | vco bench |
-| Least loop bandwidth over bands and lock points (MHz) | at least 0.7 | 0.934 | 0.755 | 1.163 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Greatest loop bandwidth over bands and lock points (MHz) | at most 2.0 | 1.508 | 1.219 | 1.707 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Least phase margin (deg) | at least 50 | 53.17 | 55.36 | 52.42 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Bandwidth at 480 MHz, searched band (MHz) |  | 1.107 | 0.818 | 1.494 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Integrated jitter, 10 kHz to 10 MHz at 480 MHz (ps rms) | at most 15 | 11.305 | 12.308 | 9.301 | model (estimate from .noise and impulse sensitivity) | model bench, noise budget |
-| Share of that jitter from the ring's bias chain (%) |  | 83.236 | 73.979 | 83.611 | model (estimate) | model bench, noise budget |
-| Cold start to lock with band search, 20 MHz (us) | at most 20 | 15.225 | 15.925 | 15.125 | model (real-number) | model bench |
+| Least loop bandwidth over bands and lock points (MHz) | at least 0.7 | 0.935 | 0.755 | 1.162 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Greatest loop bandwidth over bands and lock points (MHz) | at most 2.0 | 1.508 | 1.219 | 1.706 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Least phase margin (deg) | at least 50 | 53.17 | 55.36 | 52.45 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Bandwidth at 480 MHz, searched band (MHz) |  | 1.108 | 0.819 | 1.494 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Integrated jitter, 10 kHz to 10 MHz at 480 MHz (ps rms) | at most 15 | 11.296 | 12.303 | 9.304 | model (estimate from .noise and impulse sensitivity) | model bench, noise budget |
+| Share of that jitter from the ring's bias chain (%) |  | 83.202 | 73.941 | 83.619 | model (estimate) | model bench, noise budget |
+| Cold start to lock with band search, 20 MHz (us) | at most 20 | 15.225 | 15.975 | 15.275 | model (real-number) | model bench |
 | Relock after 100 us of standby at 125 C, 20 MHz (us) | at most 6 | 4.625 | 4.625 | 4.625 | model (real-number) | model bench at 125 C |
 | Band searches in that relock | 0 | 0 | 0 | 0 | model (real-number) | model bench at 125 C |
-| Static phase error (ps) | within +-60 | -0.49 | -5.21 | 2.81 | schematic, pump and OTAs extracted | loop bench, settling run |
-| Static phase error, whole transistor loop (ps) |  | 32.54 | 41.33 | 10.09 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Lock spread, last 16 cycles of the acquisition (ps) | at most 20 | 3.60 | 5.79 | 1.41 | schematic, pump and OTAs extracted | loop bench, settling run |
-| Lock spread, whole transistor loop (ps) |  | 12.81 | 11.36 | 13.08 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Reference spur at 480 MHz (dBc) | at most -35 | -60.1 | -60.3 | -58.6 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Static phase error (ps) | within +-60 | -0.35 | -5.50 | 2.84 | schematic, pump and OTAs extracted | loop bench, settling run |
+| Static phase error, whole transistor loop (ps) |  | 19.57 | 45.91 | 11.91 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Lock spread, last 16 cycles of the acquisition (ps) | at most 20 | 3.49 | 6.86 | 1.45 | schematic, pump and OTAs extracted | loop bench, settling run |
+| Lock spread, whole transistor loop (ps) |  | 11.46 | 12.20 | 10.97 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Reference spur at 480 MHz (dBc) | at most -35 | -60.3 | -60.1 | -55.7 | schematic, pump and OTAs extracted | loop bench, transistor run |
 | Power at 480 MHz (mW) | at most 24 (typical) | 9.60 | 8.14 | 10.58 | schematic, pump and OTAs extracted | loop bench, transistor run |
 | Standby current (uA) | stretch, under 50 (typical) | 21.97 | 21.47 | 25.16 | schematic, pump and OTAs extracted | loop bench, standby point |
 | Clock edges in each fb period | 16 | 16 | 16 | 16 | schematic, pump and OTAs extracted | loop bench, transistor run |
 | Correction of a 100 ps phase step of the right sign (1 yes) | 1 | 1 | 1 | 1 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Model against transistors, phase step (%) | at most 20 | 5.66 | 7.08 | 4.48 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
-| Model against transistors, frequency step (%) | at most 20 | 1.36 | 1.17 | 2.68 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
+| Model against transistors, phase step (%) | at most 20 | 5.84 | 7.31 | 4.44 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
+| Model against transistors, frequency step (%) | at most 20 | 1.37 | 1.21 | 2.69 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
 | Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.3624 | 0.3257 | 0.3759 | schematic, pump and OTAs extracted | pump bench |
 | Divider top clock (MHz) | at least 1100 | 4500 | 3000 | 4800 | schematic | divider bench |
-| PFD reset pulse (ps) | 200 to 350 | 268.4 | 340.8 | 216.3 | schematic | pfd bench |
+| div4 edges with stage 2 held (count) | 0 (project row) | 0 | 0 | 0 | schematic | divider bench |
+| div4 slip from one div2 period of stage 2 held (div2 periods) | 0.95 to 1.05 (project row) | 1.00251 | 1.00337 | 1.00186 | schematic | divider bench |
+| PFD reset pulse (ps) | 200 to 350 | 268.38 | 340.77 | 216.33 | schematic | pfd bench |
 | Band hold over temperature and supply (%) | at least 0 (project row) | -21.24 | -23.61 | -22.84 | schematic | drift bench |
 | Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 7.19 | | | schematic, pump and OTAs extracted | pump bench |
 | Failed cases of the logic bench | 0 | 0 | | | model and RTL | logic bench |
 | Cases of the logic bench | at least 6 | 63 | | | model and RTL | logic bench |
 | Outputs unknown after reset | 0 | 0 | | | model and RTL | logic bench |
+| Routing violations of torpor_ctrl | 0 | 0 | | | OpenROAD flow | flow bench |
+| Worst setup slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.2101 | | | OpenROAD flow | flow bench |
+| Worst hold slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.0517 | | | OpenROAD flow | flow bench |
 
 Rows of the specification that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, which CI prints. Of the rows measured so
@@ -280,36 +285,41 @@ start and the relock, and runs the noise budget (`torpor/noise.py`) at the
 in Verilator, closes band search, standby and wake around them in 63 cases,
 and runs the reset test in Icarus.
 
-Every bench prints `bench_cpu_s`, the CPU seconds of its own process and of
-every simulation it ran. The following table gives them for each bench and
-corner in the clean-clone CI run of commit 907704b, with the model bench's
-relock runs at 125 C and the pump bench's 20 mismatch samples under other
-runs.
+Every command bench prints `bench_cpu_s`, the CPU seconds of its own process
+and of every simulation it ran. The plain decks (pfd, divider, bias) print no
+CPU figure, and their runs are counted in the total only. The following table
+gives the figures for each bench and corner in the clean-clone CI run of commit
+d6fdbb9, with the model bench's relock runs at 125 C and the pump bench's 20
+mismatch samples under other runs.
 
 | Bench | Typical | Slow | Fast | Other runs | Total |
 |---|---|---|---|---|---|
-| bias | 8 | 8 | 8 | 0 | 24 |
-| divider | 238 | 216 | 167 | 0 | 621 |
-| drift | 352 | 287 | 363 | 0 | 1002 |
-| logic | 82 |  |  | 0 | 82 |
-| loop | 1436 | 1380 | 1485 | 0 | 4301 |
-| model | 541 | 523 | 576 | 1017 | 2657 |
-| pfd | 25 | 25 | 25 | 0 | 75 |
-| pump | 35 | 35 | 28 | 670 | 768 |
-| vco | 392 | 379 | 408 | 0 | 1179 |
-| all benches | | | | | 10709 |
+| bias | no figure | no figure | no figure | | |
+| divider | no figure | no figure | no figure | | |
+| drift | 332 | 286 | 395 | 0 | 1013 |
+| flow | 446 |  |  | 0 | 446 |
+| logic | 63 |  |  | 0 | 63 |
+| loop | 1346 | 1268 | 1472 | 0 | 4086 |
+| model | 515 | 517 | 557 | 757 | 2346 |
+| pfd | no figure | no figure | no figure | | |
+| pump | 38 | 40 | 38 | 584 | 700 |
+| vco | 361 | 355 | 359 | 0 | 1075 |
+| all benches | | | | | 9729 |
 
-In that run `make signoff` took 2,218 seconds of wall time (37 minutes) on 8
-cores and 13,271 CPU seconds, as `.ci/run` prints them, against 111 minutes and
-about 25,000 CPU seconds measured on commit a58ec4d (design review, finding
-D1). The two
-configurations run side by side. The drawn cells' configuration passed in
-about 9 minutes, the spec check of the analog core took 1,654 seconds and its
-two faults 531 seconds, the phase-margin fault rerunning the model bench at
-every corner. The run is 1,271 CPU seconds over the 12,000 that lets a 2-core
-machine finish inside CI's 120 minutes. The loop bench is the largest part
-(1,380 to 1,485 CPU seconds a corner), then the model bench, which runs nine
-times with its relock runs and the fault.
+In that run `make signoff` took 2,345 seconds of wall time (39 minutes) on 8
+cores and 13,186 CPU seconds (13,093 user and 93 system), as `.ci/run` prints
+them, against 111 minutes and about 25,000 CPU seconds measured on commit
+a58ec4d (design review, finding D1). The two configurations run side by side.
+The drawn cells' configuration passed in about 10 minutes, the spec check of the
+analog core took 1,672 seconds and its three faults 648 seconds, the
+phase-margin fault rerunning the model bench at every corner on two of
+signoff's slots. The run is 1,186 CPU seconds over the 12,000 that lets a
+2-core machine finish inside CI's 120 minutes. The loop bench is the largest
+part (1,268 to 1,472 CPU seconds a corner), then the model bench, which runs
+nine times with its relock runs and the fault. A CPU second here is measured
+with every core busy. Run with at most three other runs beside them, the vco
+bench took 269 to 274 CPU seconds a corner and the model bench 419 at
+typical, 19 to 25 % fewer than in this run.
 
 ## 6. Layout of the repository
 
