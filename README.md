@@ -319,7 +319,10 @@ part (1,268 to 1,472 CPU seconds a corner), then the model bench, which runs
 nine times with its relock runs and the fault. A CPU second here is measured
 with every core busy. Run with at most three other runs beside them, the vco
 bench took 269 to 274 CPU seconds a corner and the model bench 419 at
-typical, 19 to 25 % fewer than in this run.
+typical, 19 to 25 % fewer than in this run. A second clean-clone CI run, of
+commit 3158208 (these figures written into the documents), printed the same
+figures in every row and took 2,410 seconds of wall time and 13,636 CPU
+seconds.
 
 ## 6. Layout of the repository
 
