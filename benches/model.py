@@ -42,17 +42,6 @@ def pump_current(found, band, vctrl):
     return up, dn
 
 
-def parameter_currents(found, vdd):
-    """Each band's currents at its lock point for the 20 MHz reference, or at vdd/2 where it has none."""
-    ups, dns = [], []
-    for band in blocks.BANDS:
-        vctrl = blocks.lock_voltage(found["controls"], found["table"][band], blocks.DIVIDE * REFERENCE_LOW)
-        up, dn = pump_current(found, band, vdd / 2 if vctrl is None else vctrl)
-        ups.append(up)
-        dns.append(dn)
-    return ups, dns
-
-
 # ------------------------------------------------------------------------------
 # Loop rows
 # ------------------------------------------------------------------------------
@@ -203,15 +192,13 @@ def main():
     corner = Corner()
     found = blocks.measure_all(corner)
     (corner.folder / "blocks.json").write_text(json.dumps(found, indent=1, default=float))
-    ups, dns = parameter_currents(found, corner.vdd)
+    values, ups, dns = model.from_blocks(found, corner.vdd, REFERENCE_LOW)
     block_figures(found, ups, dns)
     figure("blocks_cpu_s", model.child_seconds(), 0, BLOCKS)
     loop_rows(found, corner.vdd, corner.folder)
     named_cases(found)
 
     parameters = corner.folder / "torpor_model.params"
-    values = {name: found[name] for name in model.SCALARS if name in found}
-    values.update(vdd=corner.vdd, divide=blocks.DIVIDE, c2=found["c2_core"])
     model.write_parameters(parameters, values, found["controls"], found["table"], ups, dns,
                            f"written by benches/model.py from the blocks ({BLOCKS}) at {corner.name}, {corner.temp:g} C")
     model_runs(parameters)

@@ -41,22 +41,9 @@ def figure(name, value, digits, source):
 # Model parameters
 # ------------------------------------------------------------------------------
 
-def parameter_values(corner, found):
-    """Scalars, band currents at each band's 20 MHz lock point, as the model bench writes them."""
-    ups, dns = [], []
-    for band in blocks.BANDS:
-        vctrl = blocks.lock_voltage(found["controls"], found["table"][band], blocks.DIVIDE * REFERENCE)
-        vctrl = corner.vdd / 2 if vctrl is None else vctrl
-        ups.append(blocks.interpolate(found["controls"], found["icp_up"][band], vctrl))
-        dns.append(blocks.interpolate(found["controls"], found["icp_dn"][band], vctrl))
-    values = {name: found[name] for name in model.SCALARS if name in found}
-    values.update(vdd=corner.vdd, divide=blocks.DIVIDE, c2=found["c2_core"])
-    return values, ups, dns
-
-
 def write_scaled(corner, found, scale, path):
     """Parameter file with both leakage currents multiplied by scale."""
-    values, ups, dns = parameter_values(corner, found)
+    values, ups, dns = model.from_blocks(found, corner.vdd, REFERENCE)
     values.update(leak_vctrl=found["leak_vctrl"] * scale, leak_vcref=found["leak_vcref"] * scale)
     model.write_parameters(path, values, found["controls"], found["table"], ups, dns,
                            f"written by benches/standby.py from the blocks ({BLOCKS}) at {corner.name}, "

@@ -8,6 +8,8 @@ import resource
 import subprocess
 from pathlib import Path
 
+from torpor import blocks
+
 ROOT   = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "torpor_model"
 BANDS  = 8
@@ -55,6 +57,23 @@ def parameter_lines(values, controls, table, icp_up, icp_dn):
             raise ModelError(f"parameter {name} must be positive, not {value!r}")
         lines.append(f"{name} {value:.9g}")
     return lines
+
+
+def from_blocks(found, vdd, reference=20e6):
+    """Scalars and each band's pump currents from a corner's block runs.
+
+    A band's currents are taken at its lock point for the reference, or at
+    vdd/2 where it has none.
+    """
+    ups, dns = [], []
+    for band in blocks.BANDS:
+        vctrl = blocks.lock_voltage(found["controls"], found["table"][band], blocks.DIVIDE * reference)
+        vctrl = vdd / 2 if vctrl is None else vctrl
+        ups.append(blocks.interpolate(found["controls"], found["icp_up"][band], vctrl))
+        dns.append(blocks.interpolate(found["controls"], found["icp_dn"][band], vctrl))
+    values = {name: found[name] for name in SCALARS if name in found}
+    values.update(vdd=vdd, divide=blocks.DIVIDE, c2=found["c2_core"])
+    return values, ups, dns
 
 
 def write_parameters(path, values, controls, table, icp_up, icp_dn, title):
