@@ -322,7 +322,9 @@ bench took 269 to 274 CPU seconds a corner and the model bench 419 at
 typical, 19 to 25 % fewer than in this run. A second clean-clone CI run, of
 commit 3158208 (these figures written into the documents), printed the same
 figures in every row and took 2,410 seconds of wall time and 13,636 CPU
-seconds.
+seconds. A third, of commit c85b860, printed the same figures again and took
+2,823 seconds (47 minutes, over the 45-minute aim) and 15,345 CPU seconds, with
+every bench about 15 % slower in CPU time for the same work.
 
 ## 6. Layout of the repository
 

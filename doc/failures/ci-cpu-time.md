@@ -34,3 +34,4 @@ Tried and not kept:
 The noise budget cannot become a bench of its own, as the design review proposes, because the locked rows read it as `model.jitter_rms_ps` beside `model.phase_margin_deg`, so the phase-margin fault reruns it.
 
 The clean-clone CI run of commit d6fdbb9, with the flow bench and a third fault added since the first pass, took 2,345 seconds of wall time and 13,186 CPU seconds, and a second run of commit 3158208, with the same figures in every row, 2,410 seconds and 13,636 CPU seconds. Both are inside the 45 minutes and 1,186 to 1,636 CPU seconds over the 12,000. The loop bench (4,086 to 4,330 CPU seconds over three corners) and the model bench (2,346 to 2,595, and its rerun in the phase-margin fault) remain the bulk, and neither has a cut left that keeps its figures.
+A third run, of commit c85b860, printed the same figures once more and took 2,823 seconds of wall time and 15,345 CPU seconds, every bench's CPU time about 15 % above the run of d6fdbb9 for the same decks. The wall time of this work on 8 cores therefore spreads from 39 to 47 minutes between runs, around the 45-minute aim.
