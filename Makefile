@@ -9,7 +9,7 @@ PYTHON   ?= python3
 CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLIST := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all setup netlist layout layout-plots test signoff crossings flow plots cases model standby \
+.PHONY: all setup netlist gds layout layout-plots test signoff crossings flow plots cases model standby \
         standby-sweep standby-wake clean
 
 all: netlist layout
@@ -38,8 +38,11 @@ PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := $(sort $(basename $(notdir $(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))))
 GDS     := $(DRAWN:%=build/gds/%.gds)
+MERGED  := $(DRAWN:%=build/merged/%.spice)
 
-layout: $(GDS)
+gds: $(GDS)
+
+layout: $(GDS) $(MERGED)
 
 # A script that fails leaves no GDS, so a stale one from an earlier run must go first.
 build/gds/%.gds: layout/%.tcl layout/common.tcl
@@ -48,6 +51,13 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl
 	cd build/gds && PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../layout/$*.tcl </dev/null
 	@test -s $@ || { echo "no $@ from layout/$*.tcl"; exit 1; }
+
+# The benches simulate each drawn cell from Magic's netlist with its parallel
+# fingers merged, which holds about a third of the devices.
+build/merged/%.spice: build/gds/%.gds build/spice/%.spice tools/merge_fingers.py
+	@mkdir -p build/merged build/extracted
+	signoff extract signoff/charge_pump.toml -D extracted= --out build/extracted/$* --to build/extracted $*
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
 # Layout pictures for the datasheet, from the kit's layer properties
 LAYOUT_PNGS := $(DRAWN:%=doc/plots/%_layout.png)
