@@ -1128,7 +1128,8 @@ run (verdict PASS), gave the following area, wiring capacitance, DRC and LVS.
 =========================
 
 The pump, ota_replica and ota_follower are drawn in Magic and simulated from
-their extracted netlists (capacitance only) in every bench that holds them.
+their extracted netlists (capacitance only) in every bench that holds them,
+with the parallel fingers of each device merged into one instance with m.
 Every other block is simulated from its schematic netlist, with junction
 areas and estimated wire loads. A model figure comes from the linear loop,
 the SystemVerilog real-number model or the noise budget, each fitted at the

@@ -126,6 +126,15 @@ ends alone, no finger is wider than 8 um, and its tails keep the schematic's
 2 um and 4 um fingers, because their currents are ratios to narrow bias
 diodes. Every bench of both configurations simulates these cells from their
 extracted netlists (capacitance only). The other blocks are still schematics.
+Magic writes one transistor for each finger, so `make layout` also writes
+`build/merged/CELL.spice` from Magic's netlist (`signoff extract`) with
+`tools/merge_fingers.py`, which gives the fingers of one device with the same
+nets and size a single instance with m. The kit's model passes m on as its
+multiplier, and its mismatch scales with the device's whole area, so the
+merged netlist simulates the same circuit. The three cells then hold 94
+devices in place of 255, and the configurations name these netlists as the
+project's own extraction, which signoff holds to the schematic and to Magic's
+capacitance beside the LVS of the layout itself.
 
 The drawn cells' own configuration, `signoff/charge_pump.toml`, holds them to
 zero DRC errors in the kit's KLayout deck, an LVS match and the `pump_offset`

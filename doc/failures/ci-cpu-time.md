@@ -35,3 +35,18 @@ The noise budget cannot become a bench of its own, as the design review proposes
 
 The clean-clone CI run of commit d6fdbb9, with the flow bench and a third fault added since the first pass, took 2,345 seconds of wall time and 13,186 CPU seconds, and a second run of commit 3158208, with the same figures in every row, 2,410 seconds and 13,636 CPU seconds. Both are inside the 45 minutes and 1,186 to 1,636 CPU seconds over the 12,000. The loop bench (4,086 to 4,330 CPU seconds over three corners) and the model bench (2,346 to 2,595, and its rerun in the phase-margin fault) remain the bulk, and neither has a cut left that keeps its figures.
 A third run, of commit c85b860, printed the same figures once more and took 2,823 seconds of wall time and 15,345 CPU seconds, every bench's CPU time about 15 % above the run of d6fdbb9 for the same decks. The wall time of this work on 8 cores therefore spreads from 39 to 47 minutes between runs, around the 45-minute aim.
+
+## Third pass
+
+Magic writes one transistor for each finger of the kit's multi-finger devices, and the three drawn cells held 255 for 87 schematic devices. Their extracted netlists are now rewritten by `tools/merge_fingers.py` during `make layout`, with the fingers of one device (same four nets, model, w and l) as a single instance with m and the mean of their junction areas and perimeters. The kit's model passes m on as its multiplier and scales its mismatch by the whole area, and every parasitic capacitor is kept, so the cells hold 94 devices for the same circuit. The configurations name these netlists as the project's own extraction, and LVS still runs on the layout: the pump's layout fault is caught as before, now rebuilt with `make gds`, because the extraction refuses a layout that does not match.
+
+Single runs at typical (`signoff sim`, with one other bench on the machine) against the clean-clone CI run of commit c85b860, which ran on a fully loaded machine:
+
+| Run | Before (CPU s) | Merged fingers (CPU s) | Figures |
+|---|---|---|---|
+| A 1.5 us cut of the loop's settling deck, the same deck and machine | 107.4 | 61.5 | phase error within 0.03 ps past the first cycles |
+| Loop bench, settling run | 714 | 256 | static phase error -0.35 to -0.34 ps, lock spread 3.49 to 3.10 ps, model steps 5.84 and 1.37 to 5.84 and 1.32 % |
+| Loop bench, locked run | 519 | 263 | spur -60.3 to -60.6 dBc, power 9.60 mW |
+| Loop bench, whole | 1,346 (d6fdbb9) | 710 | |
+| Model bench, typical and its 125 C relock run | 767 (d6fdbb9) | 524 | every block parameter within 2 % (hold leakage onto vcref -2.96 to -3.01 pA), cold start 15.225 to 15.325 us and relock 4.825 to 4.875 us, the model's lock detect moving by whole reference cycles |
+| Pump bench, one mismatch sample | 29 | 13 | nominal figures identical, sigma of the phase offset 7.19 to 6.89 ps on other random draws |
