@@ -530,7 +530,7 @@ command below.
 
 .. begin tables written by tools/datasheet_table.py
 
-The figures below were printed by the clean-clone CI run of commit d6fdbb9
+The figures below were printed by the clean-clone CI run of commit 1bbe067
 (verdict OPEN), and written here from that run's folder by
 ``tools/datasheet_table.py``.
 
@@ -644,16 +644,16 @@ figure that its bench printed at the others is shown in italics.
    * - Static phase error of the locked transistor loop (``phase_error_loop``)
      - -60 to 60
      - ps
-     - -0.35
-     - -5.5
-     - 2.84
+     - -0.34
+     - -5.81
+     - 2.83
      - met
      - schematic and extracted layout
      - loop bench, settling run
    * - Sigma of the pump's phase offset over mismatch (``phase_error_mismatch``)
      - at most 20
      - ps
-     - 7.1913
+     - 6.8945
      - not measured
      - not measured
      - met
@@ -662,9 +662,9 @@ figure that its bench printed at the others is shown in italics.
    * - Reference spur at 480 MHz (``reference_spur``)
      - at most -35
      - dBc
-     - -60.3
+     - -60.6
      - -60.1
-     - -55.7
+     - -56.2
      - met
      - schematic and extracted layout
      - loop bench, transistor run
@@ -734,18 +734,18 @@ figure that its bench printed at the others is shown in italics.
    * - Spread of the phase error over the last 16 reference cycles, typical corner (``lock_typical``)
      - at most 20 at typical
      - ps
-     - 3.49
-     - *6.86*
-     - *1.45*
+     - 3.1
+     - *8.16*
+     - *1.17*
      - met
      - schematic and extracted layout
      - loop bench, settling run
    * - Spread of the phase error over the last 16 reference cycles (``lock``)
      - at most 20
      - ps
-     - 3.49
-     - 6.86
-     - 1.45
+     - 3.1
+     - 8.16
+     - 1.17
      - met
      - schematic and extracted layout
      - loop bench, settling run
@@ -788,8 +788,8 @@ figure that its bench printed at the others is shown in italics.
    * - Model against transistors, response to a reference frequency step (``model_frequency_step``)
      - at most 20
      - %
-     - 1.37
-     - 1.21
+     - 1.32
+     - 1.17
      - 2.69
      - met
      - schematic and extracted layout
@@ -950,9 +950,9 @@ figure that its bench printed at the others is shown in italics.
    * - Leakage onto vcref and vctrl in standby at 125 C (``hold_leakage``)
      - at most 5
      - nA
-     - 0.3624
-     - 0.3257
-     - 0.3759
+     - 0.3623
+     - 0.3256
+     - 0.3758
      - met
      - schematic and extracted layout
      - pump bench
@@ -983,7 +983,7 @@ The following goal combines rows of the table above.
    * - ``static_phase_error_ps``
      - ``abs(spec.phase_error_loop) + 3 * spec.phase_error_mismatch``
      - at most 60
-     - 27.0738
+     - 26.4934
      - met
 
 The same run printed the following figures, which hold no limit of their own.
@@ -1036,16 +1036,16 @@ The same run printed the following figures, which hold no limit of their own.
      - model bench, noise budget
    * - Static phase error, whole transistor loop
      - ps
-     - 19.57
-     - 45.91
-     - 11.91
+     - 21.56
+     - 45.94
+     - 13.9
      - schematic and extracted layout
      - loop bench, transistor run
    * - Phase error spread, whole transistor loop
      - ps
-     - 11.46
-     - 12.2
-     - 10.97
+     - 8.06
+     - 11.41
+     - 14.97
      - schematic and extracted layout
      - loop bench, transistor run
    * - Cold start to lock, 30 MHz reference

@@ -248,7 +248,9 @@ with the run that covers each one, or the later work that will.
        probes, and judges lock before the frequency step, which is run only
        past its peak. The noise budget uses sixteen kicks and a 20 ps step.
        The follower OTA is drawn with multi-finger devices (131 transistors
-       against 193). The pump bench takes a 100 ps step between pulses and
+       against 193), and every bench simulates the drawn cells from Magic's
+       netlists with the parallel fingers of each device merged (94 devices
+       against 255). The pump bench takes a 100 ps step between pulses and
        four reference cycles, the model blocks a 10 ns PFD clock and a
        2.5 ns start-up step, and the two configurations run side by side.
      - ``.ci/run`` prints the wall and CPU time of ``make signoff``; every
@@ -258,7 +260,9 @@ with the run that covers each one, or the later work that will.
        time. With the flow bench and a third fault added, the clean-clone CI
        run of commit d6fdbb9 took 39 minutes and 13,186 CPU seconds, inside
        the 45 minutes but 1,186 seconds over the 12,000 that a 2-core machine
-       needs. That part stays open, with the attempts in the CPU note.
+       needs. With the merged fingers, the clean-clone CI run of commit
+       1bbe067 took 25 minutes and 8,900 CPU seconds for ``make signoff``
+       (about 32 minutes for the whole of ``.ci/run``).
    * - D2
      - At ff, 125 C and 1.14 V, code 7, the sink current is 7.7 % under the
        source current at the lock window's end, because the replica OTA

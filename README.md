@@ -39,7 +39,7 @@ of the sign-off configuration at each corner with its status, source and run, wr
 The table gives each figure of the specification at the typical, slow and
 fast corners, with its source and the run that made it. Every figure was
 printed by the sign-off command's benches in one clean-clone CI run (`.ci/run`
-on a clean clone of commit d6fdbb9 with an empty HOME), and the table was
+on a clean clone of commit 1bbe067 with an empty HOME), and the table was
 written from that run by `tools/results_table.py`. The pump and its two OTAs
 are simulated from their extracted layouts in every bench that holds them, and
 every other block from its schematic netlist. A model figure comes from the
@@ -63,24 +63,24 @@ ring's impulse sensitivity.
 | Cold start to lock with band search, 20 MHz (us) | at most 20 | 15.225 | 15.975 | 15.275 | model (real-number) | model bench |
 | Relock after 100 us of standby at 125 C, 20 MHz (us) | at most 6 | 4.625 | 4.625 | 4.625 | model (real-number) | model bench at 125 C |
 | Band searches in that relock | 0 | 0 | 0 | 0 | model (real-number) | model bench at 125 C |
-| Static phase error (ps) | within +-60 | -0.35 | -5.50 | 2.84 | schematic, pump and OTAs extracted | loop bench, settling run |
-| Static phase error, whole transistor loop (ps) |  | 19.57 | 45.91 | 11.91 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Lock spread, last 16 cycles of the acquisition (ps) | at most 20 | 3.49 | 6.86 | 1.45 | schematic, pump and OTAs extracted | loop bench, settling run |
-| Lock spread, whole transistor loop (ps) |  | 11.46 | 12.20 | 10.97 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Reference spur at 480 MHz (dBc) | at most -35 | -60.3 | -60.1 | -55.7 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Static phase error (ps) | within +-60 | -0.34 | -5.81 | 2.83 | schematic, pump and OTAs extracted | loop bench, settling run |
+| Static phase error, whole transistor loop (ps) |  | 21.56 | 45.94 | 13.90 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Lock spread, last 16 cycles of the acquisition (ps) | at most 20 | 3.10 | 8.16 | 1.17 | schematic, pump and OTAs extracted | loop bench, settling run |
+| Lock spread, whole transistor loop (ps) |  | 8.06 | 11.41 | 14.97 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Reference spur at 480 MHz (dBc) | at most -35 | -60.6 | -60.1 | -56.2 | schematic, pump and OTAs extracted | loop bench, transistor run |
 | Power at 480 MHz (mW) | at most 24 (typical) | 9.60 | 8.14 | 10.58 | schematic, pump and OTAs extracted | loop bench, transistor run |
 | Standby current (uA) | stretch, under 50 (typical) | 21.97 | 21.47 | 25.16 | schematic, pump and OTAs extracted | loop bench, standby point |
 | Clock edges in each fb period | 16 | 16 | 16 | 16 | schematic, pump and OTAs extracted | loop bench, transistor run |
 | Correction of a 100 ps phase step of the right sign (1 yes) | 1 | 1 | 1 | 1 | schematic, pump and OTAs extracted | loop bench, transistor run |
 | Model against transistors, phase step (%) | at most 20 | 5.84 | 7.31 | 4.44 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
-| Model against transistors, frequency step (%) | at most 20 | 1.37 | 1.21 | 2.69 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
-| Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.3624 | 0.3257 | 0.3759 | schematic, pump and OTAs extracted | pump bench |
+| Model against transistors, frequency step (%) | at most 20 | 1.32 | 1.17 | 2.69 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
+| Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.3623 | 0.3256 | 0.3758 | schematic, pump and OTAs extracted | pump bench |
 | Divider top clock (MHz) | at least 1100 | 4500 | 3000 | 4800 | schematic | divider bench |
 | div4 edges with stage 2 held (count) | 0 (project row) | 0 | 0 | 0 | schematic | divider bench |
 | div4 slip from one div2 period of stage 2 held (div2 periods) | 0.95 to 1.05 (project row) | 1.00251 | 1.00337 | 1.00186 | schematic | divider bench |
 | PFD reset pulse (ps) | 200 to 350 | 268.38 | 340.77 | 216.33 | schematic | pfd bench |
 | Band hold over temperature and supply (%) | at least 0 (project row) | -21.24 | -23.61 | -22.84 | schematic | drift bench |
-| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 7.19 | | | schematic, pump and OTAs extracted | pump bench |
+| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 6.89 | | | schematic, pump and OTAs extracted | pump bench |
 | Failed cases of the logic bench | 0 | 0 | | | model and RTL | logic bench |
 | Cases of the logic bench | at least 6 | 63 | | | model and RTL | logic bench |
 | Outputs unknown after reset | 0 | 0 | | | model and RTL | logic bench |
@@ -101,7 +101,8 @@ phase error drifts by a few picoseconds a cycle over its ten cycles. The rows of
 error are the settling run's, as the specification allows for the split loop.
 
 Three plots are made by `tools/plots.py` (`make plots`) from a sign-off run.
-The ones below come from the clean-clone CI run of commit 907704b.
+The ones below come from the clean-clone CI run of commit 907704b, except the
+lock transient, which comes from that of commit 1bbe067.
 ![Tuning curves](doc/plots/tuning_curves.png)
 ![Lock transient](doc/plots/lock_transient.png)
 ![Phase noise by source](doc/plots/phase_noise.png)
@@ -162,6 +163,9 @@ from `signoff sim signoff/charge_pump.toml pump_alone --schematic` on commit
 | Extracted, vdd/2 - 0.225 V, vdd/2, vdd/2 + 0.225 V | 8.85, -6.15, -16.35 | 10.57, -7.90, -12.42 | 15.92, 3.87, -9.06 |
 | Schematic, the same points | 12.19, 1.41, -12.55 | 18.23, -0.79, -15.95 | 16.04, 8.25, -8.79 |
 | Pump bias from bias_gen (uA) | 4.54 | 4.98 | 4.42 |
+
+On the merged-finger netlists (clean-clone CI run of commit 1bbe067) the
+worst points read -16.35, -12.43 and 15.92 ps, as in the table.
 
 With the earlier ideal 4.5 and 5 uA sources and the unit-device follower the
 worst points read -16.10, -10.34 and 15.49 ps (clean-clone CI run of commit
@@ -298,42 +302,43 @@ Every command bench prints `bench_cpu_s`, the CPU seconds of its own process
 and of every simulation it ran. The plain decks (pfd, divider, bias) print no
 CPU figure, and their runs are counted in the total only. The following table
 gives the figures for each bench and corner in the clean-clone CI run of commit
-d6fdbb9, with the model bench's relock runs at 125 C and the pump bench's 20
+1bbe067, with the model bench's relock runs at 125 C and the pump bench's 20
 mismatch samples under other runs.
 
 | Bench | Typical | Slow | Fast | Other runs | Total |
 |---|---|---|---|---|---|
 | bias | no figure | no figure | no figure | | |
 | divider | no figure | no figure | no figure | | |
-| drift | 332 | 286 | 395 | 0 | 1013 |
-| flow | 446 |  |  | 0 | 446 |
-| logic | 63 |  |  | 0 | 63 |
-| loop | 1346 | 1268 | 1472 | 0 | 4086 |
-| model | 515 | 517 | 557 | 757 | 2346 |
+| drift | 270 | 221 | 281 | 0 | 772 |
+| flow | 378 |  |  | 0 | 378 |
+| logic | 76 |  |  | 0 | 76 |
+| loop | 803 | 727 | 838 | 0 | 2368 |
+| model | 387 | 375 | 411 | 731 | 1904 |
 | pfd | no figure | no figure | no figure | | |
-| pump | 38 | 40 | 38 | 584 | 700 |
-| vco | 361 | 355 | 359 | 0 | 1075 |
-| all benches | | | | | 9729 |
+| pump | 13 | 13 | 14 | 342 | 382 |
+| vco | 291 | 280 | 286 | 0 | 857 |
+| all benches | | | | | 6737 |
 
-In that run `make signoff` took 2,345 seconds of wall time (39 minutes) on 8
-cores and 13,186 CPU seconds (13,093 user and 93 system), as `.ci/run` prints
-them, against 111 minutes and about 25,000 CPU seconds measured on commit
-a58ec4d (design review, finding D1). The two configurations run side by side.
-The drawn cells' configuration passed in about 10 minutes, the spec check of the
-analog core took 1,672 seconds and its three faults 648 seconds, the
-phase-margin fault rerunning the model bench at every corner on two of
-signoff's slots. The run is 1,186 CPU seconds over the 12,000 that lets a
-2-core machine finish inside CI's 120 minutes. The loop bench is the largest
-part (1,268 to 1,472 CPU seconds a corner), then the model bench, which runs
-nine times with its relock runs and the fault. A CPU second here is measured
-with every core busy. Run with at most three other runs beside them, the vco
-bench took 269 to 274 CPU seconds a corner and the model bench 419 at
-typical, 19 to 25 % fewer than in this run. A second clean-clone CI run, of
-commit 3158208 (these figures written into the documents), printed the same
-figures in every row and took 2,410 seconds of wall time and 13,636 CPU
-seconds. A third, of commit c85b860, printed the same figures again and took
-2,823 seconds (47 minutes, over the 45-minute aim) and 15,345 CPU seconds, with
-every bench about 15 % slower in CPU time for the same work.
+In that run `make signoff` took 1,522 seconds of wall time (25 minutes) on 8
+cores and 8,900 CPU seconds (8,821 user and 79 system), as `.ci/run` prints
+them, and the whole of `.ci/run` about 32 minutes. The two configurations run
+side by side. The drawn cells' configuration passed in about 5 minutes, the
+spec check of the analog core took 1,083 seconds and its three faults 404
+seconds, the phase-margin fault rerunning the model bench at every corner. The
+design review measured 111 minutes and about 25,000 CPU seconds on commit
+a58ec4d (finding D1). Two passes of shorter runs brought the clean-clone CI run
+of commit d6fdbb9 to 2,345 seconds and 13,186 CPU seconds, and two more runs of
+the same work took 2,410 and 2,823 seconds and 13,636 and 15,345 CPU seconds.
+The drawn cells are now simulated from Magic's netlists with the parallel
+fingers of each device merged (section 2), which halved the CPU time of every
+deck that holds them: the loop bench took 727 to 838 CPU seconds a corner
+against 1,268 to 1,472. Against the run of d6fdbb9 the static phase error
+moved by at most 0.31 ps, the lock spread by at most 1.3 ps (slow, 6.86 to
+8.16 ps), the spur by at most 0.5 dB and the model's step errors by at most
+0.05 %, while the model bench's figures are unchanged. A CPU second here is
+measured with every core busy. The typical loop bench's settling and locked
+runs took 297 and 313 CPU seconds in this run and 256 and 263 in a `signoff
+sim` run beside one other bench.
 
 ## 6. Layout of the repository
 

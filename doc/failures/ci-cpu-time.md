@@ -50,3 +50,5 @@ Single runs at typical (`signoff sim`, with one other bench on the machine) agai
 | Loop bench, whole | 1,346 (d6fdbb9) | 710 | |
 | Model bench, typical and its 125 C relock run | 767 (d6fdbb9) | 524 | every block parameter within 2 % (hold leakage onto vcref -2.96 to -3.01 pA), cold start 15.225 to 15.325 us and relock 4.825 to 4.875 us, the model's lock detect moving by whole reference cycles |
 | Pump bench, one mismatch sample | 29 | 13 | nominal figures identical, sigma of the phase offset 7.19 to 6.89 ps on other random draws |
+
+The clean-clone CI run of commit 1bbe067 then took 1,522 seconds of wall time and 8,900 CPU seconds for `make signoff` (8,821 user and 79 system), and about 32 minutes for the whole of `.ci/run`, with 145 tests passed, the drawn cells' configuration at SIGNOFF PASS, the analog core at SIGNOFF OPEN with only the pending band_temperature_hold failing, and every fault caught. The loop bench took 2,368 CPU seconds over three corners against 4,086 in the run of d6fdbb9, the model bench 1,904 against 2,346 and the pump bench 382 against 700. That is inside both the 45 minutes and the 12,000 CPU seconds.
