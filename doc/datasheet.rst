@@ -469,6 +469,14 @@ count 7 or more away from 256 presets vcref for 32 cycles and runs the band
 search. The search always runs at a difference above 3.0 % and never below
 2.34 %.
 
+The held voltages are not disturbed by the wake. The wake bench runs the
+whole core on transistors from its standby operating point with the filter
+at vdd/2, and the wake sequence arrives through kit inverters. vctrl and
+vcref 1 us after standby ends are held to within 5 mV of their values before
+it (row ``wake_step``), at every corner and at -40 C and 125 C. vctrl dips
+by 2 to 3 mV about 75 ns after vco_en rises, while the ring's bias follower
+charges its gate node, and recovers before the wake check starts.
+
 A wake check is made only when the band was calibrated before standby. If
 standby was entered during a start, a preset or a search, or if band override
 is set or a recalibration is pending, the wake presets vcref for 64 cycles

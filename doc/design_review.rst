@@ -288,8 +288,14 @@ with the run that covers each one, or the later work that will.
      - Standby exit was never simulated on transistors, so the claim that
        the held voltage is undisturbed at wake was unmeasured.
      - Unmeasured claim
-     - Not fixed yet.
-     - Later work: a wake run of the whole core and a ``wake_step`` row.
+     - A wake bench runs the whole core on transistors from the standby
+       operating point, with the logic's wake sequence through kit
+       inverters and the PFD and the fb stage held, and prints the change
+       of vctrl and vcref 1 us after standby ends, the deepest excursion
+       before then and the ring's frequency once it runs. No step was seen,
+       so the order of the controls is unchanged.
+     - wake bench, row ``wake_step`` (at most 5 mV) at every corner, at
+       -40 C and 125 C.
    * - D6
      - With auto-recalibration off, a reference jump while locked released
        the PFD with the divider held, because a stale release flag was

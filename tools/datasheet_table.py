@@ -38,6 +38,7 @@ RUNS = {
     "model.cold_start_us":                   "cold start",
     "model.relock_us":                       "relock",
     "model.relock_band_searches":            "relock",
+    "wake.wake_step_mv":                     "wake run",
 }
 
 # figures that hold no limit, printed beside the rows

@@ -85,6 +85,8 @@ rows = [
  ("div4 edges with stage 2 held (count)", "0 (project row)", "divider", "div4_toggles_held", "", "schematic", "divider bench"),
  ("div4 slip from one div2 period of stage 2 held (div2 periods)", "0.95 to 1.05 (project row)", "divider", "div4_slip_div2_periods", "", "schematic", "divider bench"),
  ("PFD reset pulse (ps)", "200 to 350", "pfd", "pfd_reset_ps", "", "schematic", "pfd bench"),
+ ("Change of vctrl or vcref 1 us after standby ends, -40 C (mV)", "at most 5 (project row)", "wake", "wake_step_mv", "_temp_-40", CORE, "wake bench"),
+ ("Change of vctrl or vcref 1 us after standby ends, 125 C (mV)", "at most 5 (project row)", "wake", "wake_step_mv", "_temp_125", CORE, "wake bench"),
  ("Band hold over temperature and supply (%)", "at least 0 (project row)", "drift", "drift_margin_pct", "", "schematic", "drift bench"),
 ]
 # results table
