@@ -301,7 +301,7 @@ ring at the held voltage. The wake itself runs at steps of up to 0.5 ns while
 kick holds the ring, and hands every node voltage through .ic, 20 ns before
 kick falls, to a run at 40 ps steps in which the ring starts. At typical the
 two runs read the held voltages and the ring within 1 uV and 0.01 MHz of one
-run at 40 ps, for 55 % of its CPU time.
+run at 40 ps over four cycles, for 55 % of its CPU time.
 
 The `model` bench measures every block at the corner (band table over the
 control window, pump currents of every band, PFD reset, hold leakage with every
