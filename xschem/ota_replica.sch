@@ -69,6 +69,8 @@ C {lab_pin.sym} 320 -960 0 0 {name=l38 lab=inp}
 C {lab_pin.sym} 360 -930 0 0 {name=l39 lab=tn}
 C {lab_pin.sym} 360 -960 0 0 {name=l40 lab=vss}
 T {short L keeps vgs high for a low output} 300 -870 0 0 0.2 0.2 {}
+T {Offset cost: each mV between vrep and vcref moves the sink current by 0.013 to 0.037 %,} 300 -845 0 0 0.12 0.12 {}
+T {so 10 mV of pair offset is 0.2 to 0.4 % of up/dn mismatch at codes 0 and 7 over the window} 300 -830 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -960 0 0 {name=MN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -990 0 0 {name=l41 lab=out}
 C {lab_pin.sym} 500 -960 0 0 {name=l42 lab=inm}
