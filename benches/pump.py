@@ -201,6 +201,22 @@ main += ["op", echo_bias("bias")]
 # static operating points
 POINTS = [("mid", 2, VDD / 2), ("band0", 0, VDD / 2), ("band7", 7, VDD / 2),
           ("low", 2, 0.3), ("high", 2, VDD - 0.3)]
+
+# Up and dn currents at the lowest and highest codes over the lock window,
+# and at the compliance ends, which the mismatch figure leaves out
+WINDOW = [("window_low", VDD / 2 - 0.225), ("window_mid", VDD / 2),
+          ("window_high", VDD / 2 + 0.225)]
+COMPLIANCE = [("compliance_low", 0.25), ("compliance_high", VDD - 0.25)]
+CODES = [0, 7]
+
+
+def point(code, where):
+    return "band%d" % code if where == "window_mid" else "code%d_%s" % (code, where)
+
+
+POINTS += [(point(code, where), code, vctrl) for code in CODES
+           for where, vctrl in WINDOW + COMPLIANCE if where != "window_mid"]
+
 for name, code, vctrl in POINTS:
     main += band_code(code)
     main += ["alter vforce dc=%g" % vctrl, "alter vvmid dc=%g" % vctrl]
@@ -285,6 +301,12 @@ def mismatch(name):
     return 200 * (dn - up) / (dn + up)
 
 
+def spread(code, where):
+    name = point(code, where)
+    up, dn = current[name + "_up"], current[name + "_dn"]
+    return up, dn, 200 * (up - dn) / (up + dn)
+
+
 # Net charge into vctrl has to be cancelled by a wider up pulse, so a positive
 # offset means that fb lags the reference in lock.
 print("phase_offset_ps = %.3f" % (charge / icp * 1e12))
@@ -296,6 +318,19 @@ print("mismatch_mid_pct = %.3f" % mismatch("mid"))
 print("mismatch_low_pct = %.3f" % mismatch("low"))
 print("mismatch_high_pct = %.3f" % mismatch("high"))
 print("hold_leak_na = %.4f" % (leak * 1e9))
+
+# Up against dn at codes 0 and 7, negative where the sink is the weaker
+for code in CODES:
+    for where, vctrl in WINDOW + COMPLIANCE:
+        up, dn, pct = spread(code, where)
+        name = "code%d_%s" % (code, where)
+        print("%s_up_ua = %.3f" % (name, up * 1e6))
+        print("%s_dn_ua = %.3f" % (name, dn * 1e6))
+        print("%s_mismatch_pct = %.3f" % (name, pct))
+worst = max(abs(spread(code, where)[2]) for code in CODES for where, _ in WINDOW)
+ends = max(abs(spread(code, where)[2]) for code in CODES for where, _ in COMPLIANCE)
+print("pump_mismatch_pct = %.3f" % worst)
+print("pump_mismatch_compliance_pct = %.3f" % ends)
 for name in METERS:
     print("ibias_%s_ua = %.4f" % (name, currents[name] * 1e6))
 print("hold_ibias_fol_ua = %.4f" % (standby["fol"] * 1e6))

@@ -1,13 +1,13 @@
 pump alone, charge per reference cycle at zero phase error
 * ------------------------------------------------------------------------------
-* pump_alone.sp    drawn pump and OTAs, static offset at three control points
+* pump_alone.sp    drawn pump and OTAs, static offset over codes and window
 * ------------------------------------------------------------------------------
 
 * supplies
 vvdd   vdd 0 {vdd}
 vvss   vss 0 0
 
-* band 2, bias and pump enabled, through kit inverters
+* band code, bias and pump enabled, through kit inverters
 vband0_in   band0_in   0 {vdd}
 vband1_in   band1_in   0 0
 vband2_in   band2_in   0 {vdd}
@@ -76,37 +76,54 @@ echo "ibias_rep_ua = $&ibias_rep_ua"
 echo "ibias_fol_ua = $&ibias_fol_ua"
 
 * Charge per cycle over the average of the held up and dn currents, at
-* vdd/2 - 0.225 V, vdd/2 and vdd/2 + 0.225 V. Results pass between plots
-* as shell variables.
-foreach offset -0.225 0 0.225
-    setplot const
-    let vc = $supply / 2 + $offset
-    alter vvctrl dc = $&vc
-    alter vvcref dc = $&vc
+* codes 2, 0 and 7 and at vdd/2 - 0.225 V, vdd/2 and vdd/2 + 0.225 V.
+* Results pass between plots as shell variables.
+foreach code 2 0 7
+    set bit0 = $supply
+    set bit1 = $supply
+    set bit2 = $supply
+    if $code = 2
+        set bit1 = 0
+    end
+    if $code = 7
+        set bit0 = 0
+        set bit1 = 0
+        set bit2 = 0
+    end
+    alter vband0_in dc = $bit0
+    alter vband1_in dc = $bit1
+    alter vband2_in dc = $bit2
 
-    alter vup_dc dc = $supply
-    alter vupb_dc dc = 0
-    op
-    let iup = -i(vvctrl)
-    set iup = "$&iup"
-    alter vup_dc dc = 0
-    alter vupb_dc dc = $supply
-    alter vdn_dc dc = $supply
-    alter vdnb_dc dc = 0
-    op
-    let idn = i(vvctrl)
-    set idn = "$&idn"
-    alter vdn_dc dc = 0
-    alter vdnb_dc dc = $supply
+    foreach offset -0.225 0 0.225
+        setplot const
+        let vc = $supply / 2 + $offset
+        alter vvctrl dc = $&vc
+        alter vvcref dc = $&vc
 
-    * vctrl is a source here, so its current spikes at every switch edge and
-    * needs the 20 ps step limit: 100 ps moved the offsets by up to 3 ps.
-    tran 2p 220n 0 20p
-    meas tran charge integ i(vvctrl) from=136.667n to=203.333n
-    let here = charge / 2 / (($iup + $idn) / 2) * 1e12
-    echo "point $offset: up $iup A, dn $idn A, $&here ps"
-    if abs(here) > abs($worst)
-        set worst = "$&here"
+        alter vup_dc dc = $supply
+        alter vupb_dc dc = 0
+        op
+        let iup = -i(vvctrl)
+        set iup = "$&iup"
+        alter vup_dc dc = 0
+        alter vupb_dc dc = $supply
+        alter vdn_dc dc = $supply
+        alter vdnb_dc dc = 0
+        op
+        let idn = i(vvctrl)
+        set idn = "$&idn"
+        alter vdn_dc dc = 0
+        alter vdnb_dc dc = $supply
+
+        * vctrl is a source here, so its current spikes at every switch edge and
+        * needs the 20 ps step limit: 100 ps moved the offsets by up to 3 ps.
+        tran 2p 220n 0 20p
+        meas tran charge integ i(vvctrl) from=136.667n to=203.333n
+        let here = charge / 2 / (($iup + $idn) / 2) * 1e12
+        echo "code $code point $offset: up $iup A, dn $idn A, $&here ps"
+        if abs(here) > abs($worst)
+            set worst = "$&here"
+        end
     end
 end
 
