@@ -64,13 +64,13 @@ lassign [layout::block p 0 {leg1 leg2 leg4 leg5 vbp ibias vss} \
 # Sink and replica sink
 # ------------------------------------------------------------------------------
 
-# MNK as two 3u/3u units either side of the replica unit MRNK
+# MNK as two 6u/3u units either side of the replica unit MRNK
 set sinks {
-    {MNKX1  sg13_lv_nmos 3   3    vss   vss     vss}
-    {MNK_1  sg13_lv_nmos 3   3    xsnk  vbn     vss}
-    {MRNK   sg13_lv_nmos 3   3    xrk   vbn     vss}
-    {MNK_2  sg13_lv_nmos 3   3    xsnk  vbn     vss}
-    {MNKX2  sg13_lv_nmos 3   3    vss   vss     vss}
+    {MNKX1  sg13_lv_nmos 6   3    vss   vss     vss}
+    {MNK_1  sg13_lv_nmos 6   3    xsnk  vbn     vss}
+    {MRNK   sg13_lv_nmos 6   3    xrk   vbn     vss}
+    {MNK_2  sg13_lv_nmos 6   3    xsnk  vbn     vss}
+    {MNKX2  sg13_lv_nmos 6   3    vss   vss     vss}
     {MRSN   sg13_lv_nmos 2   0.13 vrep  vdd     xrk}
     {MNoff  sg13_lv_nmos 0.5 0.13 vbn   enb     vss}
 }
