@@ -29,6 +29,8 @@ The pump bench now prints the up and dn currents and their difference at codes 0
 | fast | -40 | 0.522 (code 0, high) | 0.905 (code 0, high) | -0.907, 3.057 | -0.171, 4.682 |
 | fast | 125 | -2.924 (code 7, low) | 1.129 (code 0, high) | -29.039, 2.047 | -4.276, 4.067 |
 
+The point where the fault was found, ff at 125 C and 1.14 V, lies between the corners, so it was run as well with `--corner fast --at vdd=1.14` on both trees. There the figure went from 8.386 % (code 7 at 0.345 V, -8.386 %) to 0.921 % (code 0 at 0.795 V), and the code 7 compliance end at 0.25 V from -27.635 % to -4.015 %. At -40 C and 1.14 V it reads 0.580 % before and 0.857 % after.
+
 The wider sink costs a few tenths of a percent at the high end of the window, where the OTA now pulls vbn lower. At the compliance ends the low end improved at every corner, while the high end grew at typical and fast, up to 4.68 % at fast and -40 C (code 0 at 1.01 V), because the NMOS half of the OTA runs out of range there.
 
 The pump_alone deck now runs codes 2, 0 and 7, and its worst offset covers all nine points. The following table gives its offsets at vdd/2 - 0.225 V, vdd/2 and vdd/2 + 0.225 V on the extracted pump and OTAs, before the fix (`signoff sim signoff/charge_pump.toml pump_alone -j 1` on the same copy of commit 6befc5c) and after it (`signoff run signoff/charge_pump.toml -j 2`, which printed SIGNOFF PASS). The slow corner of that configuration is ss at 125 C, where the old sink lost its headroom at code 7, and its fast corner is ff at -40 C.
