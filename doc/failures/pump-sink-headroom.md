@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The pump's sink MNK takes its gate voltage vbn from the replica OTA, which holds vrep at vcref through the half-scale replica branch (MRPS, MRSP, MRSN and MRNK). While the OTA regulates, the sink carries exactly twice the replica's current at any vctrl, so the up and dn currents match. The OTA's output range depends on vcref. At a low vcref its NMOS half starves, and vbn can rise only to about vcref plus the gate-source voltage of the PMOS pair. At a high vcref its PMOS half starves, and vbn can fall only to about vcref less the gate-source voltage of the NMOS pair. The sink must be sized so that the vbn it needs stays inside that range at every code, corner and point of the lock window (vdd/2 - 0.225 V to vdd/2 + 0.225 V).
+The pump's sink MNK takes its gate voltage vbn from the replica OTA, which holds vrep at vcref through the half-scale replica branch (MRPS, MRSP, MRSN and MRNK). While the OTA regulates, the sink carries twice the replica's current at any vctrl, so the up and dn currents match. The OTA's output range depends on vcref. At a low vcref its NMOS half starves, and vbn can rise only to about vcref plus the gate-source voltage of the PMOS pair. At a high vcref its PMOS half starves, and vbn can fall only to about vcref less the gate-source voltage of the NMOS pair. The sink must be sized so that the vbn it needs stays inside that range at every code, corner and point of the lock window (vdd/2 - 0.225 V to vdd/2 + 0.225 V).
 
 ## 2. What was seen
 
@@ -12,13 +12,13 @@ At code 7 the pump runs 12 units of the bias_gen current, which gives about 71 u
 
 The sink was widened to W/L 4, drawn as two 6u/3u units either side of the replica unit MRNK, which is now 6u/3u as well, so the 2:1 replica ratio and the dummy, MNK, MRNK, MNK, dummy row inside its tap ring are kept. In the same scratch deck on the schematic netlists (tt at 27 C, ss and ff at -40 and 125 C, 1.14 and 1.26 V), vbn then stays between 0.36 and 0.58 V over the window at codes 0 and 7.
 
-W/L 6 (18u/3u) was tried first in the same scratch deck with schematic netlists. It fixed the low end but moved the failure to the high end, where code 0 at ff and 125 C needed vbn near 0.31 V, below what the NMOS half can reach. W/L 4 leaves margin at both ends.
+W/L 6 (18u/3u) was tried first in the same scratch deck with schematic netlists. It fixed the low end but moved the failure to the high end, where code 0 at ff and 125 C needed vbn near 0.31 V, below what the NMOS half can reach. vrep then sat 55 and 79 mV under vcref at 0.795 V (1.14 V) and 0.855 V (1.26 V), and the difference grew to 1.34 % and 1.69 %. W/L 4 leaves margin at both ends.
 
 Every mV between vrep and vcref moves the sink current by 0.013 to 0.037 % over the window at codes 0 and 7 (scratch deck at typical and at ff, 125 C and 1.26 V, schematic, 5 mV in series with the OTA's input), so the replica pair's offset costs about 0.2 to 0.4 % of mismatch for each 10 mV.
 
 ## 4. Runs
 
-The pump bench now prints the up and dn currents and their difference at codes 0 and 7 over the lock window, and the `pump_mismatch` row holds the largest of them to 2 % at -40 C and 125 C of each corner. The following table gives its figures before the fix (a copy of commit 6befc5c with the new bench and row) and after it, both from `signoff sim signoff/torpor_clock.toml pump --corner C --samples 0 -j 1`, with the pump and OTAs extracted. A negative difference means the up (sink) current is the smaller one. The compliance ends (0.25 V and vdd - 0.25 V) are printed beside the figure and are not part of it.
+The pump bench now prints the up and dn currents and their difference at codes 0 and 7 over the lock window, and the `pump_mismatch` row holds the largest of them to 2 % at -40 C and 125 C of each corner. The following table gives its figures before the fix (a copy of commit 6befc5c with the new bench and row) and after it, both from `signoff sim signoff/torpor_clock.toml pump --corner C --samples 0 -j 1`, with the pump and OTAs extracted. Each worst point is given signed, with its code and window end, and a negative difference means the up (sink) current is the smaller one. The compliance ends (0.25 V and vdd - 0.25 V) are printed beside the figure and are not part of it.
 
 | Corner | Temperature (C) | pump_mismatch, before (%) | pump_mismatch, after (%) | Compliance ends, before (%) | Compliance ends, after (%) |
 |---|---|---|---|---|---|
@@ -47,6 +47,6 @@ The pump_alone deck now runs codes 2, 0 and 7, and its worst offset covers all n
 | fast | 0 | 23.91 / 6.22 / -10.21 | 24.23 / 4.04 / -13.72 |
 | fast | 7 | 8.13 / 1.65 / -5.94 | 8.24 / 0.88 / -6.81 |
 
-Before the fix the row would have failed at slow (29.50 ps at code 7). After it the worst offsets are -16.23, -9.18 and 24.23 ps against the limit of ±25 ps. The fast corner's 24.23 ps at code 0 and vdd/2 - 0.225 V was 23.91 ps on the old sink, so that small margin comes from the pump's switching at the lowest current and not from the sink.
+Before the fix the pump_offset row would have failed at slow (29.50 ps at code 7). After it the worst offsets are -16.23, -9.18 and 24.23 ps against the limit of ±25 ps. The fast corner's 24.23 ps at code 0 and vdd/2 - 0.225 V was 23.91 ps on the old sink, so that small margin comes from the pump's switching at the lowest current and not from the sink.
 
-The sigma of the phase offset over 20 mismatch samples (`signoff sim signoff/torpor_clock.toml pump --corner typical --samples 20 -j 1`, extracted pump and OTAs) is 8.20 ps against the limit of 20 ps, and 6.89 ps in the clean-clone CI run of commit 1bbe067 on the old sink. Hold leakage at 125 C reads 0.3622, 0.3256 and 0.3754 nA at typical, slow and fast (limit 5 nA).
+The sigma of the phase offset over 20 mismatch samples (`signoff sim signoff/torpor_clock.toml pump --corner typical --samples 20 -j 1`, extracted pump and OTAs) is 8.20 ps against the limit of 20 ps, and was 6.89 ps in the clean-clone CI run of commit 1bbe067 on the old sink. The estimate of a sigma from 20 samples is uncertain by about 16 %, so the two do not differ by much more than that. Hold leakage at 125 C reads 0.3622, 0.3256 and 0.3754 nA at typical, slow and fast (limit 5 nA).
