@@ -185,8 +185,8 @@ C {lab_pin.sym} 500 340 0 0 {name=l130 lab=gctrl_n}
 C {lab_pin.sym} 540 370 0 0 {name=l131 lab=xsnk}
 C {lab_pin.sym} 540 340 0 0 {name=l132 lab=vss}
 T {up steers the sink to vctrl} 480 430 0 0 0.2 0.2 {}
-T {W/L 4, two 6u/3u units: vbn 0.36 to 0.58 V over the window, inside the replica OTA's swing.} 300 470 0 0 0.12 0.12 {}
-T {At W/L 2 vbn needed over 0.75 V at code 7, ff, 125 C; at W/L 6 under 0.31 V at code 0.} 300 490 0 0 0.12 0.12 {}
+T {W/L 4, two 6u/3u units: vbn 0.36 to 0.58 V over the window, inside the replica OTA's swing} 300 470 0 0 0.12 0.12 {}
+T {At W/L 2 vbn needed over 0.75 V at code 7, ff, 125 C; at W/L 6 under 0.31 V at code 0} 300 490 0 0 0.12 0.12 {}
 T {4u/0.13u switches: 26 mV at 71 uA, as MRSN at half current} 480 450 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 340 0 0 {name=MSND l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 310 0 0 {name=l133 lab=vdump}
