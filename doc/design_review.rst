@@ -268,10 +268,13 @@ with the run that covers each one, or the later work that will.
        source current at the lock window's end, because the replica OTA
        pins vbn near 0.75 V.
      - Erodes static phase error
-     - Not fixed yet. The sink is to be widened or the replica OTA's output
-       range extended, and the pump redrawn.
-     - Later work: a ``pump_mismatch`` row on the pump bench at codes 0 and 7
-       over the lock window, every corner and both temperature ends.
+     - The sink is drawn at W/L 4 (two 6u/3u units, replica 6u/3u), which
+       keeps vbn between 0.36 and 0.58 V over the window at codes 0 and 7.
+       W/L 6 moved the loss of regulation to code 0 at the window's top,
+       where vbn would have to reach 0.31 V.
+     - pump bench, row ``pump_mismatch`` (at most 2 %) at codes 0 and 7
+       over the lock window, every corner, -40 C and 125 C, with the
+       compliance ends printed beside it.
    * - D3
      - The pump benches fed the pump and OTAs from ideal 4.5, 5 and 5 uA
        sources, while bias_gen gives 3.57 to 5.92 uA over the corners.
@@ -282,8 +285,10 @@ with the run that covers each one, or the later work that will.
    * - D4
      - The pump benches ran code 2 only, so D2 was invisible.
      - Coverage
-     - Not fixed yet.
-     - Later work: codes 0 and 7 and the compliance ends in both benches.
+     - The pump bench prints the up and down currents at codes 0 and 7 at
+       the window's ends and middle and at the compliance ends, and
+       ``pump_alone`` runs codes 2, 0 and 7.
+     - pump bench and ``pump_alone`` (``pump_offset``, worst of nine points).
    * - D5
      - Standby exit was never simulated on transistors, so the claim that
        the held voltage is undisturbed at wake was unmeasured.

@@ -81,6 +81,8 @@ rows = [
  ("Model against transistors, phase step (%)", "at most 20", "loop", "phase_step_error_pct", "", "model against transistors (pump and OTAs extracted)", "loop bench, model comparison"),
  ("Model against transistors, frequency step (%)", "at most 20", "loop", "frequency_step_error_pct", "", "model against transistors (pump and OTAs extracted)", "loop bench, model comparison"),
  ("Hold leakage onto the filter at 125 C (nA)", "at most 5", "pump", "hold_leak_na", "", CORE, "pump bench"),
+ ("Up and down current difference, codes 0 and 7 over the lock window, -40 C (%)", "at most 2 (project row)", "pump", "pump_mismatch_pct", "_temp_-40", CORE, "pump bench"),
+ ("Up and down current difference, codes 0 and 7 over the lock window, 125 C (%)", "at most 2 (project row)", "pump", "pump_mismatch_pct", "_temp_125", CORE, "pump bench"),
  ("Divider top clock (MHz)", "at least 1100", "divider", "div_fmax_mhz", "", "schematic", "divider bench"),
  ("div4 edges with stage 2 held (count)", "0 (project row)", "divider", "div4_toggles_held", "", "schematic", "divider bench"),
  ("div4 slip from one div2 period of stage 2 held (div2 periods)", "0.95 to 1.05 (project row)", "divider", "div4_slip_div2_periods", "", "schematic", "divider bench"),
