@@ -151,29 +151,27 @@ SIGNOFF PASS.
 
 The `pump_alone` deck drives up and dn through kit inverters with coincident
 250 ps pulses at 30 MHz and prints the worst charge per cycle over the pump
-current at three control voltages. The pump and both OTAs take their bias
-currents from a bias_gen instance, as in the core, whose schematic netlist
-the configuration includes. The extracted figures below come from the
-clean-clone CI run of commit 907704b (section 1). The schematic figures come
-from `signoff sim signoff/charge_pump.toml pump_alone --schematic` on commit
-0674d4f, with the same driver sizes, no wire loads and the same bias_gen.
+current at codes 2, 0 and 7 and three control voltages each. The pump and both
+OTAs take their bias currents from a bias_gen instance, as in the core, whose
+schematic netlist the configuration includes. The figures below come from
+`signoff run signoff/charge_pump.toml -j 2` on commit 844e7aa, which printed
+SIGNOFF PASS, on the extracted cells with the sink at W/L 4. Those of the
+earlier sink at W/L 2 come from the same deck on commit 6befc5c.
 
-| pump_offset (ps), limit +-25 | Typical | Slow | Fast |
+| pump_offset (ps), limit +-25, at vdd/2 - 0.225 V, vdd/2, vdd/2 + 0.225 V | Typical | Slow | Fast |
 |---|---|---|---|
-| Extracted, vdd/2 - 0.225 V, vdd/2, vdd/2 + 0.225 V | 8.85, -6.15, -16.35 | 10.57, -7.90, -12.42 | 15.92, 3.87, -9.06 |
-| Schematic, the same points | 12.19, 1.41, -12.55 | 18.23, -0.79, -15.95 | 16.04, 8.25, -8.79 |
+| Code 2 | 7.94, -6.13, -15.17 | 2.89, -7.21, -8.18 | 16.45, 3.60, -10.24 |
+| Code 0 | 12.00, -5.60, -16.23 | 3.12, -6.79, -8.94 | 24.23, 4.04, -13.72 |
+| Code 7 | 3.13, -5.36, -13.05 | 8.60, -3.32, -9.18 | 8.24, 0.88, -6.81 |
+| Code 7, sink at W/L 2 | 6.51, -4.90, -12.50 | 29.50, 5.69, 0.87 | 8.13, 1.65, -5.94 |
 | Pump bias from bias_gen (uA) | 4.54 | 4.98 | 4.42 |
 
-On the merged-finger netlists (clean-clone CI run of commit 1bbe067) the
-worst points read -16.35, -12.43 and 15.92 ps, as in the table.
-
-With the earlier ideal 4.5 and 5 uA sources and the unit-device follower the
-worst points read -16.10, -10.34 and 15.49 ps (clean-clone CI run of commit
-db6f9ca). bias_gen's pump current at these three corners stays within 11 % of
-4.5 uA. In a slow run of the earlier deck with ideal bias sources, the
-multi-finger follower read within 0.3 ps of its schematic netlist at
-vdd/2 + 0.225 V, where the unit-device drawing was 3 ps away (an ngspice run
-outside the sign-off command).
+The earlier sink would have failed the row at slow (ss, 125 C), where it lost
+its headroom at code 7. The thinnest margin is now code 0 at fast, 24.23 ps
+against 25 ps, which read 23.91 ps on the earlier sink, so it comes from the
+pump's switching at its lowest current rather than from the sink. The sink's
+sizing and the up and down currents at codes 0 and 7 over the window are
+given in `doc/failures/pump-sink-headroom.md`.
 
 The following table sets the figures that a layout can move on the extracted
 cells beside the schematic's. The schematic figures come from the clean-clone
