@@ -52,3 +52,7 @@ Single runs at typical (`signoff sim`, with one other bench on the machine) agai
 | Pump bench, one mismatch sample | 29 | 13 | nominal figures identical, sigma of the phase offset 7.19 to 6.89 ps on other random draws |
 
 The clean-clone CI run of commit 1bbe067 then took 1,522 seconds of wall time and 8,900 CPU seconds for `make signoff` (8,821 user and 79 system), and about 32 minutes for the whole of `.ci/run`, with 145 tests passed, the drawn cells' configuration at SIGNOFF PASS, the analog core at SIGNOFF OPEN with only the pending band_temperature_hold failing, and every fault caught. The loop bench took 2,368 CPU seconds over three corners against 4,086 in the run of d6fdbb9, the model bench 1,904 against 2,346 and the pump bench 382 against 700. That is inside both the 45 minutes and the 12,000 CPU seconds.
+
+## With the wake bench and the pump at codes 0 and 7
+
+The clean-clone CI run of commit 238a67e, which adds the wake bench (six runs, each with the ring's restart at 40 ps steps), the pump_mismatch row at -40 C and 125 C and pump_alone over codes 2, 0 and 7, passed (exit 0, 150 tests, the drawn cells' configuration at SIGNOFF PASS, the analog core at SIGNOFF OPEN with 41 of 42 items and only the pending band_temperature_hold failing, every fault caught) in 2,445 seconds of wall time but 14,531 CPU seconds, over the 12,000. The benches took 10,928 of them: wake 2,329, loop 2,830, model 2,208, vco 1,050, drift 1,019, pump 931, flow 486 and logic 75, every older bench 15 to 20 % above the run of 1bbe067 for the same decks. The three pump_alone corners took about 800 seconds of wall time each and the faults 515 seconds. Not yet done: the ring's restart in the wake bench (about 300 CPU seconds a run) is to move to a characterisation run outside CI, since the wake_step row needs only the held run of about 60 seconds, and pump_alone's 20 ps steps are to be measured against coarser ones.
