@@ -37,9 +37,6 @@ BAND      = 3
 COARSE    = 0.5e-9
 FINE      = 40e-12
 
-CONTROLS = ["band0", "band1", "band2", "bias_en", "vco_en", "kick", "pump_en",
-            "preset", "presetb", "hold", "pfd_rst", "div_rstb", "div4_rstb"]
-
 
 def plan():
     rising = START + PERIOD * np.arange(WAKE + KICK + SETTLE + WINDOW + 2)
