@@ -10,7 +10,7 @@ CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLIST := $(CELLS:%=build/spice/%.spice)
 
 .PHONY: all setup netlist gds layout layout-plots test signoff crossings flow plots cases model standby \
-        standby-sweep standby-wake clean
+        standby-sweep standby-wake standby-ring clean
 
 all: netlist layout
 
@@ -145,10 +145,10 @@ plots: setup
 # Standby characterisation, outside sign-off
 # ------------------------------------------------------------------------------
 
-# The sweep and the wake on transistors take one core each, side by side.
+# The sweep and the two wakes on transistors take one core each, side by side.
 standby: setup netlist layout model
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	@status=0; $(MAKE) -j 2 -k standby-sweep standby-wake || status=1; \
+	@status=0; $(MAKE) -j 3 -k standby-sweep standby-wake standby-ring || status=1; \
 	$(PYTHON) tools/standby_plot.py build/standby/sweep/spec doc/plots/relock_hold.png || status=1; \
 	exit $$status
 
@@ -163,6 +163,14 @@ standby-wake:
 	signoff sim signoff/standby.toml standby_wake --corner typical --at temp=125 -j 1 \
 	    --out build/standby/wake > build/standby/wake.log 2>&1 || { cat build/standby/wake.log; exit 1; }
 	cat build/standby/wake.log
+
+# The ring's restart after the wake bench's held wake, at every corner and
+# both temperature ends
+standby-ring:
+	@mkdir -p build/standby
+	signoff sim signoff/standby.toml wake_ring --corner typical,slow,fast --at temp=-40,125 -j 1 \
+	    --out build/standby/ring > build/standby/ring.log 2>&1 || { cat build/standby/ring.log; exit 1; }
+	cat build/standby/ring.log
 
 clean:
 	rm -rf build

@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loop as loop_bench                                    # noqa: E402
+import wake as wake_bench                                    # noqa: E402
 from torpor import blocks, measure, model, oscillator        # noqa: E402
 from torpor.spice import Corner, SimulationError, netlist_source, run  # noqa: E402
 
@@ -149,44 +150,18 @@ def sweep_figures(rows, threshold):
 # Wake on transistors
 # ------------------------------------------------------------------------------
 
-# Wake timing of torpor_ctrl in reference cycles: standby passes a two-flop
-# synchroniser, kick stays high for KICK cycles, the count settles for SETTLE
-# cycles after kick falls and then counts both div4 edges over WINDOW cycles.
-PERIOD  = 1 / REFERENCE
-START   = 10e-9
-WAKE    = 3
-KICK    = 24
-SETTLE  = 8
-WINDOW  = 32
-LATENCY = 1e-9
-SWING   = 0.03
-
-
-def wake_plan():
-    rising = START + PERIOD * np.arange(WAKE + KICK + SETTLE + WINDOW + 2)
-    woken = rising[WAKE] + LATENCY
-    kicked = rising[WAKE + KICK] + LATENCY
-    opened = rising[WAKE + KICK + SETTLE]
-    closed = rising[WAKE + KICK + SETTLE + WINDOW]
-    return dict(rising=rising, woken=woken, kicked=kicked, opened=opened, closed=closed, stop=closed + 0.2 * PERIOD)
-
-
-def wake_levels(band, plan):
-    """Standby until the wake, then the wake state with kick, the divider's fb stage and the PFD held."""
-    levels = {f"band{bit}": [band >> bit & 1] for bit in range(3)}
-    levels.update(preset=[0], presetb=[1], pfd_rst=[1], div_rstb=[0])
-    for name in ("bias_en", "vco_en", "pump_en", "div4_rstb"):
-        levels[name] = [0, plan["woken"]]
-    levels.update(hold=[1, plan["woken"]], kick=[0, plan["woken"], plan["kicked"]])
-    return levels
+# The wake follows torpor_ctrl's sequence as the wake bench drives it, and
+# counts both div4 edges over WINDOW reference cycles.
+WINDOW = 32
+SWING  = 0.03
 
 
 def wake_deck(corner, band, vctrl, vcref, plan):
     lines = [f"* wake from standby at {corner.name}, {corner.temp:g} C",
              corner.includes("vco", "divider", "charge_pump", "pll_core", stdcells=True), "",
              "vdd vdd 0 {vdd}", "",
-             *loop_bench.stimulus(corner, loop_bench.clock_edges(list(plan["rising"]), PERIOD),
-                                  wake_levels(band, plan)), "",
+             *loop_bench.stimulus(corner, loop_bench.clock_edges(list(plan["rising"]), wake_bench.PERIOD),
+                                  wake_bench.levels(plan, band)), "",
              "xcore ref_clk clk_out band0 band1 band2 bias_en vco_en kick pump_en preset presetb hold",
              "+ pfd_rst div_rstb div4_rstb up dn div2 div4 fb vdd 0 pll_core",
              "xload clk_out 0 cap_cmim w=11.5u l=11.5u",
@@ -226,7 +201,7 @@ def wake_run(corner, found):
     vctrl = locked + row["droop_mv"] * 1e-3
     figure("points_lock_vctrl_v", locked, 6, "schematic (vco level on its own bias_gen)")
     figure("transistor_wake_start_vctrl_v", vctrl, 6, "schematic")
-    plan = wake_plan()
+    plan = wake_bench.plan(WINDOW, tail=0.2)
     _, seconds = run(corner.folder, "wake", wake_deck(corner, band, vctrl, vctrl, plan), minutes=90)
     time, wave = measure.read_wrdata(corner.folder / "wake.txt",
                                      ["v(ref_clk)", "v(div4)", "v(xcore.clk_div)", "v(xcore.vctrl)"])

@@ -7,7 +7,10 @@
 # inverters: bias_en, vco_en, pump_en and div4_rstb rise and hold falls on one
 # reference edge, kick stays high for 24 reference cycles, and the PFD and the
 # divider's fb stage stay in reset, as they do while the wake count runs.
+# With --ring the ring's restart follows, which is characterisation outside
+# sign-off.
 
+import argparse
 import resource
 import sys
 from pathlib import Path
@@ -38,20 +41,21 @@ COARSE    = 0.5e-9
 FINE      = 40e-12
 
 
-def plan():
-    rising = START + PERIOD * np.arange(WAKE + KICK + SETTLE + WINDOW + 2)
+def plan(window=WINDOW, tail=0.1):
+    """Reference edges and wake times of torpor_ctrl, with a count window of window cycles."""
+    rising = START + PERIOD * np.arange(WAKE + KICK + SETTLE + window + 2)
     woken = rising[WAKE] + LATENCY
     kicked = rising[WAKE + KICK] + LATENCY
     opened = rising[WAKE + KICK + SETTLE]
-    closed = rising[WAKE + KICK + SETTLE + WINDOW]
+    closed = rising[WAKE + KICK + SETTLE + window]
     return dict(rising=rising, woken=woken, kicked=kicked, opened=opened, closed=closed,
-                handover=kicked - HANDOVER, stop=closed + 0.1 * PERIOD)
+                handover=kicked - HANDOVER, stop=closed + tail * PERIOD)
 
 
-def levels(times):
+def levels(times, band=BAND):
     """Standby until the wake, then the wake state with kick high and the PFD and fb stage held."""
     woken, kicked = times["woken"], times["kicked"]
-    wave = {f"band{bit}": [BAND >> bit & 1] for bit in range(3)}
+    wave = {f"band{bit}": [band >> bit & 1] for bit in range(3)}
     wave.update(preset=[0], presetb=[1], pfd_rst=[1], div_rstb=[0])
     for name in ("bias_en", "vco_en", "pump_en", "div4_rstb"):
         wave[name] = [0, woken]
@@ -79,7 +83,7 @@ def shifted(changes, offset):
 # the held voltages within 1 uV of 40 ps steps (typical, 125 C). Every node
 # voltage is then handed over through .ic, 20 ns before kick falls, to a run
 # at 40 ps steps in which the ring starts and is measured.
-def deck(corner, times, name, offset=0.0, state=None):
+def deck(corner, times, name, offset=0.0, state=None, keep_state=True):
     high = corner.vdd
     edges = []
     for edge in times["rising"]:
@@ -112,7 +116,7 @@ def deck(corner, times, name, offset=0.0, state=None):
                   ".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii", "option method=trap",
                   f"tran {times['handover']:.6e} {times['handover']:.6e} 0 {COARSE:g}",
                   f"wrdata {name}.txt v(ref_clk) v(xcore.vctrl) v(xcore.vcref)",
-                  "linearize", f"write {name}_state.raw", ".endc", ".end", ""]
+                  *(["linearize", f"write {name}_state.raw"] if keep_state else []), ".endc", ".end", ""]
     else:
         lines += ["* every node as the wake run left it", *(f".ic v({node})={value:.9e}" for node, value in state.items()), "",
                   ".control", "set wr_singlescale", "set wr_vecnames", "option method=trap",
@@ -150,18 +154,14 @@ def last_state(path):
 # Bench
 # ------------------------------------------------------------------------------
 
-def main():
+def main(ring):
     corner = Corner()
     vctrl = corner.vdd / 2
     times = plan()
     out = [f"wake_band = {BAND}", f"wake_held_vctrl_v = {vctrl:.4f}"]
 
-    # the same ring before standby, free-running at the held voltage
-    held, = oscillator.points(corner, "held", [(BAND, vctrl)], stop=60e-9, step=20e-12, start=20e-9)
-    out.append(f"held_ring_mhz = {held / 1e6:.3f}")
-
     # wake, with the ring held by kick
-    _, seconds = run(corner.folder, "wake", deck(corner, times, "wake"), minutes=30)
+    _, seconds = run(corner.folder, "wake", deck(corner, times, "wake", keep_state=ring), minutes=30)
     out.append(f"wake_cpu_s = {seconds:.0f}")
     time, wave = measure.read_wrdata(corner.folder / "wake.txt", ["v(ref_clk)", "v(xcore.vctrl)", "v(xcore.vcref)"])
     if time[-1] < 0.999 * times["handover"]:
@@ -180,11 +180,23 @@ def main():
         out.append(f"wake_{net}_step_mv = {(after - before) * 1e3:.4f}")
         out.append(f"wake_{net}_peak_mv = {peak * 1e3:.3f}")
     out.append(f"wake_step_mv = {max(steps) * 1e3:.4f}")
+    if ring:
+        out += restart(corner, times, time, wave)
+
+    print("\n".join(out))
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"bench_cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.0f}")
+
+
+def restart(corner, times, time, wave):
+    """The ring once it runs after the wake, against the same ring free-running before standby."""
+    out = []
+    held, = oscillator.points(corner, "held", [(BAND, corner.vdd / 2)], stop=60e-9, step=20e-12, start=20e-9)
+    out.append(f"held_ring_mhz = {held / 1e6:.3f}")
     half = corner.vdd / 2
     reference = measure.crossings(time, wave["v(ref_clk)"], half)
     delay = float(np.mean(reference - times["rising"][:reference.size]))
 
-    # the ring once it runs, against the same ring before standby
     offset = times["handover"]
     state = last_state(corner.folder / "wake_state.raw")
     _, seconds = run(corner.folder, "running", deck(corner, times, "running", offset, state), minutes=30)
@@ -194,15 +206,14 @@ def main():
                                 times["closed"] + delay - offset)
     out.append(f"wake_ring_mhz = {running / 1e6:.3f}")
     out.append(f"wake_ring_error_pct = {(running / held - 1) * 100:.3f}")
-
-    print("\n".join(out))
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"bench_cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.0f}")
+    return out
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="Held filter voltages across the end of standby")
+    parser.add_argument("--ring", action="store_true", help="also restart the ring and measure it")
     try:
-        main()
+        main(parser.parse_args().ring)
     except (SimulationError, measure.MeasureError) as error:
         print(f"wake bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -27,17 +27,17 @@ def record(total, below, above):
 # ------------------------------------------------------------------------------
 
 def test_wake_plan_follows_the_logic():
-    plan = standby.wake_plan()
-    period = standby.PERIOD
+    plan = standby.wake_bench.plan(standby.WINDOW, tail=0.2)
+    period = standby.wake_bench.PERIOD
     assert plan["kicked"] - plan["woken"] == pytest.approx(24 * period)
-    assert plan["opened"] - plan["kicked"] == pytest.approx(8 * period - standby.LATENCY)
+    assert plan["opened"] - plan["kicked"] == pytest.approx(8 * period - standby.wake_bench.LATENCY)
     assert plan["closed"] - plan["opened"] == pytest.approx(32 * period)
     assert plan["rising"][-1] > plan["stop"] > plan["closed"]
 
 
 def test_wake_levels_start_in_standby():
-    plan = standby.wake_plan()
-    levels = standby.wake_levels(5, plan)
+    plan = standby.wake_bench.plan(standby.WINDOW, tail=0.2)
+    levels = standby.wake_bench.levels(plan, 5)
     assert [levels[f"band{bit}"][0] for bit in range(3)] == [1, 0, 1]
     assert levels["hold"] == [1, plan["woken"]]
     assert levels["vco_en"] == [0, plan["woken"]]

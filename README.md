@@ -291,15 +291,17 @@ operating point, with vctrl and vcref held at vdd/2 and band 3, at 20 MHz.
 The logic's wake sequence arrives through kit inverters: bias_en, vco_en,
 pump_en and div4_rstb rise and hold falls on one reference edge, kick stays
 high for 24 cycles, and the PFD and the fb stage stay in reset as during the
-wake count. It prints the change of vctrl and vcref 1 us after standby ends
-(`wake_step_mv`, row `wake_step` at -40 C and 125 C at every corner), their
-deepest excursion before then, and the ring's frequency over two reference
-cycles from the eighth after kick falls, against a points deck of the same
-ring at the held voltage. The wake itself runs at steps of up to 0.5 ns while
-kick holds the ring, and hands every node voltage through .ic, 20 ns before
-kick falls, to a run at 40 ps steps in which the ring starts. At typical the
-two runs read the held voltages and the ring within 1 uV and 0.01 MHz of one
-run at 40 ps over four cycles, for 55 % of its CPU time.
+wake count. It runs at steps of up to 0.5 ns while kick holds the ring and
+prints the change of vctrl and vcref 1 us after standby ends
+(`wake_step_mv`, row `wake_step` at -40 C and 125 C at every corner) and
+their deepest excursion before then. The ring's restart after that wake is
+characterisation outside sign-off (`make standby-ring`, bench `wake_ring` of
+`signoff/standby.toml`). Every node voltage is handed over through .ic, 20 ns
+before kick falls, to a run at 40 ps steps in which the ring starts, and its
+frequency over two reference cycles from the eighth after kick falls is
+compared with a points deck of the same ring at the held voltage. At typical
+the two runs read the held voltages and the ring within 1 uV and 0.01 MHz of
+one run at 40 ps over four cycles, for 55 % of its CPU time.
 
 The `model` bench measures every block at the corner (band table over the
 control window, pump currents of every band, PFD reset, hold leakage with every
