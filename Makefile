@@ -145,7 +145,7 @@ plots: setup
 # Standby characterisation, outside sign-off
 # ------------------------------------------------------------------------------
 
-# The sweep and the two wakes on transistors take one core each, side by side.
+# The sweep and the transistor wake take a core each and the ring restarts two, side by side.
 standby: setup netlist layout model
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	@status=0; $(MAKE) -j 3 -k standby-sweep standby-wake standby-ring || status=1; \
@@ -168,7 +168,7 @@ standby-wake:
 # both temperature ends
 standby-ring:
 	@mkdir -p build/standby
-	signoff sim signoff/standby.toml wake_ring --corner typical,slow,fast --at temp=-40,125 -j 1 \
+	signoff sim signoff/standby.toml wake_ring --corner typical,slow,fast --at temp=-40,125 -j 2 \
 	    --out build/standby/ring > build/standby/ring.log 2>&1 || { cat build/standby/ring.log; exit 1; }
 	cat build/standby/ring.log
 

@@ -538,7 +538,7 @@ command below.
 
 .. begin tables written by tools/datasheet_table.py
 
-The figures below were printed by the clean-clone CI run of commit 1bbe067
+The figures below were printed by the clean-clone CI run of commit d6b83c1
 (verdict OPEN), and written here from that run's folder by
 ``tools/datasheet_table.py``.
 
@@ -625,43 +625,43 @@ figure that its bench printed at the others is shown in italics.
    * - Least loop bandwidth over bands and lock points (``bandwidth_low``)
      - at least 0.7
      - MHz
-     - 0.935
-     - 0.755
-     - 1.162
+     - 0.936
+     - 0.756
+     - 1.163
      - met
      - model (linear loop on the block figures)
      - model bench
    * - Greatest loop bandwidth over bands and lock points (``bandwidth_high``)
      - at most 2
      - MHz
-     - 1.508
-     - 1.219
-     - 1.706
+     - 1.51
+     - 1.22
+     - 1.709
      - met
      - model (linear loop on the block figures)
      - model bench
    * - Least phase margin over bands and lock points (``phase_margin``)
      - at least 50
      - deg
-     - 53.17
-     - 55.36
-     - 52.45
+     - 53.16
+     - 55.35
+     - 52.43
      - met
      - model (linear loop on the block figures)
      - model bench
    * - Static phase error of the locked transistor loop (``phase_error_loop``)
      - -60 to 60
      - ps
-     - -0.34
-     - -5.81
-     - 2.83
+     - -0.07
+     - -4.87
+     - 2.3
      - met
      - schematic and extracted layout
      - loop bench, settling run
    * - Sigma of the pump's phase offset over mismatch (``phase_error_mismatch``)
      - at most 20
      - ps
-     - 6.8945
+     - 8.1976
      - not measured
      - not measured
      - met
@@ -670,27 +670,27 @@ figure that its bench printed at the others is shown in italics.
    * - Reference spur at 480 MHz (``reference_spur``)
      - at most -35
      - dBc
-     - -60.6
-     - -60.1
-     - -56.2
+     - -58.5
+     - -59.1
+     - -60.7
      - met
      - schematic and extracted layout
      - loop bench, transistor run
    * - Integrated jitter, 10 kHz to 10 MHz at 480 MHz, estimated from .noise and the ring's impulse sensitivity (``jitter``)
      - at most 15
      - ps
-     - 11.296
-     - 12.303
-     - 9.304
+     - 11.294
+     - 12.298
+     - 9.302
      - met
      - model (noise budget)
      - model bench, noise budget
    * - Integrated jitter, stretch limit (``jitter_stretch``)
      - at most 10
      - ps
-     - 11.296
-     - 12.303
-     - 9.304
+     - 11.294
+     - 12.298
+     - 9.302
      - stretch, missed
      - model (noise budget)
      - model bench, noise budget
@@ -699,7 +699,7 @@ figure that its bench printed at the others is shown in italics.
      - mW
      - 9.6
      - *8.14*
-     - *10.58*
+     - *10.59*
      - met
      - schematic and extracted layout
      - loop bench, transistor run
@@ -707,8 +707,8 @@ figure that its bench printed at the others is shown in italics.
      - at most 50 at typical
      - uA
      - 21.97
-     - *21.47*
-     - *25.16*
+     - *21.5*
+     - *25.12*
      - stretch, met
      - schematic and extracted layout
      - loop bench, standby point
@@ -742,18 +742,18 @@ figure that its bench printed at the others is shown in italics.
    * - Spread of the phase error over the last 16 reference cycles, typical corner (``lock_typical``)
      - at most 20 at typical
      - ps
-     - 3.1
-     - *8.16*
-     - *1.17*
+     - 2.55
+     - *6.08*
+     - *1.04*
      - met
      - schematic and extracted layout
      - loop bench, settling run
    * - Spread of the phase error over the last 16 reference cycles (``lock``)
      - at most 20
      - ps
-     - 3.1
-     - 8.16
-     - 1.17
+     - 2.55
+     - 6.08
+     - 1.04
      - met
      - schematic and extracted layout
      - loop bench, settling run
@@ -787,18 +787,18 @@ figure that its bench printed at the others is shown in italics.
    * - Model against transistors, response to a reference phase step (``model_phase_step``)
      - at most 20
      - %
-     - 5.84
-     - 7.31
-     - 4.44
+     - 5.68
+     - 7.32
+     - 4.43
      - met
      - schematic and extracted layout
      - loop bench, model comparison
    * - Model against transistors, response to a reference frequency step (``model_frequency_step``)
      - at most 20
      - %
-     - 1.32
-     - 1.17
-     - 2.69
+     - 1.63
+     - 1.68
+     - 2.88
      - met
      - schematic and extracted layout
      - loop bench, model comparison
@@ -958,12 +958,30 @@ figure that its bench printed at the others is shown in italics.
    * - Leakage onto vcref and vctrl in standby at 125 C (``hold_leakage``)
      - at most 5
      - nA
-     - 0.3623
+     - 0.3622
      - 0.3256
-     - 0.3758
+     - 0.3754
      - met
      - schematic and extracted layout
      - pump bench
+   * - Change of vctrl or vcref 1 us after standby ends, whole core on transistors (``wake_step``)
+     - at most 5
+     - mV
+     - 0.0427 / 0.0399
+     - 0.0818 / 0.0758
+     - 0.0016 / 0.0128
+     - met
+     - schematic and extracted layout
+     - wake bench, wake run, -40 C, 125 C
+   * - Largest difference of the up and down currents at codes 0 and 7 over the lock window (``pump_mismatch``)
+     - at most 2
+     - %
+     - 0.772 / 0.652
+     - 0.786 / 0.551
+     - 0.905 / 1.129
+     - met
+     - schematic and extracted layout
+     - pump bench, -40 C, 125 C
    * - bias_gen supply current in standby (``bias_standby``)
      - at most 20
      - uA
@@ -991,7 +1009,7 @@ The following goal combines rows of the table above.
    * - ``static_phase_error_ps``
      - ``abs(spec.phase_error_loop) + 3 * spec.phase_error_mismatch``
      - at most 60
-     - 26.4934
+     - 29.4628
      - met
 
 The same run printed the following figures, which hold no limit of their own.
@@ -1023,37 +1041,37 @@ The same run printed the following figures, which hold no limit of their own.
      - model bench
    * - Loop bandwidth at 480 MHz, searched band
      - MHz
-     - 1.108
+     - 1.109
      - 0.819
-     - 1.494
+     - 1.495
      - model (linear loop on the block figures)
      - model bench
    * - Phase margin at 480 MHz, searched band
      - deg
      - 60.36
      - 62.07
-     - 57.85
+     - 57.84
      - model (linear loop on the block figures)
      - model bench
    * - Share of the jitter from the ring's bias chain
      - %
-     - 83.202
-     - 73.941
-     - 83.619
+     - 83.164
+     - 73.907
+     - 83.564
      - model (noise budget)
      - model bench, noise budget
    * - Static phase error, whole transistor loop
      - ps
-     - 21.56
-     - 45.94
-     - 13.9
+     - 27.25
+     - 45.63
+     - 12.12
      - schematic and extracted layout
      - loop bench, transistor run
    * - Phase error spread, whole transistor loop
      - ps
-     - 8.06
-     - 11.41
-     - 14.97
+     - 14.42
+     - 15.17
+     - 12
      - schematic and extracted layout
      - loop bench, transistor run
    * - Cold start to lock, 30 MHz reference
@@ -1125,8 +1143,8 @@ run (verdict PASS), gave the following area, wiring capacitance, DRC and LVS.
      - no violation
      - 18 devices and 7 ports match
    * - pump
-     - 10,844
-     - 603.0
+     - 11,174
+     - 612.2
      - no violation
      - 44 devices and 15 ports match
 
@@ -1216,7 +1234,7 @@ its figures names its run, as described in the following table.
 
 The tuning curves, the lock transient and the phase noise were made by
 ``tools/plots.py`` (``make plots``) from the clean-clone CI run of commit
-d6fdbb9, the run of section 5.
+d6b83c1, the run of section 5.
 
 The tuning curves of every band at each corner come from the vco bench
 (schematic).

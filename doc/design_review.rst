@@ -262,7 +262,14 @@ with the run that covers each one, or the later work that will.
        the 45 minutes but 1,186 seconds over the 12,000 that a 2-core machine
        needs. With the merged fingers, the clean-clone CI run of commit
        1bbe067 took 25 minutes and 8,900 CPU seconds for ``make signoff``
-       (about 32 minutes for the whole of ``.ci/run``).
+       (about 32 minutes for the whole of ``.ci/run``). The wake bench and
+       the pump at codes 0 and 7 took the run of commit 238a67e to 14,531
+       CPU seconds on a slower machine. The wake bench now stops at the
+       hand-over, and the ring's restart is the standby characterisation's
+       ``wake_ring`` bench. The clean-clone CI run of commit d6b83c1 took
+       930 seconds and 5,815 CPU seconds for ``make signoff`` and 933
+       seconds for the whole of ``.ci/run``, with each bench's CPU seconds
+       in the README, section 5.
    * - D2
      - At ff, 125 C and 1.14 V, code 7, the sink current is 7.7 % under the
        source current at the lock window's end, because the replica OTA
@@ -296,11 +303,13 @@ with the run that covers each one, or the later work that will.
      - A wake bench runs the whole core on transistors from the standby
        operating point, with the logic's wake sequence through kit
        inverters and the PFD and the fb stage held, and prints the change
-       of vctrl and vcref 1 us after standby ends, the deepest excursion
-       before then and the ring's frequency once it runs. No step was seen,
-       so the order of the controls is unchanged.
+       of vctrl and vcref 1 us after standby ends and the deepest excursion
+       before then. The ring's frequency once it runs comes from the same
+       wake continued at 40 ps steps. No step was seen, so the order of the
+       controls is unchanged.
      - wake bench, row ``wake_step`` (at most 5 mV) at every corner, at
-       -40 C and 125 C.
+       -40 C and 125 C; the ring's restart in ``make standby-ring`` at the
+       same corners and temperatures (``doc/standby.md``).
    * - D6
      - With auto-recalibration off, a reference jump while locked released
        the PFD with the divider held, because a stale release flag was

@@ -39,7 +39,7 @@ of the sign-off configuration at each corner with its status, source and run, wr
 The table gives each figure of the specification at the typical, slow and
 fast corners, with its source and the run that made it. Every figure was
 printed by the sign-off command's benches in one clean-clone CI run (`.ci/run`
-on a clean clone of commit 1bbe067 with an empty HOME), and the table was
+on a clean clone of commit d6b83c1 with an empty HOME), and the table was
 written from that run by `tools/results_table.py`. The pump and its two OTAs
 are simulated from their extracted layouts in every bench that holds them, and
 every other block from its schematic netlist. A model figure comes from the
@@ -54,33 +54,37 @@ ring's impulse sensitivity.
 | Least adjacent band overlap (%) | at least 5 | 17.45 | 9.96 | 19.16 | schematic | vco bench |
 | Points from 0.25 V to vdd - 0.25 V where the ring stops | 0 (project row) | 0 | 0 | 0 | schematic | vco bench |
 | vco_bias pole (MHz) | at least 100 | 285.4 | 235.7 | 339.2 | schematic | vco bench |
-| Least loop bandwidth over bands and lock points (MHz) | at least 0.7 | 0.935 | 0.755 | 1.162 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Greatest loop bandwidth over bands and lock points (MHz) | at most 2.0 | 1.508 | 1.219 | 1.706 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Least phase margin (deg) | at least 50 | 53.17 | 55.36 | 52.45 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Bandwidth at 480 MHz, searched band (MHz) |  | 1.108 | 0.819 | 1.494 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Integrated jitter, 10 kHz to 10 MHz at 480 MHz (ps rms) | at most 15 | 11.296 | 12.303 | 9.304 | model (estimate from .noise and impulse sensitivity) | model bench, noise budget |
-| Share of that jitter from the ring's bias chain (%) |  | 83.202 | 73.941 | 83.619 | model (estimate) | model bench, noise budget |
+| Least loop bandwidth over bands and lock points (MHz) | at least 0.7 | 0.936 | 0.756 | 1.163 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Greatest loop bandwidth over bands and lock points (MHz) | at most 2.0 | 1.510 | 1.220 | 1.709 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Least phase margin (deg) | at least 50 | 53.16 | 55.35 | 52.43 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Bandwidth at 480 MHz, searched band (MHz) |  | 1.109 | 0.819 | 1.495 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Integrated jitter, 10 kHz to 10 MHz at 480 MHz (ps rms) | at most 15 | 11.294 | 12.298 | 9.302 | model (estimate from .noise and impulse sensitivity) | model bench, noise budget |
+| Share of that jitter from the ring's bias chain (%) |  | 83.164 | 73.907 | 83.564 | model (estimate) | model bench, noise budget |
 | Cold start to lock with band search, 20 MHz (us) | at most 20 | 15.225 | 15.975 | 15.275 | model (real-number) | model bench |
 | Relock after 100 us of standby at 125 C, 20 MHz (us) | at most 6 | 4.625 | 4.625 | 4.625 | model (real-number) | model bench at 125 C |
 | Band searches in that relock | 0 | 0 | 0 | 0 | model (real-number) | model bench at 125 C |
-| Static phase error (ps) | within +-60 | -0.34 | -5.81 | 2.83 | schematic, pump and OTAs extracted | loop bench, settling run |
-| Static phase error, whole transistor loop (ps) |  | 21.56 | 45.94 | 13.90 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Lock spread, last 16 cycles of the acquisition (ps) | at most 20 | 3.10 | 8.16 | 1.17 | schematic, pump and OTAs extracted | loop bench, settling run |
-| Lock spread, whole transistor loop (ps) |  | 8.06 | 11.41 | 14.97 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Reference spur at 480 MHz (dBc) | at most -35 | -60.6 | -60.1 | -56.2 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Power at 480 MHz (mW) | at most 24 (typical) | 9.60 | 8.14 | 10.58 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Standby current (uA) | stretch, under 50 (typical) | 21.97 | 21.47 | 25.16 | schematic, pump and OTAs extracted | loop bench, standby point |
+| Static phase error (ps) | within +-60 | -0.07 | -4.87 | 2.30 | schematic, pump and OTAs extracted | loop bench, settling run |
+| Static phase error, whole transistor loop (ps) |  | 27.25 | 45.63 | 12.12 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Lock spread, last 16 cycles of the acquisition (ps) | at most 20 | 2.55 | 6.08 | 1.04 | schematic, pump and OTAs extracted | loop bench, settling run |
+| Lock spread, whole transistor loop (ps) |  | 14.42 | 15.17 | 12.00 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Reference spur at 480 MHz (dBc) | at most -35 | -58.5 | -59.1 | -60.7 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Power at 480 MHz (mW) | at most 24 (typical) | 9.60 | 8.14 | 10.59 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Standby current (uA) | stretch, under 50 (typical) | 21.97 | 21.50 | 25.12 | schematic, pump and OTAs extracted | loop bench, standby point |
 | Clock edges in each fb period | 16 | 16 | 16 | 16 | schematic, pump and OTAs extracted | loop bench, transistor run |
 | Correction of a 100 ps phase step of the right sign (1 yes) | 1 | 1 | 1 | 1 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Model against transistors, phase step (%) | at most 20 | 5.84 | 7.31 | 4.44 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
-| Model against transistors, frequency step (%) | at most 20 | 1.32 | 1.17 | 2.69 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
-| Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.3623 | 0.3256 | 0.3758 | schematic, pump and OTAs extracted | pump bench |
+| Model against transistors, phase step (%) | at most 20 | 5.68 | 7.32 | 4.43 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
+| Model against transistors, frequency step (%) | at most 20 | 1.63 | 1.68 | 2.88 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
+| Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.3622 | 0.3256 | 0.3754 | schematic, pump and OTAs extracted | pump bench |
+| Up and down current difference, codes 0 and 7 over the lock window, -40 C (%) | at most 2 (project row) | 0.772 | 0.786 | 0.905 | schematic, pump and OTAs extracted | pump bench |
+| Up and down current difference, codes 0 and 7 over the lock window, 125 C (%) | at most 2 (project row) | 0.652 | 0.551 | 1.129 | schematic, pump and OTAs extracted | pump bench |
 | Divider top clock (MHz) | at least 1100 | 4500 | 3000 | 4800 | schematic | divider bench |
 | div4 edges with stage 2 held (count) | 0 (project row) | 0 | 0 | 0 | schematic | divider bench |
 | div4 slip from one div2 period of stage 2 held (div2 periods) | 0.95 to 1.05 (project row) | 1.00251 | 1.00337 | 1.00186 | schematic | divider bench |
 | PFD reset pulse (ps) | 200 to 350 | 268.38 | 340.77 | 216.33 | schematic | pfd bench |
+| Change of vctrl or vcref 1 us after standby ends, -40 C (mV) | at most 5 (project row) | 0.0427 | 0.0818 | 0.0016 | schematic, pump and OTAs extracted | wake bench |
+| Change of vctrl or vcref 1 us after standby ends, 125 C (mV) | at most 5 (project row) | 0.0399 | 0.0758 | 0.0128 | schematic, pump and OTAs extracted | wake bench |
 | Band hold over temperature and supply (%) | at least 0 (project row) | -21.24 | -23.61 | -22.84 | schematic | drift bench |
-| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 6.89 | | | schematic, pump and OTAs extracted | pump bench |
+| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 8.20 | | | schematic, pump and OTAs extracted | pump bench |
 | Failed cases of the logic bench | 0 | 0 | | | model and RTL | logic bench |
 | Cases of the logic bench | at least 6 | 63 | | | model and RTL | logic bench |
 | Outputs unknown after reset | 0 | 0 | | | model and RTL | logic bench |
@@ -96,13 +100,12 @@ logic bench passes all 63 cases.
 
 The transistor run's own static phase error and spread are printed and not
 gated. Its ring starts after one trim by the fitted slope, up to 0.02 % off
-480 MHz (479.937, 479.958 and 480.075 MHz at typical, slow and fast), so its
+480 MHz (479.931, 479.929 and 480.048 MHz at typical, slow and fast), so its
 phase error drifts by a few picoseconds a cycle over its ten cycles. The rows of lock and static phase
 error are the settling run's, as the specification allows for the split loop.
 
 Three plots are made by `tools/plots.py` (`make plots`) from a sign-off run.
-The ones below come from the clean-clone CI run of commit 907704b, except the
-lock transient, which comes from that of commit 1bbe067.
+The ones below come from the clean-clone CI run of commit d6b83c1.
 ![Tuning curves](doc/plots/tuning_curves.png)
 ![Lock transient](doc/plots/lock_transient.png)
 ![Phase noise by source](doc/plots/phase_noise.png)
@@ -317,43 +320,37 @@ Every command bench prints `bench_cpu_s`, the CPU seconds of its own process
 and of every simulation it ran. The plain decks (pfd, divider, bias) print no
 CPU figure, and their runs are counted in the total only. The following table
 gives the figures for each bench and corner in the clean-clone CI run of commit
-1bbe067, with the model bench's relock runs at 125 C and the pump bench's 20
-mismatch samples under other runs.
+d6b83c1, with the model bench's relock runs at 125 C, the pump bench's 20
+mismatch samples and its runs at -40 C and 125 C, and the wake bench's six
+runs (every corner at -40 C and 125 C) under other runs.
 
 | Bench | Typical | Slow | Fast | Other runs | Total |
 |---|---|---|---|---|---|
 | bias | no figure | no figure | no figure | | |
 | divider | no figure | no figure | no figure | | |
-| drift | 270 | 221 | 281 | 0 | 772 |
-| flow | 378 |  |  | 0 | 378 |
-| logic | 76 |  |  | 0 | 76 |
-| loop | 803 | 727 | 838 | 0 | 2368 |
-| model | 387 | 375 | 411 | 731 | 1904 |
+| drift | 166 | 128 | 180 | 0 | 474 |
+| flow | 209 |  |  | 0 | 209 |
+| logic | 43 |  |  | 0 | 43 |
+| loop | 416 | 384 | 476 | 0 | 1276 |
+| model | 199 | 195 | 213 | 402 | 1009 |
 | pfd | no figure | no figure | no figure | | |
-| pump | 13 | 13 | 14 | 342 | 382 |
-| vco | 291 | 280 | 286 | 0 | 857 |
-| all benches | | | | | 6737 |
+| pump | 18 | 15 | 19 | 401 | 453 |
+| vco | 149 | 145 | 146 | 0 | 440 |
+| wake |  |  |  | 232 | 232 |
+| all benches | | | | | 4136 |
 
-In that run `make signoff` took 1,522 seconds of wall time (25 minutes) on 8
-cores and 8,900 CPU seconds (8,821 user and 79 system), as `.ci/run` prints
-them, and the whole of `.ci/run` about 32 minutes. The two configurations run
-side by side. The drawn cells' configuration passed in about 5 minutes, the
-spec check of the analog core took 1,083 seconds and its three faults 404
-seconds, the phase-margin fault rerunning the model bench at every corner. The
-design review measured 111 minutes and about 25,000 CPU seconds on commit
-a58ec4d (finding D1). Two passes of shorter runs brought the clean-clone CI run
-of commit d6fdbb9 to 2,345 seconds and 13,186 CPU seconds, and two more runs of
-the same work took 2,410 and 2,823 seconds and 13,636 and 15,345 CPU seconds.
-The drawn cells are now simulated from Magic's netlists with the parallel
-fingers of each device merged (section 2), which halved the CPU time of every
-deck that holds them: the loop bench took 727 to 838 CPU seconds a corner
-against 1,268 to 1,472. Against the run of d6fdbb9 the static phase error
-moved by at most 0.31 ps, the lock spread by at most 1.3 ps (slow, 6.86 to
-8.16 ps), the spur by at most 0.5 dB and the model's step errors by at most
-0.05 %, while the model bench's figures are unchanged. A CPU second here is
-measured with every core busy. The typical loop bench's settling and locked
-runs took 297 and 313 CPU seconds in this run and 256 and 263 in a `signoff
-sim` run beside one other bench.
+In that run `make signoff` took 930 seconds of wall time (16 minutes) on 8
+cores and 5,815 CPU seconds (5,753 user and 62 system), as `.ci/run` prints
+them, and the whole of `.ci/run` 933 seconds. The two configurations run side
+by side. The spec check of the analog core took 642 seconds and its three
+faults 268 seconds, the phase-margin fault rerunning the model bench at every
+corner, while the drawn cells' configuration passed beside them. A CPU second
+here is measured with every core busy, and it depends on the machine as much
+as on the decks. The decks before this run, with the ring's restart in the
+wake bench, took 14,531 CPU seconds in the clean-clone run of commit 238a67e
+on an earlier machine and 6,688 in the design review's run of commit ed2b726,
+which differs from it only in documents and an unused list. The history of the cuts is in
+`doc/failures/ci-cpu-time.md`.
 
 ## 6. Layout of the repository
 

@@ -8,8 +8,9 @@ PLL sleeps. At the wake the logic counts the ring with the loop open, and a
 count 7 or more away from 256 starts a preset and a band search. Otherwise the
 divider is released and the loop closes at once.
 
-The figures below come from `make standby`, which runs the `standby` and
-`standby_wake` benches of `signoff/standby.toml` through `signoff sim`. That
+The figures below come from `make standby`, which runs the `standby`,
+`standby_wake` and `wake_ring` benches of `signoff/standby.toml` through
+`signoff sim`. That
 configuration is never run by `make signoff`. Every block is simulated from its
 schematic netlist except the pump, ota_replica and ota_follower, which are
 simulated from their extracted layouts (capacitance only), as in the sign-off
@@ -210,10 +211,37 @@ simulated microsecond, so the whole relock of about 4.6 us would take about
 40 CPU minutes besides those probes, which did not fit in the time of this
 characterisation.
 
-## 6. Runs and CPU time
+## 6. Ring restart after the held wake
 
-The two benches were run as `make standby-sweep` and `make standby-wake` side
-by side, one core each, and the tables and plot were then written by
+The sign-off `wake` bench holds the filter at vdd/2 in band 3 and stops where
+kick is about to fall, because its row reads vctrl and vcref 1 us after the
+wake. The `wake_ring` bench of `signoff/standby.toml` (`make standby-ring`)
+runs the same wake and hands every node voltage, 20 ns before kick falls, to a
+run at 40 ps steps in which the ring starts. It compares the ring over two
+reference cycles from the eighth after kick falls with a points deck of the
+same ring free-running at the held voltage. The following table gives the
+figures of that run, on the sign-off corners at both temperature ends
+(schematic, pump and OTAs extracted).
+
+| Corner | Temperature (C) | Held vctrl (V) | Ring before standby (MHz) | Ring after the wake (MHz) | Error (%) | wake_step_mv |
+|---|---|---|---|---|---|---|
+| typical | -40 | 0.60 | 298.48 | 299.30 | 0.273 | 0.0427 |
+| typical | 125 | 0.60 | 376.78 | 377.66 | 0.233 | 0.0399 |
+| slow | -40 | 0.57 | 208.48 | 208.93 | 0.219 | 0.0818 |
+| slow | 125 | 0.57 | 267.74 | 267.98 | 0.090 | 0.0758 |
+| fast | -40 | 0.63 | 424.79 | 426.18 | 0.327 | 0.0016 |
+| fast | 125 | 0.63 | 516.68 | 520.73 | 0.783 | 0.0128 |
+
+Every ring wakes fast, by 0.09 to 0.78 %, as vco_bias's filters recover from
+kick's fall (section 5). The largest error, 0.78 % at fast and 125 C, would
+read as a count of about 258 if it held over the whole count window, inside
+the wake check's band of 250 to 262. The held voltages are the same to the last
+digit as in the sign-off run of the wake bench.
+
+## 7. Runs and CPU time
+
+The first two benches were run as `make standby-sweep` and `make standby-wake`
+side by side, one core each, and the tables and plot were then written by
 `python3 tools/standby_plot.py build/standby/sweep/spec doc/plots/relock_hold.png`,
 which are the steps of `make standby`. The plot tool lists the slow run at
 -40 C as a miss and exits 1, so `make standby` fails until that run passes.
@@ -229,6 +257,12 @@ The following table gives the CPU seconds that each run printed in
 | standby | fast | -40 | 312 | 10.2 |
 | standby | fast | 125 | 252 | 5.1 |
 | standby_wake | typical | 125 | 2113 | 1748 in the transistor wake deck |
+| wake_ring | typical | -40 | 140 | 107 in the restart |
+| wake_ring | typical | 125 | 147 | 113 in the restart |
+| wake_ring | slow | -40 | 129 | 97 in the restart |
+| wake_ring | slow | 125 | 131 | 99 in the restart |
+| wake_ring | fast | -40 | 176 | 142 in the restart |
+| wake_ring | fast | 125 | 178 | 130 in the restart |
 
 Nearly all of a standby run is the block measurements that fit the model. The
 model itself runs about 7.5 ms of simulated time per CPU second.
