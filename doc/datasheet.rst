@@ -474,8 +474,11 @@ whole core on transistors from its standby operating point with the filter
 at vdd/2, and the wake sequence arrives through kit inverters. vctrl and
 vcref 1 us after standby ends are held to within 5 mV of their values before
 it (row ``wake_step``), at every corner and at -40 C and 125 C. vctrl dips
-by 2 to 3 mV about 75 ns after vco_en rises, while the ring's bias follower
-charges its gate node, and recovers before the wake check starts.
+by 2.0 to 3.4 mV about 75 ns after vco_en rises, while the ring's bias
+follower charges its gate node, and recovers before the wake check starts.
+Once kick falls, the ring runs 0.09 to 0.78 % above its frequency before
+standby while vco_bias's filters recover (``make standby-ring``, schematic
+with the pump and OTAs extracted, every corner at -40 C and 125 C).
 
 A wake check is made only when the band was calibrated before standby. If
 standby was entered during a start, a preset or a search, or if band override
