@@ -20,7 +20,7 @@ import wake as wake_bench                                    # noqa: E402
 from torpor import blocks, measure, model, oscillator        # noqa: E402
 from torpor.spice import Corner, SimulationError, netlist_source, run  # noqa: E402
 
-REFERENCE      = 20e6
+REFERENCE      = wake_bench.REFERENCE
 HOLDS_US       = [mantissa * 10 ** exponent for exponent in range(1, 13) for mantissa in (1, 3)]
 LONGEST_RUN_US = 10000
 BISECTIONS     = 8
@@ -150,8 +150,8 @@ def sweep_figures(rows, threshold):
 # Wake on transistors
 # ------------------------------------------------------------------------------
 
-# The wake follows torpor_ctrl's sequence as the wake bench drives it, and
-# counts both div4 edges over WINDOW reference cycles.
+# The wake takes the wake bench's timing of torpor_ctrl and counts both div4
+# edges over WINDOW reference cycles.
 WINDOW = 32
 SWING  = 0.03
 

@@ -80,9 +80,9 @@ def shifted(changes, offset):
 # ------------------------------------------------------------------------------
 
 # The wake runs at steps of up to 0.5 ns while kick holds the ring, which read
-# the held voltages within 1 uV of 40 ps steps (typical, 125 C). Every node
-# voltage is then handed over through .ic, 20 ns before kick falls, to a run
-# at 40 ps steps in which the ring starts and is measured.
+# the held voltages within 1 uV of 40 ps steps (typical, 125 C). With --ring
+# every node voltage is then handed over through .ic, 20 ns before kick falls,
+# to a run at 40 ps steps in which the ring starts and is measured.
 def deck(corner, times, name, offset=0.0, state=None, keep_state=True):
     high = corner.vdd
     edges = []

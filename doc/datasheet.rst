@@ -475,10 +475,12 @@ at vdd/2, and the wake sequence arrives through kit inverters. vctrl and
 vcref 1 us after standby ends are held to within 5 mV of their values before
 it (row ``wake_step``), at every corner and at -40 C and 125 C. vctrl dips
 by 2.0 to 3.4 mV about 75 ns after vco_en rises, while the ring's bias
-follower charges its gate node, and recovers before the wake check starts.
-Once kick falls, the ring runs 0.09 to 0.78 % above its frequency before
-standby while vco_bias's filters recover (``make standby-ring``, schematic
-with the pump and OTAs extracted, every corner at -40 C and 125 C).
+follower charges its gate node, and recovers before the wake check starts
+(wake bench in the clean-clone CI run of commit d6b83c1, schematic with the
+pump and OTAs extracted). Once kick falls, the ring runs 0.09 to 0.78 %
+above its frequency before standby while vco_bias's filters recover
+(``make standby-ring`` on commit d6b83c1, the same netlists, every corner at
+-40 C and 125 C).
 
 A wake check is made only when the band was calibrated before standby. If
 standby was entered during a start, a preset or a search, or if band override

@@ -220,8 +220,9 @@ runs the same wake and hands every node voltage, 20 ns before kick falls, to a
 run at 40 ps steps in which the ring starts. It compares the ring over two
 reference cycles from the eighth after kick falls with a points deck of the
 same ring free-running at the held voltage. The following table gives the
-figures of that run, on the sign-off corners at both temperature ends
-(schematic, pump and OTAs extracted).
+figures of `make standby-ring` on the benches of commit d6b83c1, at the
+sign-off corners and both temperature ends (schematic, pump and OTAs
+extracted).
 
 | Corner | Temperature (C) | Held vctrl (V) | Ring before standby (MHz) | Ring after the wake (MHz) | Error (%) | wake_step_mv |
 |---|---|---|---|---|---|---|
@@ -236,7 +237,7 @@ Every ring wakes fast, by 0.09 to 0.78 %, as vco_bias's filters recover from
 kick's fall (section 5). The largest error, 0.78 % at fast and 125 C, would
 read as a count of about 258 if it held over the whole count window, inside
 the wake check's band of 250 to 262. The held voltages are the same to the last
-digit as in the sign-off run of the wake bench.
+digit as the wake bench's in the clean-clone CI run of commit d6b83c1.
 
 ## 7. Runs and CPU time
 
