@@ -344,7 +344,10 @@ cores and 5,815 CPU seconds (5,753 user and 62 system), as `.ci/run` prints
 them, and the whole of `.ci/run` 933 seconds. The two configurations run side
 by side. The spec check of the analog core took 642 seconds and its three
 faults 268 seconds, the phase-margin fault rerunning the model bench at every
-corner, while the drawn cells' configuration passed beside them. A CPU second
+corner, while the drawn cells' configuration passed beside them. A second
+clean-clone CI run, of commit 177931c, which changes only the standby
+characterisation and documents, printed the same figure in every row and
+took 891 seconds of wall time and 5,598 CPU seconds. A CPU second
 here is measured with every core busy, and it depends on the machine as much
 as on the decks. The decks before this run, with the ring's restart in the
 wake bench, took 14,531 CPU seconds in the clean-clone run of commit 238a67e

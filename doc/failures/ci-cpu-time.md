@@ -63,4 +63,4 @@ The wake bench spent about 85 % of its CPU time on the ring's restart at 40 ps s
 
 One further cut was measured and not kept. pump_alone (extracted, typical, on copies of the deck that signoff wrote) at a 40 ps and a 30 ps step limit read code 2's offset at vdd/2 - 0.225 V as 10.06 and 9.32 ps against 7.94 ps at 20 ps, so its 20 ps limit stays. The drift bench was not cut, because the repair of the ring over temperature changes what it runs, and the noise budget stays inside the model bench for the reason given in the second pass.
 
-The clean-clone CI run of commit d6b83c1 then took 930 seconds of wall time and 5,815 CPU seconds for `make signoff` (5,753 user and 62 system) and 933 seconds for the whole of `.ci/run`, with 150 tests passed, the drawn cells' configuration at SIGNOFF PASS, the analog core at SIGNOFF OPEN with 41 of 42 items and only the pending band_temperature_hold failing, and every fault caught. The wake bench took 232 CPU seconds over its six runs. Bench CPU seconds at typical, slow and fast: loop 416, 384 and 476; model 199, 195 and 213 with 402 in its runs at 125 C; vco 149, 145 and 146; drift 166, 128 and 180; pump 18, 15 and 19 with 401 in its samples and temperature ends; flow 209; logic 43. The same decks before this pass took 14,531 CPU seconds on the machine of the run of commit 238a67e and 6,688 in the design review's run, so a CPU second differs by about 2.2 times between machines of this kind. On a machine as slow as the first, this run would come to about 12,600 CPU seconds.
+The clean-clone CI run of commit d6b83c1 then took 930 seconds of wall time and 5,815 CPU seconds for `make signoff` (5,753 user and 62 system) and 933 seconds for the whole of `.ci/run`, with 150 tests passed, the drawn cells' configuration at SIGNOFF PASS, the analog core at SIGNOFF OPEN with 41 of 42 items and only the pending band_temperature_hold failing, and every fault caught. The wake bench took 232 CPU seconds over its six runs. Bench CPU seconds at typical, slow and fast: loop 416, 384 and 476; model 199, 195 and 213 with 402 in its runs at 125 C; vco 149, 145 and 146; drift 166, 128 and 180; pump 18, 15 and 19 with 401 in its samples and temperature ends; flow 209; logic 43. The same decks before this pass took 14,531 CPU seconds on the machine of the run of commit 238a67e and 6,688 in the design review's run, so a CPU second differs by about 2.2 times between machines of this kind. On a machine as slow as the first, this run would come to about 12,600 CPU seconds. A second clean-clone CI run, of commit 177931c, printed the same figure in every row and took 891 seconds of wall time and 5,598 CPU seconds (5,539 user and 59 system), 895 seconds for the whole of `.ci/run`.
