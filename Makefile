@@ -123,7 +123,7 @@ signoff: setup netlist layout model
 
 # Block benches at the range crossings, outside CI. The pump's mismatch
 # samples get a run and a table of their own.
-CROSSINGS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
+CROSSINGS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives,slow_cold_fast_passives,fast_hot_low_slow_passives
 
 crossings: setup netlist layout
 	@mkdir -p build/crossings

@@ -289,6 +289,19 @@ for target in TARGETS:
                 worst[target] = (choose, hold, band)
 
 # ------------------------------------------------------------------------------
+# Cover: at each end, the band that the search picks there holds 320 and
+# 480 MHz inside the control window
+# ------------------------------------------------------------------------------
+
+cover, cover_worst = np.inf, None
+for target in (TARGETS[0], TARGETS[-1]):
+    for condition in CONDITIONS:
+        band = chosen[target, condition]
+        margin = min(target - low[condition, band], high[condition, band] - target) / target
+        if margin < cover:
+            cover, cover_worst = margin, (target, condition, band)
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
@@ -303,11 +316,19 @@ for target in TARGETS:
     print(f"drift_{target / 1e6:.0f}_hold_temp_c = {hold[0]:.0f}")
     print(f"drift_{target / 1e6:.0f}_hold_vdd_v = {hold[1]:.2f}")
 
-# ring current and a mid band at each condition
+target, (temp, vdd), band = cover_worst
+print(f"drift_cover_margin_pct = {100 * cover:.2f}")
+print(f"drift_cover_target_mhz = {target / 1e6:.0f}")
+print(f"drift_cover_band = {band}")
+print(f"drift_cover_temp_c = {temp:.0f}")
+print(f"drift_cover_vdd_v = {vdd:.2f}")
+
+# ring current, and the fastest, a middle and the slowest band at each condition
 for temp, vdd in CONDITIONS:
     tag = f"{'cold' if temp < 0 else 'hot'}_{vdd * 100:.0f}"
     print(f"drift_{tag}_ibias_vco_ua = {ibias[temp, vdd] * 1e6:.2f}")
-    print(f"drift_{tag}_band3_fmid_mhz = {mid[(temp, vdd), 3] / 1e6:.1f}")
+    for band in (0, 3, 7):
+        print(f"drift_{tag}_band{band}_fmid_mhz = {mid[(temp, vdd), band] / 1e6:.1f}")
 print(f"drift_cpu_s = {cpu:.1f}")
 
 # whole bench, its own process and every simulation

@@ -1341,34 +1341,40 @@ time is plotted in section 7.
 8.2 Range crossings
 -------------------
 
-Each block's shortest bench was run once, outside CI, at four crossings of
+Each block's shortest bench was run once, outside CI, at crossings of
 the specification's ranges (``make crossings``): slow process at -40 C and
-1.14 V, fast process at 125 C and 1.14 V, and each process extreme with the
+1.14 V, fast process at 125 C and 1.14 V, each with its own and with the
+opposite resistors and capacitors, and each process extreme with the
 resistors and capacitors at the opposite one. The table below gives the
 figures that moved furthest towards a limit. Every other block row holds at
 every crossing, and the full table is in the crossings results.
 
-.. list-table:: Block rows at the crossings (make crossings on commit 9560108; schematic, with the pump and OTAs extracted)
+.. list-table:: Ring rows at the crossings (vco bench at six crossings on the schematic of the temperature-compensated ring, before it was committed; the PFD and pump rows from make crossings on commit 9560108, with the pump and OTAs extracted)
    :header-rows: 1
    :widths: 30 20 50
 
    * - Row
      - Limit
-     - Slow cold / fast hot low / slow with fast passives / fast with slow passives
+     - Slow cold / fast hot low / slow with fast passives / fast with slow passives / slow cold with fast passives / fast hot low with slow passives
    * - band_high (MHz)
      - at least 480
-     - 419.98 (unmet) / 844.15 / 613.62 / 618.14
+     - 517.51 / 892.40 / 716.41 / 715.89 / 699.52 / 675.37
    * - band_low (MHz)
      - at most 320
-     - 100.47 / 253.93 / 182.40 / 155.74
+     - 130.69 / 273.05 / 226.25 / 184.70 / 199.23 / 187.01
+   * - band_overlap (%)
+     - at least 5
+     - 17.60 / 10.54 / 3.64 (unmet) / 18.38 / 11.27 / 13.62
    * - pfd_reset (ps)
      - 200 to 350
-     - 346.0 / 243.9 / 315.3 / 239.8
+     - 346.0 / 243.9 / 315.3 / 239.8 / not run / not run
    * - pump_offset (ps)
      - within 25
-     - 12.36 / -17.60 / 13.77 / 20.12
+     - 12.36 / -17.60 / 13.77 / 20.12 / not run / not run
 
-At the slow process, -40 C and 1.14 V the top band reaches only 420 MHz,
-because the ring's bias current rises with temperature and the ring is
-slowest cold. The IP therefore does not reach 480 MHz at that crossing.
-This is listed as unmet in the pending list of the sign-off.
+With the temperature-compensated ring current the top band reaches
+517.51 MHz at the slow process, -40 C and 1.14 V, where it reached only
+420 MHz before. At the slow process, 125 C and 1.14 V with the fast
+passives, bands 0 and 1 overlap by only 3.64 %, because the ring's bias
+current is highest there and its tuning narrows; both bands lie above
+480 MHz there. This is listed as unmet in the pending list of the sign-off.

@@ -110,13 +110,16 @@ now, or the later work that will.
      - A band chosen at -40 C runs out of control range when the die warms
        to 125 C while locked, because no row holds a band across temperature.
      - Blocks lock inside the junction range
-     - Still open. ibias_vco from the replica overdrive took the drift
-       bench's margin from about -54 % to about -22 % at every corner. The
-       ring's own drift, a reference that still rises with temperature and
-       the supply gain of vco_bias's PMOS sources leave a band moving about
-       1.43 times over the temperature and supply ends.
+     - Still open. ibias_vco now falls with temperature (rsil in bias_gen)
+       and vco_bias takes the pair's two drains, so the tail's supply step
+       cancels at the centre of the window. A band now moves about 1.19 times
+       over the temperature and supply ends at typical, against 1.43 before,
+       and the drift bench's margin rose from about -22 % to -3.2 %, -12.6 %
+       and -1.2 % at typical, slow and fast (schematic, runs listed in the
+       note on the ring over the temperature range). A supply step of about
+       12 % is what is left.
      - drift bench (``drift_margin_pct``, row ``band_temperature_hold``),
-       unmet and listed as pending.
+       unmet and listed as pending with four recorded attempts.
    * - S2
      - The wake-check window opens and closes on one edge polarity of div4,
        so counts are even and a threshold of 7 acts as 8 (3.125 %).
@@ -353,16 +356,26 @@ with the run that covers each one, or the later work that will.
      - 2 dB more flicker in vco_bias's mirrors would take the jitter at slow
        to 15 ps; the margin is thin.
      - Thin margin on the jitter row
-     - Not fixed yet. Larger mirrors are planned for the next cut of the
-       ring.
+     - Fixed. The control mirrors M24 and M25 have four times the area,
+       the new M40 and M41 carry half the old control current, the tail's
+       noise cancels at the centre of the window, M7 and M8 have twice the
+       area and C18 twice the capacitance. The jitter at slow fell from
+       12.30 ps to 10.37 ps, 3.2 dB under 15 ps (model bench, schematic,
+       before the CI run that the README names). The 10 ps stretch is still
+       missed at slow.
      - Model bench noise budget at every corner, each source printed.
    * - D12
      - At ss, -40 C and 1.14 V the bands reach only 421 MHz, because the
        ring's current still rises 1.33 times from -40 to 125 C.
      - Blocks the output range at a crossing
-     - Not fixed yet. The same cause as S1.
-     - The crossing runs (make crossings on commit 9560108) confirm it: the
-       top band reaches 419.98 MHz at ss, -40 C and 1.14 V with the slow
-       corner's passives, and every other block row holds at the four
-       crossings. Listed in the pending list. Later work: a row that CI runs
-       at the slow, cold end.
+     - Fixed. ibias_vco falls with temperature (R7 of rsil), MT2 keeps its
+       headroom cold, and the stage's tail and pair are twice as wide so the
+       larger cold current keeps the ring running. The top band reaches
+       518.71 MHz at ss, -40 C and 1.14 V (vco bench at the slow_cold
+       crossing, schematic). The flow's div2 periods were cut to 1.9 and
+       3.2 ns for the faster fast corner.
+     - Drift bench row ``band_cover_ends`` at every corner: at each
+       temperature and supply end, the band the search picks holds 320 and
+       480 MHz inside the control window; the slow corner's ends include
+       ss, -40 C and 1.14 V. The crossing runs ("torpor-clock block
+       benches at the range crossings", section 2).

@@ -10,13 +10,14 @@ current_design torpor_ctrl
 
 # The reference at its 30 MHz top. div2 is half the ring, which shares the
 # die with the logic, so the fastest band at the corner being timed bounds it
-# (813 MHz at fast and 507 MHz at slow in the vco bench), with 12 % to spare.
+# (967 MHz at fast and 550 MHz at slow in the vco bench, band 0 at the 0.25 V
+# compliance end), with 8 % and 12 % to spare.
 # The flow loads both corners in one session and takes the fast bound.
 set reference_period 33.333
 if { [info exists ::env(LIBRARY_CORNER)] && $::env(LIBRARY_CORNER) == "slow" } {
-  set div2_period 3.5
+  set div2_period 3.2
 } else {
-  set div2_period 2.2
+  set div2_period 1.9
 }
 set div4_period [expr {2 * $div2_period}]
 

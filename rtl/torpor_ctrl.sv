@@ -294,11 +294,14 @@ module torpor_ctrl
   // Ring activity
   // ===========================================================================
 
-  // Bit 2 of a div4 count changes every two reference periods at lock, slow
-  // enough to sample on the reference. A stopped ring leaves it still, which
-  // is how a ring that died beyond its control range is found with the loop
+  // Bit 3 of a div4 count changes every two reference periods at lock (div4
+  // is a quarter of the ring, so four div4 edges make one reference period),
+  // slow enough to sample on the reference. Bit 2 changed every period, with
+  // its edges on the reference's own edges at lock, and was read as still for
+  // eight periods while locked at 352 MHz. A stopped ring leaves it still, which is
+  // how a ring that died beyond its control range is found with the loop
   // closed, since the PFD then holds up and drives vctrl further out.
-  logic [2:0] div4_ticks;
+  logic [3:0] div4_ticks;
   logic       tick_sync;
   logic       tick_last;
   logic [3:0] still_cycles;
@@ -306,9 +309,9 @@ module torpor_ctrl
 
   always_ff @(posedge div4 or negedge reset_n)
     if (!reset_n) div4_ticks <= '0;
-    else          div4_ticks <= div4_ticks + 3'd1;
+    else          div4_ticks <= div4_ticks + 4'd1;
 
-  torpor_sync tick_synchroniser (.clk(ref_clk), .rst_n(reset_n), .in(div4_ticks[2]), .out(tick_sync));
+  torpor_sync tick_synchroniser (.clk(ref_clk), .rst_n(reset_n), .in(div4_ticks[3]), .out(tick_sync));
 
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin

@@ -95,13 +95,14 @@ C {lab_pin.sym} 1920 -1030 0 1 {name=l51 lab=su2}
 C {lab_pin.sym} 1880 -1000 0 0 {name=l52 lab=rep}
 C {lab_pin.sym} 1920 -970 0 1 {name=l53 lab=dvco}
 C {lab_pin.sym} 1920 -1000 0 1 {name=l54 lab=su2}
-C {sg13g2_pr/rppd.sym} 2060 -1000 0 0 {name=R7 w=2e-6 l=95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2060 -1000 0 0 {name=R7 w=0.5e-6 l=715e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2060 -1030 0 0 {name=l300 lab=vdd}
 C {lab_pin.sym} 2060 -970 0 0 {name=l301 lab=su2}
 T {ibias_vco from the replica overdrive, as Iu but 4x wide and at twice the length} 1880 -1260 0 0 0.2 0.2 {}
 T {A beta-multiplier copy ran 1.39x higher at ff than at ss (125 C), which the ring's band span could not cover.} 1880 -1220 0 0 0.2 0.2 {}
-T {12.2 k, 21 uA at typical} 2100 -1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -840 0 0 {name=MW3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {10 k of rsil, 25 uA at typical. rsil rises about 3100 ppm/K, so ibias_vco falls a little with temperature and offsets the ring, which runs faster hot at a fixed current; with rppd the cold slow ring missed 480 MHz.} 2100 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -840 0 0 {name=MW3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {8 um switch: its drop is what kept MT2 out of saturation at ss, -40 C and 1.14 V} 1960 -780 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 -870 0 1 {name=l55 lab=dvco}
 C {lab_pin.sym} 1880 -840 0 0 {name=l56 lab=enb}
 C {lab_pin.sym} 1920 -810 0 1 {name=l57 lab=ibias_vco}

@@ -14,32 +14,33 @@ C {iopin.sym} 20 -720 0 0 {name=p5 lab=clk_out}
 C {iopin.sym} 20 -680 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 20 -640 0 0 {name=p7 lab=vss}
 T {Self-biased amplifier} 200 -880 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -780 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Twice the first cut: at ss, -40 C and 1.14 V with the fast passives the ring ran at 714 MHz with 0.76 V of swing and the first-cut amplifier gave no edge} 200 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -780 0 0 {name=M1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 -810 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 200 -780 0 0 {name=l2 lab=amb}
 C {lab_pin.sym} 240 -750 0 0 {name=l3 lab=amb}
 C {lab_pin.sym} 240 -780 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -780 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -780 0 0 {name=M2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -810 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 400 -780 0 0 {name=l6 lab=amb}
 C {lab_pin.sym} 440 -750 0 0 {name=l7 lab=amo}
 C {lab_pin.sym} 440 -780 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -640 0 0 {name=M3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -640 0 0 {name=M3 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 -670 0 0 {name=l9 lab=amb}
 C {lab_pin.sym} 200 -640 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 240 -610 0 0 {name=l11 lab=amt}
 C {lab_pin.sym} 240 -640 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -640 0 0 {name=M4 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -640 0 0 {name=M4 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -670 0 0 {name=l13 lab=amo}
 C {lab_pin.sym} 400 -640 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 440 -610 0 0 {name=l15 lab=amt}
 C {lab_pin.sym} 440 -640 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -500 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -500 0 0 {name=M5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -530 0 0 {name=l17 lab=amt}
 C {lab_pin.sym} 300 -500 0 0 {name=l18 lab=amb}
 C {lab_pin.sym} 340 -470 0 0 {name=l19 lab=ams}
 C {lab_pin.sym} 340 -500 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -380 0 0 {name=M6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -380 0 0 {name=M6 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -410 0 0 {name=l21 lab=ams}
 C {lab_pin.sym} 300 -380 0 0 {name=l22 lab=en}
 C {lab_pin.sym} 340 -350 0 0 {name=l23 lab=vss}

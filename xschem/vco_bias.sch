@@ -32,7 +32,7 @@ C {lab_pin.sym} 440 -810 0 0 {name=l9 lab=ibias}
 C {lab_pin.sym} 400 -780 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 440 -750 0 0 {name=l11 lab=nref}
 C {lab_pin.sym} 440 -780 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -620 0 0 {name=M4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -620 0 0 {name=M4 l=4u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -650 0 0 {name=l13 lab=nref}
 C {lab_pin.sym} 400 -620 0 0 {name=l14 lab=nref}
 C {lab_pin.sym} 440 -590 0 0 {name=l15 lab=vss}
@@ -43,18 +43,18 @@ C {lab_pin.sym} 400 -480 0 0 {name=l18 lab=enb}
 C {lab_pin.sym} 440 -450 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 440 -480 0 0 {name=l20 lab=vss}
 T {Fixed current I0} 620 -880 0 0 0.3 0.3 {}
-T {Feeds the I0 mirror below} 620 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -480 0 0 {name=M6 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Feeds the I0 mirror below. The reference diode and all its mirrors are 4 um long: a 1 um M6, whose drain follows vdd, let I0 rise 5 % more than ibias from 1.14 V to 1.26 V.} 620 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -480 0 0 {name=M6 l=4u w=136u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -510 0 0 {name=l21 lab=p0}
 C {lab_pin.sym} 600 -480 0 0 {name=l22 lab=nfilt}
 C {lab_pin.sym} 640 -450 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 640 -480 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 -780 0 0 {name=M7 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -780 0 0 {name=M7 l=4u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 -810 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 600 -780 0 0 {name=l26 lab=p0}
 C {lab_pin.sym} 640 -750 0 0 {name=l27 lab=p0}
 C {lab_pin.sym} 640 -780 0 0 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -780 0 0 {name=M8 l=2u w=256u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -780 0 0 {name=M8 l=4u w=512u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 -810 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 800 -780 0 0 {name=l30 lab=p0f}
 C {lab_pin.sym} 840 -750 0 0 {name=l31 lab=vbn}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 1040 -650 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 1000 -620 0 0 {name=l38 lab=vctrl}
 C {lab_pin.sym} 1040 -590 0 0 {name=l39 lab=vgate}
 C {lab_pin.sym} 1040 -620 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -480 0 0 {name=M23 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -480 0 0 {name=M23 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 -510 0 0 {name=l41 lab=vgate}
 C {lab_pin.sym} 1000 -480 0 0 {name=l42 lab=nfilt}
 C {lab_pin.sym} 1040 -450 0 0 {name=l43 lab=vss}
@@ -81,18 +81,18 @@ C {lab_pin.sym} 1240 -650 0 0 {name=l45 lab=sa}
 C {lab_pin.sym} 1200 -620 0 0 {name=l46 lab=vgate}
 C {lab_pin.sym} 1240 -590 0 0 {name=l47 lab=vic}
 C {lab_pin.sym} 1240 -620 0 0 {name=l48 lab=sa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -480 0 0 {name=M24 l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -480 0 0 {name=M24 l=1u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1240 -510 0 0 {name=l49 lab=vic}
 C {lab_pin.sym} 1200 -480 0 0 {name=l50 lab=vic}
 C {lab_pin.sym} 1240 -450 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1240 -480 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -480 0 0 {name=M25 l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -480 0 0 {name=M25 l=1u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 -510 0 0 {name=l53 lab=pc}
 C {lab_pin.sym} 800 -480 0 0 {name=l54 lab=vic}
 C {lab_pin.sym} 840 -450 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 840 -480 0 0 {name=l56 lab=vss}
 T {Matched followers give the pair its headroom. Wide and at 2 ibias they run in weak inversion and shift by about 0.3 V, so their sinks stay in saturation over the window and the control current no longer flattens at its low end.} 1020 -320 0 0 0.2 0.2 {}
-T {vic diode keeps the pair drain low for headroom} 1220 -400 0 0 0.2 0.2 {}
+T {vic diode keeps the pair drain low for headroom. M24 and M25 are 1 um long and twice as wide (same gm/I, four times the area) for flicker; M35 and M36 stay 0.5 um, as pc sets the bias pole.} 1220 -400 0 0 0.2 0.2 {}
 T {Reference at vdd/2} 2420 -880 0 0 0.3 0.3 {}
 T {Half of a supply step reaches the pair, because vref is a divider and vctrl follows vdd.} 2420 -840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2420 -780 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -111,42 +111,42 @@ C {lab_pin.sym} 2840 -650 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 2800 -620 0 0 {name=l66 lab=vref}
 C {lab_pin.sym} 2840 -590 0 0 {name=l67 lab=vgref}
 C {lab_pin.sym} 2840 -620 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2820 -480 0 0 {name=M27 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 -480 0 0 {name=M27 l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2840 -510 0 0 {name=l69 lab=vgref}
 C {lab_pin.sym} 2800 -480 0 0 {name=l70 lab=nfilt}
 C {lab_pin.sym} 2840 -450 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 2840 -480 0 0 {name=l72 lab=vss}
 T {Degenerated pair and its tail} 3020 -880 0 0 0.3 0.3 {}
-T {0.3 k per side, tail 44 ibias. The degeneration keeps the ring's tuning over the window near 1.4 to 1, which the band steps of 1.22 need with 5 % overlap.} 3020 -840 0 0 0.2 0.2 {}
+T {0.55 k per side, tail 22 ibias. Both drains are used: vbn gets I0 + I(M11) - I(M28), which is I0 at the centre whatever the tail carries, so the tail's supply step (it works near triode) and its noise cancel there. The degeneration keeps the ring's tuning over the window near 1.45 to 1, which the band steps need with 5 % overlap.} 3020 -840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3020 -780 0 0 {name=M29 l=0.5u w=176u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3040 -810 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 3000 -780 0 0 {name=l74 lab=ptbf}
 C {lab_pin.sym} 3040 -750 0 0 {name=l75 lab=ptail}
 C {lab_pin.sym} 3040 -780 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3220 -780 0 0 {name=M30 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3220 -780 0 0 {name=M30 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3240 -810 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 3200 -780 0 0 {name=l78 lab=ptb}
 C {lab_pin.sym} 3240 -750 0 0 {name=l79 lab=ptb}
 C {lab_pin.sym} 3240 -780 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3220 -620 0 0 {name=M31 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3220 -620 0 0 {name=M31 l=4u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3240 -650 0 0 {name=l81 lab=ptb}
 C {lab_pin.sym} 3200 -620 0 0 {name=l82 lab=nfilt}
 C {lab_pin.sym} 3240 -590 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 3240 -620 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/rppd.sym} 3420 -760 0 0 {name=R3 w=4u l=4.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3420 -760 0 0 {name=R3 w=4u l=8.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3420 -790 0 0 {name=l85 lab=ptail}
 C {lab_pin.sym} 3420 -730 0 0 {name=l86 lab=sa}
-C {sg13g2_pr/rppd.sym} 3620 -760 0 0 {name=R4 w=4u l=4.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3620 -760 0 0 {name=R4 w=4u l=8.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3620 -790 0 0 {name=l87 lab=ptail}
 C {lab_pin.sym} 3620 -730 0 0 {name=l88 lab=sb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3620 -620 0 0 {name=M28 l=0.5u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3640 -650 0 0 {name=l89 lab=sb}
 C {lab_pin.sym} 3600 -620 0 0 {name=l90 lab=vgref}
-C {lab_pin.sym} 3640 -590 0 0 {name=l91 lab=vss}
+C {lab_pin.sym} 3640 -590 0 0 {name=l91 lab=vic2}
 C {lab_pin.sym} 3640 -620 0 0 {name=l92 lab=sb}
 T {Tail mirror input} 1420 -880 0 0 0.3 0.3 {}
-T {one tail} 1420 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -620 0 0 {name=M12 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one tail, twice as wide as the first cut for the stage's headroom at ss and -40 C} 1420 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 -620 0 0 {name=M12 l=0.5u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1440 -650 0 0 {name=l93 lab=vbn}
 C {lab_pin.sym} 1400 -620 0 0 {name=l94 lab=vbn}
 C {lab_pin.sym} 1440 -590 0 0 {name=l95 lab=vss}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 1740 -650 0 0 {name=l109 lab=vbp}
 C {lab_pin.sym} 1700 -620 0 0 {name=l110 lab=vdd}
 C {lab_pin.sym} 1740 -590 0 0 {name=l111 lab=rtail}
 C {lab_pin.sym} 1740 -620 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -480 0 0 {name=M17 l=0.5u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -480 0 0 {name=M17 l=0.5u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 -510 0 0 {name=l113 lab=rtail}
 C {lab_pin.sym} 1700 -480 0 0 {name=l114 lab=vbn}
 C {lab_pin.sym} 1740 -450 0 0 {name=l115 lab=vss}
@@ -263,11 +263,12 @@ C {lab_pin.sym} 400 -1500 0 0 {name=l1006 lab=kick}
 C {lab_pin.sym} 440 -1470 0 0 {name=l1007 lab=nfilt}
 C {lab_pin.sym} 440 -1500 0 0 {name=l1008 lab=vss}
 T {I0 mirror and its gate filter} 700 -1660 0 0 0.3 0.3 {}
-T {I0 = 16 ibias. M8 is long and large for low flicker, and only its own noise reaches vbn.} 700 -1620 0 0 0.2 0.2 {}
+T {C18 is 80 um square (about 13 pF, 30 kHz with R6), twice the other filters, as R6's own noise was 7 % of the bias chain's at slow} 700 -1580 0 0 0.2 0.2 {}
+T {I0 = 34 ibias (M6 at 4.25 ibias, 8 um fingers as in M4), the ring current at the centre of the window. M8 is long and large for low flicker (512 um / 4 um, as it now carries twice the first cut's I0), and only its own noise reaches vbn.} 700 -1620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 -1500 0 0 {name=R6 w=0.5u l=770u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -1530 0 0 {name=l1009 lab=p0}
 C {lab_pin.sym} 720 -1470 0 0 {name=l1010 lab=p0f}
-C {sg13g2_pr/cap_cmim.sym} 820 -1500 0 0 {name=C18 model=cap_cmim w=57u l=57u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 820 -1500 0 0 {name=C18 model=cap_cmim w=80u l=80u m=1 spiceprefix=X}
 C {lab_pin.sym} 820 -1530 0 0 {name=l1011 lab=p0f}
 C {lab_pin.sym} 820 -1470 0 0 {name=l1012 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 -1500 0 0 {name=M33 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -281,7 +282,7 @@ C {lab_pin.sym} 1100 -1500 0 0 {name=l1018 lab=en}
 C {lab_pin.sym} 1140 -1470 0 0 {name=l1019 lab=p0f}
 C {lab_pin.sym} 1140 -1500 0 0 {name=l1020 lab=vdd}
 T {Control current mirror} 1300 -1660 0 0 0.3 0.3 {}
-T {kept short, as it sets the pole from vctrl to the ring current} 1300 -1620 0 0 0.2 0.2 {}
+T {kept short, as it sets the pole from vctrl to the ring current; it carries half the tail at the centre} 1300 -1620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -1500 0 0 {name=M35 l=0.5u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 -1530 0 0 {name=l1021 lab=vdd}
 C {lab_pin.sym} 1300 -1500 0 0 {name=l1022 lab=pc}
@@ -330,3 +331,18 @@ C {lab_pin.sym} 400 -1170 0 0 {name=l1052 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 500 -1200 0 0 {name=C33 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 500 -1230 0 0 {name=l1053 lab=ptbf}
 C {lab_pin.sym} 500 -1170 0 0 {name=l1054 lab=vss}
+T {Reference side mirror} 3820 -880 0 0 0.3 0.3 {}
+T {M28's current, taken out of vbn through one NMOS mirror, sized as M24 and M25} 3820 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3820 -480 0 0 {name=M40 l=1u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3840 -510 0 0 {name=l2001 lab=vic2}
+C {lab_pin.sym} 3800 -480 0 0 {name=l2002 lab=vic2}
+C {lab_pin.sym} 3840 -450 0 0 {name=l2003 lab=vss}
+C {lab_pin.sym} 3840 -480 0 0 {name=l2004 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4020 -480 0 0 {name=M41 l=1u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4040 -510 0 0 {name=l2005 lab=vbn}
+C {lab_pin.sym} 4000 -480 0 0 {name=l2006 lab=vic2}
+C {lab_pin.sym} 4040 -450 0 0 {name=l2007 lab=vss}
+C {lab_pin.sym} 4040 -480 0 0 {name=l2008 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 -1200 0 0 {name=C34 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 -1230 0 0 {name=l2009 lab=vic2}
+C {lab_pin.sym} 600 -1170 0 0 {name=l2010 lab=vss}

@@ -41,19 +41,20 @@ C {lab_pin.sym} 800 -760 0 0 {name=l14 lab=outp}
 C {lab_pin.sym} 840 -730 0 0 {name=l15 lab=outp}
 C {lab_pin.sym} 840 -760 0 0 {name=l16 lab=vdd}
 T {Input pair} 200 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -540 0 0 {name=M1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {24 um: a lower gate-source voltage keeps the tail in saturation at the cold slow corner, for about 5 % more node capacitance} 200 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -540 0 0 {name=M1 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -570 0 0 {name=l17 lab=outn}
 C {lab_pin.sym} 300 -540 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} 340 -510 0 0 {name=l19 lab=tail}
 C {lab_pin.sym} 340 -540 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -540 0 0 {name=M2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -540 0 0 {name=M2 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -570 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 700 -540 0 0 {name=l22 lab=inn}
 C {lab_pin.sym} 740 -510 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 740 -540 0 0 {name=l24 lab=vss}
 T {Tail} 200 -420 0 0 0.3 0.3 {}
-T {4x the vbn diode, long for flicker} 200 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -320 0 0 {name=M3 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as wide as the vbn diode (64 um / 0.5 um); twice the first cut, so its saturation voltage fits under the pair at ss and -40 C, where the larger cold current otherwise left the ring in a common-mode state for 10 to 15 ns after kick} 200 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -320 0 0 {name=M3 l=0.5u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -350 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} 500 -320 0 0 {name=l26 lab=vbn}
 C {lab_pin.sym} 540 -290 0 0 {name=l27 lab=vss}
@@ -69,11 +70,11 @@ C {sg13g2_pr/cap_cpara.sym} 420 -120 0 0 {name=C11 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 420 -150 0 0 {name=l33 lab=tail}
 C {lab_pin.sym} 420 -90 0 0 {name=l34 lab=vss}
 T {Band bank, outp and outn} 1000 -880 0 0 0.3 0.3 {}
-T {Cu about 73 fF, fixed capacitor about 2.7 Cu} 1000 -840 0 0 0.2 0.2 {}
+T {Cu about 78 fF, fixed capacitor about 2.6 Cu; Cu 6 % above the first band plan so that band 7 at vdd/2 stays under 360 MHz at ff, 125 C and 1.26 V with the compensated ring current} 1000 -840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 -740 0 0 {name=C12 model=cap_cmim w=10.257u l=12.821u m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 -770 0 0 {name=l35 lab=outp}
 C {lab_pin.sym} 1020 -710 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1180 -740 0 0 {name=C13 model=cap_cmim w=6.964u l=6.964u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1180 -740 0 0 {name=C13 model=cap_cmim w=7.170u l=7.170u m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 -770 0 0 {name=l37 lab=outp}
 C {lab_pin.sym} 1180 -710 0 0 {name=l38 lab=s0p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -600 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -84,7 +85,7 @@ C {lab_pin.sym} 1180 -600 0 0 {name=l42 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1220 -460 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1220 -490 0 0 {name=l43 lab=s0p}
 C {lab_pin.sym} 1220 -430 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1340 -740 0 0 {name=C15 model=cap_cmim w=6.964u l=13.928u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1340 -740 0 0 {name=C15 model=cap_cmim w=7.170u l=14.340u m=1 spiceprefix=X}
 C {lab_pin.sym} 1340 -770 0 0 {name=l45 lab=outp}
 C {lab_pin.sym} 1340 -710 0 0 {name=l46 lab=s1p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -600 0 0 {name=M15 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -95,7 +96,7 @@ C {lab_pin.sym} 1340 -600 0 0 {name=l50 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1380 -460 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1380 -490 0 0 {name=l51 lab=s1p}
 C {lab_pin.sym} 1380 -430 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 -740 0 0 {name=C17 model=cap_cmim w=13.928u l=13.928u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 -740 0 0 {name=C17 model=cap_cmim w=14.340u l=14.340u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -770 0 0 {name=l53 lab=outp}
 C {lab_pin.sym} 1500 -710 0 0 {name=l54 lab=s2p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -600 0 0 {name=M17 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -109,7 +110,7 @@ C {lab_pin.sym} 1540 -430 0 0 {name=l60 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1660 -740 0 0 {name=C19 model=cap_cmim w=10.257u l=12.821u m=1 spiceprefix=X}
 C {lab_pin.sym} 1660 -770 0 0 {name=l61 lab=outn}
 C {lab_pin.sym} 1660 -710 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1820 -740 0 0 {name=C20 model=cap_cmim w=6.964u l=6.964u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1820 -740 0 0 {name=C20 model=cap_cmim w=7.170u l=7.170u m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 -770 0 0 {name=l63 lab=outn}
 C {lab_pin.sym} 1820 -710 0 0 {name=l64 lab=s0n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -600 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -120,7 +121,7 @@ C {lab_pin.sym} 1820 -600 0 0 {name=l68 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1860 -460 0 0 {name=C21 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1860 -490 0 0 {name=l69 lab=s0n}
 C {lab_pin.sym} 1860 -430 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1980 -740 0 0 {name=C22 model=cap_cmim w=6.964u l=13.928u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1980 -740 0 0 {name=C22 model=cap_cmim w=7.170u l=14.340u m=1 spiceprefix=X}
 C {lab_pin.sym} 1980 -770 0 0 {name=l71 lab=outn}
 C {lab_pin.sym} 1980 -710 0 0 {name=l72 lab=s1n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1960 -600 0 0 {name=M22 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -131,7 +132,7 @@ C {lab_pin.sym} 1980 -600 0 0 {name=l76 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2020 -460 0 0 {name=C23 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2020 -490 0 0 {name=l77 lab=s1n}
 C {lab_pin.sym} 2020 -430 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2140 -740 0 0 {name=C24 model=cap_cmim w=13.928u l=13.928u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2140 -740 0 0 {name=C24 model=cap_cmim w=14.340u l=14.340u m=1 spiceprefix=X}
 C {lab_pin.sym} 2140 -770 0 0 {name=l79 lab=outn}
 C {lab_pin.sym} 2140 -710 0 0 {name=l80 lab=s2n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2120 -600 0 0 {name=M24 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -730,13 +730,16 @@ module torpor_logic_tb;
       check({high[1:0], low} > 224 && {high[1:0], low} < 288, $sformatf("last count %0d far from 256", {high[1:0], low}));
     end
 
-    // override to the searched band's faster neighbour with a recalibration:
-    // no search, lock on that band, which still holds the target in the window
+    // override to a neighbour of the searched band that still holds the target
+    // inside the lock window (vmid +/- 0.225 V), the faster one where it does,
+    // with a recalibration: no search, lock on that band
     begin
       int searches_before;
       int forced;
       searches_before = searches;
       forced = nearest_band(target_frequency()) - 1;
+      if (forced < 0 || frequency(forced, vmid + 0.225) > target_frequency())
+        forced = nearest_band(target_frequency()) + 1;
       write_register(ADDR_CONTROL, 8'h0b);
       write_register(ADDR_OVERRIDE, 8'(forced));
       write_register(ADDR_CONTROL, 8'h0f);

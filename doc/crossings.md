@@ -53,7 +53,9 @@ Every block kept working at every crossing. The ring ran at every band and contr
 
 ## 3. Misses
 
-One row misses. At slow_cold the highest band frequency is 419.98 MHz against the 480 MHz that band_high needs. Band 0 reaches 419.98 MHz at vdd/2 - 0.225 V and 431.77 MHz at the 0.25 V compliance end, so no band covers 480 MHz there. This is finding D12 of the design review. The ring's current rises with temperature (17.02 uA of ibias_vco at slow_cold in the bias bench), so the ring is slowest cold and the slow corner does not bound its top band. The repair belongs with the band hold over temperature and is not made here. The case stays in the crossings' configuration as a listed miss, and its failure note is "No band reaches 480 MHz at slow and cold".
+In the run of section 2, one row missed. At slow_cold the highest band frequency was 419.98 MHz against the 480 MHz that band_high needs, because the ring's current rose with temperature (finding D12 of the design review). The temperature-compensated ring current mended it (section 6).
+
+The ring's own cut then moved the band overlap at slow_fast_passives under its limit: 3.64 % against 5 % (section 6). It is listed as pending.
 
 ## 4. Figures outside the rows
 
@@ -83,3 +85,24 @@ Each bench prints `bench_cpu_s`, its own CPU seconds and those of every simulati
 | all | | | 5933 | 53 min 11 s |
 
 The vco bench took 329 to 422 CPU seconds a crossing and the divider bench 161 to 249, against 379 to 408 and 167 to 238 at the sign-off corners in the clean-clone CI run of commit 907704b.
+
+## 6. The ring after its temperature compensation
+
+The ring's current was then made temperature-compensated (failure note "The ring over the whole temperature range"), and two crossings were added to `signoff/crossings.corners.toml`, so that both range crossings that the ring finds hardest, ss with -40 C and ff with 125 C at 1.14 V, are run with the passives at each extreme.
+
+| Crossing | Process | vdd (V) | Temperature (C) | res and cap | hbt |
+|---|---|---|---|---|---|
+| slow_cold_fast_passives | ss | 1.14 | -40 | bcs | wcs |
+| fast_hot_low_slow_passives | ff | 1.14 | 125 | wcs | bcs |
+
+The vco bench alone was run again at all six crossings on the changed schematic before it was committed (`signoff sim signoff/crossings.toml vco --corner slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives,slow_cold_fast_passives,fast_hot_low_slow_passives -j 6`). The other benches of `make crossings` were not run again, and their rows in section 2 are from the earlier netlists. bias_gen has changed since (R7 and MW3), so the bias rows of section 2 no longer describe it.
+
+| Row | Limit | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives | slow_cold_fast_passives | fast_hot_low_slow_passives | Result |
+|---|---|---|---|---|---|---|---|---|
+| band_low (MHz) | at most 320 | 130.69 | 273.05 | 226.25 | 184.70 | 199.23 | 187.01 | pass |
+| band_high (MHz) | at least 480 | 517.51 | 892.40 | 716.41 | 715.89 | 699.52 | 675.37 | pass |
+| band_overlap (%) | at least 5 | 17.60 | 10.54 | 3.64 | 18.38 | 11.27 | 13.62 | miss at slow_fast_passives |
+| bias_pole (MHz) | at least 100 | 232.0 | 165.4 | 164.4 | 245.5 | 278.0 | 143.4 | pass |
+| ring_runs (dead points) | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | pass |
+
+At slow_fast_passives ibias_vco is 31 uA, against 22 uA at the slow corner with its slow passives, because rsil and the core's rppd both sit at their low ends. At that current the ring's frequency grows only as about the square root of its current, so band 0 tunes over 577.5 to 718.8 MHz (1.25 to 1) and overlaps band 1 by 3.64 %. Before the out_buffer amplifier was doubled, slow_cold_fast_passives also had two dead points in band 0 (0.25 V and 0.345 V): the ring ran at 714 MHz with 0.76 V of swing, and the amplifier gave no edge.

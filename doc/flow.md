@@ -31,13 +31,13 @@ The lock window's ten sg13g2_dlygate4sd3_1 cells are instances in `rtl/torpor_de
 
 ## 3. Constraints
 
-The clocks are given in the following table (`flow/constraint.sdc`). div2 is half the ring, and the ring shares the die with the logic, so div2 is bounded at each corner by that corner's fastest band in the vco bench (813 MHz at fast and 507 MHz at slow), with about 12 % to spare. The flow's own session loads both corners and uses the fast bound for both. The corner script sets `LIBRARY_CORNER` and reads the committed file.
+The clocks are given in the following table (`flow/constraint.sdc`). div2 is half the ring, and the ring shares the die with the logic, so div2 is bounded at each corner by that corner's fastest band in the vco bench (967 MHz at fast and 550 MHz at slow, band 0 at the 0.25 V compliance end, schematic), with 8 % and 12 % to spare. The ring's temperature-compensated current raised these from 813 and 507 MHz, and the periods were cut from 2.2 and 3.5 ns to match (section 4). The flow's own session loads both corners and uses the fast bound for both. The corner script sets `LIBRARY_CORNER` and reads the committed file.
 
 | Clock | Port | Period at slow (ns) | Period at fast (ns) | Note |
 |---|---|---|---|---|
 | ref_clk | ref_clk | 33.333 | 33.333 | 30 MHz, the top of the reference range |
-| div2 | div2 | 3.5 | 2.2 | four release flops on its falling edge |
-| div4 | div4 | 7.0 | 4.4 | source latency 0 to 0.25 ns after div2 |
+| div2 | div2 | 3.2 | 1.9 | four release flops on its falling edge |
+| div4 | div4 | 6.4 | 3.8 | source latency 0 to 0.25 ns after div2 |
 
 Every clock has 0.10 ns of setup and 0.05 ns of hold uncertainty, and every cell and net is derated by 0.95 early and 1.05 late. The register port and the reference-domain outputs to pll_core get 20 % of the reference period outside the block. div_rstb and div4_rstb get a fixed 0.4 ns for the divider's reset setup and the wire, since div4_rstb must settle within half a div2 period of the falling edge that launches it. rst_n and standby pass two flops and are bounded at 6.7 ns with no hold check.
 
@@ -53,5 +53,7 @@ The figures below were printed by `signoff sim signoff/torpor_clock.toml flow --
 | Worst setup slack (ns) | 0.331 | 0.210 | 0.210 |
 | Worst hold slack (ns) | 0.201 | 0.052 | 0.052 |
 | Lock window cells with dont_touch | 10 | 10 | 10 |
+
+With div2 at 3.2 and 1.9 ns and the ring-stopped check on bit 3 of the div4 count, the same bench (`signoff sim signoff/torpor_clock.toml flow --corner typical`, on the working tree of the ring's temperature-compensated cut just before it was committed) printed no routing violation, worst setup slack 0.173 ns at slow and 0.056 ns at fast, and worst hold slack 0.210 ns at slow and 0.058 ns at fast, with all ten lock window cells kept. The table above is from the run before the periods were cut.
 
 The block holds 1,500 standard cells, 200 of them flops, on a 282 um square die at 39 % utilisation. The same run took 404 CPU seconds and 411 seconds of wall time. Detailed routing took 286 CPU seconds over four iterations (323, 108, 102 and 0 violations), global routing with its repair 50, clock tree synthesis 11, and the rest under 30 together.
