@@ -189,9 +189,10 @@ def settling_deck(corner, band, vctrl, fit, plan):
              f".ic v(vcref)={vctrl:.4f} v(vctrl)={vctrl:.4f}",
              ".control", "set wr_singlescale", "set wr_vecnames",
              "* Longer steps or the default trtol can jump a whole fb edge, so that",
-             "* the PFD misses it, or stall the time step on it.",
+             "* the PFD misses it, or stall the time step on it. At 0.25 ns the fast",
+             "* corner's run stopped with a time step too small on a reference edge.",
              "option method=trap trtol=1",
-             f"tran 0.1n {plan['stop']:.6e} 0 0.25n",
+             f"tran 0.1n {plan['stop']:.6e} 0 0.2n",
              "wrdata settling.txt v(ref_clk) v(fb) v(vctrl) v(vcref) v(up) v(dn)",
              ".endc", ".end", ""]
     return "\n".join(lines)

@@ -114,9 +114,9 @@ now, or the later work that will.
        and vco_bias takes the pair's two drains, so the tail's supply step
        cancels at the centre of the window. A band now moves about 1.19 times
        over the temperature and supply ends at typical, against 1.43 before,
-       and the drift bench's margin rose from about -22 % to -3.2 %, -12.6 %
-       and -1.2 % at typical, slow and fast (schematic, runs listed in the
-       note on the ring over the temperature range). A supply step of about
+       and the drift bench's margin rose from about -22 % to -3.40 %,
+       -12.72 % and -1.39 % at typical, slow and fast (schematic, the
+       clean-clone CI run that the README names). A supply step of about
        12 % is what is left.
      - drift bench (``drift_margin_pct``, row ``band_temperature_hold``),
        unmet and listed as pending with four recorded attempts.
@@ -360,9 +360,9 @@ with the run that covers each one, or the later work that will.
        the new M40 and M41 carry half the old control current, the tail's
        noise cancels at the centre of the window, M7 and M8 have twice the
        area and C18 twice the capacitance. The jitter at slow fell from
-       12.30 ps to 10.37 ps, 3.2 dB under 15 ps (model bench, schematic,
-       before the CI run that the README names). The 10 ps stretch is still
-       missed at slow.
+       12.30 ps to 10.38 ps, 3.2 dB under 15 ps (model bench, schematic,
+       the clean-clone CI run that the README names). The 10 ps stretch is
+       still missed at slow.
      - Model bench noise budget at every corner, each source printed.
    * - D12
      - At ss, -40 C and 1.14 V the bands reach only 421 MHz, because the
@@ -371,7 +371,7 @@ with the run that covers each one, or the later work that will.
      - Fixed. ibias_vco falls with temperature (R7 of rsil), MT2 keeps its
        headroom cold, and the stage's tail and pair are twice as wide so the
        larger cold current keeps the ring running. The top band reaches
-       518.71 MHz at ss, -40 C and 1.14 V (vco bench at the slow_cold
+       517.51 MHz at ss, -40 C and 1.14 V (vco bench at the slow_cold
        crossing, schematic). The flow's div2 periods were cut to 1.9 and
        3.2 ns for the faster fast corner.
      - Drift bench row ``band_cover_ends`` at every corner: at each

@@ -60,5 +60,5 @@ The logic bench's band tables were made again from the vco bench (`tools/band_ca
 
 ## 4. What is left
 
-- band_temperature_hold is still missed at every corner: -3.15 % at typical, -12.55 % at slow and -1.19 % at fast. The worst case at slow is a band chosen at 125 C and 1.26 V and held at -40 C and 1.14 V. The supply step, about 12 %, is now the larger part: about 4 % is ibias_vco's own step, and the rest comes from mirrors whose drains follow vdd. The ring at a fixed current still runs about 10 % faster hot at typical. A regulated supply for the ring, or cascoded I0 and ibias_vco mirrors, is the next step for the supply part. A larger share of rsil in R7 is the next step for the temperature part.
+- band_temperature_hold is still missed at every corner: -3.40 % at typical, -12.72 % at slow and -1.39 % at fast in the clean-clone CI run that the README names (-3.15, -12.55 and -1.19 % in the runs of section 2). The worst case at slow is a band chosen at 125 C and 1.26 V and held at -40 C and 1.14 V. The supply step, about 12 %, is now the larger part: about 4 % is ibias_vco's own step, and the rest comes from mirrors whose drains follow vdd. The ring at a fixed current still runs about 10 % faster hot at typical. A regulated supply for the ring, or cascoded I0 and ibias_vco mirrors, is the next step for the supply part. A larger share of rsil in R7 is the next step for the temperature part.
 - The band overlap at the slow_fast_passives crossing (ss, 125 C, 1.14 V, fast passives) is 3.64 % against 5 % ("torpor-clock block benches at the range crossings", section 6). ibias_vco there is 31 uA, and the ring's frequency grows only as about the square root of its current. Loads 1.5 times as wide gave 6.88 % in a scratch run but raised band 7 at ff, 125 C and 1.26 V by 5 %, past the 360 MHz that the search allows; a narrower spread of ibias_vco over the passives is the better repair.

@@ -4,4 +4,4 @@ The vco bench at ss, -40 C and 1.14 V with the slow corner's passives (`make cro
 
 The cause is the one found in the design review (finding D12). ibias_vco still rises with temperature, so the ring is slowest cold, and the slow corner (ss, 125 C) does not bound the top band. The repair is the same change as the band hold over temperature needs: a temperature-compensated ring current or a band bank planned over the whole temperature range. No fix has been made. The case stays in the crossings' configuration as a miss and is listed as pending.
 
-Fixed by the temperature-compensated ring current (note "The ring over the whole temperature range"): the same crossing now gives a top band of 518.71 MHz, and the drift bench's row band_cover_ends holds the slow, cold end in CI.
+Fixed by the temperature-compensated ring current (note "The ring over the whole temperature range"): the same crossing now gives a top band of 517.51 MHz, and the drift bench's row band_cover_ends holds the slow, cold end in CI.
