@@ -474,13 +474,13 @@ whole core on transistors from its standby operating point with the filter
 at vdd/2, and the wake sequence arrives through kit inverters. vctrl and
 vcref 1 us after standby ends are held to within 5 mV of their values before
 it (row ``wake_step``), at every corner and at -40 C and 125 C. vctrl dips
-by 2.0 to 3.4 mV about 75 ns after vco_en rises, while the ring's bias
-follower charges its gate node, and recovers before the wake check starts
-(wake bench in the clean-clone CI run of commit d6b83c1, schematic with the
-pump and OTAs extracted). Once kick falls, the ring runs 0.09 to 0.78 %
-above its frequency before standby while vco_bias's filters recover
-(``make standby-ring`` on commit d6b83c1, the same netlists, every corner at
--40 C and 125 C).
+by 1.2 to 3.0 mV shortly after vco_en rises, while the ring's bias
+followers charge their gate nodes, and recovers before the wake check starts
+(wake bench in the clean-clone CI run of commit 730dbd3, schematic with the
+pump and OTAs extracted). Once kick falls, the ring of the earlier cut ran
+0.09 to 0.78 % above its frequency before standby while vco_bias's filters
+recovered (``make standby-ring`` on commit d6b83c1, every corner at -40 C and
+125 C); that run was not repeated on the temperature-compensated ring.
 
 A wake check is made only when the band was calibrated before standby. If
 standby was entered during a start, a preset or a search, or if band override
@@ -543,7 +543,7 @@ command below.
 
 .. begin tables written by tools/datasheet_table.py
 
-The figures below were printed by the clean-clone CI run of commit d6b83c1
+The figures below were printed by the clean-clone CI run of commit 730dbd3
 (verdict OPEN), and written here from that run's folder by
 ``tools/datasheet_table.py``.
 
@@ -603,63 +603,63 @@ figure that its bench printed at the others is shown in italics.
    * - Lowest frequency of the eight bands (``band_low``)
      - at most 320
      - MHz
-     - 168.77
-     - 141.14
-     - 219.59
+     - 192.65
+     - 153.6
+     - 275.63
      - met
      - schematic
      - vco bench
    * - Highest frequency of the eight bands (``band_high``)
      - at least 480
      - MHz
-     - 637.3
-     - 507.39
-     - 813.26
+     - 707.39
+     - 549.74
+     - 967.37
      - met
      - schematic
      - vco bench
    * - Least overlap of adjacent bands (``band_overlap``)
      - at least 5
      - %
-     - 17.45
-     - 9.96
-     - 19.16
+     - 14.77
+     - 9.52
+     - 14.86
      - met
      - schematic
      - vco bench
    * - Least loop bandwidth over bands and lock points (``bandwidth_low``)
      - at least 0.7
      - MHz
-     - 0.936
-     - 0.756
-     - 1.163
+     - 1.137
+     - 0.909
+     - 1.435
      - met
      - model (linear loop on the block figures)
      - model bench
    * - Greatest loop bandwidth over bands and lock points (``bandwidth_high``)
      - at most 2
      - MHz
-     - 1.51
-     - 1.22
-     - 1.709
+     - 1.362
+     - 1.14
+     - 1.663
      - met
      - model (linear loop on the block figures)
      - model bench
    * - Least phase margin over bands and lock points (``phase_margin``)
      - at least 50
      - deg
-     - 53.16
-     - 55.35
-     - 52.43
+     - 54.66
+     - 56.41
+     - 52.26
      - met
      - model (linear loop on the block figures)
      - model bench
    * - Static phase error of the locked transistor loop (``phase_error_loop``)
      - -60 to 60
      - ps
-     - -0.07
-     - -4.87
-     - 2.3
+     - -1.41
+     - -6.03
+     - 3.71
      - met
      - schematic and extracted layout
      - loop bench, settling run
@@ -675,54 +675,54 @@ figure that its bench printed at the others is shown in italics.
    * - Reference spur at 480 MHz (``reference_spur``)
      - at most -35
      - dBc
-     - -58.5
-     - -59.1
-     - -60.7
+     - -64.1
+     - -61.6
+     - -57.6
      - met
      - schematic and extracted layout
      - loop bench, transistor run
    * - Integrated jitter, 10 kHz to 10 MHz at 480 MHz, estimated from .noise and the ring's impulse sensitivity (``jitter``)
      - at most 15
      - ps
-     - 11.294
-     - 12.298
-     - 9.302
+     - 8.654
+     - 10.382
+     - 6.135
      - met
      - model (noise budget)
      - model bench, noise budget
    * - Integrated jitter, stretch limit (``jitter_stretch``)
      - at most 10
      - ps
-     - 11.294
-     - 12.298
-     - 9.302
+     - 8.654
+     - 10.382
+     - 6.135
      - stretch, missed
      - model (noise budget)
      - model bench, noise budget
    * - Power at 480 MHz (``power``)
      - at most 24 at typical
      - mW
-     - 9.6
-     - *8.14*
-     - *10.59*
+     - 9.7
+     - *7.95*
+     - *14.54*
      - met
      - schematic and extracted layout
      - loop bench, transistor run
    * - Standby current, stretch limit (``standby_current``)
      - at most 50 at typical
      - uA
-     - 21.97
-     - *21.5*
-     - *25.12*
+     - 22.17
+     - *24.11*
+     - *25.15*
      - stretch, met
      - schematic and extracted layout
      - loop bench, standby point
    * - Cold start to lock detect with band search, 20 MHz reference (``cold_start``)
      - at most 20
      - us
-     - 15.225
-     - 15.975
-     - 15.275
+     - 14.625
+     - 15.825
+     - 12.875
      - met
      - model (SystemVerilog real-number model)
      - model bench, cold start
@@ -730,7 +730,7 @@ figure that its bench printed at the others is shown in italics.
      - at most 6
      - us
      - 4.625
-     - 4.625
+     - 4.875
      - 4.625
      - met
      - model (SystemVerilog real-number model)
@@ -747,18 +747,18 @@ figure that its bench printed at the others is shown in italics.
    * - Spread of the phase error over the last 16 reference cycles, typical corner (``lock_typical``)
      - at most 20 at typical
      - ps
-     - 2.55
-     - *6.08*
-     - *1.04*
+     - 2.4
+     - *5.8*
+     - *1.13*
      - met
      - schematic and extracted layout
      - loop bench, settling run
    * - Spread of the phase error over the last 16 reference cycles (``lock``)
      - at most 20
      - ps
-     - 2.55
-     - 6.08
-     - 1.04
+     - 2.4
+     - 5.8
+     - 1.13
      - met
      - schematic and extracted layout
      - loop bench, settling run
@@ -792,18 +792,18 @@ figure that its bench printed at the others is shown in italics.
    * - Model against transistors, response to a reference phase step (``model_phase_step``)
      - at most 20
      - %
-     - 5.68
-     - 7.32
-     - 4.43
+     - 5.84
+     - 7.21
+     - 4.41
      - met
      - schematic and extracted layout
      - loop bench, model comparison
    * - Model against transistors, response to a reference frequency step (``model_frequency_step``)
      - at most 20
      - %
-     - 1.63
-     - 1.68
-     - 2.88
+     - 1.75
+     - 1.15
+     - 2.05
      - met
      - schematic and extracted layout
      - loop bench, model comparison
@@ -846,7 +846,7 @@ figure that its bench printed at the others is shown in italics.
    * - Worst setup slack at the slow and fast corners with a 5% derate (``setup_slack``)
      - at least 0 at typical
      - ns
-     - 0.2101
+     - 0.0564
      -
      -
      - met
@@ -855,7 +855,7 @@ figure that its bench printed at the others is shown in italics.
    * - Worst hold slack at the slow and fast corners with a 5% derate (``hold_slack``)
      - at least 0 at typical
      - ns
-     - 0.0517
+     - 0.0579
      -
      -
      - met
@@ -864,9 +864,9 @@ figure that its bench printed at the others is shown in italics.
    * - Pole of vco_bias from vctrl to the ring current (``bias_pole``)
      - at least 100
      - MHz
-     - 285.4
-     - 235.7
-     - 339.2
+     - 209.4
+     - 147.2
+     - 285.7
      - met
      - schematic
      - vco bench
@@ -891,10 +891,19 @@ figure that its bench printed at the others is shown in italics.
    * - A band chosen at any temperature and supply end still holds 320, 400 and 480 MHz inside the control window at the others (``band_temperature_hold``)
      - at least 0
      - %
-     - -21.24
-     - -23.61
-     - -22.84
+     - -3.4
+     - -12.72
+     - -1.39
      - unmet, pending
+     - schematic
+     - drift bench
+   * - At each temperature and supply end, the band that the search picks there holds 320 and 480 MHz inside the control window; the slow corner's ends include ss, -40 C and 1.14 V (``band_cover_ends``)
+     - at least 0
+     - %
+     - 8.15
+     - 3.06
+     - 7.75
+     - met
      - schematic
      - drift bench
    * - Highest clock the divider divides by 16 exactly (``divider_speed``)
@@ -972,9 +981,9 @@ figure that its bench printed at the others is shown in italics.
    * - Change of vctrl or vcref 1 us after standby ends, whole core on transistors (``wake_step``)
      - at most 5
      - mV
-     - 0.0427 / 0.0399
-     - 0.0818 / 0.0758
-     - 0.0016 / 0.0128
+     - 0.0691 / 0.0104
+     - 0.0975 / 0.0461
+     - 0.0428 / 0.0349
      - met
      - schematic and extracted layout
      - wake bench, wake run, -40 C, 125 C
@@ -990,8 +999,8 @@ figure that its bench printed at the others is shown in italics.
    * - bias_gen supply current in standby (``bias_standby``)
      - at most 20
      - uA
-     - 12.3581
-     - 13.9344
+     - 12.3582
+     - 13.9363
      - 12.0042
      - met
      - schematic
@@ -1014,7 +1023,7 @@ The following goal combines rows of the table above.
    * - ``static_phase_error_ps``
      - ``abs(spec.phase_error_loop) + 3 * spec.phase_error_mismatch``
      - at most 60
-     - 29.4628
+     - 30.6229
      - met
 
 The same run printed the following figures, which hold no limit of their own.
@@ -1032,70 +1041,70 @@ The same run printed the following figures, which hold no limit of their own.
      - Run
    * - clk_out duty cycle, band 2 at vdd/2
      - %
-     - 50.3
-     - 50.2
-     - 50.7
+     - 50.6
+     - 50.5
+     - 50.8
      - schematic
      - vco bench
    * - Oscillator gain at 480 MHz, searched band
      - MHz/V
-     - -315.1
-     - -239.2
-     - -401.2
+     - -379.9
+     - -309.4
+     - -318
      - schematic
      - model bench
    * - Loop bandwidth at 480 MHz, searched band
      - MHz
-     - 1.109
-     - 0.819
-     - 1.495
+     - 1.308
+     - 1.037
+     - 1.504
      - model (linear loop on the block figures)
      - model bench
    * - Phase margin at 480 MHz, searched band
      - deg
-     - 60.36
-     - 62.07
-     - 57.84
+     - 58.68
+     - 60.41
+     - 57.71
      - model (linear loop on the block figures)
      - model bench
    * - Share of the jitter from the ring's bias chain
      - %
-     - 83.164
-     - 73.907
-     - 83.564
+     - 71.9
+     - 69.028
+     - 73.253
      - model (noise budget)
      - model bench, noise budget
    * - Static phase error, whole transistor loop
      - ps
-     - 27.25
-     - 45.63
-     - 12.12
+     - 12.09
+     - 15.93
+     - 18.72
      - schematic and extracted layout
      - loop bench, transistor run
    * - Phase error spread, whole transistor loop
      - ps
-     - 14.42
-     - 15.17
-     - 12
+     - 14.4
+     - 9.81
+     - 9.73
      - schematic and extracted layout
      - loop bench, transistor run
    * - Cold start to lock, 30 MHz reference
      - us
-     - 11.017
+     - 10.65
      -
      -
      - RTL and model
      - logic bench
    * - Lock cleared after the reference stops, 25 MHz
      - ns
-     - 114.6
+     - 129.6
      -
      -
      - RTL and model
      - logic bench
    * - Relock after the reference returns, 25 MHz
      - us
-     - 1.94
+     - 1.86
      -
      -
      - RTL and model
@@ -1239,7 +1248,7 @@ its figures names its run, as described in the following table.
 
 The tuning curves, the lock transient and the phase noise were made by
 ``tools/plots.py`` (``make plots``) from the clean-clone CI run of commit
-d6b83c1, the run of section 5.
+730dbd3, the run of section 5.
 
 The tuning curves of every band at each corner come from the vco bench
 (schematic).

@@ -90,6 +90,7 @@ rows = [
  ("Change of vctrl or vcref 1 us after standby ends, -40 C (mV)", "at most 5 (project row)", "wake", "wake_step_mv", "_temp_-40", CORE, "wake bench"),
  ("Change of vctrl or vcref 1 us after standby ends, 125 C (mV)", "at most 5 (project row)", "wake", "wake_step_mv", "_temp_125", CORE, "wake bench"),
  ("Band hold over temperature and supply (%)", "at least 0 (project row)", "drift", "drift_margin_pct", "", "schematic", "drift bench"),
+ ("Band covering 320 and 480 MHz at each temperature and supply end (%)", "at least 0 (project row)", "drift", "drift_cover_margin_pct", "", "schematic", "drift bench"),
 ]
 # results table
 lines = ["| Figure | Limit | Typical | Slow | Fast | Source | Run |", "|---|---|---|---|---|---|---|"]

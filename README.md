@@ -39,7 +39,7 @@ of the sign-off configuration at each corner with its status, source and run, wr
 The table gives each figure of the specification at the typical, slow and
 fast corners, with its source and the run that made it. Every figure was
 printed by the sign-off command's benches in one clean-clone CI run (`.ci/run`
-on a clean clone of commit d6b83c1 with an empty HOME), and the table was
+on a clean clone of commit 730dbd3 with an empty HOME), and the table was
 written from that run by `tools/results_table.py`. The pump and its two OTAs
 are simulated from their extracted layouts in every bench that holds them, and
 every other block from its schematic netlist. A model figure comes from the
@@ -49,31 +49,31 @@ ring's impulse sensitivity.
 
 | Figure | Limit | Typical | Slow | Fast | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest band frequency (MHz) | at most 320 | 168.77 | 141.14 | 219.59 | schematic | vco bench |
-| Highest band frequency (MHz) | at least 480 | 637.30 | 507.39 | 813.26 | schematic | vco bench |
-| Least adjacent band overlap (%) | at least 5 | 17.45 | 9.96 | 19.16 | schematic | vco bench |
+| Lowest band frequency (MHz) | at most 320 | 192.65 | 153.60 | 275.63 | schematic | vco bench |
+| Highest band frequency (MHz) | at least 480 | 707.39 | 549.74 | 967.37 | schematic | vco bench |
+| Least adjacent band overlap (%) | at least 5 | 14.77 | 9.52 | 14.86 | schematic | vco bench |
 | Points from 0.25 V to vdd - 0.25 V where the ring stops | 0 (project row) | 0 | 0 | 0 | schematic | vco bench |
-| vco_bias pole (MHz) | at least 100 | 285.4 | 235.7 | 339.2 | schematic | vco bench |
-| Least loop bandwidth over bands and lock points (MHz) | at least 0.7 | 0.936 | 0.756 | 1.163 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Greatest loop bandwidth over bands and lock points (MHz) | at most 2.0 | 1.510 | 1.220 | 1.709 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Least phase margin (deg) | at least 50 | 53.16 | 55.35 | 52.43 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Bandwidth at 480 MHz, searched band (MHz) |  | 1.109 | 0.819 | 1.495 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Integrated jitter, 10 kHz to 10 MHz at 480 MHz (ps rms) | at most 15 | 11.294 | 12.298 | 9.302 | model (estimate from .noise and impulse sensitivity) | model bench, noise budget |
-| Share of that jitter from the ring's bias chain (%) |  | 83.164 | 73.907 | 83.564 | model (estimate) | model bench, noise budget |
-| Cold start to lock with band search, 20 MHz (us) | at most 20 | 15.225 | 15.975 | 15.275 | model (real-number) | model bench |
-| Relock after 100 us of standby at 125 C, 20 MHz (us) | at most 6 | 4.625 | 4.625 | 4.625 | model (real-number) | model bench at 125 C |
+| vco_bias pole (MHz) | at least 100 | 209.4 | 147.2 | 285.7 | schematic | vco bench |
+| Least loop bandwidth over bands and lock points (MHz) | at least 0.7 | 1.137 | 0.909 | 1.435 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Greatest loop bandwidth over bands and lock points (MHz) | at most 2.0 | 1.362 | 1.140 | 1.663 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Least phase margin (deg) | at least 50 | 54.66 | 56.41 | 52.26 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Bandwidth at 480 MHz, searched band (MHz) |  | 1.308 | 1.037 | 1.504 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Integrated jitter, 10 kHz to 10 MHz at 480 MHz (ps rms) | at most 15 | 8.654 | 10.382 | 6.135 | model (estimate from .noise and impulse sensitivity) | model bench, noise budget |
+| Share of that jitter from the ring's bias chain (%) |  | 71.900 | 69.028 | 73.253 | model (estimate) | model bench, noise budget |
+| Cold start to lock with band search, 20 MHz (us) | at most 20 | 14.625 | 15.825 | 12.875 | model (real-number) | model bench |
+| Relock after 100 us of standby at 125 C, 20 MHz (us) | at most 6 | 4.625 | 4.875 | 4.625 | model (real-number) | model bench at 125 C |
 | Band searches in that relock | 0 | 0 | 0 | 0 | model (real-number) | model bench at 125 C |
-| Static phase error (ps) | within +-60 | -0.07 | -4.87 | 2.30 | schematic, pump and OTAs extracted | loop bench, settling run |
-| Static phase error, whole transistor loop (ps) |  | 27.25 | 45.63 | 12.12 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Lock spread, last 16 cycles of the acquisition (ps) | at most 20 | 2.55 | 6.08 | 1.04 | schematic, pump and OTAs extracted | loop bench, settling run |
-| Lock spread, whole transistor loop (ps) |  | 14.42 | 15.17 | 12.00 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Reference spur at 480 MHz (dBc) | at most -35 | -58.5 | -59.1 | -60.7 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Power at 480 MHz (mW) | at most 24 (typical) | 9.60 | 8.14 | 10.59 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Standby current (uA) | stretch, under 50 (typical) | 21.97 | 21.50 | 25.12 | schematic, pump and OTAs extracted | loop bench, standby point |
+| Static phase error (ps) | within +-60 | -1.41 | -6.03 | 3.71 | schematic, pump and OTAs extracted | loop bench, settling run |
+| Static phase error, whole transistor loop (ps) |  | 12.09 | 15.93 | 18.72 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Lock spread, last 16 cycles of the acquisition (ps) | at most 20 | 2.40 | 5.80 | 1.13 | schematic, pump and OTAs extracted | loop bench, settling run |
+| Lock spread, whole transistor loop (ps) |  | 14.40 | 9.81 | 9.73 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Reference spur at 480 MHz (dBc) | at most -35 | -64.1 | -61.6 | -57.6 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Power at 480 MHz (mW) | at most 24 (typical) | 9.70 | 7.95 | 14.54 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Standby current (uA) | stretch, under 50 (typical) | 22.17 | 24.11 | 25.15 | schematic, pump and OTAs extracted | loop bench, standby point |
 | Clock edges in each fb period | 16 | 16 | 16 | 16 | schematic, pump and OTAs extracted | loop bench, transistor run |
 | Correction of a 100 ps phase step of the right sign (1 yes) | 1 | 1 | 1 | 1 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Model against transistors, phase step (%) | at most 20 | 5.68 | 7.32 | 4.43 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
-| Model against transistors, frequency step (%) | at most 20 | 1.63 | 1.68 | 2.88 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
+| Model against transistors, phase step (%) | at most 20 | 5.84 | 7.21 | 4.41 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
+| Model against transistors, frequency step (%) | at most 20 | 1.75 | 1.15 | 2.05 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
 | Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.3622 | 0.3256 | 0.3754 | schematic, pump and OTAs extracted | pump bench |
 | Up and down current difference, codes 0 and 7 over the lock window, -40 C (%) | at most 2 (project row) | 0.772 | 0.786 | 0.905 | schematic, pump and OTAs extracted | pump bench |
 | Up and down current difference, codes 0 and 7 over the lock window, 125 C (%) | at most 2 (project row) | 0.652 | 0.551 | 1.129 | schematic, pump and OTAs extracted | pump bench |
@@ -81,31 +81,35 @@ ring's impulse sensitivity.
 | div4 edges with stage 2 held (count) | 0 (project row) | 0 | 0 | 0 | schematic | divider bench |
 | div4 slip from one div2 period of stage 2 held (div2 periods) | 0.95 to 1.05 (project row) | 1.00251 | 1.00337 | 1.00186 | schematic | divider bench |
 | PFD reset pulse (ps) | 200 to 350 | 268.38 | 340.77 | 216.33 | schematic | pfd bench |
-| Change of vctrl or vcref 1 us after standby ends, -40 C (mV) | at most 5 (project row) | 0.0427 | 0.0818 | 0.0016 | schematic, pump and OTAs extracted | wake bench |
-| Change of vctrl or vcref 1 us after standby ends, 125 C (mV) | at most 5 (project row) | 0.0399 | 0.0758 | 0.0128 | schematic, pump and OTAs extracted | wake bench |
-| Band hold over temperature and supply (%) | at least 0 (project row) | -21.24 | -23.61 | -22.84 | schematic | drift bench |
+| Change of vctrl or vcref 1 us after standby ends, -40 C (mV) | at most 5 (project row) | 0.0691 | 0.0975 | 0.0428 | schematic, pump and OTAs extracted | wake bench |
+| Change of vctrl or vcref 1 us after standby ends, 125 C (mV) | at most 5 (project row) | 0.0104 | 0.0461 | 0.0349 | schematic, pump and OTAs extracted | wake bench |
+| Band hold over temperature and supply (%) | at least 0 (project row) | -3.40 | -12.72 | -1.39 | schematic | drift bench |
+| Band covering 320 and 480 MHz at each temperature and supply end (%) | at least 0 (project row) | 8.15 | 3.06 | 7.75 | schematic | drift bench |
 | Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 8.20 | | | schematic, pump and OTAs extracted | pump bench |
 | Failed cases of the logic bench | 0 | 0 | | | model and RTL | logic bench |
 | Cases of the logic bench | at least 6 | 63 | | | model and RTL | logic bench |
 | Outputs unknown after reset | 0 | 0 | | | model and RTL | logic bench |
 | Routing violations of torpor_ctrl | 0 | 0 | | | OpenROAD flow | flow bench |
-| Worst setup slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.2101 | | | OpenROAD flow | flow bench |
-| Worst hold slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.0517 | | | OpenROAD flow | flow bench |
+| Worst setup slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.0564 | | | OpenROAD flow | flow bench |
+| Worst hold slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.0579 | | | OpenROAD flow | flow bench |
 
 Rows of the specification that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, which CI prints. Of the rows measured so
-far, only the project's own band-hold row misses, short by about 22 %, because
-a band still moves about 1.43 times over the temperature and supply ends. The
-logic bench passes all 63 cases.
+far, only the project's own band-hold row misses, by 3.40, 12.72 and 1.39 % at
+typical, slow and fast, because a band still moves about 1.19 times over the
+temperature and supply ends, mostly with the supply. Some band holds 320 and
+480 MHz inside the control window at every one of those ends (row
+band_cover_ends), the slow, cold end included. The logic bench passes all 63
+cases.
 
 The transistor run's own static phase error and spread are printed and not
 gated. Its ring starts after one trim by the fitted slope, up to 0.02 % off
-480 MHz (479.931, 479.929 and 480.048 MHz at typical, slow and fast), so its
+480 MHz (479.981, 480.059 and 479.985 MHz at typical, slow and fast), so its
 phase error drifts by a few picoseconds a cycle over its ten cycles. The rows of lock and static phase
 error are the settling run's, as the specification allows for the split loop.
 
 Three plots are made by `tools/plots.py` (`make plots`) from a sign-off run.
-The ones below come from the clean-clone CI run of commit d6b83c1.
+The ones below come from the clean-clone CI run of commit 730dbd3.
 ![Tuning curves](doc/plots/tuning_curves.png)
 ![Lock transient](doc/plots/lock_transient.png)
 ![Phase noise by source](doc/plots/phase_noise.png)
@@ -320,7 +324,7 @@ Every command bench prints `bench_cpu_s`, the CPU seconds of its own process
 and of every simulation it ran. The plain decks (pfd, divider, bias) print no
 CPU figure, and their runs are counted in the total only. The following table
 gives the figures for each bench and corner in the clean-clone CI run of commit
-d6b83c1, with the model bench's relock runs at 125 C, the pump bench's 20
+730dbd3, with the model bench's relock runs at 125 C, the pump bench's 20
 mismatch samples and its runs at -40 C and 125 C, and the wake bench's six
 runs (every corner at -40 C and 125 C) under other runs.
 
@@ -328,31 +332,29 @@ runs (every corner at -40 C and 125 C) under other runs.
 |---|---|---|---|---|---|
 | bias | no figure | no figure | no figure | | |
 | divider | no figure | no figure | no figure | | |
-| drift | 166 | 128 | 180 | 0 | 474 |
-| flow | 209 |  |  | 0 | 209 |
-| logic | 43 |  |  | 0 | 43 |
-| loop | 416 | 384 | 476 | 0 | 1276 |
-| model | 199 | 195 | 213 | 402 | 1009 |
+| drift | 133 | 121 | 154 | 0 | 408 |
+| flow | 183 |  |  | 0 | 183 |
+| logic | 39 |  |  | 0 | 39 |
+| loop | 431 | 389 | 480 | 0 | 1300 |
+| model | 211 | 202 | 228 | 372 | 1013 |
 | pfd | no figure | no figure | no figure | | |
-| pump | 18 | 15 | 19 | 401 | 453 |
-| vco | 149 | 145 | 146 | 0 | 440 |
-| wake |  |  |  | 232 | 232 |
-| all benches | | | | | 4136 |
+| pump | 17 | 16 | 16 | 406 | 455 |
+| vco | 147 | 144 | 155 | 0 | 446 |
+| wake |  |  |  | 236 | 236 |
+| all benches | | | | | 4080 |
 
-In that run `make signoff` took 930 seconds of wall time (16 minutes) on 8
-cores and 5,815 CPU seconds (5,753 user and 62 system), as `.ci/run` prints
-them, and the whole of `.ci/run` 933 seconds. The two configurations run side
-by side. The spec check of the analog core took 642 seconds and its three
-faults 268 seconds, the phase-margin fault rerunning the model bench at every
-corner, while the drawn cells' configuration passed beside them. A second
-clean-clone CI run, of commit 177931c, which changes only the standby
-characterisation and documents, printed the same figure in every row and
-took 891 seconds of wall time and 5,598 CPU seconds. A CPU second
-here is measured with every core busy, and it depends on the machine as much
-as on the decks. The decks before this run, with the ring's restart in the
-wake bench, took 14,531 CPU seconds in the clean-clone run of commit 238a67e
-on an earlier machine and 6,688 in the design review's run of commit ed2b726,
-which differs from it only in documents and an unused list. The history of the cuts is in
+In that run `make signoff` took 947 seconds of wall time (16 minutes) on 8
+cores and 5,803 CPU seconds (5,744 user and 59 system), as `.ci/run` prints
+them, and the whole of `.ci/run` 950 seconds. The two configurations run side
+by side. The spec check of the analog core took 644 seconds and its three
+faults 282 seconds, the phase-margin fault rerunning the model bench at every
+corner, while the drawn cells' configuration passed beside them. The clean-clone
+CI run of commit d6b83c1, before the ring's temperature-compensated cut, took
+930 seconds of wall time and 5,815 CPU seconds. A CPU second here is measured
+with every core busy, and it depends on the machine as much as on the decks.
+Decks of the earlier kind took 14,531 CPU seconds in the clean-clone run of
+commit 238a67e on an earlier machine and 6,688 in the design review's run of
+commit ed2b726. The history of the cuts is in
 `doc/failures/ci-cpu-time.md`.
 
 ## 6. Layout of the repository
