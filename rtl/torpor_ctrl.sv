@@ -297,10 +297,12 @@ module torpor_ctrl
   // Bit 3 of a div4 count changes every two reference periods at lock (div4
   // is a quarter of the ring, so four div4 edges make one reference period),
   // slow enough to sample on the reference. Bit 2 changed every period, with
-  // its edges on the reference's own edges at lock, and was read as still for
-  // eight periods while locked at 352 MHz. A stopped ring leaves it still, which is
-  // how a ring that died beyond its control range is found with the loop
-  // closed, since the PFD then holds up and drives vctrl further out.
+  // its edges on the reference's own edges at lock, and was read as still
+  // for eight periods while locked at 352 MHz. A stopped ring leaves it
+  // still, which is how a ring that died beyond its control range is found
+  // with the loop closed, since the PFD then holds up and drives vctrl
+  // further out. A ring still running at a quarter of its target or faster
+  // changes it within the eight periods of STILL_CYCLES.
   logic [3:0] div4_ticks;
   logic       tick_sync;
   logic       tick_last;

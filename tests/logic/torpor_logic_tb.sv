@@ -145,11 +145,12 @@ module torpor_logic_tb;
     return 0;
   endfunction
 
-  // the band reaches the target inside the pump's compliance window
-  function automatic bit band_reaches(int b, real target);
+  // the band reaches the target with vctrl from inset to vdd - inset: the
+  // pump's compliance window by default, the lock window at vmid - 0.225
+  function automatic bit band_reaches(int b, real target, real inset = 0.25);
     real low, high;
-    low  = frequency(b, vdd - 0.25);
-    high = frequency(b, 0.25);
+    low  = frequency(b, vdd - inset);
+    high = frequency(b, inset);
     return target >= low && target <= high;
   endfunction
 
@@ -738,8 +739,10 @@ module torpor_logic_tb;
       int forced;
       searches_before = searches;
       forced = nearest_band(target_frequency()) - 1;
-      if (forced < 0 || frequency(forced, vmid + 0.225) > target_frequency())
+      if (forced < 0 || !band_reaches(forced, target_frequency(), vmid - 0.225))
         forced = nearest_band(target_frequency()) + 1;
+      check(forced < BANDS && band_reaches(forced, target_frequency(), vmid - 0.225),
+            "neither neighbour of the searched band holds the target in the lock window");
       write_register(ADDR_CONTROL, 8'h0b);
       write_register(ADDR_OVERRIDE, 8'(forced));
       write_register(ADDR_CONTROL, 8'h0f);

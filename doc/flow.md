@@ -54,6 +54,6 @@ The figures below were printed by `signoff sim signoff/torpor_clock.toml flow --
 | Worst hold slack (ns) | 0.201 | 0.052 | 0.052 |
 | Lock window cells with dont_touch | 10 | 10 | 10 |
 
-With div2 at 3.2 and 1.9 ns and the ring-stopped check on bit 3 of the div4 count, the same bench (`signoff sim signoff/torpor_clock.toml flow --corner typical`, on the working tree of the ring's temperature-compensated cut just before it was committed) printed no routing violation, worst setup slack 0.173 ns at slow and 0.056 ns at fast, and worst hold slack 0.210 ns at slow and 0.058 ns at fast, with all ten lock window cells kept. The table above is from the run before the periods were cut.
+With div2 at 3.2 and 1.9 ns and the ring-stopped check on bit 3 of the div4 count, the flow bench in the clean-clone CI run of commit 730dbd3 printed no routing violation, worst setup slack 0.173 ns at slow and 0.056 ns at fast, and worst hold slack 0.210 ns at slow and 0.058 ns at fast, with all ten lock window cells kept. The table above is from the run before the periods were cut.
 
 The block holds 1,500 standard cells, 200 of them flops, on a 282 um square die at 39 % utilisation. The same run took 404 CPU seconds and 411 seconds of wall time. Detailed routing took 286 CPU seconds over four iterations (323, 108, 102 and 0 violations), global routing with its repair 50, clock tree synthesis 11, and the rest under 30 together.

@@ -8,4 +8,4 @@ ring_stopped watches a div4 count bit through a synchroniser on ref_clk and fire
 
 ## Fix
 
-ring_stopped now watches bit 3, which changes every two reference periods at lock. A stopped ring still leaves it still, and the eight-period limit is unchanged. The logic bench then passed every case, and the flow bench was run again on the changed logic (see "torpor_ctrl through the stock OpenROAD flow", section 4).
+ring_stopped now watches bit 3, which changes every two reference periods at lock. A stopped ring still leaves it still, and the eight-period limit is unchanged. The price is margin: a ring running slower than a quarter of its target now reads as stopped, where bit 2 allowed an eighth. In acquisition and lock the ring is in its searched band, within a few per cent of the target. The logic bench then passed every case, and the flow bench passed on the changed logic in the clean-clone CI run of commit 730dbd3 ("torpor_ctrl through the stock OpenROAD flow", section 4).

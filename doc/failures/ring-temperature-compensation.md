@@ -56,7 +56,7 @@ These were scratch runs: DC operating points of bias_gen and vco_bias over twelv
 - The degeneration at 0.46 k a side (7 um). The fast corner's phase margin was 49.18 deg, and at ff, 125 C and 1.26 V band 7 at vdd/2 ran at 365.89 MHz, so the model's cold start at 320 MHz ended in cal_fail.
 - M6 drawn as two wide fingers against M4's single finger. PSP's narrow-width effect moved I0 by 5 % between drawings of the same ratio, so every mirror off nref now has 8 um fingers.
 
-The logic bench's band tables were made again from the vco bench (`tools/band_cases.py --log` on the runs above). Two cases then failed. One was a fault of the logic, mended in the note "The ring-stopped check fires in lock". The other, `registers`, forced the searched band's faster neighbour and expected lock there. At 25 MHz and typical the searched band is band 2 (423 MHz at vdd/2), and its faster neighbour reaches 400 MHz only past the lock window, so the loop went beyond the pump's compliance. The case now forces the faster neighbour where it holds the target inside the lock window and the slower one otherwise, which is what its own comment assumed.
+The logic bench's band tables were made again from the vco bench (`tools/band_cases.py --log` on the runs above). Two cases then failed. One was a fault of the logic, mended in the note "The ring-stopped check fires in lock". The other, `registers`, forced the searched band's faster neighbour and expected lock there. At 25 MHz and typical the searched band is band 2 (423 MHz at vdd/2), and its faster neighbour reaches 400 MHz only past the lock window, so the loop went beyond the pump's compliance. The case now forces the faster neighbour where it holds the target inside the lock window and the slower one otherwise, which is what its own comment assumed, and it fails if neither does.
 
 ## 4. What is left
 
