@@ -348,7 +348,10 @@ cores and 5,803 CPU seconds (5,744 user and 59 system), as `.ci/run` prints
 them, and the whole of `.ci/run` 950 seconds. The two configurations run side
 by side. The spec check of the analog core took 644 seconds and its three
 faults 282 seconds, the phase-margin fault rerunning the model bench at every
-corner, while the drawn cells' configuration passed beside them. The clean-clone
+corner, while the drawn cells' configuration passed beside them. A second
+clean-clone CI run, of commit a39344b, which changes a logic bench case, a
+comment and documents, printed the same figure in every row of the tables above
+and took 947 seconds of wall time and 5,940 CPU seconds. The clean-clone
 CI run of commit d6b83c1, before the ring's temperature-compensated cut, took
 930 seconds of wall time and 5,815 CPU seconds. A CPU second here is measured
 with every core busy, and it depends on the machine as much as on the decks.
