@@ -53,6 +53,13 @@ PROBES         = 3
 TRIMMED        = 1e-4
 NEAR           = 2e-3
 
+# standby with the reference running: cycles skipped, cycles averaged
+STANDBY_REFERENCES = (20e6, 30e6)
+STANDBY_SKIP       = 2
+STANDBY_CYCLES     = 8
+STANDBY_STEP       = 0.5e-9
+STANDBY_SETTLED    = 0.01
+
 CONTROLS = ["band0", "band1", "band2", "bias_en", "vco_en", "kick", "pump_en",
             "preset", "presetb", "hold", "pfd_rst", "div_rstb", "div4_rstb"]
 
@@ -336,7 +343,7 @@ def compare(corner, plan, band, vctrl, fit, state, reference, feedback, found, o
 # Transistor run, started in lock
 # ------------------------------------------------------------------------------
 
-def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name, analysis="tran"):
+def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name, analysis="tran", step=40e-12):
     lines = [f"* transistor loop at {corner.name}: {name}",
              corner.includes("vco", "divider", "charge_pump", "pll_core", stdcells=True), "",
              "* the core alone on vdd",
@@ -348,13 +355,13 @@ def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name
              *CORE_LOADS,
              "xd2load div2_n div2 vio 0 sg13g2_inv_1", "",
              f".ic v(xcore.vcref)={vctrl:.6f} v(xcore.vctrl)={vctrl:.6f}",
-             *([] if analysis == "op" else [oscillator.start_condition("xcore.xvco.r1p", "xcore.xvco.r1n",
+             *([] if release is None else [oscillator.start_condition("xcore.xvco.r1p", "xcore.xvco.r1n",
                                                                        corner.vdd)]), "",
              ".control", "set wr_singlescale", "set wr_vecnames", "option method=trap"]
     if analysis == "op":
         lines += ["op", "print -i(vdd)"]
     else:
-        lines += [f"tran 40p {stop:.6e} 0 40p",
+        lines += [f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
                   f"wrdata {name}.txt v(ref_clk) v(fb) v(clk_out) v(xcore.clk_div) v(div4) i(vdd) v(xcore.vctrl)"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -493,6 +500,55 @@ def standby_current(corner, band, vctrl, out):
     raise SimulationError("the standby operating point printed no supply current")
 
 
+def cycle_average(time, value, rising, skip, cycles):
+    """Average of value over whole periods from rising edge skip on, and the average of each period."""
+    rising = np.asarray(rising, dtype=float)
+    if skip < 0 or cycles < 1:
+        raise measure.MeasureError(f"cannot skip {skip} cycles and average {cycles}")
+    if rising.size < skip + cycles + 1:
+        raise measure.MeasureError(f"{rising.size} rising edges, {skip + cycles + 1} needed")
+    if not np.all(np.isfinite(value)):
+        raise measure.MeasureError("the waveform holds a value that is not finite")
+    bounds = rising[skip:skip + cycles + 1]
+    periods = np.diff(bounds)
+    if np.any(periods <= 0) or np.ptp(periods) > 0.01 * np.mean(periods):
+        raise measure.MeasureError("the rising edges are not evenly spaced")
+    each = np.array([measure.average(time, value, start, stop) for start, stop in zip(bounds[:-1], bounds[1:])])
+    return measure.average(time, value, bounds[0], bounds[-1]), each
+
+
+# The first edges after the operating point still charge the PFD's internal
+# nodes, so the average starts on the third buffered rising edge. A later
+# cycle off the average by more than STANDBY_SETTLED fails the run.
+def standby_running(corner, band, vctrl, reference, step=STANDBY_STEP):
+    """Supply current of the core in standby with the reference running, and the run's CPU seconds."""
+    period = 1 / reference
+    rising = [START + k * period for k in range(STANDBY_SKIP + STANDBY_CYCLES + 1)]
+    stop = rising[-1] + 0.25 * period
+    name = f"standby_{reference / 1e6:.0f}mhz"
+    deck = transistor_deck(corner, band, vctrl, clock_edges(rising, period), None, None, stop, name, step=step)
+    _, seconds = run(corner.folder, name, deck, minutes=10)
+    time, wave = measure.read_wrdata(corner.folder / f"{name}.txt", ["v(ref_clk)", "i(vdd)"])
+    buffered = measure.crossings(time, wave["v(ref_clk)"], corner.vdd / 2)
+    if buffered.size != len(rising):
+        raise SimulationError(f"{buffered.size} reference edges through the buffer, {len(rising)} driven")
+    current, each = cycle_average(time, -wave["i(vdd)"], buffered, STANDBY_SKIP, STANDBY_CYCLES)
+    worst = float(np.max(np.abs(each / current - 1)))
+    if worst > STANDBY_SETTLED:
+        raise SimulationError(f"standby current at {reference / 1e6:g} MHz not settled: a cycle is {worst:.2%} off")
+    return current, seconds
+
+
+def standby_reference(corner, band, vctrl, out):
+    """The standby current with the reference running at each end of its range."""
+    total = 0.0
+    for reference in STANDBY_REFERENCES:
+        current, seconds = standby_running(corner, band, vctrl, reference)
+        out.append(f"standby_current_ref{reference / 1e6:.0f}mhz_ua = {current * 1e6:.2f}")
+        total += seconds
+    out.append(f"standby_reference_cpu_s = {total:.0f}")
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -505,6 +561,7 @@ def settling_lane(corner, band, vctrl, fit, found, out):
 def transistor_lane(corner, band, vctrl, fit, out):
     transistor(corner, band, vctrl, fit["f1"], out)
     standby_current(corner, band, vctrl, out)
+    standby_reference(corner, band, vctrl, out)
     return compare_blocks(corner, band, vctrl)
 
 
@@ -529,8 +586,8 @@ def main():
     shared += [f"preset_band = {band}", f"preset_vctrl_v = {vctrl:.4f}", f"kvco_mhz_per_v = {fit['f1'] / 1e6:.1f}"]
 
     # The settling run is the longest run, so it starts at once and the
-    # transistor run, the standby point and the block runs for the model
-    # follow one another beside it.
+    # transistor run, the standby point, the standby runs on a running
+    # reference and the block runs for the model follow one another beside it.
     settled, locked = [], []
     with ThreadPoolExecutor(max_workers=2) as pool:
         found = pool.submit(transistor_lane, corner, band, vctrl, fit, locked)

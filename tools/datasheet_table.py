@@ -33,6 +33,8 @@ RUNS = {
     "loop.transistor_static_phase_error_ps": "transistor run",
     "loop.transistor_lock_spread_ps":        "transistor run",
     "loop.standby_current_ua":               "standby point",
+    "loop.standby_current_ref20mhz_ua":      "standby run at 20 MHz",
+    "loop.standby_current_ref30mhz_ua":      "standby run at 30 MHz",
     "model.jitter_rms_ps":                   "noise budget",
     "model.jitter_share_vco_bias_pct":       "noise budget",
     "model.cold_start_us":                   "cold start",
@@ -41,9 +43,12 @@ RUNS = {
     "wake.wake_step_mv":                     "wake run",
     "flow.logic_standby_power_20mhz_uw":     "power run, typical library",
     "flow.logic_standby_power_30mhz_uw":     "power run, typical library",
+    "flow.logic_standby_current_20mhz_ua":   "power run, typical library",
+    "flow.logic_standby_current_30mhz_ua":   "power run, typical library",
 }
 
-# figures that hold no limit, printed beside the rows
+# figures that hold no limit, printed beside the rows; a sum of figures is
+# given only at a corner where every part of it was printed
 EXTRA = [
     ("clk_out duty cycle, band 2 at vdd/2",                "%",     "vco.clk_out_duty_pct"),
     ("Oscillator gain at 480 MHz, searched band",          "MHz/V", "model.kvco_480_mhz_per_v"),
@@ -57,6 +62,10 @@ EXTRA = [
     ("Relock after the reference returns, 25 MHz",         "us",    "logic.reference_stop_relock_us"),
     ("torpor_ctrl in standby, 20 MHz reference",           "uW",    "flow.logic_standby_power_20mhz_uw"),
     ("torpor_ctrl in standby, 30 MHz reference",           "uW",    "flow.logic_standby_power_30mhz_uw"),
+    ("pll_core in standby, 20 MHz reference running",      "uA",    "loop.standby_current_ref20mhz_ua"),
+    ("pll_core in standby, 30 MHz reference running",      "uA",    "loop.standby_current_ref30mhz_ua"),
+    ("Whole IP in standby, core and logic, 20 MHz",        "uA",    "loop.standby_current_ref20mhz_ua+flow.logic_standby_current_20mhz_ua"),
+    ("Whole IP in standby, core and logic, 30 MHz",        "uA",    "loop.standby_current_ref30mhz_ua+flow.logic_standby_current_30mhz_ua"),
 ]
 
 
@@ -263,18 +272,21 @@ def goal_table(run):
 def extra_table(run, sources):
     rows = []
     for title, unit, figure in EXTRA:
-        bench = figure.split(".")[0]
+        parts = figure.split("+")
         cells, names = [], []
         for corner in run.corners:
-            folder = run.folder(bench, corner)
-            printed = run.printed(figure, folder)
-            cells.append(number(float(printed)) if printed else "")
-            if printed:
-                kind = run.source(figure, folder)
+            folders = [run.folder(part.split(".")[0], corner) for part in parts]
+            printed = [run.printed(part, folder) for part, folder in zip(parts, folders)]
+            if not all(printed):
+                cells.append("")
+                continue
+            cells.append(number(sum(float(value) for value in printed)))
+            for part, folder in zip(parts, folders):
+                kind = run.source(part, folder)
                 sources.setdefault(label(kind), set()).add(kind)
                 if label(kind) not in names:
                     names.append(label(kind))
-        where = ", ".join([f"{bench} bench", *filter(None, [RUNS.get(figure)])])
+        where = "; ".join(", ".join([f"{part.split('.')[0]} bench", *filter(None, [RUNS.get(part)])]) for part in parts)
         rows.append([title, unit, *cells, ", ".join(names), where])
     header = ["Figure", "Unit", *(corner.capitalize() for corner in run.corners), "Source", "Run"]
     return list_table("Figures that hold no limit", [30, 8, *([9] * len(run.corners)), 16, 14], header, rows)

@@ -76,6 +76,8 @@ rows = [
  ("Reference spur at 480 MHz (dBc)", "at most -35", "loop", "reference_spur_dbc", "", CORE, "loop bench, transistor run"),
  ("Power at 480 MHz (mW)", "at most 24 (typical)", "loop", "power_mw", "", CORE, "loop bench, transistor run"),
  ("Standby current (uA)", "stretch, under 50 (typical)", "loop", "standby_current_ua", "", CORE, "loop bench, standby point"),
+ ("Standby current, 20 MHz reference running (uA)", "", "loop", "standby_current_ref20mhz_ua", "", CORE, "loop bench, standby run at 20 MHz"),
+ ("Standby current, 30 MHz reference running (uA)", "", "loop", "standby_current_ref30mhz_ua", "", CORE, "loop bench, standby run at 30 MHz"),
  ("Clock edges in each fb period", "16", "loop", "transistor_count_min", "", CORE, "loop bench, transistor run"),
  ("Correction of a 100 ps phase step of the right sign (1 yes)", "1", "loop", "transistor_correction_right", "", CORE, "loop bench, transistor run"),
  ("Model against transistors, phase step (%)", "at most 20", "loop", "phase_step_error_pct", "", "model against transistors (pump and OTAs extracted)", "loop bench, model comparison"),
@@ -110,16 +112,17 @@ for title, limit, name in (("Routing violations of torpor_ctrl", "0", "route_vio
     lines.append(f"| {title} | {limit} | {cell('flow', name, 'typical')} | | | OpenROAD flow | flow bench |")
 
 # Standby: the logic's power from the routed block, and the whole IP's current
+# with the core's figure from the run on a running reference
 ROUTED = "routed torpor_ctrl with SPEF, typical library, clock gate's output still"
 for mhz in (20, 30):
     lines.append(f"| Standby power of torpor_ctrl, {mhz} MHz reference (uW) | | "
                  f"{cell('flow', f'logic_standby_power_{mhz}mhz_uw', 'typical', 2)} | | | {ROUTED} | flow bench |")
 for mhz in (20, 30):
-    core = figures("loop", "typical").get("standby_current_ua")
+    core = figures("loop", "typical").get(f"standby_current_ref{mhz}mhz_ua")
     logic = figures("flow", "typical").get(f"logic_standby_current_{mhz}mhz_ua")
     total = "not measured" if core is None or logic is None else f"{float(core) + float(logic):.2f}"
     lines.append(f"| Standby current of the whole IP, core and logic, {mhz} MHz reference (uA) | stretch, under 50 (typical) | "
-                 f"{total} | | | core: {CORE}; logic: {ROUTED} | loop bench standby point and flow bench |")
+                 f"{total} | | | core: {CORE}; logic: {ROUTED} | loop bench standby run at {mhz} MHz and flow bench |")
 print("\n".join(lines))
 
 print()
