@@ -10,7 +10,7 @@ CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLIST := $(CELLS:%=build/spice/%.spice)
 
 .PHONY: all setup netlist gds layout layout-plots test signoff crossings flow plots cases model standby top loop-long \
-        standby-sweep standby-wake standby-ring clean
+        standby-sweep standby-wake standby-ring cosim clean
 
 all: netlist layout
 
@@ -101,6 +101,22 @@ $(ROUTED_V): $(RTL) $(wildcard flow/*)
 build/spice/torpor_ctrl_routed.spice: $(ROUTED_V) tools/routed_spice.py
 	$(PYTHON) tools/routed_spice.py $(ROUTED_V) $(STDCELL_SPICE) $@
 
+# torpor_ctrl co-simulated: the routed netlist behind scalar ports, compiled
+# for Icarus on the kit's cell models, and the d_cosim subcircuit that runs it
+COSIM       := build/cosim
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+$(COSIM)/torpor_ctrl_scalar.v $(COSIM)/torpor_ctrl_cosim.spice &: $(ROUTED_V) tools/cosim_ctrl.py tools/routed_spice.py
+	@mkdir -p $(COSIM)
+	$(PYTHON) tools/cosim_ctrl.py $(ROUTED_V) $(COSIM)/torpor_ctrl_scalar.v $(COSIM)/torpor_ctrl_cosim.spice \
+	    $(COSIM)/torpor_ctrl.vvp
+
+$(COSIM)/torpor_ctrl.vvp: $(COSIM)/torpor_ctrl_scalar.v $(ROUTED_V)
+	iverilog -g2012 -s torpor_ctrl_scalar -o $@ $^ $(CELL_MODELS)/sg13g2_udp.v $(CELL_MODELS)/sg13g2_stdcell.v \
+	    2> $(COSIM)/iverilog.log || { cat $(COSIM)/iverilog.log; exit 1; }
+
+cosim: $(COSIM)/torpor_ctrl_cosim.spice $(COSIM)/torpor_ctrl.vvp
+
 # Band tables for the logic bench, from the vco bench at each corner
 cases: netlist
 	$(PYTHON) tools/band_cases.py typical slow fast
@@ -147,9 +163,9 @@ crossings: setup netlist layout
 	    --out build/crossings/pump_alone || status=1; \
 	exit $$status
 
-# The IP's top level on transistors at typical from reset to the start of the
-# ring, outside CI (spice/torpor_clock.spice, benches/top.py)
-top: setup netlist layout build/spice/torpor_ctrl_routed.spice
+# The IP's top level at typical from reset to the start of the ring, the core
+# on transistors and the logic co-simulated, outside CI (benches/top.py)
+top: setup netlist layout cosim
 	@mkdir -p build
 	signoff sim signoff/top.toml top --corner typical -j 1 --out build/top > build/top.log 2>&1 \
 	    || { cat build/top.log; exit 1; }
