@@ -157,6 +157,7 @@ def main():
             ("typical", "cal_fail_cleared", 0.8 * lowest / 16, ["cal_fail_cleared"]),
             ("typical", "reset_async", 25e6, ["reset_async"]),
             ("typical", "standby_clock_gate", 25e6, ["standby_clock_gate"]),
+            ("typical", "standby_readback", 25e6, ["standby_readback"]),
             ("typical", "standby_anywhere", 25e6, ["standby_anywhere"])]
 
     verdicts, misses, figures = {}, [], {}

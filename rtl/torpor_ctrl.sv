@@ -55,10 +55,13 @@ module torpor_ctrl
   // gate's own flops holds still, so it runs on seq_clk, which the kit's
   // clock gate stops. The gate shuts once the sequencer has been in standby
   // with no kick left for QUIET_CYCLES edges, so that the synchronisers from
-  // the divider domain have taken the stopped ring's last levels. It opens for
-  // the edge of a register write and for the edge after a new read address,
-  // so that the registers answer in standby as at any other time, and from
-  // the next edge on when standby falls or the block is disabled.
+  // the divider domain have taken the stopped ring's last levels. It opens
+  // from the next edge on when standby falls or the block is disabled. It
+  // also passes single edges, so that the registers answer in standby as at
+  // any other time: the edge after a new read address, and the edge of a
+  // register write and the one after it. reg_rdata still samples the old
+  // value on the write's own edge, so the second edge (written) is the one
+  // that lets a read at the same address see the write.
   localparam int QUIET_CYCLES = 4;
 
   logic       seq_clk;
@@ -67,13 +70,20 @@ module torpor_ctrl
   logic       asleep;
   logic [2:0] quiet;
   logic [3:0] addr_seen;
+  logic       written;
   logic       gate_open;
 
-  assign gate_open = !(quiet == 3'(QUIET_CYCLES) && standby_q && enable) || reg_we || reg_addr != addr_seen;
+  assign gate_open = !(quiet == 3'(QUIET_CYCLES) && standby_q && enable) || reg_we || written
+                     || reg_addr != addr_seen;
 
   always_ff @(posedge ref_clk or negedge reset_n)
-    if (!reset_n) addr_seen <= '0;
-    else          addr_seen <= reg_addr;
+    if (!reset_n) begin
+      addr_seen <= '0;
+      written   <= 1'b0;
+    end else begin
+      addr_seen <= reg_addr;
+      written   <= reg_we;
+    end
 
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n)                              quiet <= '0;

@@ -642,14 +642,14 @@ module torpor_logic_tb;
     check(system.ctrl.state == STATE_STANDBY && !system.ctrl.kick, "clock stopped outside standby or with kick high");
     $display("figure standby_clock_gate_edges_5us = %0d", gated_edges - edges);
 
-    // A new read address opens it for one edge, and so does a write
+    // A new read address opens it for one edge, a write for its own edge and the next
     read_register(ADDR_STATUS, data);
     check(data[7:4] == 4'(STATE_STANDBY), $sformatf("status reads state %0d in standby", data[7:4]));
     check(gated_edges - edges <= 1, $sformatf("%0d sequencer edges for one read", gated_edges - edges));
     edges = gated_edges;
     write_register(ADDR_OVERRIDE, 8'h03);
     repeat (4) @(posedge ref_clk);
-    check(gated_edges - edges == 1, $sformatf("%0d sequencer edges for one write", gated_edges - edges));
+    check(gated_edges - edges == 2, $sformatf("%0d sequencer edges for one write", gated_edges - edges));
     check(system.ctrl.state == STATE_STANDBY, "a write in standby left standby");
 
     // The wake opens it: the wake check keeps the band, and lock returns
@@ -678,6 +678,135 @@ module torpor_logic_tb;
     wait_outcome(40, elapsed_us);
     check(lock, "no lock after enable");
     end_case();
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Register read-back in gated standby
+  // ---------------------------------------------------------------------------
+
+  task automatic write_and_read(string where, logic [3:0] address, logic [7:0] data, logic [7:0] expected);
+    logic [7:0] value;
+    write_register(address, data);
+    read_register(address, value);
+    check(value == expected, $sformatf("%s: address %0d reads %02x after a write of %02x, not %02x", where, address,
+                                       value, data, expected));
+  endtask
+
+  // Every writable register, written and read with its address held. The
+  // override address must already be on reg_addr, so that the first write
+  // is the only event at the gate.
+  task automatic readback_pairs(string where, logic [3:0] state_code, bit lock_level);
+    logic [7:0] value, status;
+    status = {state_code, 1'b0, 1'b1, 1'b0, lock_level};
+
+    write_and_read(where, ADDR_OVERRIDE, 8'h06, 8'h06);
+    write_and_read(where, ADDR_OVERRIDE, 8'h03, 8'h03);
+    write_and_read(where, ADDR_OVERRIDE, 8'h09, 8'h03);
+    write_and_read(where, ADDR_OVERRIDE, 8'h07, 8'h07);
+    write_and_read(where, ADDR_OVERRIDE, 8'h00, 8'h00);
+
+    read_register(ADDR_CONTROL, value);
+    check(value == 8'h09, $sformatf("%s: control reads %02x, not 09", where, value));
+    write_and_read(where, ADDR_CONTROL, 8'h0b, 8'h0b);
+    write_and_read(where, ADDR_CONTROL, 8'h03, 8'h03);
+    write_and_read(where, ADDR_CONTROL, 8'h01, 8'h01);
+    write_and_read(where, ADDR_CONTROL, 8'h09, 8'h09);
+
+    // reference lost clears on a write of 1 only
+    read_register(ADDR_STATUS, value);
+    check(value == status, $sformatf("%s: status reads %02x, not %02x", where, value, status));
+    write_and_read(where, ADDR_STATUS, 8'h00, status);
+    write_and_read(where, ADDR_STATUS, 8'h04, status & ~8'h04);
+  endtask
+
+  // Sets the reference-lost bit with a short stop of the reference, then
+  // relocks. As in reference_stop, dn is left on until the watchdog holds the
+  // PFD and vctrl leaves the pump's compliance, so the model assertions of
+  // the stop are counted apart.
+  int stop_violations;
+
+  task automatic lose_reference(output bit locked);
+    real elapsed_us;
+    int  previous;
+    previous = violations;
+    @(posedge ref_clk);
+    #(in_fs(reference.period_s * 0.25));
+    reference.stop();
+    wait_us(0.2);
+    reference.restart();
+    wait_outcome(20, elapsed_us);
+    locked = lock;
+    check(locked, "no relock after a stop of 0.2 us of the reference");
+    stop_violations += violations - previous;
+  endtask
+
+  // The gate shuts at a fixed rising edge of the reference after standby
+  // rises. The first write lands from one edge before that to five after it.
+  task automatic case_standby_readback();
+    real elapsed_us;
+    int  shut_edge, edge_number, edges, searches_before;
+    bit  locked;
+    begin_case("standby_readback");
+    stop_violations = 0;
+    power_on_reset(25e6);
+    wait_outcome(40, elapsed_us);
+    check(lock, "no lock before the sequence");
+    wait_us(1);
+
+    // the same sequence while locked
+    lose_reference(locked);
+    @(negedge ref_clk) reg_addr = ADDR_OVERRIDE;
+    repeat (4) @(posedge ref_clk);
+    readback_pairs("locked", 4'(STATE_LOCKED), 1'b1);
+
+    // edge at which the gate shuts, from a standby with no register access
+    @(negedge ref_clk);
+    reg_addr = ADDR_OVERRIDE;
+    standby  = 1'b1;
+    shut_edge = 0;
+    for (edge_number = 1; edge_number <= 40 && shut_edge == 0; edge_number++) begin
+      edges = gated_edges;
+      @(posedge ref_clk);
+      #1;
+      if (gated_edges == edges) shut_edge = edge_number;
+    end
+    check(shut_edge != 0, "the clock gate did not shut in 40 edges of standby");
+    @(negedge ref_clk) standby = 1'b0;
+    wait_outcome(20, elapsed_us);
+    check(lock, "no lock after the first wake");
+    $display("figure standby_readback_shut_edge = %0d", shut_edge);
+
+    if (shut_edge != 0)
+      for (int offset = -1; offset <= 5; offset++) begin
+        string where;
+        where = $sformatf("standby, first write at edge %0d", shut_edge + offset);
+        wait_us(1);
+        lose_reference(locked);
+        if (!locked) break;
+        wait_us(1);
+        searches_before = searches;
+
+        @(negedge ref_clk);
+        reg_addr = ADDR_OVERRIDE;
+        standby  = 1'b1;
+        repeat (shut_edge + offset - 1) @(posedge ref_clk);
+        readback_pairs(where, 4'(STATE_STANDBY), 1'b0);
+
+        // shut again after the last access, then a wake with no search
+        repeat (10) @(posedge ref_clk);
+        edges = gated_edges;
+        wait_us(1);
+        check(gated_edges == edges, $sformatf("%s: gate still open 10 edges after the last access", where));
+        check(system.ctrl.state == STATE_STANDBY, $sformatf("%s: state %0d, not standby", where, system.ctrl.state));
+        @(negedge ref_clk) standby = 1'b0;
+        wait_outcome(20, elapsed_us);
+        check(lock && searches == searches_before, $sformatf("%s: lock %0d after the wake, %0d searches", where, lock,
+                                                              searches - searches_before));
+      end
+    check(violations == stop_violations, $sformatf("%0d model assertions fired outside the reference stops",
+                                                   violations - stop_violations));
+    $display("figure standby_readback_stop_assertions = %0d", stop_violations);
+    end_case(1);
   endtask
 
   // cal_fail cleared by a recalibration and by disable
@@ -884,6 +1013,7 @@ module torpor_logic_tb;
       "cal_fail_cleared":       case_cal_fail_cleared(hertz);
       "reset_async":            case_reset_async();
       "standby_clock_gate":     case_standby_clock_gate();
+      "standby_readback":       case_standby_readback();
       default: $fatal(1, "unknown case");
     endcase
     $finish;
