@@ -1496,3 +1496,56 @@ With the temperature-compensated ring current the top band reaches
 passives, bands 0 and 1 overlap by only 3.64 %, because the ring's bias
 current is highest there and its tuning narrows; both bands lie above
 480 MHz there. This is listed as unmet in the pending list of the sign-off.
+
+8.3 Top level after reset
+-------------------------
+
+The IP's top level (``spice/torpor_clock.spice``) was run at typical with
+pll_core on transistors, the pump and its OTAs extracted, and torpor_ctrl's
+routed netlist on the kit's Verilog cell models in Icarus, joined to the core
+through ngspice's d_cosim (``make top``). The reference runs at 30 MHz from
+the start, rst_n rises at 200 ns and the run ends 72 reference cycles later,
+after the start timer has run out. The kit's cell models carry no delays, so
+the co-simulated block's outputs change 1 ns after the clock edge, which
+stands in for the routed block's clock-to-output (0.91 to 1.19 ns for these
+controls at the typical library, from OpenSTA with the SPEF). Each output
+then drives its pin through a kit buffer. The following table gives the first change of each control at the
+core's pin, counted in rising reference edges after rst_n rises.
+
+.. list-table:: Controls from reset to the ring's start (make top, typical, commit 50cda1e, core from the schematic with the pump and OTAs extracted)
+   :header-rows: 1
+   :widths: 20 15 25 40
+
+   * - Control
+     - Change
+     - Reference edge
+     - Time after rst_n (ns)
+   * - bias_en
+     - rises
+     - 3
+     - 84.52
+   * - preset
+     - rises
+     - 3
+     - 84.57
+   * - presetb
+     - falls
+     - 3
+     - 84.55
+   * - vco_en
+     - rises
+     - 67
+     - 2217.91
+   * - pump_en
+     - rises
+     - 67
+     - 2218.03
+   * - kick
+     - rises
+     - 67
+     - 2217.88
+
+The preset holds vcref at 0.5988 V against a vmid of 0.5989 V at the end of
+the run, lock stays low, and the IP draws 323.4 uA on average from the tenth
+cycle after reset to the end. The run took 270 CPU seconds. The run from
+reset to lock has not been made.

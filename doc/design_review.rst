@@ -498,13 +498,16 @@ findings are listed below with the run or case that covers each one.
        datasheet's ports.
      - Blocks integration
      - torpor_ctrl drives presetb. ``spice/torpor_clock.spice`` has the
-       datasheet's ports and holds pll_core and torpor_ctrl's routed
-       netlist of 1,579 kit cells, written from 6_final.v by
-       ``tools/routed_spice.py``. ``make top`` runs it on transistors at
-       typical from reset until the start timer raises kick. Its one run so
-       far did not finish within the session: the operating point took
-       about 27 CPU minutes (source stepping), and the transient had run
-       over 85 CPU minutes without ending. It is listed in
-       ``signoff/pending``.
-     - ``make top`` (``signoff/top.toml``, ``benches/top.py``); pending row
-       ``top_level_run``.
+       datasheet's ports and holds pll_core and torpor_ctrl. The first run
+       with the routed netlist as 1,579 transistor-level kit cells did not
+       end (operating point about 27 CPU minutes, transient over 85 CPU
+       minutes). ``make top`` now runs the core on transistors, the pump and
+       OTAs extracted, with the routed netlist co-simulated in Icarus on the
+       kit's cell models through d_cosim (``tools/cosim_ctrl.py``). At
+       typical with a 30 MHz reference, bias_en, preset and presetb change on
+       the third reference edge after rst_n and vco_en, pump_en and kick on
+       the 67th, with vcref preset to vmid, in 270 CPU seconds (datasheet,
+       section 8.3).
+     - ``make top`` (``signoff/top.toml``, ``benches/top.py``), outside CI;
+       the run from reset to lock stays in ``signoff/pending``
+       (``top_level_run``).

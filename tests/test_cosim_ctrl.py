@@ -64,6 +64,7 @@ def test_one_threshold_and_kit_buffers_on_outputs(tmp_path):
     assert result.returncode == 0, result.stderr
     text = spice.read_text()
     assert "in_low={vdd/2} in_high={vdd/2}" in text
+    assert "delay=1e-9" in text
     assert "xdrive_presetb presetb a_presetb vdd vss sg13g2_buf_2" in text.splitlines()
 
 

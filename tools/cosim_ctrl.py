@@ -24,6 +24,12 @@ WRAPPER = "torpor_ctrl_scalar"
 BRIDGE_DELAY = "20e-12"
 EDGE = "30e-12"
 
+# The kit's cell models carry no delays, so the cosim instance's output delay
+# stands in for the routed block's clock-to-output. OpenSTA on the routed
+# block with its SPEF at the typical library gives 0.91 to 1.19 ns from
+# ref_clk to bias_en, preset, presetb, vco_en, pump_en and hold.
+LOGIC_DELAY = "1e-9"
+
 
 def fail(message):
     raise SystemExit(f"cosim_ctrl.py: {message}")
@@ -92,7 +98,7 @@ def subcircuit(found, vvp):
              f".subckt torpor_ctrl {' '.join(node(port) for port in PORTS)} vdd vss",
              f".model logic_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
              f".model logic_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={EDGE} t_fall={EDGE})",
-             f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"]", ""]
+             f".model logic d_cosim simulation=\"ivlng\" delay={LOGIC_DELAY} sim_args=[\"{vvp}\"]", ""]
     lines += [f"abridge_{node(port)} [{node(port)}] [d_{node(port)}] logic_in" for port in inputs]
     lines += ["", "alogic [ " + " ".join(f"d_{node(port)}" for port in inputs) + " ]",
               "+ [ " + " ".join(f"d_{node(port)}" for port in outputs) + " ] logic", ""]

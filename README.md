@@ -279,9 +279,9 @@ Five more targets run outside CI: `make flow` runs the OpenROAD flow on
 torpor_ctrl alone, `make crossings` runs each block's shortest bench at the
 crossings of the specification's ranges, and `make standby` maps relock
 against hold time. Their results are in `doc/flow.md`, `doc/crossings.md` and
-`doc/standby.md`. `make top` runs the IP's top level, `spice/torpor_clock.spice`
-(pll_core and torpor_ctrl's routed netlist of kit cells), on transistors at
-typical from reset to the ring's start, and `make loop-long` holds the whole
+`doc/standby.md`. `make top` runs the IP's top level, `spice/torpor_clock.spice`,
+at typical from reset to the ring's start, with pll_core on transistors and
+torpor_ctrl's routed netlist co-simulated in Icarus through ngspice's d_cosim, and `make loop-long` holds the whole
 transistor loop in lock for 60 cycles at typical and slow. The datasheet gives
 both.
 
