@@ -158,6 +158,8 @@ def main():
             ("typical", "reset_async", 25e6, ["reset_async"]),
             ("typical", "standby_clock_gate", 25e6, ["standby_clock_gate"]),
             ("typical", "standby_readback", 25e6, ["standby_readback"]),
+            ("typical", "reset_in_standby", 25e6, ["reset_in_standby"]),
+            ("typical", "enable_in_standby", 25e6, ["enable_in_standby"]),
             ("typical", "standby_anywhere", 25e6, ["standby_anywhere"])]
 
     verdicts, misses, figures = {}, [], {}

@@ -53,15 +53,16 @@ module torpor_ctrl
 
   // In standby everything but the reset and standby synchronisers and the
   // gate's own flops holds still, so it runs on seq_clk, which the kit's
-  // clock gate stops. The gate shuts once the sequencer has been in standby
-  // with no kick left for QUIET_CYCLES edges, so that the synchronisers from
-  // the divider domain have taken the stopped ring's last levels. It opens
-  // from the next edge on when standby falls or the block is disabled. It
-  // also passes single edges, so that the registers answer in standby as at
-  // any other time: the edge after a new read address, and the edge of a
-  // register write and the one after it. reg_rdata still samples the old
-  // value on the write's own edge, so the second edge (written) is the one
-  // that lets a read at the same address see the write.
+  // clock gate stops. The gate shuts once the sequencer has been in standby,
+  // or held in off by standby, with no kick left for QUIET_CYCLES edges, so
+  // that the synchronisers from the divider domain have taken the stopped
+  // ring's last levels. It opens from the next edge on when standby falls or
+  // the block is disabled. It also passes single edges, so that the
+  // registers answer in standby as at any other time: the edge after a new
+  // read address, and the edge of a register write and the one after it.
+  // reg_rdata still samples the old value on the write's own edge, so the
+  // second edge (written) is the one that lets a read at the same address
+  // see the write.
   localparam int QUIET_CYCLES = 4;
 
   logic       seq_clk;
@@ -394,7 +395,9 @@ module torpor_ctrl
   logic        lock_ready;
   logic        retry;
 
-  torpor_sync standby_synchroniser (.clk(ref_clk), .rst_n(reset_n), .in(standby), .out(standby_q));
+  // The standby synchroniser has no reset, so that a standby held through
+  // rst_n is seen on the first edge out of reset and the start waits for it.
+  torpor_sync standby_synchroniser (.clk(ref_clk), .rst_n(1'b1), .in(standby), .out(standby_q));
 
   // release_sync lags div_rstb by two cycles and still shows the last release
   // when the request rises again, so it counts only once seen low since then.
@@ -522,12 +525,18 @@ module torpor_ctrl
         // Cold start
         // ---------------------------------------------------------------------
 
-        STATE_OFF: begin
-          state   <= STATE_START;
-          timer   <= 9'(START_CYCLES - 1);
-          bias_en <= 1'b1;
-          preset  <= 1'b1;
-        end
+        // After a reset or an enable with standby high, the core stays at its
+        // standby levels until standby falls.
+        STATE_OFF:
+          if (standby_q) begin
+            hold <= 1'b1;
+          end else begin
+            state   <= STATE_START;
+            timer   <= 9'(START_CYCLES - 1);
+            bias_en <= 1'b1;
+            preset  <= 1'b1;
+            hold    <= 1'b0;
+          end
 
         STATE_START, STATE_PRESET:
           if (timer == 0) begin
@@ -688,6 +697,6 @@ module torpor_ctrl
   assign lock        = lock_state && ref_present;
   assign kick        = kick_timer != 0;
   assign presetb     = !preset;
-  assign asleep      = state == STATE_STANDBY && !kick;
+  assign asleep      = (state == STATE_STANDBY || state == STATE_OFF) && !kick;
 
 endmodule

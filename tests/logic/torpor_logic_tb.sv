@@ -61,9 +61,9 @@ module torpor_logic_tb;
     #(in_fs(microseconds * 1e-6));
   endtask
 
-  task automatic power_on_reset(real hertz);
+  task automatic power_on_reset(real hertz, bit standby_level = 1'b0);
     rst_n    = 1'b0;
-    standby  = 1'b0;
+    standby  = standby_level;
     reg_we   = 1'b0;
     reg_addr = '0;
     ring_scale = 1.0;
@@ -809,6 +809,117 @@ module torpor_logic_tb;
     end_case(1);
   endtask
 
+  // ---------------------------------------------------------------------------
+  // Reset and enable with standby held
+  // ---------------------------------------------------------------------------
+
+  // Rises of the core's controls while watched
+  bit watch_core = 0;
+  int core_rises = 0;
+
+  always @(posedge system.ctrl.bias_en or posedge system.ctrl.preset or posedge system.ctrl.vco_en
+           or posedge system.ctrl.kick or posedge system.ctrl.pump_en or negedge system.ctrl.presetb)
+    if (watch_core) core_rises++;
+
+  // hold rises on the first edge out of reset, the third after rst_n
+  task automatic check_core_off(string where, bit held = 1'b1);
+    check(core_rises == 0, $sformatf("%s: %0d rises of bias_en, preset, vco_en, kick or pump_en with standby high",
+                                     where, core_rises));
+    check(!system.ctrl.bias_en && !system.ctrl.preset && system.ctrl.presetb && !system.ctrl.vco_en && !system.ctrl.kick
+          && !system.ctrl.pump_en && system.ctrl.hold == held && system.ctrl.pfd_rst && !system.ctrl.div_rstb
+          && !system.ctrl.div4_rstb, $sformatf("%s: core not at its standby levels", where));
+    check(system.ctrl.state == STATE_OFF, $sformatf("%s: state %0d, not off", where, system.ctrl.state));
+  endtask
+
+  // Standby falls at a negative reference edge. The start must come on the
+  // third rising edge after it, as a wake does, and run a cold start.
+  task automatic check_start(string where);
+    real elapsed_us;
+    watch_core = 0;
+    @(negedge ref_clk) standby = 1'b0;
+    repeat (2) @(posedge ref_clk);
+    #1;
+    check(system.ctrl.state == STATE_OFF && !system.ctrl.bias_en,
+          $sformatf("%s: started before the third edge after standby fell", where));
+    @(posedge ref_clk);
+    #1;
+    check(system.ctrl.state == STATE_START && system.ctrl.bias_en && system.ctrl.preset && !system.ctrl.hold
+          && !system.ctrl.vco_en, $sformatf("%s: state %0d on the third edge after standby fell, not start", where,
+                                           system.ctrl.state));
+    searches = 0;
+    wait_outcome(40, elapsed_us);
+    check(lock && !cal_fail && searches == 1, $sformatf("%s: lock %0d after %0d searches", where, lock, searches));
+    check(elapsed_us <= 20, $sformatf("%s: lock %0.2f us after standby fell", where, elapsed_us));
+    check(system.ctrl.band == nearest_band(target_frequency()), $sformatf("%s: band %0d kept", where, system.ctrl.band));
+  endtask
+
+  // rst_n released with standby high, standby then held from one to 125 edges
+  task automatic case_reset_in_standby();
+    int held [6] = '{1, 2, 3, 4, 6, 125};
+    int edges;
+    begin_case("reset_in_standby");
+    foreach (held[index]) begin
+      string where;
+      where = $sformatf("standby held %0d edges after rst_n", held[index]);
+      power_on_reset(25e6, 1'b1);
+      core_rises = 0;
+      watch_core = 1;
+      repeat (held[index]) @(posedge ref_clk);
+      #1;
+      check_core_off(where, held[index] >= 3);
+      if (held[index] > 100) begin
+        edges = gated_edges;
+        wait_us(2);
+        check(gated_edges == edges, $sformatf("%s: %0d sequencer edges in 2 us", where, gated_edges - edges));
+        check_core_off(where);
+      end
+      check_start(where);
+    end
+    check(false_locks == 0, "lock rose with standby high");
+    end_case();
+  endtask
+
+  // enable written with standby high: after a disable outside standby, and
+  // after a disable in standby from lock
+  task automatic case_enable_in_standby();
+    real elapsed_us;
+    int  edges;
+    begin_case("enable_in_standby");
+    for (int variant = 0; variant < 2; variant++) begin
+      string where;
+      where = variant == 0 ? "disabled before standby" : "disabled in standby";
+      power_on_reset(25e6);
+      wait_outcome(40, elapsed_us);
+      check(lock, $sformatf("%s: no lock before the disable", where));
+      if (variant == 0) begin
+        write_register(ADDR_CONTROL, 8'h08);
+        repeat (4) @(posedge ref_clk);
+        @(negedge ref_clk) standby = 1'b1;
+      end else begin
+        @(negedge ref_clk) standby = 1'b1;
+        wait_us(1);
+        write_register(ADDR_CONTROL, 8'h08);
+      end
+      wait_us(1);
+      check(system.ctrl.state == STATE_OFF && !system.ctrl.bias_en, $sformatf("%s: not off after the disable", where));
+
+      core_rises = 0;
+      watch_core = 1;
+      write_register(ADDR_CONTROL, 8'h09);
+      repeat (20) @(posedge ref_clk);
+      #1;
+      check_core_off(where);
+      edges = gated_edges;
+      wait_us(3);
+      check(gated_edges == edges, $sformatf("%s: %0d sequencer edges in 3 us after the enable", where,
+                                            gated_edges - edges));
+      check_core_off(where);
+      check_start(where);
+    end
+    check(false_locks == 0, "lock rose with standby high");
+    end_case();
+  endtask
+
   // cal_fail cleared by a recalibration and by disable
   task automatic case_cal_fail_cleared(real hertz);
     real elapsed_us;
@@ -1014,6 +1125,8 @@ module torpor_logic_tb;
       "reset_async":            case_reset_async();
       "standby_clock_gate":     case_standby_clock_gate();
       "standby_readback":       case_standby_readback();
+      "reset_in_standby":       case_reset_in_standby();
+      "enable_in_standby":      case_enable_in_standby();
       default: $fatal(1, "unknown case");
     endcase
     $finish;
