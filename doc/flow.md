@@ -30,7 +30,7 @@ The flow's settings that differ from the platform's defaults are listed below (`
 
 The lock window's ten sg13g2_dlygate4sd3_1 cells are instances in `rtl/torpor_delay_line.sv` marked (* keep *), which Yosys keeps through flatten and optimisation. `flow/keep.tcl` checks that all ten reach the floorplan and sets dont_touch on each cell and on the net it drives, so that buffer removal and repair leave them alone. All ten are in 1_2_yosys.v and 6_final.v.
 
-The sequencer's clock passes one kit clock gate, sg13g2_lgcp_1, instantiated in `rtl/torpor_clock_gate.sv` and marked (* keep *). It is shut in standby (failure note "Logic: the reference clock ran every flop through standby"). Clock tree synthesis builds one tree from ref_clk to the gate and the eleven flops that stay on the free clock, and one from the gate's output to the rest. OpenSTA times the gate's enable against its clock through the library's clock-gating attribute.
+The sequencer's clock passes one kit clock gate, sg13g2_lgcp_1, instantiated in `rtl/torpor_clock_gate.sv` and marked (* keep *). It is shut in standby (failure note "Logic: the reference clock ran every flop through standby"). Clock tree synthesis builds one tree from ref_clk to the gate and the twelve flops that stay on the free clock, and one from the gate's output to the rest. OpenSTA times the gate's enable against its clock through the library's clock-gating attribute.
 
 ## 3. Constraints
 
