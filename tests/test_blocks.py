@@ -127,6 +127,28 @@ def test_time_step_and_stop_follow_the_measured_bands():
     assert blocks.stop_time({7: [900e6]}, 0) == blocks.MIN_STOP
 
 
+
+# ------------------------------------------------------------------------------
+# Deck parts
+# ------------------------------------------------------------------------------
+
+def test_core_blocks_with_and_without_the_divider():
+    whole = blocks.core_blocks("a")
+    bare = blocks.core_blocks("a", divider=False)
+    assert [line for line in whole if line.startswith("xadiv ")] == [
+        "xadiv aclk_div avco_en adiv_rstb adiv4 afbdiv vdd 0 divider"]
+    assert not [line for line in bare if " divider" in line]
+    assert [line for line in whole if not line.startswith("xadiv ")] == bare
+
+
+def test_divider_discharged_names_every_stage_node():
+    line = blocks.divider_discharged()
+    assert line.startswith(".ic ")
+    nodes = line.split()[1:]
+    assert len(nodes) == 4 * len(blocks.TSPC_NODES)
+    assert "v(xdiv.xtaps.xs1.a)=0" in nodes and "v(xdiv.xtaps.xs4.n4)=0" in nodes
+    assert blocks.divider_discharged("s").split()[1] == "v(xsdiv.xtaps.xs1.a)=0"
+
 # ------------------------------------------------------------------------------
 # Waveforms
 # ------------------------------------------------------------------------------

@@ -25,6 +25,7 @@ MAX_STOP     = 300e-9
 SETTLE       = 10e-9
 PERIODS      = 7
 SETTLED      = 0.03
+TSPC_NODES   = ("a", "b", "z", "n1", "n2", "n3", "n4")
 
 
 class BlockError(Exception):
@@ -129,16 +130,23 @@ def band_levels(band):
     return {f"band{bit}": band >> bit & 1 for bit in range(3)}
 
 
-def core_blocks(prefix=""):
-    """bias_gen, pfd, charge_pump and vco as in pll_core, with the divider's first stage on clk_div."""
+def core_blocks(prefix="", divider=True):
+    """bias_gen, pfd, charge_pump and vco as in pll_core, with the divider on clk_div unless left off."""
     p = prefix
-    return [f"x{p}bias {p}bias_en {p}ibias_pump {p}ibias_rep {p}ibias_fol {p}ibias_vco {p}vmid vdd 0 bias_gen",
-            f"x{p}pfd {p}ref {p}fb {p}pfd_rst {p}up {p}upb {p}dn {p}dnb vdd 0 pfd",
-            f"x{p}cp {p}up {p}upb {p}dn {p}dnb {p}vctrl {p}vcref {p}vmid {p}band0 {p}band1 {p}band2 {p}pump_en",
-            f"+ {p}preset {p}presetb {p}hold {p}ibias_pump {p}ibias_rep {p}ibias_fol vdd 0 charge_pump",
-            f"x{p}vco {p}vctrl {p}band0 {p}band1 {p}band2 {p}vco_en {p}kick {p}ibias_vco {p}clk_div {p}clk_out vdd 0 vco",
-            f"x{p}div {p}clk_div {p}vco_en {p}div_rstb {p}div4 {p}fbdiv vdd 0 divider",
-            f"x{p}load {p}clk_out 0 cap_cmim w=11.5u l=11.5u"]
+    lines = [f"x{p}bias {p}bias_en {p}ibias_pump {p}ibias_rep {p}ibias_fol {p}ibias_vco {p}vmid vdd 0 bias_gen",
+             f"x{p}pfd {p}ref {p}fb {p}pfd_rst {p}up {p}upb {p}dn {p}dnb vdd 0 pfd",
+             f"x{p}cp {p}up {p}upb {p}dn {p}dnb {p}vctrl {p}vcref {p}vmid {p}band0 {p}band1 {p}band2 {p}pump_en",
+             f"+ {p}preset {p}presetb {p}hold {p}ibias_pump {p}ibias_rep {p}ibias_fol vdd 0 charge_pump",
+             f"x{p}vco {p}vctrl {p}band0 {p}band1 {p}band2 {p}vco_en {p}kick {p}ibias_vco {p}clk_div {p}clk_out vdd 0 vco"]
+    if divider:
+        lines.append(f"x{p}div {p}clk_div {p}vco_en {p}div_rstb {p}div4 {p}fbdiv vdd 0 divider")
+    return lines + [f"x{p}load {p}clk_out 0 cap_cmim w=11.5u l=11.5u"]
+
+
+def divider_discharged(prefix=""):
+    """.ic holding every dynamic node of the divider's four stages at 0 V for the operating point."""
+    nodes = [f"v(x{prefix}div.xtaps.xs{stage}.{node})=0" for stage in range(1, 5) for node in TSPC_NODES]
+    return ".ic " + " ".join(nodes)
 
 
 def control_block(*lines):
@@ -401,7 +409,11 @@ def filter_values(corner, vctrl, frequency=10e6):
              f"vbare1ctrl bare1_ctrl 0 dc {vctrl:.4f}",
              f"vbare1ref bare1_ref 0 dc {vctrl:.4f} ac 1", "",
              "* the core in its locked state, the ring balanced at its operating point"]
-    lines += drivers(levels, vdd, "a") + core_blocks("a")
+
+    # The divider is left off. With its clock stopped, its dynamic nodes are held
+    # only by junction leakage, which at ss and -40 C is too small for an operating
+    # point to be found. It loads clk_div alone and moves no figure of this deck.
+    lines += drivers(levels, vdd, "a") + core_blocks("a", divider=False)
     lines += [f"vahctrl avctrl 0 dc {vctrl:.4f} ac 1", f"vahref avcref 0 dc {vctrl:.4f}", ""]
     commands = ["op", "echo filter dc $&i(vbarectrl) $&i(vbareref)",
                 f"ac lin 1 {frequency:g} {frequency:g}"]
@@ -564,7 +576,10 @@ def ring_start(corner, band, vctrl, start=5e-9, stop=15e-9):
              f"vkick_in kick_in 0 pwl(0 0 {start:.4e} 0 {start + 50e-12:.4e} {vdd})",
              "xkick_drv kick kick_in vdd 0 sg13g2_inv_1",
              *core_blocks(), "",
-             f".ic v(vctrl)={vctrl:.4f} v(vcref)={vctrl:.4f}", ""]
+             f".ic v(vctrl)={vctrl:.4f} v(vcref)={vctrl:.4f}",
+             "* With the ring held the divider's clock is static and its dynamic nodes float, so they",
+             "* start discharged. The operating point is not found at ss and -40 C without them.",
+             divider_discharged(), ""]
     commands = ["option method=trap", f"tran 10p {stop:.4e} 0 20p", "wrdata ring.txt v(clk_out) v(kick)"]
     _, seconds = run(corner.folder, "ring", "\n".join(lines + control_block(*commands)))
     time, wave = measure.read_wrdata(corner.folder / "ring.txt", ["v(clk_out)", "v(kick)"])
