@@ -77,7 +77,10 @@ The figures measured at each corner are given in section 5.
 ========
 
 The ports of the IP are listed in the following table. The register port
-and the status outputs are synchronous to ref_clk.
+and the status outputs are synchronous to ref_clk. The analog core and the
+control logic have supplies of their own, so that the logic's switching on
+each reference edge can be kept off the ring's supply, and the signals
+between them swing between the grounds and their own supplies.
 
 .. list-table:: IP ports
    :header-rows: 1
@@ -87,14 +90,22 @@ and the status outputs are synchronous to ref_clk.
      - Direction
      - Domain
      - Description
-   * - vdd
+   * - vdda
      - supply
      -
-     - 1.2 V +-5 %
-   * - vss
+     - Analog core (pll_core), 1.2 V +-5 %
+   * - vssa
      - ground
      -
+     - Analog core
+   * - vddd
+     - supply
      -
+     - Control logic (torpor_ctrl), 1.2 V +-5 %
+   * - vssd
+     - ground
+     -
+     - Control logic. It must be joined to vssa outside the IP.
    * - ref_clk
      - input
      - reference
@@ -465,7 +476,10 @@ pulse, at most 0.34 ns, plus the static phase error.
 --------------------
 
 Standby is entered from any state except off, on the third rising reference
-edge after standby rises. lock, bias_en, vco_en and pump_en fall, hold
+edge after standby rises. A reset released or an enable written while
+standby is high leaves the IP in off, with the core at its standby levels and
+the clock gate shut, and the cold start begins on the third rising edge after
+standby falls. lock, bias_en, vco_en and pump_en fall, hold
 rises, and the divider and the PFD are held. The band code stays in its register and
 vcref and vctrl float on the filter, while the follower in hold mode keeps
 vdump and the preset's middle node at vcref.
@@ -495,11 +509,12 @@ recovered (``make standby-ring`` on commit d6b83c1, every corner at -40 C and
 In standby the sequencer, the registers and every synchroniser from the
 divider domains run on the output of one kit clock gate (sg13g2_lgcp_1),
 which shuts four reference edges after the sequencer has entered standby with
-no kick left. It opens for the edge of a register write and for the edge
-after a new read address, so that the registers answer in standby, and from
-the next edge on when standby falls or enable is cleared. Only eleven flops
-stay on ref_clk: the reset and standby synchronisers and the gate's own count
-and last read address. With enable cleared the gate stays open, in standby or
+no kick left. It opens for the edge of a register write and the edge after
+it, and for the edge after a new read address, so that the registers answer
+in standby exactly as when locked, and from the next edge on when standby
+falls or enable is cleared. Only twelve flops stay on ref_clk: the reset and
+standby synchronisers, the gate's own count, the last read address and the
+write flag. With enable cleared the gate stays open, in standby or
 not, so the logic is not gated when the IP is disabled. The
 whole IP's standby current is the core's and the logic's, in the following
 table (typical, clean-clone CI run of commit c4c02c4).

@@ -511,3 +511,78 @@ findings are listed below with the run or case that covers each one.
      - ``make top`` (``signoff/top.toml``, ``benches/top.py``), outside CI;
        the run from reset to lock stays in ``signoff/pending``
        (``top_level_run``).
+
+Review of the fourth repairs
+============================
+
+The repairs of the fourth review and the ring over temperature were reviewed
+from a clean-clone CI run, a reading of the change, logic cases written around
+the project's harness and runs at the range crossings. Its findings are
+listed below with the run or case that covers each one, or the later work
+that will.
+
+.. list-table:: Findings on the fourth repairs, fixes and coverage
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - In standby with the clock gate shut, a register written and then read
+       at the same address returned the value from before the write, because
+       the gate passed only the write's own edge, on which the read data
+       still took the old value.
+     - Wrong register data in standby
+     - Fixed. A flop on the free clock holds reg_we for one cycle and opens
+       the gate for the edge after a write too (failure note "Logic: a
+       read after a write in standby returned the old value").
+     - Logic bench case ``standby_readback``: with the address held it
+       writes and reads back the override, control and status registers,
+       the reference-lost bit kept by a write of 0 and cleared by a write of
+       1, once locked and then in gated standby with the first write on
+       edges 7 to 13 after standby rises (the gate shuts on edge 8). On the
+       logic before the fix the same case gave 9 stale reads at each of the
+       7 edges.
+   * - G7
+     - With standby held high, releasing rst_n or writing enable passed the
+       sequencer through its start state for an edge or two: bias_en and
+       preset rose, and preset stayed high through standby.
+     - Standby current and a preset not asked for
+     - Fixed. In off the sequencer waits while standby is high, with the
+       core at its standby levels and the clock gate shut, and starts on the
+       third edge after standby falls. The standby synchroniser has no reset,
+       so a standby held through reset is seen on the first edge out of it
+       (failure note "Logic: reset or enable with standby held passed
+       through the start state"). The datasheet's
+       section 4.3 states the behaviour.
+     - Logic bench cases ``reset_in_standby`` (rst_n released with standby
+       held for 1 to 125 edges) and ``enable_in_standby`` (enable written
+       in standby after a disable outside and inside standby): no core
+       control rises, and the cold start comes on the third edge after
+       standby falls and locks with one search.
+   * - G5
+     - The core's standby current was an operating point with the reference
+       stopped, which leaves out the PFD's and the reference buffer's
+       switching.
+     - Unmeasured part of a stretch figure
+     - The loop bench runs pll_core in its standby state with the reference
+       running at 20 and 30 MHz and averages the supply current over eight
+       whole reference cycles after two: 22.43 and 22.57 uA at typical
+       against 22.15 uA at the operating point (``signoff sim`` of the loop
+       bench at typical on commit 9a3d780, schematic with the pump and OTAs
+       extracted). The whole IP's standby current is that figure and the
+       routed logic's.
+     - Loop bench figures ``standby_current_ref20mhz_ua`` and
+       ``standby_current_ref30mhz_ua`` at every corner, in the README's and
+       datasheet's tables with the flow bench's
+       ``logic_standby_current_20mhz_ua`` and
+       ``logic_standby_current_30mhz_ua``; row ``standby_current`` as before.
+   * - G6
+     - Three empty files were committed at the root.
+     - Hygiene
+     - Removed, and scratch output at the root (``*.out``, ``*.raw``,
+       ``*.log``) is kept out of the tree by ``.gitignore``.
+     -
