@@ -24,7 +24,7 @@ The crossings are defined in `signoff/crossings.corners.toml` and are listed in 
 | pump | pump, ota_replica, ota_follower, preset, loop_filter, with bias_gen |
 | pump_alone | pump, ota_replica, ota_follower, with bias_gen |
 
-The loop, model and drift benches are not block benches and were not run at the crossings.
+The loop and drift benches are not block benches and were not run at the crossings. The model bench, which fits the loop model to the blocks, runs at the crossings too (section 8).
 
 ## 2. Results
 
@@ -151,3 +151,31 @@ pump_offset is the worst of nine points at each corner: codes 2, 0 and 7, each a
 The spread of the offset over the mismatch samples grew with the narrower switches: at typical the pump bench's sigma is 8.71 ps (`signoff sim signoff/torpor_clock.toml pump --corner typical`), against 8.20 ps in the clean-clone CI run of 730dbd3, and at slow_cold it is 12.87 ps against 8.95 ps in section 2.
 
 `make crossings` exited with status 1, because the blocks run printed the band_overlap miss at slow_fast_passives, which is listed as pending. Every other row held at every crossing. The blocks and mismatch runs printed 2,760 bench CPU seconds together; the whole `make crossings` took 42 minutes of wall time on 8 cores, beside other work on the machine.
+
+## 8. The loop model at the crossings
+
+The model bench measures every block of the core at the crossing, fits the linear loop and the real-number model to those runs, and prints the loop's bandwidth and phase margin at every band and lock point from 320 to 480 MHz, the noise budget at 480 MHz, the cold start and the relock after standby. Its filter deck and ring start-up deck first found no operating point at slow_cold (failure note "Filter deck has no operating point at slow process, -40 C"). After that repair the bench was run at all six crossings on commit 536de1c with the command that `make crossings` now runs, `signoff sim signoff/crossings.toml model --corner slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives,slow_cold_fast_passives,fast_hot_low_slow_passives -j 2`. Every figure below comes from the model (linear loop and real-number model) fitted to schematic blocks, with the pump and both OTAs from their extracted layouts. The jitter is an estimate from .noise and the ring's impulse sensitivity. The relock rows are judged at 125 C, so they come from the bench's run at the crossing's process, supply and passives at 125 C, which is the crossing's own run where it is already at 125 C.
+
+| Row | Figure (unit) | Limit | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives | slow_cold_fast_passives | fast_hot_low_slow_passives | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| bandwidth_low | model.bandwidth_min_mhz (MHz) | at least 0.7 | 0.697 | 1.509 | 0.857 | 1.085 | 0.750 | 1.194 | miss at slow_cold |
+| bandwidth_high | model.bandwidth_max_mhz (MHz) | at most 2.0 | 0.943 | 1.752 | 1.333 | 1.308 | 1.175 | 1.408 | pass |
+| phase_margin | model.phase_margin_deg (deg) | at least 50 | 59.05 | 51.04 | 55.69 | 54.68 | 56.40 | 52.63 | pass |
+| jitter | model.jitter_rms_ps (ps) | at most 15 | 12.368 | 6.906 | 8.125 | 8.790 | 9.456 | 9.115 | pass |
+| jitter_stretch | model.jitter_rms_ps (ps) | stretch, at most 10 | 12.368 | 6.906 | 8.125 | 8.790 | 9.456 | 9.115 | missed at slow_cold |
+| cold_start | model.cold_start_us (us) | at most 20 | 16.475 | 12.375 | 15.225 | 15.075 | 14.625 | 15.625 | pass |
+| relock | model.relock_us at 125 C (us) | at most 6 | 4.875 | 4.825 | 4.825 | 4.825 | 4.825 | 4.625 | pass |
+| relock_without_search | model.relock_band_searches at 125 C | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | pass |
+
+The least bandwidth at slow_cold is at band 1 with a 26 MHz reference, where vctrl sits at 0.357 V near the window's low end and the ring's gain has fallen to 241.8 MHz/V. At that crossing the pump takes 17.05 uA at code 0, against 24.0 uA at the slow corner, because ibias_pump rises with temperature and falls with the wcs resistors, and both ends meet at ss and -40 C. The least phase margin, 51.04 degrees at fast_hot_low, is at band 6 with a 20 MHz reference, where the half-period sampling delay is longest, and the greatest bandwidth of any crossing, 1.752 MHz, is at band 3 with a 27 MHz reference.
+
+The bench's runs at 125 C also give the loop's bandwidth and phase margin at points that no row judges, because those rows hold at each corner's own temperature. The following table gives them. They lie inside the specification's ranges, and two of them have less than 50 degrees of margin.
+
+| Process, vdd, passives at 125 C | Run | Least bandwidth (MHz) | Greatest bandwidth (MHz) | Least phase margin (deg) | At |
+|---|---|---|---|---|---|
+| tt, 1.2 V, typical | typical at 125 C | 1.263 | 1.488 | 53.02 | band 3, 21 MHz |
+| ff, 1.26 V, bcs | fast at 125 C | 1.699 | 1.949 | 48.74 | band 7, 20 MHz |
+| ff, 1.26 V, wcs | fast_slow_passives at 125 C | 1.305 | 1.549 | 49.87 | band 3, 20 MHz |
+| ss, 1.14 V, bcs | slow_cold_fast_passives at 125 C | 0.857 | 1.333 | 55.69 | band 4, 20 MHz |
+
+The typical and fast rows come from `signoff sim signoff/torpor_clock.toml model --corner typical` (and fast) on the same commit and netlists. At the three sign-off corners the bench printed every row as in the clean-clone CI run of c4c02c4. The bench took 171 to 269 CPU seconds at a crossing and 98 to 116 in each run at 125 C, which leaves out the noise budget.
