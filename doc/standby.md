@@ -60,14 +60,18 @@ MHz at that corner and temperature.
 
 | Corner | Temperature (C) | Band | vctrl (V) | Into vctrl (pA) | Into vcref (pA) | 50 mV below, total (pA) | 50 mV above, total (pA) | C1 + C2 (pF) | Droop (mV/ms) |
 |---|---|---|---|---|---|---|---|---|---|
-| slow | -40 | 1 | 0.4347 | 1.21 | 0.91 | not run | not run | not measured | not computed |
+| slow | -40 | 2 | 0.4804 | 0.920 | 1.470 | 2.951 | 1.865 | 63.27 | 0.0378 |
 | slow | 125 | 2 | 0.5107 | 247.5 | 116.0 | 393.4 | 333.8 | 63.32 | 5.74 |
 | fast | -40 | 5 | 0.6746 | 11.54 | -6.81 | 11.82 | -2.32 | 51.81 | 0.091 |
 | fast | 125 | 7 | 0.7010 | 300.9 | 47.75 | 412.6 | 284.7 | 51.85 | 6.72 |
 
-The slow run at -40 C failed in its filter deck, which found no operating
-point, so only its hold deck's leakage is known (failure note "Filter deck
-has no operating point at slow process, -40 C"). At fast, -40 C, the total leakage changes sign about 30 mV above the
+The slow run at -40 C first failed in its filter deck, which found no
+operating point (failure note "Filter deck has no operating point at slow
+process, -40 C"). Its row comes from a run on commit 536de1c, after that
+repair, made alone with `signoff sim signoff/standby.toml standby --corner slow
+--at temp=-40 -j 1` on the same kind of netlists (schematic, pump and OTAs
+extracted). The search picks band 2 there, where the failed run's hold deck
+had band 1 at 0.4347 V with 1.21 and 0.91 pA. At fast, -40 C, the total leakage changes sign about 30 mV above the
 lock voltage, so the filter drifts towards a balance point just beyond the
 droop that forces a search.
 
@@ -130,13 +134,14 @@ first hold at which a search happens.
 |---|---|---|---|---|---|---|
 | typical | -40 | 321.9 ms | 36.70 | -2.64 | 17.675 | 359.9 ms |
 | typical | 125 | 5.85 ms | 34.56 | -2.63 | 17.025 | 6.08 ms |
-| slow | -40 | not run | | | | |
+| slow | -40 | 995.3 ms | 37.65 | -2.63 | 18.175 | 1.09 s |
 | slow | 125 | 8.643 ms | 49.73 | -2.62 | 17.725 | 9.016 ms |
 | fast | -40 | 308.6 ms | 28.05 | -2.62 | 17.025 | 668.9 ms |
 | fast | 125 | 5.4 ms | 35.89 | -2.62 | 14.725 | 5.791 ms |
 
-The longest relock without a search is 5.675 us (slow, 125 C, 7.4 to 8.6
-ms of hold).
+The longest relock without a search is 5.925 us (slow, -40 C, 927.5 ms of
+hold). The slow run at -40 C held 963.1 to 990.6 ms with relocks of 5.725 to
+5.825 us and no search, and searched first at 995.3 ms.
 
 The model holds the leakage at its value at the lock voltage. The last column
 of that table estimates the same hold with the leakage following vctrl, from a
@@ -244,8 +249,10 @@ digit as the wake bench's in the clean-clone CI run of commit d6b83c1.
 The first two benches were run as `make standby-sweep` and `make standby-wake`
 side by side, one core each, and the tables and plot were then written by
 `python3 tools/standby_plot.py build/standby/sweep/spec doc/plots/relock_hold.png`,
-which are the steps of `make standby`. The plot tool lists the slow run at
--40 C as a miss and exits 1, so `make standby` fails until that run passes.
+which are the steps of `make standby`. In that run the slow corner at -40 C
+failed, so the plot tool listed it as a miss and exited 1. Its figures in
+sections 2 and 3 come from the later run of that corner alone, and the plot
+does not hold it.
 The following table gives the CPU seconds that each run printed in
 `bench_cpu_s`.
 
@@ -253,7 +260,7 @@ The following table gives the CPU seconds that each run printed in
 |---|---|---|---|---|
 | standby | typical | -40 | 375 | 16.0 |
 | standby | typical | 125 | 312 | 5.3 |
-| standby | slow | -40 | failed, not printed | |
+| standby | slow | -40 | 218 | 6.2 |
 | standby | slow | 125 | 293 | 7.5 |
 | standby | fast | -40 | 312 | 10.2 |
 | standby | fast | 125 | 252 | 5.1 |
