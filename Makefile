@@ -148,23 +148,26 @@ signoff: setup netlist layout model
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	exit $$status
 
-# Block benches at the range crossings, outside CI. The pump's mismatch
-# samples get a run and a table of their own.
+# Block benches and the loop model at the range crossings, outside CI. The
+# pump's mismatch samples get a run and a table of their own. The model bench
+# runs two decks at a time, so two of its runs side by side hold four cores.
 CROSSINGS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives,slow_cold_fast_passives,fast_hot_low_slow_passives
 
-crossings: setup netlist layout
+crossings: setup netlist layout model
 	@mkdir -p build/crossings
 	@status=0; \
 	signoff sim signoff/crossings.toml bias pfd divider vco pump --corner $(CROSSINGS) --samples 0 -j 2 \
 	    --out build/crossings/blocks || status=1; \
+	signoff sim signoff/crossings.toml model --corner $(CROSSINGS) -j 2 \
+	    --out build/crossings/model || status=1; \
 	signoff sim signoff/crossings.toml pump --corner $(CROSSINGS) --samples 20 -j 2 \
 	    --out build/crossings/mismatch || status=1; \
 	signoff sim signoff/crossings_pump.toml pump_alone --corner $(CROSSINGS) -j 2 \
 	    --out build/crossings/pump_alone || status=1; \
 	exit $$status
 
-# The IP's top level at typical from reset to the start of the ring, the core
-# on transistors and the logic co-simulated, outside CI (benches/top.py)
+# The IP's top level at typical from reset to lock, the core on transistors
+# and the logic co-simulated, outside CI (benches/top.py lock)
 top: setup netlist layout cosim
 	@mkdir -p build
 	signoff sim signoff/top.toml top --corner typical -j 1 --out build/top > build/top.log 2>&1 \
