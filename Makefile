@@ -111,8 +111,8 @@ $(COSIM)/torpor_ctrl_scalar.v $(COSIM)/torpor_ctrl_cosim.spice &: $(ROUTED_V) to
 	$(PYTHON) tools/cosim_ctrl.py $(ROUTED_V) $(COSIM)/torpor_ctrl_scalar.v $(COSIM)/torpor_ctrl_cosim.spice \
 	    $(COSIM)/torpor_ctrl.vvp
 
-$(COSIM)/torpor_ctrl.vvp: $(COSIM)/torpor_ctrl_scalar.v $(ROUTED_V)
-	iverilog -g2012 -s torpor_ctrl_scalar -o $@ $^ $(CELL_MODELS)/sg13g2_udp.v $(CELL_MODELS)/sg13g2_stdcell.v \
+$(COSIM)/torpor_ctrl.vvp: $(COSIM)/torpor_ctrl_scalar.v
+	iverilog -g2012 -s torpor_ctrl_scalar -o $@ $< $(CELL_MODELS)/sg13g2_udp.v $(CELL_MODELS)/sg13g2_stdcell.v \
 	    2> $(COSIM)/iverilog.log || { cat $(COSIM)/iverilog.log; exit 1; }
 
 cosim: $(COSIM)/torpor_ctrl_cosim.spice $(COSIM)/torpor_ctrl.vvp
@@ -139,7 +139,7 @@ test: setup
 
 # The configurations run side by side, because the drawn cells' checks are
 # mostly single-threaded tools. Each one's log is printed once both have ended.
-signoff: setup netlist layout model
+signoff: setup netlist layout model cosim
 	@mkdir -p build
 	@pids=""; for config in $(CONFIGS); do \
 	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \

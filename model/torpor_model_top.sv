@@ -20,6 +20,10 @@ module torpor_model_top;
   always @(system.ctrl.state)
     if (trace) $display("trace %0.3f us: state %0d band %0d count %0d vctrl %0.4f", $realtime / 1e9,
                         system.ctrl.state, system.ctrl.band, system.ctrl.last_count, filter.vctrl_now());
+  // the band has already moved on when the count lands
+  always @(system.ctrl.last_count)
+    if (trace) $display("trace %0.3f us: count %0d, next band %0d", $realtime / 1e9, system.ctrl.last_count,
+                        system.ctrl.band);
 
   // ===========================================================================
   // Core alone, driven as in the transistor settling run
