@@ -14,12 +14,18 @@ import routed_spice  # noqa: E402
 INPUTS = {"ref_clk", "rst_n", "standby", "reg_we", "up", "dn", "div2", "div4", "fb"}
 
 
-def netlist(body="", drop=None):
+# the lock window's ten delay cells and one hold buffer of the same kit cell
+DELAYS = "\n".join(f" sg13g2_dlygate4sd3_1 \\{side}_delay.chain[{stage}].delay_cell  (.A(t{side}{stage}), .X(t{side}{stage + 1}));"
+                   for side in ("up", "dn") for stage in range(5))
+HOLD = " sg13g2_dlygate4sd3_1 hold467 (.A(reg_wdata[3]), .X(net10));"
+
+
+def netlist(body="", drop=None, delays=DELAYS):
     scalars = [port for port in routed_spice.PORTS if "[" not in port and port != drop]
     lines = [f"module torpor_ctrl ({', '.join(scalars + ['band', 'reg_addr', 'reg_rdata', 'reg_wdata'])});"]
     lines += [f" {'input' if port in INPUTS else 'output'} {port};" for port in scalars]
     lines += [" output [2:0] band;", " input [3:0] reg_addr;", " output [7:0] reg_rdata;", " input [7:0] reg_wdata;",
-              body, "endmodule", ""]
+              delays, HOLD, body, "endmodule", ""]
     return "\n".join(lines)
 
 
@@ -80,12 +86,23 @@ def test_wrapper_joins_buses_most_significant_bit_first(tmp_path):
     assert ".band({band_2, band_1, band_0})" in text
 
 
+def test_lock_window_cells_on_the_stand_in_and_hold_buffers_kept(tmp_path):
+    result, (wrapper, _, _) = convert(tmp_path, netlist())
+    assert result.returncode == 0, result.stderr
+    text = wrapper.read_text()
+    assert text.count("torpor_cosim_delay_cell \\") == 10
+    assert " sg13g2_dlygate4sd3_1 hold467 " in text
+    assert "X <= #(A ? 0.355 : 0.371) A;" in text
+
+
 def test_wrapper_compiles_with_the_netlist(tmp_path):
     body = " assign presetb = rst_n;\n assign band = reg_addr[2:0];"
+    hold = "module sg13g2_dlygate4sd3_1 (input A, output X);\n assign X = A;\nendmodule\n"
+    (tmp_path / "cell.v").write_text(hold)
     result, (wrapper, _, _) = convert(tmp_path, netlist(body=body))
     assert result.returncode == 0, result.stderr
     compiled = subprocess.run(["iverilog", "-g2012", "-s", "torpor_ctrl_scalar", "-o", str(tmp_path / "a.vvp"),
-                               str(wrapper), str(tmp_path / "6_final.v")], capture_output=True, text=True)
+                               str(wrapper), str(tmp_path / "cell.v")], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
 
 
@@ -97,6 +114,12 @@ def test_missing_port_fails(tmp_path):
     result, _ = convert(tmp_path, netlist(drop="presetb"))
     assert result.returncode != 0
     assert "presetb" in result.stderr
+
+
+def test_missing_delay_cell_fails(tmp_path):
+    result, _ = convert(tmp_path, netlist(delays=DELAYS.rsplit("\n", 1)[0]))
+    assert result.returncode != 0
+    assert "delay cells" in result.stderr
 
 
 def test_no_module_fails(tmp_path):

@@ -4,8 +4,8 @@
 #
 # Usage: python3 tools/cosim_ctrl.py 6_final.v WRAPPER.v OUT.spice VVP
 #
-# Writes a Verilog wrapper with one scalar port for each bit of the routed
-# torpor_ctrl, and a SPICE subcircuit torpor_ctrl with the pins of
+# Writes a Verilog file with the routed torpor_ctrl behind a wrapper with one
+# scalar port for each bit, and a SPICE subcircuit torpor_ctrl with the pins of
 # tools/routed_spice.py that runs the compiled wrapper (VVP, built by make with
 # iverilog) in a d_cosim instance. Both are generated files, written under
 # build/ by make.
@@ -29,6 +29,15 @@ EDGE = "30e-12"
 # block with its SPEF at the typical library gives 0.91 to 1.19 ns from
 # ref_clk to bias_en, preset, presetb, vco_en, pump_en and hold.
 LOGIC_DELAY = "1e-9"
+
+# The lock window's five kit delay cells get a stand-in with the typical
+# library's delays (OpenSTA with the SPEF, 0.350 to 0.361 ns rising and 0.363
+# to 0.376 ns falling a cell), because the kit's model passes the edge at once
+# and the window would shut. The flow's hold buffers of the same cell keep the
+# kit's model.
+DELAY_CELL = "sg13g2_dlygate4sd3_1"
+STAND_IN = "torpor_cosim_delay_cell"
+RISE_NS, FALL_NS = 0.355, 0.371
 
 
 def fail(message):
@@ -60,6 +69,25 @@ def directions(text):
     if set(found) != set(PORTS):
         fail(f"ports differ from PORTS: missing {sorted(set(PORTS) - set(found))}, extra {sorted(set(found) - set(PORTS))}")
     return found
+
+
+def delay_cells(text):
+    """The routed netlist with the lock window's delay cells on the stand-in, and their count."""
+    pattern = re.compile(rf"^(\s*){DELAY_CELL}(\s+\\?\S*delay_cell\S*\s)", re.M)
+    renamed, count = pattern.subn(rf"\1{STAND_IN}\2", text)
+    if count != 10:
+        fail(f"found {count} lock window delay cells, not 10")
+    return renamed
+
+
+def stand_in():
+    return "\n".join([
+        f"// {STAND_IN}: the lock window's delay cell at the typical library; transport delay",
+        "`timescale 1ns/1ps",
+        f"module {STAND_IN} (input wire A, output reg X);",
+        "  initial X = 1'b0;",
+        f"  always @(A) X <= #(A ? {RISE_NS} : {FALL_NS}) A;",
+        "endmodule", ""])
 
 
 def wrapper(found):
@@ -113,8 +141,9 @@ def main():
     if len(sys.argv) != 5:
         fail("usage: python3 tools/cosim_ctrl.py 6_final.v WRAPPER.v OUT.spice VVP")
     source, wrapper_out, spice_out, vvp = sys.argv[1:]
-    found = directions(Path(source).read_text())
-    Path(wrapper_out).write_text(wrapper(found))
+    text = Path(source).read_text()
+    found = directions(text)
+    Path(wrapper_out).write_text("\n".join([wrapper(found), stand_in(), delay_cells(text)]))
     Path(spice_out).write_text(subcircuit(found, Path(vvp).resolve()))
 
 
