@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from torpor import measure, oscillator                     # noqa: E402
+from torpor import measure, oscillator, supply             # noqa: E402
 from torpor.spice import Corner, SimulationError, run     # noqa: E402
 
 BANDS       = range(8)
@@ -20,6 +20,12 @@ COMPLIANCE  = 0.25
 # Band 0 has no measured neighbour, so its first guesses assume a fast ring.
 F_CEILING   = 1.4e9
 F_FLOOR     = 0.5e9
+
+# Supply pushing in the band that holds the top of the range
+TARGET      = 480e6
+SUPPLY_STEP = 0.025
+RIPPLE      = 5e-3
+F_REFERENCE = 20e6
 
 
 # ------------------------------------------------------------------------------
@@ -128,6 +134,39 @@ pole = np.interp(gain[0] / np.sqrt(2), [gain[k], gain[k - 1]], [frequency[k], fr
 
 
 # ------------------------------------------------------------------------------
+# Supply pushing
+# ------------------------------------------------------------------------------
+
+# C1 and C2 return to vdd, so above the loop bandwidth vctrl keeps its offset
+# from vdd. Each supply point is its own run with bias_gen, the ring and the
+# kit buffers on the swept supply. The longer window reads a 30 mV half-step
+# to a few MHz/V.
+sweeps = {band: [point.frequency for point in results[band]] for band in complete}
+holding = supply.band_holding(sweeps, controls, TARGET, middle)
+if holding is not None:
+    push_band, push_lock = holding
+    offset = corner.vdd - push_lock
+    supplies = [corner.vdd * (1 + step) for step in (-SUPPLY_STEP, 0.0, SUPPLY_STEP)]
+    to_vdd, to_ground = [], []
+    for index, level in enumerate(supplies):
+        condition = (corner.temp, level)
+        pair = [(push_band, level - offset)]
+        if index != 1:
+            pair.append((push_band, push_lock))
+        found, cpu[f"supply{index}"] = oscillator.sweep(corner, f"supply{index}", pair, 1.2 * TARGET, 0.8 * TARGET,
+                                                        condition=condition, cycles=24, settle=20e-9)
+        for point in found:
+            if point.frequency is None:
+                raise SimulationError(f"supply{index}: band {push_band} at {point.vctrl:.4f} V: {point.reason}")
+        to_vdd.append(found[0].frequency)
+        to_ground.append(found[-1].frequency)
+    push_vdd = supply.pushing(supplies, to_vdd)
+    push_ground = supply.pushing(supplies, to_ground)
+else:
+    print(f"no band holds {TARGET / 1e6:.0f} MHz, so supply pushing is not measured", file=sys.stderr)
+
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
@@ -164,8 +203,20 @@ if results[2][MID].frequency is not None:
     print(f"clk_out_duty_pct = {100 * results[2][MID].duty:.1f}")
 print(f"vco_standby_ua = {standby * 1e6:.2f}")
 print(f"bias_pole_mhz = {pole / 1e6:.1f}")
+if holding is not None:
+    print(f"supply_band = {push_band}")
+    print(f"supply_lock_v = {push_lock:.4f}")
+    for label, level, f_vdd, f_ground in zip(("low", "nominal", "high"), supplies, to_vdd, to_ground):
+        print(f"supply_{label}_v = {level:.4f}")
+        print(f"supply_{label}_vdd_mhz = {f_vdd / 1e6:.3f}")
+        print(f"supply_{label}_ground_mhz = {f_ground / 1e6:.3f}")
+    print(f"supply_pushing_mhz_per_v = {push_vdd / 1e6:.1f}")
+    print(f"supply_pushing_ground_mhz_per_v = {push_ground / 1e6:.1f}")
+    print(f"ripple_spur_dbc = {supply.ripple_spur_dbc(push_vdd, RIPPLE, F_REFERENCE):.2f}")
 print(f"band2_cpu_s = {cpu[2]:.1f}")
-print(f"vco_cpu_s = {sum(cpu.values()):.1f}")
+print(f"vco_cpu_s = {sum(cpu[band] for band in BANDS):.1f}")
+if holding is not None:
+    print(f"supply_cpu_s = {sum(cpu[f'supply{index}'] for index in range(3)):.1f}")
 
 # whole bench, its own process and every simulation
 usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
