@@ -82,7 +82,7 @@ A regulated supply for the ring and its bias was not tried. It needs a voltage r
 
 ## 4. What is left
 
-- bias_gen's core current rises 30 %/V, and ibias_vco with it. In attempt 3 this is 41 to 47 MHz/V at every corner, after the part that vref = vdd - I·R cancels, which is more than the row is missed by at typical (8.6 MHz/V) or fast (39.8 MHz/V). A core cascoded at its own operating point (MN2's drain held near 0.58 V) and a cascoded MK1 are the next step there, together with the pump currents that the core also sets.
+- bias_gen's core current rises 30 %/V, and ibias_vco with it. In attempt 3 this is 41 to 47 MHz/V at every corner, after the part that vref = vdd - I·R cancels, which is more than the row is missed by at typical (8.6 MHz/V) or fast (39.8 MHz/V). On attempt 3, a cascode on MN2 with its gate at 0.95 V from two long NMOS diodes (MN2's drain then at 0.62 V, the core current within 2 % of today's) gave 57.1 MHz/V at typical and 91.7 MHz/V at fast on the scratch deck, so ibias_vco still rose 0.7 % in a 30 mV step through MK1 and MT2. Those two, and the pump currents that the core also sets, are the next step there.
 - The stages and replica still give 76 MHz/V at fast, where the level on rtail tracks the stage tails least well.
 - vref's offset from vdd must not fall when hot, or the band hold is lost (section 3).
 - band_temperature_hold is unchanged at -3.40, -12.72 and -1.39 % at typical, slow and fast in the tree, because no attempt landed.
