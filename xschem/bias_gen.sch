@@ -130,16 +130,20 @@ C {lab_pin.sym} 2220 -710 0 1 {name=l71 lab=dsink}
 C {lab_pin.sym} 2180 -680 0 0 {name=l72 lab=ng}
 C {lab_pin.sym} 2220 -650 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 2220 -680 0 1 {name=l74 lab=vss}
-C {sg13g2_pr/rppd.sym} 2600 -1000 0 0 {name=R2 w=1e-6 l=211e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 -1000 0 0 {name=R2 w=1e-6 l=147.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 -1030 0 0 {name=l75 lab=vdd}
-C {lab_pin.sym} 2600 -970 0 0 {name=l76 lab=su}
+C {lab_pin.sym} 2600 -970 0 0 {name=l76 lab=sr}
+C {sg13g2_pr/rsil.sym} 2800 -1000 0 0 {name=R8 w=0.5e-6 l=1175.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 -1030 0 0 {name=l304 lab=sr}
+C {lab_pin.sym} 2800 -970 0 0 {name=l305 lab=su}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -840 0 0 {name=MT1 l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -870 0 1 {name=l77 lab=su}
 C {lab_pin.sym} 2580 -840 0 0 {name=l78 lab=rep}
 C {lab_pin.sym} 2620 -810 0 1 {name=l79 lab=dpump}
 C {lab_pin.sym} 2620 -840 0 1 {name=l80 lab=su}
 T {body on source, 0.26u for more corner swing} 2660 -860 0 0 0.2 0.2 {}
-T {54.3 k} 2660 -1000 0 0 0.2 0.2 {}
+T {38.4 k} 2660 -1000 0 0 0.2 0.2 {}
+T {16.5 k of rsil, three tenths of the degeneration at typical. Its 3100 ppm/K moves the pump unit current 4 to 7 % down at 125 C and up at -40 C against rppd alone, so the loop bandwidth moves less with temperature.} 2840 -1000 0 0 0.2 0.2 {}
 T {Iu is the replica overdrive over R2, so it falls as the ring speeds up.} 2180 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -680 0 0 {name=MW5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -710 0 1 {name=l81 lab=dpump}
@@ -313,3 +317,6 @@ C {lab_pin.sym} 2500 -170 0 0 {name=l196 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2600 -200 0 0 {name=CW24 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2600 -230 0 0 {name=l302 lab=su2}
 C {lab_pin.sym} 2600 -170 0 0 {name=l303 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2700 -200 0 0 {name=CW25 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2700 -230 0 0 {name=l306 lab=sr}
+C {lab_pin.sym} 2700 -170 0 0 {name=l307 lab=vss}

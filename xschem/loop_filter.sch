@@ -16,7 +16,7 @@ C {sg13g2_pr/rppd.sym} 220 -560 0 0 {name=R1 w=1e-6 l=51e-6 model=rppd body=vss 
 C {lab_pin.sym} 220 -590 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 220 -530 0 0 {name=l2 lab=vcref}
 T {C1, integrating capacitor} 480 -680 0 0 0.3 0.3 {}
-T {55 pF: seven 75 x 70 um cap_cmim, under the 5625 um2 device limit} 480 -460 0 0 0.2 0.2 {}
+T {71 pF: nine 75 x 70 um cap_cmim, under the 5625 um2 device limit. Raised from seven, because the zero set lower gives the loop its margin at ff and 125 C, where the bandwidth is highest and the bias pole lowest.} 480 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 480 -560 0 0 {name=C1a model=cap_cmim w=75.0e-6 l=70.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -590 0 0 {name=l3 lab=vcref}
 C {lab_pin.sym} 480 -530 0 0 {name=l4 lab=vdd}
@@ -47,3 +47,9 @@ T {Wire load on the integrating node} 1300 -680 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1320 -560 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1320 -590 0 0 {name=l22 lab=vcref}
 C {lab_pin.sym} 1320 -530 0 0 {name=l23 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 480 -440 0 0 {name=C1h model=cap_cmim w=75.0e-6 l=70.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 480 -470 0 0 {name=l24 lab=vcref}
+C {lab_pin.sym} 480 -410 0 0 {name=l25 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 560 -440 0 0 {name=C1i model=cap_cmim w=75.0e-6 l=70.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 560 -470 0 0 {name=l26 lab=vcref}
+C {lab_pin.sym} 560 -410 0 0 {name=l27 lab=vdd}
