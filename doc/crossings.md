@@ -179,3 +179,20 @@ The bench's runs at 125 C also give the loop's bandwidth and phase margin at poi
 | ss, 1.14 V, bcs | slow_cold_fast_passives at 125 C | 0.857 | 1.333 | 55.69 | band 4, 20 MHz |
 
 The typical and fast rows come from `signoff sim signoff/torpor_clock.toml model --corner typical` (and fast) on the same commit and netlists. At the three sign-off corners the bench printed every row as in the clean-clone CI run of c4c02c4. The bench took 171 to 269 CPU seconds at a crossing and 98 to 116 in each run at 125 C, which leaves out the noise budget.
+
+## 9. The loop after its flatter pump current
+
+The pump's unit current was then given a share of rsil in its degeneration, so that it moves less with temperature, and C1 was raised from seven to nine cap_cmim units (failure note "Loop bandwidth and margin at the range crossings"). The model bench was run again at the six crossings and at the three sign-off corners, each with its run at 125 C, on netlists made from the changed xschem files before they were committed: `signoff sim` of the model bench with `--corner slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives,slow_cold_fast_passives,fast_hot_low_slow_passives -j 2`, and with `--corner typical`, `slow` and `fast`, on a copy of the crossings and sign-off configurations whose schematic netlists were those files. The devices and values are those of commit e22cb7b. Every figure is from the model fitted to schematic blocks, with the pump and both OTAs extracted, and the jitter is an estimate from .noise and the ring's impulse sensitivity.
+
+| Row | Limit | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives | slow_cold_fast_passives | fast_hot_low_slow_passives | Result |
+|---|---|---|---|---|---|---|---|---|
+| bandwidth_low (MHz) | at least 0.7 | 0.722 | 1.458 | 0.821 | 1.131 | 0.778 | 1.138 | pass |
+| bandwidth_high (MHz) | at most 2.0 | 0.981 | 1.700 | 1.288 | 1.363 | 1.236 | 1.344 | pass |
+| phase_margin (deg) | at least 50 | 61.05 | 53.58 | 58.66 | 55.53 | 58.72 | 55.19 | pass |
+| jitter (ps) | at most 15 | 12.362 | 7.060 | 8.443 | 8.732 | 9.343 | 9.445 | pass |
+| jitter_stretch (ps) | stretch, at most 10 | 12.362 | 7.060 | 8.443 | 8.732 | 9.343 | 9.445 | missed at slow_cold |
+| cold_start (us) | at most 20 | 16.975 | 12.375 | 15.275 | 15.075 | 14.825 | 15.925 | pass |
+| relock at 125 C (us) | at most 6 | 4.925 | 4.825 | 4.825 | 4.875 | 4.825 | 4.675 | pass |
+| relock_without_search at 125 C | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | pass |
+
+The bench's runs at 125 C that no row judges now give at least 51.17 degrees (ff, 1.26 V, bcs, band 7 at 20 MHz) and at most 1.891 MHz, and the sign-off corners give 0.854 to 1.747 MHz and at least 53.34 degrees. The failure note holds every figure against the first run.

@@ -20,3 +20,5 @@ The following table compares the decks before and after the change on the same n
 | Ring start after kick falls (ns) | 0.74755 | 0.74755 | 0.57650 | 0.57650 | 4.40364 | 4.40364 |
 
 These were run with the slow_cold deck's lock voltage at each corner, as a check of the decks alone. The model bench itself (`signoff sim signoff/torpor_clock.toml model --corner typical`, and slow and fast) then printed every loop, jitter, cold start and relock figure at the three corners exactly as in the clean-clone CI run of c4c02c4. At slow_cold the whole bench now runs to its end.
+
+The standby map at slow and -40 C then ran to its end on commit 536de1c (`signoff sim signoff/standby.toml standby --corner slow --at temp=-40 -j 1`). Its figures are in the standby characterisation, sections 2 and 3.
