@@ -69,3 +69,5 @@ The pump's own rows and the loop bench were run at the three sign-off corners on
 | model against transistors, frequency step (%) | at most 20 | 1.97 / 1.94 | 2.05 / 1.95 | 1.51 / 1.30 |
 
 Every row holds. The nominal pump's phase offset is unchanged (-7.083 against -7.074 ps at typical), but the mismatch samples are not the same draws: the new devices take draws of their own, so every later device of a sample draws differently. The change touches only the current that feeds up and down alike and a capacitor with no mismatch of its own in this bench, so 4.97 ps against 8.71 ps is read as another set of samples of the same spread, not as a better pump. The static phase error and lock spread of the settling run grew, because the zero at a lower frequency settles the last part of the acquisition more slowly inside the run's fixed 110 cycles. The whole transistor loop, started in lock, gave 11.15, 13.03 and 15.22 ps of static phase error against 10.76, 12.38 and 15.67 ps.
+
+On the same netlists the bias bench gave the same standby figures as before at the three corners (bias_standby 12.004 to 13.936 uA), and the wake bench's wake_step stayed at most 0.685 mV at -40 C and 125 C at every corner. The standby map at slow and -40 C (the standby bench in a copy of its configuration) first searched after 1.255 s of hold, against 995.3 ms before, because C1 holds more charge, and its longest relock without a search was 5.975 us at 1.229 s.
