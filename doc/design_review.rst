@@ -563,6 +563,28 @@ that will.
        in standby after a disable outside and inside standby): no core
        control rises, and the cold start comes on the third edge after
        standby falls and locks with one search.
+   * - G2
+     - The loop model had never run at the crossings, and at ss, -40 C,
+       1.14 V its filter deck found no operating point. A copy that started
+       there gave a least bandwidth of 0.697 MHz against at least 0.7.
+     - A specification row missed inside the specification's ranges
+     - Fixed. The divider's dynamic nodes, held only by leakage with its
+       clock stopped, kept the operating point from converging: the filter
+       deck leaves the divider off, and the ring start-up deck holds those
+       nodes at 0 V for the operating point and releases them before kick
+       falls. The model bench then ran at the six crossings and showed
+       0.697 MHz at slow_cold and 48.74 degrees at ff, 1.26 V, 125 C. The
+       pump's unit current rose with temperature, so bias_gen's
+       degeneration is now about three tenths rsil, and C1 is 71 pF in
+       place of 55 pF. Every model row then holds at the three corners, the
+       six crossings and every 125 C run: bandwidth 0.722 to 1.891 MHz and
+       phase margin at least 51.17 degrees (failure note "Loop bandwidth and
+       margin at the range crossings"). The standby map at slow and -40 C
+       now runs.
+     - ``make crossings`` runs the model bench at the six crossings
+       ("torpor-clock block benches at the range crossings", sections 8 and
+       9); the model bench's rows at the three corners in CI;
+       ``make standby`` at slow and -40 C.
    * - G5
      - The core's standby current was an operating point with the reference
        stopped, which leaves out the PFD's and the reference buffer's
@@ -586,3 +608,30 @@ that will.
      - Removed, and scratch output at the root (``*.out``, ``*.raw``,
        ``*.log``) is kept out of the tree by ``.gitignore``.
      -
+   * - G3
+     - The ring follows its supply: with vctrl following vdd, as the filter
+       returned to vdd holds it above the loop bandwidth, about 215 MHz/V at
+       480 MHz, so a few mV of reference-rate ripple on the shared supply
+       breaks the spur row.
+     - The reference spur row fails in an SoC with supply ripple
+     - Not fixed. The vco bench measures the supply pushing in the band
+       that holds 480 MHz (project row ``supply_pushing``, at most 60 MHz/V):
+       217.5 / 269.3 / 203.9 MHz/V at typical / slow / fast on the present
+       ring, and 5 mV of ripple at a 20 MHz reference then gives -31.31 /
+       -29.46 / -31.87 dBc. Three attempts at current sources that ignore vdd
+       are recorded (failure note "The ring's supply pushing"). The best gave
+       68.6 / 55.0 / 99.8 MHz/V and lowered the band hold at typical to
+       -14.63 %, so it was not landed. The IP's top level now has separate
+       supplies for the core (vdda, vssa) and the logic (vddd, vssd), so
+       the logic's switching can be kept off the ring's supply.
+     - Row ``supply_pushing`` at the three corners in CI, listed unmet in
+       ``signoff/pending`` with its best figure; the datasheet's port table.
+   * - G4
+     - ``band_temperature_hold`` (-3.40 / -12.72 / -1.39 %) and the band
+       overlap at ss, 125 C, 1.14 V with the fast passives (3.64 %) stay
+       unmet, the first mostly from the supply step of G3.
+     - Lock not held while the die warms; a band gap at a crossing
+     - Not fixed, because the supply repair of G3 did not land. Both stay in
+       ``signoff/pending`` with their attempts.
+     - Drift bench rows at the three corners in CI; vco bench at the six
+       crossings (``make crossings``).
