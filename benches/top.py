@@ -43,7 +43,7 @@ COUNT_WAIT = 8
 COUNT_WINDOW = 32
 # the count's done flag crosses from the div4 domain a few edges after the window
 START_STOP_EDGE = KICK_EDGE + KICK_CYCLES + COUNT_WAIT + COUNT_WINDOW + 12
-LOCK_LIMIT_EDGES = 900
+LOCK_LIMIT_EDGES = 660
 AFTER_LOCK = 20
 
 # Registers read in turn, one a cycle, each valid from the edge after its address
