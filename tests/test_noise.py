@@ -240,3 +240,56 @@ def test_truncated_or_missing_rawfile_fails(tmp_path):
         noise.read_raw(path)
     with pytest.raises(MeasureError):
         noise.read_raw(tmp_path / "absent.raw")
+
+
+# ------------------------------------------------------------------------------
+# Supply noise and DC injection
+# ------------------------------------------------------------------------------
+
+def test_white_supply_through_the_ring_gain_open_loop():
+    # (211 MHz/V * 10 nV)^2 * (1/10 kHz - 1/10 MHz) = 4.4476e-4 rad^2, 6.993 ps at 480 MHz
+    offsets = noise.band_offsets()
+    level = noise.supply_phase_noise(offsets, 211e6, 10e-9)
+    got = noise.jitter_seconds(noise.integrate(offsets, level), CARRIER)
+    assert got == pytest.approx(6.993e-12, rel=2e-3)
+
+
+def test_white_supply_through_a_high_pass_loop():
+    # |H|^2 = f^2 / (f^2 + fc^2) with fc = 1 MHz gives (K e)^2 / fc * (atan(10) - atan(0.01))
+    # = 6.5051e-6 rad^2 from 10 kHz to 10 MHz, 0.8457 ps at 480 MHz
+    offsets = noise.band_offsets()
+    transfer = offsets ** 2 / (offsets ** 2 + 1e6 ** 2)
+    level = transfer * noise.supply_phase_noise(offsets, 211e6, 10e-9)
+    got = noise.jitter_seconds(noise.integrate(offsets, level), CARRIER)
+    assert got == pytest.approx(0.8457e-12, rel=2e-3)
+    doubled = transfer * noise.supply_phase_noise(offsets, -211e6, 20e-9)
+    assert noise.jitter_seconds(noise.integrate(offsets, doubled), CARRIER) == pytest.approx(2 * got, rel=1e-6)
+
+
+@pytest.mark.parametrize("gain, density", [(float("nan"), 10e-9), (211e6, -10e-9), (211e6, float("inf"))])
+def test_supply_noise_refuses_bad_input(gain, density):
+    with pytest.raises(ValueError):
+        noise.supply_phase_noise(noise.band_offsets(), gain, density)
+
+
+def test_dc_injection_gives_the_cycle_mean_of_gamma():
+    # 0.0225 * 20 uA / (2 pi * 2.333e-13 C) = 307.0 kHz between +10 and -10 uA
+    assert noise.injected_gamma(307.0e3, 20e-6, 2.333e-13) == pytest.approx(0.0225, rel=1e-3)
+    assert noise.injected_gamma(-307.0e3, 20e-6, 2.333e-13) == pytest.approx(-0.0225, rel=1e-3)
+    with pytest.raises(ValueError):
+        noise.injected_gamma(307.0e3, 0.0, 2.333e-13)
+    with pytest.raises(ValueError):
+        noise.injected_gamma(float("nan"), 20e-6, 2.333e-13)
+
+
+def test_flicker_takes_the_injected_mean_and_the_kicks_shape():
+    gamma = np.array([0.4, -0.3, 0.2, -0.2])
+    slow = noise.flicker_sensitivity(gamma, 0.1)
+    assert np.mean(slow) == pytest.approx(0.1)
+    assert np.diff(slow) == pytest.approx(np.diff(gamma))
+    # stationary flicker: L scales with the square of the mean, white is left as it was
+    kicks = noise.ring_phase_noise([1e6], gamma, 1e-13, 0.0, np.full((4, 1), 1e-24), nodes=1)
+    injected = noise.ring_phase_noise([1e6], gamma, 1e-13, 0.0, np.full((4, 1), 1e-24), nodes=1, flicker_gamma=slow)
+    assert injected[0] / kicks[0] == pytest.approx((0.1 / 0.025) ** 2, rel=1e-9)
+    white = noise.ring_phase_noise([1e6], gamma, 1e-13, 1e-24, 0.0, nodes=1, flicker_gamma=slow)
+    assert white[0] == pytest.approx(noise.ring_phase_noise([1e6], gamma, 1e-13, 1e-24, 0.0, nodes=1)[0])

@@ -51,9 +51,16 @@ SWEEP_HIGH   = 1e9
 SWEEP_DECADE = 20
 WHITE_LOW    = 20e6
 
+# supply and DC injection
+# No supply noise is specified for the IP. 10 nV/sqrt(Hz) white is taken as a
+# clean on-chip 1.2 V analog supply, and the supply's jitter scales with it.
+SUPPLY_DENSITY = 10e-9
+SUPPLY_STEP    = 10e-3
+INJECTION      = 10e-6
+
 RESET_WIDTH = 270e-12
 
-SOURCES = ["vco_ring", "vco_bias", "pump", "resistor", "reference"]
+SOURCES = ["vco_ring", "vco_bias", "supply", "pump", "resistor", "reference"]
 
 ESTIMATE = ("estimate from simulated sensitivities and .noise device densities "
             "(ngspice has no periodic noise analysis and its devices are silent in transient)")
@@ -90,23 +97,47 @@ def shares(integrals):
     return {name: 100 * value / total for name, value in integrals.items()}
 
 
-def ring_phase_noise(offsets, gamma, q_max, white, flicker, nodes):
+def ring_phase_noise(offsets, gamma, q_max, white, flicker, nodes, flicker_gamma=None):
     """Linear L of a ring from Hajimiri's relation, the node noise sampled at each kick's bias point.
 
     gamma holds the impulse sensitivity at the sampled phases, white the white
     current density (A^2/Hz) there and flicker the excess over it at each offset
     (rows are phases). White noise weighs by the mean of gamma^2 over the cycle
-    and flicker by the square of the cycle mean of gamma times its amplitude.
+    and flicker by the square of the cycle mean of gamma times its amplitude,
+    with flicker_gamma in place of gamma there when it is given.
     Each of the ring's nodes is taken as an independent copy of the sampled one.
     """
     offsets = np.asarray(offsets, dtype=float)
     gamma = np.atleast_1d(np.asarray(gamma, dtype=float))
+    slow = gamma if flicker_gamma is None else np.broadcast_to(np.asarray(flicker_gamma, dtype=float), gamma.shape)
     white = np.broadcast_to(np.asarray(white, dtype=float), gamma.shape)
     flicker = np.asarray(flicker, dtype=float)
     flicker = np.broadcast_to(flicker.reshape(gamma.size if flicker.ndim > 1 else 1, -1), (gamma.size, offsets.size))
     white_term = np.mean(gamma ** 2 * white)
-    flicker_term = np.mean(gamma[:, None] * np.sqrt(flicker), axis=0) ** 2
+    flicker_term = np.mean(slow[:, None] * np.sqrt(flicker), axis=0) ** 2
     return nodes * (white_term + flicker_term) / (8 * math.pi ** 2 * q_max ** 2 * offsets ** 2)
+
+
+def supply_phase_noise(offsets, gain, density):
+    """Open-loop L of a ring whose frequency moves gain (Hz/V) with its supply, at a density in V/sqrt(Hz)."""
+    offsets = np.asarray(offsets, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if not math.isfinite(gain) or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ValueError("the supply gain must be finite and its noise density finite and not negative")
+    return (gain * density) ** 2 / (2 * offsets ** 2)
+
+
+def injected_gamma(shift, current, q_max):
+    """Cycle mean of Gamma from the frequency shift (Hz) that a DC current (A) into the node gives."""
+    if not current or not q_max > 0 or not math.isfinite(shift):
+        raise ValueError("the injection needs a current, a positive q_max and a finite frequency shift")
+    return 2 * math.pi * q_max * shift / current
+
+
+def flicker_sensitivity(gamma, mean):
+    """The kicks' impulse sensitivity with its cycle mean replaced by another measure of it."""
+    gamma = np.asarray(gamma, dtype=float)
+    return gamma - gamma.mean() + mean
 
 
 def flicker_corner(offsets, level):
@@ -526,6 +557,29 @@ def bias_noise_deck(corner, ring, band, vctrl, middle, gains):
 
 
 # ------------------------------------------------------------------------------
+# Supply gain and DC injection
+# ------------------------------------------------------------------------------
+
+# supply steps, then DC currents into the kicked node
+SHIFTS = [(SUPPLY_STEP, 0.0), (-SUPPLY_STEP, 0.0), (0.0, INJECTION), (0.0, -INJECTION)]
+
+
+# vctrl steps with vdd, because C1 and C2 return to vdd and hold vctrl's
+# offset from it above the loop bandwidth.
+def shift_deck(corner, ring, levels, band, vctrl, index):
+    """The vco level at the lock point with its whole supply stepped or a DC current into the kicked node."""
+    supply, current = SHIFTS[index]
+    prefix = f"h{index}"
+    lines = [f"* supply gain and DC injection at {corner.name}, run {index}", corner.includes(), f".include {levels}",
+             "", f"vdd vdd 0 {{vdd{supply:+.4f}}}", *vco_copy(corner, ring, band, vctrl + supply, prefix),
+             f"iinject_{prefix} 0 {prefix}_{ring.kicked} dc {current:.4e}"]
+    saved = f"v({prefix}_{ring.timing[0]},{prefix}_{ring.timing[1]})"
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=trap",
+              f"tran 1p {BIAS_STOP:g} 0 {MAX_STEP:g}", f"wrdata shift{index}.txt {saved}", ".endc", ".end", ""]
+    return "\n".join(lines), saved
+
+
+# ------------------------------------------------------------------------------
 # Pump
 # ------------------------------------------------------------------------------
 
@@ -577,8 +631,10 @@ def budget(corner, band, vctrl, loop, reset_width=RESET_WIDTH):
     sensitivity (charge kicks) and its node noise at each kick's bias point, the
     bias chain from .noise through the measured df/dvbn and df/dvbp, the pump from
     .noise of its steered currents over the reset pulse, R1 from 4kTR and the
-    reference from a flat floor. Returns the figures as a dict and writes the
-    phase noise by source to phase_noise.txt in the corner's folder.
+    reference from a flat floor. The supply is an assumed white density
+    (SUPPLY_DENSITY) through the ring's gain to vdd, measured with vctrl stepping
+    with vdd as the filter holds it. Returns the figures as a dict and writes
+    the phase noise by source to phase_noise.txt in the corner's folder.
     """
     folder = corner.folder
     carrier = loop.divide * loop.fref
@@ -627,6 +683,18 @@ def budget(corner, band, vctrl, loop, reset_width=RESET_WIDTH):
                                                       f"bias step {index}"))
         gains = ((rates[0] - rates[1]) / (2 * BIAS_STEP), (rates[2] - rates[3]) / (2 * BIAS_STEP))
 
+        # supply gain and DC injection
+        shifted = []
+        for index in range(len(SHIFTS)):
+            deck, saved = shift_deck(corner, ring, levels, band, vctrl, index)
+            _, spent = run(folder, f"shift{index}", deck)
+            seconds += spent
+            time, columns = measure.read_wrdata(folder / f"shift{index}.txt", [saved])
+            shifted.append(oscillator.settled_frequency(time, columns[saved], 0.0, BIAS_SETTLE * BIAS_STOP, BIAS_STOP,
+                                                        f"shift {index}"))
+        supply_gain = (shifted[0] - shifted[1]) / (2 * SUPPLY_STEP)
+        injection_shift = shifted[2] - shifted[3]
+
         # bias chain noise
         _, spent = run(folder, "bias_noise", bias_noise_deck(corner, ring, band, vctrl, middle, gains))
         seconds += spent
@@ -651,28 +719,44 @@ def budget(corner, band, vctrl, loop, reset_width=RESET_WIDTH):
             raise MeasureError(f"pump steering is wrong: {up:.3g} A with up, {dn:.3g} A with dn into the held vctrl")
         need(currents, "both")
         pump_frequency, pump_density = read_spectrum(folder / "pump_noise.txt")
-        return gains, bias_frequency, bias_density, chain_parts, up, dn, pump_frequency, pump_density, seconds
+        return (gains, supply_gain, injection_shift, bias_frequency, bias_density, chain_parts, up, dn, pump_frequency,
+                pump_density, seconds)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         ring_job = pool.submit(ring_noise)
         try:
-            gains, bias_frequency, bias_density, chain_parts, up, dn, pump_frequency, pump_density, spent = bias_and_pump()
+            (gains, supply_gain, injection_shift, bias_frequency, bias_density, chain_parts, up, dn, pump_frequency,
+             pump_density, spent) = bias_and_pump()
             seconds += spent
         finally:
             isf, frequency, whites, excess, spent = ring_job.result()
             seconds += spent
     duty = reset_width * loop.fref
 
+    # Flicker is a slow current, so the ring follows it as it follows a DC
+    # current into the node, and the injection's shift gives Gamma's cycle mean
+    # for it. The kicks' mean is a small remainder of lobes that reach about 0.7
+    # and are sampled sixteen times a cycle (each interleaved half of the samples
+    # gives a mean some 20 % from the whole), so the kicks keep Gamma's shape and
+    # its rms for white noise while the injection sets the mean.
+    kick_mean = float(np.mean(isf["gamma"]))
+    dc_mean = injected_gamma(injection_shift, 2 * INJECTION, isf["q_max"])
+    slow = flicker_sensitivity(isf["gamma"], dc_mean)
+
     # open-loop ring
-    def ring_own(offsets):
-        flicker = np.array([log_interpolate(offsets, frequency, np.maximum(row, 1e-60)) for row in excess])
-        return ring_phase_noise(offsets, isf["gamma"], isf["q_max"], whites, flicker, len(ring.nodes))
+    def ring_flicker(offsets):
+        return np.array([log_interpolate(offsets, frequency, np.maximum(row, 1e-60)) for row in excess])
+
+    def ring_own(offsets, white=whites, weights=slow):
+        return ring_phase_noise(offsets, isf["gamma"], isf["q_max"], white, ring_flicker(offsets), len(ring.nodes),
+                                flicker_gamma=weights)
 
     def ring_bias(offsets):
         return log_interpolate(offsets, bias_frequency, (1e6 * bias_density) ** 2) / (2 * offsets ** 2)
 
     offsets = band_offsets()
     own, chain = ring_own(offsets), ring_bias(offsets)
+    supply = supply_phase_noise(offsets, supply_gain, SUPPLY_DENSITY)
 
     # closed loop
     transfers = {name: np.abs(value) ** 2 for name, value in loop.transfers(offsets).items()}
@@ -682,6 +766,7 @@ def budget(corner, band, vctrl, loop, reset_width=RESET_WIDTH):
     pump_current = duty * log_interpolate(offsets, pump_frequency, pump_density ** 2)
     output = {"vco_ring": transfers["vco"] * own,
               "vco_bias": transfers["vco"] * chain,
+              "supply": transfers["vco"] * supply,
               "pump": transfers["pump"] * pump_current / 2,
               "resistor": transfers["resistor"] * 4 * BOLTZMANN * kelvin * loop.r1 / 2,
               "reference": transfers["reference"] * 10 ** (REFERENCE_FLOOR / 10)}
@@ -698,11 +783,22 @@ def budget(corner, band, vctrl, loop, reset_width=RESET_WIDTH):
     at = np.argmin(np.abs(offsets - 1e6))
     ring_total = own + chain
     figures.update(ring_l1m_dbc_hz=dbc(ring_total[at]), ring_own_l1m_dbc_hz=dbc(own[at]),
-                   bias_l1m_dbc_hz=dbc(chain[at]))
+                   bias_l1m_dbc_hz=dbc(chain[at]), supply_l1m_dbc_hz=dbc(supply[at]))
     for name in SOURCES:
         figures[f"output_{name}_l1m_dbc_hz"] = dbc(output[name][at])
     wide = np.logspace(math.log10(SWEEP_LOW * 10), math.log10(WHITE_LOW), 200)
-    figures.update(gamma_rms=float(np.sqrt(np.mean(isf["gamma"] ** 2))), gamma_dc=float(np.mean(isf["gamma"])),
+
+    # ring flicker at 1 MHz with the injected mean, against the kicks' own
+    # weighting and against the injected mean on noise taken as stationary
+    near = offsets[at:at + 1]
+    with_kicks = ring_own(near, 0.0, isf["gamma"])[0]
+    with_injection = ring_own(near, 0.0)[0]
+    stationary = len(ring.nodes) * dc_mean ** 2 * np.mean(ring_flicker(near)) / (8 * math.pi ** 2 * isf["q_max"] ** 2
+                                                                               * near[0] ** 2)
+    figures.update(ring_flicker_injection_db=dbc(with_injection / with_kicks),
+                   ring_flicker_stationary_db=dbc(stationary / with_kicks))
+    figures.update(gamma_rms=float(np.sqrt(np.mean(isf["gamma"] ** 2))), isf_kick_mean=kick_mean, isf_dc_mean=dc_mean,
+                   supply_gain_mhz_per_v=supply_gain / 1e6, supply_noise_nv_rt_hz=1e9 * SUPPLY_DENSITY,
                    ring_flicker_corner_mhz=flicker_corner(wide, ring_own(wide) + ring_bias(wide)) / 1e6,
                    ring_own_flicker_corner_mhz=flicker_corner(wide, ring_own(wide)) / 1e6,
                    ring_node_cap_ff=1e15 * isf["capacitance"], ring_swing_v=isf["swing"],
