@@ -635,3 +635,21 @@ that will.
        ``signoff/pending`` with their attempts.
      - Drift bench rows at the three corners in CI; vco bench at the six
        crossings (``make crossings``).
+   * - G10
+     - The noise budget left out supply noise, and its ring flicker term used
+       the kicks' cycle mean of the impulse sensitivity, which a DC
+       injection into a ring node puts about 1.5 times higher at typical.
+     - Jitter margin overstated in an SoC
+     - The budget measures the ring's gain to vdd in its own decks, with
+       vctrl following vdd (210.4 / 253.1 / 205.6 MHz/V at typical / slow /
+       fast), and adds a white supply noise of 10 nV/sqrt(Hz), stated as a
+       clean on-chip analog supply, through the loop's high-pass transfer:
+       0.92 / 1.23 / 0.84 ps. The flicker term takes the cycle mean from a
+       DC injection of 10 uA (1.46 / 1.15 / 0.94 times the kicks' mean),
+       which moves the ring's flicker by +1.0 dB at most. The jitter becomes
+       8.75 / 10.51 / 6.21 ps against at most 15 (model bench on c0454fa,
+       schematic with the pump and OTAs extracted; failure note "Noise
+       budget without the supply, and ring flicker from the kicks' mean").
+     - Model bench figures ``jitter_supply_ps``, ``supply_gain_mhz_per_v``,
+       ``isf_dc_mean`` and ``isf_kick_mean`` at the three corners, and row
+       ``jitter`` in CI.
