@@ -26,13 +26,15 @@ from torpor.spice import Corner, SimulationError, clock_pwl, level_pwl, run  # n
 # Run plan
 # ------------------------------------------------------------------------------
 
+# SETTLE and WINDOW are the wake check's own count: it opens on the eighth
+# reference edge after kick falls and runs for 32 cycles.
 REFERENCE = 20e6
 PERIOD    = 1 / REFERENCE
 START     = 10e-9
 WAKE      = 3
 KICK      = 24
 SETTLE    = 8
-WINDOW    = 2
+WINDOW    = 32
 LATENCY   = 1e-9
 AFTER     = 1e-6
 HANDOVER  = 20e-9
