@@ -250,8 +250,8 @@ C {sg13g2_pr/cap_cpara.sym} 1720 -200 0 0 {name=C16 model=cparasitic C=2f spicep
 C {lab_pin.sym} 1720 -230 0 0 {name=l163 lab=kickb}
 C {lab_pin.sym} 1720 -170 0 0 {name=l164 lab=vss}
 T {Reference filter} 200 -1660 0 0 0.3 0.3 {}
-T {about 50 k and 5 pF, 640 kHz. kick bypasses each filter. The bypasses are 4 um NMOS, because every filtered node sits near 0.5 V, where a PMOS switch is nearly off at ss and 125 C. The filter resistors are kept short because the gate leakage of the large mirrors flows through them: with 400 k to 800 k it offset p0f by up to 19 mV, the bypass cleared that offset, and the ring woke up to 4 % fast for several microseconds.} 200 -1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 220 -1500 0 0 {name=R5 w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 400 k and 5 pF, 80 kHz. kick bypasses each filter. The bypasses are 4 um NMOS, because every filtered node sits near 0.5 V, where a PMOS switch is nearly off at ss and 125 C.} 200 -1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 220 -1500 0 0 {name=R5 w=0.5u l=770u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 -1530 0 0 {name=l1001 lab=nref}
 C {lab_pin.sym} 220 -1470 0 0 {name=l1002 lab=nfilt}
 C {sg13g2_pr/cap_cmim.sym} 320 -1500 0 0 {name=C17 model=cap_cmim w=57u l=57u m=1 spiceprefix=X}
@@ -263,9 +263,9 @@ C {lab_pin.sym} 400 -1500 0 0 {name=l1006 lab=kick}
 C {lab_pin.sym} 440 -1470 0 0 {name=l1007 lab=nfilt}
 C {lab_pin.sym} 440 -1500 0 0 {name=l1008 lab=vss}
 T {I0 mirror and its gate filter} 700 -1660 0 0 0.3 0.3 {}
-T {C18 is 80 um square (about 13 pF, 250 kHz with R6), twice the other filters, so the I0 gate keeps the lowest pole with the short R6} 700 -1580 0 0 0.2 0.2 {}
+T {C18 is 80 um square (about 13 pF, 30 kHz with R6), twice the other filters, as R6's own noise was 7 % of the bias chain's at slow} 700 -1580 0 0 0.2 0.2 {}
 T {I0 = 34 ibias (M6 at 4.25 ibias, 8 um fingers as in M4), the ring current at the centre of the window. M8 is long and large for low flicker (512 um / 4 um, as it now carries twice the first cut's I0), and only its own noise reaches vbn.} 700 -1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 -1500 0 0 {name=R6 w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 -1500 0 0 {name=R6 w=0.5u l=770u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -1530 0 0 {name=l1009 lab=p0}
 C {lab_pin.sym} 720 -1470 0 0 {name=l1010 lab=p0f}
 C {sg13g2_pr/cap_cmim.sym} 820 -1500 0 0 {name=C18 model=cap_cmim w=80u l=80u m=1 spiceprefix=X}
@@ -299,7 +299,7 @@ C {lab_pin.sym} 1700 -1500 0 0 {name=l1030 lab=en}
 C {lab_pin.sym} 1740 -1470 0 0 {name=l1031 lab=pc}
 C {lab_pin.sym} 1740 -1500 0 0 {name=l1032 lab=vdd}
 T {Pair tail gate filter} 1900 -1660 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1920 -1500 0 0 {name=R7 w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1920 -1500 0 0 {name=R7 w=0.5u l=1540u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -1530 0 0 {name=l1033 lab=ptb}
 C {lab_pin.sym} 1920 -1470 0 0 {name=l1034 lab=ptbf}
 C {sg13g2_pr/cap_cmim.sym} 2020 -1500 0 0 {name=C22 model=cap_cmim w=57u l=57u m=1 spiceprefix=X}

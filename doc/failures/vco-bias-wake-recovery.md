@@ -62,4 +62,8 @@ To split the two effects, R6 alone was cut to 96 um, with R5 and R7 as in the tr
 | band_temperature_hold (%) | -1.39 | -3.78 | -3.42 |
 | band_cover_ends (%) | 7.75 | 3.69 | 4.02 |
 
-p0f carries nearly all of both the wake error and the change of the band hold, and the two cannot be traded apart with the filter resistors alone. Every wake error removed by a shorter R6 takes the same leakage offset out of the held ring, which moves its temperature behaviour. Attempt 1 is kept, because it holds every met row and meets the wake check's window at every corner. A filter that wakes at its settled voltage and keeps the leakage offset (a capacitor isolated through standby and kick) could keep the present band hold, but the wake bench starts from the standby operating point, where an isolated capacitor holds no defined charge, so that cut needs a bench that runs the ring before standby.
+p0f carries nearly all of both the wake error and the change of the band hold, and the two cannot be traded apart with the filter resistors alone. Every wake error removed by a shorter R6 takes the same leakage offset out of the held ring, which moves its temperature behaviour. Attempt 1 was first kept, because it held every row of the vco, drift and wake benches and met the wake check's window at every corner. A filter that wakes at its settled voltage and keeps the leakage offset (a capacitor isolated through standby and kick) could keep the present band hold, but the wake bench starts from the standby operating point, where an isolated capacitor holds no defined charge, so that cut needs a bench that runs the ring before standby.
+
+## 5. Attempt 1 withdrawn: the jitter row
+
+The model bench then ran on attempt 1 with the rest of the core as committed (`signoff sim signoff/torpor_clock.toml model --corner slow,typical` on a clean clone of 2aedeb7, schematic with the pump and OTAs extracted). The noise budget gave 16.216 ps at typical and 19.216 ps at slow against at most 15 ps (8.75 and 10.51 ps with the filter resistors as before), because the filters' poles, now at 250 to 640 kHz, pass the bias chain's noise up to the loop bandwidth. The filter resistors are therefore back at 770 and 1540 um, and the wake error stays as before (+3.57 % over 32 cycles at fast and 125 C). A repair must keep the filters' poles where they were: an isolated capacitor that keeps its charge through standby and kick, or a smaller leakage offset from shorter mirror gates. The wake bench keeps its 32-cycle window.
