@@ -653,3 +653,22 @@ that will.
      - Model bench figures ``jitter_supply_ps``, ``supply_gain_mhz_per_v``,
        ``isf_dc_mean`` and ``isf_kick_mean`` at the three corners, and row
        ``jitter`` in CI.
+   * - G9
+     - After a wake the ring ran fast while vco_bias's filters recovered
+       from kick's fall: +0.63 to +3.90 % over two cycles from the eighth
+       after kick falls, and +3.58 % over the wake check's 32 cycles at
+       fast and 125 C, past the wake check's 7 counts.
+     - The relock row without search fails on transistors
+     - Not fixed. The cause was found: the large mirror gates draw their
+       leakage through the filters' 400 k to 800 k resistors, which holds
+       each filtered node a few mV off its diode (p0f 6.7 mV at typical and
+       17.1 mV at fast, 125 C), and kick's bypass clears that offset.
+       Resistors an eighth as long woke the ring within 0.1 % at every
+       corner and both temperature ends, but the filters' poles rose to
+       250 to 640 kHz and the jitter estimate to 16.2 ps at typical and
+       19.2 ps at slow, so the change was withdrawn (failure note "Ring
+       fast after a wake while the bias filters recover"). The wake bench's
+       ring restart is measured over the wake check's own 32 cycles.
+     - ``make standby-ring`` (bench ``wake_ring``) at every corner at -40 C
+       and 125 C, outside CI; pending rows ``wake_ring_error`` and
+       ``standby_transistor_relock``.
