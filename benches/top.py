@@ -56,7 +56,7 @@ CONTROLS = [("bias_en", "rise", START_EDGE), ("preset", "rise", START_EDGE), ("p
             ("vco_en", "rise", KICK_EDGE), ("pump_en", "rise", KICK_EDGE), ("kick", "rise", KICK_EDGE),
             ("kick", "fall", KICK_EDGE + KICK_CYCLES)]
 # controls of the release and lock, whose edges depend on the search
-RELEASE = [("preset", "fall"), ("div4_rstb", "rise"), ("div_rstb", "rise"), ("pfd_rst", "fall"), ("hold", "fall")]
+RELEASE = [("preset", "fall"), ("div4_rstb", "rise"), ("div_rstb", "rise"), ("pfd_rst", "fall")]
 
 START_BAND = 4
 STATES = {0: "off", 1: "start", 2: "search", 3: "failed", 4: "release", 5: "acquire", 6: "locked"}

@@ -1512,55 +1512,96 @@ passives, bands 0 and 1 overlap by only 3.64 %, because the ring's bias
 current is highest there and its tuning narrows; both bands lie above
 480 MHz there. This is listed as unmet in the pending list of the sign-off.
 
-8.3 Top level after reset
--------------------------
+8.3 Top level from reset
+------------------------
 
 The IP's top level (``spice/torpor_clock.spice``) was run at typical with
 pll_core on transistors, the pump and its OTAs extracted, and torpor_ctrl's
 routed netlist on the kit's Verilog cell models in Icarus, joined to the core
-through ngspice's d_cosim (``make top``). The reference runs at 30 MHz from
-the start, rst_n rises at 200 ns and the run ends 72 reference cycles later,
-after the start timer has run out. The kit's cell models carry no delays, so
-the co-simulated block's outputs change 1 ns after the clock edge, which
-stands in for the routed block's clock-to-output (0.91 to 1.19 ns for these
-controls at the typical library, from OpenSTA with the SPEF). Each output
-then drives its pin through a kit buffer. The following table gives the first change of each control at the
-core's pin, counted in rising reference edges after rst_n rises.
+through ngspice's d_cosim. The reference runs at 30 MHz, which gives the
+shortest search, from the start, rst_n rises at 200 ns, and the register
+port reads the status, band and two count registers in turn, one each cycle.
+The kit's cell models carry no delays, so the co-simulated block's outputs
+change 1 ns after the clock edge, which stands in for the routed block's
+clock-to-output (0.91 to 1.19 ns for the core's controls at the typical
+library, from OpenSTA with the SPEF). The lock window's ten delay cells run
+on a stand-in with the typical library's delays (0.355 ns rising and
+0.371 ns falling a cell). Each output drives its pin through a kit buffer.
+The logic's own supply current is not simulated.
 
-.. list-table:: Controls from reset to the ring's start (make top, typical, commit 50cda1e, core from the schematic with the pump and OTAs extracted)
+The first part of the run, from rst_n to the end of the first band search
+count, is the sign-off bench ``top_start``. The following table gives the
+first change of each control at the core's pin, counted in rising reference
+edges after rst_n rises, and the first count (``signoff sim`` of bench
+``top_start`` at typical on commit 7537f06, 1,020 CPU seconds).
+
+.. list-table:: Controls from reset to the first search count (typical, core from the schematic with the pump and OTAs extracted)
    :header-rows: 1
-   :widths: 20 15 25 40
+   :widths: 30 15 25 30
 
    * - Control
      - Change
      - Reference edge
      - Time after rst_n (ns)
-   * - bias_en
-     - rises
+   * - bias_en, preset
+     - rise
      - 3
-     - 84.52
-   * - preset
-     - rises
-     - 3
-     - 84.57
+     - 84.52, 84.57
    * - presetb
      - falls
      - 3
      - 84.55
-   * - vco_en
-     - rises
+   * - vco_en, pump_en, kick
+     - rise
      - 67
-     - 2217.91
-   * - pump_en
-     - rises
-     - 67
-     - 2218.03
+     - 2217.9, 2218.0, 2217.9
    * - kick
-     - rises
-     - 67
-     - 2217.88
+     - falls
+     - 91
+     - 3017.9
+   * - First count, band 4
+     - lands
+     - 139
+     - 172 (173 at a 50 ps step limit)
 
-The preset holds vcref at 0.5988 V against a vmid of 0.5989 V at the end of
-the run, lock stays low, and the IP draws 323.4 uA on average from the tenth
-cycle after reset to the end. The run took 270 CPU seconds. The run from
-reset to lock has not been made.
+``make top`` runs on from there to lock and 20 cycles beyond. The following
+table compares it with the real-number model's cold start at 30 MHz, fitted
+in the same bench to the corner's block runs (``make top`` at typical on the
+netlists of commit c0454fa, 4,702 CPU seconds).
+
+.. list-table:: Reset to lock on the top level against the model (typical, 30 MHz reference)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Step
+     - Top level (transistor core, co-simulated logic)
+     - Model (real-number)
+   * - Count 1, band 4
+     - 173
+     - 171
+   * - Count 2, band 2
+     - 227
+     - 225
+   * - Count 3, band 1
+     - 270
+     - 268
+   * - Count 4, band 2 (the neighbour)
+     - 227
+     - 225
+   * - Band kept
+     - 1
+     - 1
+   * - Lock after rst_n (us)
+     - 10.851
+     - 10.717
+
+The preset opens on reference edge 272 after rst_n, div4_rstb and div_rstb
+rise on edge 274 and pfd_rst falls on edge 277. The first fb edge comes
+2.7 ns before its reference edge, because band 1 runs about 5 % fast at
+vmid, and the error grows to 6.95 ns before the loop turns it. It then decays
+with a time constant of about 0.54 us. Lock is declared on edge 326, 16
+cycles after the error first fits the lock window, while fb still leads by
+about 0.7 ns. The phase error is 117 ps 0.87 us later, at the end of the
+run, and vctrl is 0.665 V. The run was not carried on to the settled static
+phase error, which the settling run and ``make loop-long`` give. cal_fail
+stays low.

@@ -508,9 +508,8 @@ findings are listed below with the run or case that covers each one.
        the third reference edge after rst_n and vco_en, pump_en and kick on
        the 67th, with vcref preset to vmid, in 270 CPU seconds (datasheet,
        section 8.3).
-     - ``make top`` (``signoff/top.toml``, ``benches/top.py``), outside CI;
-       the run from reset to lock stays in ``signoff/pending``
-       (``top_level_run``).
+     - ``make top`` (``signoff/top.toml``, ``benches/top.py``), outside CI,
+       and the sign-off bench ``top_start`` (review row G8).
 
 Review of the fourth repairs
 ============================
@@ -671,4 +670,25 @@ that will.
        ring restart is measured over the wake check's own 32 cycles.
      - ``make standby-ring`` (bench ``wake_ring``) at every corner at -40 C
        and 125 C, outside CI; pending rows ``wake_ring_error`` and
+       ``standby_transistor_relock``.
+   * - G8
+     - The top level could not run with its logic as transistor-level kit
+       cells: the operating point took about 27 CPU minutes and 2.4 us of
+       transient did not end in 85 CPU minutes, so no run took the IP from
+       rst_n to lock with its own logic.
+     - No run of the whole IP
+     - Fixed. The routed torpor_ctrl runs in Icarus on the kit's cell models
+       through d_cosim behind a wrapper with scalar ports, with the core on
+       transistors (``tools/cosim_ctrl.py``). The lock window's delay cells
+       run on a stand-in with the typical library's delays, and the cosim's
+       output delay of 1 ns stands in for the routed block's
+       clock-to-output. ``make top`` at typical with a 30 MHz reference
+       counts 173, 227, 270 and 227 against the model's 171, 225, 268 and
+       225, keeps band 1 as the model does, and locks 10.851 us after rst_n
+       against the model's 10.717 us, in 4,702 CPU seconds (datasheet,
+       section 8.3). Standby, wake and relock on this top level have not
+       been run.
+     - Sign-off bench ``top_start`` with row ``top_start_controls`` at
+       typical in CI (rst_n to the first search count, every control on its
+       expected reference edge); ``make top`` outside CI; pending row
        ``standby_transistor_relock``.

@@ -276,14 +276,16 @@ Each of these commands does all of its own set-up on a fresh machine:
 | `make test` | Installs the Python packages and runs the tests of the measurement, loop, noise and model code |
 
 Five more targets run outside CI: `make flow` runs the OpenROAD flow on
-torpor_ctrl alone, `make crossings` runs each block's shortest bench at the
-crossings of the specification's ranges, and `make standby` maps relock
-against hold time. Their results are in `doc/flow.md`, `doc/crossings.md` and
-`doc/standby.md`. `make top` runs the IP's top level, `spice/torpor_clock.spice`,
-at typical from reset to the ring's start, with pll_core on transistors and
-torpor_ctrl's routed netlist co-simulated in Icarus through ngspice's d_cosim, and `make loop-long` holds the whole
-transistor loop in lock for 60 cycles at typical and slow. The datasheet gives
-both.
+torpor_ctrl alone, `make crossings` runs each block's shortest bench and the
+model bench at the crossings of the specification's ranges, and `make standby`
+maps relock against hold time. Their results are in `doc/flow.md`,
+`doc/crossings.md` and `doc/standby.md`. `make top` runs the IP's top level,
+`spice/torpor_clock.spice`, at typical from reset to lock, with pll_core on
+transistors and torpor_ctrl's routed netlist co-simulated in Icarus through
+ngspice's d_cosim, and compares its band and lock time with the model's cold
+start. The first part of that run, from reset to the first band search count,
+is the sign-off bench `top_start`. `make loop-long` holds the whole transistor
+loop in lock for 60 cycles at typical and slow. The datasheet gives both.
 
 CI (`.ci/run`) runs `make test`, then `make signoff` with its wall and CPU
 time, then prints `signoff/pending`. The loop analysis can be run on any charge-pump loop with
@@ -344,7 +346,7 @@ computes the loop's bandwidth and margin at every band and lock point from 320
 to 480 MHz through `torpor/loop.py`, runs the real-number model for the cold
 start and the relock, and runs the noise budget (`torpor/noise.py`) at the
 480 MHz lock point. The `logic` bench builds torpor_ctrl with the block models
-in Verilator, closes band search, standby and wake around them in 64 cases,
+in Verilator, closes band search, standby and wake around them in 67 cases,
 and runs the reset test in Icarus.
 
 Every command bench prints `bench_cpu_s`, the CPU seconds of its own process
