@@ -517,7 +517,7 @@ standby synchronisers, the gate's own count, the last read address and the
 write flag. With enable cleared the gate stays open, in standby or
 not, so the logic is not gated when the IP is disabled. The
 whole IP's standby current is the core's and the logic's, in the following
-table (typical, clean-clone CI run of commit c4c02c4).
+table (typical, clean-clone CI run of commit 6672263).
 
 .. list-table:: Standby current of the IP, typical
    :header-rows: 1
@@ -528,21 +528,23 @@ table (typical, clean-clone CI run of commit c4c02c4).
      - 30 MHz reference
      - Source and run
    * - pll_core in standby (uA)
-     - 22.15
-     - 22.15
-     - schematic, pump and OTAs extracted; loop bench, standby point
+     - 22.43
+     - 22.57
+     - schematic, pump and OTAs extracted; loop bench, standby runs with
+       the reference running, averaged over eight whole cycles
    * - torpor_ctrl in standby (uA)
-     - 16.70
-     - 24.92
+     - 17.27
+     - 25.77
      - routed block with SPEF, typical library, the clock gate's output and
        every input but ref_clk still; flow bench, power run at 1.2 V
    * - Whole IP (uA)
-     - 38.85
-     - 47.07
+     - 39.70
+     - 48.34
      - sum of the two; stretch limit under 50 uA
 
-torpor_ctrl takes 20.04 uW at 20 MHz and 29.90 uW at 30 MHz there, against
-about 260 and 391 uW with its clock running.
+With the reference stopped, pll_core draws 22.15 uA (loop bench, standby
+point). torpor_ctrl takes 20.73 uW at 20 MHz and 30.93 uW at 30 MHz in
+standby, against 261.3 and 391.8 uW with its clock running.
 
 A wake check is made only when the band was calibrated before standby. If
 standby was entered during a start, a preset or a search, or if band override
@@ -605,7 +607,7 @@ command below.
 
 .. begin tables written by tools/datasheet_table.py
 
-The figures below were printed by the clean-clone CI run of commit c4c02c4
+The figures below were printed by the clean-clone CI run of commit 6672263
 (verdict OPEN), and written here from that run's folder by
 ``tools/datasheet_table.py``.
 
@@ -665,9 +667,9 @@ figure that its bench printed at the others is shown in italics.
    * - Lowest frequency of the eight bands (``band_low``)
      - at most 320
      - MHz
-     - 192.65
-     - 153.6
-     - 275.63
+     - 192.73
+     - 153.57
+     - 275.62
      - met
      - schematic
      - vco bench
@@ -692,43 +694,43 @@ figure that its bench printed at the others is shown in italics.
    * - Least loop bandwidth over bands and lock points (``bandwidth_low``)
      - at least 0.7
      - MHz
-     - 1.126
-     - 0.901
-     - 1.422
+     - 1.133
+     - 0.854
+     - 1.498
      - met
      - model (linear loop on the block figures)
      - model bench
    * - Greatest loop bandwidth over bands and lock points (``bandwidth_high``)
      - at most 2
      - MHz
-     - 1.355
-     - 1.132
-     - 1.654
+     - 1.366
+     - 1.078
+     - 1.747
      - met
      - model (linear loop on the block figures)
      - model bench
    * - Least phase margin over bands and lock points (``phase_margin``)
      - at least 50
      - deg
-     - 54.8
-     - 56.55
-     - 52.42
+     - 56.62
+     - 59.2
+     - 53.34
      - met
      - model (linear loop on the block figures)
      - model bench
    * - Static phase error of the locked transistor loop (``phase_error_loop``)
      - -60 to 60
      - ps
-     - -4.33
-     - -12.54
-     - -0.92
+     - -8.5
+     - -19.82
+     - -2.88
      - met
      - schematic and extracted layout
      - loop bench, settling run
    * - Sigma of the pump's phase offset over mismatch (``phase_error_mismatch``)
      - at most 20
      - ps
-     - 8.7094
+     - 4.9706
      - not measured
      - not measured
      - met
@@ -737,27 +739,27 @@ figure that its bench printed at the others is shown in italics.
    * - Reference spur at 480 MHz (``reference_spur``)
      - at most -35
      - dBc
-     - -59.2
-     - -64.5
-     - -61.3
+     - -59.9
+     - -67.1
+     - -63.7
      - met
      - schematic and extracted layout
      - loop bench, transistor run
    * - Integrated jitter, 10 kHz to 10 MHz at 480 MHz, estimated from .noise and the ring's impulse sensitivity (``jitter``)
      - at most 15
      - ps
-     - 8.68
-     - 10.417
-     - 6.158
+     - 8.852
+     - 11.021
+     - 6.118
      - met
      - model (noise budget)
      - model bench, noise budget
    * - Integrated jitter, stretch limit (``jitter_stretch``)
      - at most 10
      - ps
-     - 8.68
-     - 10.417
-     - 6.158
+     - 8.852
+     - 11.021
+     - 6.118
      - stretch, missed
      - model (noise budget)
      - model bench, noise budget
@@ -765,8 +767,8 @@ figure that its bench printed at the others is shown in italics.
      - at most 24 at typical
      - mW
      - 9.71
-     - *7.96*
-     - *14.54*
+     - *7.95*
+     - *14.55*
      - met
      - schematic and extracted layout
      - loop bench, transistor run
@@ -782,9 +784,9 @@ figure that its bench printed at the others is shown in italics.
    * - Cold start to lock detect with band search, 20 MHz reference (``cold_start``)
      - at most 20
      - us
-     - 14.625
-     - 15.825
-     - 12.875
+     - 14.825
+     - 16.025
+     - 12.925
      - met
      - model (SystemVerilog real-number model)
      - model bench, cold start
@@ -792,7 +794,7 @@ figure that its bench printed at the others is shown in italics.
      - at most 6
      - us
      - 4.625
-     - 4.875
+     - 4.925
      - 4.825
      - met
      - model (SystemVerilog real-number model)
@@ -809,18 +811,18 @@ figure that its bench printed at the others is shown in italics.
    * - Spread of the phase error over the last 16 reference cycles, typical corner (``lock_typical``)
      - at most 20 at typical
      - ps
-     - 3.3
-     - *4.31*
-     - *1.02*
+     - 5.57
+     - *6.98*
+     - *3.06*
      - met
      - schematic and extracted layout
      - loop bench, settling run
    * - Spread of the phase error over the last 16 reference cycles (``lock``)
      - at most 20
      - ps
-     - 3.3
-     - 4.31
-     - 1.02
+     - 5.57
+     - 6.98
+     - 3.06
      - met
      - schematic and extracted layout
      - loop bench, settling run
@@ -854,18 +856,18 @@ figure that its bench printed at the others is shown in italics.
    * - Model against transistors, response to a reference phase step (``model_phase_step``)
      - at most 20
      - %
-     - 5.78
-     - 7.12
-     - 4.41
+     - 5.94
+     - 7.13
+     - 4.38
      - met
      - schematic and extracted layout
      - loop bench, model comparison
    * - Model against transistors, response to a reference frequency step (``model_frequency_step``)
      - at most 20
      - %
-     - 1.97
-     - 2.05
-     - 1.51
+     - 1.94
+     - 1.95
+     - 1.3
      - met
      - schematic and extracted layout
      - loop bench, model comparison
@@ -881,7 +883,7 @@ figure that its bench printed at the others is shown in italics.
    * - Cases run by the logic bench (``logic_cases``)
      - at least 6 at typical
      -
-     - 64
+     - 67
      -
      -
      - met
@@ -908,7 +910,7 @@ figure that its bench printed at the others is shown in italics.
    * - Worst setup slack at the slow and fast corners with a 5% derate (``setup_slack``)
      - at least 0 at typical
      - ns
-     - 0.0333
+     - 0.0312
      -
      -
      - met
@@ -917,7 +919,7 @@ figure that its bench printed at the others is shown in italics.
    * - Worst hold slack at the slow and fast corners with a 5% derate (``hold_slack``)
      - at least 0 at typical
      - ns
-     - 0.0486
+     - 0.0463
      -
      -
      - met
@@ -941,6 +943,15 @@ figure that its bench printed at the others is shown in italics.
      - met
      - schematic
      - vco bench
+   * - Frequency change per volt of vdd in the band that holds 480 MHz, the whole supply 2.5 % either side with vctrl at a fixed offset from vdd, larger of the two half-steps (``supply_pushing``)
+     - at most 60
+     - MHz/V
+     - 217.2
+     - 269.3
+     - 203.6
+     - unmet, pending
+     - schematic
+     - vco bench
    * - Wake cases with the ring 3.05 or 3.2 % off, at 20 clock phases each, in which the search did not start (``logic_wake_search``)
      - at most 0 at typical
      -
@@ -954,7 +965,7 @@ figure that its bench printed at the others is shown in italics.
      - at least 0
      - %
      - -3.4
-     - -12.72
+     - -12.59
      - -1.39
      - unmet, pending
      - schematic
@@ -1036,25 +1047,25 @@ figure that its bench printed at the others is shown in italics.
      - nA
      - 0.2302
      - 0.213
-     - 0.2039
+     - 0.204
      - met
      - schematic and extracted layout
      - pump bench
    * - Change of vctrl or vcref 1 us after standby ends, whole core on transistors (``wake_step``)
      - at most 5
      - mV
-     - 0.3343 / 0.5589
-     - 0.1426 / 0.3235
-     - 0.5647 / 0.8718
+     - 0.2629 / 0.4392
+     - 0.1122 / 0.2541
+     - 0.4442 / 0.6853
      - met
      - schematic and extracted layout
      - wake bench, wake run, -40 C, 125 C
    * - Largest difference of the up and down currents at codes 0 and 7 over the lock window (``pump_mismatch``)
      - at most 2
      - %
-     - 0.754 / 0.673
-     - 0.776 / 0.592
-     - 0.871 / 1.092
+     - 0.744 / 0.695
+     - 0.767 / 0.602
+     - 0.838 / 1.139
      - met
      - schematic and extracted layout
      - pump bench, -40 C, 125 C
@@ -1067,6 +1078,15 @@ figure that its bench printed at the others is shown in italics.
      - met
      - schematic
      - bias bench
+   * - Core controls off their expected reference edge from rst_n to the first band search count, IP top level with torpor_ctrl's routed netlist co-simulated (``top_start_controls``)
+     - at most 0 at typical
+     -
+     - 0
+     -
+     -
+     - met
+     - schematic and extracted layout
+     - top_start bench
    * - Outputs unknown after reset, routed netlist of torpor_ctrl (``routed_reset_unknowns``)
      - at most 0 at typical
      -
@@ -1077,8 +1097,8 @@ figure that its bench printed at the others is shown in italics.
      - the stock OpenROAD flow on torpor_ctrl, timed at its own slow and fast library corners
      - flow bench
 
-In this run 1 rows are unmet (``band_temperature_hold``). Each stands in the
-pending list (``signoff/pending``) with its reason.
+In this run 2 rows are unmet (``supply_pushing``, ``band_temperature_hold``).
+Each stands in the pending list (``signoff/pending``) with its reason.
 
 The following goal combines rows of the table above.
 
@@ -1094,7 +1114,7 @@ The following goal combines rows of the table above.
    * - ``static_phase_error_ps``
      - ``abs(spec.phase_error_loop) + 3 * spec.phase_error_mismatch``
      - at most 60
-     - 38.6683
+     - 34.7318
      - met
 
 The same run printed the following figures, which hold no limit of their own.
@@ -1121,42 +1141,42 @@ The same run printed the following figures, which hold no limit of their own.
      - MHz/V
      - -379.9
      - -309.4
-     - -318
+     - -318.3
      - schematic
      - model bench
    * - Loop bandwidth at 480 MHz, searched band
      - MHz
-     - 1.299
-     - 1.03
-     - 1.492
+     - 1.31
+     - 0.979
+     - 1.573
      - model (linear loop on the block figures)
      - model bench
    * - Phase margin at 480 MHz, searched band
      - deg
-     - 58.78
-     - 60.5
-     - 57.83
+     - 60.65
+     - 63.1
+     - 59.23
      - model (linear loop on the block figures)
      - model bench
    * - Share of the jitter from the ring's bias chain
      - %
-     - 72.059
-     - 69.162
-     - 73.441
+     - 72.037
+     - 69.693
+     - 72.763
      - model (noise budget)
      - model bench, noise budget
    * - Static phase error, whole transistor loop
      - ps
-     - 10.76
-     - 12.38
-     - 15.67
+     - 11.15
+     - 13.03
+     - 15.22
      - schematic and extracted layout
      - loop bench, transistor run
    * - Phase error spread, whole transistor loop
      - ps
-     - 9.66
-     - 13.18
-     - 8.96
+     - 6.71
+     - 6.27
+     - 8.08
      - schematic and extracted layout
      - loop bench, transistor run
    * - Cold start to lock, 30 MHz reference
@@ -1182,18 +1202,46 @@ The same run printed the following figures, which hold no limit of their own.
      - logic bench
    * - torpor_ctrl in standby, 20 MHz reference
      - uW
-     - 20.042
+     - 20.728
      -
      -
      - the stock OpenROAD flow on torpor_ctrl, timed at its own slow and fast library corners
      - flow bench, power run, typical library
    * - torpor_ctrl in standby, 30 MHz reference
      - uW
-     - 29.9
+     - 30.928
      -
      -
      - the stock OpenROAD flow on torpor_ctrl, timed at its own slow and fast library corners
      - flow bench, power run, typical library
+   * - pll_core in standby, 20 MHz reference running
+     - uA
+     - 22.43
+     - 25.82
+     - 25.36
+     - schematic and extracted layout
+     - loop bench, standby run at 20 MHz
+   * - pll_core in standby, 30 MHz reference running
+     - uA
+     - 22.57
+     - 25.96
+     - 25.5
+     - schematic and extracted layout
+     - loop bench, standby run at 30 MHz
+   * - Whole IP in standby, core and logic, 20 MHz
+     - uA
+     - 39.704
+     -
+     -
+     - schematic and extracted layout, the stock OpenROAD flow on torpor_ctrl, timed at its own slow and fast library corners
+     - loop bench, standby run at 20 MHz; flow bench, power run, typical library
+   * - Whole IP in standby, core and logic, 30 MHz
+     - uA
+     - 48.343
+     -
+     -
+     - schematic and extracted layout, the stock OpenROAD flow on torpor_ctrl, timed at its own slow and fast library corners
+     - loop bench, standby run at 30 MHz; flow bench, power run, typical library
 
 The sources named in both tables are listed below in the words the benches
 printed.

@@ -93,6 +93,10 @@ rows = [
  ("Change of vctrl or vcref 1 us after standby ends, 125 C (mV)", "at most 5 (project row)", "wake", "wake_step_mv", "_temp_125", CORE, "wake bench"),
  ("Band hold over temperature and supply (%)", "at least 0 (project row)", "drift", "drift_margin_pct", "", "schematic", "drift bench"),
  ("Band covering 320 and 480 MHz at each temperature and supply end (%)", "at least 0 (project row)", "drift", "drift_cover_margin_pct", "", "schematic", "drift bench"),
+ ("Supply pushing at 480 MHz, vctrl following vdd (MHz/V)", "at most 60 (project row)", "vco", "supply_pushing_mhz_per_v", "", "schematic", "vco bench"),
+ ("Supply pushing at 480 MHz, vctrl held to ground (MHz/V)", "", "vco", "supply_pushing_ground_mhz_per_v", "", "schematic", "vco bench"),
+ ("Spur from 5 mV of ripple at a 20 MHz reference (dBc)", "", "vco", "ripple_spur_dbc", "", "schematic", "vco bench"),
+ ("Jitter from 10 nV/sqrt(Hz) of white supply noise (ps rms)", "", "model", "jitter_supply_ps", "", "model (estimate)", "model bench, noise budget"),
 ]
 # results table
 lines = ["| Figure | Limit | Typical | Slow | Fast | Source | Run |", "|---|---|---|---|---|---|---|"]
@@ -106,6 +110,10 @@ lines.append(f"| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 
 for title, limit, name in (("Failed cases of the logic bench", "0", "failures"), ("Cases of the logic bench", "at least 6", "cases"),
                            ("Outputs unknown after reset", "0", "reset_unknown_outputs")):
     lines.append(f"| {title} | {limit} | {cell('logic', name, 'typical')} | | | model and RTL | logic bench |")
+lines.append(f"| Core controls off their reference edge, rst_n to the first search count (project row) | 0 | "
+             f"{cell('top_start', 'controls_off_edge', 'typical')} | | | {CORE}, routed logic co-simulated | top_start bench |")
+lines.append(f"| First search count on the top level, band 4 | | "
+             f"{cell('top_start', 'count1', 'typical')} | | | {CORE}, routed logic co-simulated | top_start bench |")
 for title, limit, name in (("Routing violations of torpor_ctrl", "0", "route_violations"),
                            ("Worst setup slack, slow and fast libraries, 5 % derate (ns)", "at least 0", "setup_slack_ns"),
                            ("Worst hold slack, slow and fast libraries, 5 % derate (ns)", "at least 0", "hold_slack_ns")):

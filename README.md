@@ -39,7 +39,7 @@ of the sign-off configuration at each corner with its status, source and run, wr
 The table gives each figure of the specification at the typical, slow and
 fast corners, with its source and the run that made it. Every figure was
 printed by the sign-off command's benches in one clean-clone CI run (`.ci/run`
-on a clean clone of commit c4c02c4 with an empty HOME), and the table was
+on a clean clone of commit 6672263 with an empty HOME), and the table was
 written from that run by `tools/results_table.py`. The pump and its two OTAs
 are simulated from their extracted layouts in every bench that holds them, and
 every other block from its schematic netlist. A model figure comes from the
@@ -49,68 +49,80 @@ ring's impulse sensitivity.
 
 | Figure | Limit | Typical | Slow | Fast | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest band frequency (MHz) | at most 320 | 192.65 | 153.60 | 275.63 | schematic | vco bench |
+| Lowest band frequency (MHz) | at most 320 | 192.73 | 153.57 | 275.62 | schematic | vco bench |
 | Highest band frequency (MHz) | at least 480 | 707.39 | 549.74 | 967.37 | schematic | vco bench |
 | Least adjacent band overlap (%) | at least 5 | 14.77 | 9.52 | 14.86 | schematic | vco bench |
 | Points from 0.25 V to vdd - 0.25 V where the ring stops | 0 (project row) | 0 | 0 | 0 | schematic | vco bench |
 | vco_bias pole (MHz) | at least 100 | 209.4 | 147.2 | 285.7 | schematic | vco bench |
-| Least loop bandwidth over bands and lock points (MHz) | at least 0.7 | 1.126 | 0.901 | 1.422 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Greatest loop bandwidth over bands and lock points (MHz) | at most 2.0 | 1.355 | 1.132 | 1.654 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Least phase margin (deg) | at least 50 | 54.80 | 56.55 | 52.42 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Bandwidth at 480 MHz, searched band (MHz) |  | 1.299 | 1.030 | 1.492 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Integrated jitter, 10 kHz to 10 MHz at 480 MHz (ps rms) | at most 15 | 8.680 | 10.417 | 6.158 | model (estimate from .noise and impulse sensitivity) | model bench, noise budget |
-| Share of that jitter from the ring's bias chain (%) |  | 72.059 | 69.162 | 73.441 | model (estimate) | model bench, noise budget |
-| Cold start to lock with band search, 20 MHz (us) | at most 20 | 14.625 | 15.825 | 12.875 | model (real-number) | model bench |
-| Relock after 100 us of standby at 125 C, 20 MHz (us) | at most 6 | 4.625 | 4.875 | 4.825 | model (real-number) | model bench at 125 C |
+| Least loop bandwidth over bands and lock points (MHz) | at least 0.7 | 1.133 | 0.854 | 1.498 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Greatest loop bandwidth over bands and lock points (MHz) | at most 2.0 | 1.366 | 1.078 | 1.747 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Least phase margin (deg) | at least 50 | 56.62 | 59.20 | 53.34 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Bandwidth at 480 MHz, searched band (MHz) |  | 1.310 | 0.979 | 1.573 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Integrated jitter, 10 kHz to 10 MHz at 480 MHz (ps rms) | at most 15 | 8.852 | 11.021 | 6.118 | model (estimate from .noise and impulse sensitivity) | model bench, noise budget |
+| Share of that jitter from the ring's bias chain (%) |  | 72.037 | 69.693 | 72.763 | model (estimate) | model bench, noise budget |
+| Cold start to lock with band search, 20 MHz (us) | at most 20 | 14.825 | 16.025 | 12.925 | model (real-number) | model bench |
+| Relock after 100 us of standby at 125 C, 20 MHz (us) | at most 6 | 4.625 | 4.925 | 4.825 | model (real-number) | model bench at 125 C |
 | Band searches in that relock | 0 | 0 | 0 | 0 | model (real-number) | model bench at 125 C |
-| Static phase error (ps) | within +-60 | -4.33 | -12.54 | -0.92 | schematic, pump and OTAs extracted | loop bench, settling run |
-| Static phase error, whole transistor loop (ps) |  | 10.76 | 12.38 | 15.67 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Lock spread, last 16 cycles of the acquisition (ps) | at most 20 | 3.30 | 4.31 | 1.02 | schematic, pump and OTAs extracted | loop bench, settling run |
-| Lock spread, whole transistor loop (ps) |  | 9.66 | 13.18 | 8.96 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Reference spur at 480 MHz (dBc) | at most -35 | -59.2 | -64.5 | -61.3 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Power at 480 MHz (mW) | at most 24 (typical) | 9.71 | 7.96 | 14.54 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Static phase error (ps) | within +-60 | -8.50 | -19.82 | -2.88 | schematic, pump and OTAs extracted | loop bench, settling run |
+| Static phase error, whole transistor loop (ps) |  | 11.15 | 13.03 | 15.22 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Lock spread, last 16 cycles of the acquisition (ps) | at most 20 | 5.57 | 6.98 | 3.06 | schematic, pump and OTAs extracted | loop bench, settling run |
+| Lock spread, whole transistor loop (ps) |  | 6.71 | 6.27 | 8.08 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Reference spur at 480 MHz (dBc) | at most -35 | -59.9 | -67.1 | -63.7 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Power at 480 MHz (mW) | at most 24 (typical) | 9.71 | 7.95 | 14.55 | schematic, pump and OTAs extracted | loop bench, transistor run |
 | Standby current (uA) | stretch, under 50 (typical) | 22.15 | 24.24 | 25.11 | schematic, pump and OTAs extracted | loop bench, standby point |
+| Standby current, 20 MHz reference running (uA) |  | 22.43 | 25.82 | 25.36 | schematic, pump and OTAs extracted | loop bench, standby run at 20 MHz |
+| Standby current, 30 MHz reference running (uA) |  | 22.57 | 25.96 | 25.50 | schematic, pump and OTAs extracted | loop bench, standby run at 30 MHz |
 | Clock edges in each fb period | 16 | 16 | 16 | 16 | schematic, pump and OTAs extracted | loop bench, transistor run |
 | Correction of a 100 ps phase step of the right sign (1 yes) | 1 | 1 | 1 | 1 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Model against transistors, phase step (%) | at most 20 | 5.78 | 7.12 | 4.41 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
-| Model against transistors, frequency step (%) | at most 20 | 1.97 | 2.05 | 1.51 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
-| Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.2302 | 0.2130 | 0.2039 | schematic, pump and OTAs extracted | pump bench |
-| Up and down current difference, codes 0 and 7 over the lock window, -40 C (%) | at most 2 (project row) | 0.754 | 0.776 | 0.871 | schematic, pump and OTAs extracted | pump bench |
-| Up and down current difference, codes 0 and 7 over the lock window, 125 C (%) | at most 2 (project row) | 0.673 | 0.592 | 1.092 | schematic, pump and OTAs extracted | pump bench |
+| Model against transistors, phase step (%) | at most 20 | 5.94 | 7.13 | 4.38 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
+| Model against transistors, frequency step (%) | at most 20 | 1.94 | 1.95 | 1.30 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
+| Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.2302 | 0.2130 | 0.2040 | schematic, pump and OTAs extracted | pump bench |
+| Up and down current difference, codes 0 and 7 over the lock window, -40 C (%) | at most 2 (project row) | 0.744 | 0.767 | 0.838 | schematic, pump and OTAs extracted | pump bench |
+| Up and down current difference, codes 0 and 7 over the lock window, 125 C (%) | at most 2 (project row) | 0.695 | 0.602 | 1.139 | schematic, pump and OTAs extracted | pump bench |
 | Divider top clock (MHz) | at least 1100 | 4500 | 3000 | 4800 | schematic | divider bench |
 | div4 edges with stage 2 held (count) | 0 (project row) | 0 | 0 | 0 | schematic | divider bench |
 | div4 slip from one div2 period of stage 2 held (div2 periods) | 0.95 to 1.05 (project row) | 1.00251 | 1.00337 | 1.00186 | schematic | divider bench |
 | PFD reset pulse (ps) | 200 to 350 | 263.08 | 334.58 | 211.62 | schematic | pfd bench |
-| Change of vctrl or vcref 1 us after standby ends, -40 C (mV) | at most 5 (project row) | 0.3343 | 0.1426 | 0.5647 | schematic, pump and OTAs extracted | wake bench |
-| Change of vctrl or vcref 1 us after standby ends, 125 C (mV) | at most 5 (project row) | 0.5589 | 0.3235 | 0.8718 | schematic, pump and OTAs extracted | wake bench |
-| Band hold over temperature and supply (%) | at least 0 (project row) | -3.40 | -12.72 | -1.39 | schematic | drift bench |
+| Change of vctrl or vcref 1 us after standby ends, -40 C (mV) | at most 5 (project row) | 0.2629 | 0.1122 | 0.4442 | schematic, pump and OTAs extracted | wake bench |
+| Change of vctrl or vcref 1 us after standby ends, 125 C (mV) | at most 5 (project row) | 0.4392 | 0.2541 | 0.6853 | schematic, pump and OTAs extracted | wake bench |
+| Band hold over temperature and supply (%) | at least 0 (project row) | -3.40 | -12.59 | -1.39 | schematic | drift bench |
 | Band covering 320 and 480 MHz at each temperature and supply end (%) | at least 0 (project row) | 8.15 | 3.06 | 7.75 | schematic | drift bench |
-| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 8.71 | | | schematic, pump and OTAs extracted | pump bench |
+| Supply pushing at 480 MHz, vctrl following vdd (MHz/V) | at most 60 (project row) | 217.2 | 269.3 | 203.6 | schematic | vco bench |
+| Supply pushing at 480 MHz, vctrl held to ground (MHz/V) |  | 595.9 | 578.5 | 587.3 | schematic | vco bench |
+| Spur from 5 mV of ripple at a 20 MHz reference (dBc) |  | -31.32 | -29.46 | -31.89 | schematic | vco bench |
+| Jitter from 10 nV/sqrt(Hz) of white supply noise (ps rms) |  | 0.909 | 1.239 | 0.818 | model (estimate) | model bench, noise budget |
+| Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 4.97 | | | schematic, pump and OTAs extracted | pump bench |
 | Failed cases of the logic bench | 0 | 0 | | | model and RTL | logic bench |
-| Cases of the logic bench | at least 6 | 64 | | | model and RTL | logic bench |
+| Cases of the logic bench | at least 6 | 67 | | | model and RTL | logic bench |
 | Outputs unknown after reset | 0 | 0 | | | model and RTL | logic bench |
+| Core controls off their reference edge, rst_n to the first search count (project row) | 0 | 0 | | | schematic, pump and OTAs extracted, routed logic co-simulated | top_start bench |
+| First search count on the top level, band 4 | | 172 | | | schematic, pump and OTAs extracted, routed logic co-simulated | top_start bench |
 | Routing violations of torpor_ctrl | 0 | 0 | | | OpenROAD flow | flow bench |
-| Worst setup slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.0333 | | | OpenROAD flow | flow bench |
-| Worst hold slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.0486 | | | OpenROAD flow | flow bench |
-| Standby power of torpor_ctrl, 20 MHz reference (uW) | | 20.04 | | | routed torpor_ctrl with SPEF, typical library, clock gate's output still | flow bench |
-| Standby power of torpor_ctrl, 30 MHz reference (uW) | | 29.90 | | | routed torpor_ctrl with SPEF, typical library, clock gate's output still | flow bench |
-| Standby current of the whole IP, core and logic, 20 MHz reference (uA) | stretch, under 50 (typical) | 38.85 | | | core: schematic, pump and OTAs extracted; logic: routed torpor_ctrl with SPEF, typical library, clock gate's output still | loop bench standby point and flow bench |
-| Standby current of the whole IP, core and logic, 30 MHz reference (uA) | stretch, under 50 (typical) | 47.07 | | | core: schematic, pump and OTAs extracted; logic: routed torpor_ctrl with SPEF, typical library, clock gate's output still | loop bench standby point and flow bench |
+| Worst setup slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.0312 | | | OpenROAD flow | flow bench |
+| Worst hold slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.0463 | | | OpenROAD flow | flow bench |
+| Standby power of torpor_ctrl, 20 MHz reference (uW) | | 20.73 | | | routed torpor_ctrl with SPEF, typical library, clock gate's output still | flow bench |
+| Standby power of torpor_ctrl, 30 MHz reference (uW) | | 30.93 | | | routed torpor_ctrl with SPEF, typical library, clock gate's output still | flow bench |
+| Standby current of the whole IP, core and logic, 20 MHz reference (uA) | stretch, under 50 (typical) | 39.70 | | | core: schematic, pump and OTAs extracted; logic: routed torpor_ctrl with SPEF, typical library, clock gate's output still | loop bench standby run at 20 MHz and flow bench |
+| Standby current of the whole IP, core and logic, 30 MHz reference (uA) | stretch, under 50 (typical) | 48.34 | | | core: schematic, pump and OTAs extracted; logic: routed torpor_ctrl with SPEF, typical library, clock gate's output still | loop bench standby run at 30 MHz and flow bench |
 
 Rows of the specification that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, which CI prints. Of the rows measured so
-far, only the project's own band-hold row misses, by 3.40, 12.72 and 1.39 % at
-typical, slow and fast, because a band still moves about 1.19 times over the
-temperature and supply ends, mostly with the supply. Some band holds 320 and
-480 MHz inside the control window at every one of those ends (row
-band_cover_ends), the slow, cold end included. The logic bench passes all 64
-cases.
+far, two of the project's own rows miss. The band hold misses by 3.40, 12.59
+and 1.39 % at typical, slow and fast, because a band still moves about 1.19
+times over the temperature and supply ends, mostly with the supply. The
+ring's supply pushing is 217.2, 269.3 and 203.6 MHz/V against at most 60, so
+5 mV of reference-rate ripple on the core's supply would give a spur of about
+-31 dBc. Some band holds 320 and 480 MHz inside the control window at every
+temperature and supply end (row band_cover_ends), the slow, cold end
+included. The logic bench passes all 67 cases, and the top level's first
+part, from rst_n to the first search count with the routed logic
+co-simulated, puts every control on its expected reference edge.
 
-In standby the core draws the current of the standby point above, and
-torpor_ctrl, whose clock is gated there, takes the power of the flow bench's
-routed block, given in the last rows at a 20 MHz and a 30 MHz reference. Their
-sum, the whole IP's standby current, is under the specification's 50 uA
-stretch figure at both.
+In standby the core draws the current of the standby runs above, with the
+reference running at 20 and 30 MHz, and torpor_ctrl, whose clock is gated
+there, takes the power of the flow bench's routed block. Their sum, the whole
+IP's standby current, is 39.70 uA at 20 MHz and 48.34 uA at 30 MHz, under the
+specification's 50 uA stretch figure at both.
 
 The transistor run's own static phase error and spread are printed and not
 gated. Its ring starts after one trim by the fitted slope, up to 0.01 % off
@@ -119,7 +131,7 @@ phase error drifts by a few picoseconds a cycle over its ten cycles. The rows of
 error are the settling run's, as the specification allows for the split loop.
 
 Three plots are made by `tools/plots.py` (`make plots`) from a sign-off run.
-The ones below come from the clean-clone CI run of commit c4c02c4.
+The ones below come from the clean-clone CI run of commit 6672263.
 ![Tuning curves](doc/plots/tuning_curves.png)
 ![Lock transient](doc/plots/lock_transient.png)
 ![Phase noise by source](doc/plots/phase_noise.png)
@@ -166,7 +178,7 @@ The drawn cells' own configuration, `signoff/charge_pump.toml`, holds them to
 zero DRC errors in the kit's KLayout deck, an LVS match and the `pump_offset`
 row on the extracted netlist. The following table gives the figures of
 `signoff run signoff/charge_pump.toml` in the clean-clone CI run of commit
-c4c02c4, which printed SIGNOFF PASS.
+6672263, which printed SIGNOFF PASS.
 
 | Cell | Area (um2) | Wiring (fF) | DRC | LVS |
 |---|---|---|---|---|
@@ -179,7 +191,8 @@ The `pump_alone` deck drives up and dn through kit inverters with coincident
 current at codes 2, 0 and 7 and three control voltages each. The pump and both
 OTAs take their bias currents from a bias_gen instance, as in the core, whose
 schematic netlist the configuration includes. The figures below come from the
-same clean-clone CI run of c4c02c4, on the extracted cells with 2u/0.13u
+clean-clone CI run of c4c02c4, before bias_gen's degeneration took its rsil
+share, on the extracted cells with 2u/0.13u
 steering switches and the follower's pairs and mirrors 1 um long. Those of the
 earlier 4u switches and 0.5 um follower come from the same deck on commit
 844e7aa.
@@ -196,7 +209,9 @@ With the 4u switches, code 0 read 24.23 ps at fast and 30.47 ps at ff,
 1.26 V, -40 C with the slow passives, a crossing that missed the row. Each
 steering edge moved a fixed charge onto vctrl from the switch nodes and from
 the follower's offset, which reads as time through the lowest pump current.
-The worst point is now -15.79 ps at slow, and over the six crossings the row
+In the clean-clone CI run of 6672263, with the rsil share, the worst
+point is -12.35, -15.63 and 8.14 ps at typical, slow and fast, at pump
+biases of 4.57, 4.66 and 4.71 uA. In the table's run the worst point was -15.79 ps at slow, and over the six crossings the row
 holds from -16.79 to 12.39 ps ("torpor-clock block benches at the range
 crossings", section 7; failure note "Pump: switching charge at the lowest
 current"). The sink's sizing and the up and
@@ -353,7 +368,7 @@ Every command bench prints `bench_cpu_s`, the CPU seconds of its own process
 and of every simulation it ran. The plain decks (pfd, divider, bias) print no
 CPU figure, and their runs are counted in the total only. The following table
 gives the figures for each bench and corner in the clean-clone CI run of commit
-c4c02c4, with the model bench's relock runs at 125 C, the pump bench's 20
+6672263, with the model bench's relock runs at 125 C, the pump bench's 20
 mismatch samples and its runs at -40 C and 125 C, and the wake bench's six
 runs (every corner at -40 C and 125 C) under other runs.
 
@@ -361,26 +376,31 @@ runs (every corner at -40 C and 125 C) under other runs.
 |---|---|---|---|---|---|
 | bias | no figure | no figure | no figure | | |
 | divider | no figure | no figure | no figure | | |
-| drift | 137 | 124 | 144 | 0 | 405 |
-| flow | 219 |  |  | 0 | 219 |
-| logic | 41 |  |  | 0 | 41 |
-| loop | 415 | 379 | 479 | 0 | 1273 |
-| model | 212 | 206 | 229 | 375 | 1022 |
+| drift | 117 | 108 | 123 | 0 | 348 |
+| flow | 415 |  |  | 0 | 415 |
+| logic | 35 |  |  | 0 | 35 |
+| loop | 401 | 372 | 412 | 0 | 1185 |
+| model | 217 | 216 | 241 | 326 | 1000 |
 | pfd | no figure | no figure | no figure | | |
-| pump | 12 | 12 | 15 | 332 | 371 |
-| vco | 146 | 148 | 154 | 0 | 448 |
-| wake |  |  |  | 187 | 187 |
-| all benches | | | | | 3966 |
+| pump | 13 | 12 | 13 | 312 | 350 |
+| top_start | 910 |  |  | 0 | 910 |
+| vco | 179 | 172 | 188 | 0 | 539 |
+| wake |  |  |  | 156 | 156 |
+| all benches | | | | | 4938 |
 
-In that run `make signoff` took 986 seconds of wall time (16 minutes) on 8
-cores and 5,624 CPU seconds (5,563 user and 61 system), as `.ci/run` prints
-them, and the whole of `.ci/run` 990 seconds. The two configurations run side
-by side. The spec check of the analog core took 682 seconds and its three
-faults 281 seconds, the phase-margin fault rerunning the model bench at every
-corner, while the drawn cells' configuration passed beside them. The
-clean-clone CI run of commit 730dbd3, before the pump's repair and the logic's
-clock gate, took 947 seconds of wall time and 5,803 CPU seconds, and that of
-commit d6b83c1, before the ring's temperature-compensated cut, 930 seconds and
+In that run `make signoff` took 2,278 seconds of wall time (38 minutes) on 8
+cores and 6,909 CPU seconds (6,842 user and 67 system), as `.ci/run` prints
+them, and the whole of `.ci/run` 2,281 seconds. The machine also ran `make
+top`, `make crossings`, `make standby` and `make loop-long` at a lower
+priority during that run, so its wall time is longer than the run alone
+would take. The two configurations run side by side. The spec check of the
+analog core took 1,573 seconds and its three faults 238 seconds, while the
+drawn cells' configuration passed beside them. The top_start bench, new in
+this run, takes 910 CPU seconds at typical, the longest of any bench. The
+clean-clone CI run of commit c4c02c4 took 986 seconds of wall time and 5,624
+CPU seconds, that of commit 730dbd3, before the pump's repair and the logic's
+clock gate, 947 seconds and 5,803 CPU seconds, and that of commit d6b83c1,
+before the ring's temperature-compensated cut, 930 seconds and
 5,815 CPU seconds. A CPU second here is measured
 with every core busy, and it depends on the machine as much as on the decks.
 Decks of the earlier kind took 14,531 CPU seconds in the clean-clone run of
