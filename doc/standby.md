@@ -274,3 +274,15 @@ The following table gives the CPU seconds that each run printed in
 
 Nearly all of a standby run is the block measurements that fit the model. The
 model itself runs about 7.5 ms of simulated time per CPU second.
+
+## 8. Run on the loop's flatter pump current
+
+`make standby` was run again on a clean clone of commit 6672263, after bias_gen's degeneration took its rsil share and C1 grew to 71 pF, on the same netlists as that commit's CI run (schematic, pump and OTAs extracted). Every corner and temperature pair up to 300 us of hold relocked in 4.6 to 4.9 us with no band search and a wake count of 256. The transistor wake at typical, 125 C and 100 us gave a count of 259 and a frequency error of +1.41 % (model: 256 and -0.064 %), and the ring restart over the wake check's 32 cycles gave the figures below.
+
+| Corner | wake_ring_error_pct at -40 C | at 125 C |
+|---|---|---|
+| typical | +1.127 | +1.514 |
+| slow | +0.584 | +0.607 |
+| fast | +1.942 | +3.587 |
+
+The fast corner at 125 C wakes about 3.6 % fast, which a wake check reads as a count near 265, past its 7 counts, so that wake would search again. This is listed in `signoff/pending` (wake_ring_error). The target then stopped in `tools/standby_plot.py`, because at fast and -40 C the leakage fitted through vctrl and 50 mV either side changes sign before the 32.4 mV of droop at the model's first search, so the leakage-following estimate of that hold is not defined there. The plot of relock against hold time in the datasheet is therefore still the one of the earlier run.
