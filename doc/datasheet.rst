@@ -1522,43 +1522,72 @@ time is plotted in section 7.
 8.2 Range crossings
 -------------------
 
-Each block's shortest bench was run once, outside CI, at crossings of
-the specification's ranges (``make crossings``): slow process at -40 C and
-1.14 V, fast process at 125 C and 1.14 V, each with its own and with the
-opposite resistors and capacitors, and each process extreme with the
-resistors and capacitors at the opposite one. The table below gives the
-figures that moved furthest towards a limit. Every other block row holds at
-every crossing, and the full table is in the crossings results.
+Each block's shortest bench and the model bench were run once, outside CI,
+at six crossings of the specification's ranges (``make crossings`` on a clean
+clone of commit 6672263): the slow process at -40 C and 1.14 V and the fast
+process at 125 C and 1.14 V, each with its own and with the opposite
+resistors and capacitors, and each process extreme with the resistors and
+capacitors at the opposite one. The following table gives the rows that came
+nearest to a limit. Every other row holds at every crossing, and the full
+tables are in the crossings results.
 
-.. list-table:: Ring rows at the crossings (vco bench at six crossings on the schematic of the temperature-compensated ring, before it was committed; the PFD and pump rows from make crossings on commit 9560108, with the pump and OTAs extracted)
+.. list-table:: Rows at the six crossings (make crossings on commit 6672263; blocks from the schematic, pump and OTAs extracted; loop rows from the model fitted to them)
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 30 20 25 25
 
    * - Row
      - Limit
-     - Slow cold / fast hot low / slow with fast passives / fast with slow passives / slow cold with fast passives / fast hot low with slow passives
+     - Worst crossing
+     - Figure
    * - band_high (MHz)
      - at least 480
-     - 517.51 / 892.40 / 716.41 / 715.89 / 699.52 / 675.37
-   * - band_low (MHz)
-     - at most 320
-     - 130.69 / 273.05 / 226.25 / 184.70 / 199.23 / 187.01
+     - slow_cold
+     - 517.51
    * - band_overlap (%)
      - at least 5
-     - 17.60 / 10.54 / 3.64 (unmet) / 18.38 / 11.27 / 13.62
+     - slow_fast_passives
+     - 3.64 (unmet)
+   * - supply_pushing (MHz/V)
+     - at most 60
+     - slow_fast_passives
+     - 473 (unmet, 132.5 at best)
    * - pfd_reset (ps)
      - 200 to 350
-     - 346.0 / 243.9 / 315.3 / 239.8 / not run / not run
-   * - pump_offset (ps)
-     - within 25
-     - 12.36 / -17.60 / 13.77 / 20.12 / not run / not run
+     - fast_slow_passives, slow_cold
+     - 234.32, 339.07
+   * - pump_mismatch at 125 C (%)
+     - at most 2
+     - fast_slow_passives
+     - 1.633
+   * - bias_standby (uA)
+     - at most 20
+     - fast_hot_low
+     - 18.77
+   * - Least loop bandwidth (MHz)
+     - at least 0.7
+     - slow_cold
+     - 0.722
+   * - Least phase margin (deg)
+     - at least 50
+     - fast_hot_low
+     - 53.58
+   * - Jitter (ps rms)
+     - at most 15 (stretch 10)
+     - slow_cold
+     - 12.562 (stretch missed)
+   * - Cold start (us)
+     - at most 20
+     - slow_cold
+     - 16.975
+   * - Relock at 125 C (us), band searches
+     - at most 6, none
+     - slow_cold
+     - 4.925, none
 
-With the temperature-compensated ring current the top band reaches
-517.51 MHz at the slow process, -40 C and 1.14 V, where it reached only
-420 MHz before. At the slow process, 125 C and 1.14 V with the fast
-passives, bands 0 and 1 overlap by only 3.64 %, because the ring's bias
-current is highest there and its tuning narrows; both bands lie above
-480 MHz there. This is listed as unmet in the pending list of the sign-off.
+At the slow process, 125 C and 1.14 V with the fast passives, bands 0 and 1
+overlap by only 3.64 %, because the ring's bias current is highest there and
+its tuning narrows. Both bands lie above 480 MHz there. This and the supply
+pushing are listed as unmet in the pending list of the sign-off.
 
 8.3 Top level from reset
 ------------------------
