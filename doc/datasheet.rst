@@ -1555,6 +1555,10 @@ tables are in the crossings results.
      - 200 to 350
      - fast_slow_passives, slow_cold
      - 234.32, 339.07
+   * - pump_offset (ps)
+     - within +-25
+     - slow_fast_passives
+     - -16.80 (greatest 11.75)
    * - pump_mismatch at 125 C (%)
      - at most 2
      - fast_slow_passives

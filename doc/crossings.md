@@ -196,3 +196,26 @@ The pump's unit current was then given a share of rsil in its degeneration, so t
 | relock_without_search at 125 C | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | pass |
 
 The bench's runs at 125 C that no row judges now give at least 51.17 degrees (ff, 1.26 V, bcs, band 7 at 20 MHz) and at most 1.891 MHz, and the sign-off corners give 0.854 to 1.747 MHz and at least 53.34 degrees. The failure note holds every figure against the first run.
+
+## 10. Run on the final netlists
+
+`make crossings` was run again on a clean clone of commit 6672263, which holds the flatter pump current and the larger C1 of section 9, the supply-pushing row of the vco bench and the noise budget with the supply as a source. The table below gives the rows nearest their limits. It exited with status 1 because of the two misses, which are listed as pending. Every other row held at every crossing.
+
+| Row | Limit | Worst crossing | Figure |
+|---|---|---|---|
+| band_high (MHz) | at least 480 | slow_cold | 517.51 |
+| band_overlap (%) | at least 5 | slow_fast_passives | 3.64 (miss) |
+| supply_pushing (MHz/V) | at most 60 | slow_fast_passives | 473 (miss, 132.5 to 473 over the six) |
+| bias_pole (MHz) | at least 100 | fast_hot_low_slow_passives | 143.4 |
+| pfd_reset_low, pfd_reset_high (ps) | 200 to 350 | fast_slow_passives, slow_cold | 234.32, 339.07 |
+| pump_offset (ps) | within +-25 | slow_fast_passives | -16.80 (greatest 11.75) |
+| pump_mismatch at 125 C (%) | at most 2 | fast_slow_passives | 1.633 |
+| bias_standby (uA) | at most 20 | fast_hot_low | 18.77 |
+| bandwidth_low (MHz) | at least 0.7 | slow_cold | 0.722 |
+| bandwidth_high (MHz) | at most 2.0 | fast_hot_low | 1.700 |
+| phase_margin (deg) | at least 50 | fast_hot_low | 53.58 |
+| jitter (ps) | at most 15, stretch 10 | slow_cold | 12.562 (stretch missed) |
+| cold_start (us) | at most 20 | slow_cold | 16.975 |
+| relock at 125 C (us), searches | at most 6, none | slow_cold | 4.925, none |
+
+The jitter at slow_cold rose from 12.362 to 12.562 ps with the supply noise of 10 nV/sqrt(Hz) in the budget. Blocks and loop rows are from the schematic with the pump and OTAs extracted, and the loop rows from the model fitted to those runs.
