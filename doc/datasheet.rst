@@ -1398,22 +1398,22 @@ from its schematic).
      - Slow
      - Run
    * - Settling run, last 16 cycles of the acquisition (ps)
-     - -4.33
-     - -12.54
-     - loop bench, clean-clone CI run of c4c02c4
+     - -8.50
+     - -19.82
+     - loop bench, clean-clone CI run of 6672263
    * - Whole transistor loop, cycles 60 to 75 in lock (ps)
-     - -4.28
-     - -8.38
-     - ``make loop-long`` on the netlists of 1f698b7, which c4c02c4 keeps
+     - -4.02
+     - -10.37
+     - ``make loop-long`` on a clean clone of 6672263
    * - Whole transistor loop, spread over those cycles (ps)
-     - 5.05
-     - 6.66
-     - ``make loop-long`` on the netlists of 1f698b7
+     - 7.20
+     - 5.21
+     - ``make loop-long`` on a clean clone of 6672263
 
-The phase error of the long run rises from its start to 21.0 ps at typical
-and 18.1 ps at slow within eight cycles. From cycle 40 on, its mean over
-each ten cycles stays within 1.8 ps of the window's. The runs took 841 and
-725 CPU seconds.
+The settling run's error grew with C1 at 71 pF, because the lower zero
+settles more slowly within its fixed 110 cycles, while the whole loop held in
+lock for 60 cycles settles near the earlier figures (-4.28 and -8.38 ps on
+the netlists of 1f698b7). The runs took 755 and 655 CPU seconds.
 
 7. Plots
 ========
