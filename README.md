@@ -393,7 +393,10 @@ cores and 6,909 CPU seconds (6,842 user and 67 system), as `.ci/run` prints
 them, and the whole of `.ci/run` 2,281 seconds. The machine also ran `make
 top`, `make crossings`, `make standby` and `make loop-long` at a lower
 priority during that run, so its wall time is longer than the run alone
-would take. The two configurations run side by side. The spec check of the
+would take. A second clean-clone CI run, on commit 7eb7e28, whose changes after
+6672263 are the top bench's lock run, the results table's tool and
+documents, printed the same figures in 2,414 seconds of wall time and 7,794
+CPU seconds. The two configurations run side by side. The spec check of the
 analog core took 1,573 seconds and its three faults 238 seconds, while the
 drawn cells' configuration passed beside them. The top_start bench, new in
 this run, takes 910 CPU seconds at typical, the longest of any bench. The
