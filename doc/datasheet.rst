@@ -1676,7 +1676,11 @@ netlists of commit c0454fa, 4,702 CPU seconds).
      - 10.851
      - 10.717
 
-The preset opens on reference edge 272 after rst_n, div4_rstb and div_rstb
+On the final netlists (``make top`` on a clean clone of commit 6672263, with
+bias_gen's rsil share and C1 at 71 pF) the counts are the same, band 1 is
+kept again, and lock comes 11.118 us after rst_n against the model's
+10.917 us, in 4,738 CPU seconds. The rest of this section describes the
+run on c0454fa. The preset opens on reference edge 272 after rst_n, div4_rstb and div_rstb
 rise on edge 274 and pfd_rst falls on edge 277. The first fb edge comes
 2.7 ns before its reference edge, because band 1 runs about 5 % fast at
 vmid, and the error grows to 6.95 ns before the loop turns it. It then decays
