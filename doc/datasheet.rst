@@ -1614,7 +1614,9 @@ The first part of the run, from rst_n to the end of the first band search
 count, is the sign-off bench ``top_start``. The following table gives the
 first change of each control at the core's pin, counted in rising reference
 edges after rst_n rises, and the first count (``signoff sim`` of bench
-``top_start`` at typical on commit 7537f06, 1,020 CPU seconds).
+``top_start`` at typical on commit 7537f06, 1,020 CPU seconds). The same
+bench in the clean-clone CI run of 6672263 put every control on its edge
+and counted 172, in 910 CPU seconds.
 
 .. list-table:: Controls from reset to the first search count (typical, core from the schematic with the pump and OTAs extracted)
    :header-rows: 1

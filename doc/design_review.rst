@@ -684,9 +684,11 @@ that will.
        output delay of 1 ns stands in for the routed block's
        clock-to-output. ``make top`` at typical with a 30 MHz reference
        counts 173, 227, 270 and 227 against the model's 171, 225, 268 and
-       225, keeps band 1 as the model does, and locks 10.851 us after rst_n
-       against the model's 10.717 us, in 4,702 CPU seconds (datasheet,
-       section 8.3). Standby, wake and relock on this top level have not
+       225, keeps band 1 as the model does, and locks 11.118 us after rst_n
+       against the model's 10.917 us, in 4,738 CPU seconds (``make top`` on
+       a clean clone of 6672263, core from the schematic with the pump and
+       OTAs extracted, model fitted to the same corner's block runs;
+       datasheet, section 8.3). Standby, wake and relock on this top level have not
        been run.
      - Sign-off bench ``top_start`` with row ``top_start_controls`` at
        typical in CI (rst_n to the first search count, every control on its
