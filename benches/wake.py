@@ -7,8 +7,9 @@
 # inverters: bias_en, vco_en, pump_en and div4_rstb rise and hold falls on one
 # reference edge, kick stays high for 24 reference cycles, and the PFD and the
 # divider's fb stage stay in reset, as they do while the wake count runs.
-# With --ring the ring's restart follows, which is characterisation outside
-# sign-off.
+# With --ring the ring's restart follows and is counted over --window
+# reference cycles from the eighth after kick falls. Sign-off counts two, and
+# make standby counts the wake check's whole 32.
 
 import argparse
 import resource
@@ -156,10 +157,10 @@ def last_state(path):
 # Bench
 # ------------------------------------------------------------------------------
 
-def main(ring):
+def main(ring, window):
     corner = Corner()
     vctrl = corner.vdd / 2
-    times = plan()
+    times = plan(window)
     out = [f"wake_band = {BAND}", f"wake_held_vctrl_v = {vctrl:.4f}"]
 
     # wake, with the ring held by kick
@@ -206,6 +207,7 @@ def restart(corner, times, time, wave):
     time, wave = measure.read_wrdata(corner.folder / "running.txt", ["v(ref_clk)", "v(xcore.clk_div)"])
     running = measure.frequency(time, wave["v(xcore.clk_div)"], half, times["opened"] + delay - offset,
                                 times["closed"] + delay - offset)
+    out.append(f"wake_ring_window_cycles = {round((times['closed'] - times['opened']) / PERIOD)}")
     out.append(f"wake_ring_mhz = {running / 1e6:.3f}")
     out.append(f"wake_ring_error_pct = {(running / held - 1) * 100:.3f}")
     return out
@@ -214,8 +216,12 @@ def restart(corner, times, time, wave):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="Held filter voltages across the end of standby")
     parser.add_argument("--ring", action="store_true", help="also restart the ring and measure it")
+    parser.add_argument("--window", type=int, default=WINDOW, help="reference cycles of the ring's count")
     try:
-        main(parser.parse_args().ring)
+        arguments = parser.parse_args()
+        if arguments.window < 1:
+            parser.error("the window needs at least one reference cycle")
+        main(arguments.ring, arguments.window)
     except (SimulationError, measure.MeasureError) as error:
         print(f"wake bench failed: {error}", file=sys.stderr)
         sys.exit(1)
