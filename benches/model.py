@@ -112,6 +112,7 @@ def block_figures(found, ups, dns):
     figure("bias_pole_mhz", found["bias_pole"] / 1e6, 1, SCHEMATIC)
     figure("bias_start_ns", found["bias_start"] * 1e9, 1, SCHEMATIC)
     figure("ring_start_ns", found["ring_start"] * 1e9, 2, SCHEMATIC)
+    figure("wake_error_pct", found["wake_error"] * 100, 3, SCHEMATIC)
     figure("preset_tau_ns", found["preset_tau"] * 1e9, 1, SCHEMATIC)
     figure("vmid_v", found["vmid"], 4, SCHEMATIC)
     figure("r1_kohm", found["r1"] / 1e3, 3, SCHEMATIC)

@@ -24,6 +24,10 @@ package torpor_model_pkg;
   real icp_dn      [BANDS];
   real pfd_reset, r1, c1, c2, leak_vctrl, leak_vcref;
   real bias_pole, bias_start, ring_start, preset_tau;
+  // The ring's error after a kick, held over the wake check's count; a
+  // parameter file without the pair (a settling run's or a typed-in loop's)
+  // gives none.
+  real wake_error = 0, wake_hold = 0;
   bit  loaded = 0;
 
   real table_value [string];
@@ -92,6 +96,10 @@ package torpor_model_pkg;
     bias_start = value_of("bias_start");
     ring_start = value_of("ring_start");
     preset_tau = value_of("preset_tau");
+    if (table_value.exists("wake_error") != table_value.exists("wake_hold"))
+      fail("wake_error and wake_hold are given together or not at all");
+    wake_error = table_value.exists("wake_error") ? table_value["wake_error"] : 0;
+    wake_hold  = table_value.exists("wake_hold") ? table_value["wake_hold"] : 0;
 
     if (points < 2 || points > MAX_POINTS) fail($sformatf("points = %0d, needs 2 to %0d", points, MAX_POINTS));
     for (int k = 0; k < points; k++) begin

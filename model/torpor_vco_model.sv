@@ -27,7 +27,7 @@ module torpor_vco_model (
   // pole. Where the table gives 0 Hz the ring stops and no edge comes.
   initial begin
     int  started_epoch;
-    real last_time, target, settled_weight;
+    real last_time, target, settled_weight, kicked;
 
     ring_clk = 1'b0;
     running  = 1'b0;
@@ -52,6 +52,7 @@ module torpor_vco_model (
         // kick rises with vco_en and holds the first stage until it falls
         #1;
         wait (!kick || !(vco_en && bias_ready));
+        kicked = now_s();
         #(in_fs(ring_start + ring_delay));
       end
       if (epoch != started_epoch && !steps_mode) continue;
@@ -60,6 +61,7 @@ module torpor_vco_model (
       last_time     = now_s();
       while (vco_en && bias_ready) begin
         target = ring_scale * frequency(band, filter.vctrl_now());
+        if (!steps_mode && now_s() - kicked < wake_hold) target *= 1 + wake_error;
         if (target <= 0) begin
           running       = 1'b0;
           frequency_now = -1;

@@ -64,6 +64,28 @@ def test_a_bad_value_fails(name, value):
         model.parameter_lines(values, CONTROLS, TABLE, UP, DN)
 
 
+def test_the_wake_pair_is_written_with_a_signed_error(tmp_path):
+    path = tmp_path / "model.params"
+    values = dict(scalars(), wake_error=-0.0045, wake_hold=2e-6)
+    model.write_parameters(path, values, CONTROLS, TABLE, UP, DN, "test")
+    read = model.read_parameters(path)
+    assert read["wake_error"] == pytest.approx(-0.0045)
+    assert read["wake_hold"] == pytest.approx(2e-6)
+
+
+@pytest.mark.parametrize("given, missing", [("wake_error", "wake_hold"), ("wake_hold", "wake_error")])
+def test_half_the_wake_pair_fails(given, missing):
+    values = dict(scalars(), **{given: 1e-6})
+    with pytest.raises(ModelError, match=missing):
+        model.parameter_lines(values, CONTROLS, TABLE, UP, DN)
+
+
+def test_a_negative_wake_hold_fails():
+    values = dict(scalars(), wake_error=0.002, wake_hold=-2e-6)
+    with pytest.raises(ModelError, match="wake_hold"):
+        model.parameter_lines(values, CONTROLS, TABLE, UP, DN)
+
+
 def test_a_short_table_fails():
     with pytest.raises(ModelError):
         model.parameter_lines(scalars(), CONTROLS, TABLE[:7], UP, DN)

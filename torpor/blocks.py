@@ -589,6 +589,52 @@ def ring_start(corner, band, vctrl, start=5e-9, stop=15e-9):
     return first_full_edge(time, wave["v(clk_out)"], vdd, released[0]) - released[0], seconds
 
 
+# The wake check opens its count on the eighth reference edge after kick falls.
+WAKE_KICK    = 24
+WAKE_SETTLE  = 8
+WAKE_CYCLES  = 2
+WAKE_WINDOW  = 32
+
+
+def ring_wake(corner, band, vctrl, reference=20e6, start=10e-9):
+    """The ring's frequency error over two cycles from the wake check's first edge, after standby and kick.
+
+    The vco level on its own bias_gen leaves standby (en low at the operating
+    point) as in a wake, and is held against the same ring free-running at
+    its settled bias, so the error is what vco_bias's filters carry out of kick.
+    """
+    vdd = corner.vdd
+    period = 1 / reference
+    kicked = start + WAKE_KICK * period
+    opened = kicked + WAKE_SETTLE * period
+    closed = opened + WAKE_CYCLES * period
+    stop = closed + 0.2 * period
+    lines = [f"* ring after a wake at {corner.name}", corner.includes("vco", stdcells=True), "",
+             "vdd vdd 0 {vdd}", "vio vio 0 {vdd}", "",
+             "* en and kick rise together and kick falls after the wake's kick cycles",
+             f"ven_in en_in 0 pwl(0 0 {start:.4e} 0 {start + 50e-12:.4e} {vdd})",
+             f"vkick_in kick_in 0 pwl(0 0 {start:.4e} 0 {start + 50e-12:.4e} {vdd} {kicked:.4e} {vdd} {kicked + 50e-12:.4e} 0)",
+             "xenbuf en en_in vio 0 sg13g2_buf_4",
+             "xkickbuf kick kick_in vio 0 sg13g2_buf_4",
+             *[f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0:g}" for bit in range(3)], "",
+             "xbias en ib_pump ib_rep ib_fol ib_vco vmid vdd 0 bias_gen",
+             "xpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=2u ng=1",
+             "xrep ib_rep ib_rep 0 0 sg13_lv_nmos w=2u l=2u ng=1",
+             "xfol ib_fol ib_fol 0 0 sg13_lv_nmos w=2u l=2u ng=1",
+             f"vctrl vctrl 0 {vctrl:.5f}",
+             "xvco vctrl band0 band1 band2 en kick ib_vco div out vdd 0 vco",
+             "xload out 0 cap_cmim w=11.5u l=11.5u",
+             "xdivload divn div vio 0 sg13g2_inv_1", ""]
+    commands = ["option method=trap", f"tran 20p {stop:.4e} 0 20p", "wrdata wake_ring.txt v(out)"]
+    _, seconds = run(corner.folder, "wake_ring", "\n".join(lines + control_block(*commands)))
+    time, wave = measure.read_wrdata(corner.folder / "wake_ring.txt", ["v(out)"])
+    if time[-1] < 0.999 * stop:
+        raise BlockError(f"the wake's ring run stopped at {time[-1]:.3g} s")
+    woken = measure.frequency(time, wave["v(out)"], vdd / 2, opened, closed)
+    held, = oscillator.points(corner, "wake_held", [(band, vctrl)], stop=60e-9, step=20e-12, start=20e-9)
+    return woken / held - 1, seconds
+
+
 def first_full_edge(time, value, vdd, after):
     """Mid-level time of the first rise from below 10 % to above 90 % of vdd after the given time."""
     time = np.asarray(time, dtype=float)
@@ -638,7 +684,8 @@ def measure_all(corner):
         late = {"hold": pool.submit(hold_leakage, corner, band_320, vctrl_320),
                 "filter": pool.submit(filter_values, corner, vctrl_480),
                 "pole": pool.submit(bias_pole, corner, vctrl_480),
-                "ring": pool.submit(ring_start, corner, band_320, vctrl_320)}
+                "ring": pool.submit(ring_start, corner, band_320, vctrl_320),
+                "wake": pool.submit(ring_wake, corner, band_320, vctrl_320)}
         results = {name: job.result() for name, job in {**early, **late}.items()}
     up, dn, seconds["pump"] = results["pump"]
     pfd, seconds["pfd"] = results["pfd"]
@@ -647,8 +694,9 @@ def measure_all(corner):
     pole, seconds["pole"] = results["pole"]
     start, seconds["start"] = results["start"]
     ring, seconds["ring"] = results["ring"]
+    wake, seconds["wake"] = results["wake"]
     return dict(controls=controls, table=table, icp_up=up, icp_dn=dn, pfd_reset=pfd,
-                leak_vctrl=leak_vctrl, leak_vcref=leak_vcref, bias_pole=pole, ring_start=ring,
+                leak_vctrl=leak_vctrl, leak_vcref=leak_vcref, bias_pole=pole, ring_start=ring, wake_error=wake,
                 band_480=band_480, vctrl_480=vctrl_480, band_320=band_320, vctrl_320=vctrl_320,
                 lock_480=lock_480, lock_320=lock_320,
                 **passives, **start, seconds=seconds)

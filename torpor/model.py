@@ -16,7 +16,8 @@ BANDS  = 8
 
 SCALARS = ["vdd", "vmid", "divide", "pfd_reset", "r1", "c1", "c2", "leak_vctrl", "leak_vcref",
            "bias_pole", "bias_start", "ring_start", "preset_tau"]
-SIGNED  = {"leak_vctrl", "leak_vcref"}
+WAKE    = ["wake_error", "wake_hold"]
+SIGNED  = {"leak_vctrl", "leak_vcref", "wake_error"}
 FIGURE  = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -40,7 +41,10 @@ def parameter_lines(values, controls, table, icp_up, icp_dn):
     if any(len(row) != len(controls) for row in table):
         raise ModelError("every band needs one frequency for each control point")
 
-    rows = [(name, values[name]) for name in SCALARS]
+    given = [name for name in WAKE if name in values]
+    if given and len(given) < len(WAKE):
+        raise ModelError(f"parameters missing: {', '.join(name for name in WAKE if name not in values)}")
+    rows = [(name, values[name]) for name in SCALARS + given]
     rows += [("points", len(controls))]
     rows += [(f"vctrl_{index}", vctrl) for index, vctrl in enumerate(controls)]
     rows += [(f"freq_{band}_{index}", frequency) for band, row in enumerate(table) for index, frequency in enumerate(row)]
@@ -72,7 +76,8 @@ def from_blocks(found, vdd, reference=20e6):
         ups.append(blocks.interpolate(found["controls"], found["icp_up"][band], vctrl))
         dns.append(blocks.interpolate(found["controls"], found["icp_dn"][band], vctrl))
     values = {name: found[name] for name in SCALARS if name in found}
-    values.update(vdd=vdd, divide=blocks.DIVIDE, c2=found["c2_core"])
+    values.update(vdd=vdd, divide=blocks.DIVIDE, c2=found["c2_core"], wake_error=found["wake_error"],
+                  wake_hold=(blocks.WAKE_SETTLE + blocks.WAKE_WINDOW) / reference)
     return values, ups, dns
 
 

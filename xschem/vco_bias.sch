@@ -44,7 +44,7 @@ C {lab_pin.sym} 440 -450 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 440 -480 0 0 {name=l20 lab=vss}
 T {Fixed current I0} 620 -880 0 0 0.3 0.3 {}
 T {Feeds the I0 mirror below. The reference diode and all its mirrors are 4 um long: a 1 um M6, whose drain follows vdd, let I0 rise 5 % more than ibias from 1.14 V to 1.26 V.} 620 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -480 0 0 {name=M6 l=4u w=136u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -480 0 0 {name=M6 l=4u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -510 0 0 {name=l21 lab=p0a}
 C {lab_pin.sym} 600 -480 0 0 {name=l22 lab=nfilt}
 C {lab_pin.sym} 640 -450 0 0 {name=l23 lab=vss}
@@ -264,7 +264,7 @@ C {lab_pin.sym} 440 -1470 0 0 {name=l1007 lab=nfilt}
 C {lab_pin.sym} 440 -1500 0 0 {name=l1008 lab=vss}
 T {I0 mirror and its gate filter} 700 -1660 0 0 0.3 0.3 {}
 T {R6 is short and C18 eight 80 um squares (about 50 k and 100 pF, 30 kHz). M8's gate leaks tens of nA through R6, and kick's bypass clears that offset, so a long R6 woke the ring fast until R6 C18 recovered. The bypass is 32 um to pass the boost below.} 700 -1580 0 0 0.2 0.2 {}
-T {I0 = 34 ibias (M6 at 4.25 ibias, 8 um fingers as in M4), the ring current at the centre of the window. M8 is long and large for low flicker (512 um / 4 um, as it now carries twice the first cut's I0), and only its own noise reaches vbn.} 700 -1620 0 0 0.2 0.2 {}
+T {I0 = 32 ibias (M6 at 4 ibias, 8 um fingers as in M4), the ring current at the centre of the window. It was 34 ibias while the gate leakage through the long R6 took 2 to 4 % off I0 at fast, and the lowest band at ff and 125 C needs that back. M8 is long and large for low flicker (512 um / 4 um, as it now carries twice the first cut's I0), and only its own noise reaches vbn.} 700 -1620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 -1500 0 0 {name=R6 w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -1530 0 0 {name=l1009 lab=p0}
 C {lab_pin.sym} 720 -1470 0 0 {name=l1010 lab=p0f}
@@ -348,7 +348,7 @@ C {lab_pin.sym} 600 -1230 0 0 {name=l2009 lab=vic2}
 C {lab_pin.sym} 600 -1170 0 0 {name=l2010 lab=vss}
 T {Kick boost} 700 -2060 0 0 0.3 0.3 {}
 T {Three more M6 and M7 in parallel while kick is high, so the bypass slews C18 from vdd four times faster at the same p0. M42 hangs on nref, as its gate leakage on nfilt would offset R5 too. M46 is a third of M43 and always on, so M6 and M42 see the same drain drop and p0 does not move when the boost ends.} 700 -2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -1900 0 0 {name=M42 l=4u w=408u ng=51 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -1900 0 0 {name=M42 l=4u w=384u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -1930 0 0 {name=l1100 lab=p0b}
 C {lab_pin.sym} 700 -1900 0 0 {name=l1101 lab=nref}
 C {lab_pin.sym} 740 -1870 0 0 {name=l1102 lab=vss}

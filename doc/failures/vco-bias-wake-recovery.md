@@ -84,3 +84,8 @@ The table below gives wake_ring_error_pct over the wake check's 32 cycles from `
 The drift bench at typical gave band_temperature_hold -4.64 % (-3.40 % before) and band_cover_ends 5.24 % (8.15 % before), because the held ring no longer carries the offset that slowed I0 most at the hot, high-supply end (section 3). The band hold stays pending.
 
 The wake bench of sign-off now restarts the ring and counts the first two cycles of the wake check's count (`signoff sim signoff/torpor_clock.toml wake --corner fast --at temp=125`, the same tree): +0.45 % against at most 1 %, at 175 CPU seconds for the bench.
+
+## 7. I0 back down at the fast corner
+
+The model bench at fast and 125 C then stopped its cold start with vctrl at 1.026 V, outside the pump's compliance, right after the release (`signoff sim signoff/torpor_clock.toml model --corner fast` on the tree of section 6, schematic). Its lowest band, 7, counted 286 against 256 at vmid, against 277 on the clean-clone CI run of 6672263. The gate leakage through the long R6 had taken 3.7 % off the ring at fast and 125 C and 1.5 % at typical, because the leakier fast devices set the larger offset, so the offset had held the fast end of the range down. Scaling that run's band table showed that band 7 acquires from a count of 280 and stops the model from 283. M6 is now 128 um (16 fingers), so I0 is 32 ibias instead of 34, and M42 is three times M6 again. At slow the vco bench then gave band_high 536.56 MHz and band_overlap 11.46 % (549.74 MHz and 9.52 % in the clean-clone CI run of 6672263).
+
