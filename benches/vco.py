@@ -27,6 +27,9 @@ SUPPLY_STEP = 0.025
 RIPPLE      = 5e-3
 F_REFERENCE = 20e6
 
+# Expected wiring of the drawn ring, on each of its eight nodes
+WIRING      = 40e-15
+
 
 # ------------------------------------------------------------------------------
 # Control points
@@ -62,6 +65,24 @@ for band, vctrl, reason in dead:
 # A band with a dead point inside the window prints no window figures, so
 # that its rows fail for want of a figure.
 complete = [band for band in BANDS if all(results[band][k].frequency is not None for k in (LOW, MID, HIGH))]
+
+
+# ------------------------------------------------------------------------------
+# Wiring margin
+# ------------------------------------------------------------------------------
+
+# The top band's fastest window point is run again with the kit's wire load
+# on every ring node.
+wired = None
+if len(complete) == len(BANDS):
+    top_band, top_index = max(((band, k) for band in BANDS for k in (LOW, MID, HIGH)),
+                              key=lambda pair: results[pair[0]][pair[1]].frequency)
+    top = results[top_band][top_index]
+    found, cpu["wiring"] = oscillator.sweep(corner, "wiring", [(top_band, top.vctrl)], 1.1 * top.frequency,
+                                            0.7 * top.frequency, cycles=7, settle=10e-9, wiring=WIRING)
+    wired = found[0].frequency
+    if wired is None:
+        print(f"wiring: band {top_band} at vctrl = {top.vctrl:.3f} V: {found[0].reason}", file=sys.stderr)
 
 
 # ------------------------------------------------------------------------------
@@ -189,6 +210,10 @@ if len(complete) == len(BANDS):
     print(f"band_low_mhz = {min(fmin.values()) / 1e6:.2f}")
     print(f"band_high_mhz = {max(fmax.values()) / 1e6:.2f}")
     print(f"band_overlap_pct = {overlap:.2f}")
+if wired is not None:
+    print(f"wiring_band = {top_band}")
+    print(f"wiring_top_mhz = {wired / 1e6:.2f}")
+    print(f"wiring_margin_pct = {100 * (wired / TARGET - 1):.2f}")
 for b in complete:
     low, mid, high = window(b)
 
@@ -215,6 +240,8 @@ if holding is not None:
     print(f"ripple_spur_dbc = {supply.ripple_spur_dbc(push_vdd, RIPPLE, F_REFERENCE):.2f}")
 print(f"band2_cpu_s = {cpu[2]:.1f}")
 print(f"vco_cpu_s = {sum(cpu[band] for band in BANDS):.1f}")
+if "wiring" in cpu:
+    print(f"wiring_cpu_s = {cpu['wiring']:.1f}")
 if holding is not None:
     print(f"supply_cpu_s = {sum(cpu[f'supply{index}'] for index in range(3)):.1f}")
 

@@ -53,3 +53,14 @@ def test_labelled_refusal_names_the_point():
 
 def test_start_condition_holds_the_first_stage_apart():
     assert oscillator.start_condition("k_r1p", "k_r1n", 1.2) == ".ic v(k_r1p)=0.960 v(k_r1n)=0.480"
+
+
+def test_wiring_loads_every_ring_node_once():
+    lines = oscillator.wiring_loads("xvco", 40e-15)
+    assert len(lines) == 8
+    assert lines[0] == "xwire_r1p xvco.r1p 0 cparasitic C=4e-14"
+    assert sorted(line.split()[1] for line in lines) == sorted(f"xvco.r{stage}{side}" for stage in range(1, 5) for side in "pn")
+
+
+def test_no_wiring_adds_no_load():
+    assert oscillator.wiring_loads("xvco", 0.0) == []

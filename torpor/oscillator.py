@@ -19,6 +19,8 @@ STEADY  = 0.003
 EDGES   = 7
 STEPS   = 50
 
+RING_NODES = ["r1p", "r1n", "r2p", "r2n", "r3p", "r3n", "r4p", "r4n"]
+
 
 # A ring is started from unequal first-stage outputs with kick low and its
 # bias at the operating point, which is the bias of a locked ring. A kick's
@@ -41,11 +43,19 @@ class Point:
     reason: str = ""
 
 
-def deck(corner, name, runs, condition=None):
+def wiring_loads(instance, capacitance):
+    """One kit wire load on each ring node of a vco instance, none for a capacitance of 0."""
+    if not capacitance:
+        return []
+    return [f"xwire_{node} {instance}.{node} 0 cparasitic C={capacitance:g}" for node in RING_NODES]
+
+
+def deck(corner, name, runs, condition=None, wiring=0.0):
     """The product's vco level on its own bias_gen with 200 fF on clk_out, one transient for each run.
 
     Each run is (band, vctrl, stop, step) and writes NAME_INDEX.txt. condition, a
-    (temp, vdd) pair, replaces the corner's own temperature and supply.
+    (temp, vdd) pair, replaces the corner's own temperature and supply. wiring
+    adds that capacitance to ground on each of the eight ring nodes.
     """
     temp, vdd = condition or (None, corner.vdd)
     supply = f"{vdd:g}" if condition else "{vdd}"
@@ -66,6 +76,7 @@ def deck(corner, name, runs, condition=None):
              "xvco vctrl band0 band1 band2 en kick ibias div out vring 0 vco",
              "xload out 0 cap_cmim w=11.5u l=11.5u",
              "xdivload divn div vio 0 sg13g2_inv_1",
+             *wiring_loads("xvco", wiring),
              start_condition("xvco.r1p", "xvco.r1n", vdd), "",
              ".control", "set wr_singlescale", "set wr_vecnames", "option method=trap"]
     if temp is not None:
@@ -84,7 +95,7 @@ def deck(corner, name, runs, condition=None):
 # transient cost about 25 times one ring a time step: every ring's edges hold
 # the step of all. The transients of one survey share an ngspice session,
 # which costs the same CPU time as a deck for each point.
-def survey(corner, name, points, stop=60e-9, step=20e-12, condition=None, start=None):
+def survey(corner, name, points, stop=60e-9, step=20e-12, condition=None, start=None, wiring=0.0):
     """Every point in a transient of its own; a dead or unsteady one has its frequency left at None.
 
     stop, step and start are one value for every point or a list with one for
@@ -99,7 +110,7 @@ def survey(corner, name, points, stop=60e-9, step=20e-12, condition=None, start=
     else:
         starts = list(start) if np.iterable(start) else [start] * count
     runs = [(band, vctrl, stops[index], steps[index]) for index, (band, vctrl) in enumerate(points)]
-    log, seconds = run(corner.folder, name, deck(corner, name, runs, condition))
+    log, seconds = run(corner.folder, name, deck(corner, name, runs, condition, wiring))
     if condition is not None:
         temps = [float(line.split("=")[1].split()[0]) for line in log.splitlines() if line.startswith("Doing analysis at TEMP")]
         if temps != [condition[0]] * count:
@@ -134,7 +145,7 @@ def point_from(path, band, vctrl, stop, start, level):
 # point, and the step gives STEPS points a cycle at the fastest one with a
 # margin. A point whose step was too coarse is run again with a finer one, and
 # a point still settling gets a longer start and window.
-def sweep(corner, name, points, fast, slow, condition=None, cycles=9, settle=12e-9, attempts=3):
+def sweep(corner, name, points, fast, slow, condition=None, cycles=9, settle=12e-9, attempts=3, wiring=0.0):
     """survey() with each point's stop time and step from guessed fastest and slowest frequencies.
 
     fast and slow are one guess for every point or a list with one for each.
@@ -151,7 +162,7 @@ def sweep(corner, name, points, fast, slow, condition=None, cycles=9, settle=12e
         found, used = survey(corner, label, [points[index] for index in waiting],
                              [wait + cycles / low for _, low, wait in plans],
                              [1 / (1.1 * STEPS * high) for high, _, _ in plans],
-                             condition, [wait for _, _, wait in plans])
+                             condition, [wait for _, _, wait in plans], wiring)
         seconds += used
         for index, point in zip(list(waiting), found):
             high, low, wait = guesses[index]
