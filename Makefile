@@ -9,7 +9,7 @@ PYTHON   ?= python3
 CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLIST := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all setup netlist gds layout layout-plots test signoff crossings flow plots cases model standby top loop-long \
+.PHONY: all setup netlist gds layout layout-plots test signoff crossings flow plots cases model standby top top-relock loop-long \
         standby-sweep standby-wake standby-ring cosim clean
 
 all: netlist layout
@@ -173,6 +173,14 @@ top: setup netlist layout cosim
 	signoff sim signoff/top.toml top --corner typical -j 1 --out build/top > build/top.log 2>&1 \
 	    || { cat build/top.log; exit 1; }
 	cat build/top.log
+
+# The same top level locked, 5 us in standby and woken to lock again, at
+# typical and fast and 125 C, outside CI (benches/top.py relock)
+top-relock: setup netlist layout cosim model
+	@mkdir -p build
+	signoff sim signoff/top.toml top_relock --corner typical,fast --at temp=125 -j 2 --out build/top_relock \
+	    > build/top_relock.log 2>&1 || { cat build/top_relock.log; exit 1; }
+	cat build/top_relock.log
 
 # The whole transistor loop held in lock for 60 reference cycles before its
 # window, at typical and slow, outside CI (benches/loop.py --long)
