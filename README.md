@@ -345,18 +345,22 @@ high for 24 cycles, and the PFD and the fb stage stay in reset as during the
 wake count. It runs at steps of up to 0.5 ns while kick holds the ring and
 prints the change of vctrl and vcref 1 us after standby ends
 (`wake_step_mv`, row `wake_step` at -40 C and 125 C at every corner) and
-their deepest excursion before then. The ring's restart after that wake is
-characterisation outside sign-off (`make standby-ring`, bench `wake_ring` of
-`signoff/standby.toml`). Every node voltage is handed over through .ic, 20 ns
-before kick falls, to a run at 40 ps steps in which the ring starts, and its
-frequency over two reference cycles from the eighth after kick falls is
-compared with a points deck of the same ring at the held voltage. At typical
+their deepest excursion before then. The ring then restarts. Every node
+voltage is handed over through .ic, 20 ns before kick falls, to a run at 40 ps
+steps in which the ring starts, and its frequency over the first two reference
+cycles of the wake check's count (from the eighth after kick falls) is
+compared with a points deck of the same ring at the held voltage
+(`wake_ring_error_pct`, row `wake_ring_error`, at most 1 % either way at -40 C
+and 125 C at every corner). `make standby-ring` (bench `wake_ring` of
+`signoff/standby.toml`) counts the wake check's whole 32 cycles. At typical
 the two runs read the held voltages and the ring within 1 uV and 0.01 MHz of
 one run at 40 ps over four cycles, for 55 % of its CPU time.
 
 The `model` bench measures every block at the corner (band table over the
 control window, pump currents of every band, PFD reset, hold leakage with every
-block on the filter in standby, filter values, vco_bias pole, start-up times),
+block on the filter in standby, filter values, vco_bias pole, start-up times,
+and the ring's error after a wake from a vco level on its own bias_gen, which
+the model's ring carries from kick's fall to the end of the wake check's count),
 computes the loop's bandwidth and margin at every band and lock point from 320
 to 480 MHz through `torpor/loop.py`, runs the real-number model for the cold
 start and the relock, and runs the noise budget (`torpor/noise.py`) at the
