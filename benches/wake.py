@@ -21,7 +21,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from torpor import measure, oscillator                                      # noqa: E402
-from torpor.spice import Corner, SimulationError, clock_pwl, level_pwl, run  # noqa: E402
+from torpor.spice import Corner, SimulationError, clock_pwl, final_state, level_pwl, run  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run plan
@@ -130,27 +130,7 @@ def deck(corner, times, name, offset=0.0, state=None, keep_state=True):
 
 def last_state(path):
     """Node voltages at the last point of an ascii raw file; device-internal nodes are left out."""
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        names_at = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError) as error:
-        raise SimulationError(f"{path.name} is not an ascii raw file: {error}") from error
-    names = [line.split()[1] for line in lines[names_at:names_at + count]]
-    kinds = [line.split()[2] for line in lines[names_at:names_at + count]]
-    numbers = [float(word) for line in lines[values_at:] for word in line.split()]
-    if len(numbers) != points * (count + 1):
-        raise SimulationError(f"{path.name} holds {len(numbers)} numbers for {points} points of {count} variables")
-    final = numbers[-count:]
-    state = {}
-    for name, kind, value in zip(names, kinds, final):
-        if kind == "voltage" and name.startswith("v(") and "#" not in name:
-            state[name[2:-1]] = value
-    if "xcore.vctrl" not in state:
-        raise SimulationError(f"{path.name} holds no xcore.vctrl")
-    return state
+    return final_state(path, "xcore.vctrl")
 
 
 # ------------------------------------------------------------------------------

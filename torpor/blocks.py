@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from torpor import measure, oscillator
-from torpor.spice import SimulationError, run
+from torpor.spice import SimulationError, final_state, run
 
 BANDS        = range(8)
 DIVIDE       = 16
@@ -596,24 +596,14 @@ WAKE_CYCLES  = 2
 WAKE_WINDOW  = 32
 
 
-def ring_wake(corner, band, vctrl, reference=20e6, start=10e-9):
-    """The ring's frequency error over two cycles from the wake check's first edge, after standby and kick.
-
-    The vco level on its own bias_gen leaves standby (en low at the operating
-    point) as in a wake, and is held against the same ring free-running at
-    its settled bias, so the error is what vco_bias's filters carry out of kick.
-    """
+def wake_deck(corner, band, vctrl, name, en, kick, ending, state=None):
+    """The vco level on its own bias_gen with en and kick from PWL levels, one transient ending as given."""
     vdd = corner.vdd
-    period = 1 / reference
-    kicked = start + WAKE_KICK * period
-    opened = kicked + WAKE_SETTLE * period
-    closed = opened + WAKE_CYCLES * period
-    stop = closed + 0.2 * period
-    lines = [f"* ring after a wake at {corner.name}", corner.includes("vco", stdcells=True), "",
+    lines = [f"* {name}: the ring's wake at {corner.name}", corner.includes("vco", stdcells=True), "",
              "vdd vdd 0 {vdd}", "vio vio 0 {vdd}", "",
-             "* en and kick rise together and kick falls after the wake's kick cycles",
-             f"ven_in en_in 0 pwl(0 0 {start:.4e} 0 {start + 50e-12:.4e} {vdd})",
-             f"vkick_in kick_in 0 pwl(0 0 {start:.4e} 0 {start + 50e-12:.4e} {vdd} {kicked:.4e} {vdd} {kicked + 50e-12:.4e} 0)",
+             "* en and kick through kit buffers",
+             f"ven_in en_in 0 pwl({en})",
+             f"vkick_in kick_in 0 pwl({kick})",
              "xenbuf en en_in vio 0 sg13g2_buf_4",
              "xkickbuf kick kick_in vio 0 sg13g2_buf_4",
              *[f"vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0:g}" for bit in range(3)], "",
@@ -625,14 +615,41 @@ def ring_wake(corner, band, vctrl, reference=20e6, start=10e-9):
              "xvco vctrl band0 band1 band2 en kick ib_vco div out vdd 0 vco",
              "xload out 0 cap_cmim w=11.5u l=11.5u",
              "xdivload divn div vio 0 sg13g2_inv_1", ""]
-    commands = ["option method=trap", f"tran 20p {stop:.4e} 0 20p", "wrdata wake_ring.txt v(out)"]
-    _, seconds = run(corner.folder, "wake_ring", "\n".join(lines + control_block(*commands)))
+    if state is not None:
+        lines += ["* every node as the held part left it", *(f".ic v({node})={value:.9e}" for node, value in state.items()), ""]
+    return "\n".join(lines + control_block("option method=trap", *ending))
+
+
+# The ring is held while kick is high, so that part runs at steps of up to
+# 0.5 ns and hands every node over through .ic, 20 ns before kick falls, to a
+# run at 20 ps steps, as the held ring's points deck has.
+def ring_wake(corner, band, vctrl, reference=20e6, start=10e-9, handover=20e-9):
+    """The ring's frequency error over two cycles from the wake check's first edge, after standby and kick.
+
+    The vco level on its own bias_gen leaves standby (en low at the operating
+    point) as in a wake, and is held against the same ring free-running at
+    its settled bias, so the error is what vco_bias's filters carry out of kick.
+    """
+    vdd = corner.vdd
+    period = 1 / reference
+    kicked = start + WAKE_KICK * period
+    opened = kicked + WAKE_SETTLE * period - (kicked - handover)
+    closed = opened + WAKE_CYCLES * period
+    stop = closed + 0.2 * period
+    rise = f"0 0 {start:.4e} 0 {start + 50e-12:.4e} {vdd}"
+    held_part = ["set filetype=ascii", f"tran 0.5n {kicked - handover:.4e} 0 0.5n", "linearize", "write wake_kick.raw"]
+    _, held_seconds = run(corner.folder, "wake_kick", wake_deck(corner, band, vctrl, "wake_kick", rise, rise, held_part))
+    state = final_state(corner.folder / "wake_kick.raw", "xvco.xbias.p0f")
+    falling = f"0 {vdd} {handover:.4e} {vdd} {handover + 50e-12:.4e} 0"
+    running = [f"tran 20p {stop:.4e} 0 20p", "wrdata wake_ring.txt v(out)"]
+    _, seconds = run(corner.folder, "wake_ring", wake_deck(corner, band, vctrl, "wake_ring", f"0 {vdd}", falling,
+                                                          running, state))
     time, wave = measure.read_wrdata(corner.folder / "wake_ring.txt", ["v(out)"])
     if time[-1] < 0.999 * stop:
         raise BlockError(f"the wake's ring run stopped at {time[-1]:.3g} s")
     woken = measure.frequency(time, wave["v(out)"], vdd / 2, opened, closed)
     held, = oscillator.points(corner, "wake_held", [(band, vctrl)], stop=60e-9, step=20e-12, start=20e-9)
-    return woken / held - 1, seconds
+    return woken / held - 1, held_seconds + seconds
 
 
 def first_full_edge(time, value, vdd, after):

@@ -108,3 +108,28 @@ def level_pwl(changes, high, rise=100e-12):
         points.append((time + rise / 2, target))
         level = target
     return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+
+
+def final_state(path, required):
+    """Node voltages at the last point of an ascii raw file, which must hold the required node; device-internal nodes are left out."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise SimulationError(f"{Path(path).name} is not an ascii raw file: {error}") from error
+    names = [line.split()[1] for line in lines[names_at:names_at + count]]
+    kinds = [line.split()[2] for line in lines[names_at:names_at + count]]
+    numbers = [float(word) for line in lines[values_at:] for word in line.split()]
+    if len(numbers) != points * (count + 1):
+        raise SimulationError(f"{Path(path).name} holds {len(numbers)} numbers for {points} points of {count} variables")
+    final = numbers[-count:]
+    state = {}
+    for name, kind, value in zip(names, kinds, final):
+        if kind == "voltage" and name.startswith("v(") and "#" not in name:
+            state[name[2:-1]] = value
+    if required not in state:
+        raise SimulationError(f"{Path(path).name} holds no {required}")
+    return state
