@@ -224,18 +224,18 @@ The jitter at slow_cold rose from 12.362 to 12.562 ps with the supply noise of 1
 
 The ring's wiring is expected to add about 40 fF to each of its eight nodes once it is drawn. The vco bench therefore runs the top band's fastest window point a second time with the kit's wire load (`cparasitic`, C=40f) on r1p to r4n and prints that frequency as `wiring_top_mhz` and its margin over 480 MHz as `wiring_margin_pct`. The load follows the capacitance corner, so it is 44 fF with the slow passives and 36 fF with the fast ones. No row judges these figures.
 
-The following table gives them beside band_high. They come from `signoff sim signoff/torpor_clock.toml vco --corner C` at the three corners and `signoff sim signoff/crossings.toml vco --corner C --samples 0` at the six crossings, on the schematics of ac3fa02 (schematic, no extracted layout). At every corner and crossing the top band is band 0 at vdd/2 - 0.225 V.
+The following table gives them beside band_high. They come from `signoff sim signoff/torpor_clock.toml vco --corner C` at the three corners and `signoff sim signoff/crossings.toml vco --corner C --samples 0` at the six crossings, on commit a70197c (schematic, no extracted layout). At every corner and crossing the top band is band 0 at vdd/2 - 0.225 V.
 
 | Corner or crossing | band_high (MHz) | Top band with 40 fF a node (MHz) | Margin over 480 MHz (%) |
 |---|---|---|---|
-| typical | 712.90 | 633.87 | 32.06 |
-| slow | 551.35 | 488.31 | 1.73 |
-| fast | 978.84 | 875.96 | 82.49 |
-| slow_cold | 518.18 | 457.69 | -4.65 |
-| fast_hot_low | 913.90 | 819.70 | 70.77 |
-| slow_fast_passives | 718.01 | 641.66 | 33.68 |
-| fast_slow_passives | 724.43 | 642.49 | 33.85 |
-| slow_cold_fast_passives | 700.26 | 624.22 | 30.04 |
-| fast_hot_low_slow_passives | 692.85 | 615.85 | 28.30 |
+| typical | 691.68 | 614.91 | 28.11 |
+| slow | 536.56 | 475.10 | -1.02 |
+| fast | 949.97 | 849.95 | 77.07 |
+| slow_cold | 501.39 | 442.75 | -7.76 |
+| fast_hot_low | 890.93 | 799.09 | 66.48 |
+| slow_fast_passives | 702.31 | 627.48 | 30.72 |
+| fast_slow_passives | 703.36 | 623.65 | 29.93 |
+| slow_cold_fast_passives | 679.34 | 605.32 | 26.11 |
+| fast_hot_low_slow_passives | 674.89 | 599.89 | 24.98 |
 
-With the wiring, the top band at slow_cold misses 480 MHz by 22.3 MHz, and the slow corner keeps 1.73 %. The same runs gave a band overlap of 3.42 % at slow_fast_passives. Every other row of the vco bench held, except supply_pushing, which is listed as pending. A band plan that was tried for both the wiring margin and the overlap is recorded in the note "Band plan for the ring's wiring margin". The extra ring run took 3.2 to 3.9 CPU seconds at each corner, against 159 to 207 for the whole bench.
+With the wiring, the top band misses 480 MHz by 37.3 MHz at slow_cold and by 4.9 MHz at the slow corner. The same runs gave a band overlap of 5.56 % at slow_fast_passives, where ac3fa02 gave 3.42 %, so band_overlap now holds at every crossing. Every other row of the vco bench held, except supply_pushing, which is listed as pending. A band plan that was tried on ac3fa02 for both the wiring margin and the overlap is recorded in the note "Band plan for the ring's wiring margin". The extra ring run took 3.2 to 3.8 CPU seconds at each corner, against 165 to 195 for the whole bench.

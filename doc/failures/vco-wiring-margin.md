@@ -1,6 +1,6 @@
 # Band plan for the ring's wiring margin
 
-The drawn ring is expected to add about 40 fF to each of its eight nodes. With that load on the schematic (the kit's `cparasitic`, which follows the capacitance corner) the top band at slow_cold reaches only 457.69 MHz at the window's end, 4.65 % under the 480 MHz of band_high, and band_overlap at slow_fast_passives is 3.42 % against 5 % (vco bench on ac3fa02, schematic, "torpor-clock block benches at the range crossings", section 11). One band plan was tried for both. It held every row of the vco bench at the three corners and the six crossings, except supply_pushing, which ac3fa02 misses at each of them as well, but it made the band hold over temperature worse and failed one case of the logic bench, so it was not landed.
+The drawn ring is expected to add about 40 fF to each of its eight nodes. With that load on the schematic of ac3fa02 (the kit's `cparasitic`, which follows the capacitance corner) the top band at slow_cold reached only 457.69 MHz at the window's end, 4.65 % under the 480 MHz of band_high, and band_overlap at slow_fast_passives was 3.42 % against 5 % (vco bench, schematic). One band plan was tried on ac3fa02 for both. It held every row of the vco bench at the three corners and the six crossings, except supply_pushing, which ac3fa02 misses at each of them as well, but it made the band hold over temperature worse and failed one case of the logic bench, so it was not landed.
 
 ## 1. Plan tried
 
@@ -34,7 +34,7 @@ The vco bench was run on the plan's netlists, built from the edited schematics o
 | slow_cold_fast_passives | 194.57 | 736.00 | 13.03 | 657.31 | 36.94 | 235.82 | 281.2 | 0 |
 | fast_hot_low_slow_passives | 195.11 | 741.14 | 12.51 | 660.15 | 37.53 | 233.34 | 145.8 | 0 |
 
-The other benches that hold the ring were run once on the same netlists. Their figures are given below.
+The other benches that hold the ring were run once on the same netlists with `signoff sim signoff/torpor_clock.toml BENCH --corner C`. Their figures are given below, with the jitter an estimate from .noise and the ring's impulse sensitivity.
 
 | Bench and corner | Figure | Plan tried | Limit |
 |---|---|---|---|
@@ -49,7 +49,7 @@ The other benches that hold the ring were run once on the same netlists. Their f
 
 ## 3. Why it was not landed
 
-On ac3fa02 as it stands, the drift bench at typical gives band_temperature_hold at -4.64 % (`signoff sim signoff/torpor_clock.toml drift --corner typical`, schematic), so the plan moves that listed miss 7.6 points further from its limit. Its worst target is 400 MHz, which the search now puts in band 4 at 125 C and 1.26 V and which must still be held at -40 C and 1.14 V. The plan holds the wired top band at slow_cold and band 7 at ff and 125 C only by a wider span, and with the overlap at slow_fast_passives bound as well, the extra span goes into the middle steps. At vdd/2 at typical the ratio from band 3 to band 4 grew from 1.145 to 1.216 and the one from band 1 to band 2 from 1.188 to 1.215, while each band still tunes about 1.41 to 1 over the window. A target that lands near a band's edge at one end of the temperature and supply range is then held with less room at the other end.
+On ac3fa02 as it stands, the drift bench at typical gives band_temperature_hold at -4.64 % (`signoff sim signoff/torpor_clock.toml drift --corner typical`, schematic), so the plan moves that listed miss 7.6 points further from its limit. Its worst target is 400 MHz, which the search now puts in band 4 at 125 C and 1.26 V and which must still be held at -40 C and 1.14 V. The plan holds the wired top band at slow_cold and band 7 at ff and 125 C only by a wider span, and with the overlap at slow_fast_passives bound as well, the extra span goes into the middle steps. At vdd/2 at typical the ratio from band 3 to band 4 grew from 1.144 to 1.216 and the one from band 1 to band 2 from 1.188 to 1.215 (vco bench at typical on ac3fa02 and on the plan), while each band still tunes about 1.40 to 1 over the window on ac3fa02 and 1.41 to 1 on the plan. A target that lands near a band's edge at one end of the temperature and supply range is then held with less room at the other end.
 
 The logic case that failed, `jump_30mhz_plus_10`, is a 10 % step of a 30 MHz reference in lock. With the new band tables vctrl reached 0.242 V, under the pump's compliance of 0.25 V, and six model assertions fired. The same bench passes all 67 cases with the band tables of ac3fa02 (`signoff sim signoff/torpor_clock.toml logic --corner typical`).
 
@@ -57,4 +57,4 @@ The margins that the plan does reach are small as well: 0.97 % for the wired top
 
 ## 4. What is left
 
-The wired top band at slow_cold and the overlap at slow_fast_passives both stay as recorded on ac3fa02. What the plan lacks is tuning per band at high ring current, or a narrower spread between the two ends that bind the span. Loads twice as wide (56 um, with 112 um replica loads, on top of the plan, scratch runs) raised the overlap at slow_fast_passives to 7.29 % and at typical from 15.20 to 16.98 %, but they raised band 7 at ff, 125 C and 1.26 V to 362.56 MHz and lowered the top band by about 3 %, which the span would have to make up again. A narrower spread of ibias_vco over the passives was not tried. It would move both binding ends toward each other, because slow_cold has the slow passives and ff at 125 C the fast ones. It would also lower the current at slow_fast_passives, where the tuning narrows. In the scratch runs ibias_vco was 24.3 uA at slow_cold, 28.7 uA at ff, 125 C and 1.26 V, and 30.8 uA at slow_fast_passives.
+On a70197c, with I0 at 32 ibias, the overlap at slow_fast_passives is 5.56 % and holds, while the wired top band reaches 442.75 MHz at slow_cold and 475.10 MHz at the slow corner ("torpor-clock block benches at the range crossings", section 11). What the plan lacks is tuning per band at high ring current, or a narrower spread between the two ends that bind the span. Loads twice as wide (56 um, with 112 um replica loads, on top of the plan, scratch runs) raised the overlap at slow_fast_passives to 7.29 % and at typical from 15.20 to 16.98 %, but they raised band 7 at ff, 125 C and 1.26 V to 362.56 MHz and lowered the top band by about 3 %, which the span would have to make up again. A narrower spread of ibias_vco over the passives was not tried. It would move both binding ends toward each other, because slow_cold has the slow passives and ff at 125 C the fast ones. It would also lower the current at slow_fast_passives, where the tuning narrows. In the scratch runs ibias_vco was 24.3 uA at slow_cold, 28.7 uA at ff, 125 C and 1.26 V, and 30.8 uA at slow_fast_passives.
