@@ -9,7 +9,7 @@ PYTHON   ?= python3
 CELLS   := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLIST := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all setup netlist gds layout layout-plots test signoff crossings flow plots cases model standby top top-relock loop-long \
+.PHONY: all setup netlist gds layout layout-plots test signoff crossings flow plots cases model standby top top-relock loop-long ripple \
         standby-sweep standby-wake standby-ring cosim clean
 
 all: netlist layout
@@ -189,6 +189,15 @@ loop-long: setup netlist layout
 	signoff sim signoff/loop_long.toml loop_long --corner typical,slow -j 2 --out build/loop_long \
 	    > build/loop_long.log 2>&1 || { cat build/loop_long.log; exit 1; }
 	cat build/loop_long.log
+
+# The long transistor loop at typical with 5 mV at the reference rate on the
+# core's supply, beside the same run on a quiet supply, outside CI
+# (benches/loop.py --ripple)
+ripple: setup netlist layout
+	@mkdir -p build
+	signoff sim signoff/loop_long.toml loop_ripple --corner typical -j 1 --out build/loop_ripple \
+	    > build/loop_ripple.log 2>&1 || { cat build/loop_ripple.log; exit 1; }
+	cat build/loop_ripple.log
 
 # Datasheet plots from the last whole sign-off run
 plots: setup

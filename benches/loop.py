@@ -47,6 +47,10 @@ LOCKED_WINDOW  = 5
 LONG_SETTLE    = 60
 LONG_WINDOW    = 16
 LOCKED_MINUTES = 60
+# With --ripple the core's supply carries a sine at the reference rate, and
+# the window is longer so that the spur and the ripple's tones resolve.
+RIPPLE         = 5e-3
+RIPPLE_WINDOW  = 24
 AFTER_STEP     = 3
 PHASE_STEP     = 100e-12
 PROBES         = 3
@@ -343,11 +347,20 @@ def compare(corner, plan, band, vctrl, fit, state, reference, feedback, found, o
 # Transistor run, started in lock
 # ------------------------------------------------------------------------------
 
-def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name, analysis="tran", step=40e-12):
+def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name, analysis="tran", step=40e-12,
+                    ripple=None):
+    if ripple is None:
+        supply = ["vdd vdd 0 {vdd}"]
+        probes = ""
+    else:
+        amplitude, phase = ripple
+        supply = ["vdd vdd_dc 0 {vdd}",
+                  f"vripple vdd vdd_dc dc 0 sin(0 {amplitude:.4e} {REFERENCE:.6e} 0 0 {phase:.4f})"]
+        probes = " v(vdd) v(xcore.xvco.xbias.vref) v(xcore.xvco.vbn)"
     lines = [f"* transistor loop at {corner.name}: {name}",
              corner.includes("vco", "divider", "charge_pump", "pll_core", stdcells=True), "",
              "* the core alone on vdd",
-             "vdd vdd 0 {vdd}", "",
+             *supply, "",
              *stimulus(corner, edges, control_levels(band, release=release, pfd_release=pfd_release)), "",
              "xcore ref_clk clk_out band0 band1 band2 bias_en vco_en kick pump_en preset presetb hold",
              "+ pfd_rst div_rstb div4_rstb up dn div2 div4 fb vdd 0 pll_core",
@@ -362,7 +375,8 @@ def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name
         lines += ["op", "print -i(vdd)"]
     else:
         lines += [f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-                  f"wrdata {name}.txt v(ref_clk) v(fb) v(clk_out) v(xcore.clk_div) v(div4) i(vdd) v(xcore.vctrl)"]
+                  f"wrdata {name}.txt v(ref_clk) v(fb) v(clk_out) v(xcore.clk_div) v(div4) i(vdd) v(xcore.vctrl)"
+                  + probes]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -421,15 +435,21 @@ def locked_start(corner, band, vctrl, slope, release, out):
     raise SimulationError(f"the ring in the core is still {probe['running'] / target - 1:+.3%} off after {PROBES} probes")
 
 
-def transistor(corner, band, vctrl, slope, out):
+def trimmed_start(corner, band, vctrl, slope, out):
+    """The trimmed start in lock, its release time and the probes that found it."""
+    release = START + RELEASE * (1 / REFERENCE) + 0.3e-9
+    start, probes = locked_start(corner, band, vctrl, slope, release, out)
+    out.append(f"locked_vctrl_v = {start['vctrl']:.6f}")
+    out.append(f"release_to_fb_ns = {(start['fb_first'] - release) * 1e9:.3f}")
+    out.append(f"reference_buffer_ps = {start['delay'] * 1e12:.1f}")
+    return start, release, probes
+
+
+def locked_run(corner, band, start, release, probes, out, name="locked", ripple=None):
+    """The core held in lock from the trimmed start; returns the waveform and its window."""
     period = 1 / REFERENCE
     half = corner.vdd / 2
-    release = START + RELEASE * period + 0.3e-9
-    start, probes = locked_start(corner, band, vctrl, slope, release, out)
     vctrl, fb_first, delay = start["vctrl"], start["fb_first"], start["delay"]
-    out.append(f"locked_vctrl_v = {vctrl:.6f}")
-    out.append(f"release_to_fb_ns = {(fb_first - release) * 1e9:.3f}")
-    out.append(f"reference_buffer_ps = {delay * 1e12:.1f}")
 
     # reference edges on the predicted fb edges behind their buffer, then stepped earlier after the window
     cycles = LOCKED_SETTLE + LOCKED_WINDOW + 1 + AFTER_STEP
@@ -440,13 +460,20 @@ def transistor(corner, band, vctrl, slope, out):
     rising = rising[rising > 2e-9]
     pfd_release = first_edge - period / 2
     stop = fb_first + cycles * period + 0.2 * period
-    _, seconds = run(corner.folder, "locked", transistor_deck(corner, band, vctrl, clock_edges(list(rising), period),
-                                                              release, pfd_release, stop, "locked"), minutes=LOCKED_MINUTES)
+
+    # The ripple's rising zero crossings fall on the driven reference edges.
+    if ripple is not None:
+        ripple = (ripple, (-360 * REFERENCE * first_edge) % 360)
+    deck = transistor_deck(corner, band, vctrl, clock_edges(list(rising), period), release, pfd_release, stop, name,
+                           ripple=ripple)
+    _, seconds = run(corner.folder, name, deck, minutes=LOCKED_MINUTES)
     out.append(f"transistor_probes = {len(probes)}")
     out.append(f"transistor_cpu_s = {seconds + sum(probe['seconds'] for probe in probes):.0f}")
 
     names = ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(xcore.clk_div)", "i(vdd)", "v(xcore.vctrl)"]
-    time, wave = measure.read_wrdata(corner.folder / "locked.txt", names)
+    if ripple is not None:
+        names += ["v(vdd)", "v(xcore.xvco.xbias.vref)", "v(xcore.xvco.vbn)"]
+    time, wave = measure.read_wrdata(corner.folder / f"{name}.txt", names)
     reference = measure.crossings(time, wave["v(ref_clk)"], half)
     feedback = measure.crossings(time, wave["v(fb)"], half)
     clock = measure.crossings(time, wave["v(xcore.clk_div)"], half)
@@ -486,6 +513,12 @@ def transistor(corner, band, vctrl, slope, out):
     change = jump[0] - measure.mean(settled)
     right = np.sign(later - early) == -np.sign(change) and abs(jump[-1] - measure.mean(settled)) < abs(change)
     out.append(f"transistor_correction_right = {int(right)}")
+    return time, wave, window_start, window_stop
+
+
+def transistor(corner, band, vctrl, slope, out):
+    start, release, probes = trimmed_start(corner, band, vctrl, slope, out)
+    locked_run(corner, band, start, release, probes, out)
 
 
 def standby_current(corner, band, vctrl, out):
@@ -579,6 +612,52 @@ def long_main():
     print(f"bench_cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.0f}")
 
 
+def ripple_tones(time, wave, window_start, window_stop, half):
+    """Frequency deviation of clk_out and the tones of the supply and bias lines at the reference rate."""
+    edges = measure.crossings(time, wave["v(clk_out)"], half)
+    tones = {"deviation": measure.edge_deviation(edges, REFERENCE, window_start, window_stop)}
+    for name in ("v(vdd)", "v(xcore.vctrl)", "v(xcore.xvco.xbias.vref)", "v(xcore.xvco.vbn)"):
+        tones[name] = measure.sampled_tone(time, wave[name], REFERENCE, window_start, window_stop)
+    return tones
+
+
+def ripple_main():
+    """The long transistor run twice from one trimmed start, on a quiet supply and with ripple."""
+    global LOCKED_SETTLE, LOCKED_WINDOW, LOCKED_MINUTES
+    LOCKED_SETTLE, LOCKED_WINDOW, LOCKED_MINUTES = LONG_SETTLE, RIPPLE_WINDOW, 240
+    corner = Corner()
+    half = corner.vdd / 2
+    out = []
+    band, vctrl, fit = fit_oscillator(corner, out)
+    out += [f"preset_band = {band}", f"preset_vctrl_v = {vctrl:.4f}"]
+    start, release, probes = trimmed_start(corner, band, vctrl, fit["f1"], out)
+
+    # The quiet run carries the same series source at zero amplitude.
+    quiet = []
+    found = locked_run(corner, band, start, release, probes, quiet, name="quiet", ripple=0.0)
+    calm = ripple_tones(*found, half)
+    out += [f"quiet_{line}" for line in quiet]
+    found = locked_run(corner, band, start, release, [], out, name="ripple", ripple=RIPPLE)
+    rippled = ripple_tones(*found, half)
+
+    # Each run's own FM at the reference rate, then the ripple's share as the difference of the two
+    supply = rippled["v(vdd)"]
+    deviation = rippled["deviation"] - calm["deviation"]
+    out.append(f"ripple_vdd_mv = {abs(supply) * 1e3:.3f}")
+    out.append(f"quiet_fm_spur_dbc = {20 * np.log10(abs(calm['deviation']) / (2 * REFERENCE)):.2f}")
+    out.append(f"fm_spur_dbc = {20 * np.log10(abs(rippled['deviation']) / (2 * REFERENCE)):.2f}")
+    out.append(f"ripple_fm_spur_dbc = {20 * np.log10(abs(deviation) / (2 * REFERENCE)):.2f}")
+    out.append(f"ripple_pushing_mhz_per_v = {abs(deviation / supply) / 1e6:.1f}")
+    out.append(f"ripple_pushing_phase_deg = {np.degrees(np.angle(deviation / supply)):.1f}")
+    for name, label in (("v(xcore.vctrl)", "vctrl"), ("v(xcore.xvco.xbias.vref)", "vref"), ("v(xcore.xvco.vbn)", "vbn")):
+        share = (rippled[name] - calm[name]) / supply
+        out.append(f"ripple_{label}_share_pct = {abs(share) * 100:.1f}")
+        out.append(f"ripple_{label}_phase_deg = {np.degrees(np.angle(share)):.1f}")
+    print("\n".join(out))
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"bench_cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.0f}")
+
+
 def main():
     corner = Corner()
     shared = []
@@ -602,7 +681,8 @@ def main():
 
 if __name__ == "__main__":
     try:
-        long_main() if sys.argv[1:] == ["--long"] else main()
+        modes = {"--long": long_main, "--ripple": ripple_main}
+        modes.get(" ".join(sys.argv[1:]), main)()
     except (SimulationError, measure.MeasureError, blocks.BlockError, model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -122,6 +122,65 @@ def test_average_of_a_ramp_and_a_step():
         measure.average(time, time, 0.5, 1.5)
 
 
+def test_tone_beside_an_offset_and_a_slope():
+    time = np.sort(np.random.default_rng(7).uniform(0, 4 / 30e6, 900))
+    value = 0.6 + 2e5 * time + 3e-3 * np.cos(2 * math.pi * 30e6 * time + 0.4)
+    found = measure.tone(time, value, 30e6, 0, 4 / 30e6)
+    assert abs(found) == pytest.approx(3e-3, rel=1e-6)
+    assert np.angle(found) == pytest.approx(0.4, abs=1e-6)
+
+
+def test_sampled_tone_ignores_the_time_step():
+    time = np.concatenate((np.linspace(0, 1e-7, 5000, endpoint=False), np.linspace(1e-7, 2e-7, 200)))
+    value = 1.2 + 5e-3 * np.sin(2 * math.pi * 30e6 * time)
+    found = measure.sampled_tone(time, value, 30e6, 0, 6 / 30e6)
+    assert abs(found) == pytest.approx(5e-3, rel=1e-3)
+    assert np.angle(found) == pytest.approx(-math.pi / 2, abs=1e-3)
+
+
+def frequency_modulated(deviation, angle, carrier=480e6, offset=30e6, stop=24 / 30e6, step=5e-12):
+    """A sine carrier whose frequency reads carrier + deviation * cos(2 pi offset t + angle)."""
+    time = np.arange(0, stop + step, step)
+    phase = 2 * math.pi * carrier * time + deviation / offset * np.sin(2 * math.pi * offset * time + angle)
+    return time, np.sin(phase)
+
+
+@pytest.mark.parametrize("deviation, angle", [(1e6, 0.0), (0.3e6, 2.0), (3e6, -1.2)])
+def test_edge_deviation_of_a_known_modulation(deviation, angle):
+    time, value = frequency_modulated(deviation, angle)
+    edges = measure.crossings(time, value, 0.0)
+    found = measure.edge_deviation(edges, 30e6, 0, 24 / 30e6)
+    assert abs(found) == pytest.approx(deviation, rel=0.01)
+    assert np.angle(found) == pytest.approx(angle, abs=0.01)
+
+    # narrow-band FM: each sideband is half the index
+    spur = measure.spur_dbc(time, value, 480e6, 30e6, 0, 24 / 30e6)
+    assert spur == pytest.approx(20 * math.log10(abs(found) / 2 / 30e6), abs=0.1)
+
+
+def test_tone_refuses_garbled_samples():
+    time = np.linspace(0, 4 / 30e6, 400)
+    value = np.cos(2 * math.pi * 30e6 * time)
+    value[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.tone(time, value, 30e6, 0, 4 / 30e6)
+    with pytest.raises(MeasureError):
+        measure.tone(time, np.ones_like(time), 30e6, 0, 0.5 / 30e6)
+    with pytest.raises(MeasureError):
+        measure.tone(time[:5], value[:5], 30e6, 0, 4 / 30e6)
+    with pytest.raises(MeasureError):
+        measure.sampled_tone(time, np.ones_like(time), 30e6, 0, 5 / 30e6)
+
+
+def test_edge_deviation_refuses_a_missing_edge():
+    time, value = frequency_modulated(1e6, 0.0)
+    edges = measure.crossings(time, value, 0.0)
+    with pytest.raises(MeasureError):
+        measure.edge_deviation(np.delete(edges, 40), 30e6, 0, 24 / 30e6)
+    with pytest.raises(MeasureError):
+        measure.edge_deviation(edges[:5], 30e6, 0, 24 / 30e6)
+
+
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------

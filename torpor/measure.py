@@ -153,6 +153,62 @@ def spur_dbc(time, value, carrier, offset, start, stop, points_per_period=64):
     return float(20 * math.log10(max(spur, 1e-30) / peak))
 
 
+def tone(time, value, frequency, start, stop):
+    """Complex amplitude A of the sinusoid at frequency, with value near offset + slope * t + Re(A exp(j 2 pi f t)).
+
+    Least squares over the samples inside the window, which must span one
+    period or more. The phase is taken from t = 0, so tones of one run compare.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape:
+        raise MeasureError("the tone's times and values differ in length")
+    if frequency <= 0 or (stop - start) * frequency < 1:
+        raise MeasureError("the tone window spans less than one period")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError(f"{np.count_nonzero(inside)} samples in the tone window, 8 needed")
+    time, value = time[inside], value[inside]
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("the tone's samples hold a value that is not finite")
+    if time[-1] - time[0] < 0.9 / frequency:
+        raise MeasureError("the tone's samples span less than one period")
+    angle = 2 * np.pi * frequency * time
+    middle = (time[0] + time[-1]) / 2
+    columns = np.column_stack((np.ones_like(time), time - middle, np.cos(angle), np.sin(angle)))
+    solution, _, rank, _ = np.linalg.lstsq(columns, value, rcond=None)
+    if rank < 4:
+        raise MeasureError("the tone's samples cannot separate the sinusoid from the offset and slope")
+    return complex(solution[2], -solution[3])
+
+
+def sampled_tone(time, value, frequency, start, stop, points=4096):
+    """tone() on a waveform resampled evenly, so that a variable time step does not weight it."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or time[0] > start or time[-1] < stop:
+        raise MeasureError("the waveform does not cover the tone window")
+    grid = np.linspace(start, stop, points)
+    return tone(grid, np.interp(grid, time, value), frequency, start, stop)
+
+
+def edge_deviation(edges, offset, start, stop):
+    """Complex frequency deviation at offset from the timing of a clock's edges in the window.
+
+    Frequency reads f0 + Re(F exp(j 2 pi offset t)). An edge late by x(t) =
+    Re(X exp(j w t)) gives F = -j w f0 X, where w = 2 pi offset.
+    """
+    edges = edges_between(edges, start, stop)
+    if edges.size < 8:
+        raise MeasureError(f"{edges.size} clock edges in the window, 8 needed")
+    periods = np.diff(edges)
+    if np.any(periods <= 0) or np.ptp(periods) > 0.2 * np.mean(periods):
+        raise MeasureError("the clock's edges are not evenly spaced")
+    count = np.arange(edges.size)
+    slope, intercept = np.polyfit(count, edges, 1)
+    late = tone(edges, edges - (intercept + slope * count), offset, start, stop)
+    return -1j * 2 * np.pi * offset * late / slope
+
+
 def average(time, value, start, stop):
     """Time average of value over the window."""
     time = np.asarray(time, dtype=float)
