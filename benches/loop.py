@@ -51,6 +51,8 @@ LOCKED_MINUTES = 60
 # the window is longer so that the spur and the ripple's tones resolve.
 RIPPLE         = 5e-3
 RIPPLE_WINDOW  = 24
+RING_SETTLE    = 50e-9
+RING_STEP      = 30e-12
 AFTER_STEP     = 3
 PHASE_STEP     = 100e-12
 PROBES         = 3
@@ -353,9 +355,9 @@ def transistor_deck(corner, band, vctrl, edges, release, pfd_release, stop, name
         supply = ["vdd vdd 0 {vdd}"]
         probes = ""
     else:
-        amplitude, phase = ripple
+        amplitude, delay = ripple
         supply = ["vdd vdd_dc 0 {vdd}",
-                  f"vripple vdd vdd_dc dc 0 sin(0 {amplitude:.4e} {REFERENCE:.6e} 0 0 {phase:.4f})"]
+                  f"vripple vdd vdd_dc dc 0 sin(0 {amplitude:.4e} {REFERENCE:.6e} {delay:.6e})"]
         probes = " v(vdd) v(xcore.xvco.xbias.vref) v(xcore.xvco.vbn)"
     lines = [f"* transistor loop at {corner.name}: {name}",
              corner.includes("vco", "divider", "charge_pump", "pll_core", stdcells=True), "",
@@ -461,9 +463,12 @@ def locked_run(corner, band, start, release, probes, out, name="locked", ripple=
     pfd_release = first_edge - period / 2
     stop = fb_first + cycles * period + 0.2 * period
 
-    # The ripple's rising zero crossings fall on the driven reference edges.
+    # The ripple starts from zero on the first driven reference edge, and its
+    # rising zero crossings stay on the driven edges. Started at another phase,
+    # the operating point took a supply up to 5 mV off its mean, which moved
+    # vctrl through C1 and C2 and cost the run 640 ps of phase error at release.
     if ripple is not None:
-        ripple = (ripple, (-360 * REFERENCE * first_edge) % 360)
+        ripple = (ripple, rising[0])
     deck = transistor_deck(corner, band, vctrl, clock_edges(list(rising), period), release, pfd_release, stop, name,
                            ripple=ripple)
     _, seconds = run(corner.folder, name, deck, minutes=LOCKED_MINUTES)
@@ -621,6 +626,72 @@ def ripple_tones(time, wave, window_start, window_stop, half):
     return tones
 
 
+# The ring and bias_gen alone, as the vco bench's supply points, but with the
+# ripple on vdd and vctrl held either against vdd or against ground
+RING_RIPPLE = """\
+* ring alone at {corner}: {name}
+{includes}
+
+vdd vdd_dc 0 {{vdd}}
+vripple vdd vdd_dc dc 0 sin(0 {amplitude:.4e} {reference:.6e} 0 0 0)
+vio vio 0 {{vdd}}
+{control}
+
+* en high and kick low through kit buffers, band code from sources
+xkickbuf kick 0 vio 0 sg13g2_buf_4
+xenbuf en vio vio 0 sg13g2_buf_4
+vband0 band0 0 {band0:.3f}
+vband1 band1 0 {band1:.3f}
+vband2 band2 0 {band2:.3f}
+
+xbias vdd ib_pump ib_rep ib_fol ib_vco vmid vdd 0 bias_gen
+xpump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=2u ng=1
+xrep ib_rep ib_rep 0 0 sg13_lv_nmos w=2u l=2u ng=1
+xfol ib_fol ib_fol 0 0 sg13_lv_nmos w=2u l=2u ng=1
+xvco vctrl band0 band1 band2 en kick ib_vco div out vdd 0 vco
+xload out 0 cap_cmim w=11.5u l=11.5u
+xdivload divn div vio 0 sg13g2_inv_1
+{start}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option method=trap
+tran {step:.4e} {stop:.6e} 0 {step:.4e}
+wrdata {name}.txt v(out) v(vdd) v(vctrl) v(xvco.xbias.vref)
+.endc
+.end
+"""
+
+
+def ring_ripple(corner, band, vctrl, out):
+    """The ring's gain to reference-rate ripple, vctrl held against vdd and against ground; returns both, complex."""
+    start, stop = RING_SETTLE, RING_SETTLE + RIPPLE_WINDOW / REFERENCE
+    half = corner.vdd / 2
+    gains, seconds = {}, 0.0
+    for held, control in (("vdd", f"vctrl vdd vctrl {corner.vdd - vctrl:.6f}"), ("ground", f"vctrl vctrl 0 {vctrl:.6f}")):
+        name = f"ring_{held}"
+        bits = {f"band{bit}": corner.vdd * (band >> bit & 1) for bit in range(3)}
+        deck = RING_RIPPLE.format(corner=corner.name, name=name, includes=corner.includes("vco", stdcells=True),
+                                  amplitude=RIPPLE, reference=REFERENCE, control=control,
+                                  start=oscillator.start_condition("xvco.r1p", "xvco.r1n", corner.vdd),
+                                  step=RING_STEP, stop=stop, **bits)
+        _, used = run(corner.folder, name, deck, minutes=20)
+        seconds += used
+        time, wave = measure.read_wrdata(corner.folder / f"{name}.txt", ["v(out)", "v(vdd)", "v(xvco.xbias.vref)"])
+        supply = measure.sampled_tone(time, wave["v(vdd)"], REFERENCE, start, stop)
+        deviation = measure.edge_deviation(measure.crossings(time, wave["v(out)"], half), REFERENCE, start, stop)
+        gains[held] = deviation / supply
+        out.append(f"ring_{held}_mhz = {measure.frequency(time, wave['v(out)'], half, start, stop) / 1e6:.3f}")
+        out.append(f"ring_{held}_pushing_mhz_per_v = {abs(gains[held]) / 1e6:.1f}")
+        out.append(f"ring_{held}_pushing_phase_deg = {np.degrees(np.angle(gains[held])):.1f}")
+        out.append(f"ring_{held}_spur_dbc = {20 * np.log10(abs(deviation) / (2 * REFERENCE)):.2f}")
+        share = measure.sampled_tone(time, wave["v(xvco.xbias.vref)"], REFERENCE, start, stop) / supply
+        out.append(f"ring_{held}_vref_share_pct = {abs(share) * 100:.1f}")
+    out.append(f"ring_cpu_s = {seconds:.0f}")
+    return gains
+
+
 def ripple_main():
     """The long transistor run twice from one trimmed start, on a quiet supply and with ripple."""
     global LOCKED_SETTLE, LOCKED_WINDOW, LOCKED_MINUTES
@@ -631,6 +702,7 @@ def ripple_main():
     band, vctrl, fit = fit_oscillator(corner, out)
     out += [f"preset_band = {band}", f"preset_vctrl_v = {vctrl:.4f}"]
     start, release, probes = trimmed_start(corner, band, vctrl, fit["f1"], out)
+    ring = ring_ripple(corner, band, start["vctrl"], out)
 
     # The quiet run carries the same series source at zero amplitude.
     quiet = []
@@ -653,6 +725,15 @@ def ripple_main():
         share = (rippled[name] - calm[name]) / supply
         out.append(f"ripple_{label}_share_pct = {abs(share) * 100:.1f}")
         out.append(f"ripple_{label}_phase_deg = {np.degrees(np.angle(share)):.1f}")
+
+    # The ring's two gains weighed by the share of the ripple that vctrl
+    # carries in the loop, which would be the loop's gain if the pump, PFD and
+    # divider added nothing of their own.
+    share = (rippled["v(xcore.vctrl)"] - calm["v(xcore.vctrl)"]) / supply
+    composed = ring["ground"] + share * (ring["vdd"] - ring["ground"])
+    out.append(f"composed_pushing_mhz_per_v = {abs(composed) / 1e6:.1f}")
+    out.append(f"composed_pushing_phase_deg = {np.degrees(np.angle(composed)):.1f}")
+    out.append(f"composed_spur_dbc = {20 * np.log10(abs(composed) * RIPPLE / (2 * REFERENCE)):.2f}")
     print("\n".join(out))
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"bench_cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.0f}")
