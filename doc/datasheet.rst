@@ -501,10 +501,17 @@ it (row ``wake_step``), at every corner and at -40 C and 125 C. vctrl dips
 by 1.1 to 2.9 mV shortly after vco_en rises, while the ring's bias
 followers charge their gate nodes, and recovers before the wake check starts
 (wake bench in the clean-clone CI run of commit c4c02c4, schematic with the
-pump and OTAs extracted). Once kick falls, the ring of the earlier cut ran
-0.09 to 0.78 % above its frequency before standby while vco_bias's filters
-recovered (``make standby-ring`` on commit d6b83c1, every corner at -40 C and
-125 C); that run was not repeated on the temperature-compensated ring.
+pump and OTAs extracted). Once kick falls, the ring runs at its held
+frequency. Over the first two cycles of the wake check's count it is within
+-0.056 to +0.427 % of the same ring free-running at the held voltage (row
+``wake_ring_error``, at most 1 % either way at every corner and at -40 C and
+125 C, wake bench in the clean-clone CI run of commit 952aa9a). The I0
+mirror's gate filter in vco_bias has a short resistor and a large capacitor,
+so the mirror's gate leakage sets no offset across it for kick's bypass to
+clear, and while kick is high the reference diode and its sink run four times
+their current at the same density, so the filter's capacitor slews from vdd
+within the kick. The model's ring carries the error that the model bench
+measures after a wake from kick's fall to the end of the wake check's count.
 
 In standby the sequencer, the registers and every synchroniser from the
 divider domains run on the output of one kit clock gate (sg13g2_lgcp_1),
@@ -607,7 +614,7 @@ command below.
 
 .. begin tables written by tools/datasheet_table.py
 
-The figures below were printed by the clean-clone CI run of commit 6672263
+The figures below were printed by the clean-clone CI run of commit 952aa9a
 (verdict OPEN), and written here from that run's folder by
 ``tools/datasheet_table.py``.
 
@@ -667,63 +674,63 @@ figure that its bench printed at the others is shown in italics.
    * - Lowest frequency of the eight bands (``band_low``)
      - at most 320
      - MHz
-     - 192.73
-     - 153.57
-     - 275.62
+     - 185.37
+     - 146.94
+     - 267.32
      - met
      - schematic
      - vco bench
    * - Highest frequency of the eight bands (``band_high``)
      - at least 480
      - MHz
-     - 707.39
-     - 549.74
-     - 967.37
+     - 691.68
+     - 536.56
+     - 949.97
      - met
      - schematic
      - vco bench
    * - Least overlap of adjacent bands (``band_overlap``)
      - at least 5
      - %
-     - 14.77
-     - 9.52
-     - 14.86
+     - 16.43
+     - 11.46
+     - 16.11
      - met
      - schematic
      - vco bench
    * - Least loop bandwidth over bands and lock points (``bandwidth_low``)
      - at least 0.7
      - MHz
-     - 1.133
-     - 0.854
-     - 1.498
+     - 1.142
+     - 0.87
+     - 1.529
      - met
      - model (linear loop on the block figures)
      - model bench
    * - Greatest loop bandwidth over bands and lock points (``bandwidth_high``)
      - at most 2
      - MHz
-     - 1.366
-     - 1.078
-     - 1.747
+     - 1.384
+     - 1.094
+     - 1.768
      - met
      - model (linear loop on the block figures)
      - model bench
    * - Least phase margin over bands and lock points (``phase_margin``)
      - at least 50
      - deg
-     - 56.62
-     - 59.2
-     - 53.34
+     - 56.55
+     - 59.21
+     - 53.2
      - met
      - model (linear loop on the block figures)
      - model bench
    * - Static phase error of the locked transistor loop (``phase_error_loop``)
      - -60 to 60
      - ps
-     - -8.5
-     - -19.82
-     - -2.88
+     - -9.05
+     - -20.58
+     - -1.7
      - met
      - schematic and extracted layout
      - loop bench, settling run
@@ -739,44 +746,44 @@ figure that its bench printed at the others is shown in italics.
    * - Reference spur at 480 MHz (``reference_spur``)
      - at most -35
      - dBc
-     - -59.9
-     - -67.1
-     - -63.7
+     - -65.1
+     - -79.1
+     - -60.6
      - met
      - schematic and extracted layout
      - loop bench, transistor run
    * - Integrated jitter, 10 kHz to 10 MHz at 480 MHz, estimated from .noise and the ring's impulse sensitivity (``jitter``)
      - at most 15
      - ps
-     - 8.852
-     - 11.021
-     - 6.118
+     - 9.267
+     - 11.469
+     - 6.847
      - met
      - model (noise budget)
      - model bench, noise budget
    * - Integrated jitter, stretch limit (``jitter_stretch``)
      - at most 10
      - ps
-     - 8.852
-     - 11.021
-     - 6.118
+     - 9.267
+     - 11.469
+     - 6.847
      - stretch, missed
      - model (noise budget)
      - model bench, noise budget
    * - Power at 480 MHz (``power``)
      - at most 24 at typical
      - mW
-     - 9.71
-     - *7.95*
-     - *14.55*
+     - 9.73
+     - *7.98*
+     - *12.82*
      - met
      - schematic and extracted layout
      - loop bench, transistor run
    * - Standby current, stretch limit (``standby_current``)
      - at most 50 at typical
      - uA
-     - 22.15
-     - *24.24*
+     - 22.14
+     - *24.16*
      - *25.11*
      - stretch, met
      - schematic and extracted layout
@@ -784,9 +791,9 @@ figure that its bench printed at the others is shown in italics.
    * - Cold start to lock detect with band search, 20 MHz reference (``cold_start``)
      - at most 20
      - us
-     - 14.825
-     - 16.025
-     - 12.925
+     - 15.525
+     - 14.675
+     - 12.625
      - met
      - model (SystemVerilog real-number model)
      - model bench, cold start
@@ -794,8 +801,8 @@ figure that its bench printed at the others is shown in italics.
      - at most 6
      - us
      - 4.625
-     - 4.925
-     - 4.825
+     - 4.875
+     - 4.875
      - met
      - model (SystemVerilog real-number model)
      - model bench, relock, 125 C
@@ -811,18 +818,18 @@ figure that its bench printed at the others is shown in italics.
    * - Spread of the phase error over the last 16 reference cycles, typical corner (``lock_typical``)
      - at most 20 at typical
      - ps
-     - 5.57
-     - *6.98*
-     - *3.06*
+     - 3.19
+     - *6.33*
+     - *2.59*
      - met
      - schematic and extracted layout
      - loop bench, settling run
    * - Spread of the phase error over the last 16 reference cycles (``lock``)
      - at most 20
      - ps
-     - 5.57
-     - 6.98
-     - 3.06
+     - 3.19
+     - 6.33
+     - 2.59
      - met
      - schematic and extracted layout
      - loop bench, settling run
@@ -856,18 +863,18 @@ figure that its bench printed at the others is shown in italics.
    * - Model against transistors, response to a reference phase step (``model_phase_step``)
      - at most 20
      - %
-     - 5.94
-     - 7.13
-     - 4.38
+     - 5.85
+     - 7.25
+     - 4.39
      - met
      - schematic and extracted layout
      - loop bench, model comparison
    * - Model against transistors, response to a reference frequency step (``model_frequency_step``)
      - at most 20
      - %
-     - 1.94
-     - 1.95
-     - 1.3
+     - 1.87
+     - 1.91
+     - 1.39
      - met
      - schematic and extracted layout
      - loop bench, model comparison
@@ -928,9 +935,9 @@ figure that its bench printed at the others is shown in italics.
    * - Pole of vco_bias from vctrl to the ring current (``bias_pole``)
      - at least 100
      - MHz
-     - 209.4
-     - 147.2
-     - 285.7
+     - 207.6
+     - 146
+     - 283.6
      - met
      - schematic
      - vco bench
@@ -946,9 +953,9 @@ figure that its bench printed at the others is shown in italics.
    * - Frequency change per volt of vdd in the band that holds 480 MHz, the whole supply 2.5 % either side with vctrl at a fixed offset from vdd, larger of the two half-steps (``supply_pushing``)
      - at most 60
      - MHz/V
-     - 217.2
+     - 216.6
      - 269.3
-     - 203.6
+     - 204.7
      - unmet, pending
      - schematic
      - vco bench
@@ -964,18 +971,18 @@ figure that its bench printed at the others is shown in italics.
    * - A band chosen at any temperature and supply end still holds 320, 400 and 480 MHz inside the control window at the others (``band_temperature_hold``)
      - at least 0
      - %
-     - -3.4
-     - -12.59
-     - -1.39
+     - -8.29
+     - -11.14
+     - -3.7
      - unmet, pending
      - schematic
      - drift bench
    * - At each temperature and supply end, the band that the search picks there holds 320 and 480 MHz inside the control window; the slow corner's ends include ss, -40 C and 1.14 V (``band_cover_ends``)
      - at least 0
      - %
-     - 8.15
-     - 3.06
-     - 7.75
+     - 7.68
+     - 6.11
+     - 5.13
      - met
      - schematic
      - drift bench
@@ -1055,11 +1062,20 @@ figure that its bench printed at the others is shown in italics.
      - at most 5
      - mV
      - 0.2629 / 0.4392
-     - 0.1122 / 0.2541
-     - 0.4442 / 0.6853
+     - 0.1121 / 0.254
+     - 0.4442 / 0.6852
      - met
      - schematic and extracted layout
      - wake bench, wake run, -40 C, 125 C
+   * - Ring frequency over the first two cycles of the wake check's count, from the eighth edge after kick falls, against the ring free-running at the held voltage (``wake_ring_error``)
+     - -1 to 1
+     - %
+     - 0.128 / 0.08
+     - 0.039 / -0.056
+     - 0.288 / 0.427
+     - met
+     - schematic and extracted layout
+     - wake bench, -40 C, 125 C
    * - Largest difference of the up and down currents at codes 0 and 7 over the lock window (``pump_mismatch``)
      - at most 2
      - %
@@ -1114,7 +1130,7 @@ The following goal combines rows of the table above.
    * - ``static_phase_error_ps``
      - ``abs(spec.phase_error_loop) + 3 * spec.phase_error_mismatch``
      - at most 60
-     - 34.7318
+     - 35.4918
      - met
 
 The same run printed the following figures, which hold no limit of their own.
@@ -1133,50 +1149,50 @@ The same run printed the following figures, which hold no limit of their own.
    * - clk_out duty cycle, band 2 at vdd/2
      - %
      - 50.6
-     - 50.5
+     - 50.6
      - 50.8
      - schematic
      - vco bench
    * - Oscillator gain at 480 MHz, searched band
      - MHz/V
-     - -379.9
-     - -309.4
-     - -318.3
+     - -379.1
+     - -308.6
+     - -386.5
      - schematic
      - model bench
    * - Loop bandwidth at 480 MHz, searched band
      - MHz
-     - 1.31
-     - 0.979
-     - 1.573
+     - 1.312
+     - 0.978
+     - 1.707
      - model (linear loop on the block figures)
      - model bench
    * - Phase margin at 480 MHz, searched band
      - deg
-     - 60.65
-     - 63.1
-     - 59.23
+     - 60.63
+     - 63.11
+     - 57.89
      - model (linear loop on the block figures)
      - model bench
    * - Share of the jitter from the ring's bias chain
      - %
-     - 72.037
-     - 69.693
-     - 72.763
+     - 74.639
+     - 71.863
+     - 74.613
      - model (noise budget)
      - model bench, noise budget
    * - Static phase error, whole transistor loop
      - ps
-     - 11.15
-     - 13.03
-     - 15.22
+     - 3.25
+     - 12.44
+     - 11.31
      - schematic and extracted layout
      - loop bench, transistor run
    * - Phase error spread, whole transistor loop
      - ps
-     - 6.71
-     - 6.27
-     - 8.08
+     - 6.75
+     - 2.4
+     - 15.63
      - schematic and extracted layout
      - loop bench, transistor run
    * - Cold start to lock, 30 MHz reference
@@ -1217,15 +1233,15 @@ The same run printed the following figures, which hold no limit of their own.
    * - pll_core in standby, 20 MHz reference running
      - uA
      - 22.43
-     - 25.82
-     - 25.36
+     - 25.73
+     - 25.4
      - schematic and extracted layout
      - loop bench, standby run at 20 MHz
    * - pll_core in standby, 30 MHz reference running
      - uA
-     - 22.57
-     - 25.96
-     - 25.5
+     - 22.56
+     - 25.87
+     - 25.54
      - schematic and extracted layout
      - loop bench, standby run at 30 MHz
    * - Whole IP in standby, core and logic, 20 MHz
@@ -1237,7 +1253,7 @@ The same run printed the following figures, which hold no limit of their own.
      - loop bench, standby run at 20 MHz; flow bench, power run, typical library
    * - Whole IP in standby, core and logic, 30 MHz
      - uA
-     - 48.343
+     - 48.333
      -
      -
      - schematic and extracted layout, the stock OpenROAD flow on torpor_ctrl, timed at its own slow and fast library corners

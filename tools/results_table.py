@@ -91,6 +91,8 @@ rows = [
  ("PFD reset pulse (ps)", "200 to 350", "pfd", "pfd_reset_ps", "", "schematic", "pfd bench"),
  ("Change of vctrl or vcref 1 us after standby ends, -40 C (mV)", "at most 5 (project row)", "wake", "wake_step_mv", "_temp_-40", CORE, "wake bench"),
  ("Change of vctrl or vcref 1 us after standby ends, 125 C (mV)", "at most 5 (project row)", "wake", "wake_step_mv", "_temp_125", CORE, "wake bench"),
+ ("Ring error over the wake count's first two cycles, -40 C (%)", "-1 to 1 (project row)", "wake", "wake_ring_error_pct", "_temp_-40", CORE, "wake bench"),
+ ("Ring error over the wake count's first two cycles, 125 C (%)", "-1 to 1 (project row)", "wake", "wake_ring_error_pct", "_temp_125", CORE, "wake bench"),
  ("Band hold over temperature and supply (%)", "at least 0 (project row)", "drift", "drift_margin_pct", "", "schematic", "drift bench"),
  ("Band covering 320 and 480 MHz at each temperature and supply end (%)", "at least 0 (project row)", "drift", "drift_cover_margin_pct", "", "schematic", "drift bench"),
  ("Supply pushing at 480 MHz, vctrl following vdd (MHz/V)", "at most 60 (project row)", "vco", "supply_pushing_mhz_per_v", "", "schematic", "vco bench"),

@@ -39,7 +39,7 @@ of the sign-off configuration at each corner with its status, source and run, wr
 The table gives each figure of the specification at the typical, slow and
 fast corners, with its source and the run that made it. Every figure was
 printed by the sign-off command's benches in one clean-clone CI run (`.ci/run`
-on a clean clone of commit 6672263 with an empty HOME), and the table was
+on a clean clone of commit 952aa9a with an empty HOME), and the table was
 written from that run by `tools/results_table.py`. The pump and its two OTAs
 are simulated from their extracted layouts in every bench that holds them, and
 every other block from its schematic netlist. A model figure comes from the
@@ -49,33 +49,33 @@ ring's impulse sensitivity.
 
 | Figure | Limit | Typical | Slow | Fast | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest band frequency (MHz) | at most 320 | 192.73 | 153.57 | 275.62 | schematic | vco bench |
-| Highest band frequency (MHz) | at least 480 | 707.39 | 549.74 | 967.37 | schematic | vco bench |
-| Least adjacent band overlap (%) | at least 5 | 14.77 | 9.52 | 14.86 | schematic | vco bench |
+| Lowest band frequency (MHz) | at most 320 | 185.37 | 146.94 | 267.32 | schematic | vco bench |
+| Highest band frequency (MHz) | at least 480 | 691.68 | 536.56 | 949.97 | schematic | vco bench |
+| Least adjacent band overlap (%) | at least 5 | 16.43 | 11.46 | 16.11 | schematic | vco bench |
 | Points from 0.25 V to vdd - 0.25 V where the ring stops | 0 (project row) | 0 | 0 | 0 | schematic | vco bench |
-| vco_bias pole (MHz) | at least 100 | 209.4 | 147.2 | 285.7 | schematic | vco bench |
-| Least loop bandwidth over bands and lock points (MHz) | at least 0.7 | 1.133 | 0.854 | 1.498 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Greatest loop bandwidth over bands and lock points (MHz) | at most 2.0 | 1.366 | 1.078 | 1.747 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Least phase margin (deg) | at least 50 | 56.62 | 59.20 | 53.34 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Bandwidth at 480 MHz, searched band (MHz) |  | 1.310 | 0.979 | 1.573 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
-| Integrated jitter, 10 kHz to 10 MHz at 480 MHz (ps rms) | at most 15 | 8.852 | 11.021 | 6.118 | model (estimate from .noise and impulse sensitivity) | model bench, noise budget |
-| Share of that jitter from the ring's bias chain (%) |  | 72.037 | 69.693 | 72.763 | model (estimate) | model bench, noise budget |
-| Cold start to lock with band search, 20 MHz (us) | at most 20 | 14.825 | 16.025 | 12.925 | model (real-number) | model bench |
-| Relock after 100 us of standby at 125 C, 20 MHz (us) | at most 6 | 4.625 | 4.925 | 4.825 | model (real-number) | model bench at 125 C |
+| vco_bias pole (MHz) | at least 100 | 207.6 | 146.0 | 283.6 | schematic | vco bench |
+| Least loop bandwidth over bands and lock points (MHz) | at least 0.7 | 1.142 | 0.870 | 1.529 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Greatest loop bandwidth over bands and lock points (MHz) | at most 2.0 | 1.384 | 1.094 | 1.768 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Least phase margin (deg) | at least 50 | 56.55 | 59.21 | 53.20 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Bandwidth at 480 MHz, searched band (MHz) |  | 1.312 | 0.978 | 1.707 | model (linear loop on block figures, pump and OTAs extracted) | model bench |
+| Integrated jitter, 10 kHz to 10 MHz at 480 MHz (ps rms) | at most 15 | 9.267 | 11.469 | 6.847 | model (estimate from .noise and impulse sensitivity) | model bench, noise budget |
+| Share of that jitter from the ring's bias chain (%) |  | 74.639 | 71.863 | 74.613 | model (estimate) | model bench, noise budget |
+| Cold start to lock with band search, 20 MHz (us) | at most 20 | 15.525 | 14.675 | 12.625 | model (real-number) | model bench |
+| Relock after 100 us of standby at 125 C, 20 MHz (us) | at most 6 | 4.625 | 4.875 | 4.875 | model (real-number) | model bench at 125 C |
 | Band searches in that relock | 0 | 0 | 0 | 0 | model (real-number) | model bench at 125 C |
-| Static phase error (ps) | within +-60 | -8.50 | -19.82 | -2.88 | schematic, pump and OTAs extracted | loop bench, settling run |
-| Static phase error, whole transistor loop (ps) |  | 11.15 | 13.03 | 15.22 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Lock spread, last 16 cycles of the acquisition (ps) | at most 20 | 5.57 | 6.98 | 3.06 | schematic, pump and OTAs extracted | loop bench, settling run |
-| Lock spread, whole transistor loop (ps) |  | 6.71 | 6.27 | 8.08 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Reference spur at 480 MHz (dBc) | at most -35 | -59.9 | -67.1 | -63.7 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Power at 480 MHz (mW) | at most 24 (typical) | 9.71 | 7.95 | 14.55 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Standby current (uA) | stretch, under 50 (typical) | 22.15 | 24.24 | 25.11 | schematic, pump and OTAs extracted | loop bench, standby point |
-| Standby current, 20 MHz reference running (uA) |  | 22.43 | 25.82 | 25.36 | schematic, pump and OTAs extracted | loop bench, standby run at 20 MHz |
-| Standby current, 30 MHz reference running (uA) |  | 22.57 | 25.96 | 25.50 | schematic, pump and OTAs extracted | loop bench, standby run at 30 MHz |
+| Static phase error (ps) | within +-60 | -9.05 | -20.58 | -1.70 | schematic, pump and OTAs extracted | loop bench, settling run |
+| Static phase error, whole transistor loop (ps) |  | 3.25 | 12.44 | 11.31 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Lock spread, last 16 cycles of the acquisition (ps) | at most 20 | 3.19 | 6.33 | 2.59 | schematic, pump and OTAs extracted | loop bench, settling run |
+| Lock spread, whole transistor loop (ps) |  | 6.75 | 2.40 | 15.63 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Reference spur at 480 MHz (dBc) | at most -35 | -65.1 | -79.1 | -60.6 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Power at 480 MHz (mW) | at most 24 (typical) | 9.73 | 7.98 | 12.82 | schematic, pump and OTAs extracted | loop bench, transistor run |
+| Standby current (uA) | stretch, under 50 (typical) | 22.14 | 24.16 | 25.11 | schematic, pump and OTAs extracted | loop bench, standby point |
+| Standby current, 20 MHz reference running (uA) |  | 22.43 | 25.73 | 25.40 | schematic, pump and OTAs extracted | loop bench, standby run at 20 MHz |
+| Standby current, 30 MHz reference running (uA) |  | 22.56 | 25.87 | 25.54 | schematic, pump and OTAs extracted | loop bench, standby run at 30 MHz |
 | Clock edges in each fb period | 16 | 16 | 16 | 16 | schematic, pump and OTAs extracted | loop bench, transistor run |
 | Correction of a 100 ps phase step of the right sign (1 yes) | 1 | 1 | 1 | 1 | schematic, pump and OTAs extracted | loop bench, transistor run |
-| Model against transistors, phase step (%) | at most 20 | 5.94 | 7.13 | 4.38 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
-| Model against transistors, frequency step (%) | at most 20 | 1.94 | 1.95 | 1.30 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
+| Model against transistors, phase step (%) | at most 20 | 5.85 | 7.25 | 4.39 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
+| Model against transistors, frequency step (%) | at most 20 | 1.87 | 1.91 | 1.39 | model against transistors (pump and OTAs extracted) | loop bench, model comparison |
 | Hold leakage onto the filter at 125 C (nA) | at most 5 | 0.2302 | 0.2130 | 0.2040 | schematic, pump and OTAs extracted | pump bench |
 | Up and down current difference, codes 0 and 7 over the lock window, -40 C (%) | at most 2 (project row) | 0.744 | 0.767 | 0.838 | schematic, pump and OTAs extracted | pump bench |
 | Up and down current difference, codes 0 and 7 over the lock window, 125 C (%) | at most 2 (project row) | 0.695 | 0.602 | 1.139 | schematic, pump and OTAs extracted | pump bench |
@@ -83,27 +83,29 @@ ring's impulse sensitivity.
 | div4 edges with stage 2 held (count) | 0 (project row) | 0 | 0 | 0 | schematic | divider bench |
 | div4 slip from one div2 period of stage 2 held (div2 periods) | 0.95 to 1.05 (project row) | 1.00251 | 1.00337 | 1.00186 | schematic | divider bench |
 | PFD reset pulse (ps) | 200 to 350 | 263.08 | 334.58 | 211.62 | schematic | pfd bench |
-| Change of vctrl or vcref 1 us after standby ends, -40 C (mV) | at most 5 (project row) | 0.2629 | 0.1122 | 0.4442 | schematic, pump and OTAs extracted | wake bench |
-| Change of vctrl or vcref 1 us after standby ends, 125 C (mV) | at most 5 (project row) | 0.4392 | 0.2541 | 0.6853 | schematic, pump and OTAs extracted | wake bench |
-| Band hold over temperature and supply (%) | at least 0 (project row) | -3.40 | -12.59 | -1.39 | schematic | drift bench |
-| Band covering 320 and 480 MHz at each temperature and supply end (%) | at least 0 (project row) | 8.15 | 3.06 | 7.75 | schematic | drift bench |
-| Supply pushing at 480 MHz, vctrl following vdd (MHz/V) | at most 60 (project row) | 217.2 | 269.3 | 203.6 | schematic | vco bench |
-| Supply pushing at 480 MHz, vctrl held to ground (MHz/V) |  | 595.9 | 578.5 | 587.3 | schematic | vco bench |
-| Spur from 5 mV of ripple at a 20 MHz reference (dBc) |  | -31.32 | -29.46 | -31.89 | schematic | vco bench |
-| Jitter from 10 nV/sqrt(Hz) of white supply noise (ps rms) |  | 0.909 | 1.239 | 0.818 | model (estimate) | model bench, noise budget |
+| Change of vctrl or vcref 1 us after standby ends, -40 C (mV) | at most 5 (project row) | 0.2629 | 0.1121 | 0.4442 | schematic, pump and OTAs extracted | wake bench |
+| Change of vctrl or vcref 1 us after standby ends, 125 C (mV) | at most 5 (project row) | 0.4392 | 0.2540 | 0.6852 | schematic, pump and OTAs extracted | wake bench |
+| Ring error over the wake count's first two cycles, -40 C (%) | -1 to 1 (project row) | 0.128 | 0.039 | 0.288 | schematic, pump and OTAs extracted | wake bench |
+| Ring error over the wake count's first two cycles, 125 C (%) | -1 to 1 (project row) | 0.080 | -0.056 | 0.427 | schematic, pump and OTAs extracted | wake bench |
+| Band hold over temperature and supply (%) | at least 0 (project row) | -8.29 | -11.14 | -3.70 | schematic | drift bench |
+| Band covering 320 and 480 MHz at each temperature and supply end (%) | at least 0 (project row) | 7.68 | 6.11 | 5.13 | schematic | drift bench |
+| Supply pushing at 480 MHz, vctrl following vdd (MHz/V) | at most 60 (project row) | 216.6 | 269.3 | 204.7 | schematic | vco bench |
+| Supply pushing at 480 MHz, vctrl held to ground (MHz/V) |  | 595.9 | 579.4 | 588.5 | schematic | vco bench |
+| Spur from 5 mV of ripple at a 20 MHz reference (dBc) |  | -31.35 | -29.46 | -31.84 | schematic | vco bench |
+| Jitter from 10 nV/sqrt(Hz) of white supply noise (ps rms) |  | 0.903 | 1.238 | 0.772 | model (estimate) | model bench, noise budget |
 | Pump phase offset, sigma of 20 mismatch samples (ps) | at most 20 | 4.97 | | | schematic, pump and OTAs extracted | pump bench |
 | Failed cases of the logic bench | 0 | 0 | | | model and RTL | logic bench |
 | Cases of the logic bench | at least 6 | 67 | | | model and RTL | logic bench |
 | Outputs unknown after reset | 0 | 0 | | | model and RTL | logic bench |
 | Core controls off their reference edge, rst_n to the first search count (project row) | 0 | 0 | | | schematic, pump and OTAs extracted, routed logic co-simulated | top_start bench |
-| First search count on the top level, band 4 | | 172 | | | schematic, pump and OTAs extracted, routed logic co-simulated | top_start bench |
+| First search count on the top level, band 4 | | 165 | | | schematic, pump and OTAs extracted, routed logic co-simulated | top_start bench |
 | Routing violations of torpor_ctrl | 0 | 0 | | | OpenROAD flow | flow bench |
 | Worst setup slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.0312 | | | OpenROAD flow | flow bench |
 | Worst hold slack, slow and fast libraries, 5 % derate (ns) | at least 0 | 0.0463 | | | OpenROAD flow | flow bench |
 | Standby power of torpor_ctrl, 20 MHz reference (uW) | | 20.73 | | | routed torpor_ctrl with SPEF, typical library, clock gate's output still | flow bench |
 | Standby power of torpor_ctrl, 30 MHz reference (uW) | | 30.93 | | | routed torpor_ctrl with SPEF, typical library, clock gate's output still | flow bench |
 | Standby current of the whole IP, core and logic, 20 MHz reference (uA) | stretch, under 50 (typical) | 39.70 | | | core: schematic, pump and OTAs extracted; logic: routed torpor_ctrl with SPEF, typical library, clock gate's output still | loop bench standby run at 20 MHz and flow bench |
-| Standby current of the whole IP, core and logic, 30 MHz reference (uA) | stretch, under 50 (typical) | 48.34 | | | core: schematic, pump and OTAs extracted; logic: routed torpor_ctrl with SPEF, typical library, clock gate's output still | loop bench standby run at 30 MHz and flow bench |
+| Standby current of the whole IP, core and logic, 30 MHz reference (uA) | stretch, under 50 (typical) | 48.33 | | | core: schematic, pump and OTAs extracted; logic: routed torpor_ctrl with SPEF, typical library, clock gate's output still | loop bench standby run at 30 MHz and flow bench |
 
 Rows of the specification that are not met or not built yet are listed, with
 their reasons, in `signoff/pending`, which CI prints. Of the rows measured so
@@ -131,7 +133,7 @@ phase error drifts by a few picoseconds a cycle over its ten cycles. The rows of
 error are the settling run's, as the specification allows for the split loop.
 
 Three plots are made by `tools/plots.py` (`make plots`) from a sign-off run.
-The ones below come from the clean-clone CI run of commit 6672263.
+The ones below come from the clean-clone CI run of commit 952aa9a.
 ![Tuning curves](doc/plots/tuning_curves.png)
 ![Lock transient](doc/plots/lock_transient.png)
 ![Phase noise by source](doc/plots/phase_noise.png)
@@ -372,7 +374,7 @@ Every command bench prints `bench_cpu_s`, the CPU seconds of its own process
 and of every simulation it ran. The plain decks (pfd, divider, bias) print no
 CPU figure, and their runs are counted in the total only. The following table
 gives the figures for each bench and corner in the clean-clone CI run of commit
-6672263, with the model bench's relock runs at 125 C, the pump bench's 20
+952aa9a, with the model bench's relock runs at 125 C, the pump bench's 20
 mismatch samples and its runs at -40 C and 125 C, and the wake bench's six
 runs (every corner at -40 C and 125 C) under other runs.
 
@@ -380,30 +382,31 @@ runs (every corner at -40 C and 125 C) under other runs.
 |---|---|---|---|---|---|
 | bias | no figure | no figure | no figure | | |
 | divider | no figure | no figure | no figure | | |
-| drift | 117 | 108 | 123 | 0 | 348 |
-| flow | 415 |  |  | 0 | 415 |
+| drift | 120 | 110 | 124 | 0 | 354 |
+| flow | 420 |  |  | 0 | 420 |
 | logic | 35 |  |  | 0 | 35 |
-| loop | 401 | 372 | 412 | 0 | 1185 |
-| model | 217 | 216 | 241 | 326 | 1000 |
+| loop | 382 | 342 | 418 | 0 | 1142 |
+| model | 292 | 287 | 313 | 564 | 1456 |
 | pfd | no figure | no figure | no figure | | |
-| pump | 13 | 12 | 13 | 312 | 350 |
-| top_start | 910 |  |  | 0 | 910 |
-| vco | 179 | 172 | 188 | 0 | 539 |
-| wake |  |  |  | 156 | 156 |
-| all benches | | | | | 4938 |
+| pump | 12 | 12 | 14 | 312 | 350 |
+| top_start | 879 |  |  | 0 | 879 |
+| vco | 180 | 175 | 189 | 0 | 544 |
+| wake |  |  |  | 925 | 925 |
+| all benches | | | | | 6105 |
 
-In that run `make signoff` took 2,278 seconds of wall time (38 minutes) on 8
-cores and 6,909 CPU seconds (6,842 user and 67 system), as `.ci/run` prints
-them, and the whole of `.ci/run` 2,281 seconds. The machine also ran `make
-top`, `make crossings`, `make standby` and `make loop-long` at a lower
-priority during that run, so its wall time is longer than the run alone
-would take. A second clean-clone CI run, on commit 7eb7e28, whose changes after
-6672263 are the top bench's lock run, the results table's tool and
-documents, printed the same figures in 2,414 seconds of wall time and 7,794
-CPU seconds. The two configurations run side by side. The spec check of the
-analog core took 1,573 seconds and its three faults 238 seconds, while the
-drawn cells' configuration passed beside them. The top_start bench, new in
-this run, takes 910 CPU seconds at typical, the longest of any bench. The
+In that run `make signoff` took 2,728 seconds of wall time (45 minutes) on 8
+cores and 8,294 CPU seconds (8,214 user and 80 system), as `.ci/run` prints
+them, and the whole of `.ci/run` 2,733 seconds. The machine also ran the top
+level's relock at typical and fast, `make top`, and for their first minutes
+`make ripple` and `make crossings`, during that run, so its wall time is
+longer than the run alone would take. The clean-clone CI run of commit
+6672263, before the wake bench restarted the ring and the model bench ran
+the ring's wake, took 2,278 seconds and 6,909 CPU seconds beside other runs
+at a lower priority. The wake bench's ring restart adds about 140 CPU seconds
+to each of its six runs, and the model bench's wake run about 70 CPU seconds
+to each of its runs. The spec check of the
+analog core took 1,893 seconds and its three faults 395 seconds, while the
+drawn cells' configuration passed beside them. The top_start bench takes 879 CPU seconds at typical, the longest of any bench. The
 clean-clone CI run of commit c4c02c4 took 986 seconds of wall time and 5,624
 CPU seconds, that of commit 730dbd3, before the pump's repair and the logic's
 clock gate, 947 seconds and 5,803 CPU seconds, and that of commit d6b83c1,
