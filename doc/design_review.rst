@@ -623,6 +623,12 @@ that will.
        -14.63 %, so it was not landed. The IP's top level now has separate
        supplies for the core (vdda, vssa) and the logic (vddd, vssd), so
        the logic's switching can be kept off the ring's supply.
+       In the clean-clone CI run of 952aa9a the row reads 216.6 / 269.3 /
+       204.7 MHz/V. The transistor loop at typical with 5 mV at 30 MHz on
+       the core's vdd gave a reference spur of -35.8 dBc against -85.7 dBc
+       without, and -34.87 dBc predicted from the bench's gain at a 30 MHz
+       reference (``make ripple`` on 952aa9a, document "torpor-clock
+       reference-rate supply ripple").
      - Row ``supply_pushing`` at the three corners in CI, listed unmet in
        ``signoff/pending`` with its best figure; the datasheet's port table.
    * - G4
@@ -630,8 +636,16 @@ that will.
        overlap at ss, 125 C, 1.14 V with the fast passives (3.64 %) stay
        unmet, the first mostly from the supply step of G3.
      - Lock not held while the die warms; a band gap at a crossing
-     - Not fixed, because the supply repair of G3 did not land. Both stay in
-       ``signoff/pending`` with their attempts.
+     - The band hold is not fixed, because the supply repair of G3 did not
+       land, and stays in ``signoff/pending`` with its attempts. The wake's
+       repair of G9 took away a leakage offset that had slowed I0 most at
+       the hot end, so the hold now reads -8.29 / -11.14 / -3.70 % (drift
+       bench, clean-clone CI run of 952aa9a). With I0 at 32 ibias the overlap
+       at slow_fast_passives is 5.56 % (vco bench on a70197c, whose circuits
+       are those of 952aa9a, document "torpor-clock block benches at the
+       range crossings", section 11). A band plan for 40 fF more on each ring
+       node was tried and not landed (failure note "Band plan for the ring's
+       wiring margin").
      - Drift bench rows at the three corners in CI; vco bench at the six
        crossings (``make crossings``).
    * - G10
@@ -649,6 +663,9 @@ that will.
        8.75 / 10.51 / 6.21 ps against at most 15 (model bench on c0454fa,
        schematic with the pump and OTAs extracted; failure note "Noise
        budget without the supply, and ring flicker from the kicks' mean").
+       After the wake repair of G9 the jitter is 9.267 / 11.469 / 6.847 ps
+       (clean-clone CI run of 952aa9a), and the stretch of 10 ps is missed
+       at slow.
      - Model bench figures ``jitter_supply_ps``, ``supply_gain_mhz_per_v``,
        ``isf_dc_mean`` and ``isf_kick_mean`` at the three corners, and row
        ``jitter`` in CI.
@@ -658,19 +675,26 @@ that will.
        after kick falls, and +3.58 % over the wake check's 32 cycles at
        fast and 125 C, past the wake check's 7 counts.
      - The relock row without search fails on transistors
-     - Not fixed. The cause was found: the large mirror gates draw their
-       leakage through the filters' 400 k to 800 k resistors, which holds
-       each filtered node a few mV off its diode (p0f 6.7 mV at typical and
-       17.1 mV at fast, 125 C), and kick's bypass clears that offset.
-       Resistors an eighth as long woke the ring within 0.1 % at every
-       corner and both temperature ends, but the filters' poles rose to
-       250 to 640 kHz and the jitter estimate to 16.2 ps at typical and
-       19.2 ps at slow, so the change was withdrawn (failure note "Ring
-       fast after a wake while the bias filters recover"). The wake bench's
-       ring restart is measured over the wake check's own 32 cycles.
-     - ``make standby-ring`` (bench ``wake_ring``) at every corner at -40 C
-       and 125 C, outside CI; pending rows ``wake_ring_error`` and
-       ``standby_transistor_relock``.
+     - Fixed. The large mirror gates draw their leakage through the
+       filters' resistors, which held p0f 6.7 mV (typical) to 17.1 mV
+       (fast, 125 C) off its diode, and kick's bypass cleared that offset.
+       R6 is now 96 um with C18 eight 80 um squares, so the I0 filter keeps
+       its 30 kHz pole and the offset falls eightfold. While kick is high,
+       three more of M6 and M7 run beside the reference diode (M42, M44) so
+       C18 slews from vdd within the kick, and an always-on M46 gives M6 the
+       boost switch's drain drop, so p0 does not move when the boost ends.
+       I0 is 32 ibias (34 before), because the offset had held the fast
+       corner's lowest band down, and the model's cold start at ff and 125 C
+       otherwise left the pump's compliance. The wake bench now restarts the
+       ring: -0.056 to +0.427 % over the count's first two cycles at every
+       corner at -40 C and 125 C (clean-clone CI run of 952aa9a). The model
+       bench measures the ring's error after a wake at each corner and the
+       model's ring carries it over the wake check's count (failure note
+       "Ring fast after a wake while the bias filters recover", sections 6
+       and 7).
+     - Row ``wake_ring_error`` at the three corners and both temperature
+       ends in CI; ``make standby-ring`` over the whole 32-cycle count;
+       ``make top-relock`` on the co-simulated top level.
    * - G8
      - The top level could not run with its logic as transistor-level kit
        cells: the operating point took about 27 CPU minutes and 2.4 us of
