@@ -1414,29 +1414,30 @@ from its schematic).
      - Slow
      - Run
    * - Settling run, last 16 cycles of the acquisition (ps)
-     - -8.50
-     - -19.82
-     - loop bench, clean-clone CI run of 6672263
+     - -9.05
+     - -20.58
+     - loop bench, clean-clone CI run of 952aa9a
    * - Whole transistor loop, cycles 60 to 75 in lock (ps)
-     - -4.02
-     - -10.37
-     - ``make loop-long`` on a clean clone of 6672263
+     - -6.78
+     - -10.87
+     - ``make loop-long`` on a clean clone of 240308d
    * - Whole transistor loop, spread over those cycles (ps)
-     - 7.20
-     - 5.21
-     - ``make loop-long`` on a clean clone of 6672263
+     - 4.93
+     - 5.96
+     - ``make loop-long`` on a clean clone of 240308d
 
-The settling run's error grew with C1 at 71 pF, because the lower zero
-settles more slowly within its fixed 110 cycles, while the whole loop held in
+The circuits of 240308d are those of 952aa9a. On 6672263, before the wake's
+repair of vco_bias, the whole loop gave -4.02 and -10.37 ps. The settling
+run's error grew with C1 at 71 pF, because the lower zero settles more slowly within its fixed 110 cycles, while the whole loop held in
 lock for 60 cycles settles near the earlier figures (-4.28 and -8.38 ps on
-the netlists of 1f698b7). The runs took 755 and 655 CPU seconds.
+the netlists of 1f698b7). The runs of 240308d took 769 and 668 CPU seconds.
 
 7. Plots
 ========
 
 The tuning curves, the lock transient and the phase noise were made by
 ``tools/plots.py`` (``make plots``) from the clean-clone CI run of commit
-c4c02c4, the run of section 5.
+952aa9a, the run of section 5.
 
 The tuning curves of every band at each corner come from the vco bench
 (schematic).
