@@ -1630,10 +1630,9 @@ The logic's own supply current is not simulated.
 The first part of the run, from rst_n to the end of the first band search
 count, is the sign-off bench ``top_start``. The following table gives the
 first change of each control at the core's pin, counted in rising reference
-edges after rst_n rises, and the first count (``signoff sim`` of bench
-``top_start`` at typical on commit 7537f06, 1,020 CPU seconds). The same
-bench in the clean-clone CI run of 6672263 put every control on its edge
-and counted 172, in 910 CPU seconds.
+edges after rst_n rises, and the first count (bench ``top_start`` in the
+clean-clone CI run of 952aa9a, 879 CPU seconds). The model's first count at
+the same corner is 166.
 
 .. list-table:: Controls from reset to the first search count (typical, core from the schematic with the pump and OTAs extracted)
    :header-rows: 1
@@ -1662,12 +1661,13 @@ and counted 172, in 910 CPU seconds.
    * - First count, band 4
      - lands
      - 139
-     - 172 (173 at a 50 ps step limit)
+     - 165 (166 at a 50 ps step limit)
 
 ``make top`` runs on from there to lock and 20 cycles beyond. The following
 table compares it with the real-number model's cold start at 30 MHz, fitted
-in the same bench to the corner's block runs (``make top`` at typical on the
-netlists of commit c0454fa, 4,702 CPU seconds).
+in the same bench to the corner's block runs (``make top`` at typical on a
+clean clone of commit 240308d, whose circuits are those of 952aa9a,
+3,994 CPU seconds).
 
 .. list-table:: Reset to lock on the top level against the model (typical, 30 MHz reference)
    :header-rows: 1
@@ -1677,35 +1677,35 @@ netlists of commit c0454fa, 4,702 CPU seconds).
      - Top level (transistor core, co-simulated logic)
      - Model (real-number)
    * - Count 1, band 4
-     - 173
-     - 171
+     - 166
+     - 166
    * - Count 2, band 2
-     - 227
-     - 225
+     - 219
+     - 219
    * - Count 3, band 1
-     - 270
-     - 268
+     - 259
+     - 260
    * - Count 4, band 2 (the neighbour)
-     - 227
-     - 225
+     - 219
+     - 219
    * - Band kept
      - 1
      - 1
    * - Lock after rst_n (us)
-     - 10.851
-     - 10.717
+     - 9.818
+     - 9.850
 
-On the final netlists (``make top`` on a clean clone of commit 6672263, with
-bias_gen's rsil share and C1 at 71 pF) the counts are the same, band 1 is
-kept again, and lock comes 11.118 us after rst_n against the model's
-10.917 us, in 4,738 CPU seconds. The rest of this section describes the
-run on c0454fa. The preset opens on reference edge 272 after rst_n, div4_rstb and div_rstb
-rise on edge 274 and pfd_rst falls on edge 277. The first fb edge comes
-2.7 ns before its reference edge, because band 1 runs about 5 % fast at
-vmid, and the error grows to 6.95 ns before the loop turns it. It then decays
-with a time constant of about 0.54 us. Lock is declared on edge 326, 16
-cycles after the error first fits the lock window, while fb still leads by
-about 0.7 ns. The phase error is 117 ps 0.87 us later, at the end of the
-run, and vctrl is 0.665 V. The run was not carried on to the settled static
-phase error, which the settling run and ``make loop-long`` give. cal_fail
-stays low.
+The preset opens on reference edge 273 after rst_n, div4_rstb rises on edge
+275, div_rstb on edge 276 and pfd_rst falls on edge 279, and lock is declared
+on edge 295. The bench also read a count of 475 on edge 227, between the
+second and third counts: the register port read the count's low byte (219)
+before the third count landed and its high byte after, which is a torn read
+of the two 8-bit count registers that software must avoid by reading the
+high byte again. Over the 19 cycles after lock the phase error averages
+-756 ps with a spread of 555 ps, because lock is declared while the
+acquisition still settles inside the lock window, as on the earlier
+netlists. vctrl is then 0.620 V. The settled static phase error is given by
+the settling run and ``make loop-long``. cal_fail stays low. On the netlists
+of 6672263, before the wake's repair of vco_bias, the counts were
+173/227/270/227 against the model's 171/225/268/225 and lock came at
+11.118 us against 10.917 us.
