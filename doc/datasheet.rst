@@ -1493,10 +1493,12 @@ The drawn cells are shown below. The pictures are made by
 Relock time was mapped against hold time with the real-number model, fitted
 at each corner and temperature to block runs with the pump and OTAs
 extracted, and with the leakage onto the filter taken from the whole core in
-its standby state (``make standby``). Relock stays between 4.6 and 5.7 us with
-no band search until droop moves the ring about 2.6 % from its lock
-frequency. The wake check then searches, and relock takes 14.7 to 17.8 us.
-The following table gives the hold at which the first search occurs.
+its standby state (``make standby`` on a clean clone of commit 952aa9a).
+Relock stays between 4.625 and 4.875 us with no band search up to 300 us of
+hold at every corner and both temperature ends, until droop moves the ring
+about 2.6 % from its lock frequency. The wake check then searches, and relock
+takes 14.4 to 18.3 us. The following table gives the hold at which the first
+search occurs.
 
 .. list-table:: Hold time that forces a band search, at 20 MHz (model, make standby)
    :header-rows: 1
@@ -1508,33 +1510,38 @@ The following table gives the hold at which the first search occurs.
      - First hold with a search
    * - typical
      - -40
-     - 0.114
-     - 321.9 ms
+     - 0.0879
+     - 424.9 ms
    * - typical
      - 125
-     - 6.02
-     - 5.85 ms
+     - 2.79
+     - 14.1 ms
+   * - slow
+     - -40
+     - 0.00809
+     - 3.144 s
    * - slow
      - 125
-     - 5.74
-     - 8.643 ms
+     - 2.64
+     - 13.68 ms
    * - fast
      - -40
-     - 0.091
-     - 308.6 ms
+     - 0.108
+     - 357 ms
    * - fast
      - 125
-     - 6.72
-     - 5.4 ms
+     - 2.05
+     - 22.99 ms
 
-At the slow process and -40 C the model could not be fitted, because the
-filter deck found no operating point, so no figure is given there. The
-frequency error at the wake after 100 us of hold is -0.004 % at -40 C and
--0.027 % at 125 C (typical, model). One wake at typical, 125 C and 100 us was
-run on the transistor core and gave the same count of 256 with an error of
-+0.213 %, because vco_bias is still recovering from kick when the count is
-taken. The relock itself was not run on transistors. Relock against hold
-time is plotted in section 7.
+The frequency error at the wake after 10 us of hold is within -0.030 to
++0.045 % at every corner and both temperature ends (model). One wake at
+typical, 125 C and 100 us was run on the transistor core and gave a count of
+256 against the model's 257, with an error of +0.150 % against +0.031 %. The
+ring restart on the transistor core over the wake check's 32 cycles is
+within -0.105 to +0.282 % of the held ring at every corner at -40 C and
+125 C (``make standby-ring``, schematic, pump and OTAs extracted). The
+relock on the co-simulated top level is given in section 8.4. Relock against
+hold time is plotted in section 7.
 
 8.2 Range crossings
 -------------------

@@ -286,3 +286,15 @@ model itself runs about 7.5 ms of simulated time per CPU second.
 | fast | +1.942 | +3.587 |
 
 The fast corner at 125 C wakes about 3.6 % fast, which a wake check reads as a count near 265, past its 7 counts, so that wake would search again. This is listed in `signoff/pending` (wake_ring_error). The target then stopped in `tools/standby_plot.py`, because at fast and -40 C the leakage fitted through vctrl and 50 mV either side changes sign before the 32.4 mV of droop at the model's first search, so the leakage-following estimate of that hold is not defined there. The plot of relock against hold time in the datasheet is therefore still the one of the earlier run.
+
+## 9. Run after the wake's repair
+
+`make standby` was run again on a clean clone of commit 952aa9a, whose vco_bias has the short I0 filter resistor, the eight-fold C18 and the kick boost, with I0 at 32 ibias (failure note "Ring fast after a wake while the bias filters recover", sections 6 and 7; schematic, pump and OTAs extracted). The model now carries the ring's error after a wake that its bench measures at each corner. Every corner and temperature pair up to 300 us of hold relocked in 4.625 to 4.875 us with no band search and a wake count of 256 to 258. The transistor wake at typical, 125 C and 100 us gave a count of 256 and a frequency error of +0.150 % (model: 257 and +0.031 %), and the ring restart over the wake check's 32 cycles gave the figures below.
+
+| Corner | wake_ring_error_pct at -40 C | at 125 C |
+|---|---|---|
+| typical | +0.042 | -0.003 |
+| slow | -0.027 | -0.105 |
+| fast | +0.167 | +0.282 |
+
+The worst, +0.282 % at fast and 125 C, is a count about 0.7 above 256, well inside the wake check's 7 counts. The plot step passed this time, so the plot of relock against hold time in the datasheet is from this run. The ring restarts took 487 to 739 CPU seconds each.
