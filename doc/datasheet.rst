@@ -1716,3 +1716,49 @@ the settling run and ``make loop-long``. cal_fail stays low. On the netlists
 of 6672263, before the wake's repair of vco_bias, the counts were
 173/227/270/227 against the model's 171/225/268/225 and lock came at
 11.118 us against 10.917 us.
+
+8.4 Standby and relock on the top level
+---------------------------------------
+
+The same top level was run at 125 C through standby, the wake and the relock
+(``make top-relock``, ``benches/top.py relock``, outside CI, on a clean clone
+of commit 240308d, whose circuits are those of 952aa9a). The reference runs
+at 30 MHz. The IP locks from rst_n as in section 8.3, holds lock for 8
+cycles, and standby is then held for 150 cycles (5 us). When standby falls,
+the wake check counts and the loop is released and locks again. The register
+port reads the status, band and count registers throughout, and the model's
+relock at the same corner and reference, after the same hold, is run in the
+same bench. The following table gives the run at fast.
+
+.. list-table:: Standby and relock on the top level at 125 C against the model (30 MHz reference, 5 us of standby)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Top level, fast (transistor core, co-simulated logic)
+     - Model, fast
+   * - Band chosen at the cold start
+     - 4
+     - 4
+   * - Cold start to lock (us)
+     - 10.218
+     - 10.117
+   * - Droop of vctrl over the standby (mV)
+     - 2.249
+     - 1.037
+   * - Wake check's count
+     - 256
+     - 257
+   * - Band searches after the wake
+     - 0
+     - 0
+   * - Standby's fall to lock (us)
+     - 3.085
+     - 3.117
+
+The wake's controls came on the third reference edge after standby fell,
+kick fell 24 cycles later, and the divider and the PFD were released on
+edges 73 to 77, as the logic bench expects. The core drew 139.4 uA in
+standby at fast and 125 C with the reference running. The phase error over
+the 19 cycles after the relock averages 31.8 ps with a spread of 53.1 ps.
+The run took 6,996 CPU seconds.
