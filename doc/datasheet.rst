@@ -1756,9 +1756,9 @@ same bench. The following table gives the run at fast.
      - 3.085
      - 3.117
 
-The wake's controls came on the third reference edge after standby fell,
-kick fell 24 cycles later, and the divider and the PFD were released on
-edges 73 to 77, as the logic bench expects. The core drew 139.4 uA in
+vco_en, pump_en and kick rose on the third reference edge after standby
+fell and kick fell on edge 27. After the wake check, div4_rstb fell on edge
+73, div_rstb rose on edge 74 and pfd_rst fell on edge 77. The core drew 139.4 uA in
 standby at fast and 125 C with the reference running. The phase error over
 the 19 cycles after the relock averages 31.8 ps with a spread of 53.1 ps.
 The run took 6,996 CPU seconds.
