@@ -298,3 +298,65 @@ The fast corner at 125 C wakes about 3.6 % fast, which a wake check reads as a c
 | fast | +0.167 | +0.282 |
 
 The worst, +0.282 % at fast and 125 C, is a count about 0.7 above 256, well inside the wake check's 7 counts. The plot step passed this time, so the plot of relock against hold time in the datasheet is from this run. The ring restarts took 487 to 739 CPU seconds each.
+
+## 10. Relock of the whole IP on transistors
+
+The whole IP was taken through lock, standby, the wake check and the relock
+with `make top-relock`, which runs bench `top_relock` of `signoff/top.toml`
+(`benches/top.py relock`) as `signoff sim signoff/top.toml top_relock --corner
+typical,fast --at temp=125 -j 2 --out build/top_relock`. pll_core is
+simulated on transistors from its schematic netlists with the pump,
+ota_replica and ota_follower extracted (capacitance only), and torpor_ctrl is
+its routed netlist on the kit's cell models, co-simulated in Icarus through
+d_cosim as in `make top`.
+
+The reference runs at 30 MHz from the start. rst_n rises at 200 ns, the IP
+searches and locks, and standby rises on the falling reference edge 8 cycles
+after lock. Standby is held for 150 cycles (5 us) and falls on a falling edge.
+The register port reads the status, band and count registers in turn, one a
+cycle, except in standby, when the address stays at the status register so
+that the clock gate shuts as it would with the port idle. The run stops 20
+cycles after lock rises again, and gives up 660 cycles after the wake
+otherwise. The step limit is 50 ps throughout. The model's relock was run in
+the same bench at the same corner, with the same reference and standby time,
+on parameters fitted to that corner's block runs. The model enters standby 32
+cycles after its lock. Both take the droop from the second reference edge in
+standby to the wake.
+
+The runs were made in a clone at commit b4c0f11, which carries this bench on
+commit 4bf1f05 (both vco_bias repairs), the same circuits and decks as main's
+240308d. The following table gives the figures of both corners at 125 C.
+Relock is timed from standby's fall to lock.
+
+| Figure | fast, transistor top level | fast, model | typical, transistor top level | typical, model |
+|---|---|---|---|---|
+| Lock from rst_n (us) | 10.218 | 10.117 | 11.418 | 11.317 |
+| Band | 4 | 4 | 2 | 2 |
+| Wake count | 256 | 257 | 256 | 256 |
+| Band search after the wake | none | none | none | none |
+| vctrl droop over the hold (mV) | +2.249 | +1.037 | +2.759 | +1.523 |
+| Relock (us) | 3.085 | 3.117 | 3.285 | 3.083 |
+| Static phase error over the 19 cycles after relock (ps) | 31.8 | | -45.7 | |
+| CPU of the transistor run (s) | 6987 | | 7423 | |
+
+At both corners every control of the core changed on the edge that the logic
+sets. bias_en, vco_en and pump_en fell, hold rose and lock fell on the third
+reference edge after standby rose, and the status register read the standby
+state. After the wake bias_en, vco_en and pump_en rose and hold fell on the
+third edge, kick fell 24 edges later, and the divider was released on edge 74
+at fast. The wake check counted 256 at both corners and the loop closed
+without a band search, so the relocks of 3.085 us (fast) and 3.285 us
+(typical) meet the 6 us limit, within 7 % of the model's. In standby vcref and vctrl move towards each other through R1 (vcref
+-1.546 mV, vctrl +2.249 mV at fast, -1.272 and +2.759 mV at typical), because the loop was still settling when
+standby rose: the static phase error over the 7 cycles before standby was
+526 ps at fast and 604 ps at typical, against 31.8 ps over the 19 cycles after
+the relock. The model holds the filter without that settling, so its droop is
+smaller. With the reference running, pll_core drew 139.4 uA in standby at fast
+and 106.4 uA at typical, both at 125 C. At typical the register reads also
+gave a fourth search count of 23, a read that took the count's low byte
+before the register changed and its high byte after, between the true counts
+279 and 236.
+
+The CPU time of the fast run splits into 4761 s to the first lock, 802 s for
+8 locked cycles and the 5 us of standby, 1651 s from the wake to lock and
+499 s for the last 20 cycles. The typical run took 4937, 883, 1806 and 519 s.
