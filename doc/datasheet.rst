@@ -1721,44 +1721,65 @@ of 6672263, before the wake's repair of vco_bias, the counts were
 ---------------------------------------
 
 The same top level was run at 125 C through standby, the wake and the relock
-(``make top-relock``, ``benches/top.py relock``, outside CI, on a clean clone
-of commit 240308d, whose circuits are those of 952aa9a). The reference runs
+(``make top-relock``, ``benches/top.py relock``, outside CI, in a clone at
+commit b4c0f11, whose circuits and decks are those of 240308d and 952aa9a). The reference runs
 at 30 MHz. The IP locks from rst_n as in section 8.3, holds lock for 8
 cycles, and standby is then held for 150 cycles (5 us). When standby falls,
 the wake check counts and the loop is released and locks again. The register
 port reads the status, band and count registers throughout, and the model's
 relock at the same corner and reference, after the same hold, is run in the
-same bench. The following table gives the run at fast.
+same bench. The following table gives both corners.
 
 .. list-table:: Standby and relock on the top level at 125 C against the model (30 MHz reference, 5 us of standby)
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 28 18 18 18 18
 
    * - Figure
-     - Top level, fast (transistor core, co-simulated logic)
-     - Model, fast
+     - fast, top level
+     - fast, model
+     - typical, top level
+     - typical, model
    * - Band chosen at the cold start
      - 4
      - 4
+     - 2
+     - 2
    * - Cold start to lock (us)
      - 10.218
      - 10.117
+     - 11.418
+     - 11.317
    * - Droop of vctrl over the standby (mV)
      - 2.249
      - 1.037
+     - 2.759
+     - 1.523
    * - Wake check's count
      - 256
      - 257
+     - 256
+     - 256
    * - Band searches after the wake
+     - 0
+     - 0
      - 0
      - 0
    * - Standby's fall to lock (us)
      - 3.085
      - 3.117
+     - 3.285
+     - 3.083
+
+The top level's droop is about twice the model's, because the loop was still
+settling when standby rose 8 cycles after lock (a phase error of 526 ps at
+fast and 604 ps at typical), so vcref and vctrl move towards each other
+through R1 during the hold.
 
 vco_en, pump_en and kick rose on the third reference edge after standby
 fell and kick fell on edge 27. After the wake check, div4_rstb fell on edge
-73, div_rstb rose on edge 74 and pfd_rst fell on edge 77. The core drew 139.4 uA in
-standby at fast and 125 C with the reference running. The phase error over
-the 19 cycles after the relock averages 31.8 ps with a spread of 53.1 ps.
-The run took 6,996 CPU seconds.
+73, div_rstb rose on edge 74 and pfd_rst fell on edge 77 at fast. The core
+drew 139.4 uA (fast) and 106.4 uA (typical) in standby at 125 C with the
+reference running. The phase error over the 19 cycles after the relock
+averages 31.8 ps (fast) and -45.7 ps (typical). The runs took 6,996 and
+7,423 CPU seconds. Further detail is in "torpor-clock standby
+characterisation", section 10.
