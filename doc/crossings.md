@@ -242,7 +242,7 @@ With the wiring, the top band misses 480 MHz by 37.3 MHz at slow_cold and by 4.9
 
 ## 12. Run after the wake's repair
 
-`make crossings` was run again on a clean clone of commit 952aa9a, whose vco_bias has the short I0 filter resistor, the eight-fold C18, the kick boost and I0 at 32 ibias, and whose model carries the ring's error after a wake. The table below gives the rows nearest their limits from the blocks and model runs (schematic, pump and OTAs extracted, loop rows from the model fitted to those runs). Every row held at every crossing except supply_pushing, which is listed as pending, and the jitter stretch.
+`make crossings` was run again on a clean clone of commit 952aa9a, whose vco_bias has the short I0 filter resistor, the eight-fold C18, the kick boost and I0 at 32 ibias, and whose model carries the ring's error after a wake. The table below gives the rows nearest their limits from the blocks, mismatch and model runs (schematic, pump and OTAs extracted, loop rows from the model fitted to those runs). Every row held at every crossing except supply_pushing, which is listed as pending, and the jitter stretch.
 
 | Row | Limit | Worst crossing | Figure |
 |---|---|---|---|
@@ -254,6 +254,7 @@ With the wiring, the top band misses 480 MHz by 37.3 MHz at slow_cold and by 4.9
 | pfd_reset_low, pfd_reset_high (ps) | 200 to 350 | fast_slow_passives, slow_cold | 234.32, 339.07 |
 | hold_leakage at 125 C (nA) | at most 5 | slow_fast_passives | 0.2134 |
 | pump_mismatch at 125 C (%) | at most 2 | fast_slow_passives | 1.633 |
+| phase_error_mismatch, sigma of 20 samples (ps) | at most 20 | slow_cold | 9.97 |
 | bias_standby (uA) | at most 20 | fast_hot_low | 18.77 |
 | bandwidth_low (MHz) | at least 0.7 | slow_cold | 0.724 |
 | bandwidth_high (MHz) | at most 2.0 | fast_hot_low | 1.714 |
@@ -262,4 +263,4 @@ With the wiring, the top band misses 480 MHz by 37.3 MHz at slow_cold and by 4.9
 | cold_start (us) | at most 20 | slow_cold | 16.525 |
 | relock at 125 C (us), searches | at most 6, none | slow_cold | 4.875, none |
 
-The band overlap at slow_fast_passives is met for the first time, because with I0 at 32 ibias the ring runs at a lower current, where its frequency follows the current more closely. The jitter at slow_cold rose from 12.562 to 13.492 ps, as it did at the sign-off corners (9.267 / 11.469 / 6.847 ps against 8.852 / 11.021 / 6.118 ps in the clean-clone CI runs of 952aa9a and 6672263).
+The band overlap at slow_fast_passives is met for the first time, because with I0 at 32 ibias the ring runs at a lower current, where its frequency follows the current more closely. The jitter at slow_cold rose from 12.562 to 13.492 ps, as it did at the sign-off corners (9.267 / 11.469 / 6.847 ps against 8.852 / 11.021 / 6.118 ps in the clean-clone CI runs of 952aa9a and 6672263). The pump_alone run of the same target was still running when this section was written, so its pump_offset figures on 952aa9a are not given here.
