@@ -253,6 +253,7 @@ With the wiring, the top band misses 480 MHz by 37.3 MHz at slow_cold and by 4.9
 | bias_pole (MHz) | at least 100 | fast_hot_low_slow_passives | 142.9 |
 | pfd_reset_low, pfd_reset_high (ps) | 200 to 350 | fast_slow_passives, slow_cold | 234.32, 339.07 |
 | hold_leakage at 125 C (nA) | at most 5 | slow_fast_passives | 0.2134 |
+| pump_offset (ps) | within +-25 | slow_fast_passives | -16.80 (greatest 11.75) |
 | pump_mismatch at 125 C (%) | at most 2 | fast_slow_passives | 1.633 |
 | phase_error_mismatch, sigma of 20 samples (ps) | at most 20 | slow_cold | 9.97 |
 | bias_standby (uA) | at most 20 | fast_hot_low | 18.77 |
@@ -263,4 +264,4 @@ With the wiring, the top band misses 480 MHz by 37.3 MHz at slow_cold and by 4.9
 | cold_start (us) | at most 20 | slow_cold | 16.525 |
 | relock at 125 C (us), searches | at most 6, none | slow_cold | 4.875, none |
 
-The band overlap at slow_fast_passives is met for the first time, because with I0 at 32 ibias the ring runs at a lower current, where its frequency follows the current more closely. The jitter at slow_cold rose from 12.562 to 13.492 ps, as it did at the sign-off corners (9.267 / 11.469 / 6.847 ps against 8.852 / 11.021 / 6.118 ps in the clean-clone CI runs of 952aa9a and 6672263). The pump_alone run of the same target was still running when this section was written, so its pump_offset figures on 952aa9a are not given here.
+The band overlap at slow_fast_passives is met for the first time, because with I0 at 32 ibias the ring runs at a lower current, where its frequency follows the current more closely. The jitter at slow_cold rose from 12.562 to 13.492 ps, as it did at the sign-off corners (9.267 / 11.469 / 6.847 ps against 8.852 / 11.021 / 6.118 ps in the clean-clone CI runs of 952aa9a and 6672263). The pump_alone run gave pump_offset from -16.80 ps (slow_fast_passives) to 11.75 ps, within its +-25 ps. `make crossings` exited with status 1 because of the supply_pushing miss alone.
