@@ -52,7 +52,9 @@ The figures measured at each corner are given in section 5.
    * - Junction temperature
      - -40 to 125 C
    * - Reference
-     - 20 to 30 MHz, CMOS levels
+     - 20 to 30 MHz, CMOS levels, from a kit sg13g2_buf_4 fed with 100 ps
+       edges, as the benches drive it. The static phase error holds for that
+       drive. A slower edge delays the PFD's sampling of the reference.
    * - Output
      - 320 to 480 MHz (16 x reference) into up to 200 fF
    * - Loop
@@ -109,7 +111,11 @@ between them swing between the grounds and their own supplies.
    * - ref_clk
      - input
      - reference
-     - Reference clock, 20 to 30 MHz. It also clocks torpor_ctrl.
+     - Reference clock, 20 to 30 MHz, CMOS levels. It also clocks
+       torpor_ctrl. It reaches the PFD with no buffer, so the static phase
+       error holds for a drive as sharp as a kit sg13g2_buf_4 fed with
+       100 ps edges. A slower edge delays the PFD's sampling of the
+       reference.
    * - clk_out
      - output
      - output clock
@@ -1116,6 +1122,11 @@ figure that its bench printed at the others is shown in italics.
 In this run 2 rows are unmet (``supply_pushing``, ``band_temperature_hold``).
 Each stands in the pending list (``signoff/pending``) with its reason.
 
+The transistor run's ring keeps a small residual frequency error, so over the
+five-cycle window of ``reference_spur`` the carrier lies off its bin and leaks
+into the spur bins. Each figure of that row is bounded by this leakage. It
+shows the row met but not the spur at that corner.
+
 The following goal combines rows of the table above.
 
 .. list-table:: Goals over the rows
@@ -1132,6 +1143,9 @@ The following goal combines rows of the table above.
      - at most 60
      - 35.4918
      - met
+
+The goal takes the mismatch sigma of the typical corner, the only one
+measured, with the largest loop figure.
 
 The same run printed the following figures, which hold no limit of their own.
 

@@ -269,6 +269,30 @@ def goal_table(run):
                       ["Goal", "Value", "Limit", "Figure", "Status"], rows)
 
 
+def spur_note(run):
+    """What the spur row's figures show, from the transistor run's window."""
+    if not any(row["name"] == "reference_spur" for row in run.config["spec"]):
+        return []
+    text = ("The transistor run's ring keeps a small residual frequency error, so over the five-cycle window of "
+            "``reference_spur`` the carrier lies off its bin and leaks into the spur bins. Each figure of that row "
+            "is bounded by this leakage.")
+    if run.verdict("reference_spur", False) == "met":
+        text += " It shows the row met but not the spur at that corner."
+    else:
+        text += " It is not the spur at that corner."
+    return paragraph(text)
+
+
+def goal_note(run):
+    """The corner whose mismatch sigma the static phase error goal takes, where only one was measured."""
+    goals = [goal for goal in run.config["goal"] if "phase_error_mismatch" in goal.get("value", "")]
+    measured = {corner for corner, _, _ in run.values.get("phase_error_mismatch", [])}
+    if not goals or len(measured) != 1:
+        return []
+    return paragraph(f"The goal takes the mismatch sigma of the {measured.pop()} corner, the only one measured, "
+                     "with the largest loop figure.")
+
+
 def extra_table(run, sources):
     rows = []
     for title, unit, figure in EXTRA:
@@ -339,9 +363,10 @@ def block(folder, config, name, commit):
     if unmet:
         lines += paragraph(f"In this run {len(unmet)} rows are unmet ({', '.join(f'``{name}``' for name in unmet)}). "
                            "Each stands in the pending list (``signoff/pending``) with its reason.")
+    lines += spur_note(run)
     goals = goal_table(run)
     if goals:
-        lines += [*paragraph("The following goal combines rows of the table above."), *goals]
+        lines += [*paragraph("The following goal combines rows of the table above."), *goals, *goal_note(run)]
     lines += [*paragraph("The same run printed the following figures, which hold no limit of their own."), *extras,
               *paragraph("The sources named in both tables are listed below in the words the benches printed."),
               *legend_table(sources)]

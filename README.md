@@ -131,6 +131,10 @@ gated. Its ring starts after one trim by the fitted slope, up to 0.01 % off
 480 MHz (479.968, 479.986 and 479.996 MHz at typical, slow and fast), so its
 phase error drifts by a few picoseconds a cycle over its ten cycles. The rows of lock and static phase
 error are the settling run's, as the specification allows for the split loop.
+That frequency error also leaves the carrier off its bin over the reference
+spur's five-cycle window, so each reference spur figure is bounded by the
+carrier's leakage into the spur bins. It shows the row met but not the spur
+at that corner.
 
 Three plots are made by `tools/plots.py` (`make plots`) from a sign-off run.
 The ones below come from the clean-clone CI run of commit 952aa9a.
@@ -326,7 +330,7 @@ the standby point and the comparison's block runs after the transistor run.
 | Oscillator points | vco level and bias_gen | f(vctrl) at vdd/2 of each band from band 0 down to the first one below 480 MHz, the nearest of those as the band search picks it, and its f(vctrl) through vdd/2 and vdd/2 +- 0.1 V |
 | Settling run | bias_gen, pfd, pump, OTAs, preset, loop_filter | Acquisition from a 2 ns phase error at 30 MHz over 110 reference cycles, then a 1 % reference frequency step run for 48 cycles, past its peak and nine tenths of its decay. The oscillator and divider are a behavioural model fitted to the oscillator points. Gives `lock_spread_ps` and `static_phase_error_ps` over the last 16 cycles of the acquisition |
 | Model comparison | the same blocks, measured | The real-number model, fitted to this corner's pump, PFD, filter, bias and the settling run's ring, driven by the settling run's own reference edges. Gives `phase_step_error_pct` and `frequency_step_error_pct`: the largest difference of the phase error, once a reference cycle, as a share of the transistor response's peak excursion from its settled value |
-| Transistor run | every block | The whole core at the fitted control voltage, the ring started from unequal first-stage outputs. A probe measures the ring in the core before the release and its control voltage is trimmed by the fitted slope. A ring more than 0.2 % off is probed again at the trimmed voltage and trimmed by the slope between the two probes. The first fb edge at the last trim is predicted from the last probe. Ten reference cycles follow in lock: two to settle, four for the spur, power and static phase error, then a 100 ps reference phase step and three cycles of correction. Gives the count of clock edges in each fb period and the sign of the correction |
+| Transistor run | every block | The whole core at the fitted control voltage, the ring started from unequal first-stage outputs. A probe measures the ring in the core before the release and its control voltage is trimmed by the fitted slope. A ring more than 0.2 % off is probed again at the trimmed voltage and trimmed by the slope between the two probes. The first fb edge at the last trim is predicted from the last probe. Ten reference cycles follow in lock: two to settle, five for the spur, power and static phase error, then a 100 ps reference phase step and three cycles of correction. Gives the count of clock edges in each fb period and the sign of the correction |
 | Standby point | every block | Operating point of the whole core in standby, giving `standby_current_ua` |
 
 The reference is 30 MHz (480 MHz out) through a kit buffer, and the controls
