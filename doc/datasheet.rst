@@ -1123,9 +1123,9 @@ In this run 2 rows are unmet (``supply_pushing``, ``band_temperature_hold``).
 Each stands in the pending list (``signoff/pending``) with its reason.
 
 The transistor run's ring keeps a small residual frequency error, so over the
-five-cycle window of ``reference_spur`` the carrier lies off its bin and leaks
-into the spur bins. Each figure of that row is bounded by this leakage. It
-shows the row met but not the spur at that corner.
+window of ``reference_spur``, 5 reference cycles, the carrier lies off its bin
+and leaks into the spur bins. Each figure of that row is bounded by this
+leakage. It shows the row met but not the spur at that corner.
 
 The following goal combines rows of the table above.
 

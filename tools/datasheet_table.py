@@ -16,6 +16,9 @@ sys.path.insert(0, str(ROOT))
 
 from torpor.spice import netlist_source  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+from loop import LOCKED_WINDOW  # noqa: E402  (the transistor run's spur window, in reference cycles)
+
 BEGIN = ".. begin tables written by tools/datasheet_table.py"
 END   = ".. end tables written by tools/datasheet_table.py"
 
@@ -273,9 +276,9 @@ def spur_note(run):
     """What the spur row's figures show, from the transistor run's window."""
     if not any(row["name"] == "reference_spur" for row in run.config["spec"]):
         return []
-    text = ("The transistor run's ring keeps a small residual frequency error, so over the five-cycle window of "
-            "``reference_spur`` the carrier lies off its bin and leaks into the spur bins. Each figure of that row "
-            "is bounded by this leakage.")
+    text = ("The transistor run's ring keeps a small residual frequency error, so over the window of "
+            f"``reference_spur``, {LOCKED_WINDOW} reference cycles, the carrier lies off its bin and leaks into the "
+            "spur bins. Each figure of that row is bounded by this leakage.")
     if run.verdict("reference_spur", False) == "met":
         text += " It shows the row met but not the spur at that corner."
     else:
